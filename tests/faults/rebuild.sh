@@ -8,6 +8,20 @@ cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release > /dev/null
 echo "rebuild: building luprox"
 cmake --build build/fault --target luprox -j2 > /dev/null
 
+# Keep the clean libraries for comparison
+rm -rf build/lib-clean
+cp -r build/lib build/lib-clean
+
 # Rewrite every corner library from the saved fit and index
 echo "rebuild: writing the corner libraries"
 build/fault/luprox liberty --all-corners --workers 2
+
+# Show the shift of each corner; a fault that changes no library is no fault
+changed=0
+for library in build/lib-clean/*/luprox_*.lib; do
+  corner=$(basename "$(dirname "$library")")
+  echo "rebuild: shift at $corner"
+  python3 scripts/liberty_diff.py "$library" "build/lib/$corner/$(basename "$library")" | tail -n 1
+  cmp -s "$library" "build/lib/$corner/$(basename "$library")" || changed=1
+done
+[ "$changed" -eq 1 ] || { echo "rebuild: the fault binary wrote the same libraries" >&2; exit 1; }
