@@ -1,0 +1,2 @@
+* lower resistor of the divider
+R2 b 0 3k

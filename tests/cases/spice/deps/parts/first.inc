@@ -1,0 +1,3 @@
+* first part, naming a file beside the deck
+.inc ../second.inc
+*.include "commented.inc"

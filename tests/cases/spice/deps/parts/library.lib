@@ -1,0 +1,5 @@
+* library with one section
+.lib typical
+.include "first.inc"
+.include "section.inc"
+.endl typical

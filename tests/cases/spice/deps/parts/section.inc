@@ -1,0 +1,2 @@
+* section part
+R2 a 0 2k

@@ -1,0 +1,2 @@
+* second part
+R1 a 0 1k
