@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Exclusions and pending rows from a signoff report of whole libraries."""
+import json
+import re
+import sys
+
+# Delay and slew misses take the cell out; other misses wait on the pending list
+GATED = ("delay", "slew")
+ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>[^/]+)/(?P<rest>.+)$")
+ERROR = re.compile(r"\(([-+][0-9.]+%), allowed [0-9.]+ ps\)")
+
+
+def misses(report):
+    """Failed arcs items, split into cell exclusions and pending rows."""
+    try:
+        items = report["checks"]["arcs"]["items"]
+    except (KeyError, TypeError):
+        raise ValueError("report has no arcs check with items")
+    if not items:
+        raise ValueError("arcs check has no items")
+    excluded = {}
+    pending = []
+    for item in items:
+        status = item.get("status")
+        if status not in ("pass", "fail"):
+            raise ValueError(f"item {item.get('name')!r} has status {status!r}")
+        if status == "pass":
+            continue
+        match = ITEM.match(item.get("name", ""))
+        if not match:
+            raise ValueError(f"unparsed item name {item.get('name')!r}")
+        cell, corner, kind = match["cell"], match["corner"], match["kind"]
+        text = item.get("text", "")
+        if kind in GATED:
+            error = ERROR.search(text)
+            if error is None:
+                raise ValueError(f"no measured error in {item['name']!r}")
+            # Keep the largest miss of each cell and corner
+            size = abs(float(error.group(1).rstrip("%")))
+            reason = f"{kind} {match['rest']} {text}"
+            if (cell, corner) not in excluded or size > excluded[(cell, corner)][0]:
+                excluded[(cell, corner)] = (size, reason)
+        else:
+            pending.append((f"luprox:arcs:{item['name']}", f"{kind} misses ngspice: {text}"))
+    return excluded, pending
+
+
+def write_exclusions(path, excluded, source):
+    lines = [f"# Written by scripts/exclusions_from_report.py from {source}.",
+             "# Each cell whose delay or slew misses ngspice at a corner is left out of that",
+             "# corner's library whole; the reason gives its largest miss.", ""]
+    for (cell, corner), (size, reason) in sorted(excluded.items()):
+        lines += ["[[exclusion]]", f'cell = "{cell}"', f'corner = "{corner}"',
+                  "reason = " + json.dumps(reason), ""]
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write("\n".join(lines))
+
+
+def update_pending(path, excluded, pending):
+    """Replace the luprox: rows of the pending list, keeping the project's own rows."""
+    with open(path, encoding="utf-8") as handle:
+        kept = [line for line in handle.read().splitlines() if line.strip() and not line.startswith("luprox:")]
+    rows = [f"luprox:liberty:{cell}/{corner}/present left out, {reason}"
+            for (cell, corner), (size, reason) in sorted(excluded.items())]
+    rows += [f"{key} {reason}" for key, reason in pending]
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write("\n".join(kept + rows) + "\n")
+
+
+def main(argv):
+    if len(argv) != 4:
+        print("usage: exclusions_from_report.py REPORT.json EXCLUSIONS.toml PENDING", file=sys.stderr)
+        return 2
+    try:
+        with open(argv[1], encoding="utf-8") as handle:
+            report = json.load(handle)
+        excluded, pending = misses(report)
+        write_exclusions(argv[2], excluded, argv[1])
+        update_pending(argv[3], excluded, pending)
+    except (OSError, ValueError) as error:
+        print(f"exclusions_from_report: {error}", file=sys.stderr)
+        return 1
+    print(f"exclusions_from_report: {len(excluded)} cells left out, {len(pending)} other misses listed")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

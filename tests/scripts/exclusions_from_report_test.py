@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+"""Exclusion generator tests."""
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+
+root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+script = os.path.join(root, "scripts", "exclusions_from_report.py")
+cases = os.path.join(root, "tests", "cases", "exclusions")
+work = tempfile.mkdtemp(prefix="exclusions_test_")
+
+
+def run(report):
+    pending = os.path.join(work, "pending")
+    shutil.copy(os.path.join(cases, "pending.txt"), pending)
+    exclusions = os.path.join(work, "exclusions.toml")
+    result = subprocess.run([sys.executable, script, os.path.join(cases, report), exclusions, pending],
+                            capture_output=True, text=True)
+    read = lambda path: open(path).read() if os.path.exists(path) else ""
+    return result.returncode, read(exclusions), read(pending)
+
+
+checks = []
+for report in ("forward.json", "backward.json"):
+    code, exclusions, pending = run(report)
+    checks.append((f"{report}: exit 0", code == 0))
+    checks.append((f"{report}: nand2 left out at slow_hot with its larger miss",
+                   'cell = "luprox_nand2_1"' in exclusions and "+33.3%" in exclusions and "+6.0%" not in exclusions))
+    checks.append((f"{report}: passing cell kept", 'cell = "luprox_inv_1"' not in exclusions))
+    checks.append((f"{report}: leakage miss listed", "luprox:arcs:luprox_inv_1/nominal/leakage/A " in pending))
+    checks.append((f"{report}: present row listed", "luprox:liberty:luprox_nand2_1/slow_hot/present " in pending))
+    checks.append((f"{report}: project rows kept, old luprox rows replaced",
+                   pending.startswith("luprox-todo:mux2 ") and "an older run" not in pending))
+
+for report in ("garbled_name.json", "no_error.json", "odd_status.json", "no_arcs.json", "no_such.json"):
+    checks.append((f"{report}: fails", run(report)[0] == 1))
+
+failures = 0
+for name, passed in checks:
+    failures += not passed
+    print(f"exclusions_from_report {name}: {'ok' if passed else 'FAIL'}")
+shutil.rmtree(work)
+print(f"{len(checks) - failures} passed, {failures} failed")
+sys.exit(1 if failures else 0)
