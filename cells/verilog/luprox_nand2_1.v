@@ -1,0 +1,25 @@
+// luprox_nand2_1: Y = !(A & B)
+`timescale 1ns / 1ps
+`celldefine
+module luprox_nand2_1 (
+`ifdef USE_POWER_PINS
+    input VPWR,
+    input VGND,
+    input VPB,
+    input VNB,
+`endif
+    input A,
+    input B,
+    output Y
+);
+  nand (Y, A, B);
+
+  // Rise and fall delays are the nominal library's cell_rise and cell_fall at an input
+  // transition of 0.098 ns and a load of 0.0091 pF, rounded to 1 ps. luprox liberty checks
+  // at every write that each lies within the range of its arc's tables.
+  specify
+    (A => Y) = (0.127, 0.107);
+    (B => Y) = (0.139, 0.108);
+  endspecify
+endmodule
+`endcelldefine

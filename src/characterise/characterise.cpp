@@ -1,0 +1,297 @@
+// Benches, transients and tables of the luprox cells
+#include "characterise/characterise.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+#include <fmt/core.h>
+
+#include "solver/measure.hpp"
+#include "spice/pool.hpp"
+
+namespace luprox::characterise {
+
+namespace {
+
+struct Bench {
+  solver::Circuit circuit;
+  int supply = -1;
+  std::map<std::string, int> inputs;  // pin to source
+  int output = -1;
+};
+
+bool near(double a, double b) { return std::abs(a - b) <= 1e-6 * std::max(std::abs(a), std::abs(b)); }
+
+// Checks the netlist's fixed geometry against the one the model was fitted for
+void check_geometry(const solver::Transistor& device, const model::ProcessModel& process, const std::string& cell) {
+  const auto& g = process.geometry;
+  if (!(g.w > 0.0))
+    throw std::runtime_error(fmt::format("model of {} has no geometry to compare {}.{} with", process.device, cell,
+                                         device.name));
+  if (!near(device.w_um * 1e-6, g.w) || !near(device.ad_um2 * 1e-12, g.ad) || !near(device.as_um2 * 1e-12, g.as) ||
+      !near(device.pd_um * 1e-6, g.pd) || !near(device.ps_um * 1e-6, g.ps))
+    throw std::runtime_error(fmt::format("{}.{}: geometry differs from the fixed geometry of the {} model", cell,
+                                         device.name, process.device));
+}
+
+Bench build_bench(const solver::CellNetlist& cell, const Setup& setup, const std::map<std::string, solver::Pwl>& waves,
+                  double load) {
+  Bench bench;
+  auto& circuit = bench.circuit;
+  circuit.set_temperature(setup.point.temp);
+  const int vpwr = circuit.node("VPWR");
+  bench.supply = circuit.add_source(vpwr, solver::kGround, {{0.0, kSupply}});
+
+  // Pins to bench nodes; supplies and wells are tied to their rails
+  const auto net = [&](const std::string& name) -> int {
+    if (name == "VPWR" || name == "VPB") return vpwr;
+    if (name == "VGND" || name == "VNB") return solver::kGround;
+    if (std::find(cell.pins.begin(), cell.pins.end(), name) != cell.pins.end()) return circuit.node(name);
+    return circuit.node("x." + name);
+  };
+  for (const auto& pin : solver::input_pins(cell)) {
+    const auto wave = waves.find(pin);
+    if (wave == waves.end()) throw std::runtime_error(fmt::format("{}: no level for input {}", cell.name, pin));
+    bench.inputs[pin] = circuit.add_source(net(pin), solver::kGround, wave->second);
+  }
+  bench.output = net(cell.output);
+
+  for (const auto& device : cell.transistors) {
+    const bool n = device.device == setup.devices.nfet.device;
+    if (!n && device.device != setup.devices.pfet.device)
+      throw std::runtime_error(fmt::format("{}.{}: no model for {}", cell.name, device.name, device.device));
+    const auto& process = n ? setup.devices.nfet : setup.devices.pfet;
+    check_geometry(device, process, cell.name);
+    model::Geometry geometry = process.geometry;
+    geometry.l = setup.point.l_um * 1e-6;
+    circuit.add_mos(n ? model::Kind::nfet : model::Kind::pfet, n ? setup.devices.nfet_card : setup.devices.pfet_card,
+                    geometry, net(device.drain), net(device.gate), net(device.source), net(device.body));
+  }
+  if (load > 0.0) circuit.add_capacitor(bench.output, solver::kGround, load);
+  return bench;
+}
+
+std::string state_text(const std::map<std::string, bool>& others) {
+  std::string text;
+  for (const auto& [pin, level] : others) text += fmt::format("{}{}={}", text.empty() ? "" : ",", pin, level ? 1 : 0);
+  return text.empty() ? "" : " (" + text + ")";
+}
+
+}  // namespace
+
+std::string format_point(const Point& point) {
+  return fmt::format("l={:g} um, dvtn={:g} V, dvtp={:g} V, temp={:g} C", point.l_um, point.dvtn, point.dvtp, point.temp);
+}
+
+Devices devices_at(const model::ProcessModel& nfet, const model::ProcessModel& pfet, const ProcessSpace& space,
+                   const Point& point) {
+  check_point(space, point);
+  if (nfet.kind != model::Kind::nfet || pfet.kind != model::Kind::pfet)
+    throw std::runtime_error("device models are not an nfet and a pfet");
+  Devices devices;
+  devices.nfet = nfet;
+  devices.pfet = pfet;
+  const Deviation n = nfet_deviation(space, point), p = pfet_deviation(space, point);
+  devices.nfet_card = model::parameters_at(nfet, n.length, n.threshold);
+  devices.pfet_card = model::parameters_at(pfet, p.length, p.threshold);
+  return devices;
+}
+
+double leakage_power(const solver::CellNetlist& cell, const Setup& setup, const std::map<std::string, bool>& state) {
+  std::map<std::string, solver::Pwl> waves;
+  for (const auto& [pin, level] : state) waves[pin] = {{0.0, level ? kSupply : 0.0}};
+  const Bench bench = build_bench(cell, setup, waves, 0.0);
+  const std::string context =
+      fmt::format("{} leakage{} at {}", cell.name, state_text(state), setup.label);
+  const Eigen::VectorXd x = solver::operating_point(bench.circuit, 0.0, setup.limits, setup.tolerances, context);
+
+  // Power delivered by every source: v times the current out of its plus terminal
+  const int n = bench.circuit.nodes();
+  double power = kSupply * -x[n + bench.supply];
+  for (const auto& [pin, source] : bench.inputs) power += (state.at(pin) ? kSupply : 0.0) * -x[n + source];
+  return power;
+}
+
+void measure_crossings(const std::vector<double>& time, const std::vector<double>& input,
+                       const std::vector<double>& output, const EdgeCase& edge, const std::string& context,
+                       EdgeRun& run) {
+  const auto crossing = [&](const std::vector<double>& wave, bool rises, double fraction, const char* what) {
+    const auto t = solver::find_crossing(time, wave, fraction * kSupply, rises ? solver::Edge::rising : solver::Edge::falling);
+    if (!t) throw std::runtime_error(fmt::format("{}: {} never crosses {:g}% of the supply", context, what, fraction * 100));
+    return *t;
+  };
+  run.delay = crossing(output, edge.output_rises, 0.5, "output") - crossing(input, edge.input_rises, 0.5, "input");
+  run.transition = std::abs(crossing(output, edge.output_rises, 0.8, "output") -
+                            crossing(output, edge.output_rises, 0.2, "output"));
+}
+
+EdgeRun run_edge(const solver::CellNetlist& cell, const Setup& setup, const EdgeCase& edge, double leakage_before,
+                 double leakage_after) {
+  const double ramp = edge.slew / 0.6;
+  const std::string context = fmt::format(
+      "{} {}->{}{} input {}, slew {:g} ns, load {:g} pF, at {}", cell.name, edge.pin, cell.output,
+      state_text(edge.others), edge.input_rises ? "rise" : "fall", edge.slew * 1e9, edge.load * 1e12, setup.label);
+
+  // Full ramp of slew / 0.6 from 0 s; side inputs held
+  std::map<std::string, solver::Pwl> waves;
+  for (const auto& [pin, level] : edge.others) waves[pin] = {{0.0, level ? kSupply : 0.0}};
+  const double from = edge.input_rises ? 0.0 : kSupply;
+  waves[edge.pin] = {{0.0, from}, {ramp, kSupply - from}};
+  const Bench bench = build_bench(cell, setup, waves, edge.load);
+
+  // Stop once the output has settled within 0.1% of the supply of its rail after the ramp
+  const double final_level = edge.output_rises ? kSupply : 0.0;
+  const int output = bench.output;
+  solver::RunOptions options;
+  options.limits = setup.limits;
+  options.tolerances = setup.tolerances;
+  options.context = context;
+  options.stop_time = ramp + 50e-9;
+  bool settled = false;
+  options.stop_when = [&](const solver::Trace& trace) {
+    const int last = trace.steps();
+    if (trace.time[last] < ramp) return false;
+    settled = std::abs(trace.voltage(last, output) - final_level) <= 1e-3 * kSupply;
+    return settled;
+  };
+  const solver::Trace trace = solver::transient(bench.circuit, options);
+  if (!settled) throw std::runtime_error(fmt::format("{}: output did not settle within 50 ns of the ramp", context));
+
+  EdgeRun run;
+  measure_crossings(trace.time, solver::node_wave(trace, bench.circuit.find_node(edge.pin)),
+                    solver::node_wave(trace, output), edge, context, run);
+  run.steps = trace.steps();
+
+  // Energy and input charge over the whole run
+  const double end = trace.time.back();
+  const double supply_energy = kSupply * solver::delivered_charge(trace, bench.supply, 0.0, end);
+  run.energy = supply_energy - 0.5 * (leakage_before + leakage_after) * end;
+  if (edge.output_rises) run.energy -= edge.load * kSupply * kSupply;
+  run.input_charge = solver::delivered_charge(trace, bench.inputs.at(edge.pin), 0.0, end);
+  return run;
+}
+
+Table slowest(const std::vector<Table>& tables) {
+  if (tables.empty()) throw std::runtime_error("slowest of no tables");
+  Table out = tables.front();
+  for (const auto& table : tables) {
+    if (table.index1 != out.index1 || table.index2 != out.index2)
+      throw std::runtime_error("slowest: tables on different grids");
+    for (std::size_t k = 0; k < out.values.size(); ++k) out.values[k] = std::max(out.values[k], table.values[k]);
+  }
+  return out;
+}
+
+std::vector<CellResult> characterise_cells(const std::vector<solver::CellNetlist>& cells, const Setup& setup,
+                                           const Index& index) {
+  if (index.slew_ns.empty() || index.load_pf.empty()) throw std::runtime_error("empty index");
+
+  // Logic and leakage of each cell
+  struct CellPlan {
+    std::vector<std::string> inputs;
+    std::vector<ArcCase> arcs;
+    std::map<std::map<std::string, bool>, double> leakage;  // W
+  };
+  std::vector<CellPlan> plans(cells.size());
+  for (std::size_t c = 0; c < cells.size(); ++c) {
+    auto& plan = plans[c];
+    plan.inputs = solver::input_pins(cells[c]);
+    plan.arcs = arc_cases(Function(cells[c].function), plan.inputs);
+    for (const auto& pin : plan.inputs)
+      if (std::none_of(plan.arcs.begin(), plan.arcs.end(), [&](const ArcCase& arc) { return arc.pin == pin; }))
+        throw std::runtime_error(fmt::format("{}: input {} never moves the output", cells[c].name, pin));
+    for (const auto& state : input_states(plan.inputs)) plan.leakage[state] = leakage_power(cells[c], setup, state);
+  }
+
+  // One job per cell, arc, side state, input edge and grid point
+  struct Job {
+    std::size_t cell, arc, state;
+    bool input_rises;
+    std::size_t i, j;
+  };
+  std::vector<Job> jobs;
+  for (std::size_t c = 0; c < cells.size(); ++c)
+    for (std::size_t a = 0; a < plans[c].arcs.size(); ++a)
+      for (std::size_t s = 0; s < plans[c].arcs[a].states.size(); ++s)
+        for (bool rises : {true, false})
+          for (std::size_t i = 0; i < index.slew_ns.size(); ++i)
+            for (std::size_t j = 0; j < index.load_pf.size(); ++j) jobs.push_back({c, a, s, rises, i, j});
+
+  std::vector<EdgeRun> runs(jobs.size());
+  spice::run_pool_each(jobs.size(), setup.workers, [&](int, std::size_t k) {
+    const Job& job = jobs[k];
+    const auto& plan = plans[job.cell];
+    const auto& arc = plan.arcs[job.arc];
+    const auto& side = arc.states[job.state];
+    EdgeCase edge;
+    edge.pin = arc.pin;
+    edge.others = side.others;
+    edge.input_rises = job.input_rises;
+    edge.output_rises = job.input_rises != side.inverting;
+    edge.slew = index.slew_ns[job.i] * 1e-9;
+    edge.load = index.load_pf[job.j] * 1e-12;
+    auto before = side.others, after = side.others;
+    before[arc.pin] = !job.input_rises;
+    after[arc.pin] = job.input_rises;
+    runs[k] = run_edge(cells[job.cell], setup, edge, plan.leakage.at(before), plan.leakage.at(after));
+  });
+
+  // Gather by cell and arc; each output edge keeps the slowest of its side states and input edges
+  std::vector<CellResult> results(cells.size());
+  for (std::size_t c = 0; c < cells.size(); ++c) {
+    auto& result = results[c];
+    const auto& cell = cells[c];
+    result.name = cell.name;
+    result.output = cell.output;
+    result.function = cell.function;
+    result.area = kAreaPerTransistor * static_cast<double>(cell.transistors.size());
+    for (const auto& [state, watts] : plans[c].leakage)
+      result.leakage.push_back({when_string(plans[c].inputs, state), watts * 1e9});
+
+    for (std::size_t a = 0; a < plans[c].arcs.size(); ++a) {
+      const auto& arc = plans[c].arcs[a];
+      std::vector<Table> delay[2], transition[2], energy[2];  // [output rises]
+      double capacitance[2] = {0.0, 0.0};                    // [input rises], farads
+      for (std::size_t k = 0; k < jobs.size(); ++k) {
+        const Job& job = jobs[k];
+        if (job.cell != c || job.arc != a) continue;
+        const bool output_rises = job.input_rises != arc.states[job.state].inverting;
+
+        // Jobs of one side state and input edge are contiguous and start at the first grid point
+        if (job.i == 0 && job.j == 0) {
+          for (auto* tables : {&delay[output_rises], &transition[output_rises], &energy[output_rises]})
+            tables->push_back(make_table(index.slew_ns, index.load_pf));
+          capacitance[job.input_rises] =
+              std::max(capacitance[job.input_rises], std::abs(runs[k].input_charge) / kSupply);
+        }
+        const std::size_t slot = delay[output_rises].size() - 1;
+        delay[output_rises][slot].at(job.i, job.j) = runs[k].delay * 1e9;
+        transition[output_rises][slot].at(job.i, job.j) = runs[k].transition * 1e9;
+        energy[output_rises][slot].at(job.i, job.j) = runs[k].energy * 1e12;
+        ++result.transients;
+      }
+
+      ArcResult out;
+      out.pin = arc.pin;
+      out.sense = arc.sense;
+      out.has_rise = !delay[1].empty();
+      out.has_fall = !delay[0].empty();
+      if (out.has_rise) {
+        out.cell_rise = slowest(delay[1]);
+        out.rise_transition = slowest(transition[1]);
+        out.rise_power = slowest(energy[1]);
+      }
+      if (out.has_fall) {
+        out.cell_fall = slowest(delay[0]);
+        out.fall_transition = slowest(transition[0]);
+        out.fall_power = slowest(energy[0]);
+      }
+      result.arcs.push_back(out);
+      result.inputs.push_back({arc.pin, capacitance[1] * 1e12, capacitance[0] * 1e12});
+    }
+  }
+  return results;
+}
+
+}  // namespace luprox::characterise

@@ -1,0 +1,112 @@
+// Cell characterisation at one process point
+#pragma once
+
+#include <array>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "characterise/logic.hpp"
+#include "characterise/table.hpp"
+#include "model/mos.hpp"
+#include "process/point.hpp"
+#include "solver/circuit.hpp"
+#include "solver/netlist.hpp"
+
+namespace luprox::characterise {
+
+inline constexpr double kSupply = 1.8;              // V
+inline constexpr double kAreaPerTransistor = 0.5;   // um^2, an estimate, since the cells have no layout
+
+// Table axes in library units: input transition in ns, load in pF
+struct Index {
+  std::vector<double> slew_ns;
+  std::vector<double> load_pf;
+};
+
+// Model cards of both devices at one point
+struct Devices {
+  model::ProcessModel nfet, pfet;
+  std::array<double, model::kParameterCount> nfet_card{}, pfet_card{};
+};
+
+Devices devices_at(const model::ProcessModel& nfet, const model::ProcessModel& pfet, const ProcessSpace& space,
+                   const Point& point);
+
+struct Setup {
+  Point point;
+  std::string label;       // corner name or point label, for messages
+  Devices devices;
+  int workers = 1;
+  solver::Limits limits;
+  solver::Tolerances tolerances;
+};
+
+// One input edge at one grid point and side state
+struct EdgeRun {
+  double delay = 0.0;        // s, input 50% to output 50%
+  double transition = 0.0;   // s, output 20% to 80%
+  double energy = 0.0;       // J, from the supply, less leakage and the load's CV^2 where the supply charges it
+  double input_charge = 0.0; // C, delivered by the input source
+  int steps = 0;
+};
+
+struct EdgeCase {
+  std::string pin;
+  std::map<std::string, bool> others;
+  bool input_rises = true;
+  bool output_rises = false;
+  double slew = 0.0;   // s, 20% to 80% of the input
+  double load = 0.0;   // F
+};
+
+// Delay from the input's 50% crossing to the output's, and the output's 20% to 80% time,
+// each crossing linear between the two accepted points around it
+void measure_crossings(const std::vector<double>& time, const std::vector<double>& input,
+                       const std::vector<double>& output, const EdgeCase& edge, const std::string& context,
+                       EdgeRun& run);
+
+// Builds the bench, runs one transient and measures it
+EdgeRun run_edge(const solver::CellNetlist& cell, const Setup& setup, const EdgeCase& edge, double leakage_before,
+                 double leakage_after);
+
+// DC power from every source with the inputs at `state`, in W
+double leakage_power(const solver::CellNetlist& cell, const Setup& setup, const std::map<std::string, bool>& state);
+
+// Tables in library units: ns, pF, pJ
+struct ArcResult {
+  std::string pin;
+  Sense sense = Sense::non_unate;
+  bool has_rise = false, has_fall = false;
+  Table cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power;
+};
+
+struct PinResult {
+  std::string name;
+  double rise_capacitance = 0.0, fall_capacitance = 0.0;  // pF
+};
+
+struct LeakageResult {
+  std::string when;
+  double power = 0.0;  // nW
+};
+
+struct CellResult {
+  std::string name, output, function;
+  double area = 0.0;  // um^2
+  std::vector<PinResult> inputs;
+  std::vector<ArcResult> arcs;
+  std::vector<LeakageResult> leakage;
+  int transients = 0;
+};
+
+// Every arc of every cell on the index; arcs with several side states keep the slowest
+std::vector<CellResult> characterise_cells(const std::vector<solver::CellNetlist>& cells, const Setup& setup,
+                                           const Index& index);
+
+// Per entry, the largest of several tables on the same grid
+Table slowest(const std::vector<Table>& tables);
+
+std::string format_point(const Point& point);
+
+}  // namespace luprox::characterise

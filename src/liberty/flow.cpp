@@ -1,0 +1,147 @@
+// Library stage
+#include "liberty/flow.hpp"
+
+#include <chrono>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+
+#include <fmt/core.h>
+
+#include "characterise/index.hpp"
+
+namespace luprox::liberty {
+
+namespace fs = std::filesystem;
+
+Point parse_point(const std::string& text) {
+  std::map<std::string, double> values;
+  std::stringstream stream(text);
+  for (std::string item; std::getline(stream, item, ',');) {
+    const auto equals = item.find('=');
+    if (equals == std::string::npos) throw std::runtime_error(fmt::format("point '{}': '{}' is not key=value", text, item));
+    const std::string key = item.substr(0, equals), value = item.substr(equals + 1);
+    if (key != "l" && key != "dvtn" && key != "dvtp" && key != "temp")
+      throw std::runtime_error(fmt::format("point '{}': unknown key '{}'", text, key));
+    if (values.count(key)) throw std::runtime_error(fmt::format("point '{}': '{}' given twice", text, key));
+    std::size_t used = 0;
+    double number = 0.0;
+    try {
+      number = std::stod(value, &used);
+    } catch (const std::exception&) {
+      used = 0;
+    }
+    if (used == 0 || used != value.size())
+      throw std::runtime_error(fmt::format("point '{}': '{}' is not a number", text, value));
+    values[key] = number;
+  }
+  for (const char* key : {"l", "dvtn", "dvtp", "temp"})
+    if (!values.count(key)) throw std::runtime_error(fmt::format("point '{}': '{}' missing", text, key));
+  Point point;
+  point.l_um = values["l"];
+  point.dvtn = values["dvtn"];
+  point.dvtp = values["dvtp"];
+  point.temp = values["temp"];
+  return point;
+}
+
+LibraryFlow::LibraryFlow(const FlowPaths& paths, int workers) : paths_(paths), workers_(workers) {
+  space_ = load_process_space(paths_.process);
+  nfet_ = model::load_process_model(paths_.nfet_model);
+  pfet_ = model::load_process_model(paths_.pfet_model);
+  cells_ = solver::read_cell_netlists(paths_.cells);
+  exclusions_ = read_exclusions(paths_.exclusions);
+  for (const auto& exclusion : exclusions_) {
+    bool known = false;
+    for (const auto& cell : cells_) known = known || cell.name == exclusion.cell;
+    if (!known) throw std::runtime_error(fmt::format("{}: exclusion of unknown cell {}", paths_.exclusions, exclusion.cell));
+  }
+}
+
+std::vector<Point> LibraryFlow::corners() const { return read_corners(paths_.limits, space_); }
+
+Point LibraryFlow::corner(const std::string& name) const { return find_corner(paths_.limits, space_, name); }
+
+characterise::Setup LibraryFlow::setup(const Point& point) const {
+  characterise::Setup setup;
+  setup.point = point;
+  setup.label = point.name.empty() ? point_label(point) : point.name;
+  setup.devices = characterise::devices_at(nfet_, pfet_, space_, point);
+  setup.workers = workers_;
+  setup.limits.supply = characterise::kSupply;
+  return setup;
+}
+
+std::vector<solver::CellNetlist> LibraryFlow::cells_for(const std::string& library) const {
+  std::vector<solver::CellNetlist> kept;
+  for (const auto& cell : cells_) {
+    if (const Exclusion* exclusion = find_exclusion(exclusions_, cell.name, library)) {
+      fmt::print("{}: {} left out: {}\n", library, cell.name, exclusion->reason);
+      continue;
+    }
+    kept.push_back(cell);
+  }
+  if (kept.empty()) throw std::runtime_error(fmt::format("{}: every cell is excluded", library));
+  return kept;
+}
+
+characterise::Index LibraryFlow::index(bool dense) {
+  const std::string path = paths_.libraries + "/index.json";
+  if (!dense && fs::exists(path)) {
+    const auto index = characterise::load_index(path);
+    fmt::print("index from {}: {} input transitions, {} loads\n", path, index.slew_ns.size(), index.load_pf.size());
+    return index;
+  }
+
+  // Dense grid at the nominal corner
+  const Point nominal = corner("nominal");
+  const auto start = std::chrono::steady_clock::now();
+  const auto grid = characterise::dense_index(space_);
+  const auto results = characterise::characterise_cells(cells_for("nominal"), setup(nominal), grid);
+  const auto selection = characterise::select_index(characterise::timing_tables(results));
+  const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  characterise::save_index(path, selection,
+                           fmt::format("{} x {} dense grid at the nominal corner", grid.slew_ns.size(), grid.load_pf.size()));
+  fmt::print("index: {} input transitions and {} loads reproduce the {} x {} dense grid within {:.0f}% of the bound "
+             "({:.1f} s)\n",
+             selection.index.slew_ns.size(), selection.index.load_pf.size(), grid.slew_ns.size(), grid.load_pf.size(),
+             selection.worst * 100.0, seconds);
+  std::fflush(stdout);
+  return selection.index;
+}
+
+std::string LibraryFlow::write(const Point& point, const characterise::Index& index) {
+  Library library;
+  library.name = library_name(point);
+  library.point = point;
+  library.index = index;
+  const std::string folder_name = point.name.empty() ? point_label(point) : point.name;
+
+  const auto start = std::chrono::steady_clock::now();
+  library.cells = characterise::characterise_cells(cells_for(folder_name), setup(point), index);
+  const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  int transients = 0;
+  for (const auto& cell : library.cells) transients += cell.transients;
+
+  // Each Verilog delay must lie within its arc's tables
+  for (const auto& cell : library.cells)
+    check_specify(cell, paths_.verilog + "/" + cell.name + ".v", library.name);
+
+  const std::string folder = paths_.libraries + "/" + folder_name;
+  fs::create_directories(folder);
+  const std::string path = folder + "/" + library.name + ".lib";
+  std::ofstream file(path);
+  if (!file) throw std::runtime_error(fmt::format("cannot write {}", path));
+  file << write_library(library);
+  if (!file) throw std::runtime_error(fmt::format("cannot write {}", path));
+  fmt::print("{}: {} cells, {} transients in {:.1f} s on {} workers, written to {}\n", library.name,
+             library.cells.size(), transients, seconds, workers_, path);
+  std::fflush(stdout);
+  last_cells_ = library.cells;
+  return path;
+}
+
+}  // namespace luprox::liberty

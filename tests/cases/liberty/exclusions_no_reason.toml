@@ -1,0 +1,3 @@
+[[exclusion]]
+cell = "luprox_nor2_1"
+corner = "nominal"

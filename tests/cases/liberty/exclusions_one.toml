@@ -1,0 +1,5 @@
+# One cell left out of the nominal library, for the exclusion test
+[[exclusion]]
+cell = "luprox_nor2_1"
+corner = "nominal"
+reason = "test entry, no measurement behind it"

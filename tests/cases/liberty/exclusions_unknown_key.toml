@@ -1,0 +1,5 @@
+[[exclusion]]
+cell = "luprox_nor2_1"
+corner = "nominal"
+reason = "test entry"
+waiver = "yes"

@@ -1,0 +1,7 @@
+`timescale 1ns / 1ps
+module luprox_inv_1 (input A, output Y);
+  not (Y, A);
+  specify
+    (A => Y) = (fast, 0.020);
+  endspecify
+endmodule

@@ -1,0 +1,8 @@
+// Inverter for the specify test; 50 ps lies inside every test table
+`timescale 1ns / 1ps
+module luprox_inv_1 (input A, output Y);
+  not (Y, A);
+  specify
+    (A => Y) = (0.050, 0.050);
+  endspecify
+endmodule

@@ -1,0 +1,225 @@
+// Liberty writer, exclusions, specify check and tool reading tests
+#include <array>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <sstream>
+#include <string>
+
+#include <fmt/core.h>
+#include <gtest/gtest.h>
+
+#include "liberty/flow.hpp"
+#include "liberty/liberty.hpp"
+
+using namespace luprox;
+using namespace luprox::liberty;
+
+namespace {
+
+void step(const std::string& text) {
+  fmt::print("  step: {}\n", text);
+  std::fflush(stdout);
+}
+
+std::string source_path(const std::string& relative) { return std::string(LUPROX_SOURCE_DIR) + "/" + relative; }
+
+std::string read_text(const std::string& path) {
+  std::ifstream file(path);
+  std::stringstream buffer;
+  buffer << file.rdbuf();
+  return buffer.str();
+}
+
+// Runs a shell command and returns its exit status and merged output
+std::pair<int, std::string> run(const std::string& command) {
+  std::string output;
+  FILE* pipe = popen((command + " 2>&1").c_str(), "r");
+  if (!pipe) return {-1, "popen failed"};
+  std::array<char, 4096> buffer{};
+  while (fgets(buffer.data(), buffer.size(), pipe)) output += buffer.data();
+  const int status = pclose(pipe);
+  return {WIFEXITED(status) ? WEXITSTATUS(status) : -1, output};
+}
+
+// Paths of a flow on the hand-set test models, writing under build/tests/liberty
+FlowPaths test_paths(const std::string& exclusions) {
+  FlowPaths paths;
+  paths.process = source_path("config/process.toml");
+  paths.limits = source_path("signoff/luprox.limits.toml");
+  paths.cells = source_path("cells");
+  paths.verilog = source_path("tests/cases/liberty/verilog");
+  paths.exclusions = source_path("tests/cases/liberty/" + exclusions);
+  paths.nfet_model = source_path("tests/cases/characterise/hand_nfet.json");
+  paths.pfet_model = source_path("tests/cases/characterise/hand_pfet.json");
+  paths.libraries = source_path("build/tests/liberty/lib");
+  return paths;
+}
+
+const characterise::Index kSmallIndex{{0.01, 0.2}, {0.001, 0.02}};
+
+// Library of every cell at the nominal corner, in a folder of the test's own, since tests may run at once
+std::string nominal_library(const std::string& folder) {
+  FlowPaths paths = test_paths("exclusions_empty.toml");
+  paths.libraries = source_path("build/tests/liberty/" + folder);
+  LibraryFlow flow(paths, 3);
+  return flow.write(flow.corner("nominal"), kSmallIndex);
+}
+
+}  // namespace
+
+TEST(Liberty, HeaderAndCells) {
+  step("characterise three cells on a 2 x 2 index");
+  const std::string text = read_text(nominal_library("header"));
+  for (const char* part :
+       {"library (luprox_nominal)", "nom_voltage : 1.8;", "nom_temperature : 25;", "operating_conditions (luprox_nominal)",
+        "input_threshold_pct_rise : 50;", "output_threshold_pct_fall : 50;", "slew_lower_threshold_pct_rise : 20;",
+        "slew_upper_threshold_pct_fall : 80;", "slew_derate_from_library : 1.0;", "time_unit : \"1ns\";",
+        "capacitive_load_unit (1, pf);", "cell (luprox_inv_1)", "cell (luprox_nand2_1)", "cell (luprox_nor2_1)",
+        "function : \"!(A & B)\";", "timing_sense : negative_unate;", "pg_type : primary_power;", "when : \"!A&B\";",
+        "area : 2;", "max_capacitance : 0.02;"}) {
+    step(fmt::format("has {}", part));
+    EXPECT_NE(text.find(part), std::string::npos) << part;
+  }
+  step("one lu_table_template");
+  std::size_t count = 0;
+  for (std::size_t at = text.find("lu_table_template"); at != std::string::npos; at = text.find("lu_table_template", at + 1))
+    ++count;
+  EXPECT_EQ(count, 1u);
+}
+
+TEST(Liberty, OpenStaReadsWithoutWarning) {
+  const std::string library = nominal_library("opensta");
+  const std::string script = source_path("build/tests/liberty/opensta/read.tcl");
+  std::ofstream(script) << fmt::format("read_liberty {}\nputs \"CELLS [llength [get_lib_cells */*]]\"\n", library);
+  step("sta -no_init -exit read.tcl");
+  const auto [status, output] = run(fmt::format("sta -no_init -no_splash -exit {}", script));
+  step(fmt::format("exit {}, output: {}", status, output));
+  EXPECT_EQ(status, 0);
+  EXPECT_NE(output.find("CELLS 3"), std::string::npos);
+  EXPECT_FALSE(std::regex_search(output, std::regex("(^|\\n)\\[?(warning|error)", std::regex::icase))) << output;
+}
+
+TEST(Liberty, YosysReadsWithoutWarning) {
+  const std::string library = nominal_library("yosys");
+  step("yosys read_liberty -lib");
+  const auto [status, output] = run(fmt::format("yosys -q -p 'read_liberty -lib {}'", library));
+  step(fmt::format("exit {}, output: {}", status, output));
+  EXPECT_EQ(status, 0);
+  EXPECT_FALSE(std::regex_search(output, std::regex("warning|error", std::regex::icase))) << output;
+}
+
+TEST(Liberty, ToolReportsAWarningOnABrokenLibrary) {
+  // The reading checks above must see a complaint when there is one
+  std::string text = read_text(nominal_library("broken"));
+  text.replace(text.find("timing_sense : negative_unate;"), 30, "timing_sense : sideways_unate;");
+  const std::string broken = source_path("build/tests/liberty/broken/broken.lib");
+  std::ofstream(broken) << text;
+  const std::string script = source_path("build/tests/liberty/broken/read.tcl");
+  std::ofstream(script) << fmt::format("read_liberty {}\n", broken);
+  step("sta on a library with a bad timing_sense");
+  const auto [status, output] = run(fmt::format("sta -no_init -no_splash -exit {}", script));
+  step(output);
+  EXPECT_TRUE(std::regex_search(output, std::regex("(^|\\n)\\[?(warning|error)", std::regex::icase)));
+}
+
+TEST(Liberty, ExcludedCellIsLeftOut) {
+  step("nor2 excluded at nominal");
+  FlowPaths paths = test_paths("exclusions_one.toml");
+  paths.libraries = source_path("build/tests/liberty/excluded");
+  LibraryFlow flow(paths, 3);
+  const std::string path = flow.write(flow.corner("nominal"), kSmallIndex);
+  const std::string text = read_text(path);
+  EXPECT_EQ(text.find("luprox_nor2_1"), std::string::npos);
+  EXPECT_NE(text.find("cell (luprox_nand2_1)"), std::string::npos);
+  step("the same exclusion leaves kit_point whole");
+  const auto exclusions = read_exclusions(source_path("tests/cases/liberty/exclusions_one.toml"));
+  EXPECT_NE(find_exclusion(exclusions, "luprox_nor2_1", "nominal"), nullptr);
+  EXPECT_EQ(find_exclusion(exclusions, "luprox_nor2_1", "kit_point"), nullptr);
+  EXPECT_EQ(find_exclusion(exclusions, "luprox_inv_1", "nominal"), nullptr);
+}
+
+TEST(Liberty, BadExclusionsFail) {
+  for (const char* name : {"exclusions_no_reason.toml", "exclusions_unknown_key.toml", "exclusions_absent.toml"}) {
+    step(fmt::format("{} fails", name));
+    EXPECT_THROW(read_exclusions(source_path(std::string("tests/cases/liberty/") + name)), std::runtime_error);
+  }
+  step("exclusion of an unknown cell fails");
+  EXPECT_THROW(LibraryFlow(test_paths("exclusions_unknown_cell.toml"), 1), std::runtime_error);
+  step("missing model file fails");
+  FlowPaths paths = test_paths("exclusions_empty.toml");
+  paths.pfet_model = source_path("tests/cases/characterise/absent_pfet.json");
+  EXPECT_THROW(LibraryFlow(paths, 1), std::runtime_error);
+  step("the committed exclusions file reads");
+  EXPECT_NO_THROW(read_exclusions(source_path("config/exclusions.toml")));
+}
+
+TEST(Specify, DelaysInNanoseconds) {
+  step("nand2 written in ps");
+  const auto delays = specify_delays(source_path("tests/cases/liberty/verilog/luprox_nand2_1.v"), "luprox_nand2_1");
+  const std::vector<double> expected{0.05, 0.05};
+  EXPECT_EQ(delays.at({"B", "Y"}), expected);
+  for (const char* name : {"garbled", "no_timescale", "no_specify"}) {
+    step(fmt::format("{} fails", name));
+    EXPECT_THROW(specify_delays(source_path(fmt::format("tests/cases/liberty/verilog/{}.v", name)), "luprox_inv_1"),
+                 std::runtime_error);
+  }
+  step("missing file fails");
+  EXPECT_THROW(specify_delays(source_path("tests/cases/liberty/verilog/absent.v"), "luprox_inv_1"), std::runtime_error);
+}
+
+TEST(Specify, RangeJustPastFails) {
+  characterise::CellResult cell;
+  cell.name = "luprox_inv_1";
+  cell.output = "Y";
+  characterise::ArcResult arc;
+  arc.pin = "A";
+  arc.has_rise = arc.has_fall = true;
+  arc.cell_rise = characterise::make_table({0.01, 0.2}, {0.001, 0.02});
+  arc.cell_fall = arc.cell_rise;
+  arc.cell_rise.values = {0.0200, 0.0400, 0.0300, 0.0501};
+  arc.cell_fall.values = {0.0100, 0.0300, 0.0200, 0.0450};
+  cell.arcs.push_back(arc);
+  const std::string verilog = source_path("tests/cases/liberty/verilog/luprox_inv_1.v");
+  step("50 ps inside 10 to 50.1 ps passes");
+  EXPECT_NO_THROW(check_specify(cell, verilog, "test"));
+  step("largest entry lowered to 49.9 ps fails");
+  cell.arcs[0].cell_rise.values[3] = 0.0499;
+  EXPECT_THROW(check_specify(cell, verilog, "test"), std::runtime_error);
+  step("smallest entry raised to 50.1 ps fails, in the other table");
+  cell.arcs[0].cell_rise.values[3] = 0.0501;
+  cell.arcs[0].cell_fall.values = {0.0501, 0.0600, 0.0700, 0.0800};
+  cell.arcs[0].cell_rise.values = {0.0501, 0.0600, 0.0700, 0.0800};
+  EXPECT_THROW(check_specify(cell, verilog, "test"), std::runtime_error);
+  step("arc without a specify path fails");
+  cell.arcs[0].cell_fall.values = {0.0100, 0.0300, 0.0200, 0.0450};
+  cell.arcs[0].cell_rise.values = {0.0200, 0.0400, 0.0300, 0.0501};
+  cell.arcs.push_back(cell.arcs[0]);
+  cell.arcs[1].pin = "B";
+  EXPECT_THROW(check_specify(cell, verilog, "test"), std::runtime_error);
+}
+
+TEST(Specify, CommittedModelsHaveEveryPath) {
+  for (const char* name : {"luprox_inv_1", "luprox_nand2_1", "luprox_nor2_1"}) {
+    step(name);
+    const auto delays = specify_delays(source_path(fmt::format("cells/verilog/{}.v", name)), name);
+    EXPECT_TRUE(delays.count({"A", "Y"}));
+  }
+}
+
+TEST(Point, ParsedFromText) {
+  step("l=0.165,dvtn=0.04,dvtp=0.02,temp=85");
+  const Point point = parse_point("l=0.165,dvtn=0.04,dvtp=0.02,temp=85");
+  EXPECT_DOUBLE_EQ(point.l_um, 0.165);
+  EXPECT_DOUBLE_EQ(point.temp, 85.0);
+  EXPECT_EQ(library_name(point), "luprox_l165_n040_p020_t085");
+  Point corner = point;
+  corner.name = "nominal";
+  EXPECT_EQ(library_name(corner), "luprox_nominal");
+  for (const char* text : {"l=0.165,dvtn=0.04,dvtp=0.02", "l=0.165,dvtn=0.04,dvtp=0.02,temp=85,vdd=1.8",
+                           "l=0.165,dvtn=0.04x,dvtp=0.02,temp=85", "l=0.165,l=0.17,dvtn=0,dvtp=0,temp=85", ""}) {
+    step(fmt::format("'{}' fails", text));
+    EXPECT_THROW(parse_point(text), std::runtime_error);
+  }
+}
