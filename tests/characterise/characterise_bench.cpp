@@ -14,15 +14,15 @@
 using namespace luprox;
 
 // Usage: characterise_bench [WORKERS]. Runs the dense grid at the nominal corner with the fitted
-// models of build/model when they exist, else with the hand-set test models.
+// models of build/model when they exist, else with the committed fitted models.
 int main(int argc, char** argv) {
   try {
     const std::string root = LUPROX_SOURCE_DIR;
     const int workers = argc > 1 ? std::atoi(argv[1]) : 2;
     std::string nfet = root + "/build/model/nfet_01v8.json", pfet = root + "/build/model/pfet_01v8.json";
     if (!std::filesystem::exists(nfet) || !std::filesystem::exists(pfet)) {
-      nfet = root + "/tests/cases/characterise/hand_nfet.json";
-      pfet = root + "/tests/cases/characterise/hand_pfet.json";
+      nfet = root + "/tests/cases/models/nfet_01v8.json";
+      pfet = root + "/tests/cases/models/pfet_01v8.json";
     }
     fmt::print("models: {}, {}\n", nfet, pfet);
 

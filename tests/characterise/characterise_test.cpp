@@ -24,11 +24,11 @@ void step(const std::string& text) {
 
 std::string source_path(const std::string& relative) { return std::string(LUPROX_SOURCE_DIR) + "/" + relative; }
 
-// Hand-set models of tests/cases/characterise, not fitted ones
-characterise::Setup hand_setup(const Point& point, int workers = 1) {
+// Fitted models committed by luprox fit
+characterise::Setup fitted_setup(const Point& point, int workers = 1) {
   const ProcessSpace space = load_process_space(source_path("config/process.toml"));
-  const auto nfet = model::load_process_model(source_path("tests/cases/characterise/hand_nfet.json"));
-  const auto pfet = model::load_process_model(source_path("tests/cases/characterise/hand_pfet.json"));
+  const auto nfet = model::load_process_model(source_path("tests/cases/models/nfet_01v8.json"));
+  const auto pfet = model::load_process_model(source_path("tests/cases/models/pfet_01v8.json"));
   characterise::Setup setup;
   setup.point = point;
   setup.label = "test point";
@@ -222,9 +222,9 @@ TEST(Characterise, InverterTablesAndWorkerCount) {
   Point point;
   const Index index{{0.01, 0.2}, {0.001, 0.02}};
   step("one worker");
-  const auto one = characterise_cells({cell("luprox_inv_1")}, hand_setup(point, 1), index);
+  const auto one = characterise_cells({cell("luprox_inv_1")}, fitted_setup(point, 1), index);
   step("three workers");
-  const auto three = characterise_cells({cell("luprox_inv_1")}, hand_setup(point, 3), index);
+  const auto three = characterise_cells({cell("luprox_inv_1")}, fitted_setup(point, 3), index);
   ASSERT_EQ(one.size(), 1u);
   const auto& arc = one[0].arcs.at(0);
   EXPECT_EQ(arc.sense, Sense::negative_unate);
@@ -247,7 +247,7 @@ TEST(Characterise, InverterTablesAndWorkerCount) {
 
 TEST(Characterise, PinCapacitanceIsChargeOverSwing) {
   Point point;
-  const characterise::Setup setup = hand_setup(point);
+  const characterise::Setup setup = fitted_setup(point);
   const auto results = characterise_cells({cell("luprox_inv_1")}, setup, Index{{0.01, 0.2}, {0.001, 0.02}});
   const double stated = results[0].inputs.at(0).rise_capacitance * 1e-12;
 
@@ -269,7 +269,7 @@ TEST(Characterise, PinCapacitanceIsChargeOverSwing) {
 
 TEST(Characterise, LimitNamesCellArcAndPoint) {
   Point point;
-  characterise::Setup setup = hand_setup(point);
+  characterise::Setup setup = fitted_setup(point);
   setup.limits.max_steps = 5;
   EdgeCase edge;
   edge.pin = "A";
@@ -291,7 +291,7 @@ TEST(Characterise, LimitNamesCellArcAndPoint) {
 
 TEST(Characterise, UnmodelledOrResizedDeviceFails) {
   Point point;
-  const characterise::Setup setup = hand_setup(point);
+  const characterise::Setup setup = fitted_setup(point);
   const Index index{{0.01, 0.2}, {0.001, 0.02}};
   for (const char* name : {"odd_device", "wide_device"}) {
     step(fmt::format("{} fails", name));
@@ -301,12 +301,12 @@ TEST(Characterise, UnmodelledOrResizedDeviceFails) {
   step("point outside the process space fails");
   Point outside;
   outside.l_um = 0.14;
-  EXPECT_THROW(hand_setup(outside), std::runtime_error);
+  EXPECT_THROW(fitted_setup(outside), std::runtime_error);
 }
 
 TEST(Characterise, ArcWithSeveralSideStatesKeepsSlowest) {
   Point point;
-  const characterise::Setup setup = hand_setup(point, 3);
+  const characterise::Setup setup = fitted_setup(point, 3);
   const auto oai = solver::read_cell_netlist(source_path("tests/cases/characterise/luprox_oai21_test.spice"));
   const Index index{{0.01, 0.2}, {0.001, 0.02}};
   const auto results = characterise_cells({oai}, setup, index);

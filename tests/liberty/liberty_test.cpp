@@ -43,7 +43,7 @@ std::pair<int, std::string> run(const std::string& command) {
   return {WIFEXITED(status) ? WEXITSTATUS(status) : -1, output};
 }
 
-// Paths of a flow on the hand-set test models, writing under build/tests/liberty
+// Paths of a flow on the committed fitted models, writing under build/tests/liberty
 FlowPaths test_paths(const std::string& exclusions) {
   FlowPaths paths;
   paths.process = source_path("config/process.toml");
@@ -51,8 +51,8 @@ FlowPaths test_paths(const std::string& exclusions) {
   paths.cells = source_path("cells");
   paths.verilog = source_path("tests/cases/liberty/verilog");
   paths.exclusions = source_path("tests/cases/liberty/" + exclusions);
-  paths.nfet_model = source_path("tests/cases/characterise/hand_nfet.json");
-  paths.pfet_model = source_path("tests/cases/characterise/hand_pfet.json");
+  paths.nfet_model = source_path("tests/cases/models/nfet_01v8.json");
+  paths.pfet_model = source_path("tests/cases/models/pfet_01v8.json");
   paths.libraries = source_path("build/tests/liberty/lib");
   return paths;
 }

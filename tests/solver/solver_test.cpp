@@ -47,15 +47,15 @@ double rc_delay(const Trace& trace, int out, double ramp) {
   return t50.value_or(0.0) - 0.5 * ramp;
 }
 
-// Hand-set models of tests/cases/characterise, not fitted ones
-model::ProcessModel hand_set_model(model::Kind kind) {
+// Fitted models committed by luprox fit
+model::ProcessModel fitted_model(model::Kind kind) {
   return model::load_process_model(
-      source_path(kind == model::Kind::nfet ? "tests/cases/characterise/hand_nfet.json"
-                                            : "tests/cases/characterise/hand_pfet.json"));
+      source_path(kind == model::Kind::nfet ? "tests/cases/models/nfet_01v8.json"
+                                            : "tests/cases/models/pfet_01v8.json"));
 }
 
 model::Geometry geometry(model::Kind kind, double l_um) {
-  model::Geometry g = hand_set_model(kind).geometry;
+  model::Geometry g = fitted_model(kind).geometry;
   g.l = l_um * 1e-6;
   return g;
 }
@@ -68,8 +68,8 @@ Circuit inverter(double load, double ramp) {
   const int y = circuit.node("y");
   circuit.add_source(vdd, kGround, {{0.0, 1.8}});
   circuit.add_source(a, kGround, {{0.0, 0.0}, {ramp, 1.8}});
-  const auto n = model::parameters_at(hand_set_model(model::Kind::nfet), 0.0, 0.0);
-  const auto p = model::parameters_at(hand_set_model(model::Kind::pfet), 0.0, 0.0);
+  const auto n = model::parameters_at(fitted_model(model::Kind::nfet), 0.0, 0.0);
+  const auto p = model::parameters_at(fitted_model(model::Kind::pfet), 0.0, 0.0);
   circuit.add_mos(model::Kind::nfet, n, geometry(model::Kind::nfet, 0.18), y, a, kGround, kGround);
   circuit.add_mos(model::Kind::pfet, p, geometry(model::Kind::pfet, 0.18), y, a, vdd, vdd);
   circuit.add_capacitor(y, kGround, load);
