@@ -1,6 +1,6 @@
 # Model fit
 
-This report was written by `luprox fit --device all --workers 3 --ablation` at commit 0068284. The whole fit took 1671 s.
+This report was written by `luprox fit --device all --workers 3 --ablation` at commit ce8df34. The whole fit took 1443 s.
 
 Each device's model follows equation 6 of "TCAD-based Process-Aware HSPICE Model Parameter Extraction" (section 2), and the indices were chosen by the greedy search of equations 13 to 15. The objective is equation 8: the sum over quantities of the mean squared relative error over training points and bias points, plus the bound penalty and the ridge.
 
@@ -12,11 +12,11 @@ Relative RMS error per quantity, in percent, over the points used. Values below 
 
 | quantity | training | unseen | used (training) | left out (training) | used (unseen) | left out (unseen) |
 |---|---|---|---|---|---|---|
-| id | 6.389 | 8.723 | 64804 | 92 | 17201 | 37 |
-| gm | 9.455 | 12.307 | 61758 | 3138 | 16249 | 989 |
-| gds | 10.249 | 13.700 | 64896 | 0 | 17238 | 0 |
-| cg | 3.652 | 3.856 | 4992 | 0 | 1326 | 0 |
-| cd | 6.147 | 6.340 | 3328 | 0 | 884 | 0 |
+| id | 5.642 | 8.186 | 64804 | 92 | 17201 | 37 |
+| gm | 8.582 | 11.617 | 61758 | 3138 | 16249 | 989 |
+| gds | 9.540 | 12.881 | 64896 | 0 | 17238 | 0 |
+| cg | 3.557 | 3.828 | 4992 | 0 | 1326 | 0 |
+| cd | 6.068 | 6.271 | 3328 | 0 | 884 | 0 |
 
 The training set holds 128 points and the unseen set 34.
 
@@ -24,35 +24,36 @@ Id at the switching level (Vgs 0.9 V, the Vds nearest 0.9 V, no body bias), rela
 
 | set | RMS | worst | points |
 |---|---|---|---|
-| training | 10.252 | 18.541 | 128 |
-| unseen | 9.988 | 18.894 | 34 |
+| training | 7.804 | 21.396 | 128 |
+| unseen | 10.232 | 20.729 | 34 |
 
 Relative RMS error (and mean error) by gate-voltage band on the training set, in percent:
 
 | quantity | Vgs below 0.3 V | Vgs 0.3 to 0.6 V | Vgs 0.6 to 0.9 V | Vgs from 0.9 V |
 |---|---|---|---|---|
-| id | 2.591 (+0.55) | 6.722 (-0.77) | 9.930 (-4.52) | 5.720 (+0.11) |
-| gm | 14.692 (+0.21) | 11.495 (-3.35) | 10.801 (-4.80) | 6.660 (+0.19) |
-| gds | 5.348 (+0.81) | 10.924 (-0.56) | 13.455 (-1.94) | 10.055 (-0.44) |
-| cg | 2.927 (+2.65) | 2.744 (+0.79) | 6.174 (-5.58) | 3.046 (+0.30) |
-| cd | 2.814 (-1.09) | none | none | 8.226 (+0.40) |
+| id | 2.657 (-0.08) | 5.705 (+0.03) | 8.248 (-3.29) | 5.320 (-0.25) |
+| gm | 13.819 (-1.30) | 8.961 (-1.07) | 9.254 (-3.83) | 6.709 (-0.23) |
+| gds | 4.519 (+0.21) | 9.593 (+0.90) | 11.930 (-1.15) | 9.810 (-0.45) |
+| cg | 2.020 (+1.85) | 2.541 (+0.41) | 5.689 (-4.89) | 3.353 (+0.59) |
+| cd | 2.772 (-0.67) | none | none | 8.122 (-0.20) |
 
 ### Chosen indices
 
-The nominal fit ended at an objective of 0.578724 (data 0.57872, penalty 3.78e-06, ridge 0).
+The nominal fit ended at an objective of 0.573665 (data 0.573662, penalty 2.66e-06, ridge 0).
 
 | step | parameter | deviation | screened | after refit | gain (%) | kept |
 |---|---|---|---|---|---|---|
-| 1 | vth0 | threshold | 0.485919 | 0.0749596 | 87.05 | yes |
-| 2 | etab | length | 0.0568505 | 0.044643 | 40.44 | yes |
-| 3 | mstar | length | 0.0401238 | 0.0344771 | 22.77 | yes |
-| 4 | phi | length | 0.033681 | 0.0318805 | 7.53 | yes |
-| 5 | kt1 | length | 0.0313576 | 0.0312348 | 2.03 | yes |
-| 6 | vsat | length | 0.0308223 | 0.0304165 | 2.62 | yes |
-| 7 | rsw | threshold | 0.0301443 | 0.0300544 | 1.19 | yes |
-| 8 | pclm | length | 0.029789 | 0.0293539 | 2.33 | yes |
-| 9 | nfactor | length | 0.0291879 | 0.0286438 | 2.42 | yes |
-| 10 | agidl | length | 0.0285122 | 0.0284965 | 0.51 | no |
+| 1 | vth0 | threshold | 0.481106 | 0.0736789 | 87.16 | yes |
+| 2 | etab | length | 0.0530017 | 0.0425823 | 42.21 | yes |
+| 3 | mstar | length | 0.0377164 | 0.0317332 | 25.48 | yes |
+| 4 | k2 | length | 0.0310363 | 0.02885 | 9.09 | yes |
+| 5 | kt1 | length | 0.0281456 | 0.0280053 | 2.93 | yes |
+| 6 | vsat | length | 0.0273881 | 0.0267283 | 4.56 | yes |
+| 7 | rsw | threshold | 0.0264582 | 0.0263704 | 1.34 | yes |
+| 8 | pclm | length | 0.0261189 | 0.0256332 | 2.80 | yes |
+| 9 | agidl | length | 0.0254142 | 0.0253516 | 1.10 | yes |
+| 10 | abulk | length | 0.0251898 | 0.0246025 | 2.95 | yes |
+| 11 | voffcv | length | 0.0244822 | 0.0244336 | 0.69 | no |
 
 A step is kept when it lowers the objective by at least 1%, and the search stops at the first that does not or after 16 indices.
 
@@ -62,59 +63,61 @@ Coefficients are per unit of normalised deviation, in the parameter's unit.
 
 | parameter | deviation | a1 | a2 | a3 | unit |
 |---|---|---|---|---|---|
-| vth0 | threshold | 0.0752555 | -3.59289e-05 | 0.00020399 | V |
-| etab | length | -0.0101599 | 0.000648486 | 0.000317108 | 1/V |
-| mstar | length | -0.0787615 | 0.0754407 | -0.0350231 | 1 |
-| phi | length | -0.0825591 | 0.0466187 | -0.0231793 | V |
-| kt1 | length | 0.0105956 | -0.00272448 | 0.00334281 | V |
-| vsat | length | 28483.8 | -534.137 | 139.291 | m/s |
-| rsw | threshold | 0.000181231 | -4.05076e-05 | 5.56446e-05 | ohm m |
-| pclm | length | -0.0189041 | 0.0156971 | -0.00585616 | 1 |
-| nfactor | length | 0.0032059 | 0.0152613 | -0.00354377 | 1 |
+| vth0 | threshold | 0.0751861 | -2.25441e-05 | 0.000215785 | V |
+| etab | length | -0.00920589 | -0.000285848 | 0.00042614 | 1/V |
+| mstar | length | -0.0871775 | 0.0858461 | -0.0391166 | 1 |
+| k2 | length | 0.00884739 | -0.00640295 | 0.0023615 | 1 |
+| kt1 | length | 0.0130882 | -0.00426083 | 0.00176411 | V |
+| vsat | length | 36630 | 1061.94 | 519.041 | m/s |
+| rsw | threshold | 0.000146527 | -3.34492e-05 | 3.89291e-05 | ohm m |
+| pclm | length | -0.0232562 | 0.0211179 | -0.00545149 | 1 |
+| agidl | length | 3.41183e-08 | -1.32865e-08 | -1.51926e-08 | A/(V m) |
+| abulk | length | 0.00974121 | 0.0493415 | -0.0182626 | 1 |
 
 ### Nominal values
 
 | parameter | value | unit |
 |---|---|---|
-| vth0 | 0.782141 | V |
-| gamma | 0.73184 | V^0.5 |
-| phi | 1.16363 | V |
-| eta0 | 0.0354675 | 1 |
-| nfactor | 1.15204 | 1 |
-| u0 | 0.0702499 | m^2/Vs |
-| theta | 0.863082 | 1/V |
-| vsat | 129544 | m/s |
-| pclm | 0.109242 | 1 |
-| dlen | 1.30464e-08 | m |
-| dwid | 2.00646e-07 | m |
-| rsw | 0.00102508 | ohm m |
-| kt1 | -0.0896046 | V |
-| ute | -0.815542 | 1 |
-| at | 16451.1 | m/s |
-| toxe | 3.42949e-09 | m |
-| cgo | 4.25066e-10 | F/m |
-| cj | 0.00112224 | F/m^2 |
-| cjsw | 1.36714e-10 | F/m |
-| mj | 0.334299 | 1 |
-| pb | 0.22048 | V |
-| gjmin | 1.00896e-12 | S |
-| voff | -0.068298 | V |
-| etab | 0.011628 | 1/V |
-| etad | 0.117702 | 1/V |
-| theta2 | 0.12703 | 1/V^2 |
-| voffcv | -0.0816612 | V |
-| noff | 3.95387 | 1 |
-| k2 | -0.143721 | 1 |
-| nds | 0.0183695 | 1/V |
-| kt2 | 0.00813411 | 1 |
-| js | 5.06117e-16 | A |
-| ej | 1.00546 | V |
-| agidl | -1.99414e-08 | A/(V m) |
-| bgidl | 2.56894 | V |
-| mstar | 0.46671 | 1 |
-| delta | 0.0142201 | V |
-| prwg | 9.52645 | 1/V |
-| thetab | 0.125061 | 1/V^2 |
+| vth0 | 0.76729 | V |
+| gamma | 0.727361 | V^0.5 |
+| phi | 1.02158 | V |
+| eta0 | 0.0339574 | 1 |
+| nfactor | 1.25795 | 1 |
+| u0 | 0.0596505 | m^2/Vs |
+| theta | 0.72469 | 1/V |
+| vsat | 135725 | m/s |
+| pclm | 0.121535 | 1 |
+| dlen | 1.47674e-08 | m |
+| dwid | 2.54648e-07 | m |
+| rsw | 0.000666795 | ohm m |
+| kt1 | -0.0929762 | V |
+| ute | -0.766295 | 1 |
+| at | 20259.3 | m/s |
+| toxe | 3.19558e-09 | m |
+| cgo | 4.74284e-10 | F/m |
+| cj | 0.00114183 | F/m^2 |
+| cjsw | 1.38678e-10 | F/m |
+| mj | 0.347435 | 1 |
+| pb | 0.242052 | V |
+| gjmin | 1.00788e-12 | S |
+| voff | -0.0726601 | V |
+| etab | 0.0126794 | 1/V |
+| etad | 0.119345 | 1/V |
+| theta2 | 0.142943 | 1/V^2 |
+| voffcv | -0.0813342 | V |
+| noff | 4.07458 | 1 |
+| k2 | -0.145439 | 1 |
+| nds | 0.0187398 | 1/V |
+| kt2 | 0.0118498 | 1 |
+| js | 5.96403e-16 | A |
+| ej | 0.98779 | V |
+| agidl | -1.01802e-08 | A/(V m) |
+| bgidl | 1.99984 | V |
+| mstar | 0.463372 | 1 |
+| delta | 0.0266154 | V |
+| prwg | 7.84321 | 1/V |
+| thetab | 0.0640792 | 1/V^2 |
+| abulk | 0.61701 | 1 |
 
 ### Parameters beyond the starting list
 
@@ -122,32 +125,33 @@ Each parameter below was added to the 22 of the starting list where the residual
 
 | parameter | role | objective with | without | Id | gm | gds | Cg | Cd |
 |---|---|---|---|---|---|---|---|---|
-| voff | subthreshold level against strong inversion | 0.079248 | 0.12114 | 13.26 / 17.11 | 17.47 / 22.40 | 16.15 / 19.02 | 3.72 / 3.80 | 6.06 / 6.37 |
-| etab | DIBL growth with reverse body bias | 0.079248 | 0.10064 | 13.26 / 14.76 | 17.47 / 19.42 | 16.15 / 19.00 | 3.72 / 3.55 | 6.06 / 6.15 |
-| etad | DIBL roll-off with drain voltage | 0.079248 | 0.082909 | 13.26 / 13.40 | 17.47 / 17.63 | 16.15 / 16.96 | 3.72 / 3.81 | 6.06 / 6.03 |
-| theta2 | quadratic mobility degradation | 0.079248 | 0.079825 | 13.26 / 13.18 | 17.47 / 17.47 | 16.15 / 16.36 | 3.72 / 3.91 | 6.06 / 6.02 |
-| voffcv | onset of the inversion charge | 0.079248 | 0.080933 | 13.26 / 13.24 | 17.47 / 17.48 | 16.15 / 16.14 | 3.72 / 6.76 | 6.06 / 4.71 |
-| noff | width of the charge onset | 0.079248 | 0.083306 | 13.26 / 13.35 | 17.47 / 17.56 | 16.15 / 16.24 | 3.72 / 5.78 | 6.06 / 7.03 |
-| k2 | linear body effect | 0.079248 | 0.10727 | 13.26 / 15.43 | 17.47 / 20.37 | 16.15 / 18.10 | 3.72 / 6.64 | 6.06 / 6.91 |
-| nds | subthreshold slope growth with drain voltage | 0.079248 | 0.079495 | 13.26 / 13.24 | 17.47 / 17.61 | 16.15 / 16.09 | 3.72 / 3.69 | 6.06 / 6.07 |
-| kt2 | body effect on the threshold temperature coefficient | 0.079248 | 0.11105 | 13.26 / 16.24 | 17.47 / 20.61 | 16.15 / 19.31 | 3.72 / 3.67 | 6.06 / 5.96 |
-| js | junction saturation current (with ej) | 0.079248 | 0.10798 | 13.26 / 21.31 | 17.47 / 17.58 | 16.15 / 16.31 | 3.72 / 3.71 | 6.06 / 6.06 |
-| agidl | gate-induced drain leakage (with bgidl) | 0.079248 | 0.08137 | 13.26 / 13.37 | 17.47 / 17.95 | 16.15 / 16.20 | 3.72 / 3.72 | 6.06 / 6.03 |
-| mstar | width of moderate inversion | 0.079248 | 0.080022 | 13.26 / 13.34 | 17.47 / 17.60 | 16.15 / 16.20 | 3.72 / 3.63 | 6.06 / 6.07 |
-| delta | sharpness of the saturation knee | 0.079248 | 0.079258 | 13.26 / 13.25 | 17.47 / 17.48 | 16.15 / 16.15 | 3.72 / 3.72 | 6.06 / 6.06 |
-| prwg | gate dependence of the series resistance | 0.079248 | 0.084643 | 13.26 / 14.00 | 17.47 / 18.02 | 16.15 / 16.45 | 3.72 / 4.00 | 6.06 / 6.23 |
-| thetab | body effect on mobility degradation | 0.079248 | 0.08086 | 13.26 / 13.50 | 17.47 / 17.62 | 16.15 / 16.29 | 3.72 / 3.65 | 6.06 / 6.09 |
+| voff | subthreshold level against strong inversion | 0.078457 | 0.12134 | 13.19 / 17.15 | 17.44 / 22.44 | 16.04 / 18.98 | 3.64 / 3.81 | 6.00 / 6.39 |
+| etab | DIBL growth with reverse body bias | 0.078457 | 0.10059 | 13.19 / 14.79 | 17.44 / 19.42 | 16.04 / 18.95 | 3.64 / 3.58 | 6.00 / 6.16 |
+| etad | DIBL roll-off with drain voltage | 0.078457 | 0.081878 | 13.19 / 13.33 | 17.44 / 17.60 | 16.04 / 16.79 | 3.64 / 3.70 | 6.00 / 5.96 |
+| theta2 | quadratic mobility degradation | 0.078457 | 0.079343 | 13.19 / 13.17 | 17.44 / 17.52 | 16.04 / 16.24 | 3.64 / 3.59 | 6.00 / 6.02 |
+| voffcv | onset of the inversion charge | 0.078457 | 0.080178 | 13.19 / 13.18 | 17.44 / 17.43 | 16.04 / 16.03 | 3.64 / 6.68 | 6.00 / 4.76 |
+| noff | width of the charge onset | 0.078457 | 0.082623 | 13.19 / 13.29 | 17.44 / 17.51 | 16.04 / 16.15 | 3.64 / 5.79 | 6.00 / 6.98 |
+| k2 | linear body effect | 0.078457 | 0.10235 | 13.19 / 15.01 | 17.44 / 19.67 | 16.04 / 17.87 | 3.64 / 6.37 | 6.00 / 7.16 |
+| nds |  | 0.078457 | 0.078846 | 13.19 / 13.18 | 17.44 / 17.61 | 16.04 / 15.99 | 3.64 / 3.59 | 6.00 / 6.02 |
+| kt2 | body effect on the threshold temperature coefficient | 0.078457 | 0.11006 | 13.19 / 16.12 | 17.44 / 20.50 | 16.04 / 19.22 | 3.64 / 3.93 | 6.00 / 5.97 |
+| js | junction saturation current (with ej) | 0.078457 | 0.10731 | 13.19 / 21.29 | 17.44 / 17.53 | 16.04 / 16.22 | 3.64 / 3.64 | 6.00 / 6.01 |
+| agidl | gate-induced drain leakage (with bgidl) | 0.078457 | 0.080933 | 13.19 / 13.31 | 17.44 / 17.98 | 16.04 / 16.12 | 3.64 / 3.66 | 6.00 / 5.98 |
+| mstar | width of moderate inversion | 0.078457 | 0.079284 | 13.19 / 13.29 | 17.44 / 17.57 | 16.04 / 16.08 | 3.64 / 3.55 | 6.00 / 6.01 |
+| delta |  | 0.078457 | 0.078554 | 13.19 / 13.18 | 17.44 / 17.44 | 16.04 / 16.07 | 3.64 / 3.64 | 6.00 / 6.01 |
+| prwg | gate dependence of the series resistance | 0.078457 | 0.083481 | 13.19 / 13.89 | 17.44 / 17.98 | 16.04 / 16.28 | 3.64 / 3.93 | 6.00 / 6.18 |
+| thetab | body effect on mobility degradation | 0.078457 | 0.079396 | 13.19 / 13.32 | 17.44 / 17.56 | 16.04 / 16.10 | 3.64 / 3.60 | 6.00 / 6.01 |
+| abulk | bulk-charge factor against the body effect | 0.078457 | 0.079248 | 13.19 / 13.26 | 17.44 / 17.47 | 16.04 / 16.15 | 3.64 / 3.72 | 6.00 / 6.06 |
 
 ### Time
 
 | stage | seconds |
 |---|---|
-| read data | 0.9 |
-| nominal fit | 106.2 |
-| screening | 31.4 |
-| refits | 521.6 |
+| read data | 0.7 |
+| nominal fit | 100.6 |
+| screening | 25.6 |
+| refits | 416.8 |
 | accuracy check | 1.1 |
-| ablation fits | 51.8 |
+| ablation fits | 61.1 |
 
 ## sky130_fd_pr__pfet_01v8
 
@@ -157,11 +161,11 @@ Relative RMS error per quantity, in percent, over the points used. Values below 
 
 | quantity | training | unseen | used (training) | left out (training) | used (unseen) | left out (unseen) |
 |---|---|---|---|---|---|---|
-| id | 10.503 | 13.489 | 64836 | 60 | 17212 | 26 |
-| gm | 18.575 | 45.112 | 62075 | 2821 | 16222 | 1016 |
-| gds | 15.269 | 19.100 | 64896 | 0 | 17238 | 0 |
-| cg | 4.723 | 4.998 | 4992 | 0 | 1326 | 0 |
-| cd | 9.002 | 9.394 | 3328 | 0 | 884 | 0 |
+| id | 10.040 | 12.513 | 64836 | 60 | 17212 | 26 |
+| gm | 17.824 | 43.018 | 62075 | 2821 | 16222 | 1016 |
+| gds | 14.904 | 18.889 | 64896 | 0 | 17238 | 0 |
+| cg | 4.404 | 4.838 | 4992 | 0 | 1326 | 0 |
+| cd | 9.164 | 9.453 | 3328 | 0 | 884 | 0 |
 
 The training set holds 128 points and the unseen set 34.
 
@@ -169,39 +173,40 @@ Id at the switching level (Vgs 0.9 V, the Vds nearest 0.9 V, no body bias), rela
 
 | set | RMS | worst | points |
 |---|---|---|---|
-| training | 7.884 | 18.786 | 128 |
-| unseen | 10.258 | 21.946 | 34 |
+| training | 7.883 | 21.652 | 128 |
+| unseen | 9.240 | 18.562 | 34 |
 
 Relative RMS error (and mean error) by gate-voltage band on the training set, in percent:
 
 | quantity | Vgs below 0.3 V | Vgs 0.3 to 0.6 V | Vgs 0.6 to 0.9 V | Vgs from 0.9 V |
 |---|---|---|---|---|
-| id | 10.047 (+1.69) | 13.948 (-5.57) | 14.931 (-5.57) | 7.533 (-0.61) |
-| gm | 35.465 (-7.25) | 22.643 (-10.62) | 15.443 (-5.72) | 11.659 (-0.36) |
-| gds | 19.820 (-2.47) | 16.689 (-4.23) | 18.209 (-2.46) | 12.100 (+0.20) |
-| cg | 3.962 (+2.43) | 5.424 (+0.10) | 7.704 (-6.54) | 3.402 (+0.87) |
-| cd | 4.691 (-1.26) | none | none | 11.835 (-0.71) |
+| id | 9.418 (+1.42) | 12.844 (-4.72) | 14.012 (-4.52) | 7.657 (-0.91) |
+| gm | 34.138 (-6.60) | 20.432 (-8.73) | 14.799 (-4.95) | 11.793 (-0.42) |
+| gds | 19.509 (-3.01) | 15.780 (-3.86) | 17.609 (-1.21) | 12.002 (+0.08) |
+| cg | 3.204 (+0.63) | 4.798 (-0.39) | 6.856 (-5.58) | 3.616 (+1.71) |
+| cd | 4.655 (-0.56) | none | none | 12.095 (-1.72) |
 
 ### Chosen indices
 
-The nominal fit ended at an objective of 0.932436 (data 0.9324, penalty 3.64e-05, ridge 0).
+The nominal fit ended at an objective of 0.92618 (data 0.926145, penalty 3.51e-05, ridge 0).
 
 | step | parameter | deviation | screened | after refit | gain (%) | kept |
 |---|---|---|---|---|---|---|
-| 1 | nfactor | length | 0.829377 | 0.677355 | 27.36 | yes |
-| 2 | vth0 | threshold | 0.544212 | 0.263893 | 61.04 | yes |
-| 3 | etab | length | 0.239697 | 0.184753 | 29.99 | yes |
-| 4 | agidl | length | 0.173411 | 0.162453 | 12.07 | yes |
-| 5 | etad | length | 0.156812 | 0.130365 | 19.75 | yes |
-| 6 | voffcv | length | 0.128054 | 0.123563 | 5.22 | yes |
-| 7 | bgidl | length | 0.121803 | 0.118683 | 3.95 | yes |
-| 8 | mstar | length | 0.11659 | 0.110468 | 6.92 | yes |
-| 9 | k2 | length | 0.108997 | 0.103229 | 6.55 | yes |
-| 10 | theta | length | 0.102102 | 0.100386 | 2.75 | yes |
-| 11 | toxe | length | 0.0995811 | 0.095178 | 5.19 | yes |
-| 12 | kt2 | length | 0.0945535 | 0.0941514 | 1.08 | yes |
-| 13 | eta0 | length | 0.0938587 | 0.079292 | 15.78 | yes |
-| 14 | kt1 | length | 0.0790904 | 0.0787297 | 0.71 | no |
+| 1 | nfactor | length | 0.824979 | 0.673215 | 27.31 | yes |
+| 2 | vth0 | threshold | 0.538439 | 0.438527 | 34.86 | yes |
+| 3 | etab | length | 0.415434 | 0.184645 | 57.89 | yes |
+| 4 | agidl | length | 0.17376 | 0.161837 | 12.35 | yes |
+| 5 | etad | length | 0.156132 | 0.123858 | 23.47 | yes |
+| 6 | mstar | length | 0.122129 | 0.116417 | 6.01 | yes |
+| 7 | bgidl | length | 0.114359 | 0.111017 | 4.64 | yes |
+| 8 | k2 | length | 0.109322 | 0.103086 | 7.14 | yes |
+| 9 | voffcv | length | 0.102184 | 0.101975 | 1.08 | yes |
+| 10 | theta | length | 0.100841 | 0.0989095 | 3.01 | yes |
+| 11 | toxe | length | 0.0980964 | 0.0936804 | 5.29 | yes |
+| 12 | kt2 | length | 0.092987 | 0.0925836 | 1.17 | yes |
+| 13 | eta0 | length | 0.0922894 | 0.0764974 | 17.37 | yes |
+| 14 | kt1 | length | 0.0763162 | 0.0744674 | 2.65 | yes |
+| 15 | agidl | threshold | 0.0743306 | 0.0740155 | 0.61 | no |
 
 A step is kept when it lowers the objective by at least 1%, and the search stops at the first that does not or after 16 indices.
 
@@ -211,63 +216,65 @@ Coefficients are per unit of normalised deviation, in the parameter's unit.
 
 | parameter | deviation | a1 | a2 | a3 | unit |
 |---|---|---|---|---|---|
-| nfactor | length | -0.179238 | 0.00059529 | 0.00697266 | 1 |
-| vth0 | threshold | 0.072256 | -0.00177894 | 0.0012344 | V |
-| etab | length | -0.000117311 | -0.00350568 | -0.000397492 | 1/V |
-| agidl | length | -0.011024 | 0.0408398 | -0.0323956 | A/(V m) |
-| etad | length | 0.0411781 | 0.255749 | 0.230668 | 1/V |
-| voffcv | length | 0.0314503 | -0.031096 | 0.0051375 | V |
-| bgidl | length | 1.13783 | 5.4634 | -1.21931 | V |
-| mstar | length | -0.054542 | -0.00446317 | 0.00884848 | 1 |
-| k2 | length | 0.0217316 | -0.00574409 | -0.00410733 | 1 |
-| theta | length | -0.705592 | 0.297166 | -0.223015 | 1/V |
-| toxe | length | 2.79471e-10 | 6.43785e-11 | 3.6033e-11 | m |
-| kt2 | length | -0.0155182 | -0.035148 | 0.0116184 | 1 |
-| eta0 | length | -0.0466425 | 0.0225504 | 0.0108214 | 1 |
+| nfactor | length | -0.175778 | 0.000970103 | -0.0106361 | 1 |
+| vth0 | threshold | 0.072394 | -0.00176043 | 0.00119415 | V |
+| etab | length | -0.00310755 | -0.00372884 | 0.00272476 | 1/V |
+| agidl | length | -0.0099356 | 0.0379619 | -0.0307404 | A/(V m) |
+| etad | length | -0.0753224 | 0.0391555 | 0.142035 | 1/V |
+| mstar | length | -0.0496096 | -0.005827 | 0.00394651 | 1 |
+| bgidl | length | 1.56855 | 5.27905 | -2.13109 | V |
+| k2 | length | 0.0176806 | -0.00594709 | -5.83093e-05 | 1 |
+| voffcv | length | 0.049632 | -0.0181833 | -0.0179144 | V |
+| theta | length | -0.57787 | 0.390902 | -0.321772 | 1/V |
+| toxe | length | 2.5352e-10 | 3.05884e-11 | 9.0754e-11 | m |
+| kt2 | length | -0.0189433 | -0.0220339 | 0.00642164 | 1 |
+| eta0 | length | -0.0601787 | 0.0162106 | 0.0202174 | 1 |
+| kt1 | length | 0.00774697 | -0.0178801 | 0.0031252 | V |
 
 ### Nominal values
 
 | parameter | value | unit |
 |---|---|---|
-| vth0 | 0.876337 | V |
-| gamma | 1.33542 | V^0.5 |
-| phi | 1.83378 | V |
-| eta0 | 0.0439696 | 1 |
-| nfactor | 1.09678 | 1 |
-| u0 | 0.00934525 | m^2/Vs |
-| theta | 3.09386 | 1/V |
-| vsat | 500003 | m/s |
-| pclm | 2.05461 | 1 |
-| dlen | 7.5848e-08 | m |
-| dwid | 2.9855e-07 | m |
+| vth0 | 0.90435 | V |
+| gamma | 1.45173 | V^0.5 |
+| phi | 1.88458 | V |
+| eta0 | 0.0549262 | 1 |
+| nfactor | 1.2007 | 1 |
+| u0 | 0.0134437 | m^2/Vs |
+| theta | 3.76613 | 1/V |
+| vsat | 57195.2 | m/s |
+| pclm | 0.157892 | 1 |
+| dlen | 7.66567e-08 | m |
+| dwid | 3e-07 | m |
 | rsw | 0.00300001 | ohm m |
-| kt1 | -0.408759 | V |
-| ute | -0.112387 | 1 |
-| at | -100000 | m/s |
-| toxe | 2.12029e-09 | m |
-| cgo | 2.2229e-10 | F/m |
-| cj | 0.000929717 | F/m^2 |
-| cjsw | 1.40564e-10 | F/m |
-| mj | 0.391785 | 1 |
-| pb | 0.209604 | V |
-| gjmin | 1.04028e-12 | S |
-| voff | -0.272227 | V |
-| etab | 0.00466807 | 1/V |
-| etad | 0.016058 | 1/V |
-| theta2 | -1.32539 | 1/V^2 |
-| voffcv | -0.058824 | V |
-| noff | 4.53879 | 1 |
-| k2 | -0.292392 | 1 |
-| nds | 0.00781439 | 1/V |
-| kt2 | 0.0655614 | 1 |
-| js | 4.99659e-16 | A |
-| ej | 1.02608 | V |
-| agidl | 0.00204681 | A/(V m) |
-| bgidl | 16.2334 | V |
-| mstar | 0.506499 | 1 |
-| delta | 0.00927832 | V |
-| prwg | 4.22498 | 1/V |
-| thetab | 0.126736 | 1/V^2 |
+| kt1 | -0.371997 | V |
+| ute | 0.0195689 | 1 |
+| at | 43041.1 | m/s |
+| toxe | 2.25096e-09 | m |
+| cgo | 2.18282e-10 | F/m |
+| cj | 0.000888602 | F/m^2 |
+| cjsw | 1.48428e-10 | F/m |
+| mj | 0.40227 | 1 |
+| pb | 0.22615 | V |
+| gjmin | 1.03889e-12 | S |
+| voff | -0.309238 | V |
+| etab | 0.0042782 | 1/V |
+| etad | 0.00871334 | 1/V |
+| theta2 | -1.9969 | 1/V^2 |
+| voffcv | -0.0956413 | V |
+| noff | 4.72558 | 1 |
+| k2 | -0.322559 | 1 |
+| nds | -0.00201135 | 1/V |
+| kt2 | 0.0652533 | 1 |
+| js | 5.2427e-16 | A |
+| ej | 1.02188 | V |
+| agidl | 0.00214772 | A/(V m) |
+| bgidl | 16.3029 | V |
+| mstar | 0.50662 | 1 |
+| delta | 0.00401489 | V |
+| prwg | 2.83421 | 1/V |
+| thetab | 0.0920492 | 1/V^2 |
+| abulk | 0.797047 | 1 |
 
 ### Parameters beyond the starting list
 
@@ -275,30 +282,31 @@ Each parameter below was added to the 22 of the starting list where the residual
 
 | parameter | role | objective with | without | Id | gm | gds | Cg | Cd |
 |---|---|---|---|---|---|---|---|---|
-| voff | subthreshold level against strong inversion | 0.20648 | 0.39626 | 21.00 / 31.57 | 27.38 / 40.35 | 27.07 / 34.34 | 7.79 / 8.41 | 8.99 / 9.35 |
-| etab | DIBL growth with reverse body bias | 0.20648 | 0.20953 | 21.00 / 21.23 | 27.38 / 27.38 | 27.07 / 27.42 | 7.79 / 7.75 | 8.99 / 9.10 |
-| etad | DIBL roll-off with drain voltage | 0.20648 | 0.20783 | 21.00 / 20.83 | 27.38 / 27.40 | 27.07 / 27.34 | 7.79 / 8.25 | 8.99 / 8.82 |
-| theta2 | quadratic mobility degradation | 0.20648 | 0.20647 | 21.00 / 21.01 | 27.38 / 27.38 | 27.07 / 27.05 | 7.79 / 7.81 | 8.99 / 8.99 |
-| voffcv | onset of the inversion charge | 0.20648 | 0.20656 | 21.00 / 21.04 | 27.38 / 27.38 | 27.07 / 27.08 | 7.79 / 7.06 | 8.99 / 9.48 |
-| noff | width of the charge onset | 0.20648 | 0.21338 | 21.00 / 21.28 | 27.38 / 27.44 | 27.07 / 27.30 | 7.79 / 8.21 | 8.99 / 10.76 |
-| k2 | linear body effect | 0.20648 | 0.23733 | 21.00 / 23.01 | 27.38 / 29.32 | 27.07 / 28.51 | 7.79 / 8.57 | 8.99 / 9.89 |
-| nds | subthreshold slope growth with drain voltage | 0.20648 | 0.20651 | 21.00 / 20.95 | 27.38 / 27.43 | 27.07 / 27.03 | 7.79 / 7.93 | 8.99 / 8.95 |
-| kt2 | body effect on the threshold temperature coefficient | 0.20648 | 0.23264 | 21.00 / 23.74 | 27.38 / 28.16 | 27.07 / 28.79 | 7.79 / 7.28 | 8.99 / 9.37 |
-| js | junction saturation current (with ej) | 0.20648 | 0.21604 | 21.00 / 23.07 | 27.38 / 27.38 | 27.07 / 27.12 | 7.79 / 7.93 | 8.99 / 8.96 |
-| agidl | gate-induced drain leakage (with bgidl) | 0.20648 | 0.20684 | 21.00 / 20.97 | 27.38 / 27.24 | 27.07 / 27.28 | 7.79 / 7.85 | 8.99 / 8.98 |
-| mstar | width of moderate inversion | 0.20648 | 0.20642 | 21.00 / 20.99 | 27.38 / 27.37 | 27.07 / 27.06 | 7.79 / 7.83 | 8.99 / 8.98 |
-| delta | sharpness of the saturation knee | 0.20648 | 0.20727 | 21.00 / 21.25 | 27.38 / 27.35 | 27.07 / 27.17 | 7.79 / 7.00 | 8.99 / 9.27 |
-| prwg | gate dependence of the series resistance | 0.20648 | 0.20648 | 21.00 / 21.00 | 27.38 / 27.38 | 27.07 / 27.06 | 7.79 / 7.80 | 8.99 / 9.00 |
-| thetab | body effect on mobility degradation | 0.20648 | 0.20732 | 21.00 / 21.06 | 27.38 / 27.56 | 27.07 / 26.99 | 7.79 / 7.75 | 8.99 / 9.01 |
+| voff | subthreshold level against strong inversion | 0.20622 | 0.38674 | 21.22 / 31.00 | 27.30 / 39.53 | 27.12 / 33.87 | 6.41 / 10.59 | 9.52 / 9.16 |
+| etab | DIBL growth with reverse body bias | 0.20622 | 0.20969 | 21.22 / 21.42 | 27.30 / 27.33 | 27.12 / 27.51 | 6.41 / 6.57 | 9.52 / 9.55 |
+| etad | DIBL roll-off with drain voltage | 0.20622 | 0.20773 | 21.22 / 20.85 | 27.30 / 27.40 | 27.12 / 27.34 | 6.41 / 8.10 | 9.52 / 8.87 |
+| theta2 | quadratic mobility degradation | 0.20622 | 0.2062 | 21.22 / 21.22 | 27.30 / 27.34 | 27.12 / 27.07 | 6.41 / 6.49 | 9.52 / 9.44 |
+| voffcv | onset of the inversion charge | 0.20622 | 0.20613 | 21.22 / 21.20 | 27.30 / 27.31 | 27.12 / 27.08 | 6.41 / 6.87 | 9.52 / 9.24 |
+| noff | width of the charge onset | 0.20622 | 0.21211 | 21.22 / 21.28 | 27.30 / 27.34 | 27.12 / 27.22 | 6.41 / 7.83 | 9.52 / 10.91 |
+| k2 | linear body effect | 0.20622 | 0.23104 | 21.22 / 22.41 | 27.30 / 28.83 | 27.12 / 28.20 | 6.41 / 9.11 | 9.52 / 9.93 |
+| nds |  | 0.20622 | 0.20696 | 21.22 / 21.20 | 27.30 / 27.50 | 27.12 / 27.04 | 6.41 / 6.69 | 9.52 / 9.37 |
+| kt2 | body effect on the threshold temperature coefficient | 0.20622 | 0.231 | 21.22 / 23.55 | 27.30 / 28.13 | 27.12 / 28.60 | 6.41 / 8.09 | 9.52 / 9.00 |
+| js | junction saturation current (with ej) | 0.20622 | 0.21586 | 21.22 / 23.33 | 27.30 / 27.32 | 27.12 / 27.14 | 6.41 / 6.50 | 9.52 / 9.44 |
+| agidl | gate-induced drain leakage (with bgidl) | 0.20622 | 0.20651 | 21.22 / 21.20 | 27.30 / 27.16 | 27.12 / 27.33 | 6.41 / 6.50 | 9.52 / 9.44 |
+| mstar | width of moderate inversion | 0.20622 | 0.2061 | 21.22 / 21.21 | 27.30 / 27.32 | 27.12 / 27.08 | 6.41 / 6.52 | 9.52 / 9.44 |
+| delta |  | 0.20622 | 0.20623 | 21.22 / 21.21 | 27.30 / 27.32 | 27.12 / 27.09 | 6.41 / 6.57 | 9.52 / 9.41 |
+| prwg | gate dependence of the series resistance | 0.20622 | 0.20629 | 21.22 / 21.02 | 27.30 / 27.37 | 27.12 / 27.06 | 6.41 / 7.58 | 9.52 / 9.07 |
+| thetab | body effect on mobility degradation | 0.20622 | 0.20639 | 21.22 / 21.22 | 27.30 / 27.41 | 27.12 / 27.05 | 6.41 / 6.46 | 9.52 / 9.45 |
+| abulk | bulk-charge factor against the body effect | 0.20622 | 0.20642 | 21.22 / 20.99 | 27.30 / 27.38 | 27.12 / 27.05 | 6.41 / 7.83 | 9.52 / 8.98 |
 
 ### Time
 
 | stage | seconds |
 |---|---|
-| read data | 0.5 |
-| nominal fit | 94.3 |
-| screening | 39.8 |
-| refits | 686.1 |
-| accuracy check | 0.8 |
-| ablation fits | 136.8 |
+| read data | 0.6 |
+| nominal fit | 79.3 |
+| screening | 35.7 |
+| refits | 593.7 |
+| accuracy check | 1.1 |
+| ablation fits | 126.3 |
 
