@@ -37,6 +37,7 @@ unit: build
 own-checks: liberty
 	bash sta/read_libraries.sh build/lib
 	python3 scripts/check_pending.py signoff/pending
+	python3 scripts/check_pinned_term.py tests/faults/length_cubic.patch build/model
 
 signoff: own-checks
 	signoff run signoff/luprox.toml

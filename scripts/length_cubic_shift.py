@@ -7,7 +7,7 @@ import subprocess
 import sys
 import tempfile
 
-CORNERS = ("kit_point", "slow_hot", "fast_cold", "skew_np", "skew_pn")
+LENGTH_END_CORNERS = ("kit_point", "slow_hot", "fast_cold", "skew_np", "skew_pn")
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 
@@ -36,16 +36,19 @@ def prepare(models):
     return work
 
 
-def write_corners(luprox, work):
-    for corner in CORNERS:
+def write_corners(luprox, work, corners):
+    for corner in corners:
         subprocess.run([luprox, "liberty", "--corner", corner], cwd=work, check=True, stdout=subprocess.DEVNULL)
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: length_cubic_shift.py LUPROX REPORT.md (run from the project root after make)", file=sys.stderr)
+    if len(argv) not in (3, 5):
+        print("usage: length_cubic_shift.py LUPROX REPORT.md [CORNER,... DEVICE:PARAMETER,...]\n"
+              "(run from the project root after make)", file=sys.stderr)
         return 2
     luprox, report = os.path.abspath(argv[1]), argv[2]
+    corners = argv[3].split(",") if len(argv) == 5 else LENGTH_END_CORNERS
+    only = set(argv[4].split(",")) if len(argv) == 5 and argv[4] != "all" else None
     models = {}
     for device in ("nfet_01v8", "pfet_01v8"):
         with open(f"build/model/{device}.json", encoding="utf-8") as handle:
@@ -53,19 +56,21 @@ def main(argv):
 
     print("length_cubic_shift: baseline libraries", flush=True)
     baseline = prepare(models)
-    write_corners(luprox, baseline)
+    write_corners(luprox, baseline, corners)
 
     rows = []
     for device, model in models.items():
         for position, term in enumerate(model["terms"]):
             if term["deviation"] != "length":
                 continue
+            if only is not None and f"{device}:{term['parameter']}" not in only:
+                continue
             print(f"length_cubic_shift: {device} {term['parameter']} without a3={term['a3']:.4g}", flush=True)
             changed = json.loads(json.dumps(models))
             changed[device]["terms"][position]["a3"] = 0.0
             work = prepare(changed)
-            write_corners(luprox, work)
-            for corner in CORNERS:
+            write_corners(luprox, work, corners)
+            for corner in corners:
                 name = f"build/lib/{corner}/luprox_{corner}.lib"
                 rows.append((device, term["parameter"], term["a3"], corner,
                              largest(os.path.join(baseline, name), os.path.join(work, name))))
@@ -74,8 +79,8 @@ def main(argv):
     with open(report, "w", encoding="utf-8") as handle:
         handle.write("# Shift of each cubic length term\n\n"
                      f"Written by `scripts/length_cubic_shift.py` from build/model and build/lib. Each row drops "
-                     "the cubic coefficient of one chosen length term, rewrites the library of each corner with "
-                     "l at a range end, and gives the table entry that moved most, as a share of the 5% or 2 ps "
+                     "the cubic coefficient of one chosen length term, rewrites the library of the corners "
+                     f"{', '.join(corners)}, and gives the table entry that moved most, as a share of the 5% or 2 ps "
                      "bound. Both libraries hold every cell, also those that `config/exclusions.toml` leaves "
                      "out of the committed flow.\n\n"
                      "| device | parameter | a3 | corner | largest shift |\n|---|---|---|---|---|\n")

@@ -5,7 +5,7 @@ import sys
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 GROUP = re.compile(r'(\w+)\s*\(\s*"?([^")]*)"?\s*\)\s*\{')
-VALUES = re.compile(r'values\s*\(((?:\s*"[^"]*"\s*,?\s*\\?\s*)+)\)\s*;')
+VALUES = re.compile(r'values\s*\(\s*\\?((?:\s*"[^"]*"\s*,?\s*\\?\s*)+)\)\s*;')
 RELATED = re.compile(r'related_pin\s*:\s*"?(\w+)"?\s*;')
 
 

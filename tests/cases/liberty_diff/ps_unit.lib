@@ -6,7 +6,9 @@ library (diff_case) {
       timing () {
         related_pin : "A";
         cell_rise (delay_template) {
-          values ("0.010, 0.100", "0.200, 1.000");
+          values ( \
+            "0.010, 0.100", \
+            "0.200, 1.000");
         }
         cell_fall (delay_template) {
           values ("0.010, 0.100", "0.200, 1.000");

@@ -1,6 +1,6 @@
 # Model fit
 
-This report was written by `luprox fit --device all --workers 3 --ablation` at commit ce8df34. The whole fit took 1443 s.
+This report was written by `luprox fit --device all --workers 3 --ablation` at commit aeb921f. The whole fit took 1485 s.
 
 Each device's model follows equation 6 of "TCAD-based Process-Aware HSPICE Model Parameter Extraction" (section 2), and the indices were chosen by the greedy search of equations 13 to 15. The objective is equation 8: the sum over quantities of the mean squared relative error over training points and bias points, plus the bound penalty and the ridge.
 
@@ -146,12 +146,12 @@ Each parameter below was added to the 22 of the starting list where the residual
 
 | stage | seconds |
 |---|---|
-| read data | 0.7 |
-| nominal fit | 100.6 |
-| screening | 25.6 |
-| refits | 416.8 |
-| accuracy check | 1.1 |
-| ablation fits | 61.1 |
+| read data | 0.8 |
+| nominal fit | 108.7 |
+| screening | 25.1 |
+| refits | 452.8 |
+| accuracy check | 1.2 |
+| ablation fits | 55.0 |
 
 ## sky130_fd_pr__pfet_01v8
 
@@ -303,10 +303,10 @@ Each parameter below was added to the 22 of the starting list where the residual
 
 | stage | seconds |
 |---|---|
-| read data | 0.6 |
-| nominal fit | 79.3 |
+| read data | 0.7 |
+| nominal fit | 75.0 |
 | screening | 35.7 |
-| refits | 593.7 |
-| accuracy check | 1.1 |
-| ablation fits | 126.3 |
+| refits | 595.6 |
+| accuracy check | 1.3 |
+| ablation fits | 133.0 |
 
