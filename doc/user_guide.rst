@@ -98,7 +98,13 @@ library as a whole, so that no netlist can map to a cell whose missing arc
 would hide a path. ``config/exclusions.toml`` lists each such cell with the
 corner and the measured error, and ``luprox liberty`` reads it. An entry with
 corner ``"*"`` applies at every point, including points that were never
-validated. Each exclusion also stands in ``signoff/pending``.
+validated. Each exclusion also stands in ``signoff/pending``. Where every cell
+of a point is left out, ``luprox liberty`` writes no library for it, and the
+corner's ``lib`` is dropped from ``signoff/luprox.limits.toml``.
+
+``scripts/exclusions_from_report.py`` writes ``config/exclusions.toml`` and the
+``luprox:`` rows of ``signoff/pending`` from the ``report.json`` of a signoff
+run on libraries that hold every cell.
 
 Sign-off
 --------

@@ -11,7 +11,7 @@ ERROR = re.compile(r"\(([-+][0-9.]+%), allowed [0-9.]+ ps\)")
 
 
 def misses(report):
-    """Failed arcs items, split into cell exclusions and pending rows."""
+    """Failed arcs items, split into cell exclusions and pending rows, and the corners left empty."""
     try:
         items = report["checks"]["arcs"]["items"]
     except (KeyError, TypeError):
@@ -19,17 +19,19 @@ def misses(report):
     if not items:
         raise ValueError("arcs check has no items")
     excluded = {}
-    pending = []
+    others = []
+    cells = {}
     for item in items:
         status = item.get("status")
         if status not in ("pass", "fail"):
             raise ValueError(f"item {item.get('name')!r} has status {status!r}")
-        if status == "pass":
-            continue
         match = ITEM.match(item.get("name", ""))
         if not match:
             raise ValueError(f"unparsed item name {item.get('name')!r}")
         cell, corner, kind = match["cell"], match["corner"], match["kind"]
+        cells.setdefault(corner, set()).add(cell)
+        if status == "pass":
+            continue
         text = item.get("text", "")
         if kind in GATED:
             error = ERROR.search(text)
@@ -41,12 +43,16 @@ def misses(report):
             if (cell, corner) not in excluded or size > excluded[(cell, corner)][0]:
                 excluded[(cell, corner)] = (size, reason)
         else:
-            pending.append((f"luprox:arcs:{item['name']}", f"{kind} misses ngspice: {text}"))
-    return excluded, pending
+            others.append((cell, corner, f"luprox:arcs:{item['name']}", f"{kind} misses ngspice: {text}"))
+
+    # A cell left out is not judged, so its other misses leave the list with it
+    pending = [(key, reason) for cell, corner, key, reason in others if (cell, corner) not in excluded]
+    empty = sorted(corner for corner, names in cells.items() if all((cell, corner) in excluded for cell in names))
+    return excluded, pending, empty
 
 
-def write_exclusions(path, excluded, source):
-    lines = [f"# Written by scripts/exclusions_from_report.py from {source}.",
+def write_exclusions(path, excluded, source, run):
+    lines = [f"# Written by scripts/exclusions_from_report.py from {source}" + (f", {run}." if run else "."),
              "# Each cell whose delay or slew misses ngspice at a corner is left out of that",
              "# corner's library whole; the reason gives its largest miss.", ""]
     for (cell, corner), (size, reason) in sorted(excluded.items()):
@@ -56,31 +62,40 @@ def write_exclusions(path, excluded, source):
         handle.write("\n".join(lines))
 
 
-def update_pending(path, excluded, pending):
+def update_pending(path, excluded, pending, empty):
     """Replace the luprox: rows of the pending list, keeping the project's own rows."""
     with open(path, encoding="utf-8") as handle:
         kept = [line for line in handle.read().splitlines() if line.strip() and not line.startswith("luprox:")]
-    rows = [f"luprox:liberty:{cell}/{corner}/present left out, {reason}"
-            for (cell, corner), (size, reason) in sorted(excluded.items())]
+    rows = []
+    for corner in empty:
+        sizes = ", ".join(f"{cell} {size:.1f}%" for (cell, where), (size, _) in sorted(excluded.items())
+                          if where == corner)
+        rows.append(f"luprox:liberty:{corner}/present every cell left out, so the corner has no library; "
+                    f"largest delay or slew miss against ngspice: {sizes} (config/exclusions.toml gives each)")
+    rows += [f"luprox:liberty:{cell}/{corner}/present left out, {reason}"
+             for (cell, corner), (size, reason) in sorted(excluded.items()) if corner not in empty]
     rows += [f"{key} {reason}" for key, reason in pending]
     with open(path, "w", encoding="utf-8") as handle:
         handle.write("\n".join(kept + rows) + "\n")
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: exclusions_from_report.py REPORT.json EXCLUSIONS.toml PENDING", file=sys.stderr)
+    if len(argv) not in (4, 5):
+        print("usage: exclusions_from_report.py REPORT.json EXCLUSIONS.toml PENDING [RUN]", file=sys.stderr)
         return 2
     try:
         with open(argv[1], encoding="utf-8") as handle:
             report = json.load(handle)
-        excluded, pending = misses(report)
-        write_exclusions(argv[2], excluded, argv[1])
-        update_pending(argv[3], excluded, pending)
+        excluded, pending, empty = misses(report)
+        write_exclusions(argv[2], excluded, argv[1], argv[4] if len(argv) == 5 else "")
+        update_pending(argv[3], excluded, pending, empty)
     except (OSError, ValueError) as error:
         print(f"exclusions_from_report: {error}", file=sys.stderr)
         return 1
     print(f"exclusions_from_report: {len(excluded)} cells left out, {len(pending)} other misses listed")
+    if empty:
+        print(f"exclusions_from_report: no cell is left at {', '.join(empty)}; drop the lib of these corners "
+              "from signoff/luprox.limits.toml")
     return 0
 
 

@@ -84,7 +84,6 @@ std::vector<solver::CellNetlist> LibraryFlow::cells_for(const std::string& libra
     }
     kept.push_back(cell);
   }
-  if (kept.empty()) throw std::runtime_error(fmt::format("{}: every cell is excluded", library));
   return kept;
 }
 
@@ -100,7 +99,8 @@ characterise::Index LibraryFlow::index(bool dense) {
   const Point nominal = corner("nominal");
   const auto start = std::chrono::steady_clock::now();
   const auto grid = characterise::dense_index(space_);
-  const auto results = characterise::characterise_cells(cells_for("nominal"), setup(nominal), grid);
+  // Choose the index from every cell, including those that a library leaves out
+  const auto results = characterise::characterise_cells(cells_, setup(nominal), grid);
   const auto selection = characterise::select_index(characterise::timing_tables(results));
   const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   characterise::save_index(path, selection,
@@ -120,8 +120,18 @@ std::string LibraryFlow::write(const Point& point, const characterise::Index& in
   library.index = index;
   const std::string folder_name = point.name.empty() ? point_label(point) : point.name;
 
+  // Write no library where every cell is left out, and remove an older one
+  const auto kept = cells_for(folder_name);
+  const std::string folder = paths_.libraries + "/" + folder_name;
+  const std::string path = folder + "/" + library.name + ".lib";
+  if (kept.empty()) {
+    fs::remove(path);
+    fmt::print("{}: every cell is left out, so no library is written\n", library.name);
+    return "";
+  }
+
   const auto start = std::chrono::steady_clock::now();
-  library.cells = characterise::characterise_cells(cells_for(folder_name), setup(point), index);
+  library.cells = characterise::characterise_cells(kept, setup(point), index);
   const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   int transients = 0;
   for (const auto& cell : library.cells) transients += cell.transients;
@@ -130,9 +140,7 @@ std::string LibraryFlow::write(const Point& point, const characterise::Index& in
   for (const auto& cell : library.cells)
     check_specify(cell, paths_.verilog + "/" + cell.name + ".v", library.name);
 
-  const std::string folder = paths_.libraries + "/" + folder_name;
   fs::create_directories(folder);
-  const std::string path = folder + "/" + library.name + ".lib";
   std::ofstream file(path);
   if (!file) throw std::runtime_error(fmt::format("cannot write {}", path));
   file << write_library(library);

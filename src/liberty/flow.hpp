@@ -32,7 +32,8 @@ class LibraryFlow {
   // Index of build/lib/index.json; characterised on the dense grid at the nominal corner when missing or asked
   characterise::Index index(bool dense);
 
-  // Characterises every cell not excluded at the point and writes its library; returns the path
+  // Characterises every cell not excluded at the point and writes its library; returns the path,
+  // or an empty string when every cell is left out and no library is written
   std::string write(const Point& point, const characterise::Index& index);
 
   // Cell results of the last write, for tests

@@ -140,6 +140,20 @@ TEST(Liberty, ExcludedCellIsLeftOut) {
   EXPECT_EQ(find_exclusion(exclusions, "luprox_inv_1", "nominal"), nullptr);
 }
 
+TEST(Liberty, EveryCellLeftOutWritesNoLibrary) {
+  step("every cell excluded at nominal, after a whole library was written there");
+  FlowPaths paths = test_paths("exclusions_empty.toml");
+  paths.libraries = source_path("build/tests/liberty/every_cell");
+  const std::string whole = LibraryFlow(paths, 3).write(LibraryFlow(paths, 1).corner("nominal"), kSmallIndex);
+  ASSERT_TRUE(std::filesystem::exists(whole));
+  paths.exclusions = source_path("tests/cases/liberty/exclusions_all.toml");
+  LibraryFlow flow(paths, 3);
+  EXPECT_EQ(flow.write(flow.corner("nominal"), kSmallIndex), "");
+  EXPECT_FALSE(std::filesystem::exists(whole));
+  step("kit_point keeps its cells");
+  EXPECT_NE(read_text(flow.write(flow.corner("kit_point"), kSmallIndex)).find("cell (luprox_nor2_1)"), std::string::npos);
+}
+
 TEST(Liberty, BadExclusionsFail) {
   for (const char* name : {"exclusions_no_reason.toml", "exclusions_unknown_key.toml", "exclusions_absent.toml"}) {
     step(fmt::format("{} fails", name));

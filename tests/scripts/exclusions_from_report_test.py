@@ -34,6 +34,13 @@ for report in ("forward.json", "backward.json"):
     checks.append((f"{report}: project rows kept, old luprox rows replaced",
                    pending.startswith("luprox-todo:mux2 ") and "an older run" not in pending))
 
+code, exclusions, pending = run("every_cell.json")
+checks.append(("every_cell.json: corner row replaces the cell rows",
+               code == 0 and "luprox:liberty:slow_hot/present every cell left out" in pending
+               and "luprox_inv_1/slow_hot/present" not in pending))
+checks.append(("every_cell.json: leakage of a cell left out is not listed", "leakage" not in pending))
+checks.append(("every_cell.json: nominal keeps its cell", "luprox:liberty:nominal/present" not in pending))
+
 for report in ("garbled_name.json", "no_error.json", "odd_status.json", "no_arcs.json", "no_such.json"):
     checks.append((f"{report}: fails", run(report)[0] == 1))
 

@@ -1,0 +1,15 @@
+# Every cell left out of the nominal library, for the empty-library test
+[[exclusion]]
+cell = "luprox_inv_1"
+corner = "nominal"
+reason = "test entry, no measurement behind it"
+
+[[exclusion]]
+cell = "luprox_nand2_1"
+corner = "nominal"
+reason = "test entry, no measurement behind it"
+
+[[exclusion]]
+cell = "luprox_nor2_1"
+corner = "nominal"
+reason = "test entry, no measurement behind it"
