@@ -33,6 +33,7 @@ liberty: fit netlists
 # Tests and checks
 unit: build
 	cd $(BUILD) && ctest --output-on-failure -j2
+	$(BUILD)/model_eval_bench
 
 own-checks: liberty
 	bash sta/read_libraries.sh build/lib

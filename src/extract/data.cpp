@@ -23,15 +23,6 @@ namespace {
 
 const char* const kDataHeader = "quantity,vgs,vds,vbs,value";
 
-double parse_number(const std::string& field, const std::string& where) {
-  if (field.empty()) throw std::runtime_error(where + ": empty field");
-  errno = 0;
-  char* end = nullptr;
-  double value = std::strtod(field.c_str(), &end);
-  if (errno != 0 || end != field.c_str() + field.size() || !std::isfinite(value))
-    throw std::runtime_error(fmt::format("{}: cannot read '{}' as a number", where, field));
-  return value;
-}
 
 std::vector<std::string> split(const std::string& line, char separator) {
   std::vector<std::string> fields;

@@ -66,6 +66,9 @@ std::vector<Point> unseen_points(const ProcessSpace& space);
 std::vector<Point> read_corners(const std::string& limits_toml, const ProcessSpace& space);
 Point find_corner(const std::string& limits_toml, const ProcessSpace& space, const std::string& name);
 
+// A whole CSV field as a finite number; throws with `where` on anything else
+double parse_number(const std::string& field, const std::string& where);
+
 // Point tables of luprox sample: header index,l_um,dvtn,dvtp,temp, full precision
 void write_points_csv(const std::string& path, const std::vector<Point>& points);
 std::vector<Point> read_points_csv(const std::string& path);

@@ -17,15 +17,6 @@ namespace {
 
 const char* const points_header = "index,l_um,dvtn,dvtp,temp";
 
-double parse_field(const std::string& field, const std::string& where) {
-  if (field.empty()) throw std::runtime_error(where + ": empty field");
-  errno = 0;
-  char* end = nullptr;
-  double value = std::strtod(field.c_str(), &end);
-  if (errno != 0 || end != field.c_str() + field.size() || !std::isfinite(value))
-    throw std::runtime_error(fmt::format("{}: cannot read '{}' as a number", where, field));
-  return value;
-}
 
 }  // namespace
 
@@ -48,6 +39,16 @@ void write_points_csv(const std::string& path, const std::vector<Point>& points)
   std::filesystem::rename(temporary, path);
 }
 
+double parse_number(const std::string& field, const std::string& where) {
+  if (field.empty()) throw std::runtime_error(where + ": empty field");
+  errno = 0;
+  char* end = nullptr;
+  double value = std::strtod(field.c_str(), &end);
+  if (errno != 0 || end != field.c_str() + field.size() || !std::isfinite(value))
+    throw std::runtime_error(fmt::format("{}: cannot read '{}' as a number", where, field));
+  return value;
+}
+
 std::vector<Point> read_points_csv(const std::string& path) {
   std::ifstream in(path);
   if (!in) throw std::runtime_error("cannot open " + path);
@@ -68,15 +69,15 @@ std::vector<Point> read_points_csv(const std::string& path) {
     if (!line.empty() && line.back() == ',') fields.emplace_back();
     if (fields.size() != 5) throw std::runtime_error(fmt::format("{}: expected 5 fields, found {}", where, fields.size()));
 
-    double index = parse_field(fields[0], where);
+    double index = parse_number(fields[0], where);
     if (index != static_cast<double>(points.size()))
       throw std::runtime_error(fmt::format("{}: index {} out of sequence", where, fields[0]));
 
     Point point;
-    point.l_um = parse_field(fields[1], where);
-    point.dvtn = parse_field(fields[2], where);
-    point.dvtp = parse_field(fields[3], where);
-    point.temp = parse_field(fields[4], where);
+    point.l_um = parse_number(fields[1], where);
+    point.dvtn = parse_number(fields[2], where);
+    point.dvtp = parse_number(fields[3], where);
+    point.temp = parse_number(fields[4], where);
     points.push_back(point);
   }
   if (points.empty()) throw std::runtime_error(path + ": no points");
