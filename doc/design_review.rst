@@ -161,10 +161,13 @@ Cases of the second review
        −1.6 mV and the delay at a 1.5 ns input into 0.5 fF from −20.3 ps to
        −23.1 ps, past the 2 ps floor.
      - serious
-     - The fit report gives the Id error at the switching level, and
-       ``FitFigure.NominalIdAtTheSwitchingLevelAgainstNgspice`` compares one
-       such value with ngspice.
-     - signoff's ``arcs`` check at the slow-input entries.
+     - The inverter's switching level is compared with ngspice at the six
+       corners, to 0.864 mV (the model's 1.2 ps at the slowest ramp of the
+       index), and the fit report gives the Id error at the switching level.
+       The objective has no weighted gate-voltage term yet. Each corner
+       misses by 1.3 to 5.4 mV and stands in ``signoff/pending``.
+     - ``SwitchingLevel.InverterAgainstNgspiceAtEachCorner``,
+       ``FitFigure.NominalIdAtTheSwitchingLevelAgainstNgspice``.
    * - C4
      - No stage read a validation result, so a row on the pending list changed
        nothing in the written library.
