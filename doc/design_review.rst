@@ -35,8 +35,10 @@ Findings of the architecture review
      - The patch names one index, and a test pins that the fit chooses it.
        The shift is measured over the whole grid at the length-end corners
        and reported. The model is not weakened to catch it.
-     - ``reports/length_cubic.md``; the ``length_cubic`` fault entry, and its
-       pending row while no check catches it.
+     - ``reports/length_cubic.md`` and ``check_pinned_term``. signoff's
+       ``faults`` check does not catch it (1.96 of the bound on inv_1 at
+       ``slow_hot``, not among the sampled entries), so the miss stands in
+       ``signoff/pending`` as ``luprox:faults:length_cubic``.
    * - R3
      - signoff's reference check finds no kit cell named ``luprox_*``, so the
        kit median is never measured.
