@@ -27,16 +27,7 @@ Point parse_point(const std::string& text) {
     if (key != "l" && key != "dvtn" && key != "dvtp" && key != "temp")
       throw std::runtime_error(fmt::format("point '{}': unknown key '{}'", text, key));
     if (values.count(key)) throw std::runtime_error(fmt::format("point '{}': '{}' given twice", text, key));
-    std::size_t used = 0;
-    double number = 0.0;
-    try {
-      number = std::stod(value, &used);
-    } catch (const std::exception&) {
-      used = 0;
-    }
-    if (used == 0 || used != value.size())
-      throw std::runtime_error(fmt::format("point '{}': '{}' is not a number", text, value));
-    values[key] = number;
+    values[key] = parse_number(value, fmt::format("point '{}'", text));
   }
   for (const char* key : {"l", "dvtn", "dvtp", "temp"})
     if (!values.count(key)) throw std::runtime_error(fmt::format("point '{}': '{}' missing", text, key));

@@ -86,11 +86,11 @@ TEST(ProcessPolynomial, OnePointByHand) {
 
   // vth0 = 0.65 + (0.02 * 0.5 - 0.004 * 0.25 + 0.001 * 0.125) + (0.01 * -0.4 + 0.002 * -0.064)
   const auto p = parameters_at(model, -0.4, 0.5);
-  const double vth_by_hand = 0.65 + (0.01 - 0.001 + 0.000125) + (-0.004 - 0.000128);
-  const double u0_by_hand = 0.03 + (0.0012 + 0.00008);
-  std::printf("vth0 %.9f by hand %.9f, u0 %.9f by hand %.9f\n", p[vth0], vth_by_hand, p[u0], u0_by_hand);
-  EXPECT_NEAR(p[vth0], vth_by_hand, 1e-15);
-  EXPECT_NEAR(p[u0], u0_by_hand, 1e-15);
+  const double vth_written_out = 0.65 + (0.01 - 0.001 + 0.000125) + (-0.004 - 0.000128);
+  const double u0_written_out = 0.03 + (0.0012 + 0.00008);
+  std::printf("vth0 %.9f written out %.9f, u0 %.9f written out %.9f\n", p[vth0], vth_written_out, p[u0], u0_written_out);
+  EXPECT_NEAR(p[vth0], vth_written_out, 1e-15);
+  EXPECT_NEAR(p[u0], u0_written_out, 1e-15);
   EXPECT_EQ(p[luprox::model::gamma], 0.5);
 }
 
