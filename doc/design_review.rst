@@ -179,3 +179,114 @@ Cases of the second review
        whole libraries. An entry for corner ``"*"`` holds at every point.
      - ``Liberty.ExcludedCellIsLeftOut``, ``Liberty.BadExclusionsFail`` and
        the generator's own test.
+
+Findings of the review of the BSIM4 change
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R16
+     - About 110 candidates a step, 60-wide Jacobian rows, the inner
+       diffusion nodes and the extraction stages put the BSIM4 fit near
+       11,750 core-s at the first fit's cost per evaluation, 8 times its
+       12-minute row on two cores.
+     - serious
+     - Step 2 scores each candidate by a 3 × 3 solve on the residuals and
+       Jacobian in memory and fits only the best few. The fit row is sized
+       from a benchmark of one full Jacobian per device.
+     - ``bsim4_bench`` prints one evaluation in double and with the
+       derivatives the fit uses in ``make check``. The full Jacobian
+       benchmark and the fit's stage times come with the BSIM4 fit, which is
+       not built (pending row ``luprox-todo:bsim4_fit``).
+   * - R17
+     - At a 2 ps maximum step and ``reltol=1e-4``, ngspice takes 49 ms an
+       inverter transient and 117 ms a mux transient, so the validation row
+       was sized on the wrong cost.
+     - serious
+     - The row is sized from per-cell benchmarks at the deck's settings, and
+       the maximum step comes from a step-halving study.
+     - Not built. Pending row ``luprox-todo:unseen_points``.
+   * - R18
+     - A card used in place of the kit without ``.option scale=1.0u`` reads
+       ``l=0.15`` as 0.15 m, and a card without ``tnom`` runs at 27 °C.
+     - serious
+     - The card sets the scale option and states ``tnom``, ``binunit`` and
+       every free parameter. The reader refuses a card that lacks any of
+       them.
+     - ``CardInNgspice.CppOnTheCardReadBackMatchesNgspice`` runs the C++
+       against ngspice through a written card
+       file with cell-style instance lines; the card reader's tests refuse a
+       missing line, a garbled value and an unknown name.
+   * - R19
+     - At 0.18 µm the slope of the pfet's current in length changes by 40%
+       (25 °C) to 56% (−40 °C), so a cubic in length leaves the pfet's
+       on-current 0.6% to 0.9% off there.
+     - minor
+     - The kink is booked in the model's share of the budget, and the
+       playback against the kit checks the pfet arcs at 0.18 µm.
+     - Not built. Pending row ``luprox-todo:playback``.
+   * - R20
+     - ``ckappas``, ``bgidl`` and ``rsh`` have no derivative at their
+       defaults, and ``rsh`` at 0 would leave the solver's inner nodes behind
+       a conductance of 1/0.
+     - minor
+     - They stay off the free list until a residual asks for them, ``rsh``
+       starts from the linear-region data, and the solver treats a zero outer
+       resistance as a short.
+     - ``Bsim4Solver.ZeroOuterResistanceIsAShort`` and
+       ``Bsim4Solver.ShortIsTheLimitOfASmallResistance``. The fit report's
+       list of parameters comes with the BSIM4 fit
+       (``luprox-todo:bsim4_fit``).
+
+Repairs found by using the landed flow
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - F1
+     - A library written with ``--point`` held every cell, and the coordinates
+       of a corner got round that corner's exclusions.
+     - serious
+     - A point that equals a corner takes its exclusions, and any other point
+       leaves out every cell that misses at any corner.
+     - ``Exclusions.PointEqualToACornerTakesItsEntries``,
+       ``Exclusions.NeverValidatedPointLosesEveryCellThatMisses``.
+   * - F2
+     - ``make`` rewrote the committed ``reports/fit.md`` without its ablation
+       section, so the main job left the tree dirty.
+     - minor
+     - The main job writes its reports under ``build/reports/``, and only
+       ``make reports`` rewrites the committed ones.
+     - ``git status`` after ``WORKERS=4 make`` on a clean copy.
+   * - F3
+     - ``fall_power`` was negative at most entries, because the input's own
+       charge returns to VPWR through the pfet's gate-to-source and
+       gate-to-body capacitance (−1.42 fC of −1.19 fC net at a 50 ps input
+       into 0.5 fF on the inverter at nominal, ``supply_charge_bench``).
+     - serious
+     - The input pin's own share is booked as the pin's ``internal_power``,
+       and each arc holds the rest, so the two add up to the edge's supply
+       energy less leakage and load.
+     - ``Energy.InverterEdgeAgainstItsCurrents``, which integrates the
+       simulated supply and input currents itself.
+   * - F4
+     - ``luprox netlist`` took only corners, so a point library could not be
+       checked against ngspice by hand.
+     - minor
+     - ``luprox netlist --point`` writes the netlists under the library's
+       label.
+     - ``Netlist.PointNetlistsSitInTheLibraryFolderAndReadBack``.

@@ -34,14 +34,18 @@ Running the flow
 ----------------
 
 ``make`` runs every stage for the six signoff corners. Each stage reads the
-files of the stage before it under ``build/``, so you can run one alone.
+files of the stage before it under ``build/``, so you can run one alone. The
+binary is ``build/cmake/luprox``, and you run it from the repository root.
+Everything that ``make`` writes lies below ``build/``. The committed fit report
+``reports/fit.md`` is rewritten only by ``make reports``, which refits with the
+ablation study.
 
 ==========  ============================================  ===========================================
 stage       command                                       output
 ==========  ============================================  ===========================================
 sample      ``luprox sample``                             ``build/points/training.csv``, ``unseen.csv``
 sweep       ``luprox sweep``                              ``build/data/DEVICE/POINT.csv``
-fit         ``luprox fit``                                ``build/model/DEVICE.json``, ``reports/fit.md``
+fit         ``luprox fit``                                ``build/model/DEVICE.json``, ``build/reports/fit.md``
 netlist     ``luprox netlist --all``                      ``build/netlists/CORNER/CELL.sp``
 liberty     ``luprox liberty --all-corners``              ``build/lib/CORNER/luprox_CORNER.lib``
 ==========  ============================================  ===========================================
@@ -54,10 +58,18 @@ For any other point, give its coordinates:
 
 This writes ``build/lib/l165_n040_p020_t085/luprox_l165_n040_p020_t085.lib``.
 The library of a signoff corner is named after the corner
-(``luprox_nominal``).
+(``luprox_nominal``). To check such a library against ngspice by hand, write
+the cell netlists of the same point:
+
+.. code-block:: sh
+
+   build/cmake/luprox netlist --point l=0.165,dvtn=0.04,dvtp=0.02,temp=85
+
+They go to ``build/netlists/l165_n040_p020_t085/``, under the same label as the
+library, and carry the threshold lines that must follow the model includes.
 
 ngspice runs in a pool of workers, one per core unless you give
-``--workers``. Each run is one ``ngspice -b`` process in the worker's own
+``--workers`` (``make WORKERS=N`` passes it to every stage). Each run is one ``ngspice -b`` process in the worker's own
 folder under ``build/runs/``, and its result is cached under ``build/cache/``
 by a SHA-256 key over the deck, ``.spiceinit``, the ngspice version and every
 file the deck reads. A run that fails or warns of a failed operating point
@@ -90,6 +102,26 @@ Every nfet is 0.65 µm wide and every pfet 1.00 µm, at the point's length.
 The area in the library is 0.5 µm² per transistor, an estimate, because the
 cells have no layout.
 
+Power
+-----
+
+Each edge's energy is the supply energy less leakage, and less the load's CV²
+where the supply charges the load. It is booked in two parts, which add up to
+it exactly.
+
+* The input pin's ``internal_power`` holds the pin's own share, against the
+  input transition. That share is the supply voltage times the charge that the
+  pin's own voltage change moves through the cell's capacitance into the supply
+  net, summed along the transient with the capacitance matrix of each accepted
+  point, and averaged over the loads and side states. The supply net is
+  ``VPWR`` and every other node within 1% of the supply at the start and at the
+  end of the edge, other than the inputs.
+* Each arc's ``internal_power`` holds the rest of the edge's energy.
+
+As the pin rises, the charge that its capacitance held against the supply
+returns to it, so the pin's ``rise_power`` is negative and about as large as
+its ``fall_power``.
+
 Leaving out what misses
 -----------------------
 
@@ -97,14 +129,68 @@ A cell whose model misses its bound at a point is left out of that point's
 library as a whole, so that no netlist can map to a cell whose missing arc
 would hide a path. ``config/exclusions.toml`` lists each such cell with the
 corner and the measured error, and ``luprox liberty`` reads it. An entry with
-corner ``"*"`` applies at every point, including points that were never
-validated. Each exclusion also stands in ``signoff/pending``. Where every cell
-of a point is left out, ``luprox liberty`` writes no library for it, and the
-corner's ``lib`` is dropped from ``signoff/luprox.limits.toml``.
+corner ``"*"`` applies at every point. Each exclusion also stands in
+``signoff/pending``. Where every cell of a point is left out, ``luprox
+liberty`` writes no library for it, and the corner's ``lib`` is dropped from
+``signoff/luprox.limits.toml``.
+
+A point that you give with ``--point`` keeps its label, and takes the entries
+of the signoff corner that it equals. It equals a corner when each coordinate lies within 10⁻⁴ of
+its range's half width of the corner's, which a value printed to six
+significant digits meets. Any other point was never validated, so its library
+leaves out every cell that misses at any corner. ``luprox liberty`` prints the
+reason for each cell it leaves out, and the library's opening comments repeat
+it.
 
 ``scripts/exclusions_from_report.py`` writes ``config/exclusions.toml`` and the
 ``luprox:`` rows of ``signoff/pending`` from the ``report.json`` of a signoff
 run on libraries that hold every cell.
+
+The BSIM4 model
+---------------
+
+luprox evaluates BSIM4 version 4.5 in its own C++ (``src/model/bsim4.hpp``)
+with the selectors of the kit's cards: ``mobmod`` 0, ``capmod`` 2, ``rdsmod`` 0,
+``diomod`` 1, ``tempmod`` 0, no gate current and no body resistance network. It
+follows ngspice's ``bsim4v5`` device, constants and clamps included, and its
+tests hold every terminal current and charge to that device within 10⁻⁶
+relative. The main job still fits and uses the first, charge-based model, until
+the BSIM4 fit is built.
+
+A BSIM4 model file carries ``"model": "bsim4"``, the nominal value of each
+parameter it gives and the terms of equation 6. ``luprox liberty --models DIR``
+runs the cells on BSIM4 when both files in ``DIR`` are BSIM4 files.
+``luprox card`` writes the model at a point as an ngspice card:
+
+.. code-block:: sh
+
+   build/cmake/luprox card --corner slow_hot --models DIR
+
+The card goes to ``build/cards/slow_hot/luprox_slow_hot.spice``. It holds a
+subcircuit for each type with the kit's device name and pin order, so a cell
+netlist runs on it when you include the card in place of the kit's models. It
+sets ``.option scale=1.0u``, because the netlists give sizes in µm, and states
+``tnom``, ``binunit``, the fixed selectors and every parameter that has a
+value. luprox reads a card back and refuses an unknown name, a value that is
+not a plain number, a value outside its bounds and a missing line, with the
+card, the line and the parameter in the message.
+
+In the transient solver, the outer diffusion resistors (``rsh`` times ``nrd``
+and ``nrs``, which the card's instance line sets to 1) sit between the outer
+terminals and two inner nodes of each device, as in ngspice. A zero resistance
+joins the inner and the outer node.
+
+``luprox playback`` runs every arc of the cells on one card in the solver and,
+through ``decks/cell_playback.sp``, in ngspice, with the same ramp, thresholds
+and maximum step (the solver's 10 ps), and prints each delay and slew with the
+solver's error in shares of its part of the budget, 0.5% or 0.2 ps:
+
+.. code-block:: sh
+
+   build/cmake/luprox playback --card tests/cases/cards/good_hand.spice --fine-step 1
+
+``--fine-step`` adds an ngspice run at a smaller maximum step, which shows
+whether the solver or ngspice moves where the two differ.
 
 Sign-off
 --------

@@ -15,6 +15,8 @@ int main(int argc, char** argv) {
   luprox::add_fit_command(app);
   luprox::add_liberty_command(app);
   luprox::add_netlist_command(app);
+  luprox::add_card_command(app);
+  luprox::add_playback_command(app);
 
   try {
     app.parse(argc, argv);

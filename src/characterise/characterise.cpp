@@ -8,6 +8,7 @@
 #include <fmt/core.h>
 
 #include "solver/measure.hpp"
+#include "spice/kit.hpp"
 #include "spice/pool.hpp"
 
 namespace luprox::characterise {
@@ -65,11 +66,34 @@ Bench build_bench(const solver::CellNetlist& cell, const Setup& setup, const std
     check_geometry(device, process, cell.name);
     model::Geometry geometry = process.geometry;
     geometry.l = setup.point.l_um * 1e-6;
-    circuit.add_mos(n ? model::Kind::nfet : model::Kind::pfet, n ? setup.devices.nfet_card : setup.devices.pfet_card,
-                    geometry, net(device.drain), net(device.gate), net(device.source), net(device.body));
+    const model::Kind kind = n ? model::Kind::nfet : model::Kind::pfet;
+    if (setup.devices.bsim4()) {
+      // The netlist's sizes times the card's scale of 1e-6, and nrd and nrs of 1, as ngspice reads them
+      bsim4::Instance instance;
+      instance.l = setup.point.l_um * 1e-6;
+      instance.w = device.w_um * 1e-6;
+      instance.ad = device.ad_um2 * 1e-12;
+      instance.as = device.as_um2 * 1e-12;
+      instance.pd = device.pd_um * 1e-6;
+      instance.ps = device.ps_um * 1e-6;
+      const auto& values = n ? setup.devices.nfet_bsim4 : setup.devices.pfet_bsim4;
+      circuit.add_bsim4("x." + device.name, bsim4::prepare<double>(kind, values.data(), instance, setup.point.temp),
+                        net(device.drain), net(device.gate), net(device.source), net(device.body));
+      continue;
+    }
+    circuit.add_mos(kind, n ? setup.devices.nfet_card : setup.devices.pfet_card, geometry, net(device.drain),
+                    net(device.gate), net(device.source), net(device.body));
   }
   if (load > 0.0) circuit.add_capacitor(bench.output, solver::kGround, load);
   return bench;
+}
+
+// VPWR and every other node that sits at the supply before and after the edge, such as the inner diffusion
+// nodes behind VPWR and nodes that conducting devices hold there; the inputs have sources of their own
+std::vector<int> supply_net(const Bench& bench, const solver::Trace& trace) {
+  std::vector<int> inputs;
+  for (const auto& [pin, source] : bench.inputs) inputs.push_back(bench.circuit.find_node(pin));
+  return solver::nodes_held_at(trace, kSupply, kSupplyNetTolerance, inputs);
 }
 
 std::string state_text(const std::map<std::string, bool>& others) {
@@ -95,6 +119,40 @@ Devices devices_at(const model::ProcessModel& nfet, const model::ProcessModel& p
   const Deviation n = nfet_deviation(space, point), p = pfet_deviation(space, point);
   devices.nfet_card = model::parameters_at(nfet, n.length, n.threshold);
   devices.pfet_card = model::parameters_at(pfet, p.length, p.threshold);
+  return devices;
+}
+
+Devices devices_at(const bsim4::ProcessModel& nfet, const bsim4::ProcessModel& pfet, const ProcessSpace& space,
+                   const Point& point) {
+  check_point(space, point);
+  if (nfet.kind != model::Kind::nfet || pfet.kind != model::Kind::pfet)
+    throw std::runtime_error("device models are not an nfet and a pfet");
+  Devices devices;
+  for (const auto& [target, source] : {std::pair{&devices.nfet, &nfet}, std::pair{&devices.pfet, &pfet}}) {
+    target->device = source->device;
+    target->kind = source->kind;
+    target->geometry = source->geometry;
+    target->generator = source->generator;
+  }
+  const Deviation n = nfet_deviation(space, point), p = pfet_deviation(space, point);
+  devices.nfet_bsim4 = bsim4::parameters_at(nfet, n.length, n.threshold);
+  devices.pfet_bsim4 = bsim4::parameters_at(pfet, p.length, p.threshold);
+  return devices;
+}
+
+Devices devices_from_card(const bsim4::Card& card) {
+  Devices devices;
+  for (const auto kind : {model::Kind::nfet, model::Kind::pfet}) {
+    const auto& spec = spice::device_spec(kind == model::Kind::nfet ? spice::Device::nfet_01v8 : spice::Device::pfet_01v8);
+    auto& target = kind == model::Kind::nfet ? devices.nfet : devices.pfet;
+    target.device = spec.name;
+    target.kind = kind;
+    target.geometry.w = spec.w_um * 1e-6;
+    target.geometry.ad = target.geometry.as = spec.area_um2 * 1e-12;
+    target.geometry.pd = target.geometry.ps = spec.perimeter_um * 1e-6;
+    target.generator = "card " + card.name;
+    (kind == model::Kind::nfet ? devices.nfet_bsim4 : devices.pfet_bsim4) = bsim4::find_model(card, kind).values;
+  }
   return devices;
 }
 
@@ -169,6 +227,10 @@ EdgeRun run_edge(const solver::CellNetlist& cell, const Setup& setup, const Edge
   run.energy = supply_energy - 0.5 * (leakage_before + leakage_after) * end;
   if (edge.output_rises) run.energy -= edge.load * kSupply * kSupply;
   run.input_charge = solver::delivered_charge(trace, bench.inputs.at(edge.pin), 0.0, end);
+
+  // Input pin's own share: the charge its change moves through the cell's capacitance into the supply net
+  run.input_energy = kSupply * solver::coupled_charge(bench.circuit, trace, supply_net(bench, trace),
+                                                      bench.circuit.find_node(edge.pin));
   return run;
 }
 
@@ -251,6 +313,22 @@ std::vector<CellResult> characterise_cells(const std::vector<solver::CellNetlist
 
     for (std::size_t a = 0; a < plans[c].arcs.size(); ++a) {
       const auto& arc = plans[c].arcs[a];
+
+      // Input pin's own energy per input edge and transition, the mean over loads and side states
+      std::vector<double> own[2], count[2];  // [input rises][slew], J
+      for (bool rises : {false, true}) {
+        own[rises].assign(index.slew_ns.size(), 0.0);
+        count[rises].assign(index.slew_ns.size(), 0.0);
+      }
+      for (std::size_t k = 0; k < jobs.size(); ++k) {
+        const Job& job = jobs[k];
+        if (job.cell != c || job.arc != a) continue;
+        own[job.input_rises][job.i] += runs[k].input_energy;
+        count[job.input_rises][job.i] += 1.0;
+      }
+      for (bool rises : {false, true})
+        for (std::size_t i = 0; i < index.slew_ns.size(); ++i) own[rises][i] /= count[rises][i];
+
       std::vector<Table> delay[2], transition[2], energy[2];  // [output rises]
       double capacitance[2] = {0.0, 0.0};                    // [input rises], farads
       for (std::size_t k = 0; k < jobs.size(); ++k) {
@@ -268,7 +346,7 @@ std::vector<CellResult> characterise_cells(const std::vector<solver::CellNetlist
         const std::size_t slot = delay[output_rises].size() - 1;
         delay[output_rises][slot].at(job.i, job.j) = runs[k].delay * 1e9;
         transition[output_rises][slot].at(job.i, job.j) = runs[k].transition * 1e9;
-        energy[output_rises][slot].at(job.i, job.j) = runs[k].energy * 1e12;
+        energy[output_rises][slot].at(job.i, job.j) = (runs[k].energy - own[job.input_rises][job.i]) * 1e12;
         ++result.transients;
       }
 
@@ -288,7 +366,12 @@ std::vector<CellResult> characterise_cells(const std::vector<solver::CellNetlist
         out.fall_power = slowest(energy[0]);
       }
       result.arcs.push_back(out);
-      result.inputs.push_back({arc.pin, capacitance[1] * 1e12, capacitance[0] * 1e12});
+      PinResult pin{arc.pin, capacitance[1] * 1e12, capacitance[0] * 1e12, {}, {}};
+      for (std::size_t i = 0; i < index.slew_ns.size(); ++i) {
+        pin.rise_power.push_back(own[1][i] * 1e12);
+        pin.fall_power.push_back(own[0][i] * 1e12);
+      }
+      result.inputs.push_back(pin);
     }
   }
   return results;

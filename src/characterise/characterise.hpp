@@ -8,6 +8,8 @@
 
 #include "characterise/logic.hpp"
 #include "characterise/table.hpp"
+#include "model/bsim4_process.hpp"
+#include "model/card.hpp"
 #include "model/mos.hpp"
 #include "process/point.hpp"
 #include "solver/circuit.hpp"
@@ -17,6 +19,7 @@ namespace luprox::characterise {
 
 inline constexpr double kSupply = 1.8;              // V
 inline constexpr double kAreaPerTransistor = 0.5;   // um^2, an estimate, since the cells have no layout
+inline constexpr double kSupplyNetTolerance = 0.01; // of the supply, for a node to count as on the supply
 
 // Table axes in library units: input transition in ns, load in pF
 struct Index {
@@ -25,13 +28,22 @@ struct Index {
 };
 
 // Model cards of both devices at one point
+// Model cards of both devices at one point. With BSIM4 values the cells run on
+// BSIM4, and nfet and pfet give only the device names and fixed geometry.
 struct Devices {
   model::ProcessModel nfet, pfet;
   std::array<double, model::kParameterCount> nfet_card{}, pfet_card{};
+  std::vector<double> nfet_bsim4, pfet_bsim4;  // one per bsim4::parameter_table() entry, NaN where not given
+  bool bsim4() const { return !nfet_bsim4.empty(); }
 };
 
 Devices devices_at(const model::ProcessModel& nfet, const model::ProcessModel& pfet, const ProcessSpace& space,
                    const Point& point);
+Devices devices_at(const bsim4::ProcessModel& nfet, const bsim4::ProcessModel& pfet, const ProcessSpace& space,
+                   const Point& point);
+
+// BSIM4 devices from the values of a card, with the cells' fixed geometry
+Devices devices_from_card(const bsim4::Card& card);
 
 struct Setup {
   Point point;
@@ -47,6 +59,7 @@ struct EdgeRun {
   double delay = 0.0;        // s, input 50% to output 50%
   double transition = 0.0;   // s, output 20% to 80%
   double energy = 0.0;       // J, from the supply, less leakage and the load's CV^2 where the supply charges it
+  double input_energy = 0.0; // J, the part of `energy` that the input's own change moves into the supply net
   double input_charge = 0.0; // C, delivered by the input source
   int steps = 0;
 };
@@ -73,7 +86,7 @@ EdgeRun run_edge(const solver::CellNetlist& cell, const Setup& setup, const Edge
 // DC power from every source with the inputs at `state`, in W
 double leakage_power(const solver::CellNetlist& cell, const Setup& setup, const std::map<std::string, bool>& state);
 
-// Tables in library units: ns, pF, pJ
+// Tables in library units: ns, pF, pJ. The power tables hold the edge's energy less the input pin's own share.
 struct ArcResult {
   std::string pin;
   Sense sense = Sense::non_unate;
@@ -84,6 +97,9 @@ struct ArcResult {
 struct PinResult {
   std::string name;
   double rise_capacitance = 0.0, fall_capacitance = 0.0;  // pF
+  // pJ per input transition of the index: the pin's own share of the supply energy as it rises or falls,
+  // the mean over loads and side states
+  std::vector<double> rise_power, fall_power;
 };
 
 struct LeakageResult {

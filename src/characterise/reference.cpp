@@ -29,9 +29,7 @@ std::string node_of(const solver::CellNetlist& cell, const std::string& pin) {
 
 }  // namespace
 
-std::string cell_transient_deck(const std::string& template_text, const spice::Kit& kit,
-                                const solver::CellNetlist& cell, const Point& point, const std::string& label,
-                                const std::string& netlist, const EdgeCase& edge, double stop) {
+std::map<std::string, std::string> bench_fields(const solver::CellNetlist& cell, const EdgeCase& edge) {
   const double ramp = edge.slew / 0.6;
 
   // Side inputs held, the switching input ramped
@@ -50,21 +48,27 @@ std::string cell_transient_deck(const std::string& template_text, const spice::K
   std::string nodes;
   for (const auto& pin : cell.pins) nodes += (nodes.empty() ? "" : " ") + node_of(cell, pin);
 
-  const std::map<std::string, std::string> values{
+  return {
       {"cell", cell.name},
       {"arc", fmt::format("{}->{} input {}, slew {:g} ns, load {:g} pF", edge.pin, cell.output,
                           edge.input_rises ? "rise" : "fall", edge.slew * 1e9, edge.load * 1e12)},
-      {"label", label},
-      {"header", spice::deck_header(kit, point)},
-      {"netlist", netlist},
       {"sources", sources},
       {"nodes", nodes},
       {"output", node_of(cell, cell.output)},
       {"load", fmt::format("{:.9g}", edge.load)},
-      {"stop", fmt::format("{:.9g}", stop)},
       {"input", node_of(cell, edge.pin)},
       {"input_source", "v" + node_of(cell, edge.pin)},
   };
+}
+
+std::string cell_transient_deck(const std::string& template_text, const spice::Kit& kit,
+                                const solver::CellNetlist& cell, const Point& point, const std::string& label,
+                                const std::string& netlist, const EdgeCase& edge, double stop) {
+  auto values = bench_fields(cell, edge);
+  values["label"] = label;
+  values["header"] = spice::deck_header(kit, point);
+  values["netlist"] = netlist;
+  values["stop"] = fmt::format("{:.9g}", stop);
   return spice::render_template(template_text, values, "decks/cell_transient.sp");
 }
 

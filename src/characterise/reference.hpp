@@ -1,12 +1,17 @@
 // ngspice reference runs of one arc on the kit's BSIM4 models
 #pragma once
 
+#include <map>
 #include <string>
 
 #include "characterise/characterise.hpp"
 #include "spice/kit.hpp"
 
 namespace luprox::characterise {
+
+// Fields of a cell bench that every transient deck shares: cell, arc, sources,
+// nodes, output, load, input and input_source
+std::map<std::string, std::string> bench_fields(const solver::CellNetlist& cell, const EdgeCase& edge);
 
 // decks/cell_transient.sp filled for one edge; `netlist` is the corner netlist of the cell
 std::string cell_transient_deck(const std::string& template_text, const spice::Kit& kit,

@@ -31,7 +31,7 @@ struct FitArguments {
   int max_terms = 16;
   std::string build = "build";
   std::string config = "config/process.toml";
-  std::string report = "reports/fit.md";
+  std::string report = "build/reports/fit.md";
   bool ablation = false;
 };
 
@@ -97,13 +97,15 @@ void add_fit_command(CLI::App& app) {
   fit->add_option("--max-terms", arguments->max_terms, "largest number of chosen indices")->capture_default_str();
   fit->add_option("--build", arguments->build, "build folder with points/ and data/")->capture_default_str();
   fit->add_option("--config", arguments->config, "process space")->capture_default_str();
-  fit->add_option("--report", arguments->report, "report to write")->capture_default_str();
+  fit->add_option("--report", arguments->report, "report to write; reports/fit.md is the committed one")
+      ->capture_default_str();
   fit->add_flag("--ablation", arguments->ablation, "also fit without each added parameter and report what it removes");
   fit->callback([arguments, fit]() {
     std::string command = "luprox fit --device " + arguments->device + " --workers " + std::to_string(arguments->workers);
     if (arguments->max_terms != 16) command += " --max-terms " + std::to_string(arguments->max_terms);
     if (arguments->build != "build") command += " --build " + arguments->build;
     if (arguments->ablation) command += " --ablation";
+    if (arguments->report != "build/reports/fit.md") command += " --report " + arguments->report;
     run_fit(*arguments, command);
   });
 }

@@ -1,5 +1,6 @@
 // Exclusions and Verilog specify delays
 #include <algorithm>
+#include <cmath>
 #include <fstream>
 #include <regex>
 #include <sstream>
@@ -44,6 +45,55 @@ const Exclusion* find_exclusion(const std::vector<Exclusion>& exclusions, const 
   for (const auto& exclusion : exclusions)
     if (exclusion.cell == cell && (exclusion.corner == "*" || exclusion.corner == corner)) return &exclusion;
   return nullptr;
+}
+
+const Point* matching_corner(const Point& point, const std::vector<Point>& corners, const ProcessSpace& space) {
+  const auto close = [](double a, double b, const Range& range) {
+    return std::abs(a - b) <= kCornerTolerance * range.half_width();
+  };
+  for (const auto& corner : corners)
+    if (close(point.l_um, corner.l_um, space.l_um) && close(point.dvtn, corner.dvtn, space.dvtn) &&
+        close(point.dvtp, corner.dvtp, space.dvtp) && close(point.temp, corner.temp, space.temp))
+      return &corner;
+  return nullptr;
+}
+
+std::vector<LeftOut> left_out(const std::vector<Exclusion>& exclusions, const std::vector<std::string>& cells,
+                              const Point& point, const std::vector<Point>& corners, const ProcessSpace& space) {
+  // A named corner, a point that equals one, or a point that was never validated
+  std::string corner = point.name;
+  if (corner.empty())
+    if (const Point* match = matching_corner(point, corners, space)) corner = match->name;
+
+  std::vector<LeftOut> out;
+  for (const auto& cell : cells) {
+    std::vector<std::string> missed;
+    std::string reason;
+    for (const auto& exclusion : exclusions) {
+      if (exclusion.cell != cell) continue;
+      if (exclusion.corner == "*") {
+        reason = "left out at every point: " + exclusion.reason;
+        break;
+      }
+      if (!corner.empty() && exclusion.corner == corner) {
+        reason = point.name.empty()
+                     ? fmt::format("the point equals the signoff corner {}, where {}", corner, exclusion.reason)
+                     : exclusion.reason;
+        break;
+      }
+      if (std::find(missed.begin(), missed.end(), exclusion.corner) == missed.end()) missed.push_back(exclusion.corner);
+    }
+    if (reason.empty() && corner.empty() && !missed.empty()) {
+      std::string list;
+      for (std::size_t k = 0; k < missed.size(); ++k)
+        list += (k == 0 ? "" : k + 1 == missed.size() ? " and " : ", ") + missed[k];
+      reason = fmt::format("the point equals no signoff corner, so it was never validated, and {} misses ngspice "
+                           "at {} (the exclusions file gives each miss)",
+                           cell, list);
+    }
+    if (!reason.empty()) out.push_back({cell, reason});
+  }
+  return out;
 }
 
 namespace {

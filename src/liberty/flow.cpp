@@ -1,6 +1,7 @@
 // Library stage
 #include "liberty/flow.hpp"
 
+#include <algorithm>
 #include <chrono>
 #include <cstdio>
 #include <filesystem>
@@ -41,14 +42,30 @@ Point parse_point(const std::string& text) {
 
 LibraryFlow::LibraryFlow(const FlowPaths& paths, int workers) : paths_(paths), workers_(workers) {
   space_ = load_process_space(paths_.process);
-  nfet_ = model::load_process_model(paths_.nfet_model);
-  pfet_ = model::load_process_model(paths_.pfet_model);
+  // The model files choose the device model: BSIM4 files, or the first model's
+  const bool bsim4_n = bsim4::is_bsim4_file(paths_.nfet_model), bsim4_p = bsim4::is_bsim4_file(paths_.pfet_model);
+  if (bsim4_n != bsim4_p)
+    throw std::runtime_error(fmt::format("{} and {} hold different device models", paths_.nfet_model,
+                                         paths_.pfet_model));
+  if (bsim4_n) {
+    bsim4_nfet_ = bsim4::load_process_model(paths_.nfet_model);
+    bsim4_pfet_ = bsim4::load_process_model(paths_.pfet_model);
+  } else {
+    nfet_ = model::load_process_model(paths_.nfet_model);
+    pfet_ = model::load_process_model(paths_.pfet_model);
+  }
   cells_ = solver::read_cell_netlists(paths_.cells);
   exclusions_ = read_exclusions(paths_.exclusions);
+  const auto signoff_corners = corners();
   for (const auto& exclusion : exclusions_) {
     bool known = false;
     for (const auto& cell : cells_) known = known || cell.name == exclusion.cell;
     if (!known) throw std::runtime_error(fmt::format("{}: exclusion of unknown cell {}", paths_.exclusions, exclusion.cell));
+    known = exclusion.corner == "*";
+    for (const auto& corner : signoff_corners) known = known || corner.name == exclusion.corner;
+    if (!known)
+      throw std::runtime_error(fmt::format("{}: exclusion of {} at {}, which is no signoff corner", paths_.exclusions,
+                                           exclusion.cell, exclusion.corner));
   }
 }
 
@@ -59,23 +76,18 @@ Point LibraryFlow::corner(const std::string& name) const { return find_corner(pa
 characterise::Setup LibraryFlow::setup(const Point& point) const {
   characterise::Setup setup;
   setup.point = point;
-  setup.label = point.name.empty() ? point_label(point) : point.name;
-  setup.devices = characterise::devices_at(nfet_, pfet_, space_, point);
+  setup.label = point_folder(point);
+  setup.devices = bsim4_nfet_ ? characterise::devices_at(*bsim4_nfet_, *bsim4_pfet_, space_, point)
+                              : characterise::devices_at(nfet_, pfet_, space_, point);
   setup.workers = workers_;
   setup.limits.supply = characterise::kSupply;
   return setup;
 }
 
-std::vector<solver::CellNetlist> LibraryFlow::cells_for(const std::string& library) const {
-  std::vector<solver::CellNetlist> kept;
-  for (const auto& cell : cells_) {
-    if (const Exclusion* exclusion = find_exclusion(exclusions_, cell.name, library)) {
-      fmt::print("{}: {} left out: {}\n", library, cell.name, exclusion->reason);
-      continue;
-    }
-    kept.push_back(cell);
-  }
-  return kept;
+std::vector<LeftOut> LibraryFlow::left_out_at(const Point& point) const {
+  std::vector<std::string> names;
+  for (const auto& cell : cells_) names.push_back(cell.name);
+  return left_out(exclusions_, names, point, corners(), space_);
 }
 
 characterise::Index LibraryFlow::index(bool dense) {
@@ -109,10 +121,19 @@ std::string LibraryFlow::write(const Point& point, const characterise::Index& in
   library.name = library_name(point);
   library.point = point;
   library.index = index;
-  const std::string folder_name = point.name.empty() ? point_label(point) : point.name;
+  const std::string folder_name = point_folder(point);
 
-  // Write no library where every cell is left out, and remove an older one
-  const auto kept = cells_for(folder_name);
+  // Leave out what misses; write no library where every cell is left out, and remove an older one
+  library.left_out = left_out_at(point);
+  std::vector<solver::CellNetlist> kept;
+  for (const auto& cell : cells_) {
+    const auto removed = std::find_if(library.left_out.begin(), library.left_out.end(),
+                                      [&](const LeftOut& item) { return item.cell == cell.name; });
+    if (removed == library.left_out.end())
+      kept.push_back(cell);
+    else
+      fmt::print("{}: {} left out: {}\n", folder_name, cell.name, removed->reason);
+  }
   const std::string folder = paths_.libraries + "/" + folder_name;
   const std::string path = folder + "/" + library.name + ".lib";
   if (kept.empty()) {

@@ -1,6 +1,7 @@
 // Library stage: index, characterisation and files
 #pragma once
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -36,17 +37,20 @@ class LibraryFlow {
   // or an empty string when every cell is left out and no library is written
   std::string write(const Point& point, const characterise::Index& index);
 
+  // Cells that the library of the point leaves out, with their reasons
+  std::vector<LeftOut> left_out_at(const Point& point) const;
+
   // Cell results of the last write, for tests
   const std::vector<characterise::CellResult>& last_cells() const { return last_cells_; }
 
  private:
   characterise::Setup setup(const Point& point) const;
-  std::vector<solver::CellNetlist> cells_for(const std::string& library) const;
 
   FlowPaths paths_;
   int workers_;
   ProcessSpace space_;
   model::ProcessModel nfet_, pfet_;
+  std::optional<bsim4::ProcessModel> bsim4_nfet_, bsim4_pfet_;  // set when the model files are BSIM4 files
   std::vector<solver::CellNetlist> cells_;
   std::vector<Exclusion> exclusions_;
   std::vector<characterise::CellResult> last_cells_;

@@ -40,11 +40,28 @@ void write_table(std::string& out, const char* group, const char* template_name,
   out += "          );\n        }\n";
 }
 
+// One value per input transition of the index
+void write_input_table(std::string& out, const char* group, const std::vector<double>& slews,
+                       const std::vector<double>& values, const std::string& what) {
+  if (values.size() != slews.size())
+    throw std::runtime_error(fmt::format("{}: {} values for {} input transitions", what, values.size(), slews.size()));
+  out += fmt::format("        {} (luprox_input_energy) {{\n", group);
+  out += fmt::format("          index_1 ({});\n", row(slews));
+  out += fmt::format("          values ({});\n", row(values));
+  out += "        }\n";
+}
+
+// Text that cannot end a Liberty comment
+std::string comment_text(std::string text) {
+  for (std::size_t at = text.find("*/"); at != std::string::npos; at = text.find("*/", at)) text.replace(at, 2, "* /");
+  return text;
+}
+
 }  // namespace
 
-std::string library_name(const Point& point) {
-  return "luprox_" + (point.name.empty() ? point_label(point) : point.name);
-}
+std::string point_folder(const Point& point) { return point.name.empty() ? point_label(point) : point.name; }
+
+std::string library_name(const Point& point) { return "luprox_" + point_folder(point); }
 
 std::string write_library(const Library& library) {
   const auto& point = library.point;
@@ -56,6 +73,8 @@ std::string write_library(const Library& library) {
   // Header
   out += fmt::format("/* {} written by luprox liberty from the luprox compact models at {} */\n", library.name,
                      characterise::format_point(point));
+  for (const auto& item : library.left_out)
+    out += fmt::format("/* {} is left out: {} */\n", item.cell, comment_text(item.reason));
   out += fmt::format("library ({}) {{\n", library.name);
   out += "  technology (cmos);\n";
   out += "  delay_model : table_lookup;\n";
@@ -99,6 +118,10 @@ std::string write_library(const Library& library) {
   out += fmt::format("    index_1 ({});\n", row(index.slew_ns));
   out += fmt::format("    index_2 ({});\n", row(index.load_pf));
   out += "  }\n";
+  out += "  power_lut_template (luprox_input_energy) {\n";
+  out += "    variable_1 : input_transition_time;\n";
+  out += fmt::format("    index_1 ({});\n", row(index.slew_ns));
+  out += "  }\n";
   out += "  power_lut_template (luprox_energy) {\n";
   out += "    variable_1 : input_transition_time;\n";
   out += "    variable_2 : total_output_net_capacitance;\n";
@@ -139,6 +162,10 @@ std::string write_library(const Library& library) {
       out += fmt::format("      rise_capacitance : {};\n", number(pin.rise_capacitance));
       out += fmt::format("      fall_capacitance : {};\n", number(pin.fall_capacitance));
       out += fmt::format("      max_transition : {};\n", number(index.slew_ns.back()));
+      out += "      internal_power () {\n";
+      write_input_table(out, "rise_power", index.slew_ns, pin.rise_power, where + " " + pin.name + " rise_power");
+      write_input_table(out, "fall_power", index.slew_ns, pin.fall_power, where + " " + pin.name + " fall_power");
+      out += "      }\n";
       out += "    }\n";
     }
 

@@ -91,6 +91,20 @@ void Circuit::add_mos(model::Kind kind, const std::array<double, model::kParamet
   mos_.push_back({kind, parameters, geometry, {drain, gate, source, body}});
 }
 
+void Circuit::add_bsim4(const std::string& name, const bsim4::Device<double>& device, int drain, int gate, int source,
+                        int body) {
+  const auto inner = [&](int outer, double ohms, const char* side) {
+    if (!(ohms >= 0.0)) throw std::runtime_error(fmt::format("{}: {} resistance of {} ohm", name, side, ohms));
+    if (ohms == 0.0) return outer;
+    const int node_index = node(name + "#" + side);
+    add_resistor(outer, node_index, ohms);
+    return node_index;
+  };
+  const int drain_inner = inner(drain, device.drain_resistance, "drain");
+  const int source_inner = inner(source, device.source_resistance, "source");
+  bsim4_.push_back({device, {drain_inner, gate, source_inner, body}});
+}
+
 std::vector<double> Circuit::breakpoints(double end) const {
   std::vector<double> out;
   for (const auto& source : sources_)
@@ -140,27 +154,39 @@ void Circuit::evaluate(const Eigen::VectorXd& x, double time, double gmin, Eigen
   }
 
   // Transistors, differentiated over their four terminal voltages
-  std::array<Dual, model::kParameterCount> p;
-  for (const auto& m : mos_) {
-    for (int i = 0; i < model::kParameterCount; ++i) p[i] = Dual(m.parameters[i]);
-    std::array<Dual, 4> v;
-    for (int t = 0; t < 4; ++t) v[t] = Dual(node_voltage(x, m.terminals[t]), t);
-    const model::Bias<Dual> bias{v[0], v[1], v[2], v[3]};
-    const auto r = model::evaluate<Dual>(m.kind, p.data(), m.geometry, temperature_, bias);
-    const std::array<const Dual*, 4> into{&r.id, &r.ig, &r.is, &r.ib};
-    const std::array<const Dual*, 4> held{&r.qd, &r.qg, &r.qs, &r.qb};
+  const auto stamp_device = [&](const std::array<int, 4>& terminals, const std::array<const Dual*, 4>& into,
+                                const std::array<const Dual*, 4>& held) {
     for (int t = 0; t < 4; ++t) {
-      const int row = m.terminals[t];
+      const int row = terminals[t];
       if (row < 0) continue;
       current[row] += into[t]->a;
       charge[row] += held[t]->a;
       for (int u = 0; u < 4; ++u) {
-        const int column = m.terminals[u];
+        const int column = terminals[u];
         if (column < 0) continue;
         conductance(row, column) += into[t]->v[u];
         capacitance(row, column) += held[t]->v[u];
       }
     }
+  };
+  const auto terminal_voltages = [&](const std::array<int, 4>& terminals) {
+    std::array<Dual, 4> v;
+    for (int t = 0; t < 4; ++t) v[t] = Dual(node_voltage(x, terminals[t]), t);
+    return v;
+  };
+  std::array<Dual, model::kParameterCount> p;
+  for (const auto& m : mos_) {
+    for (int i = 0; i < model::kParameterCount; ++i) p[i] = Dual(m.parameters[i]);
+    const auto v = terminal_voltages(m.terminals);
+    const model::Bias<Dual> bias{v[0], v[1], v[2], v[3]};
+    const auto r = model::evaluate<Dual>(m.kind, p.data(), m.geometry, temperature_, bias);
+    stamp_device(m.terminals, {&r.id, &r.ig, &r.is, &r.ib}, {&r.qd, &r.qg, &r.qs, &r.qb});
+  }
+  for (const auto& m : bsim4_) {
+    const auto v = terminal_voltages(m.terminals);
+    const bsim4::Bias<Dual> bias{v[0], v[1], v[2], v[3]};
+    const auto r = bsim4::evaluate<double, Dual>(m.device, bias);
+    stamp_device(m.terminals, {&r.id, &r.ig, &r.is, &r.ib}, {&r.qd, &r.qg, &r.qs, &r.qb});
   }
 
   // Shunts of gmin stepping

@@ -9,12 +9,13 @@
 
 #include <Eigen/Dense>
 
+#include "model/bsim4.hpp"
 #include "model/mos.hpp"
 
 namespace luprox::solver {
 
 inline constexpr int kGround = -1;
-inline constexpr int kMaxUnknowns = 40;
+inline constexpr int kMaxUnknowns = 100;
 
 struct Limits {
   int max_steps = 200000;          // accepted steps of one transient
@@ -54,12 +55,16 @@ class Circuit {
   void set_wave(int source, Pwl wave);
   void add_mos(model::Kind kind, const std::array<double, model::kParameterCount>& parameters,
                const model::Geometry& geometry, int drain, int gate, int source, int body);
+  // A BSIM4 device whose outer diffusion resistors, where nonzero, get an inner node
+  // each (NAME#drain, NAME#source); a zero resistance joins the inner and outer node
+  void add_bsim4(const std::string& name, const bsim4::Device<double>& device, int drain, int gate, int source,
+                 int body);
   void set_temperature(double celsius) { temperature_ = celsius; }
 
   int nodes() const { return static_cast<int>(names_.size()); }
   int sources() const { return static_cast<int>(sources_.size()); }
   int unknowns() const { return nodes() + sources(); }
-  int mos_count() const { return static_cast<int>(mos_.size()); }
+  int mos_count() const { return static_cast<int>(mos_.size() + bsim4_.size()); }
 
   // Times where a source wave bends, in (0, end]
   std::vector<double> breakpoints(double end) const;
@@ -78,12 +83,17 @@ class Circuit {
     model::Geometry geometry;
     std::array<int, 4> terminals;  // drain, gate, source, body
   };
+  struct Bsim4 {
+    bsim4::Device<double> device;
+    std::array<int, 4> terminals;  // inner drain, gate, inner source, body
+  };
 
   std::vector<std::string> names_;
   std::vector<Resistor> resistors_;
   std::vector<Capacitor> capacitors_;
   std::vector<Source> sources_;
   std::vector<Mos> mos_;
+  std::vector<Bsim4> bsim4_;
   double temperature_ = 25.0;
 };
 

@@ -2,7 +2,10 @@
 #include "solver/measure.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <stdexcept>
+
+#include <fmt/core.h>
 
 namespace luprox::solver {
 
@@ -52,6 +55,58 @@ double delivered_charge(const Trace& trace, int source, double from, double to) 
     i_previous = i;
   }
   total += 0.5 * (current_at(to) + i_previous) * (to - t_previous);
+  return total;
+}
+
+std::vector<int> nodes_held_at(const Trace& trace, double level, double tolerance, const std::vector<int>& except) {
+  if (trace.time.empty() || trace.state.size() != trace.time.size())
+    throw std::runtime_error("held nodes: the trace has no points");
+  if (!(tolerance >= 0.0)) throw std::runtime_error("held nodes: negative tolerance");
+  const double allowed = tolerance * std::abs(level);
+  std::vector<int> out;
+  for (int node = 0; node < trace.node_count; ++node) {
+    if (std::find(except.begin(), except.end(), node) != except.end()) continue;
+    if (std::abs(trace.voltage(0, node) - level) <= allowed &&
+        std::abs(trace.voltage(trace.steps(), node) - level) <= allowed)
+      out.push_back(node);
+  }
+  return out;
+}
+
+double coupled_charge(const Circuit& circuit, const Trace& trace, const std::vector<int>& nodes, int driver) {
+  const int n = circuit.nodes();
+  if (trace.time.size() < 2) throw std::runtime_error("coupled charge: fewer than two points");
+  if (trace.node_count != n || trace.state.size() != trace.time.size())
+    throw std::runtime_error("coupled charge: the trace is not a run of this circuit");
+  if (driver < 0 || driver >= n) throw std::runtime_error(fmt::format("coupled charge: no driving node {}", driver));
+  if (nodes.empty()) throw std::runtime_error("coupled charge: no receiving node");
+  for (int node : nodes)
+    if (node < 0 || node >= n) throw std::runtime_error(fmt::format("coupled charge: no receiving node {}", node));
+
+  // Capacitance into the nodes at one point; evaluated only around steps where the driver moves
+  Eigen::VectorXd current, charge;
+  Eigen::MatrixXd conductance, capacitance;
+  const auto coupling = [&](std::size_t k) {
+    circuit.evaluate(trace.state[k], trace.time[k], 0.0, current, charge, conductance, capacitance);
+    double sum = 0.0;
+    for (int node : nodes) sum += capacitance(node, driver);
+    return sum;
+  };
+
+  double total = 0.0, previous = 0.0;
+  bool have_previous = false;
+  for (std::size_t k = 1; k < trace.time.size(); ++k) {
+    const double moved = trace.state[k][driver] - trace.state[k - 1][driver];
+    if (moved == 0.0) {
+      have_previous = false;
+      continue;
+    }
+    if (!have_previous) previous = coupling(k - 1);
+    const double next = coupling(k);
+    total += 0.5 * (previous + next) * moved;
+    previous = next;
+    have_previous = true;
+  }
   return total;
 }
 

@@ -1,12 +1,13 @@
 #!/usr/bin/env bash
 # Rebuild luprox inside a fault copy and rewrite the corner libraries
 set -euo pipefail
+workers=${WORKERS:-2}
 
 # Configure a fresh tree by a relative path, because a copied tree still names the original sources
 echo "rebuild: configuring build/fault"
 cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release > /dev/null
-echo "rebuild: building luprox"
-cmake --build build/fault --target luprox -j2 > /dev/null
+echo "rebuild: building luprox with $workers jobs"
+cmake --build build/fault --target luprox -j"$workers" > /dev/null
 
 # Keep the clean libraries for comparison
 rm -rf build/lib-clean
@@ -14,7 +15,7 @@ cp -r build/lib build/lib-clean
 
 # Rewrite every corner library from the saved fit and index
 echo "rebuild: writing the corner libraries"
-build/fault/luprox liberty --all-corners --workers 2
+build/fault/luprox liberty --all-corners --workers "$workers"
 
 # Show the shift of each corner; a fault that changes no library is no fault
 changed=0

@@ -1,5 +1,6 @@
 // Liberty writer, exclusions, specify check and tool reading tests
 #include <array>
+#include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -78,7 +79,8 @@ TEST(Liberty, HeaderAndCells) {
         "slew_upper_threshold_pct_fall : 80;", "slew_derate_from_library : 1.0;", "time_unit : \"1ns\";",
         "capacitive_load_unit (1, pf);", "cell (luprox_inv_1)", "cell (luprox_nand2_1)", "cell (luprox_nor2_1)",
         "function : \"!(A & B)\";", "timing_sense : negative_unate;", "pg_type : primary_power;", "when : \"!A&B\";",
-        "area : 2;", "max_capacitance : 0.02;"}) {
+        "area : 2;", "max_capacitance : 0.02;", "power_lut_template (luprox_input_energy)",
+        "rise_power (luprox_input_energy)", "fall_power (luprox_input_energy)"}) {
     step(fmt::format("has {}", part));
     EXPECT_NE(text.find(part), std::string::npos) << part;
   }
@@ -131,7 +133,8 @@ TEST(Liberty, ExcludedCellIsLeftOut) {
   LibraryFlow flow(paths, 3);
   const std::string path = flow.write(flow.corner("nominal"), kSmallIndex);
   const std::string text = read_text(path);
-  EXPECT_EQ(text.find("luprox_nor2_1"), std::string::npos);
+  EXPECT_EQ(text.find("cell (luprox_nor2_1)"), std::string::npos);
+  EXPECT_NE(text.find("/* luprox_nor2_1 is left out: test entry"), std::string::npos);
   EXPECT_NE(text.find("cell (luprox_nand2_1)"), std::string::npos);
   step("the same exclusion leaves kit_point whole");
   const auto exclusions = read_exclusions(source_path("tests/cases/liberty/exclusions_one.toml"));
@@ -161,12 +164,178 @@ TEST(Liberty, BadExclusionsFail) {
   }
   step("exclusion of an unknown cell fails");
   EXPECT_THROW(LibraryFlow(test_paths("exclusions_unknown_cell.toml"), 1), std::runtime_error);
+  step("exclusion at a corner that signoff does not have fails");
+  EXPECT_THROW(LibraryFlow(test_paths("exclusions_unknown_corner.toml"), 1), std::runtime_error);
   step("missing model file fails");
   FlowPaths paths = test_paths("exclusions_empty.toml");
   paths.pfet_model = source_path("tests/cases/characterise/absent_pfet.json");
   EXPECT_THROW(LibraryFlow(paths, 1), std::runtime_error);
   step("the committed exclusions file reads");
   EXPECT_NO_THROW(read_exclusions(source_path("config/exclusions.toml")));
+}
+
+TEST(Liberty, InputPinEnergyNeedsOneValuePerTransition) {
+  characterise::CellResult cell;
+  cell.name = "luprox_inv_1";
+  cell.output = "Y";
+  cell.function = "!A";
+  cell.area = 1.0;
+  cell.leakage = {{"!A", 1.0}, {"A", 1.0}};
+  characterise::PinResult pin{"A", 0.002, 0.002, {-0.0025, -0.0026}, {0.0025, 0.0026}};
+  cell.inputs.push_back(pin);
+  characterise::ArcResult arc;
+  arc.pin = "A";
+  arc.sense = characterise::Sense::negative_unate;
+  arc.has_rise = arc.has_fall = true;
+  arc.cell_rise = characterise::make_table(kSmallIndex.slew_ns, kSmallIndex.load_pf);
+  arc.cell_rise.values = {0.01, 0.02, 0.03, 0.04};
+  arc.cell_fall = arc.rise_transition = arc.fall_transition = arc.rise_power = arc.fall_power = arc.cell_rise;
+  cell.arcs.push_back(arc);
+  Library library;
+  library.name = "luprox_test";
+  library.index = kSmallIndex;
+  library.cells = {cell};
+  step("two values for two input transitions");
+  EXPECT_NE(write_library(library).find("values (\"-0.0025, -0.0026\");"), std::string::npos);
+  step("three values fail");
+  library.cells[0].inputs[0].rise_power.push_back(-0.0027);
+  EXPECT_THROW(write_library(library), std::runtime_error);
+  step("one value fails");
+  library.cells[0].inputs[0].rise_power = {-0.0025};
+  EXPECT_THROW(write_library(library), std::runtime_error);
+  step("a value that is not a number fails");
+  library.cells[0].inputs[0].rise_power = {-0.0025, std::nan("")};
+  EXPECT_THROW(write_library(library), std::runtime_error);
+}
+
+TEST(Exclusions, PointEqualToACornerTakesItsEntries) {
+  const ProcessSpace space = load_process_space(source_path("config/process.toml"));
+  const auto corners = read_corners(source_path("signoff/luprox.limits.toml"), space);
+  const auto exclusions = read_exclusions(source_path("tests/cases/liberty/exclusions_point.toml"));
+  const std::vector<std::string> cells{"luprox_inv_1", "luprox_nand2_1", "luprox_nor2_1"};
+  const auto names = [](const std::vector<LeftOut>& items) {
+    std::vector<std::string> out;
+    for (const auto& item : items) out.push_back(item.cell);
+    return out;
+  };
+
+  step("l=0.18,dvtn=0,dvtp=0,temp=25 takes the entries of nominal");
+  const Point nominal = parse_point("l=0.18,dvtn=0,dvtp=0,temp=25");
+  const auto at_nominal = left_out(exclusions, cells, nominal, corners, space);
+  ASSERT_EQ(names(at_nominal), std::vector<std::string>{"luprox_nor2_1"});
+  step(at_nominal[0].reason);
+  EXPECT_NE(at_nominal[0].reason.find("equals the signoff corner nominal"), std::string::npos);
+  EXPECT_NE(at_nominal[0].reason.find("test entry at nominal"), std::string::npos);
+
+  // Each coordinate moved just inside and just past the tolerance, both ways
+  const std::vector<std::string> never{"luprox_nand2_1", "luprox_nor2_1"};
+  for (int coordinate = 0; coordinate < 4; ++coordinate)
+    for (double share : {0.99, -0.99, 1.01, -1.01}) {
+      Point moved = nominal;
+      double* value[] = {&moved.l_um, &moved.dvtn, &moved.dvtp, &moved.temp};
+      const Range* range[] = {&space.l_um, &space.dvtn, &space.dvtp, &space.temp};
+      *value[coordinate] += share * kCornerTolerance * range[coordinate]->half_width();
+      const auto removed = left_out(exclusions, cells, moved, corners, space);
+      const char* key[] = {"l", "dvtn", "dvtp", "temp"};
+      step(fmt::format("{} moved by {:+.2f} of the tolerance: {} left out", key[coordinate], share, removed.size()));
+      if (std::abs(share) < 1.0) {
+        EXPECT_EQ(names(removed), std::vector<std::string>{"luprox_nor2_1"});
+      } else {
+        EXPECT_EQ(names(removed), never);
+      }
+    }
+
+  step("every corner, printed to six digits and read back, is found");
+  for (const auto& corner : corners) {
+    const Point printed = parse_point(
+        fmt::format("l={:g},dvtn={:g},dvtp={:g},temp={:g}", corner.l_um, corner.dvtn, corner.dvtp, corner.temp));
+    const Point* match = matching_corner(printed, corners, space);
+    ASSERT_NE(match, nullptr) << corner.name;
+    EXPECT_EQ(match->name, corner.name);
+  }
+
+  step("a named corner takes its own entries");
+  EXPECT_EQ(names(left_out(exclusions, cells, corners.at(2), corners, space)),
+            std::vector<std::string>{"luprox_nand2_1"});
+}
+
+TEST(Exclusions, NeverValidatedPointLosesEveryCellThatMisses) {
+  const ProcessSpace space = load_process_space(source_path("config/process.toml"));
+  const auto corners = read_corners(source_path("signoff/luprox.limits.toml"), space);
+  const std::vector<std::string> cells{"luprox_inv_1", "luprox_nand2_1", "luprox_nor2_1"};
+  const Point point = parse_point("l=0.165,dvtn=0.04,dvtp=0.02,temp=85");
+
+  step("entries at three corners");
+  const auto removed = left_out(read_exclusions(source_path("tests/cases/liberty/exclusions_point.toml")), cells, point,
+                                corners, space);
+  ASSERT_EQ(removed.size(), 2u);
+  for (const auto& item : removed) step(fmt::format("{}: {}", item.cell, item.reason));
+  EXPECT_EQ(removed[0].cell, "luprox_nand2_1");
+  EXPECT_NE(removed[0].reason.find("never validated"), std::string::npos);
+  EXPECT_NE(removed[0].reason.find("kit_point and slow_hot"), std::string::npos);
+  EXPECT_NE(removed[1].reason.find("at nominal"), std::string::npos);
+
+  step("an entry for every point");
+  const auto everywhere = left_out(read_exclusions(source_path("tests/cases/liberty/exclusions_every_point.toml")),
+                                   cells, point, corners, space);
+  ASSERT_EQ(everywhere.size(), 2u);
+  EXPECT_NE(everywhere[0].reason.find("left out at every point"), std::string::npos);
+  EXPECT_NE(everywhere[1].reason.find("never validated"), std::string::npos);
+
+  step("no entry leaves every cell in");
+  EXPECT_TRUE(left_out({}, cells, point, corners, space).empty());
+}
+
+TEST(Exclusions, LibraryCommentGivesEachReason) {
+  step("a point that equals nominal, with one cell out everywhere and one at nominal");
+  FlowPaths paths = test_paths("exclusions_every_point.toml");
+  paths.libraries = source_path("build/tests/liberty/point_equal");
+  LibraryFlow flow(paths, 3);
+  std::string text = read_text(flow.write(parse_point("l=0.18,dvtn=0,dvtp=0,temp=25"), kSmallIndex));
+  EXPECT_NE(text.find("library (luprox_l180_n000_p000_t025)"), std::string::npos);
+  EXPECT_NE(text.find("/* luprox_inv_1 is left out: left out at every point: test entry"), std::string::npos);
+  EXPECT_NE(text.find("/* luprox_nor2_1 is left out: the point equals the signoff corner nominal"), std::string::npos);
+  EXPECT_NE(text.find("cell (luprox_nand2_1)"), std::string::npos);
+  EXPECT_EQ(text.find("cell (luprox_nor2_1)"), std::string::npos);
+
+  step("a point never validated");
+  paths = test_paths("exclusions_point.toml");
+  paths.libraries = source_path("build/tests/liberty/never_validated");
+  text = read_text(LibraryFlow(paths, 3).write(parse_point("l=0.165,dvtn=0.04,dvtp=0.02,temp=85"), kSmallIndex));
+  EXPECT_NE(text.find("/* luprox_nand2_1 is left out: the point equals no signoff corner"), std::string::npos);
+  EXPECT_NE(text.find("/* luprox_nor2_1 is left out: the point equals no signoff corner"), std::string::npos);
+  EXPECT_NE(text.find("cell (luprox_inv_1)"), std::string::npos);
+  EXPECT_EQ(text.find("cell (luprox_nand2_1)"), std::string::npos);
+}
+
+TEST(Exclusions, CommittedFileAtCornersAndElsewhere) {
+  const ProcessSpace space = load_process_space(source_path("config/process.toml"));
+  const auto corners = read_corners(source_path("signoff/luprox.limits.toml"), space);
+  const auto exclusions = read_exclusions(source_path("config/exclusions.toml"));
+  const std::vector<std::string> cells{"luprox_inv_1", "luprox_nand2_1", "luprox_nor2_1"};
+  const auto names = [](const std::vector<LeftOut>& items) {
+    std::vector<std::string> out;
+    for (const auto& item : items) out.push_back(item.cell);
+    return out;
+  };
+  for (const auto& corner : corners) {
+    Point unnamed = corner;
+    unnamed.name.clear();
+    const auto by_name = names(left_out(exclusions, cells, corner, corners, space));
+    step(fmt::format("{}: {} cells left out by name", corner.name, by_name.size()));
+    EXPECT_EQ(names(left_out(exclusions, cells, unnamed, corners, space)), by_name);
+  }
+  std::vector<std::string> with_entry;
+  for (const auto& cell : cells)
+    for (const auto& exclusion : exclusions)
+      if (exclusion.cell == cell) {
+        with_entry.push_back(cell);
+        break;
+      }
+  const auto elsewhere = names(left_out(exclusions, cells, parse_point("l=0.165,dvtn=0.04,dvtp=0.02,temp=85"),
+                                        corners, space));
+  step(fmt::format("a point never validated: {} of {} cells left out", elsewhere.size(), cells.size()));
+  EXPECT_EQ(elsewhere, with_entry);
 }
 
 TEST(Specify, DelaysInNanoseconds) {

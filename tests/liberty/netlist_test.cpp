@@ -3,11 +3,14 @@
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <sstream>
+#include <stdexcept>
 #include <string>
 
 #include <fmt/core.h>
 #include <gtest/gtest.h>
 
+#include "liberty/flow.hpp"
 #include "liberty/netlists.hpp"
 #include "spice/ngspice.hpp"
 
@@ -21,6 +24,14 @@ void step(const std::string& text) {
 }
 
 std::string source_path(const std::string& relative) { return std::string(LUPROX_SOURCE_DIR) + "/" + relative; }
+
+std::string read_file(const std::string& path) {
+  std::ifstream file(path);
+  if (!file) throw std::runtime_error("cannot open " + path);
+  std::stringstream buffer;
+  buffer << file.rdbuf();
+  return buffer.str();
+}
 
 struct Device {
   std::string path;
@@ -115,4 +126,66 @@ TEST(Netlist, LengthAndCommentPrecedeThresholdLines) {
   ASSERT_NE(param, std::string::npos);
   EXPECT_LT(ends, comment);
   EXPECT_LT(comment, param);
+}
+
+TEST(Netlist, PointNetlistsSitInTheLibraryFolderAndReadBack) {
+  const spice::Kit kit = spice::load_kit();
+  const Point point = liberty::parse_point("l=0.165,dvtn=0.04,dvtp=0.02,temp=85");
+  const std::string label = liberty::point_folder(point);
+  step(fmt::format("folder {}, library {}", label, liberty::library_name(point)));
+  EXPECT_EQ(label, "l165_n040_p020_t085");
+  EXPECT_EQ(liberty::library_name(point), "luprox_" + label);
+
+  // Written as luprox netlist --point writes them, then included after the models
+  const std::string folder = source_path("build/tests/liberty/netlists_point/" + label);
+  const auto paths = liberty::write_corner_netlists(kit, source_path("cells"), point, folder);
+  ASSERT_EQ(paths.size(), 3u);
+  std::string deck = "* luprox point netlist read-back\n" + spice::model_lines(kit) + fmt::format(".temp {}\n", point.temp);
+  std::vector<std::string> devices;
+  std::vector<double> expected;
+  int number = 0;
+  for (const auto& path : paths) {
+    const std::string text = read_file(path);
+    const auto ends = text.find(".ends"), param = text.find(".param");
+    ASSERT_NE(param, std::string::npos) << path;
+    EXPECT_LT(ends, param) << path;
+    deck += fmt::format(".include \"{}\"\n", path);
+    const auto cell = solver::read_cell_netlist(
+        source_path("cells/" + std::filesystem::path(path).stem().string() + ".spice"));
+    const std::string instance = fmt::format("x{}", number++);
+    std::string nodes;
+    for (const auto& pin : cell.pins)
+      nodes += pin == "VPWR" || pin == "VPB" ? " vdd" : pin == cell.output ? " " + instance + "_y" : " 0";
+    deck += fmt::format("{}{} {}\n", instance, nodes, cell.name);
+    for (const auto& device : cell.transistors) {
+      const bool nfet = device.device == "sky130_fd_pr__nfet_01v8";
+      devices.push_back(spice::device_path(instance + "." + device.name,
+                                           nfet ? spice::Device::nfet_01v8 : spice::Device::pfet_01v8));
+      expected.push_back(nfet ? point.dvtn : -point.dvtp);
+    }
+  }
+  deck += "vdd vdd 0 1.8\n";
+  const auto shifted = spice::read_delvto(spice::prepare_run_folder("netlist_test_point"), deck, devices);
+
+  // The same devices without the threshold lines
+  std::string plain = deck;
+  for (const auto& path : paths) {
+    std::string text = read_file(path);
+    text = text.substr(0, text.find(".ends") + 5) + "\n";
+    const std::string copy = path + ".plain";
+    std::ofstream(copy) << text;
+    plain.replace(plain.find(path), path.size(), copy);
+  }
+  const auto reference = spice::read_delvto(spice::prepare_run_folder("netlist_test_point_plain"), plain, devices);
+  ASSERT_EQ(shifted.size(), devices.size());
+  ASSERT_EQ(reference.size(), devices.size());
+  for (std::size_t k = 0; k < devices.size(); ++k) {
+    step(fmt::format("{}: delvto shift {:.9f} V, expected {:.9f} V", devices[k], shifted[k] - reference[k], expected[k]));
+    EXPECT_NEAR(shifted[k] - reference[k], expected[k], spice::threshold_tolerance);
+  }
+
+  step("a garbled point or one outside the process space fails");
+  EXPECT_THROW(liberty::parse_point("l=0.165,dvtn=0.04,dvtp=0.02"), std::runtime_error);
+  const ProcessSpace space = load_process_space(source_path("config/process.toml"));
+  EXPECT_THROW(check_point(space, liberty::parse_point("l=0.165,dvtn=0.04,dvtp=0.02,temp=126")), std::runtime_error);
 }

@@ -225,17 +225,26 @@ TEST(Solver, FortyUnknownsPass) {
 }
 
 TEST(Solver, TooManyUnknownsFails) {
-  step("41 unknowns");
-  Circuit circuit;
-  int previous = circuit.node("n0");
-  circuit.add_source(previous, kGround, {{0.0, 1.0}});
-  for (int i = 1; i < 40; ++i) {
-    const int next = circuit.node(fmt::format("n{}", i));
-    circuit.add_resistor(previous, next, 1e3);
-    previous = next;
-  }
-  EXPECT_EQ(circuit.unknowns(), 41);
-  EXPECT_THROW(operating_point(circuit, 0.0, Limits{}, Tolerances{}, "chain"), std::runtime_error);
+  // A resistor chain of n nodes and one source has n + 1 unknowns
+  const auto chain = [](int nodes) {
+    Circuit circuit;
+    int previous = circuit.node("n0");
+    circuit.add_source(previous, kGround, {{0.0, 1.0}});
+    for (int i = 1; i < nodes; ++i) {
+      const int next = circuit.node(fmt::format("n{}", i));
+      circuit.add_resistor(previous, next, 1e3);
+      previous = next;
+    }
+    return circuit;
+  };
+  step(fmt::format("{} unknowns, the limit", kMaxUnknowns));
+  const Circuit at_limit = chain(kMaxUnknowns - 1);
+  EXPECT_EQ(at_limit.unknowns(), kMaxUnknowns);
+  EXPECT_NO_THROW(operating_point(at_limit, 0.0, Limits{}, Tolerances{}, "chain"));
+  step(fmt::format("{} unknowns, one past it", kMaxUnknowns + 1));
+  const Circuit past = chain(kMaxUnknowns);
+  EXPECT_EQ(past.unknowns(), kMaxUnknowns + 1);
+  EXPECT_THROW(operating_point(past, 0.0, Limits{}, Tolerances{}, "chain"), std::runtime_error);
 }
 
 TEST(Solver, RunWithoutStopTimeFails) {

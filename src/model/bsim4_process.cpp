@@ -1,0 +1,178 @@
+// BSIM4 model files and equation 6
+#include "model/bsim4_process.hpp"
+
+#include <cmath>
+#include <fstream>
+#include <stdexcept>
+
+#include <fmt/core.h>
+#include <nlohmann/json.hpp>
+
+namespace luprox::bsim4 {
+
+namespace {
+
+using nlohmann::json;
+
+json read_json(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("cannot open model file " + path);
+  try {
+    json root;
+    in >> root;
+    return root;
+  } catch (const json::exception& error) {
+    throw std::runtime_error(path + ": " + error.what());
+  }
+}
+
+double number(const json& node, const std::string& key, const std::string& where) {
+  if (!node.is_object() || !node.contains(key) || !node.at(key).is_number())
+    throw std::runtime_error(fmt::format("{}: missing or non-numeric field '{}'", where, key));
+  return node.at(key).get<double>();
+}
+
+std::string text(const json& node, const std::string& key, const std::string& where) {
+  if (!node.contains(key) || !node.at(key).is_string())
+    throw std::runtime_error(fmt::format("{}: missing field '{}'", where, key));
+  return node.at(key).get<std::string>();
+}
+
+const char* const kDeviationNames[] = {"length", "threshold"};
+
+int known_parameter(const std::string& name, const std::string& where) {
+  const int index = find_parameter(name);
+  if (index < 0) throw std::runtime_error(fmt::format("{}: unknown BSIM4 parameter '{}'", where, name));
+  return index;
+}
+
+int deviation_index(const std::string& name, const std::string& where) {
+  for (int i = 0; i < 2; ++i)
+    if (name == kDeviationNames[i]) return i;
+  throw std::runtime_error(fmt::format("{}: unknown deviation '{}'", where, name));
+}
+
+}  // namespace
+
+std::vector<double> parameters_at(const ProcessModel& model, double length_deviation, double threshold_deviation) {
+  std::vector<double> values = model.nominal;
+  const double deviation[2] = {length_deviation, threshold_deviation};
+  for (const Term& term : model.terms) {
+    const double x = deviation[term.deviation];
+    double& value = values.at(term.parameter);
+    if (std::isnan(value))
+      throw std::runtime_error(fmt::format("{}: term on {}, which has no nominal value", model.device,
+                                           parameter_table()[term.parameter].name));
+    value += term.a1 * x + term.a2 * x * x + term.a3 * x * x * x;
+  }
+  return values;
+}
+
+bool is_bsim4_file(const std::string& json_path) {
+  const json root = read_json(json_path);
+  if (!root.is_object()) throw std::runtime_error(json_path + ": not a JSON object");
+  if (!root.contains("model")) return false;
+  if (root.at("model") != "bsim4")
+    throw std::runtime_error(fmt::format("{}: unknown model '{}'", json_path, root.at("model").dump()));
+  return true;
+}
+
+ProcessModel load_process_model(const std::string& json_path) {
+  const json root = read_json(json_path);
+  if (!root.is_object() || root.value("model", "") != "bsim4")
+    throw std::runtime_error(json_path + ": not a BSIM4 model file (no \"model\": \"bsim4\")");
+
+  ProcessModel model;
+  model.device = text(root, "device", json_path);
+  const std::string kind = text(root, "kind", json_path);
+  if (kind == "nfet")
+    model.kind = Kind::nfet;
+  else if (kind == "pfet")
+    model.kind = Kind::pfet;
+  else
+    throw std::runtime_error(fmt::format("{}: kind must be nfet or pfet, not '{}'", json_path, kind));
+
+  // Geometry in metres
+  if (!root.contains("geometry")) throw std::runtime_error(json_path + ": missing field 'geometry'");
+  const json& g = root.at("geometry");
+  model.geometry.w = number(g, "w", json_path);
+  model.geometry.ad = number(g, "ad", json_path);
+  model.geometry.as = number(g, "as", json_path);
+  model.geometry.pd = number(g, "pd", json_path);
+  model.geometry.ps = number(g, "ps", json_path);
+
+  // Nominal values of the given parameters; each must be known and within its bounds
+  if (!root.contains("nominal") || !root.at("nominal").is_object())
+    throw std::runtime_error(json_path + ": missing field 'nominal'");
+  model.nominal.assign(parameter_table().size(), std::nan(""));
+  for (const auto& [name, value] : root.at("nominal").items()) {
+    const int index = known_parameter(name, json_path);
+    if (!value.is_number()) throw std::runtime_error(fmt::format("{}: nominal {} is not a number", json_path, name));
+    const double number_value = value.get<double>();
+    const Bound& limits = bound(parameter_table()[index], model.kind);
+    if (!(number_value >= limits.low && number_value <= limits.high))
+      throw std::runtime_error(fmt::format("{}: nominal {} = {} is outside its bounds [{}, {}]", json_path, name,
+                                           number_value, limits.low, limits.high));
+    model.nominal[index] = number_value;
+  }
+  for (std::size_t i = 0; i < parameter_table().size(); ++i)
+    if (parameter_table()[i].free && std::isnan(model.nominal[i]))
+      throw std::runtime_error(
+          fmt::format("{}: free parameter {} has no nominal value", json_path, parameter_table()[i].name));
+
+  for (const json& t : root.value("terms", json::array())) {
+    Term term;
+    term.parameter = known_parameter(text(t, "parameter", json_path), json_path);
+    if (!parameter_table()[term.parameter].free)
+      throw std::runtime_error(fmt::format("{}: term on {}, which the fit does not free", json_path,
+                                           parameter_table()[term.parameter].name));
+    term.deviation = deviation_index(text(t, "deviation", json_path), json_path);
+    term.a1 = number(t, "a1", json_path);
+    term.a2 = number(t, "a2", json_path);
+    term.a3 = number(t, "a3", json_path);
+    model.terms.push_back(term);
+  }
+  for (const json& value : root.value("objective_history", json::array()))
+    model.objective_history.push_back(value.get<double>());
+  model.generator = root.value("generator", "");
+  return model;
+}
+
+void save_process_model(const ProcessModel& model, const std::string& json_path) {
+  json root;
+  root["model"] = "bsim4";
+  root["device"] = model.device;
+  root["kind"] = model.kind == Kind::nfet ? "nfet" : "pfet";
+  if (!model.generator.empty()) root["generator"] = model.generator;
+  root["geometry"] = {{"w", model.geometry.w},   {"ad", model.geometry.ad}, {"as", model.geometry.as},
+                      {"pd", model.geometry.pd}, {"ps", model.geometry.ps}, {"unit", "m"}};
+
+  json nominal = json::object();
+  json units = json::object();
+  const auto& table = parameter_table();
+  for (std::size_t i = 0; i < table.size(); ++i) {
+    if (std::isnan(model.nominal.at(i))) continue;
+    nominal[table[i].name] = model.nominal[i];
+    units[table[i].name] = table[i].unit;
+  }
+  root["nominal"] = nominal;
+  root["units"] = units;
+
+  // Coefficients are per unit of normalised deviation, in the parameter's own unit
+  json terms = json::array();
+  for (const Term& term : model.terms)
+    terms.push_back({{"parameter", table.at(term.parameter).name},
+                     {"deviation", kDeviationNames[term.deviation]},
+                     {"a1", term.a1},
+                     {"a2", term.a2},
+                     {"a3", term.a3}});
+  root["terms"] = terms;
+  root["objective_history"] = model.objective_history;
+
+  std::ofstream out(json_path);
+  if (!out) throw std::runtime_error("cannot write model file " + json_path);
+  out << root.dump(2) << "\n";
+  if (!out) throw std::runtime_error("write failed for " + json_path);
+}
+
+}  // namespace luprox::bsim4

@@ -4,14 +4,43 @@ luprox extracts a process-aware compact model of the sky130 devices `sky130_fd_p
 
 ## Fresh machine
 
-You need Debian 13 with the sky130A kit in `$PDK_ROOT`, ngspice, OpenSTA (`sta`), Yosys and `signoff` on the PATH. Both commands below first install the Debian packages that the build uses (`scripts/install-deps.sh`, which calls `apt-get` and needs root or sudo).
+You need Debian 13 with the sky130A kit in `$PDK_ROOT`, ngspice, OpenSTA (`sta`), Yosys and `signoff` on the PATH. `make`, `make check` and `make reports` first install the Debian packages that the build uses (`scripts/install-deps.sh`, which calls `apt-get` and needs root or sudo). Run them, and every `luprox` command, from the repository root.
 
 | command | what it does |
 |---|---|
-| `make` | the main job on the installed kit: samples the process space, sweeps both devices in ngspice, fits the models, and writes the netlists and the Liberty files of the six signoff corners into `build/lib/` |
-| `make check` | the tests: builds, runs the unit tests, runs the stages, reads every library with OpenSTA and Yosys, checks the pending list, and ends with `signoff run signoff/luprox.toml` |
+| `make` | the main job on the installed kit: samples the process space, sweeps both devices in ngspice, fits the models, and writes the netlists and the Liberty files of the six signoff corners |
+| `make check` | the tests: builds, runs the unit tests and the model benchmarks, plays the cells back on a hand card in the solver and in ngspice, runs the main job, reads every library with OpenSTA and Yosys, checks the pending list, and ends with `signoff run signoff/luprox.toml` |
+| `make reports` | refits the models with the ablation study and rewrites the committed `reports/fit.md` and `reports/playback_hand_card.md` |
+| `make help` | lists these targets |
 
 `.ci/run` runs `make check` on a fresh clone.
+
+`make` writes only below `build/`, so `git status` stays clean after it. The committed reports in `reports/` change only through `make reports`, or through `build/cmake/luprox fit --ablation --report reports/fit.md`. Today `make` writes the following.
+
+| path | contents |
+|---|---|
+| `build/cmake/luprox` | the luprox binary, with the unit tests beside it |
+| `build/points/`, `build/data/` | the sampled process points and the ngspice sweeps of both devices |
+| `build/model/` | the fitted models, `nfet_01v8.json` and `pfet_01v8.json` |
+| `build/reports/fit.md` | the fit report of this run |
+| `build/reports/playback_hand_card.md` | the playback of `make check` |
+| `build/netlists/CORNER/` | the cell netlists of each signoff corner |
+| `build/lib/index.json` | the table index, chosen from the dense grid at the nominal corner |
+| `build/lib/CORNER/luprox_CORNER.lib` | a library for each corner that keeps at least one cell |
+| `build/cache/`, `build/runs/` | cached ngspice results and the run folders of the workers |
+
+With the exclusions of today (`config/exclusions.toml`), only `build/lib/slow_hot/luprox_slow_hot.lib` is written, and it holds `luprox_inv_1` alone. At the other five corners every cell misses ngspice, so no library is written there, and `signoff/pending` lists each miss.
+
+## Workers
+
+`WORKERS` sets the number of parallel jobs, and defaults to the number of cores (`nproc`). `make` passes it to the compiler, the ngspice runs of the sweep, the fit, the transients of `luprox liberty`, `ctest` and `signoff run -j`, and exports it to the fault builds.
+
+| how you run it | how you set it |
+|---|---|
+| `make`, `make check` | `make WORKERS=2 check`, or `WORKERS` in the environment |
+| `.ci/run` | `WORKERS=2 .ci/run`, which hands it to `make` |
+| `tests/faults/rebuild.sh` | `WORKERS` in the environment, 2 when unset |
+| a single stage | `--workers N` on `luprox sweep`, `fit` or `liberty` |
 
 ## Tools
 
@@ -25,12 +54,23 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/luprox.toml` is sig
 
 ## Stages
 
+The binary is `build/cmake/luprox`. Each stage reads the files of the stage before it, so you can rerun one alone.
+
 | stage | command | writes |
 |---|---|---|
-| sample | `luprox sample` | `build/points/training.csv`, `build/points/unseen.csv` |
-| sweep | `luprox sweep` | `build/data/DEVICE/POINT.csv` |
-| fit | `luprox fit` | `build/model/DEVICE.json`, `reports/fit.md` |
-| netlist | `luprox netlist --all` | `build/netlists/CORNER/CELL.sp` |
-| liberty | `luprox liberty --all-corners` or `--point l=0.165,dvtn=0.04,dvtp=0.02,temp=85` | `build/lib/NAME/luprox_NAME.lib` |
+| sample | `build/cmake/luprox sample` | `build/points/training.csv`, `build/points/unseen.csv` |
+| sweep | `build/cmake/luprox sweep` | `build/data/DEVICE/POINT.csv` |
+| fit | `build/cmake/luprox fit` | `build/model/DEVICE.json`, `build/reports/fit.md` |
+| netlist | `build/cmake/luprox netlist --all` or `--point l=0.165,dvtn=0.04,dvtp=0.02,temp=85` | `build/netlists/NAME/CELL.sp` |
+| liberty | `build/cmake/luprox liberty --all-corners` or `--point l=0.165,dvtn=0.04,dvtp=0.02,temp=85` | `build/lib/NAME/luprox_NAME.lib` |
 
-The user guide is in `doc/`.
+NAME is the corner's name, or for any other point its label (`l165_n040_p020_t085`). The user guide is in `doc/`.
+
+## The BSIM4 model
+
+The BSIM4 v4.5 model (`src/model/bsim4.hpp`), evaluated in the project's own C++ and held to ngspice's `bsim4v5` device, stands beside the first, charge-based model. The main job still fits and uses the first model, because the BSIM4 fit is not built yet (`luprox-todo:bsim4_fit` in `signoff/pending`). The model files choose the model: a folder of files that carry `"model": "bsim4"` makes `luprox liberty --models DIR` run the cells on BSIM4.
+
+| command | writes |
+|---|---|
+| `build/cmake/luprox card --corner NAME --models DIR`, or `--all-corners`, or `--point ...` | `build/cards/NAME/luprox_NAME.spice`, an ngspice card that a cell netlist can include in place of the kit |
+| `build/cmake/luprox playback --card FILE` | runs every arc of the cells on the card in the luprox solver and in ngspice, and prints the solver's error and the time per transient of each (`--report PATH` writes the table) |
