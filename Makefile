@@ -50,7 +50,7 @@ unit: build
 	$(BUILD)/bsim4_bench
 
 # The cells on a hand card in the solver and in ngspice, with the time per transient of each
-PLAYBACK = --card tests/cases/cards/good_hand.spice --fine-step 1 --workers $(WORKERS)
+PLAYBACK = --card tests/cases/cards/good_hand.spice --workers $(WORKERS)
 playback: build
 	$(LUPROX) playback $(PLAYBACK) --report build/reports/playback_hand_card.md
 

@@ -290,3 +290,100 @@ Repairs found by using the landed flow
      - ``luprox netlist --point`` writes the netlists under the library's
        label.
      - ``Netlist.PointNetlistsSitInTheLibraryFolderAndReadBack``.
+
+Review of the built BSIM4 change
+--------------------------------
+
+One fresh reviewer, who saw only the requirements of the change, the
+architecture and the user guide, worked cases through the built change with
+short runs of ngspice, OpenSTA and luprox.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - B1
+     - At equal 10 ps maximum steps, ngspice's own step error is what the
+       playback measures: the NOR2 A→Y fall slew at 10 ps into 0.5 fF is
+       21.963 ps in the solver, 22.942 ps in ngspice at 10 ps and 21.960 ps
+       in ngspice at 1 ps (4.89 of the solver's bound).
+     - serious
+     - The solver runs at its own step, and ngspice is the reference once
+       halving its step from 1 ps moves delay and slew by less than a tenth
+       of the solver's bound. A reference that still moves after four
+       halvings fails the run. The share at equal steps is printed beside it.
+     - ``Playback.InverterAgainstTheConvergedReference``,
+       ``Playback.StepConvergedJustInsideAndJustPast``,
+       ``Playback.ReferenceThatNeverSettlesFails`` and
+       ``reports/playback_hand_card.md``.
+   * - B2
+     - The exclusions measured on the first model let a BSIM4 library keep
+       ``luprox_inv_1`` at ``slow_hot`` with the first model's reasons.
+     - serious
+     - ``config/exclusions.toml`` names the device model its entries were
+       measured on, and on another model no point counts as validated. A tie
+       to one fitted model rather than to its family is not built, because
+       the switch-over to BSIM4 rewrites the exclusions from its own fit.
+     - ``CardCommand.ExclusionsOfTheFirstModelValidateNoBsim4Point`` and the
+       refusals of a file without a model or with an unknown one.
+   * - B3
+     - A card for L = 0.21 µm runs an instance of any L and W, and ``nf=2``
+       gives the current of one finger.
+     - serious
+     - Each model is binned to the card's length and the type's width, and
+       more than one finger falls outside the bin, so ngspice stops. The card
+       records its length, and playback takes the length from it.
+     - The card tests in ``card_test.cpp`` and ``card_ngspice_test.cpp``.
+   * - B4
+     - ``l=0.1654,dvtn=0.0404,temp=85.4`` and ``l=0.165,dvtn=0.04,temp=85``
+       share the label ``l165_n040_p020_t085``, so one run overwrites the
+       other's files.
+     - minor
+     - A point off the label's grid of 1 nm, 1 mV and 1 °C is refused.
+     - ``PointOptions.LabelGridJustInsideAndJustPast``,
+       ``netlist_point_off_the_label_grid``.
+   * - B5
+     - The user guide's example point keeps no cell, so ``luprox liberty``
+       wrote nothing and exited 0.
+     - minor
+     - A library asked for by name that would keep no cell fails with each
+       cell's reason, before any characterisation. The guide says so.
+     - ``liberty_point_without_cells``.
+   * - B6
+     - Only the six corners count as validated, so a cell that passes there
+       is kept at every interior point.
+     - minor
+     - ``luprox validate`` at the 34 unseen points feeds the exclusions.
+     - Not built. Pending row ``luprox-todo:unseen_points``.
+   * - B7
+     - A BSIM4 library of ``luprox_nand2_1`` stops on a Verilog delay of
+       0.108 ns outside its tables (0.113 to 2.289 ns).
+     - minor
+     - None yet: the main flow writes no BSIM4 library. The switch-over
+       chooses the ``specify`` delays for the BSIM4 tables.
+     - Pending row ``luprox-todo:bsim4_fit``.
+   * - B8
+     - The time ratio of ngspice to the solver ranged from 1.13 to 2.32
+       between runs.
+     - minor
+     - The playback prints median times per transient and ngspice's start-up
+       with the card, and the ratio with and without the start-up.
+     - The playback of ``make check``.
+   * - B9
+     - The README gave no run times.
+     - minor
+     - The README gives the times of ``make`` and ``make check`` on two cores
+       from a clean clone.
+     - The clean-clone runs named in the README.
+   * - B10
+     - Reverse Vds was tested only down to −0.2 V, while a transmission gate
+       sees −1.8 V.
+     - minor
+     - The comparison with ngspice adds Vds from −1.8 V to 0 at a body bias of
+       −1.8 V, which is a gate whose outer terminal sits at the supply.
+     - ``Bsim4Ngspice.HandCardsAgreeWithBsim4v5``.

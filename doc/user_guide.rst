@@ -16,14 +16,14 @@ A process point has four coordinates. Length and the two threshold shifts are
 the process deviations of equation 6, each normalised to the half width of its
 range. Temperature enters through the model's own temperature equations.
 
-========================  =======  ===============  =======
-coordinate                key      range            nominal
-========================  =======  ===============  =======
-channel length            ``l``    0.15 to 0.21 µm  0.18 µm
-nfet threshold shift      ``dvtn`` −0.05 to +0.10 V 0
-pfet threshold shift      ``dvtp`` −0.05 to +0.10 V 0
-temperature               ``temp`` −40 to 125 °C    25 °C
-========================  =======  ===============  =======
+========================  ========  ================  =======
+coordinate                key       range             nominal
+========================  ========  ================  =======
+channel length            ``l``     0.15 to 0.21 µm   0.18 µm
+nfet threshold shift      ``dvtn``  −0.05 to +0.10 V  0
+pfet threshold shift      ``dvtp``  −0.05 to +0.10 V  0
+temperature               ``temp``  −40 to 125 °C     25 °C
+========================  ========  ================  =======
 
 A positive shift raises the magnitude of the threshold of its device type and
 so always slows it. luprox refuses a point outside a range with an error that
@@ -56,8 +56,13 @@ For any other point, give its coordinates:
 
    build/cmake/luprox liberty --point l=0.165,dvtn=0.04,dvtp=0.02,temp=85
 
-This writes ``build/lib/l165_n040_p020_t085/luprox_l165_n040_p020_t085.lib``.
-The library of a signoff corner is named after the corner
+This writes ``build/lib/l165_n040_p020_t085/luprox_l165_n040_p020_t085.lib``
+with every cell that the exclusions keep at the point (see below). With the
+exclusions of today every cell misses at some corner, so this point keeps none,
+and the command fails with the reason for each cell instead of writing an
+empty library. A point must lie on the label's grid of 1 nm, 1 mV and 1 °C,
+because two points that round to the same label would overwrite each other's
+files. The library of a signoff corner is named after the corner
 (``luprox_nominal``). To check such a library against ngspice by hand, write
 the cell netlists of the same point:
 
@@ -171,9 +176,28 @@ subcircuit for each type with the kit's device name and pin order, so a cell
 netlist runs on it when you include the card in place of the kit's models. It
 sets ``.option scale=1.0u``, because the netlists give sizes in µm, and states
 ``tnom``, ``binunit``, the fixed selectors and every parameter that has a
-value. luprox reads a card back and refuses an unknown name, a value that is
-not a plain number, a value outside its bounds and a missing line, with the
-card, the line and the parameter in the message.
+value.
+
+A card is valid for one geometry only: the length of its point, which enters
+through equation 6, the width of the cells' transistors of each type and one
+finger. Its header names the point and states the length (``* Point:`` and
+``* Length: 0.21 um``), and ``luprox playback`` runs the cells at that length.
+
+Each model is a bin (``luprox_nfet_01v8.1``) whose ``lmin``, ``lmax``,
+``wmin`` and ``wmax`` lie 0.5 nm either side of the length and the width, in
+metres, because ngspice compares them with L and W after the scale. ngspice
+admits a device up to 1 nm outside a bin, so the device line in each
+subcircuit also sets W to zero, which no bin admits, unless ``nf`` is 1 and L
+and W lie within 0.5 nm of the card's. Any other geometry stops ngspice with
+``could not find a valid modelname``. A length written to the nanometre of the
+point label runs, and the next nanometre does not.
+
+luprox reads a card back and refuses an unknown name, a value that is not a
+plain number, a value outside its bounds, a missing line and bin limits that
+differ from the stated length and width, with the card, the line and the
+parameter in the message. The cards of the reader's tests in
+``tests/cases/cards/`` are written by ``card_cases``
+(``tests/model/card_cases.cpp``), which ``test_model`` runs to check them.
 
 In the transient solver, the outer diffusion resistors (``rsh`` times ``nrd``
 and ``nrs``, which the card's instance line sets to 1) sit between the outer
@@ -181,16 +205,21 @@ terminals and two inner nodes of each device, as in ngspice. A zero resistance
 joins the inner and the outer node.
 
 ``luprox playback`` runs every arc of the cells on one card in the solver and,
-through ``decks/cell_playback.sp``, in ngspice, with the same ramp, thresholds
-and maximum step (the solver's 10 ps), and prints each delay and slew with the
-solver's error in shares of its part of the budget, 0.5% or 0.2 ps:
+through ``decks/cell_playback.sp``, in ngspice, with the same ramp and
+thresholds, and prints each delay and slew with the solver's error in shares of
+its part of the budget, 0.5% or 0.2 ps:
 
 .. code-block:: sh
 
-   build/cmake/luprox playback --card tests/cases/cards/good_hand.spice --fine-step 1
+   build/cmake/luprox playback --card tests/cases/cards/good_hand.spice
 
-``--fine-step`` adds an ngspice run at a smaller maximum step, which shows
-whether the solver or ngspice moves where the two differ.
+The solver runs at its own maximum step of 10 ps. ngspice is the reference
+only once its own step error is gone, so its maximum step is halved from 1 ps
+(``--reference-step``) until a halving moves delay and slew by less than a
+tenth of the solver's bound. The table also gives the share against ngspice at
+the solver's 10 ps, because ngspice at that step errs by up to 1 ps on the
+fastest edges and so is no reference there. The run also prints the median time
+per transient of both simulators at equal steps, and ngspice's start-up.
 
 Sign-off
 --------

@@ -51,10 +51,15 @@ def misses(report):
     return excluded, pending, empty
 
 
-def write_exclusions(path, excluded, source, run):
+MODELS = ("charge", "bsim4")
+
+
+def write_exclusions(path, excluded, source, run, model):
     lines = [f"# Written by scripts/exclusions_from_report.py from {source}" + (f", {run}." if run else "."),
              "# Each cell whose delay or slew misses ngspice at a corner is left out of that",
-             "# corner's library whole; the reason gives its largest miss.", ""]
+             "# corner's library whole; the reason gives its largest miss. The entries hold for",
+             "# the device model named below, on which they were measured.", "",
+             f'model = "{model}"', ""]
     for (cell, corner), (size, reason) in sorted(excluded.items()):
         lines += ["[[exclusion]]", f'cell = "{cell}"', f'corner = "{corner}"',
                   "reason = " + json.dumps(reason), ""]
@@ -80,14 +85,15 @@ def update_pending(path, excluded, pending, empty):
 
 
 def main(argv):
-    if len(argv) not in (4, 5):
-        print("usage: exclusions_from_report.py REPORT.json EXCLUSIONS.toml PENDING [RUN]", file=sys.stderr)
+    if len(argv) not in (5, 6) or argv[4] not in MODELS:
+        print("usage: exclusions_from_report.py REPORT.json EXCLUSIONS.toml PENDING charge|bsim4 [RUN]",
+              file=sys.stderr)
         return 2
     try:
         with open(argv[1], encoding="utf-8") as handle:
             report = json.load(handle)
         excluded, pending, empty = misses(report)
-        write_exclusions(argv[2], excluded, argv[1], argv[4] if len(argv) == 5 else "")
+        write_exclusions(argv[2], excluded, argv[1], argv[5] if len(argv) == 6 else "", argv[4])
         update_pending(argv[3], excluded, pending, empty)
     except (OSError, ValueError) as error:
         print(f"exclusions_from_report: {error}", file=sys.stderr)

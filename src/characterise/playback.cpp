@@ -38,6 +38,10 @@ double solver_share(double solver, double reference) {
   return std::abs(solver - reference) / std::max(kSolverRelative * std::abs(reference), kSolverFloor);
 }
 
+bool step_converged(const EdgeRun& coarse, const EdgeRun& fine) {
+  return solver_share(coarse.delay, fine.delay) < 0.1 && solver_share(coarse.transition, fine.transition) < 0.1;
+}
+
 std::vector<PlaybackCase> playback_cases(const std::vector<solver::CellNetlist>& cells,
                                          const std::vector<std::pair<double, double>>& entries,
                                          const std::vector<double>& temps) {
@@ -66,12 +70,12 @@ std::vector<PlaybackCase> playback_cases(const std::vector<solver::CellNetlist>&
 
 std::string playback_deck(const std::string& template_text, const solver::CellNetlist& cell,
                           const PlaybackCase& playback, const PlaybackSetup& setup, double stop, double max_step,
-                          const std::string& card_name) {
+                          const bsim4::Card& card) {
   auto values = bench_fields(cell, playback.edge);
   values["card"] = std::filesystem::absolute(setup.card_path).string();
-  values["card_name"] = card_name;
+  values["card_name"] = card.name;
   values["temp"] = fmt::format("{:g}", playback.temp);
-  values["netlist"] = solver::write_cell_netlist(cell, setup.l_um);
+  values["netlist"] = solver::write_cell_netlist(cell, card.l_um);
   values["stop"] = fmt::format("{:.9g}", stop);
   values["first_step"] = fmt::format("{:.9g}", setup.tolerances.first_step);
   values["max_step"] = fmt::format("{:.9g}", max_step);
@@ -92,7 +96,7 @@ std::vector<PlaybackResult> run_playback(const std::vector<solver::CellNetlist>&
 
     // Solver, with leakage left out of the energy
     Setup solver_setup;
-    solver_setup.point.l_um = setup.l_um;
+    solver_setup.point.l_um = card.l_um;
     solver_setup.point.temp = playback.temp;
     solver_setup.label = fmt::format("card {} at {:g} C", card.name, playback.temp);
     solver_setup.devices = devices_from_card(card);
@@ -102,74 +106,115 @@ std::vector<PlaybackResult> run_playback(const std::vector<solver::CellNetlist>&
     result.solver = run_edge(cell, solver_setup, playback.edge, 0.0, 0.0);
     result.solver_seconds = seconds_since(start);
 
-    // ngspice to the end of the solver's edge, with margin, at the solver's step and at the finer one
+    // ngspice to the end of the solver's edge, with margin: at the solver's step, then halving to convergence
     const double ramp = playback.edge.slew / 0.6;
     const double stop = 1.5 * std::max(ramp + result.solver.delay + 2.0 * result.solver.transition, ramp);
     const std::string folder = spice::prepare_run_folder(fmt::format("playback_{}", worker));
     const auto ngspice = [&](double max_step) {
-      const std::string deck = playback_deck(template_text, cell, playback, setup, stop, max_step, card.name);
+      const std::string deck = playback_deck(template_text, cell, playback, setup, stop, max_step, card);
       const auto files = spice::run_deck(folder, deck, {"transient.txt"});
       return measure_transient(files.at("transient.txt"), playback.edge, folder + "/transient.txt");
     };
     start = std::chrono::steady_clock::now();
-    result.ngspice = ngspice(setup.tolerances.max_step);
+    result.equal = ngspice(setup.tolerances.max_step);
     result.ngspice_seconds = seconds_since(start);
-    if (setup.fine_max_step > 0.0) result.fine = ngspice(setup.fine_max_step);
+
+    double step = setup.reference_start_step;
+    EdgeRun coarse = ngspice(step);
+    for (int halving = 1;; ++halving) {
+      if (halving > setup.reference_halvings)
+        throw std::runtime_error(fmt::format(
+            "playback {} {}->{} at {:g} ps, {:g} fF, {:g} C: ngspice still moves after {} halvings of its step "
+            "(last {:g} ps)",
+            cell.name, playback.edge.pin, cell.output, playback.edge.slew * 1e12, playback.edge.load * 1e15,
+            playback.temp, setup.reference_halvings, step * 1e12));
+      step *= 0.5;
+      const EdgeRun fine = ngspice(step);
+      if (step_converged(coarse, fine)) {
+        result.reference = fine;
+        result.reference_step = step;
+        break;
+      }
+      coarse = fine;
+    }
   });
   return results;
 }
 
+double ngspice_startup(const PlaybackSetup& setup) {
+  const std::string deck = fmt::format(
+      "* luprox playback start-up on {}\n.include \"{}\"\nvdd a 0 1.8\nrload a 0 1k\n.control\nop\nwrdata startup.txt "
+      "v(a)\n.endc\n.end\n",
+      setup.card_path, std::filesystem::absolute(setup.card_path).string());
+  const std::string folder = spice::prepare_run_folder("playback_startup");
+  std::vector<double> times;
+  for (int run = 0; run < 3; ++run) {
+    const auto start = std::chrono::steady_clock::now();
+    spice::run_deck(folder, deck, {"startup.txt"});
+    times.push_back(seconds_since(start));
+  }
+  std::sort(times.begin(), times.end());
+  return times[1];
+}
+
 std::string playback_report(const std::vector<solver::CellNetlist>& cells, const std::vector<PlaybackResult>& results,
-                            const PlaybackSetup& setup, const std::string& generator) {
-  const bool fine = setup.fine_max_step > 0.0;
+                            const PlaybackSetup& setup, double startup, const std::string& generator) {
   std::string text = fmt::format("<!-- Written by {} -->\n\n", generator);
   text += fmt::format(
-      "Card `{}`, L {:g} um. The solver and the first ngspice run share a maximum step of {:g} ps{}. Each share "
-      "is the solver's error in units of 0.5% or 0.2 ps, whichever is larger.\n\n",
-      setup.card_path, setup.l_um, setup.tolerances.max_step * 1e12,
-      fine ? fmt::format(", and the second ngspice run takes at most {:g} ps", setup.fine_max_step * 1e12) : "");
-  text += "| cell | arc | side | temp (C) | slew (ps) | load (fF) | delay solver (ps) | delay ngspice (ps) | share |";
-  if (fine) text += " delay fine (ps) | share |";
-  text += " slew solver (ps) | slew ngspice (ps) | share |";
-  if (fine) text += " slew fine (ps) | share |";
-  text += fine ? "\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
-               : "\n|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+      "Card `{}`, L {:g} um. The solver runs at its own maximum step of {:g} ps. Its error is taken against "
+      "ngspice at a reference step, halved from {:g} ps until a halving moves delay and slew by less than a tenth "
+      "of the solver's bound, and given as a share of that bound (0.5% or 0.2 ps, whichever is larger). The "
+      "share against ngspice at the solver's own step is given too, because that is where ngspice's step error "
+      "shows.\n\n",
+      setup.card_path, bsim4::read_card(setup.card_path).l_um, setup.tolerances.max_step * 1e12, setup.reference_start_step * 1e12);
+  text += "| cell | arc | side | temp (C) | slew (ps) | load (fF) | ref. step (ps) | delay solver (ps) | delay ngspice "
+          "(ps) | share | share at equal steps | slew solver (ps) | slew ngspice (ps) | share | share at equal steps "
+          "|\n";
+  text += "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
 
-  double worst = 0.0, worst_fine = 0.0, solver_time = 0.0, ngspice_time = 0.0;
+  double worst = 0.0, worst_equal = 0.0;
+  std::string worst_case;
+  std::vector<double> solver_times, ngspice_times;
   for (const auto& result : results) {
     const auto& edge = result.playback.edge;
     const auto& cell = cells.at(result.playback.cell);
-    const double delay_share = solver_share(result.solver.delay, result.ngspice.delay);
-    const double slew_share = solver_share(result.solver.transition, result.ngspice.transition);
+    const double delay_share = solver_share(result.solver.delay, result.reference.delay);
+    const double slew_share = solver_share(result.solver.transition, result.reference.transition);
+    const double delay_equal = solver_share(result.solver.delay, result.equal.delay);
+    const double slew_equal = solver_share(result.solver.transition, result.equal.transition);
+    const std::string arc = fmt::format("{}->{} {}", edge.pin, cell.output, edge.output_rises ? "rise" : "fall");
+    if (std::max(delay_share, slew_share) > worst)
+      worst_case = fmt::format("{} {} at {:g} ps, {:g} fF, {:g} C", cell.name, arc, edge.slew * 1e12,
+                               edge.load * 1e15, result.playback.temp);
     worst = std::max({worst, delay_share, slew_share});
-    solver_time += result.solver_seconds;
-    ngspice_time += result.ngspice_seconds;
-    text += fmt::format("| {} | {}->{} {} | {} | {:g} | {:.1f} | {:.2f} | {:.3f} | {:.3f} | {:.2f} |", cell.name,
-                        edge.pin, cell.output, edge.output_rises ? "rise" : "fall", state_text(edge.others),
-                        result.playback.temp, edge.slew * 1e12, edge.load * 1e15, result.solver.delay * 1e12,
-                        result.ngspice.delay * 1e12, delay_share);
-    double fine_delay_share = 0.0, fine_slew_share = 0.0;
-    if (fine) {
-      if (!result.fine) throw std::runtime_error("playback report: a case has no run at the finer step");
-      fine_delay_share = solver_share(result.solver.delay, result.fine->delay);
-      fine_slew_share = solver_share(result.solver.transition, result.fine->transition);
-      worst_fine = std::max({worst_fine, fine_delay_share, fine_slew_share});
-      text += fmt::format(" {:.3f} | {:.2f} |", result.fine->delay * 1e12, fine_delay_share);
-    }
-    text += fmt::format(" {:.3f} | {:.3f} | {:.2f} |", result.solver.transition * 1e12,
-                        result.ngspice.transition * 1e12, slew_share);
-    if (fine) text += fmt::format(" {:.3f} | {:.2f} |", result.fine->transition * 1e12, fine_slew_share);
-    text += "\n";
+    worst_equal = std::max({worst_equal, delay_equal, slew_equal});
+    solver_times.push_back(result.solver_seconds);
+    ngspice_times.push_back(result.ngspice_seconds);
+    text += fmt::format(
+        "| {} | {} | {} | {:g} | {:.1f} | {:.2f} | {:g} | {:.3f} | {:.3f} | {:.2f} | {:.2f} | {:.3f} | {:.3f} | {:.2f} "
+        "| {:.2f} |\n",
+        cell.name, arc, state_text(edge.others), result.playback.temp, edge.slew * 1e12, edge.load * 1e15,
+        result.reference_step * 1e12, result.solver.delay * 1e12, result.reference.delay * 1e12, delay_share,
+        delay_equal, result.solver.transition * 1e12, result.reference.transition * 1e12, slew_share, slew_equal);
   }
 
-  const double count = static_cast<double>(std::max<std::size_t>(results.size(), 1));
-  text += fmt::format("\n{} transients in each simulator. Worst share against ngspice at equal step limits: {:.2f}.",
-                      results.size(), worst);
-  if (fine) text += fmt::format(" Worst share against ngspice at the finer step: {:.2f}.", worst_fine);
+  const auto median = [](std::vector<double> values) {
+    if (values.empty()) return 0.0;
+    std::sort(values.begin(), values.end());
+    const std::size_t middle = values.size() / 2;
+    return values.size() % 2 ? values[middle] : 0.5 * (values[middle - 1] + values[middle]);
+  };
+  const double solver_median = median(solver_times), ngspice_median = median(ngspice_times);
+  text += fmt::format("\n{} transients in each simulator. Worst share against the reference: {:.2f} ({}). Worst "
+                      "share against ngspice at equal steps: {:.2f}.\n",
+                      results.size(), worst, worst_case, worst_equal);
   text += fmt::format(
-      " Time per transient at equal step limits: solver {:.2f} ms, ngspice {:.2f} ms with its start-up, ratio "
-      "ngspice/solver {:.2f}.\n",
-      1e3 * solver_time / count, 1e3 * ngspice_time / count, solver_time > 0.0 ? ngspice_time / solver_time : 0.0);
+      "Median time per transient at equal steps, on {} workers: solver {:.2f} ms, ngspice {:.2f} ms, of which "
+      "{:.2f} ms is ngspice's start-up with the card (median of three runs without a transient). Ratio "
+      "ngspice/solver {:.2f} with the start-up, {:.2f} without it.\n",
+      setup.workers, 1e3 * solver_median, 1e3 * ngspice_median, 1e3 * startup,
+      solver_median > 0.0 ? ngspice_median / solver_median : 0.0,
+      solver_median > 0.0 ? (ngspice_median - startup) / solver_median : 0.0);
   return text;
 }
 

@@ -1,4 +1,5 @@
 // card subcommand
+#include <cmath>
 #include <filesystem>
 #include <memory>
 #include <stdexcept>
@@ -7,6 +8,7 @@
 
 #include <fmt/core.h>
 
+#include "characterise/characterise.hpp"
 #include "commands.hpp"
 #include "liberty/flow.hpp"
 #include "liberty/liberty.hpp"
@@ -23,6 +25,9 @@ bsim4::CardModel card_model(const bsim4::ProcessModel& process, const Deviation&
   model.device = bsim4::device_name(process.kind);
   if (process.device != model.device)
     throw std::runtime_error(fmt::format("model of {} where {} was expected", process.device, model.device));
+  if (std::abs(process.geometry.w * 1e6 - bsim4::device_width_um(process.kind)) > 1e-9)
+    throw std::runtime_error(fmt::format("{} model at W {} um, where its card holds W {} um", process.device,
+                                         process.geometry.w * 1e6, bsim4::device_width_um(process.kind)));
   model.model_name = process.kind == bsim4::Kind::nfet ? "luprox_nfet_01v8" : "luprox_pfet_01v8";
   model.values = bsim4::parameters_at(process, deviation.length, deviation.threshold);
   return model;
@@ -45,6 +50,8 @@ std::string write_point_card(const ProcessSpace& space, const Point& point, cons
   bsim4::Card card;
   const std::string label = point.name.empty() ? point_label(point) : point.name;
   card.name = liberty::library_name(point);
+  card.point = label + ", " + characterise::format_point(point);
+  card.l_um = point.l_um;
   card.models.push_back(card_model(nfet, nfet_deviation(space, point)));
   card.models.push_back(card_model(pfet, pfet_deviation(space, point)));
 

@@ -1,4 +1,5 @@
 // liberty and netlist subcommands
+#include <cmath>
 #include <memory>
 #include <stdexcept>
 #include <string>
@@ -28,7 +29,17 @@ std::vector<Point> requested_points(const PointOptions& options, const ProcessSp
   std::vector<Point> points;
   if (options.all) points = read_corners(limits, space);
   if (!options.corner.empty()) points.push_back(find_corner(limits, space, options.corner));
-  if (!options.point.empty()) points.push_back(liberty::parse_point(options.point));
+  if (!options.point.empty()) {
+    // Two points that round to one label would share their files
+    const Point point = liberty::parse_point(options.point);
+    const double steps[] = {point.l_um * 1e3, point.dvtn * 1e3, point.dvtp * 1e3, point.temp};
+    for (double value : steps)
+      if (std::abs(value - std::round(value)) > 1e-6)
+        throw std::runtime_error(fmt::format("{}: point '{}' is off the label grid of 1 nm, 1 mV and 1 C, so its "
+                                             "files would share the label {} with another point",
+                                             command, options.point, point_label(point)));
+    points.push_back(point);
+  }
   for (const auto& point : points) check_point(space, point);
   return points;
 }
@@ -54,6 +65,18 @@ void add_liberty_command(CLI::App& app) {
     const auto points =
         requested_points(options->points, load_process_space(paths.process), paths.limits, "liberty", "--all-corners");
     liberty::LibraryFlow flow(paths, options->workers);
+
+    // A library asked for by name that would keep no cell is a failure; --all-corners only reports it
+    if (!options->points.all)
+      for (const auto& point : points) {
+        const auto removed = flow.left_out_at(point);
+        if (removed.size() < flow.cell_count()) continue;
+        std::string reasons;
+        for (const auto& item : removed) reasons += fmt::format("\n  {}: {}", item.cell, item.reason);
+        throw std::runtime_error(fmt::format("liberty: every cell is left out at {}, so no library is written:{}",
+                                             liberty::point_folder(point), reasons));
+      }
+
     const auto index = flow.index(options->dense);
     for (const auto& point : points) flow.write(point, index);
   });

@@ -17,7 +17,9 @@ std::vector<Exclusion> read_exclusions(const std::string& path) {
   const toml::table root = parse_toml(path);
   std::vector<Exclusion> out;
   for (const auto& [key, value] : root)
-    if (key.str() != "exclusion") throw std::runtime_error(fmt::format("{}: unknown key '{}'", path, key.str()));
+    if (key.str() != "exclusion" && key.str() != "model")
+      throw std::runtime_error(fmt::format("{}: unknown key '{}'", path, key.str()));
+  exclusions_model(path);
   const toml::node* entries = root.get("exclusion");
   if (!entries) return out;
   const toml::array* list = entries->as_array();
@@ -38,6 +40,17 @@ std::vector<Exclusion> read_exclusions(const std::string& path) {
     out.push_back(exclusion);
   }
   return out;
+}
+
+std::string exclusions_model(const std::string& path) {
+  const toml::table root = parse_toml(path);
+  const auto model = root["model"].value<std::string>();
+  if (!model) throw std::runtime_error(fmt::format("{}: no model = \"charge\" or \"bsim4\" names the device model "
+                                                   "its entries were measured on",
+                                                   path));
+  if (*model != "charge" && *model != "bsim4")
+    throw std::runtime_error(fmt::format("{}: model '{}' is neither charge nor bsim4", path, *model));
+  return *model;
 }
 
 const Exclusion* find_exclusion(const std::vector<Exclusion>& exclusions, const std::string& cell,

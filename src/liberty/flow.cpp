@@ -56,6 +56,8 @@ LibraryFlow::LibraryFlow(const FlowPaths& paths, int workers) : paths_(paths), w
   }
   cells_ = solver::read_cell_netlists(paths_.cells);
   exclusions_ = read_exclusions(paths_.exclusions);
+  measured_on_ = exclusions_model(paths_.exclusions);
+  in_use_ = bsim4_n ? "bsim4" : "charge";
   const auto signoff_corners = corners();
   for (const auto& exclusion : exclusions_) {
     bool known = false;
@@ -87,7 +89,21 @@ characterise::Setup LibraryFlow::setup(const Point& point) const {
 std::vector<LeftOut> LibraryFlow::left_out_at(const Point& point) const {
   std::vector<std::string> names;
   for (const auto& cell : cells_) names.push_back(cell.name);
-  return left_out(exclusions_, names, point, corners(), space_);
+  if (measured_on_ == in_use_) return left_out(exclusions_, names, point, corners(), space_);
+
+  // Entries measured on another device model validate no point of this one
+  std::vector<LeftOut> out;
+  for (const auto& name : names) {
+    std::string where;
+    for (const auto& exclusion : exclusions_)
+      if (exclusion.cell == name && where.find(exclusion.corner) == std::string::npos)
+        where += (where.empty() ? "" : ", ") + exclusion.corner;
+    if (!where.empty())
+      out.push_back({name, fmt::format("{} holds entries measured on the {} model, and the libraries use the {} "
+                                       "model, so no point is validated; {} misses on the {} model at {}",
+                                       paths_.exclusions, measured_on_, in_use_, name, measured_on_, where)});
+  }
+  return out;
 }
 
 characterise::Index LibraryFlow::index(bool dense) {

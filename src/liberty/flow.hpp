@@ -39,6 +39,7 @@ class LibraryFlow {
 
   // Cells that the library of the point leaves out, with their reasons
   std::vector<LeftOut> left_out_at(const Point& point) const;
+  std::size_t cell_count() const { return cells_.size(); }
 
   // Cell results of the last write, for tests
   const std::vector<characterise::CellResult>& last_cells() const { return last_cells_; }
@@ -53,6 +54,7 @@ class LibraryFlow {
   std::optional<bsim4::ProcessModel> bsim4_nfet_, bsim4_pfet_;  // set when the model files are BSIM4 files
   std::vector<solver::CellNetlist> cells_;
   std::vector<Exclusion> exclusions_;
+  std::string measured_on_, in_use_;  // device model of the exclusions and of the model files
   std::vector<characterise::CellResult> last_cells_;
 };
 

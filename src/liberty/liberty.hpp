@@ -38,6 +38,9 @@ struct Exclusion {
 // Reads config/exclusions.toml; every entry needs cell, corner and reason
 std::vector<Exclusion> read_exclusions(const std::string& path);
 
+// The device model the file's entries were measured on: "charge" (the first model) or "bsim4"
+std::string exclusions_model(const std::string& path);
+
 // The exclusion that removes `cell` from the library of `corner`, or null
 const Exclusion* find_exclusion(const std::vector<Exclusion>& exclusions, const std::string& cell,
                                 const std::string& corner);

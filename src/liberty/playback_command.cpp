@@ -45,9 +45,8 @@ std::vector<std::pair<double, double>> parse_entries(const std::string& text) {
 
 void add_playback_command(CLI::App& app) {
   struct Options {
-    std::string card, temps = "25,125", entries = "0.01:0.0005,0.15:0.008,1.5:0.085", report;
-    double l_um = 0.18;
-    double max_step_ps = 0.0, fine_step_ps = 0.0;
+    std::string card, temps = "25,125", entries = "0.005:0.0005,0.15:0.008,1.5:0.085", report;
+    double max_step_ps = 0.0, reference_step_ps = 1.0;
     int workers = spice::default_workers();
   };
   auto options = std::make_shared<Options>();
@@ -56,11 +55,11 @@ void add_playback_command(CLI::App& app) {
   command->add_option("--card", options->card, "card file, as luprox card writes it")->required();
   command->add_option("--temps", options->temps, "temperatures in C")->capture_default_str();
   command->add_option("--entries", options->entries, "input transition in ns and load in pF")->capture_default_str();
-  command->add_option("--l", options->l_um, "channel length of every transistor, um")->capture_default_str();
   command->add_option("--max-step", options->max_step_ps,
                       "maximum time step of both simulators in ps (default: the solver's own)");
-  command->add_option("--fine-step", options->fine_step_ps,
-                      "also run ngspice at this maximum time step in ps, to show which simulator moves");
+  command->add_option("--reference-step", options->reference_step_ps,
+                      "first maximum step of ngspice's reference in ps, halved until the reference holds still")
+      ->capture_default_str();
   command->add_option("--report", options->report, "Markdown report to write");
   command->add_option("--workers", options->workers, "parallel transients")->check(CLI::PositiveNumber);
 
@@ -73,23 +72,23 @@ void add_playback_command(CLI::App& app) {
 
     characterise::PlaybackSetup setup;
     setup.card_path = options->card;
-    setup.l_um = options->l_um;
     setup.limits.supply = characterise::kSupply;
     setup.workers = options->workers;
     if (options->max_step_ps > 0.0) setup.tolerances.max_step = options->max_step_ps * 1e-12;
-    if (options->fine_step_ps > 0.0) setup.fine_max_step = options->fine_step_ps * 1e-12;
+    if (!(options->reference_step_ps > 0.0)) throw std::runtime_error("playback: --reference-step must be positive");
+    setup.reference_start_step = options->reference_step_ps * 1e-12;
     const auto cases = characterise::playback_cases(cells, parse_entries(options->entries), temps);
     fmt::print("playback: {} cases on {} in the solver and in ngspice, {} workers\n", cases.size(), options->card,
                options->workers);
     std::fflush(stdout);
     const auto results = characterise::run_playback(cells, cases, setup);
 
-    std::string generator = fmt::format("luprox playback --card {} --temps {} --entries {} --l {:g}", options->card,
-                                        options->temps, options->entries, options->l_um);
+    std::string generator = fmt::format("luprox playback --card {} --temps {} --entries {}", options->card,
+                                        options->temps, options->entries);
     if (options->max_step_ps > 0.0) generator += fmt::format(" --max-step {:g}", options->max_step_ps);
-    if (options->fine_step_ps > 0.0) generator += fmt::format(" --fine-step {:g}", options->fine_step_ps);
+    generator += fmt::format(" --reference-step {:g}", options->reference_step_ps);
     generator += fmt::format(" --workers {}", options->workers);
-    const std::string report = characterise::playback_report(cells, results, setup, generator);
+    const std::string report = characterise::playback_report(cells, results, setup, characterise::ngspice_startup(setup), generator);
     fmt::print("{}", report);
     if (!options->report.empty()) {
       const std::filesystem::path path(options->report);

@@ -6,8 +6,10 @@
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
+#include <cstring>
 #include <filesystem>
 #include <fstream>
+#include <iterator>
 #include <map>
 #include <optional>
 #include <sstream>
@@ -22,13 +24,33 @@ namespace fs = std::filesystem;
 namespace {
 
 const char* const scale_option = "scale=1.0u";
-const char* const subckt_parameters = "w=0 l=0 ad=0 as=0 pd=0 ps=0";
-const char* const instance_parameters = "w={w} l={l} ad={ad} as={as} pd={pd} ps={ps} nrd=1 nrs=1";
+const char* const subckt_parameters = "w=0 l=0 nf=1 ad=0 as=0 pd=0 ps=0";
+const char* const bin_suffix = ".1";
+const char* const bin_names[] = {"lmin", "lmax", "wmin", "wmax"};
 
 const char* kind_name(Kind kind) { return kind == Kind::nfet ? "nfet" : "pfet"; }
 const char* polarity(Kind kind) { return kind == Kind::nfet ? "nmos" : "pmos"; }
 
 std::string number_text(double value) { return fmt::format("{:.16e}", value); }
+
+// The device's W is zero, which no bin admits, at any other L, W or finger count, because
+// ngspice admits a device up to 1 nm outside a bin
+std::string instance_parameters(Kind kind, double l_um) {
+  return fmt::format("w={{nf == 1 && abs(l - {}) <= {} && abs(w - {}) <= {} ? w : 0}} l={{l}} ad={{ad}} as={{as}} "
+                     "pd={{pd}} ps={{ps}} nrd=1 nrs=1",
+                     l_um, bin_margin_um, device_width_um(kind), bin_margin_um);
+}
+
+// lmin, lmax, wmin and wmax in metres, which ngspice compares with the scaled L and W
+double bin_limit(const std::string& name, Kind kind, double l_um) {
+  double centre = name[0] == 'l' ? l_um : device_width_um(kind);
+  double sign = name.substr(1) == "min" ? -1.0 : 1.0;
+  return (centre + sign * bin_margin_um) * 1e-6;
+}
+
+bool is_bin_name(const std::string& name) {
+  return std::find(std::begin(bin_names), std::end(bin_names), name) != std::end(bin_names);
+}
 
 std::string lower(std::string text) {
   std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
@@ -122,6 +144,7 @@ struct ModelReader {
   int instance_line = 0;
   int model_line = 0;
   std::map<std::string, int> given;  // name -> line
+  std::map<std::string, std::pair<double, std::string>> bins;  // name -> value, as written
 };
 
 class CardReader {
@@ -157,6 +180,7 @@ class CardReader {
       if (card_.name.empty()) refuse(path_, number, "title", "the title names no card");
       return;
     }
+    if (!line.empty() && line[0] == '*') read_comment(trim(line.substr(1)), number);
     if (line.empty() || line[0] == '*') return;
 
     // Keep the values as written for messages, and compare names in lower case
@@ -186,6 +210,25 @@ class CardReader {
     }
   }
 
+  // Take the point and its length from their comments
+  void read_comment(const std::string& comment, int number) {
+    if (comment.rfind("Point:", 0) == 0) {
+      if (point_line_) refuse(path_, number, "point", fmt::format("given twice, first on line {}", point_line_));
+      card_.point = trim(comment.substr(6));
+      if (card_.point.empty()) refuse(path_, number, "point", "the line names no point");
+      point_line_ = number;
+    } else if (comment.rfind("Length:", 0) == 0) {
+      if (length_line_) refuse(path_, number, "length", fmt::format("given twice, first on line {}", length_line_));
+      std::vector<std::string> tokens = tokens_of(comment.substr(7));
+      double value = 0.0;
+      if (tokens.size() != 2 || tokens[1] != "um" || !plain_number(tokens[0], value))
+        refuse(path_, number, "length", "must read '* Length: NUMBER um'");
+      if (!(value > 0.0)) refuse(path_, number, "length", fmt::format("{} um is not a positive length", tokens[0]));
+      card_.l_um = value;
+      length_line_ = number;
+    }
+  }
+
   void read_option(const std::vector<std::string>& tokens, int number) {
     if (open_) refuse(path_, number, tokens[0], "options belong outside the subcircuits");
     for (std::size_t i = 1; i < tokens.size(); ++i) {
@@ -197,6 +240,8 @@ class CardReader {
 
   void open_subckt(const std::vector<std::string>& tokens, int number) {
     if (open_) refuse(path_, number, ".subckt", "subcircuit inside " + open_->model.device);
+    if (!point_line_) refuse(path_, number, "point", "no '* Point: ' line ahead of the subcircuits");
+    if (!length_line_) refuse(path_, number, "length", "no '* Length: ' line ahead of the subcircuits");
     std::string name = tokens.size() > 1 ? tokens[1] : "";
     Kind kind = Kind::nfet;
     if (!is_kit_device(name, kind))
@@ -223,8 +268,9 @@ class CardReader {
     if (tokens[0] != expected_name) refuse(path_, number, tokens[0], "the device must be named " + expected_name);
     if (tokens.size() < 6 || joined(tokens, 1).rfind("d g s b ", 0) != 0)
       refuse(path_, number, tokens[0], "the device must connect d g s b in that order");
-    if (joined(tokens, 6) != instance_parameters)
-      refuse(path_, number, tokens[0], fmt::format("the device parameters must read '{}'", instance_parameters));
+    const std::string parameters = instance_parameters(reader.model.kind, card_.l_um);
+    if (joined(tokens, 6) != joined(tokens_of(lower(parameters)), 0))
+      refuse(path_, number, tokens[0], fmt::format("the device parameters must read '{}'", parameters));
 
     const std::string& model_name = tokens[5];
     if (reader.model_line && model_name != reader.model.model_name)
@@ -239,11 +285,15 @@ class CardReader {
     if (reader.model_line) refuse(path_, number, ".model", "second model in " + reader.model.device);
     if (tokens.size() < 3) refuse(path_, number, ".model", "no model name or type");
 
-    const std::string& model_name = tokens[1];
+    const std::string& binned_name = tokens[1];
+    const std::size_t suffix = binned_name.size() - std::min(binned_name.size(), std::strlen(bin_suffix));
+    if (suffix == 0 || binned_name.substr(suffix) != bin_suffix)
+      refuse(path_, number, binned_name, fmt::format("the model name needs the bin suffix {}", bin_suffix));
+    const std::string model_name = binned_name.substr(0, suffix);
     if (reader.instance_line && model_name != reader.model.model_name)
-      refuse(path_, number, model_name, "the device uses model " + reader.model.model_name);
+      refuse(path_, number, binned_name, fmt::format("the device uses model {}{}", reader.model.model_name, bin_suffix));
     if (tokens[2] != polarity(reader.model.kind))
-      refuse(path_, number, model_name, fmt::format("model type must be {} for {}", polarity(reader.model.kind),
+      refuse(path_, number, binned_name, fmt::format("model type must be {} for {}", polarity(reader.model.kind),
                                                     reader.model.device));
 
     reader.model.model_name = model_name;
@@ -278,6 +328,10 @@ class CardReader {
       if (value != 54.0) refuse(path_, number, name, "'" + text + "' is not 54");
       return;
     }
+    if (is_bin_name(name)) {
+      reader.bins[name] = {value, text};
+      return;
+    }
     int index = find_parameter(name);
     int selector = selector_value(name);
     if (selector >= 0 && value != selector)
@@ -305,12 +359,25 @@ class CardReader {
 
     // Check that nothing falls back to a default the C++ does not share
     std::vector<std::string> required = {"level", "version", "tnom", "binunit"};
+    required.insert(required.end(), std::begin(bin_names), std::end(bin_names));
     for (const ParameterInfo& info : parameter_table()) {
       if (info.free) required.push_back(info.name);
     }
     for (const std::string& name : required) {
       if (!reader.given.count(name))
-        refuse(path_, reader.model_line, name, "no line for it in model " + reader.model.model_name);
+        refuse(path_, reader.model_line, name, "no line for it in model " + reader.model.model_name + bin_suffix);
+    }
+
+    // Check that the bin holds the card's length and the type's width, to the last bit
+    for (const char* name : bin_names) {
+      const auto& [value, text] = reader.bins.at(name);
+      Kind kind = reader.model.kind;
+      double expected = bin_limit(name, kind, card_.l_um);
+      if (value == expected) continue;
+      std::string measure = name[0] == 'l' ? fmt::format("the card's length of {} um", card_.l_um)
+                                           : fmt::format("the {} width of {} um", kind_name(kind), device_width_um(kind));
+      refuse(path_, reader.given.at(name), name,
+             fmt::format("{} m does not match {}, which gives {} m", text, measure, number_text(expected)));
     }
 
     card_.models.push_back(std::move(reader.model));
@@ -323,6 +390,8 @@ class CardReader {
   std::optional<ModelReader> open_;
   bool in_model_ = false;
   bool has_scale_ = false;
+  int point_line_ = 0;
+  int length_line_ = 0;
 };
 
 [[noreturn]] void refuse_model(const Card& card, const CardModel& model, const std::string& subject,
@@ -333,8 +402,8 @@ class CardReader {
 void check_model(const Card& card, const CardModel& model) {
   if (model.device != device_name(model.kind))
     refuse_model(card, model, model.device, fmt::format("the {} device is {}", kind_name(model.kind), device_name(model.kind)));
-  if (model.model_name.empty() || model.model_name.find_first_of(" \t\r\n=") != std::string::npos)
-    refuse_model(card, model, "model name", "'" + model.model_name + "' is not a SPICE name");
+  if (model.model_name.empty() || model.model_name.find_first_of(" \t\r\n=.") != std::string::npos)
+    refuse_model(card, model, "model name", "'" + model.model_name + "' is not a SPICE name without a bin suffix");
   if (model.values.size() != parameter_table().size())
     refuse_model(card, model, "values",
                  fmt::format("{} values for {} parameters", model.values.size(), parameter_table().size()));
@@ -362,11 +431,17 @@ const char* device_name(Kind kind) {
   return kind == Kind::nfet ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8";
 }
 
+double device_width_um(Kind kind) { return kind == Kind::nfet ? 0.65 : 1.00; }
+
 Card read_card(const std::string& path) { return CardReader(path).read(); }
 
 std::string card_text(const Card& card, const std::string& generator) {
   if (card.name.empty() || card.name.find_first_of("\r\n") != std::string::npos)
     throw std::runtime_error("a card needs a one-line name");
+  if (trim(card.point).empty() || card.point.find_first_of("\r\n") != std::string::npos)
+    throw std::runtime_error(fmt::format("card {}: the point needs a one-line description", card.name));
+  if (!(card.l_um > 0.0) || !std::isfinite(card.l_um))
+    throw std::runtime_error(fmt::format("card {}: length {} um is not a positive length", card.name, card.l_um));
   if (card.models.empty()) throw std::runtime_error(fmt::format("card {}: no model", card.name));
   for (std::size_t i = 0; i < card.models.size(); ++i) {
     check_model(card, card.models[i]);
@@ -377,15 +452,22 @@ std::string card_text(const Card& card, const std::string& generator) {
   }
 
   std::string text = fmt::format("* {}\n* Written by {}\n", card.name, generator);
+  text += fmt::format("* Point: {}\n* Length: {} um\n", trim(card.point), card.l_um);
   text += fmt::format(".option {}\n", scale_option);
-  text += "* W and L default to zero, so an instance line without them fails\n";
+  text += "* W and L default to zero, so an instance line without them fails. Each model is a bin\n";
+  text += "* that holds only the length above and the type's width, at one finger.\n";
 
   for (const CardModel& model : card.models) {
     text += fmt::format("\n.subckt {} d g s b {}\n", model.device, subckt_parameters);
-    text += fmt::format("m{} d g s b {} {}\n", model.device, model.model_name, instance_parameters);
-    text += fmt::format(".model {} {} level=54 version=4.5\n", model.model_name, polarity(model.kind));
+    text += fmt::format("m{} d g s b {} {}\n", model.device, model.model_name,
+                        instance_parameters(model.kind, card.l_um));
+    text += fmt::format(".model {}{} {} level=54 version=4.5\n", model.model_name, bin_suffix, polarity(model.kind));
 
-    // Write the selectors, tnom, then every given value in table order
+    // Write the bin, the selectors, tnom, then every given value in table order
+    text += "+";
+    for (const char* name : bin_names)
+      text += fmt::format(" {}={}", name, number_text(bin_limit(name, model.kind, card.l_um)));
+    text += "\n";
     for (const Selector& selector : card_selectors()) text += fmt::format("+ {}={}\n", selector.name, selector.value);
     text += fmt::format("+ tnom={}\n", number_text(model.values[P::tnom]));
     for (std::size_t i = 0; i < model.values.size(); ++i) {

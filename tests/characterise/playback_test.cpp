@@ -67,16 +67,40 @@ TEST(Playback, DeckCarriesTheCardTemperatureAndStep) {
   PlaybackSetup setup;
   setup.card_path = source_path("tests/cases/cards/good_hand.spice");
   const auto cases = playback_cases({all.front()}, {{100e-12, 2e-15}}, {125.0});
+  auto card = bsim4::read_card(setup.card_path);
+  card.l_um = 0.21;
   const std::string deck = playback_deck(spice::read_template(source_path("decks/cell_playback.sp")), all.front(),
-                                         cases.front(), setup, 1e-9, 3e-12, "luprox_good_hand");
+                                         cases.front(), setup, 1e-9, 3e-12, card);
+  step("the cell netlist takes the length of the card, set to 0.21 um");
+  EXPECT_NE(deck.find(" l=0.21 "), std::string::npos);
+  EXPECT_EQ(deck.find(" l=0.18 "), std::string::npos);
   EXPECT_NE(deck.find(".include \"" + setup.card_path + "\""), std::string::npos);
   EXPECT_NE(deck.find(".temp 125"), std::string::npos);
   EXPECT_NE(deck.find("tran 1e-13 1e-09 0 3e-12"), std::string::npos);
   EXPECT_EQ(deck.find("sky130.lib"), std::string::npos);
 }
 
-TEST(Playback, InverterAgainstAFinerNgspiceRun) {
-  spice::set_work_root(source_path("build/test_playback"));
+TEST(Playback, StepConvergedJustInsideAndJustPast) {
+  EdgeRun coarse, fine;
+  coarse.delay = fine.delay = 10e-12;
+  coarse.transition = fine.transition = 12e-12;
+  step("a delay of 10 ps moved by 0.019 ps and by 0.021 ps, a tenth of the 0.2 ps floor being 0.02 ps");
+  coarse.delay = 10.019e-12;
+  EXPECT_TRUE(step_converged(coarse, fine));
+  coarse.delay = 10.021e-12;
+  EXPECT_FALSE(step_converged(coarse, fine));
+  step("a slew of 1000 ps moved by 0.49 ps and by 0.51 ps, a tenth of 0.5% being 0.5 ps, in both directions");
+  coarse.delay = fine.delay;
+  fine.transition = 1000e-12;
+  coarse.transition = 1000.49e-12;
+  EXPECT_TRUE(step_converged(coarse, fine));
+  coarse.transition = 999.49e-12;
+  EXPECT_FALSE(step_converged(coarse, fine));
+  EXPECT_FALSE(step_converged(fine, coarse));
+}
+
+TEST(Playback, InverterAgainstTheConvergedReference) {
+  spice::set_work_root(source_path("build/test_playback/converged"));
   const auto all = cells();
   std::vector<solver::CellNetlist> inverter;
   for (const auto& cell : all)
@@ -87,23 +111,22 @@ TEST(Playback, InverterAgainstAFinerNgspiceRun) {
   setup.card_path = source_path("tests/cases/cards/good_hand.spice");
   setup.deck_template = source_path("decks/cell_playback.sp");
   setup.limits.supply = kSupply;
-  setup.fine_max_step = 1e-12;
   setup.workers = 2;
-  const auto cases = playback_cases(inverter, {{10e-12, 0.5e-15}, {1.5e-9, 85e-15}}, {25.0});
-  step(fmt::format("{} inverter edges, solver at {:g} ps against ngspice at {:g} ps", cases.size(),
-                   setup.tolerances.max_step * 1e12, setup.fine_max_step * 1e12));
+  const auto cases = playback_cases(inverter, {{5e-12, 0.5e-15}, {1.5e-9, 85e-15}}, {25.0});
+  step(fmt::format("{} inverter edges, solver at {:g} ps against ngspice halved from {:g} ps", cases.size(),
+                   setup.tolerances.max_step * 1e12, setup.reference_start_step * 1e12));
   const auto results = run_playback(inverter, cases, setup);
   for (const auto& result : results) {
-    ASSERT_TRUE(result.fine.has_value());
-    const double delay = solver_share(result.solver.delay, result.fine->delay);
-    const double slew = solver_share(result.solver.transition, result.fine->transition);
+    const double delay = solver_share(result.solver.delay, result.reference.delay);
+    const double slew = solver_share(result.solver.transition, result.reference.transition);
     step(fmt::format("output {} at {:g} ps: delay {:.3f} against {:.3f} ps ({:.2f}), slew {:.3f} against {:.3f} ps "
-                     "({:.2f})",
+                     "({:.2f}), reference step {:g} ps",
                      result.playback.edge.output_rises ? "rise" : "fall", result.playback.edge.slew * 1e12,
-                     result.solver.delay * 1e12, result.fine->delay * 1e12, delay, result.solver.transition * 1e12,
-                     result.fine->transition * 1e12, slew));
+                     result.solver.delay * 1e12, result.reference.delay * 1e12, delay, result.solver.transition * 1e12,
+                     result.reference.transition * 1e12, slew, result.reference_step * 1e12));
     EXPECT_LE(delay, 1.0);
     EXPECT_LE(slew, 1.0);
+    EXPECT_LE(result.reference_step, 0.5e-12);
   }
 
   // The other output edge at the same entry is far outside the bound, so a swapped edge would fail
@@ -111,5 +134,19 @@ TEST(Playback, InverterAgainstAFinerNgspiceRun) {
     for (const auto& other : results)
       if (other.playback.edge.slew == result.playback.edge.slew &&
           other.playback.edge.output_rises != result.playback.edge.output_rises)
-        EXPECT_GT(solver_share(result.solver.delay, other.fine->delay), 1.0);
+        EXPECT_GT(solver_share(result.solver.delay, other.reference.delay), 1.0);
+}
+
+TEST(Playback, ReferenceThatNeverSettlesFails) {
+  spice::set_work_root(source_path("build/test_playback/unsettled"));
+  const auto all = cells();
+  PlaybackSetup setup;
+  setup.card_path = source_path("tests/cases/cards/good_hand.spice");
+  setup.deck_template = source_path("decks/cell_playback.sp");
+  setup.limits.supply = kSupply;
+  setup.reference_start_step = 20e-12;
+  setup.reference_halvings = 1;
+  step("a 5 ps edge whose reference starts at 20 ps and may halve once");
+  const auto cases = playback_cases({all.front()}, {{5e-12, 0.5e-15}}, {25.0});
+  EXPECT_THROW(run_playback({all.front()}, {cases.front()}, setup), std::runtime_error);
 }

@@ -13,6 +13,7 @@
 #include "liberty/flow.hpp"
 #include "model/bsim4_process.hpp"
 #include "model/card.hpp"
+#include "spice/kit.hpp"
 
 using namespace luprox;
 
@@ -29,7 +30,7 @@ const int vth0 = bsim4::parameter_index("vth0");
 const int dvt0 = bsim4::parameter_index("dvt0");
 
 // Model files from the hand card: vth0 moves with the threshold shift, dvt0 with length
-std::string write_models(const std::string& folder) {
+std::string write_models(const std::string& folder, double nfet_w = 0.65e-6) {
   std::filesystem::create_directories(folder);
   const auto card = bsim4::read_card(source_path("tests/cases/cards/good_hand.spice"));
   for (const auto kind : {bsim4::Kind::nfet, bsim4::Kind::pfet}) {
@@ -37,7 +38,7 @@ std::string write_models(const std::string& folder) {
     bsim4::ProcessModel model;
     model.device = bsim4::device_name(kind);
     model.kind = kind;
-    model.geometry.w = n ? 0.65e-6 : 1.0e-6;
+    model.geometry.w = n ? nfet_w : 1.0e-6;
     model.geometry.ad = model.geometry.as = n ? 0.1885e-12 : 0.29e-12;
     model.geometry.pd = model.geometry.ps = n ? 1.88e-6 : 2.58e-6;
     model.nominal = bsim4::find_model(card, kind).values;
@@ -61,6 +62,9 @@ TEST(CardCommand, CornerCardCarriesEquationSix) {
   EXPECT_EQ(path, source_path("build/test_card/cards/slow_hot/luprox_slow_hot.spice"));
 
   const auto card = bsim4::read_card(path);
+  step(fmt::format("card of {}, length {} um", card.point, card.l_um));
+  EXPECT_EQ(card.l_um, slow_hot.l_um);
+  EXPECT_EQ(card.point, "slow_hot, l=0.21 um, dvtn=0.1 V, dvtp=0.1 V, temp=125 C");
   const auto nominal = bsim4::read_card(source_path("tests/cases/cards/good_hand.spice"));
   const double threshold = 0.10 / 0.075, length = 1.0;
   for (const auto kind : {bsim4::Kind::nfet, bsim4::Kind::pfet}) {
@@ -72,6 +76,28 @@ TEST(CardCommand, CornerCardCarriesEquationSix) {
     // A raised |Vth| for both types
     EXPECT_NEAR(values[vth0], base[vth0] + sign * 0.075 * threshold, 1e-12);
     EXPECT_NEAR(values[dvt0], base[dvt0] + 0.1 * length + 0.01 * length + 0.001 * length, 1e-12);
+  }
+}
+
+TEST(CardCommand, CardWidthIsTheKitWidthOfTheCells) {
+  for (const auto kind : {bsim4::Kind::nfet, bsim4::Kind::pfet}) {
+    const auto& spec = spice::device_spec(kind == bsim4::Kind::nfet ? spice::Device::nfet_01v8 : spice::Device::pfet_01v8);
+    step(fmt::format("{}: card W {} um, cell W {} um", spec.name, bsim4::device_width_um(kind), spec.w_um));
+    EXPECT_EQ(bsim4::device_width_um(kind), spec.w_um);
+  }
+
+  // Refuse a model file at 0.66 um, and one just past the rounding the check allows
+  const ProcessSpace space = load_process_space(source_path("config/process.toml"));
+  for (const double width : {0.66e-6, 0.65e-6 + 1.1e-15}) {
+    step(fmt::format("an nfet model file fitted at W {} um", width * 1e6));
+    const std::string models = write_models(source_path("build/test_card/models_wide"), width);
+    try {
+      write_point_card(space, Point{}, models, source_path("build/test_card/wide"), "test");
+      ADD_FAILURE() << "a card was written from a model at W " << width;
+    } catch (const std::runtime_error& error) {
+      step(error.what());
+      EXPECT_NE(std::string(error.what()).find("sky130_fd_pr__nfet_01v8 model at W"), std::string::npos);
+    }
   }
 }
 
@@ -171,4 +197,42 @@ TEST(CardCommand, MixedModelFilesAreRefused) {
   paths.pfet_model = source_path("tests/cases/models/pfet_01v8.json");
   step("a BSIM4 nfet file with a first-model pfet file");
   EXPECT_THROW(liberty::LibraryFlow(paths, 1), std::runtime_error);
+}
+
+TEST(CardCommand, ExclusionsOfTheFirstModelValidateNoBsim4Point) {
+  const std::string models = write_models(source_path("build/test_card/models_exclusions"));
+  liberty::FlowPaths paths;
+  paths.process = source_path("config/process.toml");
+  paths.limits = source_path("signoff/luprox.limits.toml");
+  paths.cells = source_path("cells");
+  paths.verilog = source_path("cells/verilog");
+  paths.exclusions = source_path("config/exclusions.toml");
+  paths.nfet_model = models + "/nfet_01v8.json";
+  paths.pfet_model = models + "/pfet_01v8.json";
+  ASSERT_EQ(liberty::exclusions_model(paths.exclusions), "charge");
+  const liberty::LibraryFlow flow(paths, 1);
+
+  step("slow_hot, where the first model keeps luprox_inv_1, on BSIM4 model files");
+  const auto removed = flow.left_out_at(flow.corner("slow_hot"));
+  for (const auto& item : removed) step(item.cell + ": " + item.reason);
+  ASSERT_EQ(removed.size(), 3u);
+  EXPECT_EQ(removed.front().cell, "luprox_inv_1");
+  EXPECT_NE(removed.front().reason.find("charge model"), std::string::npos);
+  EXPECT_NE(removed.front().reason.find("bsim4 model"), std::string::npos);
+}
+
+TEST(PointOptions, LabelGridJustInsideAndJustPast) {
+  const ProcessSpace space = load_process_space(source_path("config/process.toml"));
+  const std::string limits = source_path("signoff/luprox.limits.toml");
+  PointOptions options;
+  step("temperatures 0.9e-6 C and 1.1e-6 C off the 1 C grid");
+  options.point = "l=0.165,dvtn=0.04,dvtp=0.02,temp=85.0000009";
+  EXPECT_NO_THROW(requested_points(options, space, limits, "test", "--all"));
+  options.point = "l=0.165,dvtn=0.04,dvtp=0.02,temp=85.0000011";
+  EXPECT_THROW(requested_points(options, space, limits, "test", "--all"), std::runtime_error);
+  step("a length a tenth of a nanometre off the grid");
+  options.point = "l=0.1651,dvtn=0.04,dvtp=0.02,temp=85";
+  EXPECT_THROW(requested_points(options, space, limits, "test", "--all"), std::runtime_error);
+  step("no option at all");
+  EXPECT_THROW(requested_points(PointOptions{}, space, limits, "test", "--all"), std::runtime_error);
 }

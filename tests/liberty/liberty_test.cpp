@@ -158,7 +158,8 @@ TEST(Liberty, EveryCellLeftOutWritesNoLibrary) {
 }
 
 TEST(Liberty, BadExclusionsFail) {
-  for (const char* name : {"exclusions_no_reason.toml", "exclusions_unknown_key.toml", "exclusions_absent.toml"}) {
+  for (const char* name : {"exclusions_no_reason.toml", "exclusions_unknown_key.toml", "exclusions_absent.toml",
+                           "exclusions_no_model.toml", "exclusions_nokit_model.toml"}) {
     step(fmt::format("{} fails", name));
     EXPECT_THROW(read_exclusions(source_path(std::string("tests/cases/liberty/") + name)), std::runtime_error);
   }

@@ -133,6 +133,18 @@ TEST(Bsim4Ngspice, HandCardsAgreeWithBsim4v5) {
         sw.vg_step = s * 0.3;
         job.sweeps.push_back(sw);
       }
+
+      // Reverse Vds to -1.8 V with the body at -1.8 V: a transmission gate whose outer terminal sits at the
+      // supply, seen from that terminal, so that no junction is forward biased
+      test::ReferenceSweep reverse;
+      reverse.vb = s * -1.8;
+      reverse.vd_start = s * -1.8;
+      reverse.vd_stop = s * 0.0;
+      reverse.vd_step = s * 0.1;
+      reverse.vg_start = s * -1.8;
+      reverse.vg_stop = s * 1.8;
+      reverse.vg_step = s * 0.3;
+      job.sweeps.push_back(reverse);
       jobs.push_back(std::move(job));
     }
   }

@@ -3,6 +3,7 @@
 #include <cctype>
 #include <cmath>
 #include <cstdio>
+#include <cstring>
 #include <filesystem>
 #include <fstream>
 #include <map>
@@ -45,6 +46,12 @@ std::string fresh_root() {
   return root.string();
 }
 
+std::string trim_copy(const std::string& text) {
+  const std::size_t begin = text.find_first_not_of(" \t\r\n");
+  if (begin == std::string::npos) return "";
+  return text.substr(begin, text.find_last_not_of(" \t\r\n") - begin + 1);
+}
+
 // Fail on a model line that ngspice drops with a warning
 void expect_every_name_known(const std::string& log) {
   std::size_t at = log.find("unrecognized parameter");
@@ -63,7 +70,7 @@ TEST(CardInNgspice, CellInstanceLinesGiveMicrometres) {
       "* written card with cell-style instance lines\n"
       ".include {}\n"
       ".temp 85\n"
-      "X1 dn gn 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88\n"
+      "X1 dn gn 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.18 ad=0.1885 as=0.1885 pd=1.88 ps=1.88\n"
       "XP0 dp gp vdd vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
       "vdd vdd 0 1.8\nvdn dn 0 0.9\nvgn gn 0 1.2\nvdp dp 0 0.9\nvgp gp 0 0.6\n"
       ".control\nset wr_singlescale\nop\n"
@@ -72,12 +79,12 @@ TEST(CardInNgspice, CellInstanceLinesGiveMicrometres) {
       "let n_ad = @m.x1.msky130_fd_pr__nfet_01v8[ad]\n"
       "let n_ps = @m.x1.msky130_fd_pr__nfet_01v8[ps]\n"
       "let n_id = @m.x1.msky130_fd_pr__nfet_01v8[id]\n"
-      "let n_tnom = @x1:luprox_nfet_01v8[tnom]\n"
+      "let n_tnom = @x1:luprox_nfet_01v8.1[tnom]\n"
       "let p_l = @m.xp0.msky130_fd_pr__pfet_01v8[l]\n"
       "let p_w = @m.xp0.msky130_fd_pr__pfet_01v8[w]\n"
       "let p_as = @m.xp0.msky130_fd_pr__pfet_01v8[as]\n"
       "let p_pd = @m.xp0.msky130_fd_pr__pfet_01v8[pd]\n"
-      "let p_tnom = @xp0:luprox_pfet_01v8[tnom]\n"
+      "let p_tnom = @xp0:luprox_pfet_01v8.1[tnom]\n"
       "wrdata card.txt n_l n_w n_ad n_ps n_id n_tnom p_l p_w p_as p_pd p_tnom\n"
       ".endc\n.end\n",
       path);
@@ -94,7 +101,7 @@ TEST(CardInNgspice, CellInstanceLinesGiveMicrometres) {
   };
   const double tnom_kelvin = card.models[0].values[P::tnom] + 273.15;
   const Reading readings[] = {
-      {"nfet L, m", row[1], 0.15e-6},       {"nfet W, m", row[2], 0.65e-6},
+      {"nfet L, m", row[1], 0.18e-6},       {"nfet W, m", row[2], 0.65e-6},
       {"nfet AD, m^2", row[3], 0.1885e-12}, {"nfet PS, m", row[4], 1.88e-6},
       {"nfet tnom, K", row[6], tnom_kelvin}, {"pfet L, m", row[7], 0.18e-6},
       {"pfet W, m", row[8], 1.00e-6},       {"pfet AS, m^2", row[9], 0.29e-12},
@@ -126,8 +133,8 @@ TEST(CardInNgspice, EveryWrittenNameIsAModelParameter) {
     std::string deck = fmt::format(
         "* every parameter name of a written card\n"
         ".include {}\n"
-        "X1 d g 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88\n"
-        "X2 d g 0 0 sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+        "X1 d g 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.18 ad=0.1885 as=0.1885 pd=1.88 ps=1.88\n"
+        "X2 d g 0 0 sky130_fd_pr__pfet_01v8 w=1.00 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
         "vd d 0 0.9\nvg g 0 0.9\n"
         ".control\necho loaded > loaded.txt\nquit 0\n.endc\n.end\n",
         card_file);
@@ -148,6 +155,119 @@ TEST(CardInNgspice, EveryWrittenNameIsAModelParameter) {
 
   step(fmt::format("load a card that gives all {} parameters of each type", parameter_table().size()));
   expect_every_name_known(load(path, "names"));
+}
+
+// Card text with every device line's width guard taken out, and with the bins too when unbinned
+std::string without_guard(std::string text, bool unbinned) {
+  for (std::size_t at; (at = text.find("w={nf == 1")) != std::string::npos;)
+    text.replace(at, text.find("? w : 0}", at) + 8 - at, "w={w}");
+  if (!unbinned) return text;
+  for (std::size_t at; (at = text.find("\n+ lmin=")) != std::string::npos;) text.erase(at, text.find('\n', at + 1) - at);
+  for (const char* name : {"luprox_nfet_01v8", "luprox_pfet_01v8"})
+    for (std::size_t at; (at = text.find(std::string(name) + ".1 ")) != std::string::npos;)
+      text.erase(at + std::strlen(name), 2);
+  return text;
+}
+
+TEST(CardInNgspice, OnlyTheCardGeometryRuns) {
+  std::string root = fresh_root();
+  const Card card = read_card(card_path("good_hand.spice"));
+  const std::string path = root + "/luprox_good_hand.spice";
+  write_card(card, path, "card_ngspice_test");
+  const std::string text = card_text(card, "card_ngspice_test");
+  step(fmt::format("wrote {} at L {} um", path, card.l_um));
+
+  // Write the same card with only the bins, and in the form it had before it was binned
+  const std::string bins_only = root + "/bins_only.spice", unbinned = root + "/unbinned.spice";
+  for (const auto& [file, form] : {std::pair{bins_only, false}, std::pair{unbinned, true}}) {
+    std::ofstream out(file, std::ios::binary);
+    out << without_guard(text, form);
+    ASSERT_TRUE(out) << "cannot write " << file;
+  }
+
+  // One device at one bias; throws when ngspice finds no model for it
+  int runs = 0;
+  auto drain_current = [&](const std::string& card_file, Kind kind, const std::string& geometry) {
+    const bool n = kind == Kind::nfet;
+    std::string deck = fmt::format(
+        "* one device on the card\n"
+        ".include \"{}\"\n"
+        "X1 d g 0 0 {} {} ad={} as={} pd={} ps={}\n"
+        "vd d 0 {}\nvg g 0 {}\n"
+        ".control\nset wr_singlescale\nset numdgt=17\nop\nwrdata id.txt @m.x1.m{}[id]\n.endc\n.end\n",
+        card_file, device_name(kind), geometry, n ? 0.1885 : 0.29, n ? 0.1885 : 0.29, n ? 1.88 : 2.58, n ? 1.88 : 2.58,
+        n ? 0.9 : -0.9, n ? 1.2 : -1.2, device_name(kind));
+    return spice::run_deck(spice::prepare_run_folder(fmt::format("geometry_{}", runs++)), deck, {"id.txt"}).at("id.txt");
+  };
+
+  struct Case {
+    Kind kind;
+    std::string geometry;
+    bool runs;
+    const char* what;
+  };
+  const std::vector<Case> cases = {
+      {Kind::nfet, "w=0.65 l=0.18", true, "the card's geometry"},
+      {Kind::nfet, "w=0.65 l=0.18 nf=1", true, "one finger, written out"},
+      {Kind::nfet, "w=0.65 l=0.1804", true, "L 0.4 nm long"},
+      {Kind::nfet, "w=0.65 l=0.1796", true, "L 0.4 nm short"},
+      {Kind::nfet, "w=0.6504 l=0.18", true, "W 0.4 nm wide"},
+      {Kind::nfet, "w=0.65 l=0.1806", false, "L 0.6 nm long"},
+      {Kind::nfet, "w=0.65 l=0.1794", false, "L 0.6 nm short"},
+      {Kind::nfet, "w=0.65 l=0.181", false, "L of the next nanometre"},
+      {Kind::nfet, "w=0.65 l=0.21", false, "L of another corner"},
+      {Kind::nfet, "w=0.6506 l=0.18", false, "W 0.6 nm wide"},
+      {Kind::nfet, "w=0.42 l=0.18", false, "another W"},
+      {Kind::nfet, "w=0.42 l=0.5", false, "another W and L"},
+      {Kind::nfet, "w=0.65 l=0.18 nf=2", false, "two fingers"},
+      {Kind::nfet, "w=0.325 l=0.18 nf=2", false, "two fingers of half the width"},
+      {Kind::pfet, "w=1.00 l=0.18", true, "the card's geometry"},
+      {Kind::pfet, "w=0.65 l=0.18", false, "the nfet's W"},
+      {Kind::pfet, "w=1.00 l=0.15", false, "L of another corner"},
+      {Kind::pfet, "w=1.00 l=0.18 nf=2", false, "two fingers"},
+  };
+
+  // Run each geometry; a refused one must fail in the model selection and nowhere else
+  int refused = 0, wrong = 0;
+  for (const Case& item : cases) {
+    const std::string label = fmt::format("{} {} ({})", item.kind == Kind::nfet ? "nfet" : "pfet", item.geometry, item.what);
+    try {
+      const std::string current = drain_current(path, item.kind, item.geometry);
+      step(fmt::format("{}: runs, {}", label, trim_copy(current)));
+      if (!item.runs) {
+        ++wrong;
+        ADD_FAILURE() << label << " runs on a card made for another geometry";
+      }
+    } catch (const std::runtime_error& error) {
+      const bool selection = std::string(error.what()).find("could not find a valid modelname") != std::string::npos;
+      step(fmt::format("{}: ngspice stops{}", label, selection ? ", no model for this geometry" : ""));
+      if (item.runs || !selection) {
+        ++wrong;
+        ADD_FAILURE() << label << ": " << error.what();
+      }
+      ++refused;
+    }
+  }
+  step(fmt::format("{} geometries, {} refused by ngspice, {} wrong", cases.size(), refused, wrong));
+
+  step("the card's geometry gives the currents of the card before it was binned, to the last digit");
+  for (const auto& [kind, geometry] : {std::pair{Kind::nfet, "w=0.65 l=0.18"}, std::pair{Kind::pfet, "w=1.00 l=0.18"}}) {
+    const std::string binned = drain_current(path, kind, geometry), plain = drain_current(unbinned, kind, geometry);
+    step(fmt::format("{}: {} against {}", device_name(kind), trim_copy(binned), trim_copy(plain)));
+    EXPECT_EQ(binned, plain) << device_name(kind);
+  }
+
+  step("the bins alone, without the width guard, still refuse another L and W");
+  for (const char* geometry : {"w=0.65 l=0.21", "w=0.42 l=0.18"})
+    EXPECT_THROW(drain_current(bins_only, Kind::nfet, geometry), std::runtime_error) << geometry;
+
+  // Show the bin tolerance of this ngspice, which the width guard is there for
+  try {
+    drain_current(bins_only, Kind::nfet, "w=0.65 l=0.181");
+    step("the bins alone run L 0.181 um on this ngspice, which admits up to 1 nm outside a bin");
+  } catch (const std::runtime_error&) {
+    step("the bins alone refuse L 0.181 um on this ngspice");
+  }
 }
 
 // One device of the comparison deck, as a cell netlist places it
@@ -198,6 +318,8 @@ TEST(CardInNgspice, CppOnTheCardReadBackMatchesNgspice) {
   const std::string hand = card_path("hand_b.spice");
   Card card;
   card.name = "luprox_hand_b";
+  card.point = "hand card B at l=0.15 um";
+  card.l_um = 0.15;
   for (auto [kind, model] : {std::pair{Kind::nfet, "hand_b_n"}, std::pair{Kind::pfet, "hand_b_p"}}) {
     CardModel entry;
     Kind read_kind = kind;
@@ -229,7 +351,7 @@ TEST(CardInNgspice, CppOnTheCardReadBackMatchesNgspice) {
 
   const std::vector<CellDevice> devices = {
       {Kind::nfet, "X1", "n", 0.65, 0.15, 0.1885, 1.88},
-      {Kind::pfet, "XP0", "p", 1.00, 0.18, 0.29, 2.58},
+      {Kind::pfet, "XP0", "p", 1.00, 0.15, 0.29, 2.58},
   };
   const std::vector<double> temps = {-40.0, 125.0};
 

@@ -1,6 +1,8 @@
 // Model card writer and reader
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <cstring>
 #include <filesystem>
 #include <fstream>
@@ -101,6 +103,8 @@ CardModel hand_model(Kind kind) {
 Card hand_card() {
   Card card;
   card.name = "luprox_hand";
+  card.point = "hand values at l=0.18 um";
+  card.l_um = 0.18;
   card.models = {hand_model(Kind::nfet), hand_model(Kind::pfet)};
   return card;
 }
@@ -129,10 +133,26 @@ std::string edited(const std::string& text, Kind kind, const std::string& prefix
   return text.substr(0, at + 1) + line + text.substr(end);
 }
 
+// The first line that starts with prefix in the given model
+std::string line_of(const std::string& text, Kind kind, const std::string& prefix) {
+  std::size_t at = text.find("\n" + prefix, text.find(std::string(".subckt ") + device_name(kind)) - 1);
+  if (at == std::string::npos) throw std::logic_error("no " + prefix + " in the card");
+  return text.substr(at + 1, text.find('\n', at + 1) - at - 1);
+}
+
+// Text with the first occurrence of from replaced
+std::string swapped(const std::string& text, const std::string& from, const std::string& to) {
+  std::size_t at = text.find(from);
+  if (at == std::string::npos) throw std::logic_error("no '" + from + "' in the text");
+  return text.substr(0, at) + to + text.substr(at + from.size());
+}
+
 TEST(CardRead, GoodCard) {
   step("read good_hand.spice");
   Card card = read_card(card_path("good_hand.spice"));
   EXPECT_EQ(card.name, "luprox_good_hand");
+  EXPECT_EQ(card.point, "hand values at l=0.18 um");
+  EXPECT_EQ(card.l_um, 0.18);
   ASSERT_EQ(card.models.size(), 2u);
 
   const CardModel& nfet = find_model(card, Kind::nfet);
@@ -162,19 +182,58 @@ TEST(CardRead, RefusesEachBadCard) {
     const char* file;
     int line;  // 0 where the fault belongs to the whole card
     const char* subject;
+    const char* reason;
   };
   const Case cases[] = {
-      {"bad_missing_free.spice", 8, "u0"},        {"bad_garbled.spice", 91, "vsat"},
-      {"bad_unknown.spice", 103, "pdibl1"},       {"bad_bounds.spice", 240, "vth0"},
-      {"bad_selector.spice", 11, "capmod"},       {"bad_no_level.spice", 8, "level"},
-      {"bad_no_version.spice", 194, "version"},   {"bad_version.spice", 194, "version"},
-      {"bad_no_tnom.spice", 194, "tnom"},         {"bad_no_binunit.spice", 8, "binunit"},
-      {"bad_twice.spice", 84, "k1"},              {"bad_subckt.spice", 192, "nokit_pfet_01v8"},
-      {"bad_no_model.spice", 0, "no model"},      {"bad_no_scale.spice", 0, "scale=1.0u"},
+      {"bad_missing_free.spice", 11, "u0", "no line"},
+      {"bad_garbled.spice", 95, "vsat", "plain number"},
+      {"bad_unknown.spice", 107, "pdibl1", "unknown"},
+      {"bad_bounds.spice", 245, "vth0", "outside"},
+      {"bad_selector.spice", 15, "capmod", "is not 2"},
+      {"bad_no_level.spice", 11, "level", "no line"},
+      {"bad_no_version.spice", 198, "version", "no line"},
+      {"bad_version.spice", 198, "version", "is not 4.5"},
+      {"bad_no_tnom.spice", 198, "tnom", "no line"},
+      {"bad_no_binunit.spice", 11, "binunit", "no line"},
+      {"bad_twice.spice", 88, "k1", "twice"},
+      {"bad_subckt.spice", 196, "nokit_pfet_01v8", "neither"},
+      {"bad_no_model.spice", 0, "no model", ""},
+      {"bad_no_scale.spice", 0, "scale=1.0u", ""},
+      {"bad_bin_length.spice", 12, "lmin", "does not match the card's length of 0.18 um"},
+      {"bad_no_bin.spice", 11, "lmin", "no line"},
+      {"bad_no_length.spice", 8, "length", "no '* Length: ' line"},
+      {"bad_bin_suffix.spice", 11, "luprox_nfet_01v8", "bin suffix .1"},
   };
   for (const Case& item : cases) {
     step(item.file);
-    expect_refused(card_path(item.file), item.line, item.subject);
+    expect_refused(card_path(item.file), item.line, item.subject, item.reason);
+  }
+}
+
+TEST(CardCases, CommittedCardsMatchTheirGenerator) {
+  const fs::path folder = fs::path(scratch_path("cases"));
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  const std::string command = fmt::format("\"{}\" \"{}\" > \"{}\"", LUPROX_CARD_CASES, folder.string(),
+                                          (folder.parent_path() / "card_cases.log").string());
+  step("run " + command);
+  ASSERT_EQ(std::system(command.c_str()), 0) << command;
+
+  // Compare both ways, so that a committed card without a generator fails as well
+  std::vector<std::string> written, committed;
+  for (const auto& entry : fs::directory_iterator(folder)) written.push_back(entry.path().filename().string());
+  for (const auto& entry : fs::directory_iterator(fs::path(card_path("")))) {
+    const std::string name = entry.path().filename().string();
+    if (name.rfind("good_", 0) == 0 || name.rfind("bad_", 0) == 0) committed.push_back(name);
+  }
+  std::sort(written.begin(), written.end());
+  std::sort(committed.begin(), committed.end());
+  step(fmt::format("{} cards written, {} committed", written.size(), committed.size()));
+  EXPECT_EQ(written, committed);
+  for (const std::string& name : written) {
+    const std::string text = slurp((folder / name).string());
+    EXPECT_EQ(text, slurp(card_path(name))) << name << " differs from what card_cases writes";
+    EXPECT_EQ(text.find("\n* Written by card_cases (tests/model/card_cases.cpp)"), text.find('\n')) << name;
   }
 }
 
@@ -222,18 +281,25 @@ TEST(CardRead, RefusesLinesOutOfPlace) {
   const std::string path = scratch_path("misplaced.spice");
   struct Case {
     const char* prefix;
-    const char* line;
+    std::string line;
     const char* subject;
   };
+  const std::string device = line_of(text, Kind::nfet, "msky130");
+  const std::string old_device =
+      "msky130_fd_pr__nfet_01v8 d g s b luprox_nfet_01v8 w={w} l={l} ad={ad} as={as} pd={pd} ps={ps} nrd=1 nrs=1";
   const Case cases[] = {
-      {".model", ".model luprox_nfet_01v8 nmos level=14 version=4.5", "level"},
-      {".model", ".model luprox_nfet_01v8 pmos level=54 version=4.5", "nmos"},
-      {".model", ".model luprox_other nmos level=54 version=4.5", "luprox_other"},
-      {"msky130", "msky130_fd_pr__nfet_01v8 d g s b luprox_nfet_01v8 w={w} l={l} ad={ad} as={as} pd={pd} ps={ps} nrd=2 nrs=1",
-       "nrd=1"},
-      {"msky130", "msky130_fd_pr__nfet_01v8 s g d b luprox_nfet_01v8 w={w} l={l} ad={ad} as={as} pd={pd} ps={ps} nrd=1 nrs=1",
-       "d g s b"},
-      {".subckt", ".subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0", "w=0 l=0"},
+      {".model", ".model luprox_nfet_01v8.1 nmos level=14 version=4.5", "level"},
+      {".model", ".model luprox_nfet_01v8.1 pmos level=54 version=4.5", "nmos"},
+      {".model", ".model luprox_other.1 nmos level=54 version=4.5", "luprox_other"},
+      {".model", ".model luprox_nfet_01v8.2 nmos level=54 version=4.5", "bin suffix"},
+      {"msky130", swapped(device, "nrd=1", "nrd=2"), "nrd=1"},
+      {"msky130", swapped(device, "d g s b", "s g d b"), "d g s b"},
+      {"msky130", old_device, "nf == 1"},
+      {"msky130", swapped(device, "abs(l - 0.18)", "abs(l - 0.181)"), "abs(l - 0.18)"},
+      {"msky130", swapped(device, "abs(w - 0.65)", "abs(w - 1)"), "abs(w - 0.65)"},
+      {"msky130", swapped(device, "nf == 1", "nf == 2"), "nf == 1"},
+      {".subckt", ".subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 nf=1 ad=0 as=0 pd=0 ps=0", "w=0 l=0"},
+      {".subckt", ".subckt sky130_fd_pr__nfet_01v8 d g s b w=0 l=0 ad=0 as=0 pd=0 ps=0", "nf=1"},
       {"+ tempmod=", "+ tempmod=1", "tempmod"},
       {"+ paramchk=", "+ paramchk=0", "paramchk"},
       {"+ binunit=", "+ binunit=2", "binunit"},
@@ -268,9 +334,86 @@ TEST(CardRead, RefusesLinesOutOfPlace) {
   expect_failure([&] { read_card(scratch_path("no_such_card.spice")); }, {"no_such_card.spice"});
 }
 
+TEST(CardRead, BinsHoldTheLengthAndWidth) {
+  const std::string text = slurp(card_path("good_hand.spice"));
+  const std::string path = scratch_path("bins.spice");
+  const char* const names[] = {"lmin", "lmax", "wmin", "wmax"};
+
+  // Move each limit by one step of its double either way; the written value reads back
+  for (Kind kind : {Kind::nfet, Kind::pfet}) {
+    const std::string bins = line_of(text, kind, "+ lmin=");
+    for (const char* name : names) {
+      const std::size_t at = bins.find(std::string(name) + "=") + std::strlen(name) + 1;
+      const std::size_t end = std::min(bins.find(' ', at), bins.size());
+      const double written = std::strtod(bins.substr(at, end - at).c_str(), nullptr);
+      for (double value : {std::nextafter(written, -INFINITY), std::nextafter(written, INFINITY)}) {
+        std::string line = bins.substr(0, at) + fmt::format("{:.16e}", value) + bins.substr(end);
+        spill(path, edited(text, kind, "+ lmin=", line));
+        step(fmt::format("{} {} {:.16e} in place of {:.16e}", kind == Kind::nfet ? "nfet" : "pfet", name, value, written));
+        expect_refused(path, kind == Kind::nfet ? 12 : 199, name, name[0] == 'l' ? "length of 0.18 um" : "width of");
+      }
+    }
+  }
+
+  step("the pfet bin on the nfet");
+  spill(path, edited(text, Kind::nfet, "+ lmin=", line_of(text, Kind::pfet, "+ lmin=")));
+  expect_refused(path, 12, "wmin", "nfet width of 0.65 um");
+
+  step("a bin limit given twice");
+  spill(path, edited(text, Kind::pfet, "+ lmin=", line_of(text, Kind::pfet, "+ lmin=") + "\n+ wmax=1e-6"));
+  expect_refused(path, 200, "wmax", "twice");
+
+  step("a bin limit that is not a plain number");
+  spill(path, edited(text, Kind::pfet, "+ lmin=", swapped(line_of(text, Kind::pfet, "+ lmin="), "lmin=1.7949999999999999e-07", "lmin=0.1795u")));
+  expect_refused(path, 199, "lmin", "plain number");
+
+  step("a length one nanometre longer than the bins and the device line");
+  spill(path, swapped(text, "* Length: 0.18 um", "* Length: 0.181 um"));
+  expect_refused(path, 10, "msky130_fd_pr__nfet_01v8", "abs(l - 0.181)");
+}
+
+TEST(CardRead, PointAndLengthLines) {
+  const std::string text = slurp(card_path("good_hand.spice"));
+  const std::string path = scratch_path("point.spice");
+  struct Case {
+    std::string line;
+    const char* subject;
+    const char* reason;
+  };
+  const Case cases[] = {
+      {"* Length: 0.18", "length", "NUMBER um"},
+      {"* Length: 0.18u um", "length", "NUMBER um"},
+      {"* Length: 0.18 um 0.21 um", "length", "NUMBER um"},
+      {"* Length: nan um", "length", "NUMBER um"},
+      {"* Length:", "length", "NUMBER um"},
+      {"* Length: 0 um", "length", "positive"},
+      {"* Length: -0.18 um", "length", "positive"},
+      {"* Length: 0.18 um\n* Length: 0.18 um", "length", "twice"},
+      {"* Point:", "point", "names no point"},
+      {"* Point: hand values\n* Point: hand values", "point", "twice"},
+  };
+  for (const Case& item : cases) {
+    const std::string prefix = item.line.substr(0, item.line.find(':') + 1);
+    const std::size_t at = text.find("\n" + prefix) + 1;
+    spill(path, text.substr(0, at) + item.line + text.substr(text.find('\n', at)));
+    step(item.line);
+    expect_refused(path, 0, item.subject, item.reason);
+  }
+
+  step("no point line");
+  spill(path, swapped(text, "* Point: hand values at l=0.18 um\n", ""));
+  expect_refused(path, 8, "point", "no '* Point: ' line");
+
+  step("the length after the subcircuits");
+  spill(path, swapped(text, "* Length: 0.18 um\n", "") + "* Length: 0.18 um\n");
+  expect_refused(path, 8, "length", "ahead of the subcircuits");
+}
+
 TEST(CardWrite, RoundTripGivesIdenticalDoubles) {
   Card card = hand_card();
   card.name = "luprox_round_trip";
+  card.point = "l165_n040_p020_t085, a point label and its coordinates";
+  card.l_um = 0.16537123456789012;
   for (CardModel& model : card.models) scramble(model);
   const std::string path = scratch_path("round_trip/luprox_round_trip.spice");
   fs::remove_all(fs::path(path).parent_path());
@@ -279,6 +422,8 @@ TEST(CardWrite, RoundTripGivesIdenticalDoubles) {
   write_card(card, path, "card_test");
   Card back = read_card(path);
   EXPECT_EQ(back.name, card.name);
+  EXPECT_EQ(back.point, card.point);
+  EXPECT_TRUE(identical(back.l_um, card.l_um)) << fmt::format("wrote {:.17g} um, read {:.17g} um", card.l_um, back.l_um);
   ASSERT_EQ(back.models.size(), card.models.size());
 
   int compared = 0, differing = 0;
@@ -311,9 +456,16 @@ TEST(CardWrite, NotGivenValuesStayOut) {
   write_card(card, path, "card_test");
   const std::string text = slurp(path);
 
-  step("selectors, tnom and the derived values");
-  EXPECT_EQ(text.rfind("* luprox_hand\n* Written by card_test\n.option scale=1.0u\n", 0), 0u) << text.substr(0, 200);
-  EXPECT_NE(text.find(".model luprox_pfet_01v8 pmos level=54 version=4.5\n+ binunit=1\n+ mobmod=0\n"), std::string::npos);
+  step("header, bins, selectors, tnom and the derived values");
+  EXPECT_EQ(text.rfind("* luprox_hand\n* Written by card_test\n* Point: hand values at l=0.18 um\n* Length: 0.18 um\n"
+                       ".option scale=1.0u\n",
+                       0),
+            0u)
+      << text.substr(0, 200);
+  EXPECT_NE(text.find("\n.model luprox_pfet_01v8.1 pmos level=54 version=4.5\n+ lmin=1.7949999999999999e-07 "
+                      "lmax=1.8049999999999998e-07 wmin=9.9949999999999992e-07 wmax=1.0005000000000000e-06\n"
+                      "+ binunit=1\n+ mobmod=0\n"),
+            std::string::npos);
   EXPECT_NE(text.find("\n+ tnom=3.0000000000000000e+01\n"), std::string::npos);
   EXPECT_NE(text.find("\n+ vth0=-4.6999999999999997e-01\n"), std::string::npos);
   EXPECT_EQ(text.find("toxp="), std::string::npos);
@@ -374,6 +526,25 @@ TEST(CardWrite, RefusesCardsTheReaderWouldRefuse) {
   card = hand_card();
   card.models.clear();
   expect_failure([&] { card_text(card, "card_test"); }, {"no model"});
+
+  step("no length, and a length of zero");
+  for (double length : {std::nan(""), 0.0, -0.18, double(INFINITY)}) {
+    card = hand_card();
+    card.l_um = length;
+    expect_failure([&] { card_text(card, "card_test"); }, {"luprox_hand", "length"});
+  }
+
+  step("no point, and a point of two lines");
+  for (const char* point : {"", " ", "l180_n000_p000_t025\nl181_n000_p000_t025"}) {
+    card = hand_card();
+    card.point = point;
+    expect_failure([&] { card_text(card, "card_test"); }, {"luprox_hand", "point"});
+  }
+
+  step("a model name with a bin suffix of its own");
+  card = hand_card();
+  card.models[0].model_name = "luprox_nfet_01v8.1";
+  expect_failure([&] { card_text(card, "card_test"); }, {"luprox_nfet_01v8.1", "bin suffix"});
   EXPECT_FALSE(fs::exists(path));
 }
 

@@ -12,11 +12,13 @@ cases = os.path.join(root, "tests", "cases", "exclusions")
 work = tempfile.mkdtemp(prefix="exclusions_test_")
 
 
-def run(report):
+def run(report, model="charge"):
     pending = os.path.join(work, "pending")
     shutil.copy(os.path.join(cases, "pending.txt"), pending)
     exclusions = os.path.join(work, "exclusions.toml")
-    result = subprocess.run([sys.executable, script, os.path.join(cases, report), exclusions, pending],
+    if os.path.exists(exclusions):
+        os.remove(exclusions)
+    result = subprocess.run([sys.executable, script, os.path.join(cases, report), exclusions, pending, model],
                             capture_output=True, text=True)
     read = lambda path: open(path).read() if os.path.exists(path) else ""
     return result.returncode, read(exclusions), read(pending)
@@ -33,6 +35,10 @@ for report in ("forward.json", "backward.json"):
     checks.append((f"{report}: present row listed", "luprox:liberty:luprox_nand2_1/slow_hot/present " in pending))
     checks.append((f"{report}: project rows kept, old luprox rows replaced",
                    pending.startswith("luprox-todo:mux2 ") and "an older run" not in pending))
+
+code, exclusions, _ = run("forward.json", "bsim4")
+checks.append(("forward.json: the model is written", code == 0 and 'model = "bsim4"' in exclusions))
+checks.append(("forward.json with the model nokit: usage error", run("forward.json", "nokit")[0] == 2))
 
 code, exclusions, pending = run("every_cell.json")
 checks.append(("every_cell.json: corner row replaces the cell rows",

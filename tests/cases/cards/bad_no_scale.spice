@@ -1,10 +1,14 @@
 * luprox_bad_no_scale
-* Card for the reader tests: the card does not set the length scale
-* W and L default to zero, so an instance line without them fails
+* Written by card_cases (tests/model/card_cases.cpp) for the reader tests: the card does not set the length scale
+* Point: hand values at l=0.18 um
+* Length: 0.18 um
+* W and L default to zero, so an instance line without them fails. Each model is a bin
+* that holds only the length above and the type's width, at one finger.
 
-.subckt sky130_fd_pr__nfet_01v8 d g s b w=0 l=0 ad=0 as=0 pd=0 ps=0
-msky130_fd_pr__nfet_01v8 d g s b luprox_nfet_01v8 w={w} l={l} ad={ad} as={as} pd={pd} ps={ps} nrd=1 nrs=1
-.model luprox_nfet_01v8 nmos level=54 version=4.5
+.subckt sky130_fd_pr__nfet_01v8 d g s b w=0 l=0 nf=1 ad=0 as=0 pd=0 ps=0
+msky130_fd_pr__nfet_01v8 d g s b luprox_nfet_01v8 w={nf == 1 && abs(l - 0.18) <= 0.0005 && abs(w - 0.65) <= 0.0005 ? w : 0} l={l} ad={ad} as={as} pd={pd} ps={ps} nrd=1 nrs=1
+.model luprox_nfet_01v8.1 nmos level=54 version=4.5
++ lmin=1.7949999999999999e-07 lmax=1.8049999999999998e-07 wmin=6.4950000000000009e-07 wmax=6.5049999999999996e-07
 + binunit=1
 + mobmod=0
 + capmod=2
@@ -188,9 +192,10 @@ msky130_fd_pr__nfet_01v8 d g s b luprox_nfet_01v8 w={w} l={l} ad={ad} as={as} pd
 + vtsswgs=1.0000000000000000e+01
 .ends sky130_fd_pr__nfet_01v8
 
-.subckt sky130_fd_pr__pfet_01v8 d g s b w=0 l=0 ad=0 as=0 pd=0 ps=0
-msky130_fd_pr__pfet_01v8 d g s b luprox_pfet_01v8 w={w} l={l} ad={ad} as={as} pd={pd} ps={ps} nrd=1 nrs=1
-.model luprox_pfet_01v8 pmos level=54 version=4.5
+.subckt sky130_fd_pr__pfet_01v8 d g s b w=0 l=0 nf=1 ad=0 as=0 pd=0 ps=0
+msky130_fd_pr__pfet_01v8 d g s b luprox_pfet_01v8 w={nf == 1 && abs(l - 0.18) <= 0.0005 && abs(w - 1) <= 0.0005 ? w : 0} l={l} ad={ad} as={as} pd={pd} ps={ps} nrd=1 nrs=1
+.model luprox_pfet_01v8.1 pmos level=54 version=4.5
++ lmin=1.7949999999999999e-07 lmax=1.8049999999999998e-07 wmin=9.9949999999999992e-07 wmax=1.0005000000000000e-06
 + binunit=1
 + mobmod=0
 + capmod=2

@@ -1,4 +1,6 @@
 # Every cell left out of the nominal library, for the empty-library test
+model = "charge"
+
 [[exclusion]]
 cell = "luprox_inv_1"
 corner = "nominal"

@@ -1,4 +1,6 @@
 # One cell left out everywhere and one at nominal
+model = "charge"
+
 [[exclusion]]
 cell = "luprox_inv_1"
 corner = "*"

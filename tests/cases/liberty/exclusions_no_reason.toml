@@ -1,3 +1,5 @@
+model = "charge"
+
 [[exclusion]]
 cell = "luprox_nor2_1"
 corner = "nominal"

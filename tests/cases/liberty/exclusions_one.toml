@@ -1,4 +1,6 @@
 # One cell left out of the nominal library, for the exclusion test
+model = "charge"
+
 [[exclusion]]
 cell = "luprox_nor2_1"
 corner = "nominal"

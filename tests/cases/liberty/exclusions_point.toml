@@ -1,4 +1,6 @@
 # Cells left out at three corners, for the tests of points that equal a corner and of points never validated
+model = "charge"
+
 [[exclusion]]
 cell = "luprox_nor2_1"
 corner = "nominal"

@@ -1,3 +1,5 @@
+model = "charge"
+
 [[exclusion]]
 cell = "luprox_xor9_1"
 corner = "*"
