@@ -50,6 +50,19 @@ std::string write_models(const std::string& folder, double nfet_w = 0.65e-6) {
   return folder;
 }
 
+// Paths of the committed flow inputs with the given model files
+liberty::FlowPaths flow_paths(const std::string& nfet_model, const std::string& pfet_model) {
+  liberty::FlowPaths paths;
+  paths.process = source_path("config/process.toml");
+  paths.limits = source_path("signoff/luprox.limits.toml");
+  paths.cells = source_path("cells");
+  paths.verilog = source_path("cells/verilog");
+  paths.exclusions = source_path("config/exclusions.toml");
+  paths.nfet_model = nfet_model;
+  paths.pfet_model = pfet_model;
+  return paths;
+}
+
 }  // namespace
 
 TEST(CardCommand, CornerCardCarriesEquationSix) {
@@ -187,28 +200,14 @@ TEST(CardCommand, FlowOnModelFilesMatchesTheSolverOnTheCard) {
 
 TEST(CardCommand, MixedModelFilesAreRefused) {
   const std::string models = write_models(source_path("build/test_card/models_mixed"));
-  liberty::FlowPaths paths;
-  paths.process = source_path("config/process.toml");
-  paths.limits = source_path("signoff/luprox.limits.toml");
-  paths.cells = source_path("cells");
-  paths.verilog = source_path("cells/verilog");
-  paths.exclusions = source_path("config/exclusions.toml");
-  paths.nfet_model = models + "/nfet_01v8.json";
-  paths.pfet_model = source_path("tests/cases/models/pfet_01v8.json");
+  const liberty::FlowPaths paths = flow_paths(models + "/nfet_01v8.json", source_path("tests/cases/models/pfet_01v8.json"));
   step("a BSIM4 nfet file with a first-model pfet file");
   EXPECT_THROW(liberty::LibraryFlow(paths, 1), std::runtime_error);
 }
 
 TEST(CardCommand, ExclusionsOfTheFirstModelValidateNoBsim4Point) {
   const std::string models = write_models(source_path("build/test_card/models_exclusions"));
-  liberty::FlowPaths paths;
-  paths.process = source_path("config/process.toml");
-  paths.limits = source_path("signoff/luprox.limits.toml");
-  paths.cells = source_path("cells");
-  paths.verilog = source_path("cells/verilog");
-  paths.exclusions = source_path("config/exclusions.toml");
-  paths.nfet_model = models + "/nfet_01v8.json";
-  paths.pfet_model = models + "/pfet_01v8.json";
+  const liberty::FlowPaths paths = flow_paths(models + "/nfet_01v8.json", models + "/pfet_01v8.json");
   ASSERT_EQ(liberty::exclusions_model(paths.exclusions), "charge");
   const liberty::LibraryFlow flow(paths, 1);
 
