@@ -284,8 +284,8 @@ Repairs found by using the landed flow
      - ``Energy.InverterEdgeAgainstItsCurrents``, which integrates the
        simulated supply and input currents itself.
    * - F4
-     - ``luprox netlist`` took only corners, so a point library could not be
-       checked against ngspice by hand.
+     - ``luprox netlist`` took only corners, so a point library had no
+       netlists to run in ngspice beside it.
      - minor
      - ``luprox netlist --point`` writes the netlists under the library's
        label.

@@ -63,7 +63,7 @@ and the command fails with the reason for each cell instead of writing an
 empty library. A point must lie on the label's grid of 1 nm, 1 mV and 1 °C,
 because two points that round to the same label would overwrite each other's
 files. The library of a signoff corner is named after the corner
-(``luprox_nominal``). To check such a library against ngspice by hand, write
+(``luprox_nominal``). To run such a library's cells in ngspice yourself, write
 the cell netlists of the same point:
 
 .. code-block:: sh

@@ -45,7 +45,7 @@ def main(argv):
     if len(argv) not in (3, 5):
         print("usage: length_cubic_shift.py LUPROX REPORT.md [CORNER,... DEVICE:PARAMETER,...]\n"
               "(run from the project root after make; write REPORT.md under build/reports/, since the\n"
-              "committed reports/length_cubic.md is put together by hand from two runs)", file=sys.stderr)
+              "committed reports/length_cubic.md joins the tables of two runs)", file=sys.stderr)
         return 2
     luprox, report = os.path.abspath(argv[1]), argv[2]
     corners = argv[3].split(",") if len(argv) == 5 else LENGTH_END_CORNERS

@@ -1,5 +1,5 @@
-* luprox hand card A: BSIM4 v4.5 (ngspice level 54), values chosen by hand for a
-* 0.15 to 0.21 um, 1.8 V process. rsh = 0 (no inner source/drain nodes), no GIDL,
+* luprox hand card A: BSIM4 v4.5 (ngspice level 54), values set in this card, not fitted
+* and not the kit's, for a 0.15 to 0.21 um, 1.8 V process. rsh = 0 (no inner source/drain nodes), no GIDL,
 * tnom 27, k1 and k2 left to bsim4v5 (from ndep, nsub and xt), cgso and cgdo from dlc,
 * poly depletion on (ngate), charge partition 40/60 (nfet) and 0/100 (pfet), linear overlap
 * (cgsl = cgdl = 0).

@@ -1,5 +1,5 @@
-* luprox hand card B: BSIM4 v4.5 (ngspice level 54), values chosen by hand for a
-* 0.15 to 0.21 um, 1.8 V process. rsh > 0 (inner source/drain nodes), GIDL and GISL on,
+* luprox hand card B: BSIM4 v4.5 (ngspice level 54), values set in this card, not fitted
+* and not the kit's, for a 0.15 to 0.21 um, 1.8 V process. rsh > 0 (inner source/drain nodes), GIDL and GISL on,
 * tnom 30, k1 and k2 given, cgso and cgdo given, nonlinear overlap (cgsl, cgdl > 0),
 * pocket implant (dvtp0), 50/50 charge partition, drain junction unlike the source's,
 * trap-assisted tunnelling on the source sidewall; the pfet has the source-end velocity limit.
