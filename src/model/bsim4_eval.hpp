@@ -113,6 +113,17 @@ X dexp(const X& a) {
   return exp(a);
 }
 
+// Smoothed min(vdsat, vds) of the charge model with delta4, in the form that stays
+// exact on either side of the knee; zero at vds = 0, as bsim4v5 forces it
+template <typename X>
+X vdseff_cv(const X& vdsat, const X& vds) {
+  X t0 = vdsat - vds - kDelta4;
+  X t1 = sqrt(t0 * t0 + 4.0 * kDelta4 * vdsat);
+  if (value_of(vds) == 0.0) return constant<X>(0.0);
+  if (value_of(t0) >= 0.0) return vdsat - 0.5 * (t0 + t1);
+  return vdsat * (1.0 - (kDelta4 + kDelta4) / (t1 - t0));
+}
+
 // exp(T0) / ((exp(T0) - 1)^2 + 2 exp(T0) MIN_EXP), bsim4v5's short-channel shape
 template <typename X>
 X theta_shape(const X& t0) {
@@ -701,17 +712,7 @@ Parts<V> evaluate_parts(const Device<T>& d, const Bias<V>& bias) {
   // Inversion charge for the thermal noise model (tnoimod 0), as bsim4v5 reports it
   {
     V abulk = Abulk0 * d.abulk_cv_factor;
-    V vdsat = Vgsteff / abulk;
-    V t0 = vdsat - Vds - kDelta4;
-    V t1 = sqrt(t0 * t0 + 4.0 * kDelta4 * vdsat);
-    V vdseff;
-    if (value_of(t0) >= 0.0) {
-      vdseff = vdsat - 0.5 * (t0 + t1);
-    } else {
-      V t3 = (kDelta4 + kDelta4) / (t1 - t0);
-      vdseff = vdsat * (1.0 - t3);
-    }
-    if (value_of(Vds) == 0.0) vdseff = constant<V>(0.0);
+    V vdseff = vdseff_cv(Vgsteff / abulk, Vds);
     V q0 = abulk * vdseff;
     V q1 = 12.0 * (Vgsteff - 0.5 * q0 + 1.0e-20);
     V q2 = vdseff / q1;
@@ -803,18 +804,7 @@ Parts<V> evaluate_parts(const Device<T>& d, const Bias<V>& bias) {
 
     T AbulkCV_factor = d.abulk_cv_factor;
     V AbulkCV = Abulk0 * AbulkCV_factor;
-    V VdsatCV = VgDP / AbulkCV;
-
-    V s0 = VdsatCV - Vds - kDelta4;
-    V s1 = sqrt(s0 * s0 + 4.0 * kDelta4 * VdsatCV);
-    V VdseffCV;
-    if (value_of(s0) >= 0.0) {
-      VdseffCV = VdsatCV - 0.5 * (s0 + s1);
-    } else {
-      V s3 = (kDelta4 + kDelta4) / (s1 - s0);
-      VdseffCV = VdsatCV * (1.0 - s3);
-    }
-    if (value_of(Vds) == 0.0) VdseffCV = constant<V>(0.0);
+    V VdseffCV = vdseff_cv(VgDP / AbulkCV, Vds);
 
     V q0 = AbulkCV * VdseffCV;
     V q1 = VgDP;

@@ -31,23 +31,6 @@ constexpr std::size_t kConcurrentRuns = 4;
 
 std::string source_path(const std::string& relative) { return std::string(LUPROX_SOURCE_DIR) + "/" + relative; }
 
-bsim4::Instance cell_instance(Kind kind, double l, double delvto) {
-  bsim4::Instance in;
-  in.l = l;
-  if (kind == Kind::nfet) {
-    in.w = 0.65e-6;
-    in.ad = in.as = 0.1885e-12;
-    in.pd = in.ps = 1.88e-6;
-  } else {
-    in.w = 1.00e-6;
-    in.ad = in.as = 0.29e-12;
-    in.pd = in.ps = 2.58e-6;
-  }
-  in.nrd = in.nrs = 1.0;
-  in.delvto = delvto;
-  return in;
-}
-
 std::string point_key(const std::string& model, double l, const test::ReferencePoint& p, const std::string& quantity) {
   return fmt::format("{} l={:.2f}u T={:g} vd={:+.2f} vg={:+.2f} vb={:+.2f} {}", model, l * 1e6, p.temp_c, p.vd, p.vg,
                      p.vb, quantity);
@@ -115,7 +98,7 @@ TEST(Bsim4Ngspice, HandCardsAgreeWithBsim4v5) {
     auto values = test::read_card_model(path, c.model, kind);
     const double s = kind == Kind::nfet ? 1.0 : -1.0;
     for (const auto& [l, delvto] : lengths) {
-      Job job{c, kind, values, cell_instance(kind, l, delvto), {}, {}, fmt::format("bsim4_ngspice_{}_{:.0f}", c.model, l * 1e9)};
+      Job job{c, kind, values, test::cell_instance(kind, l, delvto), {}, {}, fmt::format("bsim4_ngspice_{}_{:.0f}", c.model, l * 1e9)};
       job.device.card_file = path;
       job.device.model = c.model;
       job.device.kind = kind;
@@ -321,7 +304,7 @@ TEST(Bsim4Ngspice, OperatingPointsAgree) {
   device.card_file = path;
   device.model = "hand_b_p";
   device.kind = kind;
-  device.instance = cell_instance(kind, 0.15e-6, 0.0);
+  device.instance = test::cell_instance(kind, 0.15e-6, 0.0);
   const std::vector<test::ReferenceBias> biases = {
       {-1.8, -1.8, 0.0, 0.0}, {-0.05, -1.2, 0.0, 0.3}, {0.0, -0.9, 0.0, 0.0}, {0.1, -1.8, 0.0, -0.3}, {-1.8, 0.5, 0.0, 0.0}};
   std::printf("  ngspice bsim4_ngspice_points\n");

@@ -25,21 +25,6 @@ std::vector<double> card_values(const std::string& card, const std::string& mode
   return test::read_card_model(card_path(card), model, kind);
 }
 
-bsim4::Instance cell_instance(Kind kind, double l) {
-  bsim4::Instance in;
-  in.l = l;
-  if (kind == Kind::nfet) {
-    in.w = 0.65e-6;
-    in.ad = in.as = 0.1885e-12;
-    in.pd = in.ps = 1.88e-6;
-  } else {
-    in.w = 1.0e-6;
-    in.ad = in.as = 0.29e-12;
-    in.pd = in.ps = 2.58e-6;
-  }
-  return in;
-}
-
 // Writes a small file for the reader tests into a run folder of its own
 std::string scratch_file(const std::string& name, const std::string& text) {
   std::string path = spice::prepare_run_folder("bsim4_unit") + "/" + name;
@@ -197,7 +182,7 @@ TEST(Bsim4Table, Lookup) {
 TEST(Bsim4Model, DefaultsAloneGiveAWorkingDevice) {
   for (Kind kind : {Kind::nfet, Kind::pfet}) {
     std::vector<double> values(bsim4::parameter_count(), std::nan(""));
-    auto d = bsim4::prepare(kind, values.data(), cell_instance(kind, 0.18e-6), 27.0);
+    auto d = bsim4::prepare(kind, values.data(), test::cell_instance(kind, 0.18e-6), 27.0);
     const double s = kind == Kind::nfet ? 1.0 : -1.0;
     auto r = bsim4::evaluate(d, bsim4::Bias<double>{s * 1.8, s * 1.8, 0.0, 0.0});
     EXPECT_GT(s * r.id, 1e-5);
@@ -211,7 +196,7 @@ TEST(Bsim4Model, ChargesSumToZero) {
     auto values = card_values(model.substr(0, 6), model, kind);
     const double s = kind == Kind::nfet ? 1.0 : -1.0;
     for (double temp : {-40.0, 125.0}) {
-      auto d = bsim4::prepare(kind, values.data(), cell_instance(kind, 0.15e-6), temp);
+      auto d = bsim4::prepare(kind, values.data(), test::cell_instance(kind, 0.15e-6), temp);
       for (double vd : {-0.3, 0.0, 0.05, 1.8}) {
         for (double vg : {-0.6, 0.4, 1.8}) {
           for (double vb : {-0.9, 0.0, 0.3}) {
@@ -238,7 +223,7 @@ TEST(Bsim4Model, SwappingSourceAndDrainFlipsTheChannelCurrent) {
     auto values = card_values("hand_a", model, kind);
     values[bsim4::P::agidl] = 3e-9;  // GIDL and GISL on, the same on both sides in bsim4v5
     const double s = kind == Kind::nfet ? 1.0 : -1.0;
-    auto d = bsim4::prepare(kind, values.data(), cell_instance(kind, 0.18e-6), 25.0);
+    auto d = bsim4::prepare(kind, values.data(), test::cell_instance(kind, 0.18e-6), 25.0);
     for (double v : {0.05, 0.6, 1.8}) {
       for (double vg : {-0.5, 0.5, 1.2, 1.8}) {
         // Vds < 0 on the first, the same device with the terminals exchanged on the second
@@ -267,7 +252,7 @@ TEST(Bsim4Model, JetsAgreeWithDoublesAndAreFiniteAtZeroVds) {
     Kind kind;
     auto values = card_values(model.substr(0, 6), model, kind);
     const double s = kind == Kind::nfet ? 1.0 : -1.0;
-    auto d = bsim4::prepare(kind, values.data(), cell_instance(kind, 0.15e-6), 25.0);
+    auto d = bsim4::prepare(kind, values.data(), test::cell_instance(kind, 0.15e-6), 25.0);
     for (double vg : {-0.6, 0.3, 1.8}) {
       for (double vd : {0.0, 0.9}) {
         bsim4::Bias<J> bj{J(s * vd, 0), J(s * vg, 1), J(0.0, 2), J(0.0, 3)};
@@ -311,8 +296,8 @@ TEST(Bsim4Model, ParameterJetsAgreeWithDoubles) {
   for (std::size_t i = 0; i < values.size(); ++i) jv[i] = J(values[i]);
   jv[bsim4::P::vth0] = J(values[bsim4::P::vth0], 0);
   jv[bsim4::P::u0] = J(values[bsim4::P::u0], 1);
-  auto dj = bsim4::prepare(kind, jv.data(), cell_instance(kind, 0.18e-6), 85.0);
-  auto dd = bsim4::prepare(kind, values.data(), cell_instance(kind, 0.18e-6), 85.0);
+  auto dj = bsim4::prepare(kind, jv.data(), test::cell_instance(kind, 0.18e-6), 85.0);
+  auto dd = bsim4::prepare(kind, values.data(), test::cell_instance(kind, 0.18e-6), 85.0);
   bsim4::Bias<J> bias{J(1.2), J(1.0), J(0.0), J(0.0)};
   auto rj = bsim4::evaluate(dj, bias);
   auto rd = bsim4::evaluate(dd, bsim4::Bias<double>{1.2, 1.0, 0.0, 0.0});
@@ -323,10 +308,10 @@ TEST(Bsim4Model, ParameterJetsAgreeWithDoubles) {
   auto shifted = values;
   const double h = 1e-6;
   shifted[bsim4::P::vth0] += h;
-  auto up = bsim4::evaluate(bsim4::prepare(kind, shifted.data(), cell_instance(kind, 0.18e-6), 85.0),
+  auto up = bsim4::evaluate(bsim4::prepare(kind, shifted.data(), test::cell_instance(kind, 0.18e-6), 85.0),
                             bsim4::Bias<double>{1.2, 1.0, 0.0, 0.0});
   shifted[bsim4::P::vth0] -= 2 * h;
-  auto down = bsim4::evaluate(bsim4::prepare(kind, shifted.data(), cell_instance(kind, 0.18e-6), 85.0),
+  auto down = bsim4::evaluate(bsim4::prepare(kind, shifted.data(), test::cell_instance(kind, 0.18e-6), 85.0),
                               bsim4::Bias<double>{1.2, 1.0, 0.0, 0.0});
   EXPECT_NEAR(rj.id.v[0], (up.id - down.id) / (2 * h), 1e-4 * std::abs(rj.id.v[0]));
 }
@@ -334,7 +319,7 @@ TEST(Bsim4Model, ParameterJetsAgreeWithDoubles) {
 TEST(Bsim4Model, OuterResistorsAndDelvto) {
   Kind kind;
   auto values = card_values("hand_b", "hand_b_n", kind);
-  auto in = cell_instance(kind, 0.18e-6);
+  auto in = test::cell_instance(kind, 0.18e-6);
   in.nrd = 0.5;
   in.nrs = 2.0;
   auto d = bsim4::prepare(kind, values.data(), in, 25.0);
@@ -348,7 +333,7 @@ TEST(Bsim4Model, OuterResistorsAndDelvto) {
   // delvto moves vth0 and vfb alike: the threshold moves by delvto at any bias
   for (Kind k : {Kind::nfet, Kind::pfet}) {
     auto v = card_values("hand_a", k == Kind::nfet ? "hand_a_n" : "hand_a_p", kind);
-    auto b = cell_instance(k, 0.18e-6);
+    auto b = test::cell_instance(k, 0.18e-6);
     auto sh = b;
     sh.delvto = 0.05;
     const double s = k == Kind::nfet ? 1.0 : -1.0;

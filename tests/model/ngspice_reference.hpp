@@ -122,6 +122,19 @@ inline std::vector<double> read_card_model(const std::string& path, const std::s
   throw std::runtime_error(path + ": no model " + model);
 }
 
+// Instance of the cells' fixed geometry at length l (m), as the card's subcircuit passes it
+inline bsim4::Instance cell_instance(bsim4::Kind kind, double l, double delvto = 0.0) {
+  bsim4::Instance in;
+  in.l = l;
+  const bool nfet = kind == bsim4::Kind::nfet;
+  in.w = nfet ? 0.65e-6 : 1.00e-6;
+  in.ad = in.as = nfet ? 0.1885e-12 : 0.29e-12;
+  in.pd = in.ps = nfet ? 1.88e-6 : 2.58e-6;
+  in.nrd = in.nrs = 1.0;
+  in.delvto = delvto;
+  return in;
+}
+
 namespace reference_detail {
 
 // Column order of every wrdata file after its scale column
