@@ -290,6 +290,19 @@ Repairs found by using the landed flow
      - ``luprox netlist --point`` writes the netlists under the library's
        label.
      - ``Netlist.PointNetlistsSitInTheLibraryFolderAndReadBack``.
+   * - F5
+     - Two test processes that share the work root ran their ngspice decks in
+       one folder, ``runs/delvto_0``, so one removed the other's output and
+       ``Netlist.ThresholdShiftReadsBackOnEveryDevice`` failed in CI with
+       "ngspice wrote no delvto.txt".
+     - serious
+     - A process locks each run folder it takes until it exits, and takes
+       ``NAME.1``, ``NAME.2`` and so on where another process holds ``NAME``.
+       The delvto factor is staged under a name with the process id.
+     - ``RunFolder.HeldFolderIsPassedOverAndKept``,
+       ``RunFolder.SecondProcessTakesAnotherFolder``,
+       ``RunFolder.EveryFolderHeldFails``; ``ctest -j32`` three times on this
+       machine, 193 of 193 each time.
 
 Review of the built BSIM4 change
 --------------------------------

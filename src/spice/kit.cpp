@@ -13,6 +13,8 @@
 #include <sstream>
 #include <stdexcept>
 
+#include <unistd.h>
+
 #include <fmt/core.h>
 
 #include "spice/cache.hpp"
@@ -90,7 +92,7 @@ void store_factor(const std::string& key, Device device, double l_um, double fac
   fs::path path = factor_file(key, device, l_um);
   fs::create_directories(path.parent_path());
   fs::path staging = path;
-  staging += fmt::format(".tmp{}", static_cast<int>(device));
+  staging += fmt::format(".tmp-{}-{}", static_cast<long>(getpid()), static_cast<int>(device));
   {
     std::ofstream out(staging);
     out << fmt::format("{}\n", factor);

@@ -3,6 +3,8 @@
 
 #include <fcntl.h>
 #include <spawn.h>
+#include <sys/file.h>
+#include <unistd.h>
 #include <sys/wait.h>
 
 #include <algorithm>
@@ -29,6 +31,10 @@ namespace {
 
 std::mutex root_mutex;
 std::string root_path = "build";
+
+// Run folders this process holds, by the path asked for; each keeps a locked descriptor open until exit
+std::mutex claim_mutex;
+std::map<std::string, std::string> claimed_folders;
 
 std::string read_text(const fs::path& path) {
   std::ifstream in(path, std::ios::binary);
@@ -73,8 +79,43 @@ std::string work_root() {
 
 std::string spiceinit_text() { return "set num_threads=1\nset numdgt=16\n"; }
 
+namespace {
+
+// Locks FOLDER/.lock for this process; false when another process holds it
+bool lock_folder(const fs::path& folder) {
+  fs::create_directories(folder);
+  const std::string path = (folder / ".lock").string();
+  const int fd = ::open(path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
+  if (fd < 0) throw std::runtime_error(fmt::format("cannot open {}: {}", path, std::strerror(errno)));
+  if (::flock(fd, LOCK_EX | LOCK_NB) == 0) return true;  // the descriptor stays open, so the lock lasts
+  const int error = errno;
+  ::close(fd);
+  if (error == EWOULDBLOCK) return false;
+  throw std::runtime_error(fmt::format("cannot lock {}: {}", path, std::strerror(error)));
+}
+
+}  // namespace
+
 std::string prepare_run_folder(const std::string& name) {
-  fs::path folder = fs::path(work_root()) / "runs" / name;
+  const fs::path asked = fs::path(work_root()) / "runs" / name;
+  fs::path folder;
+  {
+    std::lock_guard<std::mutex> lock(claim_mutex);
+    auto found = claimed_folders.find(asked.string());
+    if (found != claimed_folders.end()) {
+      folder = found->second;
+    } else {
+      // Processes that share a work root take NAME, NAME.1, NAME.2, ... so no two run in one folder
+      for (int suffix = 0; folder.empty(); ++suffix) {
+        if (suffix == max_folder_suffix)
+          throw std::runtime_error(fmt::format("{}: {} processes hold this run folder", asked.string(), suffix));
+        fs::path candidate = asked;
+        if (suffix > 0) candidate += fmt::format(".{}", suffix);
+        if (lock_folder(candidate)) folder = candidate;
+      }
+      claimed_folders[asked.string()] = folder.string();
+    }
+  }
   fs::create_directories(folder);
   fs::path init = folder / ".spiceinit";
   if (!fs::exists(init) || read_text(init) != spiceinit_text()) write_text(init, spiceinit_text());

@@ -17,7 +17,11 @@ std::string work_root();
 // .spiceinit of every run folder: one thread per run, 16 printed digits
 std::string spiceinit_text();
 
-// WORK_ROOT/runs/NAME with its .spiceinit, created when missing
+// Most processes that may share one work root at a time
+constexpr int max_folder_suffix = 64;
+
+// WORK_ROOT/runs/NAME with its .spiceinit, created when missing. The process locks the folder until it exits;
+// where another process holds it, the first free NAME.1, NAME.2, ... is taken, the same one on every call
 std::string prepare_run_folder(const std::string& name);
 std::string worker_folder(int worker);
 

@@ -4,6 +4,11 @@
 #include <set>
 #include <stdexcept>
 #include <thread>
+#include <vector>
+
+#include <fcntl.h>
+#include <sys/file.h>
+#include <unistd.h>
 
 #include <gtest/gtest.h>
 
@@ -45,6 +50,61 @@ TEST(RunFolder, SpiceinitSetsOneThreadAndSixteenDigits) {
   ASSERT_EQ(rows.size(), 1u);
   EXPECT_EQ(rows[0][1], 0.75);
   EXPECT_NE(files.at("out.txt").find("7.5000000000000000e-01"), std::string::npos) << files.at("out.txt");
+}
+
+// Holds FOLDER/.lock on a descriptor of its own, as another process would; returns the descriptor
+int hold_folder(const std::string& folder) {
+  std::filesystem::create_directories(folder);
+  const int fd = ::open((folder + "/.lock").c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
+  if (fd < 0 || ::flock(fd, LOCK_EX | LOCK_NB) != 0) throw std::runtime_error("cannot hold " + folder);
+  return fd;
+}
+
+TEST(RunFolder, HeldFolderIsPassedOverAndKept) {
+  const std::string root = fresh_work_root();
+  step("hold runs/shared and runs/shared.1 elsewhere, then ask for shared twice");
+  const int first = hold_folder(root + "/runs/shared");
+  const int second = hold_folder(root + "/runs/shared.1");
+  const std::string folder = prepare_run_folder("shared");
+  EXPECT_EQ(folder, root + "/runs/shared.2");
+  ::close(first);
+  EXPECT_EQ(prepare_run_folder("shared"), folder) << "a process keeps the folder it took";
+  ::close(second);
+  EXPECT_EQ(slurp(folder + "/.spiceinit"), spiceinit_text());
+}
+
+TEST(RunFolder, SecondProcessTakesAnotherFolder) {
+  const std::string root = fresh_work_root();
+  const std::string mine = prepare_run_folder("worker_0");
+  step("this process holds " + mine + "; a second process asks for worker_0, then for worker_1");
+  const auto probe = [&](const std::string& name) {
+    const std::string command = fmt::format("{} {} {}", LUPROX_RUN_FOLDER_PROBE, root, name);
+    FILE* pipe = ::popen(command.c_str(), "r");
+    if (!pipe) throw std::runtime_error("cannot run " + command);
+    std::string printed;
+    char buffer[512];
+    while (std::fgets(buffer, sizeof buffer, pipe)) printed += buffer;
+    if (::pclose(pipe) != 0) throw std::runtime_error(command + " failed");
+    step("the probe took " + printed);
+    return printed;
+  };
+  EXPECT_EQ(mine, root + "/runs/worker_0");
+  EXPECT_EQ(probe("worker_0"), root + "/runs/worker_0.1\n");
+  EXPECT_EQ(probe("worker_1"), root + "/runs/worker_1\n") << "a free folder keeps its own name";
+}
+
+TEST(RunFolder, EveryFolderHeldFails) {
+  const std::string root = fresh_work_root();
+  step(fmt::format("hold busy and busy.1 to busy.{} elsewhere", max_folder_suffix - 1));
+  std::vector<int> held;
+  for (int suffix = 0; suffix < max_folder_suffix; ++suffix)
+    held.push_back(hold_folder(root + "/runs/busy" + (suffix ? fmt::format(".{}", suffix) : std::string())));
+  expect_failure([] { prepare_run_folder("busy"); }, "processes hold this run folder");
+  step("free the last one: it is taken");
+  ::close(held.back());
+  held.pop_back();
+  EXPECT_EQ(prepare_run_folder("busy"), root + fmt::format("/runs/busy.{}", max_folder_suffix - 1));
+  for (int fd : held) ::close(fd);
 }
 
 TEST(RunFolder, NgspiceVersionLine) {
