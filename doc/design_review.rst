@@ -303,6 +303,17 @@ Repairs found by using the landed flow
        ``RunFolder.SecondProcessTakesAnotherFolder``,
        ``RunFolder.EveryFolderHeldFails``; ``ctest -j32`` three times on this
        machine, 193 of 193 each time.
+   * - F6
+     - At Vds = 0 the model set Vdseff and every derivative of it to zero,
+       where bsim4v5 keeps its derivative by Vds. A device at rest had no
+       drain conductance in the solver, and Cd at Vgs 1.8 V and Vds 0 of the
+       training deck missed ngspice by 24% to 28%.
+     - serious
+     - At Vds = 0 Vdseff keeps its partial derivative by Vds (the I-V form by
+       projection off the directions of Vgs and Vbs, the charge form by its
+       slope at fixed VdsatCV).
+     - ``Bsim4Model.ConductanceAtZeroVdsIsTheForwardSlope``,
+       ``OuterResistance/Bsim4Terminal.*``.
 
 Review of the built BSIM4 change
 --------------------------------

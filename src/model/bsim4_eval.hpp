@@ -1,6 +1,7 @@
 // BSIM4 v4.5 equations, included by model/bsim4.hpp
 #pragma once
 
+#include <array>
 #include <cmath>
 #include <stdexcept>
 #include <string>
@@ -113,13 +114,77 @@ X dexp(const X& a) {
   return exp(a);
 }
 
+// Value part one level down: the double itself, or a Jet's scalar (itself a Jet when nested)
+template <typename X>
+auto scalar_part(const X& x) {
+  if constexpr (std::is_arithmetic_v<X>) {
+    return x;
+  } else {
+    return x.a;
+  }
+}
+
+// At vds = 0 bsim4v5 sets Vdseff to zero and its derivatives by Vgs and Vbs to zero, but keeps the one by
+// Vds. f is the unclamped Vdseff as a Jet; this returns zero with f's partial derivative by Vds at fixed Vgs
+// and Vbs, found by projecting f's derivative vector off the directions of vgs and vbs.
+template <typename X>
+X along_vds(const X& f, const X& vds, const X& vgs, const X& vbs) {
+  if constexpr (std::is_arithmetic_v<X>) {
+    (void)f, (void)vds, (void)vgs, (void)vbs;
+    return 0.0;
+  } else {
+    using S = std::decay_t<decltype(f.a)>;
+    constexpr int n = decltype(f.v)::RowsAtCompileTime;
+    using Vector = std::array<S, n>;
+    auto dot = [](const Vector& a, const Vector& b) {
+      S sum = constant<S>(0.0);
+      for (int k = 0; k < n; ++k) sum += a[k] * b[k];
+      return sum;
+    };
+    auto take = [](const X& x) {
+      Vector out;
+      for (int k = 0; k < n; ++k) out[k] = x.v[k];
+      return out;
+    };
+    // Remove from x its part along u (a no-op for a zero u)
+    auto remove = [&](Vector& x, const Vector& u, const S& uu) {
+      if (value_of(uu) <= 0.0) return;
+      const S c = dot(x, u) / uu;
+      for (int k = 0; k < n; ++k) x[k] -= c * u[k];
+    };
+    const Vector g = take(vgs);
+    const S gg = dot(g, g);
+    Vector b = take(vbs);
+    remove(b, g, gg);
+    const S bb = value_of(dot(b, b)) > 1e-24 * (1.0 + value_of(gg)) ? dot(b, b) : constant<S>(0.0);
+    Vector rf = take(f), rd = take(vds);
+    remove(rf, g, gg);
+    remove(rf, b, bb);
+    remove(rd, g, gg);
+    remove(rd, b, bb);
+    const S dd = dot(rd, rd);
+    X out = constant<X>(0.0);
+    if (value_of(dd) <= 1e-24) return out;  // Vds moves only with Vgs or Vbs: no direction of its own
+    const S slope = dot(rf, rd) / dd;
+    for (int k = 0; k < n; ++k) out.v[k] = slope * vds.v[k];
+    return out;
+  }
+}
+
 // Smoothed min(vdsat, vds) of the charge model with delta4, in the form that stays
-// exact on either side of the knee; zero at vds = 0, as bsim4v5 forces it
+// exact on either side of the knee. At vds = 0 bsim4v5 sets it to zero with its derivatives by
+// vdsat's inputs, keeping its slope in vds at fixed vdsat, 0.5 (1 + t0 / t1)
 template <typename X>
 X vdseff_cv(const X& vdsat, const X& vds) {
   X t0 = vdsat - vds - kDelta4;
   X t1 = sqrt(t0 * t0 + 4.0 * kDelta4 * vdsat);
-  if (value_of(vds) == 0.0) return constant<X>(0.0);
+  if (value_of(vds) == 0.0) {
+    const auto s0 = scalar_part(t0), s1 = scalar_part(t1);
+    // The second form avoids the cancellation of 1 + t0 / t1 for t0 < 0
+    const auto slope = value_of(s0) >= 0.0 ? decltype(s0)(0.5 * (1.0 + s0 / s1))
+                                           : decltype(s0)(2.0 * kDelta4 * scalar_part(vdsat) / (s1 * (s1 - s0)));
+    return slope * vds;
+  }
   if (value_of(t0) >= 0.0) return vdsat - 0.5 * (t0 + t1);
   return vdsat * (1.0 - (kDelta4 + kDelta4) / (t1 - t0));
 }
@@ -516,7 +581,7 @@ Parts<V> evaluate_parts(const Device<T>& d, const Bias<V>& bias) {
       V t4 = (2.0 * d.delta) / (t2 - t1);
       Vdseff = Vdsat * (1.0 - t4);
     }
-    if (value_of(Vds) == 0.0) Vdseff = constant<V>(0.0);
+    if (value_of(Vds) == 0.0) Vdseff = along_vds(Vdseff, Vds, vgs, vbs);
     if (value_of(Vdseff) > value_of(Vds)) Vdseff = Vds;
   }
   const V diffVds = Vds - Vdseff;

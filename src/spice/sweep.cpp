@@ -80,6 +80,18 @@ const std::vector<std::string>& sweep_outputs() {
 }
 
 std::string render_sweep_deck(const std::string& template_text, const Kit& kit, Device device, const Point& point) {
+  return render_sweep_deck(template_text, deck_header(kit, point), device, point);
+}
+
+std::string render_sweep_deck_on_card(const std::string& template_text, const std::string& card_path, Device device,
+                                      const Point& point) {
+  // The card states its own scale, tnom and selectors; the point's threshold shift is the card's to carry
+  const std::string header = fmt::format("* luprox card in place of the kit\n.include \"{}\"\n.temp {}\n", card_path, point.temp);
+  return render_sweep_deck(template_text, header, device, point);
+}
+
+std::string render_sweep_deck(const std::string& template_text, const std::string& header, Device device,
+                              const Point& point) {
   const SweepGrid& grid = sweep_grid();
   bool nfet = device == Device::nfet_01v8;
   double sign = polarity(device);
@@ -94,7 +106,7 @@ std::string render_sweep_deck(const std::string& template_text, const Kit& kit, 
   std::map<std::string, std::string> values{
       {"device", device_spec(device).name},
       {"label", point_label(point)},
-      {"header", deck_header(kit, point)},
+      {"header", header},
       {"gate_driven", instance_line("X1", device, point.l_um, "d1 g1 0 b1")},
       {"drain_driven", instance_line("X2", device, point.l_um, "d2 g2 0 b2")},
       {"sign", nfet ? "" : "-"},

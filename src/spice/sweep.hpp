@@ -27,7 +27,14 @@ struct Sample {
   double value = 0.0;    // A, S or F
 };
 
+// The sweep deck on the kit at a point, or on a header of model lines and .temp given whole
 std::string render_sweep_deck(const std::string& template_text, const Kit& kit, Device device, const Point& point);
+std::string render_sweep_deck(const std::string& template_text, const std::string& header, Device device,
+                              const Point& point);
+
+// The sweep deck on a luprox card file in place of the kit, at the point's length and temperature
+std::string render_sweep_deck_on_card(const std::string& template_text, const std::string& card_path, Device device,
+                                      const Point& point);
 
 // Output files of the sweep deck
 const std::vector<std::string>& sweep_outputs();

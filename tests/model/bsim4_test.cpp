@@ -1,5 +1,6 @@
 // BSIM4 v4.5 model: table and equation checks that need no ngspice
 #include <cmath>
+#include <cstdio>
 #include <fstream>
 #include <map>
 #include <set>
@@ -211,6 +212,32 @@ TEST(Bsim4Model, ChargesSumToZero) {
           }
         }
       }
+    }
+  }
+}
+
+// At Vds = 0 bsim4v5 zeroes Vdseff and its derivatives by Vgs and Vbs but keeps the one by Vds, so a device at
+// rest conducts: dId/dVd and dQd/dVd equal the one-sided difference into Vds > 0, and dId/dVg is zero
+TEST(Bsim4Model, ConductanceAtZeroVdsIsTheForwardSlope) {
+  using J = ceres::Jet<double, 4>;
+  for (const std::string model : {"hand_a_n", "hand_b_p"}) {
+    Kind kind;
+    auto values = card_values(model.substr(0, 6), model, kind);
+    const double s = kind == Kind::nfet ? 1.0 : -1.0;
+    auto d = bsim4::prepare(kind, values.data(), test::cell_instance(kind, 0.15e-6), 25.0);
+    for (double vg : {0.9, 1.8}) {
+      auto r = bsim4::evaluate(d, bsim4::Bias<J>{J(0.0, 0), J(s * vg, 1), J(0.0, 2), J(0.0, 3)});
+      const double h = 1e-7;
+      auto at = [&](double vd) { return bsim4::evaluate(d, bsim4::Bias<double>{s * vd, s * vg, 0.0, 0.0}); };
+      const double gds = (at(h).id - at(0.0).id) / (s * h);
+      const double cdd = (at(h).qd - at(0.0).qd) / (s * h);
+      std::printf("%s vgs %g: gds %.9g against %.9g by difference, dqd/dvd %.9g against %.9g, gm %g\n", model.c_str(), vg,
+                  r.id.v[0], gds, r.qd.v[0], cdd, r.id.v[1]);
+      EXPECT_GT(r.id.v[0], 0.0);
+      EXPECT_NEAR(r.id.v[0] / gds, 1.0, 1e-4);
+      EXPECT_NEAR(r.qd.v[0] / cdd, 1.0, 1e-4);
+      EXPECT_EQ(r.id.a, 0.0);
+      EXPECT_LE(std::abs(r.id.v[1]), 1e-12 * std::abs(r.id.v[0]));
     }
   }
 }
