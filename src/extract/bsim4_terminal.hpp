@@ -35,12 +35,14 @@ double value(const X& x) {
 }
 
 // Solves the inner node voltages in double for terminal voltages vd, vg, vs, vb (true signs)
+// a holds the inner nodes' conductance matrix at the solution, row major
 inline bool solve_inner(const bsim4::Device<double>& device, double vd, double vg, double vs, double vb, double& vdi,
-                        double& vsi) {
+                        double& vsi, std::array<double, 4>& a) {
   using J = ceres::Jet<double, 2>;
   const double rd = value(device.drain_resistance), rs = value(device.source_resistance);
   vdi = vd;
   vsi = vs;
+  a = {1.0, 0.0, 0.0, 1.0};
   if (rd <= 0.0 && rs <= 0.0) return true;
   for (int iteration = 0; iteration < kInnerIterations; ++iteration) {
     bsim4::Bias<J> bias{J(vdi, 0), J(vg), J(vsi, 1), J(vb)};
@@ -61,6 +63,7 @@ inline bool solve_inner(const bsim4::Device<double>& device, double vd, double v
     }
     const double det = a00 * a11 - a01 * a10;
     if (!std::isfinite(det) || det == 0.0) return false;
+    a = {a00, a01, a10, a11};
     // x += A^-1 F, since dF/dx = -A
     const double dd = (a11 * fd - a01 * fs) / det;
     const double ds = (a00 * fs - a10 * fd) / det;
@@ -113,7 +116,8 @@ bool values(const bsim4::Device<double>& plain, const bsim4::Device<T>& device, 
   const double vd = sign * group.vds, vg = sign * group.vgs, vs = 0.0, vb = -sign * group.vbs;
 
   double vdi0 = vd, vsi0 = vs;
-  if (!detail::solve_inner(plain, vd, vg, vs, vb, vdi0, vsi0)) return false;
+  std::array<double, 4> a{};
+  if (!detail::solve_inner(plain, vd, vg, vs, vb, vdi0, vsi0, a)) return false;
 
   const T rd = device.drain_resistance, rs = device.source_resistance;
   const bool drain_short = detail::value(rd) <= 0.0, source_short = detail::value(rs) <= 0.0;
@@ -121,28 +125,18 @@ bool values(const bsim4::Device<double>& plain, const bsim4::Device<T>& device, 
   const T gs = source_short ? T(0.0) : T(1.0) / rs;
 
   // One Newton step in the device's scalar from the solution in double carries the inner voltages'
-  // derivatives by the parameters (their values do not move, since the residual there is zero)
+  // derivatives by the parameters (their values do not move, since the residual there is zero). The
+  // conductance matrix in double is enough for first derivatives, since the residual is zero in value.
   T vdi = T(vdi0), vsi = T(vsi0);
-  if (!drain_short || !source_short) {
-    const auto at = bsim4::evaluate(device, bsim4::Bias<ceres::Jet<T, 2>>{ceres::Jet<T, 2>(T(vdi0), 0), ceres::Jet<T, 2>(T(vg)),
-                                                                       ceres::Jet<T, 2>(T(vsi0), 1), ceres::Jet<T, 2>(T(vb))});
-    T fd = T(0.0), fs = T(0.0), a00 = T(1.0), a01 = T(0.0), a10 = T(0.0), a11 = T(1.0);
-    if (!drain_short) {
-      fd = gd * (vd - vdi0) - at.id.a;
-      a00 = gd + at.id.v[0];
-      a01 = at.id.v[1];
+  if constexpr (!std::is_arithmetic_v<T>) {
+    if (!drain_short || !source_short) {
+      const auto at = bsim4::evaluate(device, bsim4::Bias<T>{T(vdi0), T(vg), T(vsi0), T(vb)});
+      const T fd = drain_short ? T(0.0) : T(gd * (vd - vdi0) - at.id);
+      const T fs = source_short ? T(0.0) : T(gs * (vs - vsi0) - at.is);
+      const double det = a[0] * a[3] - a[1] * a[2];
+      vdi = T(vdi0) + (a[3] * fd - a[1] * fs) / det;
+      vsi = T(vsi0) + (a[0] * fs - a[2] * fd) / det;
     }
-    if (!source_short) {
-      fs = gs * (vs - vsi0) - at.is.a;
-      a10 = at.is.v[0];
-      a11 = gs + at.is.v[1];
-    }
-    // A in double is enough for the first derivatives, since F is zero in value
-    const double b00 = detail::value(a00), b01 = detail::value(a01), b10 = detail::value(a10), b11 = detail::value(a11);
-    const double det = b00 * b11 - b01 * b10;
-    if (!std::isfinite(det) || det == 0.0) return false;
-    vdi = T(vdi0) + (b11 * fd - b01 * fs) / det;
-    vsi = T(vsi0) + (b00 * fs - b10 * fd) / det;
   }
 
   const auto r = bsim4::evaluate(device, bsim4::Bias<V>{V(vdi, 0), V(T(vg), 1), V(vsi, 2), V(T(vb))});

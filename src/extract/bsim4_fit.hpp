@@ -1,0 +1,127 @@
+// The BSIM4 extraction: staged nominal fit, greedy search of equations 13 to 15, refits
+#pragma once
+
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "extract/bsim4_objective.hpp"
+
+namespace luprox::extract::b4 {
+
+// One (parameter, deviation) candidate of the search, with its screened objective and coefficients
+struct Candidate {
+  int parameter = 0;   // table index
+  int deviation = 0;   // 0 length, 1 threshold
+  double objective = 0.0;
+  std::array<double, 3> coefficients{};  // a1..a3 in the parameter's unit per unit deviation
+  bool valid = false;
+};
+
+// Objectives closer than this fraction of the larger count as a tie, which the lower (parameter, deviation) wins
+inline constexpr double kTieFraction = 1e-9;
+
+// Lowest rsh of the fit, ohm a square: it stays above zero so that the inner nodes of ngspice stay
+inline constexpr double kLowestRsh = 1.0;
+
+// Position of the best candidate; -1 if none is valid
+int pick_best(const std::vector<Candidate>& candidates);
+
+// Step 5: a step is kept when it lowers the objective by at least stop_fraction of its value before the step
+bool step_kept(double before, double after, double stop_fraction);
+
+struct RefitReport {
+  int iterations = 0;
+  double objective = 0.0;  // data + walls + ridge in the form fitted
+  bool converged = false;
+};
+
+// Levenberg-Marquardt over the nominal values of `free` (table indices) and the coefficients of the model's terms
+// from first_term on; the terms before it are held
+RefitReport refit(const Dataset& data, const std::array<double, kQuantityCount>& weights, bsim4::ProcessModel& model,
+                  const std::vector<int>& free, Form form, int iterations, int workers, std::size_t first_term = 0);
+
+// One stage of the nominal extraction
+struct Stage {
+  std::string name;
+  std::vector<int> parameters;                                   // table indices
+  std::array<bool, kQuantityCount> quantities{};                  // which quantities it fits
+  std::function<bool(const Group&)> acts;                         // the biases where its parameters act
+  bool every_temperature = false;                                 // over every training temperature
+  bool every_point = false;                                       // the last stage: every training point
+  bool logarithmic = false;                                       // fitted on the logarithm of each value
+};
+
+// The stages of the plan in order, ending with all free parameters on every training point
+std::vector<Stage> stages(Kind kind);
+
+struct StageReport {
+  std::string name;
+  int points = 0, rows = 0, iterations = 0;
+  double before = 0.0, after = 0.0;                // objective of the stage's data, in its form
+  std::vector<std::pair<int, double>> moved;       // parameter and its value after, where it moved
+  double seconds = 0.0;
+};
+
+// The training points nearest the nominal process (length and threshold deviations, and temperature unless
+// every_temperature), as a data set restricted to the stage's biases and quantities
+Dataset stage_data(const Dataset& data, const Stage& stage, int point_count);
+
+// Parameters whose Jacobian column is zero on the data at the model: a stage that cannot move them fails
+std::vector<int> inert_parameters(const Dataset& data, const std::array<double, kQuantityCount>& weights,
+                                  const bsim4::ProcessModel& model, const std::vector<int>& parameters, int workers);
+
+// Start of rsh from the linear-region data: the resistance Vds / Id at Vgs 1.8 V, Vds 0.05 V, no body bias, as a
+// straight line in length over the training points, at L = 0, shared between the two outer resistors and the
+// model's own rdsw
+struct ResistanceStart {
+  double rsh = 0.0, rdsw = 0.0, intercept = 0.0;
+  int points = 0;
+};
+ResistanceStart resistance_start(const Dataset& data);
+
+struct FitOptions {
+  int workers = 1;
+  double threshold_half_width = 0.075;  // V per unit threshold deviation, the h of dvtn and dvtp
+  int stage_points = 8;        // training points nearest nominal in each stage
+  int stage_iterations = 60;
+  int final_iterations = 40;   // the last stage, all free together on every training point
+  int max_terms = 16;
+  double stop_fraction = 0.01;
+  int candidates_fitted = 3;   // the best screened candidates that are fitted with the model
+  int candidate_iterations = 6;
+  int refit_iterations = 8;
+  int search_stride = 4;       // the search's refits use every search_stride-th bias of each point
+  int last_iterations = 20;    // the last refit, on every bias
+  int stages = -1;             // the first this many stages of the nominal fit, or every stage when negative
+  bool search = true;          // the greedy search and the last refit after the stages
+  std::function<void(const std::string&)> log;
+};
+
+struct Step {
+  bsim4::Term term;
+  double screened = 0.0, fitted = 0.0, objective = 0.0;
+  bool kept = false;
+  double seconds = 0.0;
+};
+
+struct FitResult {
+  bsim4::ProcessModel model;
+  std::vector<StageReport> stages;
+  std::vector<Step> steps;
+  ResistanceStart resistance;
+  double nominal_objective = 0.0, final_objective = 0.0;
+  double nominal_seconds = 0.0, search_seconds = 0.0, last_seconds = 0.0;
+};
+
+// The whole fit of one device from the BSIM4 start values
+FitResult fit_device(const Dataset& data, const FitOptions& options);
+
+// Every bias_stride-th group of each point, the same groups whatever the worker count
+Dataset thinned(const Dataset& data, int stride);
+
+// Step 2's screen of every candidate not in the model, from compressed Jacobians over all free parameters
+std::vector<Candidate> screen(const Dataset& data, const bsim4::ProcessModel& model,
+                              const std::vector<Compressed>& compressed, const std::vector<int>& columns, int workers);
+
+}  // namespace luprox::extract::b4
