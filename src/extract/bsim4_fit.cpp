@@ -642,6 +642,13 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
     const auto stage_start = std::chrono::steady_clock::now();
     Dataset part = stage_data(stage.every_point ? thinned(data, options.search_stride) : data, stage,
                               options.stage_points);
+    int own_rows = 0;
+    for (const auto& point : part.points)
+      for (const auto& group : point.groups)
+        if (own.acts(group))
+          for (int q = 0; q < kQuantityCount; ++q) own_rows += group.used[q] && own.quantities[q] ? 1 : 0;
+    if (own_rows == 0)
+      throw std::runtime_error(fmt::format("{}: stage '{}' has no data of its own", data.short_name, own.name));
     const auto weights = stage_weights(part, stage);
     // The last stage frees everything, and a parameter that an earlier stage left where it has no effect
     // (a resistance coefficient at rdsw = 0) stays where it is

@@ -85,14 +85,14 @@ struct FitOptions {
   double threshold_half_width = 0.075;  // V per unit threshold deviation, the h of dvtn and dvtp
   int stage_points = 8;        // training points nearest nominal in each stage
   int stage_iterations = 60;
-  int final_iterations = 40;   // the last stage, all free together on every training point
+  int final_iterations = 16;   // the last stage, all free together on every training point
   int max_terms = 16;
   double stop_fraction = 0.01;
-  int candidates_fitted = 3;   // the best screened candidates that are fitted with the model
-  int candidate_iterations = 6;
-  int refit_iterations = 8;
-  int search_stride = 4;       // the search's refits use every search_stride-th bias of each point
-  int last_iterations = 20;    // the last refit, on every bias
+  int candidates_fitted = 2;   // the best screened candidates that are fitted with the model
+  int candidate_iterations = 2;
+  int refit_iterations = 4;
+  int search_stride = 8;       // the last stage and the search use every search_stride-th bias of each point
+  int last_iterations = 4;     // the last refit, on every bias
   int stages = -1;             // the first this many stages of the nominal fit, or every stage when negative
   bool search = true;          // the greedy search and the last refit after the stages
   std::function<void(const std::string&)> log;

@@ -42,8 +42,7 @@ const char* parameter_role(int parameter) {
 
 }  // namespace
 
-const std::array<const char*, kRegionCount> kRegionNames = {"Vgs below 0.3 V", "Vgs 0.3 to 0.6 V",
-                                                              "Vgs 0.6 to 0.9 V", "Vgs from 0.9 V"};
+
 
 namespace {
 

@@ -1,0 +1,282 @@
+// Accuracy, model files and the report of the BSIM4 fit
+#include "extract/bsim4_report.hpp"
+
+#include <chrono>
+#include <cmath>
+#include <filesystem>
+#include <sstream>
+#include <stdexcept>
+
+#include <fmt/core.h>
+
+#include "spice/sweep.hpp"
+
+namespace luprox::extract::b4 {
+
+namespace {
+
+double seconds_since(std::chrono::steady_clock::time_point start) {
+  return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+}
+
+std::string percent(double value) { return fmt::format("{:.3f}", 100.0 * value); }
+
+int region_of(double vgs) {
+  int region = 0;
+  for (int r = 1; r < kRegionCount; ++r)
+    if (vgs >= kRegionEdges[r] - 1e-9) region = r;
+  return region;
+}
+
+const char* name_of(int parameter) { return bsim4::parameter_table().at(parameter).name; }
+const char* unit_of(int parameter) { return bsim4::parameter_table().at(parameter).unit; }
+
+// Errors of one point: per quantity and band, and the switching-level Id
+struct PointTally {
+  std::array<double, kQuantityCount> sum{};
+  std::array<int, kQuantityCount> count{};
+  std::array<std::array<double, kRegionCount>, kQuantityCount> region_sum{}, region_signed{};
+  std::array<std::array<int, kRegionCount>, kQuantityCount> region_count{};
+  bool has_switching = false;
+  double switching_error = 0.0;
+  bool ok = false;
+};
+
+}  // namespace
+
+Accuracy accuracy(const Dataset& data, const bsim4::ProcessModel& model, int workers) {
+  std::vector<PointTally> tallies(data.points.size());
+  parallel_for(static_cast<int>(data.points.size()), workers, [&](int t) {
+    const PointData& point = data.points[t];
+    PointTally& tally = tallies[t];
+    const std::vector<double> values = values_at(model, point);
+    const Group* switching = nullptr;
+    double switching_model = 0.0;
+    for (const Group& group : point.groups) {
+      bool wanted = false;
+      for (int q = 0; q < kQuantityCount; ++q) wanted = wanted || group.used[q];
+      if (!wanted) continue;
+      std::array<double, kQuantityCount> model_values{};
+      if (!group_values(data, point, values.data(), group, model_values)) return;
+      for (int q = 0; q < kQuantityCount; ++q) {
+        if (!group.used[q]) continue;
+        const double error = model_values[q] / group.reference[q] - 1.0;
+        const int r = region_of(group.vgs);
+        tally.sum[q] += error * error;
+        ++tally.count[q];
+        tally.region_sum[q][r] += error * error;
+        tally.region_signed[q][r] += error;
+        ++tally.region_count[q][r];
+      }
+      // Id at the switching level: Vgs 0.9 V, the Vds nearest 0.9 V, no body bias
+      if (group.used[id] && std::abs(group.vgs - 0.9) < 1e-9 && group.vbs == 0.0 &&
+          (!switching || std::abs(group.vds - 0.9) < std::abs(switching->vds - 0.9))) {
+        switching = &group;
+        switching_model = model_values[id];
+      }
+    }
+    if (switching) {
+      tally.has_switching = true;
+      tally.switching_error = switching_model / switching->reference[id] - 1.0;
+    }
+    tally.ok = true;
+  });
+
+  Accuracy result;
+  std::array<double, kQuantityCount> sum{};
+  std::array<std::array<double, kRegionCount>, kQuantityCount> region_sum{}, region_signed{};
+  double switching_sum = 0.0;
+  for (std::size_t t = 0; t < tallies.size(); ++t) {
+    const PointTally& tally = tallies[t];
+    if (!tally.ok) throw std::runtime_error("the model does not solve at a bias point of " + data.points[t].path);
+    for (int q = 0; q < kQuantityCount; ++q) {
+      sum[q] += tally.sum[q];
+      result.count[q] += tally.count[q];
+      for (int r = 0; r < kRegionCount; ++r) {
+        region_sum[q][r] += tally.region_sum[q][r];
+        region_signed[q][r] += tally.region_signed[q][r];
+        result.region_count[q][r] += tally.region_count[q][r];
+      }
+    }
+    if (tally.has_switching) {
+      switching_sum += tally.switching_error * tally.switching_error;
+      result.switching_worst = std::max(result.switching_worst, std::abs(tally.switching_error));
+      ++result.switching_points;
+    }
+  }
+  for (int q = 0; q < kQuantityCount; ++q) {
+    if (result.count[q] == 0) throw std::runtime_error(data.short_name + ": no " + kQuantityNames[q] + " value to judge");
+    result.rms[q] = std::sqrt(sum[q] / result.count[q]);
+    for (int r = 0; r < kRegionCount; ++r)
+      if (result.region_count[q][r] > 0) {
+        result.region_rms[q][r] = std::sqrt(region_sum[q][r] / result.region_count[q][r]);
+        result.region_mean[q][r] = region_signed[q][r] / result.region_count[q][r];
+      }
+  }
+  if (result.switching_points > 0) result.switching_rms = std::sqrt(switching_sum / result.switching_points);
+  result.left_out = data.left_out;
+  result.points = static_cast<int>(data.points.size());
+  return result;
+}
+
+DeviceFit fit_and_write(const std::string& build_dir, const std::string& short_name, const FitOptions& options,
+                        const std::string& generator, const ProcessSpace& space) {
+  DeviceFit fit;
+  fit.short_name = short_name;
+  auto log = [&](const std::string& line) {
+    if (options.log) options.log(line);
+  };
+
+  // Read every file first, so that a bad one stops the fit before any work
+  auto start = std::chrono::steady_clock::now();
+  const Dataset training = read_dataset(build_dir, "training", short_name, space);
+  const Dataset unseen = read_dataset(build_dir, "unseen", short_name, space);
+  fit.device = training.device;
+  fit.read_seconds = seconds_since(start);
+  log(fmt::format("{}: read {} training and {} unseen points in {:.1f} s", short_name, training.points.size(),
+                  unseen.points.size(), fit.read_seconds));
+
+  start = std::chrono::steady_clock::now();
+  fit.result = fit_device(training, options);
+  fit.fit_seconds = seconds_since(start);
+
+  start = std::chrono::steady_clock::now();
+  fit.training = accuracy(training, fit.result.model, options.workers);
+  fit.unseen = accuracy(unseen, fit.result.model, options.workers);
+  fit.check_seconds = seconds_since(start);
+  for (int q = 0; q < kQuantityCount; ++q)
+    log(fmt::format("{}: {} relative RMS {}% training, {}% unseen", short_name, kQuantityNames[q],
+                    percent(fit.training.rms[q]), percent(fit.unseen.rms[q])));
+  log(fmt::format("{}: Id at Vgs 0.9 V, Vds 0.9 V: RMS {}%, worst {}% training; RMS {}%, worst {}% unseen", short_name,
+                  percent(fit.training.switching_rms), percent(fit.training.switching_worst),
+                  percent(fit.unseen.switching_rms), percent(fit.unseen.switching_worst)));
+
+  fit.result.model.generator = generator;
+  const std::filesystem::path folder = std::filesystem::path(build_dir) / "model";
+  std::filesystem::create_directories(folder);
+  fit.model_path = (folder / (short_name + ".json")).string();
+  bsim4::save_process_model(fit.result.model, fit.model_path);
+  log(fmt::format("{}: wrote {} (read {:.1f} s, fit {:.1f} s, check {:.1f} s)", short_name, fit.model_path,
+                  fit.read_seconds, fit.fit_seconds, fit.check_seconds));
+  return fit;
+}
+
+std::string fit_report(const std::vector<DeviceFit>& fits, const std::string& command, const std::string& commit,
+                       double elapsed_seconds, int workers) {
+  std::ostringstream out;
+  out << "# Model fit\n\n";
+  out << fmt::format("This report was written by `{}` at commit {}. The whole fit took {:.0f} s on {} workers.\n\n",
+                     command, commit, elapsed_seconds, workers);
+  out << "Each device's model is BSIM4 v4.5 whose free parameters follow equation 6 of \"TCAD-based Process-Aware "
+         "HSPICE Model Parameter Extraction\" (section 2). The nominal values come from a staged fit that starts at "
+         "the BSIM4 defaults, and the indices from the greedy search of equations 13 to 15. The objective is "
+         "equation 8: the sum over quantities of the mean squared relative error over training points and bias "
+         "points, plus the bound penalty and the ridge. Every quantity is compared at the device terminals, with the "
+         "inner nodes behind the outer diffusion resistors solved, and the admittances at the decks' 1 MHz.\n\n";
+
+  for (const DeviceFit& fit : fits) {
+    const bsim4::ProcessModel& model = fit.result.model;
+    out << fmt::format("## {}\n\n", fit.device);
+
+    out << "### Accuracy\n\n";
+    out << "Relative RMS error per quantity, in percent, over the points used. Values below a quantity's floor "
+           "are left out and counted.\n\n";
+    out << "| quantity | training | unseen | used (training) | left out (training) | used (unseen) | left out (unseen) |\n";
+    out << "|---|---|---|---|---|---|---|\n";
+    for (int q = 0; q < kQuantityCount; ++q)
+      out << fmt::format("| {} | {} | {} | {} | {} | {} | {} |\n", kQuantityNames[q], percent(fit.training.rms[q]),
+                         percent(fit.unseen.rms[q]), fit.training.count[q], fit.training.left_out[q],
+                         fit.unseen.count[q], fit.unseen.left_out[q]);
+    out << fmt::format("\nThe training set holds {} points and the unseen set {}.\n\n", fit.training.points,
+                       fit.unseen.points);
+
+    out << "Id at the switching level (Vgs 0.9 V, the Vds nearest 0.9 V, no body bias), relative error over the "
+           "points, in percent:\n\n";
+    out << "| set | RMS | worst | points |\n|---|---|---|---|\n";
+    out << fmt::format("| training | {} | {} | {} |\n", percent(fit.training.switching_rms),
+                       percent(fit.training.switching_worst), fit.training.switching_points);
+    out << fmt::format("| unseen | {} | {} | {} |\n\n", percent(fit.unseen.switching_rms),
+                       percent(fit.unseen.switching_worst), fit.unseen.switching_points);
+
+    out << "Relative RMS error (and mean error) by gate-voltage band on the training set, in percent:\n\n";
+    out << "| quantity |";
+    for (const char* name : kRegionNames) out << " " << name << " |";
+    out << "\n|---|";
+    for (int r = 0; r < kRegionCount; ++r) out << "---|";
+    out << "\n";
+    for (int q = 0; q < kQuantityCount; ++q) {
+      out << "| " << kQuantityNames[q] << " |";
+      for (int r = 0; r < kRegionCount; ++r) {
+        if (fit.training.region_count[q][r] == 0)
+          out << " none |";
+        else
+          out << fmt::format(" {} ({:+.2f}) |", percent(fit.training.region_rms[q][r]),
+                             100.0 * fit.training.region_mean[q][r]);
+      }
+      out << "\n";
+    }
+    out << "\n";
+
+    out << "### Stages of the nominal fit\n\n";
+    out << fmt::format(
+        "rsh and rdsw start from the linear-region resistance (Vgs 1.8 V, Vds 0.05 V) as a line in length over "
+        "{} points within 30 C of 25 C: {:.1f} ohm at L = 0, half of it on the two outer resistors (rsh {:.1f} ohm "
+        "a square) and half on rdsw ({:.1f} ohm um). The vth0 term on the threshold deviation starts at the shift that "
+        "defines the deviation (a1 = {:+.3f} V).\n\n",
+        fit.result.resistance.points, fit.result.resistance.intercept, fit.result.resistance.rsh,
+        fit.result.resistance.rdsw, model.terms.empty() ? 0.0 : fit.result.model.terms.front().a1);
+    out << "| stage | points | rows | iterations | objective before | after | seconds | parameters moved |\n";
+    out << "|---|---|---|---|---|---|---|---|\n";
+    for (const StageReport& stage : fit.result.stages) {
+      std::string moved;
+      for (const auto& [i, value] : stage.moved)
+        moved += fmt::format("{}{} {:.4g}", moved.empty() ? "" : ", ", name_of(i), value);
+      out << fmt::format("| {} | {} | {} | {} | {:.5g} | {:.5g} | {:.1f} | {} |\n", stage.name, stage.points,
+                         stage.rows, stage.iterations, stage.before, stage.after, stage.seconds,
+                         moved.empty() ? "none" : moved);
+    }
+    out << "\n";
+
+    out << "### Chosen indices\n\n";
+    out << fmt::format("The search starts at an objective of {:.6g} on its subset of the biases.\n\n",
+                       fit.result.nominal_objective);
+    out << "| step | parameter | deviation | screened | fitted alone | after refit | gain (%) | kept | seconds |\n";
+    out << "|---|---|---|---|---|---|---|---|---|\n";
+    double before = fit.result.nominal_objective;
+    for (std::size_t n = 0; n < fit.result.steps.size(); ++n) {
+      const Step& step = fit.result.steps[n];
+      out << fmt::format("| {} | {} | {} | {:.6g} | {:.6g} | {:.6g} | {:.2f} | {} | {:.1f} |\n", n + 1,
+                         name_of(step.term.parameter), step.term.deviation == 0 ? "length" : "threshold",
+                         step.screened, step.fitted, step.objective, 100.0 * (before - step.objective) / before,
+                         step.kept ? "yes" : "no", step.seconds);
+      if (step.kept) before = step.objective;
+    }
+    out << "\nA step is kept when it lowers the objective by at least 1%, and the search stops at the first that "
+           "does not or after 16 indices.\n\n";
+
+    out << "### Coefficients\n\n";
+    out << "Coefficients are per unit of normalised deviation, in the parameter's unit.\n\n";
+    out << "| parameter | deviation | a1 | a2 | a3 | unit |\n";
+    out << "|---|---|---|---|---|---|\n";
+    for (const bsim4::Term& term : model.terms)
+      out << fmt::format("| {} | {} | {:.6g} | {:.6g} | {:.6g} | {} |\n", name_of(term.parameter),
+                         term.deviation == 0 ? "length" : "threshold", term.a1, term.a2, term.a3,
+                         unit_of(term.parameter));
+    out << "\n### Nominal values of the free parameters\n\n";
+    out << "| parameter | value | unit |\n|---|---|---|\n";
+    for (int i : bsim4::free_parameters())
+      out << fmt::format("| {} | {:.6g} | {} |\n", name_of(i), model.nominal[i], unit_of(i));
+
+    out << "\n### Time\n\n";
+    out << "| stage | seconds |\n|---|---|\n";
+    out << fmt::format("| read data | {:.1f} |\n", fit.read_seconds);
+    out << fmt::format("| nominal stages | {:.1f} |\n", fit.result.nominal_seconds);
+    out << fmt::format("| greedy search | {:.1f} |\n", fit.result.search_seconds);
+    out << fmt::format("| last refit on every bias | {:.1f} |\n", fit.result.last_seconds);
+    out << fmt::format("| accuracy check | {:.1f} |\n", fit.check_seconds);
+    out << "\n";
+  }
+  return out.str();
+}
+
+}  // namespace luprox::extract::b4

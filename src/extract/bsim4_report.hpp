@@ -1,0 +1,31 @@
+// Accuracy of a BSIM4 fit and its report
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "extract/accuracy.hpp"
+#include "extract/bsim4_fit.hpp"
+
+namespace luprox::extract::b4 {
+
+// Relative RMS of each quantity, by gate-voltage band, and Id at the switching level, over a data set
+Accuracy accuracy(const Dataset& data, const bsim4::ProcessModel& model, int workers);
+
+struct DeviceFit {
+  std::string short_name, device;
+  FitResult result;
+  Accuracy training, unseen;
+  std::string model_path;
+  double read_seconds = 0.0, fit_seconds = 0.0, check_seconds = 0.0;
+};
+
+// Reads the training and unseen data, fits, checks and writes BUILD/model/DEVICE.json
+DeviceFit fit_and_write(const std::string& build_dir, const std::string& short_name, const FitOptions& options,
+                        const std::string& generator, const ProcessSpace& space);
+
+// The text of reports/fit.md
+std::string fit_report(const std::vector<DeviceFit>& fits, const std::string& command, const std::string& commit,
+                       double elapsed_seconds, int workers);
+
+}  // namespace luprox::extract::b4

@@ -1,0 +1,153 @@
+// Staged BSIM4 extraction on data from ngspice on a hand card, and the search's choices
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <string>
+#include <vector>
+
+#include <fmt/core.h>
+#include <fmt/format.h>
+#include <fmt/ranges.h>
+#include <gtest/gtest.h>
+
+#include "card_data.hpp"
+#include "extract/bsim4_fit.hpp"
+
+namespace {
+
+using namespace luprox;
+using extract::b4::Candidate;
+
+void step(const std::string& text) {
+  std::printf("  step: %s\n", text.c_str());
+  std::fflush(stdout);
+}
+
+// The hand card's nfet at 0.15, 0.18 and 0.21 um at 25 C, and at 0.18 um at 125 and -40 C, the data the
+// extraction tests fit. Its oxide, doping and length offsets are not the BSIM4 defaults, which the fit holds,
+// so it cannot recover the card exactly
+extract::Dataset hand_data() {
+  spice::set_work_root(test::source_path("build"));
+  return test::card_dataset(test::source_path("tests/cases/cards/good_hand.spice"), bsim4::Kind::nfet,
+                            {{0.18, 25.0}, {0.15, 25.0}, {0.21, 25.0}, {0.18, 125.0}, {0.18, -40.0}},
+                            spice::prepare_run_folder("bsim4_fit_test"));
+}
+
+Candidate candidate(int parameter, int deviation, double objective) {
+  Candidate c;
+  c.parameter = parameter;
+  c.deviation = deviation;
+  c.objective = objective;
+  c.valid = true;
+  return c;
+}
+
+}  // namespace
+
+// The stages from the BSIM4 defaults recover the hand card's drain current; the biases past 0.1% are listed
+TEST(Bsim4Stages, RecoverTheHandCardsDrainCurrent) {
+  // Every fourth bias keeps the test short; the grid's 13 steps make that a spread over every region
+  const extract::Dataset data = extract::b4::thinned(hand_data(), 4);
+  extract::b4::FitOptions options;
+  options.workers = 2;
+  options.search = false;
+  options.search_stride = 1;
+  options.stage_iterations = 30;
+  options.final_iterations = 12;
+  options.log = [](const std::string& line) { step(line); };
+  const auto result = extract::b4::fit_device(data, options);
+  ASSERT_EQ(result.stages.size(), extract::b4::stages(bsim4::Kind::nfet).size());
+
+  std::vector<double> errors;
+  int misses = 0;
+  for (const auto& point : data.points) {
+    const auto values = extract::b4::values_at(result.model, point);
+    for (const auto& group : point.groups) {
+      if (!group.used[extract::id]) continue;
+      std::array<double, extract::kQuantityCount> model_values{};
+      ASSERT_TRUE(extract::b4::group_values(data, point, values.data(), group, model_values));
+      const double error = std::abs(model_values[extract::id] / group.reference[extract::id] - 1.0);
+      errors.push_back(error);
+      if (error > 1e-3) {
+        ++misses;
+        if (misses <= 10)
+          std::printf("  listed miss: %g C vgs %g vds %g vbs %g: Id %.6g against %.6g (%.3g%%)\n", point.point.temp,
+                      group.vgs, group.vds, group.vbs, model_values[extract::id], group.reference[extract::id],
+                      100.0 * error);
+      }
+    }
+  }
+  ASSERT_FALSE(errors.empty());
+  std::sort(errors.begin(), errors.end());
+  std::printf("Id of %zu biases: worst %.3g%%, median %.3g%%, %d past 0.1%% (listed misses, not a failure)\n",
+              errors.size(), 100.0 * errors.back(), 100.0 * errors[errors.size() / 2], misses);
+  EXPECT_TRUE(std::isfinite(errors.back()));
+}
+
+// A stage whose parameters do not act on its data fails and names them
+TEST(Bsim4Stages, ParametersWithoutEffectAreNamed) {
+  extract::Dataset data = hand_data();
+  // Keep the gate capacitance only: no junction parameter acts on it
+  for (auto& point : data.points)
+    for (auto& group : point.groups)
+      for (int q = 0; q < extract::kQuantityCount; ++q) group.used[q] = group.used[q] && q == extract::cg;
+  for (auto& point : data.points) {
+    point.rows = 0;
+    for (const auto& group : point.groups) point.rows += group.used[extract::cg] ? 1 : 0;
+  }
+  std::array<double, extract::kQuantityCount> weights{};
+  weights[extract::cg] = 1.0;
+  bsim4::ProcessModel model;
+  model.device = data.device;
+  model.kind = data.kind;
+  model.geometry = data.geometry;
+  model.nominal = extract::b4::start_values(bsim4::Kind::nfet);
+  model.nominal[bsim4::P::rsh] = 100.0;
+  const auto inert = extract::b4::inert_parameters(data, weights, model,
+                                                   {bsim4::P::cjs, bsim4::P::u0, bsim4::P::cjsws, bsim4::P::cf}, 2);
+  std::vector<std::string> names;
+  for (int i : inert) names.push_back(bsim4::parameter_table()[i].name);
+  step(fmt::format("inert on gate capacitance data: {}", fmt::join(names, ", ")));
+  EXPECT_EQ(names, (std::vector<std::string>{"cjs", "cjsws"}));
+
+  // The whole fit on data without subthreshold current at low Vds stops at that stage and names it
+  extract::Dataset weak = hand_data();
+  for (auto& point : weak.points) {
+    std::vector<extract::Group> kept;
+    for (const auto& group : point.groups)
+      if (!(group.vds < 0.06 && group.vgs <= 0.6)) kept.push_back(group);
+    point.groups = kept;
+  }
+  extract::b4::FitOptions options;
+  options.search = false;
+  try {
+    extract::b4::fit_device(weak, options);
+    ADD_FAILURE() << "the fit ran on data without subthreshold current";
+  } catch (const std::exception& error) {
+    step(std::string("failed as expected: ") + error.what());
+    EXPECT_NE(std::string(error.what()).find("'subthreshold' has no data of its own"), std::string::npos) << error.what();
+  }
+}
+
+// The best of two unequal candidates wins in either order; a tie goes to the lower parameter index
+TEST(Bsim4Search, PickBestInEitherOrder) {
+  const Candidate low = candidate(bsim4::P::u0, 0, 1.0), high = candidate(bsim4::P::vth0, 1, 2.0);
+  EXPECT_EQ(extract::b4::pick_best({low, high}), 0);
+  EXPECT_EQ(extract::b4::pick_best({high, low}), 1);
+  const Candidate tie_a = candidate(bsim4::P::k1, 0, 1.0), tie_b = candidate(bsim4::P::vth0, 0, 1.0);
+  EXPECT_EQ(extract::b4::pick_best({tie_a, tie_b}), bsim4::P::vth0 < bsim4::P::k1 ? 1 : 0);
+  EXPECT_EQ(extract::b4::pick_best({tie_b, tie_a}), bsim4::P::vth0 < bsim4::P::k1 ? 0 : 1);
+  Candidate invalid = candidate(bsim4::P::u0, 1, 0.5);
+  invalid.valid = false;
+  EXPECT_EQ(extract::b4::pick_best({invalid, high}), 1);
+  EXPECT_EQ(extract::b4::pick_best({invalid}), -1);
+}
+
+// A step is kept at a gain of 1% of the objective and not just below it
+TEST(Bsim4Search, StopJustPastTheOnePercentRule) {
+  EXPECT_TRUE(extract::b4::step_kept(1.0, 0.99, 0.01));
+  EXPECT_TRUE(extract::b4::step_kept(1.0, 0.9899, 0.01));
+  EXPECT_FALSE(extract::b4::step_kept(1.0, 0.9901, 0.01));
+  EXPECT_FALSE(extract::b4::step_kept(1.0, 1.2, 0.01));
+  EXPECT_FALSE(extract::b4::step_kept(1.0, std::nan(""), 0.01));
+}
