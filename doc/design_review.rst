@@ -411,3 +411,65 @@ short runs of ngspice, OpenSTA and luprox.
      - The comparison with ngspice adds Vds from −1.8 V to 0 at a body bias of
        −1.8 V, which is a gate whose outer terminal sits at the supply.
      - ``Bsim4Ngspice.HandCardsAgreeWithBsim4v5``.
+
+Decisions of the BSIM4 extraction
+---------------------------------
+
+These rows hold the choices that the staged fit makes where the plan is
+silent or where its first reading failed on the kit's data. Each names the
+failing case that was measured on the training sweeps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - X1
+     - With every coefficient at zero the eight points nearest the nominal
+       process differ by up to 30 mV of threshold, and the subthreshold
+       stage ended at a log objective of 0.52 (about 50% RMS) on the nfet.
+     - serious
+     - The vth0 term on the threshold deviation starts at a1 = h (the pfet's
+       vth0 moves away from zero), which is the deviation's own definition;
+       the search and the refits move it like any other term.
+     - The fit log of ``bsim4_fit_bench``; the fit report states the start.
+   * - X2
+     - A stage fitted on its own biases traded away the regions before it:
+       after the subthreshold stage the nfet's strong-inversion current was
+       50% low and the series-resistance stage drove rsh to 7630 ohm.
+     - serious
+     - Each stage keeps the biases and quantities of the stages before it
+       in its data, and frees only its own parameters.
+     - ``Bsim4Stages.RecoverTheHandCardsDrainCurrent``.
+   * - X3
+     - Fixed stage windows (Vgs from 0.75 V) lay near the pfet's threshold,
+       and with the degradation free from the start the pfet's linear region
+       fitted best with u0 = 0.0006 and a near-zero mobility denominator.
+     - serious
+     - The windows follow the threshold of the data by linear extrapolation
+       at the largest gm; vth0 and u0 are fitted alone first, then ua and ub
+       with rsh.
+     - The fit log of ``bsim4_fit_bench``; ``Bsim4Stages.*``.
+   * - X4
+     - A stage whose parameters have no effect on its data returned the
+       defaults without a word.
+     - serious
+     - A stage with no data of its own, or with a parameter whose Jacobian
+       column is zero on its data, fails and names them. The last stage,
+       which frees every parameter together, names the parameters that an
+       earlier stage left without effect (rdsw at 0 leaves prwg and prwb
+       none) and keeps them.
+     - ``Bsim4Stages.ParametersWithoutEffectAreNamed``.
+   * - X5
+     - A full Jacobian of one device over every training bias takes about
+       58 s on one core (0.82 ms a bias group with 57 parameter
+       derivatives of the terminal values), so a search over every bias
+       does not fit the budget.
+     - minor
+     - The last stage and the search run on every eighth bias of each
+       point, the last refit on every bias, with iteration limits by count.
+     - ``bsim4_jacobian_bench``; the fit's time in its report.

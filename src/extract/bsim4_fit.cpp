@@ -387,8 +387,13 @@ RefitReport refit(const Dataset& data, const std::array<double, kQuantityCount>&
   options.minimizer_progress_to_stdout = false;
   ceres::Solver::Summary summary;
   ceres::Solve(options, &problem, &summary);
-  if (!summary.IsSolutionUsable())
-    throw std::runtime_error(fmt::format("{}: the refit failed: {}", data.short_name, summary.message));
+  if (!summary.IsSolutionUsable()) {
+    std::string failed;
+    for (std::size_t t = 0; t < cache.ok.size(); ++t)
+      if (!cache.ok[t]) failed += fmt::format("{}{}", failed.empty() ? "" : ", ", data.points[t].path);
+    throw std::runtime_error(fmt::format("{}: the refit failed: {}{}", data.short_name, summary.message,
+                                         failed.empty() ? "" : " (the model does not solve at " + failed + ")"));
+  }
   unknowns.store(model);
   RefitReport report;
   report.iterations = static_cast<int>(summary.iterations.size()) - 1;
@@ -397,7 +402,36 @@ RefitReport refit(const Dataset& data, const std::array<double, kQuantityCount>&
   return report;
 }
 
-std::vector<Stage> stages(Kind /*kind*/) {
+double threshold_estimate(const Dataset& data) {
+  // The point nearest the nominal process at 25 C
+  const PointData* nearest = nullptr;
+  double best = 0.0;
+  for (const auto& point : data.points) {
+    const double temp = (point.point.temp - 25.0) / kStageTemperatureScale;
+    const double distance = point.length_deviation * point.length_deviation +
+                            point.threshold_deviation * point.threshold_deviation + temp * temp;
+    if (!nearest || distance < best) {
+      nearest = &point;
+      best = distance;
+    }
+  }
+  if (!nearest) throw std::runtime_error(data.short_name + ": no training point");
+
+  // Linear extrapolation of Id from the gate voltage of the largest gm, at the lowest Vds and no body bias
+  double vds = std::numeric_limits<double>::infinity();
+  for (const auto& group : nearest->groups)
+    if (group.vbs == 0.0 && group.present[id] && group.present[gm]) vds = std::min(vds, group.vds);
+  const Group* peak = nullptr;
+  for (const auto& group : nearest->groups)
+    if (group.vbs == 0.0 && group.vds == vds && group.present[id] && group.present[gm] &&
+        (!peak || group.reference[gm] > peak->reference[gm]))
+      peak = &group;
+  if (!peak || !(peak->reference[gm] > 0.0))
+    throw std::runtime_error(data.short_name + ": no transconductance peak to estimate the threshold from");
+  return peak->vgs - peak->reference[id] / peak->reference[gm] - 0.5 * vds;
+}
+
+std::vector<Stage> stages(double threshold) {
   using namespace bsim4::P;
   auto quantities = [](std::initializer_list<Quantity> list) {
     std::array<bool, kQuantityCount> on{};
@@ -406,26 +440,31 @@ std::vector<Stage> stages(Kind /*kind*/) {
   };
   // The order of an ordinary extraction: the linear region in strong inversion, then the subthreshold slope at
   // low Vds, the series resistance, the short-channel threshold and DIBL from the subthreshold current at high
-  // Vds, saturation and output resistance
+  // Vds, saturation and output resistance. The windows follow the extrapolated threshold of the data.
+  const double strong = threshold + kStrongInversion, weak = threshold - kWeakInversion;
   std::vector<Stage> list;
-  list.push_back({"threshold and mobility", {vth0, u0, ua, ub}, quantities({id, gm}),
-                  [](const Group& g) { return g.vds < 0.06 && g.vbs == 0.0 && g.vgs >= 0.75; }});
+  // The low-field mobility and threshold come first alone, because with the degradation free from the defaults
+  // a near-zero mobility denominator can fit the linear region as well as a physical one
+  list.push_back({"threshold and mobility", {vth0, u0}, quantities({id, gm}),
+                  [strong](const Group& g) { return g.vds < 0.06 && g.vbs == 0.0 && g.vgs >= strong; }});
+  list.push_back({"mobility degradation", {vth0, u0, ua, ub, rsh}, quantities({id, gm}),
+                  [strong](const Group& g) { return g.vds < 0.06 && g.vbs == 0.0 && g.vgs >= strong; }});
   list.push_back({"body effect", {k1, k2, uc}, quantities({id, gm}),
-                  [](const Group& g) { return g.vds < 0.06 && g.vgs >= 0.75; }});
+                  [strong](const Group& g) { return g.vds < 0.06 && g.vgs >= strong; }});
   Stage subthreshold{"subthreshold", {voff, nfactor, minv}, quantities({id, gm}),
-                     [](const Group& g) { return g.vds < 0.06 && g.vgs <= 0.6; }};
+                     [weak](const Group& g) { return g.vds < 0.06 && g.vgs <= weak; }};
   subthreshold.logarithmic = true;
   list.push_back(subthreshold);
   list.push_back({"series resistance", {rdsw, prwg, prwb, rsh}, quantities({id, gds}),
-                  [](const Group& g) { return g.vds <= 0.35 && g.vgs >= 0.9; }});
+                  [strong](const Group& g) { return g.vds <= 0.35 && g.vgs >= strong + 0.15; }});
   Stage short_channel{"short channel and DIBL", {dvt0, dvt1, dsub, eta0, etab, cdscd}, quantities({id, gm}),
-                      [](const Group& g) { return g.vds >= 0.5 && g.vgs <= 0.6; }};
+                      [weak](const Group& g) { return g.vds >= 0.5 && g.vgs <= weak; }};
   short_channel.logarithmic = true;
   list.push_back(short_channel);
   list.push_back({"saturation", {vsat, a0, ags, keta}, quantities({id, gm}),
-                  [](const Group& g) { return g.vds >= 0.5 && g.vgs >= 0.75; }});
+                  [strong](const Group& g) { return g.vds >= 0.5 && g.vgs >= strong; }});
   list.push_back({"output resistance", {pclm, pdiblc1, pdiblc2, pdiblcb, drout, pscbe1, pscbe2}, quantities({id, gds}),
-                  [](const Group& g) { return g.vds >= 0.5 && g.vgs >= 0.45; }});
+                  [threshold](const Group& g) { return g.vds >= 0.5 && g.vgs >= threshold; }});
   Stage temperature{"temperature", {kt1, kt2, ute, ua1, ub1, uc1, at}, quantities({id, gm, gds}),
                     [](const Group&) { return true; }};
   temperature.every_temperature = true;
@@ -622,7 +661,9 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
   // The stages of the nominal fit, every coefficient at zero. Each stage keeps the biases of the stages before it
   // in its data, so that a stage cannot trade away what they fitted
   const auto nominal_start = std::chrono::steady_clock::now();
-  const std::vector<Stage> plan = stages(kind);
+  result.threshold = threshold_estimate(data);
+  log(fmt::format("{}: threshold {:.3f} V by linear extrapolation at the largest gm", data.short_name, result.threshold));
+  const std::vector<Stage> plan = stages(result.threshold);
   const std::size_t stage_count =
       options.stages < 0 ? plan.size() : std::min(plan.size(), static_cast<std::size_t>(options.stages));
   for (std::size_t n = 0; n < stage_count; ++n) {
@@ -750,7 +791,7 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
     step.kept = step_kept(current, value, options.stop_fraction);
     step.seconds = seconds_since(step_start);
     log(fmt::format("{}: step {} {}({}) fitted {:.6g}, refit {:.6g} ({} iterations), gain {:.3g}%{} ({:.1f} s)",
-                    data.short_name, model.terms.size() + 1, name_of(step.term.parameter),
+                    data.short_name, result.steps.size() + 1, name_of(step.term.parameter),
                     deviation_name(step.term.deviation), step.fitted, value, report.iterations,
                     100.0 * (current - value) / current, step.kept ? "" : ", not kept", step.seconds));
     result.steps.push_back(step);

@@ -52,8 +52,17 @@ struct Stage {
   bool logarithmic = false;                                       // fitted on the logarithm of each value
 };
 
-// The stages of the plan in order, ending with all free parameters on every training point
-std::vector<Stage> stages(Kind kind);
+// Gate overdrive above the extrapolated threshold where the strong-inversion stages start, and below it where
+// the subthreshold stages end, V
+inline constexpr double kStrongInversion = 0.1;
+inline constexpr double kWeakInversion = 0.15;
+
+// Threshold of the point nearest the nominal process at 25 C, by linear extrapolation of Id at the gate voltage
+// of the largest gm, at the lowest Vds and no body bias (magnitude, V)
+double threshold_estimate(const Dataset& data);
+
+// The stages in order for a device of that threshold, ending with all free parameters on every training point
+std::vector<Stage> stages(double threshold);
 
 struct StageReport {
   std::string name;
@@ -110,6 +119,7 @@ struct FitResult {
   std::vector<StageReport> stages;
   std::vector<Step> steps;
   ResistanceStart resistance;
+  double threshold = 0.0;
   double nominal_objective = 0.0, final_objective = 0.0;
   double nominal_seconds = 0.0, search_seconds = 0.0, last_seconds = 0.0;
 };

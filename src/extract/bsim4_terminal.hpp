@@ -22,6 +22,7 @@ namespace luprox::extract::bsim4_terminal {
 // Most Newton steps on the inner nodes, and the step at which they count as solved, V
 inline constexpr int kInnerIterations = 50;
 inline constexpr double kInnerTolerance = 1e-13;
+inline constexpr double kInnerStepLimit = 0.2;
 
 namespace detail {
 
@@ -65,9 +66,15 @@ inline bool solve_inner(const bsim4::Device<double>& device, double vd, double v
     if (!std::isfinite(det) || det == 0.0) return false;
     a = {a00, a01, a10, a11};
     // x += A^-1 F, since dF/dx = -A
-    const double dd = (a11 * fd - a01 * fs) / det;
-    const double ds = (a00 * fs - a10 * fd) / det;
+    double dd = (a11 * fd - a01 * fs) / det;
+    double ds = (a00 * fs - a10 * fd) / det;
     if (!std::isfinite(dd) || !std::isfinite(ds)) return false;
+    // Limit each step, so that a poor start far from the solution does not throw the nodes past the supply
+    const double largest = std::max(std::abs(dd), std::abs(ds));
+    if (largest > kInnerStepLimit) {
+      dd *= kInnerStepLimit / largest;
+      ds *= kInnerStepLimit / largest;
+    }
     vdi += dd;
     vsi += ds;
     if (std::abs(dd) < kInnerTolerance && std::abs(ds) < kInnerTolerance) return true;

@@ -29,7 +29,7 @@ int main(int argc, char** argv) {
       const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
       std::printf("%s: fit in %.1f s on %d workers (stages %.1f s, search %.1f s, last refit %.1f s)\n", device, seconds,
                   workers, result.nominal_seconds, result.search_seconds, result.last_seconds);
-      bsim4::save_process_model(result.model, build + "/model_bsim4/" + device + ".json");
+      bsim4::save_process_model(result.model, build + "/model_bsim4_v2/" + device + ".json");
     }
   } catch (const std::exception& error) {
     std::fprintf(stderr, "bsim4_fit_bench: %s\n", error.what());

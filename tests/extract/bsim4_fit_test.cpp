@@ -56,7 +56,7 @@ TEST(Bsim4Stages, RecoverTheHandCardsDrainCurrent) {
   options.final_iterations = 12;
   options.log = [](const std::string& line) { step(line); };
   const auto result = extract::b4::fit_device(data, options);
-  ASSERT_EQ(result.stages.size(), extract::b4::stages(bsim4::Kind::nfet).size());
+  ASSERT_EQ(result.stages.size(), extract::b4::stages(result.threshold).size());
 
   std::vector<double> errors;
   int misses = 0;
@@ -82,6 +82,32 @@ TEST(Bsim4Stages, RecoverTheHandCardsDrainCurrent) {
   std::printf("Id of %zu biases: worst %.3g%%, median %.3g%%, %d past 0.1%% (listed misses, not a failure)\n",
               errors.size(), 100.0 * errors.back(), 100.0 * errors[errors.size() / 2], misses);
   EXPECT_TRUE(std::isfinite(errors.back()));
+}
+
+// The fit gives the same model on one worker and on three
+TEST(Bsim4Stages, ModelDoesNotDependOnTheWorkerCount) {
+  const extract::Dataset data = extract::b4::thinned(hand_data(), 6);
+  std::vector<std::vector<double>> nominal;
+  for (const int workers : {1, 3}) {
+    extract::b4::FitOptions options;
+    options.workers = workers;
+    options.stages = 5;
+    options.search = false;
+    options.stage_iterations = 10;
+    step(fmt::format("the first five stages on {} worker(s)", workers));
+    nominal.push_back(extract::b4::fit_device(data, options).model.nominal);
+  }
+  ASSERT_EQ(nominal[0].size(), nominal[1].size());
+  int differ = 0;
+  for (std::size_t i = 0; i < nominal[0].size(); ++i) {
+    const bool same = (std::isnan(nominal[0][i]) && std::isnan(nominal[1][i])) || nominal[0][i] == nominal[1][i];
+    if (!same) {
+      ++differ;
+      std::printf("  %s: %.17g on one worker, %.17g on three\n", bsim4::parameter_table()[i].name, nominal[0][i],
+                  nominal[1][i]);
+    }
+  }
+  EXPECT_EQ(differ, 0);
 }
 
 // A stage whose parameters do not act on its data fails and names them
