@@ -11,10 +11,9 @@ vpwr vpwr 0 1.8
 xdut {{nodes}} {{cell}}
 cload {{output}} 0 {{load}}
 
-* The maximum step is the luprox solver's own
+* One transient per edge, each with its own ramp, levels, load and steps
 .control
 set wr_singlescale
-tran {{first_step}} {{stop}} 0 {{max_step}}
-wrdata transient.txt v({{input}}) v({{output}}) i(vpwr) i({{input_source}})
+{{runs}}
 .endc
 .end
