@@ -55,6 +55,7 @@ playback: build
 	$(LUPROX) playback $(PLAYBACK) --report build/reports/playback_hand_card.md
 
 own-checks: liberty
+	$(BUILD)/bsim4_jacobian_bench build $(WORKERS)
 	bash sta/read_libraries.sh build/lib
 	python3 scripts/check_pending.py signoff/pending
 	python3 scripts/check_pinned_term.py tests/faults/length_cubic.patch build/model

@@ -473,3 +473,93 @@ failing case that was measured on the training sweeps.
      - The last stage and the search run on every eighth bias of each
        point, the last refit on every bias, with iteration limits by count.
      - ``bsim4_jacobian_bench``; the fit's time in its report.
+
+Review of the BSIM4 extraction
+------------------------------
+
+One fresh reviewer read the plan, the issue and the extraction code with
+the fit logs of two runs, and ran no fit. Its ten findings follow, with what
+was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - E1
+     - Each step's refit also continues the nominal fit, so the 1% rule kept
+       pfet rdsw(threshold), whose own fit removed nothing (0.169701 against
+       0.169699), with a logged gain of 19.4%.
+     - serious
+     - A step is kept on the gain of its index fitted alone. The last stage
+       still stops at its iteration count, not at convergence.
+     - The fit log and report of ``luprox fit --model bsim4``; the last
+       stage's convergence stands in ``luprox-todo:bsim4_fit``.
+   * - E2
+     - Stages end with parameters at a bound or without effect (pfet dsub,
+       eta0 and etab; rdsw at 0, which leaves prwg and prwb none), and only
+       the start of a stage is checked.
+     - serious
+     - None yet. The check after each stage and the list of parameters that
+       leave the free list with their residual stand in
+       ``luprox-todo:bsim4_fit``.
+     - None yet.
+   * - E3
+     - The eight points nearest nominal barely span the length range, so rsh
+       and rdsw part arbitrarily (pfet rsh from 166 to 1 ohm, then 1575 ohm).
+     - serious
+     - The series-resistance stage takes points by temperature alone, over
+       the whole length range, and rsh left the mobility stage.
+     - The fit log of ``luprox fit --model bsim4``.
+   * - E4
+     - Every eighth bias group left five Cg and five Cd biases a point, each
+       a fifth of the objective.
+     - serious
+     - The subset keeps every Cg and Cd bias and every eighth DC bias.
+     - The fit log; no unit test yet.
+   * - E5
+     - The Jacobian benchmark ran with rsh = 0, so without the inner nodes,
+       and the fit has no two-core time.
+     - serious
+     - The benchmark starts rsh and rdsw from the linear region. The
+       two-core time is not measured.
+     - ``bsim4_jacobian_bench``; ``luprox-own:budget:bsim4_fit``.
+   * - E6
+     - The pick and the stop rule use the data part only, while the refits
+       minimise data, walls and ridge; the walls act only at training
+       points, not at the corners of the box.
+     - minor
+     - None yet (``luprox-todo:bsim4_fit``).
+     - None yet.
+   * - E7
+     - One bias that does not solve threw away the whole fit after the
+       search.
+     - minor
+     - The model file is written before the checks, the checks count biases
+       that do not solve, and a last refit that cannot start leaves the
+       search's model with the reason in the report.
+     - The fit report of ``luprox fit --model bsim4``.
+   * - E8
+     - The report lacks the parameters that joined or left the free list
+       with their residual and the state of each refit.
+     - minor
+     - The objective after the last refit and the convergence of each step's
+       refit are printed. The rest stands in ``luprox-todo:bsim4_fit``.
+     - None yet.
+   * - E9
+     - The tests cannot catch a regression of the fit: the recovery test
+       asserts only a finite error, the worker-count test covers five stages
+       without the search, and no test holds the Jacobians to differences.
+     - minor
+     - None yet (``luprox-todo:bsim4_fit``).
+     - None yet.
+   * - E10
+     - The vth0 threshold term is chosen before the search and never scored,
+       and the stage windows take one threshold at zero body bias.
+     - minor
+     - None yet. The report states the term's start.
+     - None yet.

@@ -23,6 +23,7 @@ struct Accuracy {
   double switching_rms = 0.0, switching_worst = 0.0;
   int switching_points = 0;
   int points = 0;
+  int unsolved = 0;  // bias groups where the model gives no finite value, left out of the figures
 };
 
 }  // namespace luprox::extract

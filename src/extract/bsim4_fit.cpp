@@ -447,7 +447,7 @@ std::vector<Stage> stages(double threshold) {
   // a near-zero mobility denominator can fit the linear region as well as a physical one
   list.push_back({"threshold and mobility", {vth0, u0}, quantities({id, gm}),
                   [strong](const Group& g) { return g.vds < 0.06 && g.vbs == 0.0 && g.vgs >= strong; }});
-  list.push_back({"mobility degradation", {vth0, u0, ua, ub, rsh}, quantities({id, gm}),
+  list.push_back({"mobility degradation", {vth0, u0, ua, ub}, quantities({id, gm}),
                   [strong](const Group& g) { return g.vds < 0.06 && g.vbs == 0.0 && g.vgs >= strong; }});
   list.push_back({"body effect", {k1, k2, uc}, quantities({id, gm}),
                   [strong](const Group& g) { return g.vds < 0.06 && g.vgs >= strong; }});
@@ -455,8 +455,12 @@ std::vector<Stage> stages(double threshold) {
                      [weak](const Group& g) { return g.vds < 0.06 && g.vgs <= weak; }};
   subthreshold.logarithmic = true;
   list.push_back(subthreshold);
-  list.push_back({"series resistance", {rdsw, prwg, prwb, rsh}, quantities({id, gds}),
-                  [strong](const Group& g) { return g.vds <= 0.35 && g.vgs >= strong + 0.15; }});
+  // The series resistance needs the spread in length to part from the channel, so it takes points by
+  // temperature alone
+  Stage series{"series resistance", {rdsw, prwg, prwb, rsh}, quantities({id, gds}),
+               [strong](const Group& g) { return g.vds <= 0.35 && g.vgs >= strong + 0.15; }};
+  series.every_length = true;
+  list.push_back(series);
   Stage short_channel{"short channel and DIBL", {dvt0, dvt1, dsub, eta0, etab, cdscd}, quantities({id, gm}),
                       [weak](const Group& g) { return g.vds >= 0.5 && g.vgs <= weak; }};
   short_channel.logarithmic = true;
@@ -487,8 +491,8 @@ Dataset stage_data(const Dataset& data, const Stage& stage, int point_count) {
   for (std::size_t t = 0; t < data.points.size(); ++t) {
     const PointData& point = data.points[t];
     const double temp = stage.every_temperature ? 0.0 : (point.point.temp - 25.0) / kStageTemperatureScale;
-    const double distance = point.length_deviation * point.length_deviation +
-                            point.threshold_deviation * point.threshold_deviation + temp * temp;
+    const double length = stage.every_length ? 0.0 : point.length_deviation;
+    const double distance = length * length + point.threshold_deviation * point.threshold_deviation + temp * temp;
     order.push_back({distance, t});
   }
   std::stable_sort(order.begin(), order.end());
@@ -522,8 +526,16 @@ Dataset thinned(const Dataset& data, int stride) {
   if (stride < 1) throw std::invalid_argument("a bias stride below 1");
   Dataset out = data;
   for (auto& point : out.points) {
+    // The capacitance sweeps are short, so every Cg and Cd bias stays; the DC grid keeps every stride-th
     std::vector<Group> kept;
-    for (std::size_t g = 0; g < point.groups.size(); g += stride) kept.push_back(point.groups[g]);
+    std::size_t dc = 0;
+    for (const Group& group : point.groups) {
+      if (group.used[cg] || group.used[cd]) {
+        kept.push_back(group);
+      } else if (dc++ % stride == 0) {
+        kept.push_back(group);
+      }
+    }
     point.groups = kept;
   }
   recount(out);
@@ -788,12 +800,15 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
     const double value = data_objective(search, search_weights, trial, Form::relative, options.workers);
     step.term = trial.terms.back();
     step.objective = value;
-    step.kept = step_kept(current, value, options.stop_fraction);
+    // The index is judged by what it removes alone, because the refit also continues the nominal fit
+    step.kept = step_kept(current, step.fitted, options.stop_fraction);
     step.seconds = seconds_since(step_start);
-    log(fmt::format("{}: step {} {}({}) fitted {:.6g}, refit {:.6g} ({} iterations), gain {:.3g}%{} ({:.1f} s)",
+    log(fmt::format("{}: step {} {}({}) fitted alone {:.6g} ({:.3g}% of {:.6g}), refit {:.6g} ({} iterations{}){} "
+                    "({:.1f} s)",
                     data.short_name, result.steps.size() + 1, name_of(step.term.parameter),
-                    deviation_name(step.term.deviation), step.fitted, value, report.iterations,
-                    100.0 * (current - value) / current, step.kept ? "" : ", not kept", step.seconds));
+                    deviation_name(step.term.deviation), step.fitted, 100.0 * (current - step.fitted) / current,
+                    current, value, report.iterations, report.converged ? ", converged" : "",
+                    step.kept ? "" : ", not kept", step.seconds));
     result.steps.push_back(step);
     if (!step.kept) break;
     model = trial;
@@ -805,11 +820,22 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
   // The last refit on every bias
   const auto last_start = std::chrono::steady_clock::now();
   const auto weights = quantity_weights(data);
-  const RefitReport last = refit(data, weights, model, free, Form::relative, options.last_iterations, options.workers, 0);
-  result.final_objective = objective(data, weights, model, options.workers).total();
+  // A bias that the search's subset did not hold can fail to solve; the model then stays as the search left it,
+  // and the report says so
+  try {
+    bsim4::ProcessModel refitted = model;
+    const RefitReport last =
+        refit(data, weights, refitted, free, Form::relative, options.last_iterations, options.workers, 0);
+    model = refitted;
+    result.final_objective = objective(data, weights, model, options.workers).total();
+    log(fmt::format("{}: last refit on every bias, objective {:.6g} ({} iterations{})", data.short_name,
+                    result.final_objective, last.iterations, last.converged ? ", converged" : ""));
+  } catch (const std::exception& error) {
+    result.last_failure = error.what();
+    log(fmt::format("{}: the last refit did not run, and the model stays as the search left it: {}", data.short_name,
+                    error.what()));
+  }
   result.last_seconds = seconds_since(last_start);
-  log(fmt::format("{}: last refit on every bias, objective {:.6g} ({} iterations, {:.1f} s)", data.short_name,
-                  result.final_objective, last.iterations, result.last_seconds));
   return result;
 }
 

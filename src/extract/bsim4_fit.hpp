@@ -50,6 +50,7 @@ struct Stage {
   bool every_temperature = false;                                 // over every training temperature
   bool every_point = false;                                       // the last stage: every training point
   bool logarithmic = false;                                       // fitted on the logarithm of each value
+  bool every_length = false;                                      // points chosen by temperature alone
 };
 
 // Gate overdrive above the extrapolated threshold where the strong-inversion stages start, and below it where
@@ -100,7 +101,7 @@ struct FitOptions {
   int candidates_fitted = 2;   // the best screened candidates that are fitted with the model
   int candidate_iterations = 2;
   int refit_iterations = 4;
-  int search_stride = 8;       // the last stage and the search use every search_stride-th bias of each point
+  int search_stride = 8;       // the last stage and the search use every search_stride-th DC bias of each point
   int last_iterations = 4;     // the last refit, on every bias
   int stages = -1;             // the first this many stages of the nominal fit, or every stage when negative
   bool search = true;          // the greedy search and the last refit after the stages
@@ -122,6 +123,7 @@ struct FitResult {
   double threshold = 0.0;
   double nominal_objective = 0.0, final_objective = 0.0;
   double nominal_seconds = 0.0, search_seconds = 0.0, last_seconds = 0.0;
+  std::string last_failure;  // why the last refit did not run, empty when it ran
 };
 
 // The whole fit of one device from the BSIM4 start values

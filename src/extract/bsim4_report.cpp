@@ -39,7 +39,7 @@ struct PointTally {
   std::array<std::array<int, kRegionCount>, kQuantityCount> region_count{};
   bool has_switching = false;
   double switching_error = 0.0;
-  bool ok = false;
+  int unsolved = 0;
 };
 
 }  // namespace
@@ -57,7 +57,10 @@ Accuracy accuracy(const Dataset& data, const bsim4::ProcessModel& model, int wor
       for (int q = 0; q < kQuantityCount; ++q) wanted = wanted || group.used[q];
       if (!wanted) continue;
       std::array<double, kQuantityCount> model_values{};
-      if (!group_values(data, point, values.data(), group, model_values)) return;
+      if (!group_values(data, point, values.data(), group, model_values)) {
+        ++tally.unsolved;
+        continue;
+      }
       for (int q = 0; q < kQuantityCount; ++q) {
         if (!group.used[q]) continue;
         const double error = model_values[q] / group.reference[q] - 1.0;
@@ -79,7 +82,6 @@ Accuracy accuracy(const Dataset& data, const bsim4::ProcessModel& model, int wor
       tally.has_switching = true;
       tally.switching_error = switching_model / switching->reference[id] - 1.0;
     }
-    tally.ok = true;
   });
 
   Accuracy result;
@@ -88,7 +90,7 @@ Accuracy accuracy(const Dataset& data, const bsim4::ProcessModel& model, int wor
   double switching_sum = 0.0;
   for (std::size_t t = 0; t < tallies.size(); ++t) {
     const PointTally& tally = tallies[t];
-    if (!tally.ok) throw std::runtime_error("the model does not solve at a bias point of " + data.points[t].path);
+    result.unsolved += tally.unsolved;
     for (int q = 0; q < kQuantityCount; ++q) {
       sum[q] += tally.sum[q];
       result.count[q] += tally.count[q];
@@ -119,8 +121,8 @@ Accuracy accuracy(const Dataset& data, const bsim4::ProcessModel& model, int wor
   return result;
 }
 
-DeviceFit fit_and_write(const std::string& build_dir, const std::string& short_name, const FitOptions& options,
-                        const std::string& generator, const ProcessSpace& space) {
+DeviceFit fit_and_write(const std::string& build_dir, const std::string& model_dir, const std::string& short_name,
+                        const FitOptions& options, const std::string& generator, const ProcessSpace& space) {
   DeviceFit fit;
   fit.short_name = short_name;
   auto log = [&](const std::string& line) {
@@ -140,6 +142,13 @@ DeviceFit fit_and_write(const std::string& build_dir, const std::string& short_n
   fit.result = fit_device(training, options);
   fit.fit_seconds = seconds_since(start);
 
+  // Write the model before the checks, so that a check that fails leaves the fit behind
+  fit.result.model.generator = generator;
+  const std::filesystem::path folder(model_dir);
+  std::filesystem::create_directories(folder);
+  fit.model_path = (folder / (short_name + ".json")).string();
+  bsim4::save_process_model(fit.result.model, fit.model_path);
+
   start = std::chrono::steady_clock::now();
   fit.training = accuracy(training, fit.result.model, options.workers);
   fit.unseen = accuracy(unseen, fit.result.model, options.workers);
@@ -150,12 +159,9 @@ DeviceFit fit_and_write(const std::string& build_dir, const std::string& short_n
   log(fmt::format("{}: Id at Vgs 0.9 V, Vds 0.9 V: RMS {}%, worst {}% training; RMS {}%, worst {}% unseen", short_name,
                   percent(fit.training.switching_rms), percent(fit.training.switching_worst),
                   percent(fit.unseen.switching_rms), percent(fit.unseen.switching_worst)));
-
-  fit.result.model.generator = generator;
-  const std::filesystem::path folder = std::filesystem::path(build_dir) / "model";
-  std::filesystem::create_directories(folder);
-  fit.model_path = (folder / (short_name + ".json")).string();
-  bsim4::save_process_model(fit.result.model, fit.model_path);
+  if (fit.training.unsolved + fit.unseen.unsolved > 0)
+    log(fmt::format("{}: the model does not solve at {} training and {} unseen bias groups, left out of the figures",
+                    short_name, fit.training.unsolved, fit.unseen.unsolved));
   log(fmt::format("{}: wrote {} (read {:.1f} s, fit {:.1f} s, check {:.1f} s)", short_name, fit.model_path,
                   fit.read_seconds, fit.fit_seconds, fit.check_seconds));
   return fit;
@@ -187,8 +193,9 @@ std::string fit_report(const std::vector<DeviceFit>& fits, const std::string& co
       out << fmt::format("| {} | {} | {} | {} | {} | {} | {} |\n", kQuantityNames[q], percent(fit.training.rms[q]),
                          percent(fit.unseen.rms[q]), fit.training.count[q], fit.training.left_out[q],
                          fit.unseen.count[q], fit.unseen.left_out[q]);
-    out << fmt::format("\nThe training set holds {} points and the unseen set {}.\n\n", fit.training.points,
-                       fit.unseen.points);
+    out << fmt::format("\nThe training set holds {} points and the unseen set {}. The model does not solve at {} "
+                       "training and {} unseen bias groups, which the figures leave out.\n\n",
+                       fit.training.points, fit.unseen.points, fit.training.unsolved, fit.unseen.unsolved);
 
     out << "Id at the switching level (Vgs 0.9 V, the Vds nearest 0.9 V, no body bias), relative error over the "
            "points, in percent:\n\n";
@@ -247,12 +254,17 @@ std::string fit_report(const std::vector<DeviceFit>& fits, const std::string& co
       const Step& step = fit.result.steps[n];
       out << fmt::format("| {} | {} | {} | {:.6g} | {:.6g} | {:.6g} | {:.2f} | {} | {:.1f} |\n", n + 1,
                          name_of(step.term.parameter), step.term.deviation == 0 ? "length" : "threshold",
-                         step.screened, step.fitted, step.objective, 100.0 * (before - step.objective) / before,
+                         step.screened, step.fitted, step.objective, 100.0 * (before - step.fitted) / before,
                          step.kept ? "yes" : "no", step.seconds);
       if (step.kept) before = step.objective;
     }
-    out << "\nA step is kept when it lowers the objective by at least 1%, and the search stops at the first that "
-           "does not or after 16 indices.\n\n";
+    if (fit.result.last_failure.empty())
+      out << fmt::format("\nAfter the last refit on every bias the objective is {:.6g}.\n", fit.result.final_objective);
+    else
+      out << fmt::format("\nThe last refit on every bias did not run, so the model is the search's: {}\n",
+                         fit.result.last_failure);
+    out << "\nThe gain is that of the index fitted alone, with every other value held. A step is kept when that gain "
+           "is at least 1% of the objective, and the search stops at the first that is not or after 16 indices.\n\n";
 
     out << "### Coefficients\n\n";
     out << "Coefficients are per unit of normalised deviation, in the parameter's unit.\n\n";

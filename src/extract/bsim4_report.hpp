@@ -20,9 +20,9 @@ struct DeviceFit {
   double read_seconds = 0.0, fit_seconds = 0.0, check_seconds = 0.0;
 };
 
-// Reads the training and unseen data, fits, checks and writes BUILD/model/DEVICE.json
-DeviceFit fit_and_write(const std::string& build_dir, const std::string& short_name, const FitOptions& options,
-                        const std::string& generator, const ProcessSpace& space);
+// Reads the training and unseen data, fits, checks and writes MODEL_DIR/DEVICE.json
+DeviceFit fit_and_write(const std::string& build_dir, const std::string& model_dir, const std::string& short_name,
+                        const FitOptions& options, const std::string& generator, const ProcessSpace& space);
 
 // The text of reports/fit.md
 std::string fit_report(const std::vector<DeviceFit>& fits, const std::string& command, const std::string& commit,

@@ -21,7 +21,8 @@ namespace luprox::extract::bsim4_terminal {
 
 // Most Newton steps on the inner nodes, and the step at which they count as solved, V
 inline constexpr int kInnerIterations = 50;
-inline constexpr double kInnerTolerance = 1e-13;
+// The steps end in a round-off cycle of a few 1e-13 V at some biases, so the tolerance lies above it
+inline constexpr double kInnerTolerance = 1e-11;
 inline constexpr double kInnerStepLimit = 0.2;
 
 namespace detail {

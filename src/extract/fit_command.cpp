@@ -16,6 +16,7 @@
 #include <fmt/core.h>
 
 #include "commands.hpp"
+#include "extract/bsim4_report.hpp"
 #include "extract/fit.hpp"
 #include "extract/greedy.hpp"
 
@@ -33,6 +34,8 @@ struct FitArguments {
   std::string config = "config/process.toml";
   std::string report = "build/reports/fit.md";
   bool ablation = false;
+  std::string model = "charge";
+  std::string out;  // model folder; BUILD/model for the charge model, BUILD/model_bsim4 for BSIM4
 };
 
 // Short hash of the checked-out commit, read when the fit runs
@@ -44,6 +47,15 @@ std::string git_commit() {
   while (fgets(buffer, sizeof buffer, pipe.get())) text += buffer;
   while (!text.empty() && (text.back() == '\n' || text.back() == '\r')) text.pop_back();
   return text.empty() ? "unknown" : text;
+}
+
+void write_report(const std::string& path, const std::string& text) {
+  fs::path report_path(path);
+  if (report_path.has_parent_path()) fs::create_directories(report_path.parent_path());
+  std::ofstream out(report_path);
+  if (!out) throw std::runtime_error("cannot write " + path);
+  out << text;
+  if (!out) throw std::runtime_error("write failed for " + path);
 }
 
 void run_fit(const FitArguments& arguments, const std::string& command) {
@@ -60,6 +72,28 @@ void run_fit(const FitArguments& arguments, const std::string& command) {
   if (arguments.workers < 1) throw std::runtime_error("--workers must be at least 1");
 
   const std::string commit = git_commit();
+  if (arguments.model == "bsim4") {
+    if (arguments.ablation) throw std::runtime_error("--ablation belongs to the charge model");
+    const std::string folder = arguments.out.empty() ? arguments.build + "/model_bsim4" : arguments.out;
+    std::vector<extract::b4::DeviceFit> fits;
+    for (const std::string& device : devices) {
+      extract::b4::FitOptions options;
+      options.workers = arguments.workers;
+      options.max_terms = arguments.max_terms;
+      options.log = [](const std::string& line) {
+        fmt::print("{}\n", line);
+        std::fflush(stdout);
+      };
+      fits.push_back(extract::b4::fit_and_write(arguments.build, folder, device, options,
+                                                fmt::format("luprox fit at commit {}: {}", commit, command), space));
+    }
+    const double elapsed = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    write_report(arguments.report, extract::b4::fit_report(fits, command, commit, elapsed, arguments.workers));
+    fmt::print("fit: wrote {} in {:.1f} s\n", arguments.report, elapsed);
+    return;
+  }
+  if (arguments.model != "charge") throw std::runtime_error("--model must be charge or bsim4, not '" + arguments.model + "'");
+  if (!arguments.out.empty()) throw std::runtime_error("--out is for --model bsim4; the charge model goes to BUILD/model");
   std::vector<extract::DeviceFit> fits;
   for (const std::string& device : devices) {
     extract::FitSettings settings;
@@ -77,13 +111,7 @@ void run_fit(const FitArguments& arguments, const std::string& command) {
   }
 
   const double elapsed = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-  const std::string report = extract::fit_report(fits, command, commit, elapsed);
-  fs::path report_path(arguments.report);
-  if (report_path.has_parent_path()) fs::create_directories(report_path.parent_path());
-  std::ofstream out(report_path);
-  if (!out) throw std::runtime_error("cannot write " + arguments.report);
-  out << report;
-  if (!out) throw std::runtime_error("write failed for " + arguments.report);
+  write_report(arguments.report, extract::fit_report(fits, command, commit, elapsed));
   fmt::print("fit: wrote {} in {:.1f} s\n", arguments.report, elapsed);
 }
 
@@ -100,11 +128,15 @@ void add_fit_command(CLI::App& app) {
   fit->add_option("--report", arguments->report, "report to write; reports/fit.md is the committed one")
       ->capture_default_str();
   fit->add_flag("--ablation", arguments->ablation, "also fit without each added parameter and report what it removes");
+  fit->add_option("--model", arguments->model, "charge (the flow's model) or bsim4")->capture_default_str();
+  fit->add_option("--out", arguments->out, "model folder of --model bsim4 (default BUILD/model_bsim4)");
   fit->callback([arguments, fit]() {
     std::string command = "luprox fit --device " + arguments->device + " --workers " + std::to_string(arguments->workers);
     if (arguments->max_terms != 16) command += " --max-terms " + std::to_string(arguments->max_terms);
     if (arguments->build != "build") command += " --build " + arguments->build;
     if (arguments->ablation) command += " --ablation";
+    if (arguments->model != "charge") command += " --model " + arguments->model;
+    if (!arguments->out.empty()) command += " --out " + arguments->out;
     if (arguments->report != "build/reports/fit.md") command += " --report " + arguments->report;
     run_fit(*arguments, command);
   });

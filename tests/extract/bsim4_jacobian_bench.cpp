@@ -6,7 +6,7 @@
 #include <string>
 #include <vector>
 
-#include "extract/bsim4_objective.hpp"
+#include "extract/bsim4_fit.hpp"
 
 using namespace luprox;
 
@@ -20,7 +20,11 @@ int main(int argc, char** argv) {
     for (const char* device : {"nfet_01v8", "pfet_01v8"}) {
       const extract::Dataset data = extract::read_dataset(build, "training", device, space);
       const auto weights = extract::quantity_weights(data);
-      const auto start = extract::b4::start_values(data.kind == model::Kind::nfet ? bsim4::Kind::nfet : bsim4::Kind::pfet);
+      // The start values with rsh and rdsw from the linear region, so the inner nodes are solved as in the fit
+      auto start = extract::b4::start_values(data.kind == model::Kind::nfet ? bsim4::Kind::nfet : bsim4::Kind::pfet);
+      const auto resistance = extract::b4::resistance_start(data);
+      start[bsim4::P::rsh] = resistance.rsh;
+      start[bsim4::P::rdsw] = resistance.rdsw;
       int rows = 0, groups = 0;
       for (const auto& point : data.points) {
         rows += point.rows;

@@ -70,9 +70,11 @@ NAME is the corner's name, or for any other point its label (`l165_n040_p020_t08
 
 ## The BSIM4 model
 
-The BSIM4 v4.5 model (`src/model/bsim4.hpp`), evaluated in the project's own C++ and held to ngspice's `bsim4v5` device, stands beside the first, charge-based model. The main job still fits and uses the first model, because the BSIM4 fit is not built yet (`luprox-todo:bsim4_fit` in `signoff/pending`). The model files choose the model: a folder of files that carry `"model": "bsim4"` makes `luprox liberty --models DIR` run the cells on BSIM4.
+The BSIM4 v4.5 model (`src/model/bsim4.hpp`), evaluated in the project's own C++ and held to ngspice's `bsim4v5` device, stands beside the first, charge-based model. The main job still fits and uses the first model. The BSIM4 fit is built and runs alone (`luprox fit --model bsim4`), but its models do not yet meet the accuracy that the switch-over needs (`luprox-todo:bsim4_fit` in `signoff/pending` gives the figures). The model files choose the model: a folder of files that carry `"model": "bsim4"` makes `luprox liberty --models DIR`, `luprox card` and `luprox playback --corner` run on BSIM4.
 
 | command | writes |
 |---|---|
+| `build/cmake/luprox fit --model bsim4` | fits the BSIM4 model of both devices from the sweeps (staged from the BSIM4 defaults, then the greedy search) into `build/model_bsim4/` (`--out DIR`), with the report at `--report PATH` |
 | `build/cmake/luprox card --corner NAME --models DIR`, or `--all-corners`, or `--point ...` | `build/cards/NAME/luprox_NAME.spice`, an ngspice card that a cell netlist can include in place of the kit |
 | `build/cmake/luprox playback --card FILE` | runs every arc of the cells on the card in the luprox solver and in ngspice, and prints the solver's error and the time per transient of each (`--report PATH` writes the table) |
+| `build/cmake/luprox playback --all-corners --models DIR`, or `--corner NAME` | runs every arc of the cells at the corners in the luprox solver, in ngspice on each corner's card and in ngspice on the kit, and reports the solver error (0.5% or 0.2 ps) and the model error (3% or 1.2 ps) per cell, arc and corner; any miss of a cell that is not left out fails the run (`--report PATH` writes the report) |
