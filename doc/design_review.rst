@@ -520,7 +520,7 @@ was done about each.
        a fifth of the objective.
      - serious
      - The subset keeps every Cg and Cd bias and every eighth DC bias.
-     - The fit log; no unit test yet.
+     - ``Bsim4Search.SubsetKeepsEveryCapacitanceBias``.
    * - E5
      - The Jacobian benchmark ran with rsh = 0, so without the inner nodes,
        and the fit has no two-core time.

@@ -110,6 +110,25 @@ TEST(Bsim4Stages, ModelDoesNotDependOnTheWorkerCount) {
   EXPECT_EQ(differ, 0);
 }
 
+// The search's subset keeps every Cg and Cd bias and every eighth DC bias of each point
+TEST(Bsim4Search, SubsetKeepsEveryCapacitanceBias) {
+  const extract::Dataset data = hand_data();
+  const extract::Dataset subset = extract::b4::thinned(data, 8);
+  ASSERT_EQ(subset.points.size(), data.points.size());
+  for (std::size_t t = 0; t < data.points.size(); ++t) {
+    int capacitance = 0, dc = 0, kept_capacitance = 0, kept_dc = 0;
+    for (const auto& group : data.points[t].groups)
+      (group.used[extract::cg] || group.used[extract::cd] ? capacitance : dc) += 1;
+    for (const auto& group : subset.points[t].groups)
+      (group.used[extract::cg] || group.used[extract::cd] ? kept_capacitance : kept_dc) += 1;
+    step(fmt::format("point {}: {} of {} capacitance biases, {} of {} DC biases", t, kept_capacitance, capacitance,
+                     kept_dc, dc));
+    EXPECT_EQ(kept_capacitance, capacitance);
+    EXPECT_EQ(kept_dc, (dc + 7) / 8);
+  }
+  EXPECT_THROW(extract::b4::thinned(data, 0), std::invalid_argument);
+}
+
 // A stage whose parameters do not act on its data fails and names them
 TEST(Bsim4Stages, ParametersWithoutEffectAreNamed) {
   extract::Dataset data = hand_data();
