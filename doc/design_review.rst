@@ -69,7 +69,10 @@ Findings of the architecture review
      - A playback bound of 0.5% with no floor is 35 fs on a 7 ps entry.
      - serious
      - 0.5% or 0.2 ps, with equal step limits in both simulators.
-     - Not built. Pending row ``luprox-todo:playback``.
+     - ``luprox playback --all-corners`` (``reports/playback.md``),
+       ``CornerPlayback.InverterAgainstHalfTheSteps``, ``ModelShare.FloorJustPast``
+       and ``SolverShare.FloorJustPast``. Not in CI until the BSIM4 fit is
+       switched in (``luprox-todo:playback``).
    * - R7
      - After an edit of an included file the deck text is unchanged, so a
        stale cached result is reused.
@@ -231,7 +234,9 @@ Findings of the review of the BSIM4 change
      - minor
      - The kink is booked in the model's share of the budget, and the
        playback against the kit checks the pfet arcs at 0.18 µm.
-     - Not built. Pending row ``luprox-todo:playback``.
+     - ``luprox playback --corner nominal`` runs every arc at 0.18 um against
+       the kit. Not in CI until the BSIM4 fit is switched in
+       (``luprox-todo:playback``).
    * - R20
      - ``ckappas``, ``bgidl`` and ``rsh`` have no derivative at their
        defaults, and ``rsh`` at 0 would leave the solver's inner nodes behind
@@ -314,6 +319,17 @@ Repairs found by using the landed flow
        slope at fixed VdsatCV).
      - ``Bsim4Model.ConductanceAtZeroVdsIsTheForwardSlope``,
        ``OuterResistance/Bsim4Terminal.*``.
+   * - F7
+     - Halving ngspice's step from a coarse start can settle on a plateau:
+       the NOR2 B to Y rise at 5 ps into 0.5 fF gave the same delay at 8 and
+       4 ps (within 0.017 ps), and 0.42 ps more at 1 ps (0.71 of the solver's
+       bound).
+     - serious
+     - An entry at the 0.2 ps floor starts at 1 ps, and an entry whose solver
+       bound is 2 or 4 times the floor starts at 2 or 4 ps, never higher. A
+       full run from 1 ps agreed within 0.062 of the bound at every entry.
+     - ``CornerPlayback.StartScaleFollowsTheTighterBound`` and the settling
+       steps that ``reports/playback.md`` lists.
 
 Review of the built BSIM4 change
 --------------------------------

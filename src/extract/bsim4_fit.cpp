@@ -773,11 +773,26 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
       if (best < 0) break;
       Candidate candidate = candidates[best];
       candidates[best].valid = false;
+      // The screen's coefficients come from a linear model and can leave the device without a solution at some
+      // point, so the fit starts from the largest of 1, 1/2, 1/4 and 0 times them at which every point solves
       bsim4::ProcessModel trial = model;
-      trial.terms.push_back({candidate.parameter, candidate.deviation, candidate.coefficients[0],
-                             candidate.coefficients[1], candidate.coefficients[2]});
-      refit(search, search_weights, trial, {}, Form::relative, options.candidate_iterations, options.workers,
-            model.terms.size());
+      bool started = false;
+      for (const double fraction : {1.0, 0.5, 0.25, 0.0}) {
+        trial = model;
+        trial.terms.push_back({candidate.parameter, candidate.deviation, fraction * candidate.coefficients[0],
+                               fraction * candidate.coefficients[1], fraction * candidate.coefficients[2]});
+        if (!std::isfinite(data_objective(search, search_weights, trial, Form::relative, options.workers))) continue;
+        try {
+          refit(search, search_weights, trial, {}, Form::relative, options.candidate_iterations, options.workers,
+                model.terms.size());
+          started = true;
+          break;
+        } catch (const std::runtime_error& error) {
+          log(fmt::format("{}: candidate {}({}) at {} of its screened coefficients: {}", data.short_name,
+                          name_of(candidate.parameter), deviation_name(candidate.deviation), fraction, error.what()));
+        }
+      }
+      if (!started) continue;
       candidate.coefficients = {trial.terms.back().a1, trial.terms.back().a2, trial.terms.back().a3};
       candidate.objective = data_objective(search, search_weights, trial, Form::relative, options.workers);
       candidate.valid = std::isfinite(candidate.objective);
