@@ -27,21 +27,14 @@ inline constexpr double kInnerStepLimit = 0.2;
 
 namespace detail {
 
-template <typename X>
-double value(const X& x) {
-  if constexpr (std::is_arithmetic_v<X>) {
-    return static_cast<double>(x);
-  } else {
-    return value(x.a);
-  }
-}
+using bsim4::detail::value_of;
 
 // Solves the inner node voltages in double for terminal voltages vd, vg, vs, vb (true signs)
 // a holds the inner nodes' conductance matrix at the solution, row major
 inline bool solve_inner(const bsim4::Device<double>& device, double vd, double vg, double vs, double vb, double& vdi,
                         double& vsi, std::array<double, 4>& a) {
   using J = ceres::Jet<double, 2>;
-  const double rd = value(device.drain_resistance), rs = value(device.source_resistance);
+  const double rd = value_of(device.drain_resistance), rs = value_of(device.source_resistance);
   vdi = vd;
   vsi = vs;
   a = {1.0, 0.0, 0.0, 1.0};
@@ -52,16 +45,16 @@ inline bool solve_inner(const bsim4::Device<double>& device, double vd, double v
     // Residuals: current in through each resistor less the current into the device at that side
     double fd = 0.0, fs = 0.0;
     double a00 = 1.0, a01 = 0.0, a10 = 0.0, a11 = 1.0;
-    const double id = value(result.id.a), is = value(result.is.a);
+    const double id = value_of(result.id.a), is = value_of(result.is.a);
     if (rd > 0.0) {
       fd = (vd - vdi) / rd - id;
-      a00 = 1.0 / rd + value(result.id.v[0]);
-      a01 = value(result.id.v[1]);
+      a00 = 1.0 / rd + value_of(result.id.v[0]);
+      a01 = value_of(result.id.v[1]);
     }
     if (rs > 0.0) {
       fs = (vs - vsi) / rs - is;
-      a10 = value(result.is.v[0]);
-      a11 = 1.0 / rs + value(result.is.v[1]);
+      a10 = value_of(result.is.v[0]);
+      a11 = 1.0 / rs + value_of(result.is.v[1]);
     }
     const double det = a00 * a11 - a01 * a10;
     if (!std::isfinite(det) || det == 0.0) return false;
@@ -128,7 +121,7 @@ bool values(const bsim4::Device<double>& plain, const bsim4::Device<T>& device, 
   if (!detail::solve_inner(plain, vd, vg, vs, vb, vdi0, vsi0, a)) return false;
 
   const T rd = device.drain_resistance, rs = device.source_resistance;
-  const bool drain_short = detail::value(rd) <= 0.0, source_short = detail::value(rs) <= 0.0;
+  const bool drain_short = detail::value_of(rd) <= 0.0, source_short = detail::value_of(rs) <= 0.0;
   const T gd = drain_short ? T(0.0) : T(1.0) / rd;
   const T gs = source_short ? T(0.0) : T(1.0) / rs;
 
@@ -215,7 +208,7 @@ bool values(const bsim4::Device<double>& plain, const bsim4::Device<T>& device, 
   out[cg] = cg_value;
   out[cd] = cd_value;
   for (const auto& v : out)
-    if (!std::isfinite(detail::value(v))) return false;
+    if (!std::isfinite(detail::value_of(v))) return false;
   return true;
 }
 

@@ -14,6 +14,7 @@
 #include <fmt/core.h>
 #include <gtest/gtest.h>
 
+#include "card_data.hpp"
 #include "extract/bsim4_terminal.hpp"
 #include "extract/data.hpp"
 #include "model/bsim4_parameters.hpp"
@@ -29,15 +30,8 @@ using namespace luprox;
 
 const std::string kSource = LUPROX_SOURCE_DIR;
 
-std::string read_text(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error("cannot open " + path);
-  std::stringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
-ProcessSpace space() { return load_process_space(kSource + "/config/process.toml"); }
+using test::point_data;
+using test::read_text;
 
 // The hand card with rsh set on both types (nrd = nrs = 1), written into the run folder: at the kit's order
 // (125 and 260 ohm a square) the inner nodes move by tens of millivolts, and at zero ngspice has no inner node
@@ -58,17 +52,6 @@ bsim4::Instance instance_of(bsim4::Kind kind, double l_um) {
   instance.ad = instance.as = spec.area_um2 * 1e-12;
   instance.pd = instance.ps = spec.perimeter_um * 1e-6;
   return instance;
-}
-
-extract::PointData point_data(const std::vector<spice::Sample>& samples) {
-  std::vector<extract::Sample> converted;
-  for (const auto& s : samples) {
-    const auto found = std::find(extract::kQuantityNames.begin(), extract::kQuantityNames.end(), s.quantity);
-    if (found == extract::kQuantityNames.end()) throw std::runtime_error("unknown quantity " + s.quantity);
-    converted.push_back({static_cast<extract::Quantity>(found - extract::kQuantityNames.begin()), s.vgs, s.vds, s.vbs,
-                         s.value});
-  }
-  return extract::make_point_data(converted, extract::floors_of(space()));
 }
 
 struct Worst {

@@ -26,6 +26,21 @@ std::vector<double> card_values(const std::string& card, const std::string& mode
   return test::read_card_model(card_path(card), model, kind);
 }
 
+// A hand card's model at 0.15 um and 25 C, with the sign of its type
+struct HandDevice {
+  Kind kind;
+  double sign;
+  bsim4::Device<double> device;
+};
+
+HandDevice hand_device(const std::string& model) {
+  HandDevice hand{};
+  auto values = card_values(model.substr(0, 6), model, hand.kind);
+  hand.sign = hand.kind == Kind::nfet ? 1.0 : -1.0;
+  hand.device = bsim4::prepare(hand.kind, values.data(), test::cell_instance(hand.kind, 0.15e-6), 25.0);
+  return hand;
+}
+
 // Writes a small file for the reader tests into a run folder of its own
 std::string scratch_file(const std::string& name, const std::string& text) {
   std::string path = spice::prepare_run_folder("bsim4_unit") + "/" + name;
@@ -221,10 +236,9 @@ TEST(Bsim4Model, ChargesSumToZero) {
 TEST(Bsim4Model, ConductanceAtZeroVdsIsTheForwardSlope) {
   using J = ceres::Jet<double, 4>;
   for (const std::string model : {"hand_a_n", "hand_b_p"}) {
-    Kind kind;
-    auto values = card_values(model.substr(0, 6), model, kind);
-    const double s = kind == Kind::nfet ? 1.0 : -1.0;
-    auto d = bsim4::prepare(kind, values.data(), test::cell_instance(kind, 0.15e-6), 25.0);
+    const HandDevice hand = hand_device(model);
+    const double s = hand.sign;
+    const auto& d = hand.device;
     for (double vg : {0.9, 1.8}) {
       auto r = bsim4::evaluate(d, bsim4::Bias<J>{J(0.0, 0), J(s * vg, 1), J(0.0, 2), J(0.0, 3)});
       const double h = 1e-7;
@@ -276,10 +290,9 @@ TEST(Bsim4Model, SwappingSourceAndDrainFlipsTheChannelCurrent) {
 TEST(Bsim4Model, JetsAgreeWithDoublesAndAreFiniteAtZeroVds) {
   using J = ceres::Jet<double, 4>;
   for (const std::string model : {"hand_a_n", "hand_b_p"}) {
-    Kind kind;
-    auto values = card_values(model.substr(0, 6), model, kind);
-    const double s = kind == Kind::nfet ? 1.0 : -1.0;
-    auto d = bsim4::prepare(kind, values.data(), test::cell_instance(kind, 0.15e-6), 25.0);
+    const HandDevice hand = hand_device(model);
+    const double s = hand.sign;
+    const auto& d = hand.device;
     for (double vg : {-0.6, 0.3, 1.8}) {
       for (double vd : {0.0, 0.9}) {
         bsim4::Bias<J> bj{J(s * vd, 0), J(s * vg, 1), J(0.0, 2), J(0.0, 3)};
