@@ -17,7 +17,7 @@ namespace luprox::extract::b4 {
 
 using bsim4::Kind;
 
-// Most columns of one Jacobian: the plan's 57 free parameters and room for a few that join
+// Most columns of one Jacobian: the 57 free parameters and room for a few that join
 inline constexpr int kMaxColumns = 64;
 
 // Start of the nominal fit: the BSIM4 defaults of the type, with the values that bsim4v5 derives for the free
