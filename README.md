@@ -15,9 +15,9 @@ You need Debian 13 with the sky130A kit in `$PDK_ROOT`, ngspice, OpenSTA (`sta`)
 
 `.ci/run` runs `make check` on a fresh clone.
 
-On two cores (`taskset` to two cores, so `WORKERS` is 2), from clean clones of commit 221c83d, `make` took 2675 s (about 45 minutes) and `make check` took 2950 s (about 49 minutes, of a `.ci/run` of 50 minutes). The fit of the first model takes most of both, 1977 s to 2151 s, the sweeps take 145 s, and signoff's two fault builds took 400 s.
+On two cores (`taskset` to two cores, so `WORKERS` is 2), from clean clones of commit 221c83d, `make` took 2675 s (about 45 minutes) and `make check` took 2950 s (about 49 minutes, of a `.ci/run` of 50 minutes). The fit of the first model takes most of both, 1977 s to 2151 s, the sweeps take 145 s, and signoff's two fault builds took 400 s. A clean-clone `.ci/run` of commit 36acbd8 on two cores, with a BSIM4 fit running on the machine's other six cores all the while, took 3303 s, of which `make check` took 3302 s and signoff's fault builds 508 s.
 
-`make` writes only below `build/`, so `git status` stays clean after it. The committed reports in `reports/` change only through `make reports`, or through `build/cmake/luprox fit --ablation --report reports/fit.md`. Today `make` writes the following.
+`make` writes only below `build/`, so `git status` stays clean after it. The committed reports in `reports/` change only through `make reports`, or through `build/cmake/luprox fit --ablation --report reports/fit.md`, except `reports/fit_bsim4.md` and `reports/playback.md`, which the BSIM4 commands named in their first lines wrote. Today `make` writes the following.
 
 | path | contents |
 |---|---|
@@ -74,7 +74,7 @@ The BSIM4 v4.5 model (`src/model/bsim4.hpp`), evaluated in the project's own C++
 
 | command | writes |
 |---|---|
-| `build/cmake/luprox fit --model bsim4` | fits the BSIM4 model of both devices from the sweeps (staged from the BSIM4 defaults, then the greedy search) into `build/model_bsim4/` (`--out DIR`), with the report at `--report PATH` |
+| `build/cmake/luprox fit --model bsim4` | fits the BSIM4 model of both devices from the sweeps (staged from the BSIM4 defaults, then the greedy search) into `build/model_bsim4/` (`--out DIR`), with the report at `--report PATH`; `reports/fit_bsim4.md` is the report of one such run |
 | `build/cmake/luprox card --corner NAME --models DIR`, or `--all-corners`, or `--point ...` | `build/cards/NAME/luprox_NAME.spice`, an ngspice card that a cell netlist can include in place of the kit |
 | `build/cmake/luprox playback --card FILE` | runs every arc of the cells on the card in the luprox solver and in ngspice, and prints the solver's error and the time per transient of each (`--report PATH` writes the table) |
 | `build/cmake/luprox playback --all-corners --models DIR`, or `--corner NAME` | runs every arc of the cells at the corners in the luprox solver, in ngspice on each corner's card and in ngspice on the kit, and reports the solver error (0.5% or 0.2 ps) and the model error (3% or 1.2 ps) per cell, arc and corner; any miss of a cell that is not left out fails the run (`--report PATH` writes the report) |
