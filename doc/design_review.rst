@@ -481,10 +481,10 @@ failing case that was measured on the training sweeps.
        none) and keeps them.
      - ``Bsim4Stages.ParametersWithoutEffectAreNamed``.
    * - X5
-     - A full Jacobian of one device over every training bias takes about
-       58 s on one core (0.82 ms a bias group with 57 parameter
-       derivatives of the terminal values), so a search over every bias
-       does not fit the budget.
+     - A full Jacobian of one device over every training bias takes 25 s on
+       two cores with the inner nodes solved (``make check`` of the
+       clean-clone run of 36acbd8), so a search over every bias does not fit
+       the budget.
      - minor
      - The last stage and the search run on every eighth bias of each
        point, the last refit on every bias, with iteration limits by count.
