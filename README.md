@@ -15,7 +15,7 @@ You need Debian 13 with the sky130A kit in `$PDK_ROOT`, ngspice, OpenSTA (`sta`)
 
 `.ci/run` runs `make check` on a fresh clone.
 
-On two cores (`taskset` to two cores, so `WORKERS` is 2), from clean clones of commit 221c83d, `make` took 2675 s (about 45 minutes) and `make check` took 2950 s (about 49 minutes, of a `.ci/run` of 50 minutes). The fit of the first model takes most of both, 1977 s to 2151 s, the sweeps take 145 s, and signoff's two fault builds took 400 s. A clean-clone `.ci/run` of commit 36acbd8 on two cores, with a BSIM4 fit running on the machine's other six cores all the while, took 3303 s, of which `make check` took 3302 s and signoff's fault builds 508 s.
+On two cores (`taskset` to two cores, so `WORKERS` is 2), from clean clones of commit 221c83d, `make` took 2675 s (about 45 minutes) and `make check` took 2950 s (about 49 minutes, of a `.ci/run` of 50 minutes). The fit of the first model takes most of both, 1977 s to 2151 s, the sweeps take 145 s, and signoff's two fault builds took 400 s. A clean-clone `.ci/run` of commit 9bec361 on two cores took 3099 s (about 52 minutes), of which the fit of the first model took 1922 s and signoff's fault builds 470 s.
 
 `make` writes only below `build/`, so `git status` stays clean after it. The committed reports in `reports/` change only through `make reports`, or through `build/cmake/luprox fit --ablation --report reports/fit.md`, except `reports/fit_bsim4.md` and `reports/playback.md`, which the BSIM4 commands named in their first lines wrote. Today `make` writes the following.
 
