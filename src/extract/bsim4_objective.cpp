@@ -187,27 +187,6 @@ double wall(int parameter, Kind kind, double value) {
   return 0.0;
 }
 
-void point_errors(const Dataset& data, const PointData& point, const double* values,
-                  std::array<double, kQuantityCount>& sum, std::array<int, kQuantityCount>& count) {
-  const auto device = bsim4::prepare<double>(kind_of(data), values, instance_of(data, point), point.point.temp);
-  const double frequency = spice::sweep_grid().frequency;
-  std::array<double, kQuantityCount> model_values{};
-  for (const Group& group : point.groups) {
-    bool wanted = false;
-    for (int q = 0; q < kQuantityCount; ++q) wanted = wanted || group.used[q];
-    if (!wanted) continue;
-    if (!bsim4_terminal::values(device, device, group, frequency, model_values))
-      throw std::runtime_error(fmt::format("the model does not solve at vgs {} vds {} vbs {} of {}", group.vgs,
-                                           group.vds, group.vbs, point.path));
-    for (int q = 0; q < kQuantityCount; ++q) {
-      if (!group.used[q]) continue;
-      const double e = model_values[q] / group.reference[q] - 1.0;
-      sum[q] += e * e;
-      ++count[q];
-    }
-  }
-}
-
 std::vector<double> values_at(const bsim4::ProcessModel& model, const PointData& point) {
   return bsim4::parameters_at(model, point.length_deviation, point.threshold_deviation);
 }

@@ -62,9 +62,6 @@ bool compress_point(const Dataset& data, const std::array<double, kQuantityCount
 // bound outside
 double wall(int parameter, Kind kind, double value);
 
-// Sum of squared relative errors and count per quantity at one point, unweighted
-void point_errors(const Dataset& data, const PointData& point, const double* values,
-                  std::array<double, kQuantityCount>& sum, std::array<int, kQuantityCount>& count);
 
 // Parameter vector of a model at a point of the data
 std::vector<double> values_at(const bsim4::ProcessModel& model, const PointData& point);
