@@ -97,7 +97,10 @@ class PointCache : public ceres::EvaluationCallback {
       : data_(data), weights_(weights), unknowns_(unknowns), columns_(columns), form_(form), workers_(workers),
         compressed(data.points.size()), norm2(data.points.size(), 0.0), ok(data.points.size(), 0) {}
 
-  void PrepareForEvaluation(bool evaluate_jacobians, bool /*new_evaluation_point*/) override {
+  void PrepareForEvaluation(bool evaluate_jacobians, bool new_evaluation_point) override {
+    // Ceres asks again at the same unknowns after it accepts a step; what is held already answers that
+    if (!new_evaluation_point && evaluated_ && (have_jacobians || !evaluate_jacobians)) return;
+    evaluated_ = true;
     have_jacobians = evaluate_jacobians;
     parallel_for(static_cast<int>(data_.points.size()), workers_, [&](int t) {
       const PointData& point = data_.points[t];
@@ -123,6 +126,7 @@ class PointCache : public ceres::EvaluationCallback {
   const std::vector<int>& columns_;
   Form form_;
   int workers_;
+  bool evaluated_ = false;
 
  public:
   std::vector<Compressed> compressed;
@@ -344,7 +348,8 @@ bool step_kept(double before, double after, double stop_fraction) {
 }
 
 RefitReport refit(const Dataset& data, const std::array<double, kQuantityCount>& weights, bsim4::ProcessModel& model,
-                  const std::vector<int>& free, Form form, int iterations, int workers, std::size_t first_term) {
+                  const std::vector<int>& free, Form form, int iterations, int workers, std::size_t first_term,
+                  double radius) {
   const Kind kind = kind_of(data);
   first_term = std::min(first_term, model.terms.size());
   Unknowns unknowns(model, free, kind);
@@ -380,6 +385,7 @@ RefitReport refit(const Dataset& data, const std::array<double, kQuantityCount>&
   options.linear_solver_type = ceres::DENSE_QR;
   options.num_threads = 1;
   options.max_num_iterations = iterations;
+  options.initial_trust_region_radius = radius;
   options.function_tolerance = 1e-10;
   options.parameter_tolerance = 1e-12;
   options.gradient_tolerance = 1e-12;
@@ -402,7 +408,7 @@ RefitReport refit(const Dataset& data, const std::array<double, kQuantityCount>&
   return report;
 }
 
-double threshold_estimate(const Dataset& data) {
+double threshold_estimate(const Dataset& data, double vbs) {
   // The point nearest the nominal process at 25 C
   const PointData* nearest = nullptr;
   double best = 0.0;
@@ -417,21 +423,48 @@ double threshold_estimate(const Dataset& data) {
   }
   if (!nearest) throw std::runtime_error(data.short_name + ": no training point");
 
-  // Linear extrapolation of Id from the gate voltage of the largest gm, at the lowest Vds and no body bias
+  // Linear extrapolation of Id from the gate voltage of the largest gm, at the lowest Vds and that body bias
   double vds = std::numeric_limits<double>::infinity();
   for (const auto& group : nearest->groups)
-    if (group.vbs == 0.0 && group.present[id] && group.present[gm]) vds = std::min(vds, group.vds);
+    if (group.vbs == vbs && group.present[id] && group.present[gm]) vds = std::min(vds, group.vds);
   const Group* peak = nullptr;
   for (const auto& group : nearest->groups)
-    if (group.vbs == 0.0 && group.vds == vds && group.present[id] && group.present[gm] &&
+    if (group.vbs == vbs && group.vds == vds && group.present[id] && group.present[gm] &&
         (!peak || group.reference[gm] > peak->reference[gm]))
       peak = &group;
   if (!peak || !(peak->reference[gm] > 0.0))
-    throw std::runtime_error(data.short_name + ": no transconductance peak to estimate the threshold from");
+    throw std::runtime_error(fmt::format("{}: no transconductance peak at a body bias of {} V to estimate the threshold "
+                                         "from",
+                                         data.short_name, vbs));
   return peak->vgs - peak->reference[id] / peak->reference[gm] - 0.5 * vds;
 }
 
-std::vector<Stage> stages(double threshold) {
+Thresholds threshold_estimates(const Dataset& data) {
+  std::vector<double> biases;
+  for (const auto& point : data.points)
+    for (const auto& group : point.groups)
+      if (std::find(biases.begin(), biases.end(), group.vbs) == biases.end()) biases.push_back(group.vbs);
+  std::sort(biases.begin(), biases.end());
+  Thresholds thresholds;
+  for (double vbs : biases) thresholds.by_body_bias.push_back({vbs, threshold_estimate(data, vbs)});
+  if (thresholds.by_body_bias.empty() || thresholds.by_body_bias.front().first != 0.0)
+    throw std::runtime_error(data.short_name + ": no bias without body bias to estimate the threshold from");
+  return thresholds;
+}
+
+double Thresholds::at(double vbs) const {
+  if (by_body_bias.empty()) throw std::logic_error("a threshold asked of no estimates");
+  if (vbs <= by_body_bias.front().first) return by_body_bias.front().second;
+  for (std::size_t n = 1; n < by_body_bias.size(); ++n)
+    if (vbs <= by_body_bias[n].first) {
+      const auto& [x0, y0] = by_body_bias[n - 1];
+      const auto& [x1, y1] = by_body_bias[n];
+      return y0 + (y1 - y0) * (vbs - x0) / (x1 - x0);
+    }
+  return by_body_bias.back().second;
+}
+
+std::vector<Stage> stages(const Thresholds& thresholds) {
   using namespace bsim4::P;
   auto quantities = [](std::initializer_list<Quantity> list) {
     std::array<bool, kQuantityCount> on{};
@@ -441,34 +474,45 @@ std::vector<Stage> stages(double threshold) {
   // The order of an ordinary extraction: the linear region in strong inversion, then the subthreshold slope at
   // low Vds, the series resistance, the short-channel threshold and DIBL from the subthreshold current at high
   // Vds, saturation and output resistance. The windows follow the extrapolated threshold of the data.
-  const double strong = threshold + kStrongInversion, weak = threshold - kWeakInversion;
+  // Each window follows the threshold at the group's own body bias
+  const auto strong = [thresholds](const Group& g, double above) {
+    return g.vgs >= thresholds.at(g.vbs) + kStrongInversion + above;
+  };
+  // and the subthreshold windows take the channel's current only, at least kChannelOverLeakage times the
+  // off-state current of its curve, because the leakage at Vgs 0 is the junctions' and the drain's, which no
+  // subthreshold parameter follows
+  const auto weak = [thresholds](const Group& g) {
+    return g.vgs <= thresholds.at(g.vbs) - kWeakInversion && g.present[id] && g.off_id > 0.0 &&
+           g.reference[id] >= kChannelOverLeakage * g.off_id;
+  };
+  const auto on = [thresholds](const Group& g) { return g.vgs >= thresholds.at(g.vbs); };
   std::vector<Stage> list;
   // The low-field mobility and threshold come first alone, because with the degradation free from the defaults
   // a near-zero mobility denominator can fit the linear region as well as a physical one
   list.push_back({"threshold and mobility", {vth0, u0}, quantities({id, gm}),
-                  [strong](const Group& g) { return g.vds < 0.06 && g.vbs == 0.0 && g.vgs >= strong; }});
+                  [strong](const Group& g) { return g.vds < 0.06 && g.vbs == 0.0 && strong(g, 0.0); }});
   list.push_back({"mobility degradation", {vth0, u0, ua, ub}, quantities({id, gm}),
-                  [strong](const Group& g) { return g.vds < 0.06 && g.vbs == 0.0 && g.vgs >= strong; }});
+                  [strong](const Group& g) { return g.vds < 0.06 && g.vbs == 0.0 && strong(g, 0.0); }});
   list.push_back({"body effect", {k1, k2, uc}, quantities({id, gm}),
-                  [strong](const Group& g) { return g.vds < 0.06 && g.vgs >= strong; }});
+                  [strong](const Group& g) { return g.vds < 0.06 && strong(g, 0.0); }});
   Stage subthreshold{"subthreshold", {voff, nfactor, minv}, quantities({id, gm}),
-                     [weak](const Group& g) { return g.vds < 0.06 && g.vgs <= weak; }};
+                     [weak](const Group& g) { return g.vds < 0.06 && weak(g); }};
   subthreshold.logarithmic = true;
   list.push_back(subthreshold);
   // The series resistance needs the spread in length to part from the channel, so it takes points by
   // temperature alone
   Stage series{"series resistance", {rdsw, prwg, prwb, rsh}, quantities({id, gds}),
-               [strong](const Group& g) { return g.vds <= 0.35 && g.vgs >= strong + 0.15; }};
+               [strong](const Group& g) { return g.vds <= 0.35 && strong(g, 0.15); }};
   series.every_length = true;
   list.push_back(series);
   Stage short_channel{"short channel and DIBL", {dvt0, dvt1, dsub, eta0, etab, cdscd}, quantities({id, gm}),
-                      [weak](const Group& g) { return g.vds >= 0.5 && g.vgs <= weak; }};
+                      [weak](const Group& g) { return g.vds >= 0.5 && weak(g); }};
   short_channel.logarithmic = true;
   list.push_back(short_channel);
   list.push_back({"saturation", {vsat, a0, ags, keta}, quantities({id, gm}),
-                  [strong](const Group& g) { return g.vds >= 0.5 && g.vgs >= strong; }});
+                  [strong](const Group& g) { return g.vds >= 0.5 && strong(g, 0.0); }});
   list.push_back({"output resistance", {pclm, pdiblc1, pdiblc2, pdiblcb, drout, pscbe1, pscbe2}, quantities({id, gds}),
-                  [threshold](const Group& g) { return g.vds >= 0.5 && g.vgs >= threshold; }});
+                  [on](const Group& g) { return g.vds >= 0.5 && on(g); }});
   Stage temperature{"temperature", {kt1, kt2, ute, ua1, ub1, uc1, at}, quantities({id, gm, gds}),
                     [](const Group&) { return true; }};
   temperature.every_temperature = true;
@@ -673,9 +717,11 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
   // The stages of the nominal fit, every coefficient at zero. Each stage keeps the biases of the stages before it
   // in its data, so that a stage cannot trade away what they fitted
   const auto nominal_start = std::chrono::steady_clock::now();
-  result.threshold = threshold_estimate(data);
-  log(fmt::format("{}: threshold {:.3f} V by linear extrapolation at the largest gm", data.short_name, result.threshold));
-  const std::vector<Stage> plan = stages(result.threshold);
+  result.thresholds = threshold_estimates(data);
+  for (const auto& [vbs, threshold] : result.thresholds.by_body_bias)
+    log(fmt::format("{}: threshold {:.3f} V at a body bias of {} V by linear extrapolation at the largest gm",
+                    data.short_name, threshold, vbs));
+  const std::vector<Stage> plan = stages(result.thresholds);
   const std::size_t stage_count =
       options.stages < 0 ? plan.size() : std::min(plan.size(), static_cast<std::size_t>(options.stages));
   for (std::size_t n = 0; n < stage_count; ++n) {
@@ -742,8 +788,15 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
     result.stages.push_back(report);
   }
   result.nominal_seconds = seconds_since(nominal_start);
-  if (!options.search) return result;
+  if (options.search) search_and_refit(data, options, result);
+  return result;
+}
 
+void search_and_refit(const Dataset& data, const FitOptions& options, FitResult& result) {
+  auto log = [&](const std::string& line) {
+    if (options.log) options.log(line);
+  };
+  bsim4::ProcessModel& model = result.model;
   // The greedy search on a fixed subset of the biases
   const auto search_start = std::chrono::steady_clock::now();
   const Dataset search = thinned(data, options.search_stride);
@@ -766,9 +819,11 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
       if (!ok[t]) throw std::runtime_error("the model does not solve at " + search.points[t].path);
     std::vector<Candidate> candidates = screen(search, model, compressed, free, options.workers);
 
-    // The few best screened candidates are fitted with the model, each alone with all else fixed
+    // The few best screened candidates that lower the objective when fitted with the model, each alone with all
+    // else fixed; a candidate that the model cannot follow gives way to the next screened, up to candidates_tried
     std::vector<Candidate> fitted;
-    for (int n = 0; n < options.candidates_fitted; ++n) {
+    int lowering = 0;
+    for (int n = 0; n < options.candidates_tried && lowering < options.candidates_fitted; ++n) {
       const int best = pick_best(candidates);
       if (best < 0) break;
       Candidate candidate = candidates[best];
@@ -784,7 +839,7 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
         if (!std::isfinite(data_objective(search, search_weights, trial, Form::relative, options.workers))) continue;
         try {
           refit(search, search_weights, trial, {}, Form::relative, options.candidate_iterations, options.workers,
-                model.terms.size());
+                model.terms.size(), options.step_radius);
           started = true;
           break;
         } catch (const std::runtime_error& error) {
@@ -796,6 +851,10 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
       candidate.coefficients = {trial.terms.back().a1, trial.terms.back().a2, trial.terms.back().a3};
       candidate.objective = data_objective(search, search_weights, trial, Form::relative, options.workers);
       candidate.valid = std::isfinite(candidate.objective);
+      if (candidate.valid && candidate.objective < current) ++lowering;
+      log(fmt::format("{}: candidate {}({}) screened {:.6g}, fitted alone {:.6g}", data.short_name,
+                      name_of(candidate.parameter), deviation_name(candidate.deviation), candidates[best].objective,
+                      candidate.objective));
       fitted.push_back(candidate);
     }
     const int chosen = pick_best(fitted);
@@ -811,7 +870,8 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
     trial.terms.push_back({fitted[chosen].parameter, fitted[chosen].deviation, fitted[chosen].coefficients[0],
                            fitted[chosen].coefficients[1], fitted[chosen].coefficients[2]});
     const RefitReport report =
-        refit(search, search_weights, trial, free, Form::relative, options.refit_iterations, options.workers, 0);
+        refit(search, search_weights, trial, free, Form::relative, options.refit_iterations, options.workers, 0,
+              options.step_radius);
     const double value = data_objective(search, search_weights, trial, Form::relative, options.workers);
     step.term = trial.terms.back();
     step.objective = value;
@@ -840,7 +900,8 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
   try {
     bsim4::ProcessModel refitted = model;
     const RefitReport last =
-        refit(data, weights, refitted, free, Form::relative, options.last_iterations, options.workers, 0);
+        refit(data, weights, refitted, free, Form::relative, options.last_iterations, options.workers, 0,
+              options.step_radius);
     model = refitted;
     result.final_objective = objective(data, weights, model, options.workers).total();
     log(fmt::format("{}: last refit on every bias, objective {:.6g} ({} iterations{})", data.short_name,
@@ -851,7 +912,6 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
                     error.what()));
   }
   result.last_seconds = seconds_since(last_start);
-  return result;
 }
 
 }  // namespace luprox::extract::b4

@@ -30,6 +30,12 @@ int pick_best(const std::vector<Candidate>& candidates);
 // Step 5: a step is kept when it lowers the objective by at least stop_fraction of its value before the step
 bool step_kept(double before, double after, double stop_fraction);
 
+// First trust-region radius of Levenberg-Marquardt, in the scaled unknowns: the stages start far from their
+// optimum and take long steps; the refits of the search and the last refit start near theirs with a few
+// iterations, where steps rejected from a long radius would use them all
+inline constexpr double kStageRadius = 1e4;
+inline constexpr double kStepRadius = 1.0;
+
 struct RefitReport {
   int iterations = 0;
   double objective = 0.0;  // data + walls + ridge in the form fitted
@@ -39,7 +45,8 @@ struct RefitReport {
 // Levenberg-Marquardt over the nominal values of `free` (table indices) and the coefficients of the model's terms
 // from first_term on; the terms before it are held
 RefitReport refit(const Dataset& data, const std::array<double, kQuantityCount>& weights, bsim4::ProcessModel& model,
-                  const std::vector<int>& free, Form form, int iterations, int workers, std::size_t first_term = 0);
+                  const std::vector<int>& free, Form form, int iterations, int workers, std::size_t first_term = 0,
+                  double radius = kStageRadius);
 
 // One stage of the nominal extraction
 struct Stage {
@@ -58,12 +65,24 @@ struct Stage {
 inline constexpr double kStrongInversion = 0.1;
 inline constexpr double kWeakInversion = 0.15;
 
-// Threshold of the point nearest the nominal process at 25 C, by linear extrapolation of Id at the gate voltage
-// of the largest gm, at the lowest Vds and no body bias (magnitude, V)
-double threshold_estimate(const Dataset& data);
+// Least ratio of a subthreshold current to the off-state current of its curve (Vgs 0, the same Vds and Vbs) for
+// the subthreshold stages to count it as the channel's
+inline constexpr double kChannelOverLeakage = 10.0;
 
-// The stages in order for a device of that threshold, ending with all free parameters on every training point
-std::vector<Stage> stages(double threshold);
+// Threshold of the point nearest the nominal process at 25 C, by linear extrapolation of Id at the gate voltage
+// of the largest gm, at the lowest Vds and the given body bias (magnitudes, V)
+double threshold_estimate(const Dataset& data, double vbs);
+
+// The thresholds at each body bias of the data, and between them by straight lines
+struct Thresholds {
+  std::vector<std::pair<double, double>> by_body_bias;  // (vbs, threshold), vbs rising from 0
+  double at(double vbs) const;
+};
+Thresholds threshold_estimates(const Dataset& data);
+
+// The stages in order, their bias windows from the thresholds, ending with all free parameters on every training
+// point
+std::vector<Stage> stages(const Thresholds& thresholds);
 
 struct StageReport {
   std::string name;
@@ -98,11 +117,13 @@ struct FitOptions {
   int final_iterations = 16;   // the last stage, all free together on every training point
   int max_terms = 16;
   double stop_fraction = 0.01;
-  int candidates_fitted = 2;   // the best screened candidates that are fitted with the model
+  int candidates_fitted = 2;   // the best screened candidates that lower the objective when fitted with the model
+  int candidates_tried = 6;    // most screened candidates fitted in one step
   int candidate_iterations = 2;
   int refit_iterations = 4;
   int search_stride = 8;       // the last stage and the search use every search_stride-th DC bias of each point
   int last_iterations = 4;     // the last refit, on every bias
+  double step_radius = kStepRadius;  // first trust-region radius of the candidate fits and refits
   int stages = -1;             // the first this many stages of the nominal fit, or every stage when negative
   bool search = true;          // the greedy search and the last refit after the stages
   std::function<void(const std::string&)> log;
@@ -120,7 +141,7 @@ struct FitResult {
   std::vector<StageReport> stages;
   std::vector<Step> steps;
   ResistanceStart resistance;
-  double threshold = 0.0;
+  Thresholds thresholds;
   double nominal_objective = 0.0, final_objective = 0.0;
   double nominal_seconds = 0.0, search_seconds = 0.0, last_seconds = 0.0;
   std::string last_failure;  // why the last refit did not run, empty when it ran
@@ -128,6 +149,9 @@ struct FitResult {
 
 // The whole fit of one device from the BSIM4 start values
 FitResult fit_device(const Dataset& data, const FitOptions& options);
+
+// Steps 2 to 5 of the greedy search from result.model, then the last refit on every bias
+void search_and_refit(const Dataset& data, const FitOptions& options, FitResult& result);
 
 // Every bias_stride-th group of each point, the same groups whatever the worker count
 Dataset thinned(const Dataset& data, int stride);

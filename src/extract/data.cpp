@@ -142,6 +142,15 @@ PointData make_point_data(const std::vector<Sample>& samples, const Floors& floo
       ++data.left_out[q];
     }
   }
+  // The off-state current of each curve, which tells the channel's subthreshold current from leakage
+  std::map<std::pair<long, long>, double> off;
+  for (const Group& group : data.groups)
+    if (group.vgs == 0.0 && group.present[id])
+      off[{std::lround(group.vds * 1e6), std::lround(group.vbs * 1e6)}] = group.reference[id];
+  for (Group& group : data.groups) {
+    const auto found = off.find({std::lround(group.vds * 1e6), std::lround(group.vbs * 1e6)});
+    if (found != off.end()) group.off_id = found->second;
+  }
   return data;
 }
 

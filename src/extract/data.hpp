@@ -37,6 +37,7 @@ struct Group {
   std::array<double, kQuantityCount> reference{};
   std::array<bool, kQuantityCount> present{};
   std::array<bool, kQuantityCount> used{};  // present and at or above its floor
+  double off_id = 0.0;  // Id at Vgs 0 of the same Vds and Vbs at the point, or 0 where that bias is missing
 };
 
 struct PointData {

@@ -56,7 +56,7 @@ TEST(Bsim4Stages, RecoverTheHandCardsDrainCurrent) {
   options.final_iterations = 12;
   options.log = [](const std::string& line) { step(line); };
   const auto result = extract::b4::fit_device(data, options);
-  ASSERT_EQ(result.stages.size(), extract::b4::stages(result.threshold).size());
+  ASSERT_EQ(result.stages.size(), extract::b4::stages(result.thresholds).size());
 
   std::vector<double> errors;
   int misses = 0;
@@ -155,12 +155,13 @@ TEST(Bsim4Stages, ParametersWithoutEffectAreNamed) {
   step(fmt::format("inert on gate capacitance data: {}", fmt::join(names, ", ")));
   EXPECT_EQ(names, (std::vector<std::string>{"cjs", "cjsws"}));
 
-  // The whole fit on data without subthreshold current at low Vds stops at that stage and names it
+  // The whole fit on data without subthreshold current at low Vds stops at that stage and names it; the window
+  // reaches 0.15 V under the threshold of each body bias, at most 1.08 V on this card
   extract::Dataset weak = hand_data();
   for (auto& point : weak.points) {
     std::vector<extract::Group> kept;
     for (const auto& group : point.groups)
-      if (!(group.vds < 0.06 && group.vgs <= 0.6)) kept.push_back(group);
+      if (!(group.vds < 0.06 && group.vgs <= 0.95)) kept.push_back(group);
     point.groups = kept;
   }
   extract::b4::FitOptions options;
@@ -195,4 +196,65 @@ TEST(Bsim4Search, StopJustPastTheOnePercentRule) {
   EXPECT_FALSE(extract::b4::step_kept(1.0, 0.9901, 0.01));
   EXPECT_FALSE(extract::b4::step_kept(1.0, 1.2, 0.01));
   EXPECT_FALSE(extract::b4::step_kept(1.0, std::nan(""), 0.01));
+}
+
+// The threshold between body biases is a straight line; below the first and above the last it holds the end values
+TEST(Bsim4Stages, ThresholdBetweenBodyBiases) {
+  extract::b4::Thresholds thresholds;
+  thresholds.by_body_bias = {{0.0, 0.5}, {0.9, 0.6}, {1.8, 0.8}};
+  EXPECT_DOUBLE_EQ(thresholds.at(0.0), 0.5);
+  EXPECT_NEAR(thresholds.at(0.45), 0.55, 1e-12);
+  EXPECT_NEAR(thresholds.at(1.35), 0.7, 1e-12);  // the last interval
+  EXPECT_DOUBLE_EQ(thresholds.at(1.8), 0.8);
+  EXPECT_DOUBLE_EQ(thresholds.at(2.5), 0.8);
+  EXPECT_THROW(extract::b4::Thresholds().at(0.0), std::logic_error);
+
+  // On the hand card's nfet the threshold rises with reverse body bias, and the estimate at zero is the
+  // single estimate's
+  const extract::Dataset data = hand_data();
+  const auto estimates = extract::b4::threshold_estimates(data);
+  ASSERT_GE(estimates.by_body_bias.size(), 2u);
+  for (const auto& [vbs, threshold] : estimates.by_body_bias) step(fmt::format("vbs {} V: threshold {:.4f} V", vbs, threshold));
+  EXPECT_DOUBLE_EQ(estimates.by_body_bias.front().second, extract::b4::threshold_estimate(data, 0.0));
+  for (std::size_t n = 1; n < estimates.by_body_bias.size(); ++n)
+    EXPECT_GT(estimates.by_body_bias[n].second, estimates.by_body_bias[n - 1].second);
+
+  // Data without a bias at zero body bias gives no thresholds
+  extract::Dataset biased = data;
+  for (auto& point : biased.points) {
+    std::vector<extract::Group> kept;
+    for (const auto& group : point.groups)
+      if (group.vbs != 0.0) kept.push_back(group);
+    point.groups = kept;
+  }
+  EXPECT_THROW(extract::b4::threshold_estimates(biased), std::runtime_error);
+}
+
+// The subthreshold stage counts a current as the channel's from ten times the off-state current of its curve
+TEST(Bsim4Stages, SubthresholdWindowLeavesLeakageOut) {
+  extract::b4::Thresholds thresholds;
+  thresholds.by_body_bias = {{0.0, 0.5}, {1.8, 0.7}};
+  const auto plan = extract::b4::stages(thresholds);
+  const auto subthreshold = std::find_if(plan.begin(), plan.end(), [](const auto& s) { return s.name == "subthreshold"; });
+  ASSERT_NE(subthreshold, plan.end());
+  extract::Group group;
+  group.vgs = 0.3;
+  group.vds = 0.05;
+  group.present[extract::id] = true;
+  group.off_id = 1e-12;
+  group.reference[extract::id] = 1.001e-11;
+  EXPECT_TRUE(subthreshold->acts(group));
+  group.reference[extract::id] = 0.999e-11;
+  EXPECT_FALSE(subthreshold->acts(group));
+  // Without an off-state current to compare with, the bias is not taken
+  group.reference[extract::id] = 1e-9;
+  group.off_id = 0.0;
+  EXPECT_FALSE(subthreshold->acts(group));
+  // The window follows the threshold of the body bias: Vgs 0.3 V is below 0.5 - 0.15 V at zero body bias, and
+  // Vgs 0.5 V only below 0.7 - 0.15 V at 1.8 V
+  group.off_id = 1e-12;
+  group.vgs = 0.5;
+  EXPECT_FALSE(subthreshold->acts(group));
+  group.vbs = 1.8;
+  EXPECT_TRUE(subthreshold->acts(group));
 }

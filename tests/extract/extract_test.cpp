@@ -101,6 +101,22 @@ TEST(Floors, JustBelowAndJustAbove) {
   EXPECT_FALSE(point.groups[1].used[extract::gm]);
 }
 
+// Each group carries the off-state current of its curve: Id at Vgs 0 with the same Vds and Vbs, or zero
+TEST(Floors, OffStateCurrentOfEachCurve) {
+  extract::Floors floors;
+  floors.value = {1e-13, 1e-14, 1e-14, 1e-19, 1e-19};
+  const std::vector<extract::Sample> samples = {
+      {extract::id, 0.6, 0.05, 0.0, 2e-8},  {extract::id, 0.0, 0.05, 0.0, 3e-12}, {extract::id, 0.0, 1.8, 0.0, 5e-11},
+      {extract::id, 0.6, 1.8, 0.0, 4e-7},   {extract::id, 0.6, 1.8, 0.9, 1e-7},
+  };
+  const extract::PointData point = extract::make_point_data(samples, floors);
+  ASSERT_EQ(point.groups.size(), 5u);
+  EXPECT_DOUBLE_EQ(point.groups[0].off_id, 3e-12);
+  EXPECT_DOUBLE_EQ(point.groups[1].off_id, 3e-12);
+  EXPECT_DOUBLE_EQ(point.groups[3].off_id, 5e-11);
+  EXPECT_DOUBLE_EQ(point.groups[4].off_id, 0.0);  // no Vgs 0 at that body bias
+}
+
 TEST(Floors, RepeatedBiasFails) {
   extract::Floors floors;
   const std::vector<extract::Sample> samples = {{extract::id, 0.9, 0.9, 0.0, 1e-5}, {extract::id, 0.9, 0.9, 0.0, 2e-5}};
