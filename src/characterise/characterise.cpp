@@ -24,23 +24,10 @@ struct Bench {
 
 bool near(double a, double b) { return std::abs(a - b) <= 1e-6 * std::max(std::abs(a), std::abs(b)); }
 
-// Checks the netlist's fixed geometry against the one the model was fitted for
-void check_geometry(const solver::Transistor& device, const model::ProcessModel& process, const std::string& cell) {
-  const auto& g = process.geometry;
-  if (!(g.w > 0.0))
-    throw std::runtime_error(fmt::format("model of {} has no geometry to compare {}.{} with", process.device, cell,
-                                         device.name));
-  if (!near(device.w_um * 1e-6, g.w) || !near(device.ad_um2 * 1e-12, g.ad) || !near(device.as_um2 * 1e-12, g.as) ||
-      !near(device.pd_um * 1e-6, g.pd) || !near(device.ps_um * 1e-6, g.ps))
-    throw std::runtime_error(fmt::format("{}.{}: geometry differs from the fixed geometry of the {} model", cell,
-                                         device.name, process.device));
-}
-
 Bench build_bench(const solver::CellNetlist& cell, const Setup& setup, const std::map<std::string, solver::Pwl>& waves,
                   double load) {
   Bench bench;
   auto& circuit = bench.circuit;
-  circuit.set_temperature(setup.point.temp);
   const int vpwr = circuit.node("VPWR");
   bench.supply = circuit.add_source(vpwr, solver::kGround, {{0.0, kSupply}});
 
@@ -58,32 +45,9 @@ Bench build_bench(const solver::CellNetlist& cell, const Setup& setup, const std
   }
   bench.output = net(cell.output);
 
-  for (const auto& device : cell.transistors) {
-    const bool n = device.device == setup.devices.nfet.device;
-    if (!n && device.device != setup.devices.pfet.device)
-      throw std::runtime_error(fmt::format("{}.{}: no model for {}", cell.name, device.name, device.device));
-    const auto& process = n ? setup.devices.nfet : setup.devices.pfet;
-    check_geometry(device, process, cell.name);
-    model::Geometry geometry = process.geometry;
-    geometry.l = setup.point.l_um * 1e-6;
-    const model::Kind kind = n ? model::Kind::nfet : model::Kind::pfet;
-    if (setup.devices.bsim4()) {
-      // The netlist's sizes times the card's scale of 1e-6, and nrd and nrs of 1, as ngspice reads them
-      bsim4::Instance instance;
-      instance.l = setup.point.l_um * 1e-6;
-      instance.w = device.w_um * 1e-6;
-      instance.ad = device.ad_um2 * 1e-12;
-      instance.as = device.as_um2 * 1e-12;
-      instance.pd = device.pd_um * 1e-6;
-      instance.ps = device.ps_um * 1e-6;
-      const auto& values = n ? setup.devices.nfet_bsim4 : setup.devices.pfet_bsim4;
-      circuit.add_bsim4("x." + device.name, bsim4::prepare<double>(kind, values.data(), instance, setup.point.temp),
-                        net(device.drain), net(device.gate), net(device.source), net(device.body));
-      continue;
-    }
-    circuit.add_mos(kind, n ? setup.devices.nfet_card : setup.devices.pfet_card, geometry, net(device.drain),
-                    net(device.gate), net(device.source), net(device.body));
-  }
+  for (const auto& device : cell.transistors)
+    circuit.add_bsim4("x." + device.name, prepare_transistor(setup.devices, device, setup.point, cell.name),
+                      net(device.drain), net(device.gate), net(device.source), net(device.body));
   if (load > 0.0) circuit.add_capacitor(bench.output, solver::kGround, load);
   return bench;
 }
@@ -108,35 +72,17 @@ std::string format_point(const Point& point) {
   return fmt::format("l={:g} um, dvtn={:g} V, dvtp={:g} V, temp={:g} C", point.l_um, point.dvtn, point.dvtp, point.temp);
 }
 
-Devices devices_at(const model::ProcessModel& nfet, const model::ProcessModel& pfet, const ProcessSpace& space,
-                   const Point& point) {
-  check_point(space, point);
-  if (nfet.kind != model::Kind::nfet || pfet.kind != model::Kind::pfet)
-    throw std::runtime_error("device models are not an nfet and a pfet");
-  Devices devices;
-  devices.nfet = nfet;
-  devices.pfet = pfet;
-  const Deviation n = nfet_deviation(space, point), p = pfet_deviation(space, point);
-  devices.nfet_card = model::parameters_at(nfet, n.length, n.threshold);
-  devices.pfet_card = model::parameters_at(pfet, p.length, p.threshold);
-  return devices;
-}
-
 Devices devices_at(const bsim4::ProcessModel& nfet, const bsim4::ProcessModel& pfet, const ProcessSpace& space,
                    const Point& point) {
   check_point(space, point);
   if (nfet.kind != model::Kind::nfet || pfet.kind != model::Kind::pfet)
     throw std::runtime_error("device models are not an nfet and a pfet");
   Devices devices;
-  for (const auto& [target, source] : {std::pair{&devices.nfet, &nfet}, std::pair{&devices.pfet, &pfet}}) {
-    target->device = source->device;
-    target->kind = source->kind;
-    target->geometry = source->geometry;
-    target->generator = source->generator;
-  }
+  for (const auto& [target, source] : {std::pair{&devices.nfet, &nfet}, std::pair{&devices.pfet, &pfet}})
+    *target = {source->device, source->kind, source->geometry, source->generator};
   const Deviation n = nfet_deviation(space, point), p = pfet_deviation(space, point);
-  devices.nfet_bsim4 = bsim4::parameters_at(nfet, n.length, n.threshold);
-  devices.pfet_bsim4 = bsim4::parameters_at(pfet, p.length, p.threshold);
+  devices.nfet_values = bsim4::parameters_at(nfet, n.length, n.threshold);
+  devices.pfet_values = bsim4::parameters_at(pfet, p.length, p.threshold);
   return devices;
 }
 
@@ -151,9 +97,41 @@ Devices devices_from_card(const bsim4::Card& card) {
     target.geometry.ad = target.geometry.as = spec.area_um2 * 1e-12;
     target.geometry.pd = target.geometry.ps = spec.perimeter_um * 1e-6;
     target.generator = "card " + card.name;
-    (kind == model::Kind::nfet ? devices.nfet_bsim4 : devices.pfet_bsim4) = bsim4::find_model(card, kind).values;
+    (kind == model::Kind::nfet ? devices.nfet_values : devices.pfet_values) = bsim4::find_model(card, kind).values;
   }
   return devices;
+}
+
+bsim4::Device<double> prepare_transistor(const Devices& devices, const solver::Transistor& transistor,
+                                         const Point& point, const std::string& cell) {
+  const bool n = transistor.device == devices.nfet.device;
+  if (!n && transistor.device != devices.pfet.device)
+    throw std::runtime_error(fmt::format("{}.{}: no model for {}", cell, transistor.name, transistor.device));
+  const DeviceType& type = n ? devices.nfet : devices.pfet;
+
+  // Check the netlist's sizes against the fixed geometry the model was fitted for
+  const auto& g = type.geometry;
+  if (!(g.w > 0.0))
+    throw std::runtime_error(fmt::format("model of {} has no geometry to compare {}.{} with", type.device, cell,
+                                         transistor.name));
+  if (!near(transistor.w_um * 1e-6, g.w) || !near(transistor.ad_um2 * 1e-12, g.ad) ||
+      !near(transistor.as_um2 * 1e-12, g.as) || !near(transistor.pd_um * 1e-6, g.pd) ||
+      !near(transistor.ps_um * 1e-6, g.ps))
+    throw std::runtime_error(fmt::format("{}.{}: geometry differs from the fixed geometry of the {} model", cell,
+                                         transistor.name, type.device));
+
+  bsim4::Instance instance;
+  instance.l = point.l_um * 1e-6;
+  instance.w = transistor.w_um * 1e-6;
+  instance.ad = transistor.ad_um2 * 1e-12;
+  instance.as = transistor.as_um2 * 1e-12;
+  instance.pd = transistor.pd_um * 1e-6;
+  instance.ps = transistor.ps_um * 1e-6;
+  const auto& values = n ? devices.nfet_values : devices.pfet_values;
+  if (values.size() != bsim4::parameter_table().size())
+    throw std::runtime_error(fmt::format("{}.{}: the {} model holds {} values where BSIM4 reads {}", cell,
+                                         transistor.name, type.device, values.size(), bsim4::parameter_table().size()));
+  return bsim4::prepare<double>(type.kind, values.data(), instance, point.temp);
 }
 
 double leakage_power(const solver::CellNetlist& cell, const Setup& setup, const std::map<std::string, bool>& state) {

@@ -1,7 +1,6 @@
 // Cell characterisation at one process point
 #pragma once
 
-#include <array>
 #include <map>
 #include <string>
 #include <vector>
@@ -10,7 +9,7 @@
 #include "characterise/table.hpp"
 #include "model/bsim4_process.hpp"
 #include "model/card.hpp"
-#include "model/mos.hpp"
+#include "model/device.hpp"
 #include "process/point.hpp"
 #include "solver/circuit.hpp"
 #include "solver/netlist.hpp"
@@ -27,23 +26,30 @@ struct Index {
   std::vector<double> load_pf;
 };
 
-// Model cards of both devices at one point
-// Model cards of both devices at one point. With BSIM4 values the cells run on
-// BSIM4, and nfet and pfet give only the device names and fixed geometry.
-struct Devices {
-  model::ProcessModel nfet, pfet;
-  std::array<double, model::kParameterCount> nfet_card{}, pfet_card{};
-  std::vector<double> nfet_bsim4, pfet_bsim4;  // one per bsim4::parameter_table() entry, NaN where not given
-  bool bsim4() const { return !nfet_bsim4.empty(); }
+// Kit name, type and fixed geometry of one device of the cells
+struct DeviceType {
+  std::string device;        // sky130_fd_pr__nfet_01v8
+  model::Kind kind = model::Kind::nfet;
+  model::Geometry geometry;  // W and diffusion; l comes from the point
+  std::string generator;     // the command that wrote the model
 };
 
-Devices devices_at(const model::ProcessModel& nfet, const model::ProcessModel& pfet, const ProcessSpace& space,
-                   const Point& point);
+// BSIM4 values of both devices at one point
+struct Devices {
+  DeviceType nfet, pfet;
+  std::vector<double> nfet_values, pfet_values;  // one per bsim4::parameter_table() entry, NaN where not given
+};
+
 Devices devices_at(const bsim4::ProcessModel& nfet, const bsim4::ProcessModel& pfet, const ProcessSpace& space,
                    const Point& point);
 
 // BSIM4 devices from the values of a card, with the cells' fixed geometry
 Devices devices_from_card(const bsim4::Card& card);
+
+// One cell transistor at the point, with the netlist's sizes times the card's scale of 1e-6 and nrd = nrs = 1,
+// as ngspice reads it; throws for a device without a model or a size other than its type's fixed geometry
+bsim4::Device<double> prepare_transistor(const Devices& devices, const solver::Transistor& transistor,
+                                         const Point& point, const std::string& cell);
 
 struct Setup {
   Point point;

@@ -5,7 +5,7 @@
 #include <string>
 #include <vector>
 
-#include "model/mos.hpp"
+#include "model/device.hpp"
 #include "process/point.hpp"
 
 namespace luprox::extract {

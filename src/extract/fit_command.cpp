@@ -16,8 +16,7 @@
 #include <fmt/core.h>
 
 #include "commands.hpp"
-#include "extract/fit.hpp"
-#include "extract/greedy.hpp"
+#include "extract/bsim4_report.hpp"
 
 namespace luprox {
 
@@ -32,7 +31,6 @@ struct FitArguments {
   std::string build = "build";
   std::string config = "config/process.toml";
   std::string report = "build/reports/fit.md";
-  bool ablation = false;
 };
 
 // Short hash of the checked-out commit, read when the fit runs
@@ -60,24 +58,21 @@ void run_fit(const FitArguments& arguments, const std::string& command) {
   if (arguments.workers < 1) throw std::runtime_error("--workers must be at least 1");
 
   const std::string commit = git_commit();
-  std::vector<extract::DeviceFit> fits;
+  std::vector<extract::b4::DeviceFit> fits;
   for (const std::string& device : devices) {
-    extract::FitSettings settings;
-    settings.build_dir = arguments.build;
-    settings.short_name = device;
-    settings.options.workers = arguments.workers;
-    settings.options.max_terms = arguments.max_terms;
-    settings.options.log = [](const std::string& line) {
+    extract::b4::FitOptions options;
+    options.workers = arguments.workers;
+    options.max_terms = arguments.max_terms;
+    options.log = [](const std::string& line) {
       fmt::print("{}\n", line);
       std::fflush(stdout);
     };
-    settings.generator = fmt::format("luprox fit at commit {}: {}", commit, command);
-    settings.ablation = arguments.ablation;
-    fits.push_back(extract::fit_and_write(settings, space));
+    const std::string generator = fmt::format("luprox fit at commit {}: {}", commit, command);
+    fits.push_back(extract::b4::fit_and_write(arguments.build, device, options, generator, space));
   }
 
   const double elapsed = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-  const std::string report = extract::fit_report(fits, command, commit, elapsed);
+  const std::string report = extract::b4::fit_report(fits, command, commit, elapsed, arguments.workers);
   fs::path report_path(arguments.report);
   if (report_path.has_parent_path()) fs::create_directories(report_path.parent_path());
   std::ofstream out(report_path);
@@ -91,7 +86,7 @@ void run_fit(const FitArguments& arguments, const std::string& command) {
 
 void add_fit_command(CLI::App& app) {
   auto arguments = std::make_shared<FitArguments>();
-  CLI::App* fit = app.add_subcommand("fit", "extract the process-aware model of each device from the sweep data");
+  CLI::App* fit = app.add_subcommand("fit", "extract the process-aware BSIM4 model of each device from the sweep data");
   fit->add_option("--device", arguments->device, "nfet_01v8, pfet_01v8 or all")->capture_default_str();
   fit->add_option("--workers", arguments->workers, "threads for the model evaluations")->capture_default_str();
   fit->add_option("--max-terms", arguments->max_terms, "largest number of chosen indices")->capture_default_str();
@@ -99,12 +94,10 @@ void add_fit_command(CLI::App& app) {
   fit->add_option("--config", arguments->config, "process space")->capture_default_str();
   fit->add_option("--report", arguments->report, "report to write; reports/fit.md is the committed one")
       ->capture_default_str();
-  fit->add_flag("--ablation", arguments->ablation, "also fit without each added parameter and report what it removes");
   fit->callback([arguments, fit]() {
     std::string command = "luprox fit --device " + arguments->device + " --workers " + std::to_string(arguments->workers);
     if (arguments->max_terms != 16) command += " --max-terms " + std::to_string(arguments->max_terms);
     if (arguments->build != "build") command += " --build " + arguments->build;
-    if (arguments->ablation) command += " --ablation";
     if (arguments->report != "build/reports/fit.md") command += " --report " + arguments->report;
     run_fit(*arguments, command);
   });

@@ -41,7 +41,8 @@ std::string write_point_card(const ProcessSpace& space, const Point& point, cons
   const std::string nfet_path = models + "/nfet_01v8.json", pfet_path = models + "/pfet_01v8.json";
   for (const auto& path : {nfet_path, pfet_path})
     if (!bsim4::is_bsim4_file(path))
-      throw std::runtime_error(fmt::format("{} holds the first model, not BSIM4, so it has no card", path));
+      throw std::runtime_error(
+          fmt::format("{} is not a BSIM4 model file (it has no \"model\": \"bsim4\"), so it has no card", path));
   const auto nfet = bsim4::load_process_model(nfet_path);
   const auto pfet = bsim4::load_process_model(pfet_path);
   if (nfet.kind != bsim4::Kind::nfet || pfet.kind != bsim4::Kind::pfet)

@@ -18,6 +18,13 @@ namespace luprox::liberty {
 
 namespace fs = std::filesystem;
 
+namespace {
+
+// Device model of the libraries, as exclusions files name it
+const char* const kModel = "bsim4";
+
+}  // namespace
+
 Point parse_point(const std::string& text) {
   std::map<std::string, double> values;
   std::stringstream stream(text);
@@ -42,22 +49,16 @@ Point parse_point(const std::string& text) {
 
 LibraryFlow::LibraryFlow(const FlowPaths& paths, int workers) : paths_(paths), workers_(workers) {
   space_ = load_process_space(paths_.process);
-  // The model files choose the device model: BSIM4 files, or the first model's
-  const bool bsim4_n = bsim4::is_bsim4_file(paths_.nfet_model), bsim4_p = bsim4::is_bsim4_file(paths_.pfet_model);
-  if (bsim4_n != bsim4_p)
-    throw std::runtime_error(fmt::format("{} and {} hold different device models", paths_.nfet_model,
-                                         paths_.pfet_model));
-  if (bsim4_n) {
-    bsim4_nfet_ = bsim4::load_process_model(paths_.nfet_model);
-    bsim4_pfet_ = bsim4::load_process_model(paths_.pfet_model);
-  } else {
-    nfet_ = model::load_process_model(paths_.nfet_model);
-    pfet_ = model::load_process_model(paths_.pfet_model);
-  }
+  for (const auto* path : {&paths_.nfet_model, &paths_.pfet_model})
+    if (!bsim4::is_bsim4_file(*path))
+      throw std::runtime_error(fmt::format("{} is not a BSIM4 model file (it has no \"model\": \"bsim4\"), and the "
+                                           "libraries use the BSIM4 model only",
+                                           *path));
+  nfet_ = bsim4::load_process_model(paths_.nfet_model);
+  pfet_ = bsim4::load_process_model(paths_.pfet_model);
   cells_ = solver::read_cell_netlists(paths_.cells);
   exclusions_ = read_exclusions(paths_.exclusions);
   measured_on_ = exclusions_model(paths_.exclusions);
-  in_use_ = bsim4_n ? "bsim4" : "charge";
   const auto signoff_corners = corners();
   for (const auto& exclusion : exclusions_) {
     bool known = false;
@@ -79,8 +80,7 @@ characterise::Setup LibraryFlow::setup(const Point& point) const {
   characterise::Setup setup;
   setup.point = point;
   setup.label = point_folder(point);
-  setup.devices = bsim4_nfet_ ? characterise::devices_at(*bsim4_nfet_, *bsim4_pfet_, space_, point)
-                              : characterise::devices_at(nfet_, pfet_, space_, point);
+  setup.devices = characterise::devices_at(nfet_, pfet_, space_, point);
   setup.workers = workers_;
   setup.limits.supply = characterise::kSupply;
   return setup;
@@ -89,7 +89,7 @@ characterise::Setup LibraryFlow::setup(const Point& point) const {
 std::vector<LeftOut> LibraryFlow::left_out_at(const Point& point) const {
   std::vector<std::string> names;
   for (const auto& cell : cells_) names.push_back(cell.name);
-  if (measured_on_ == in_use_) return left_out(exclusions_, names, point, corners(), space_);
+  if (measured_on_ == kModel) return left_out(exclusions_, names, point, corners(), space_);
 
   // Entries measured on another device model validate no point of this one
   std::vector<LeftOut> out;
@@ -101,7 +101,7 @@ std::vector<LeftOut> LibraryFlow::left_out_at(const Point& point) const {
     if (!where.empty())
       out.push_back({name, fmt::format("{} holds entries measured on the {} model, and the libraries use the {} "
                                        "model, so no point is validated; {} misses on the {} model at {}",
-                                       paths_.exclusions, measured_on_, in_use_, name, measured_on_, where)});
+                                       paths_.exclusions, measured_on_, kModel, name, measured_on_, where)});
   }
   return out;
 }

@@ -1,7 +1,6 @@
 // Library stage: index, characterisation and files
 #pragma once
 
-#include <optional>
 #include <string>
 #include <vector>
 
@@ -50,11 +49,10 @@ class LibraryFlow {
   FlowPaths paths_;
   int workers_;
   ProcessSpace space_;
-  model::ProcessModel nfet_, pfet_;
-  std::optional<bsim4::ProcessModel> bsim4_nfet_, bsim4_pfet_;  // set when the model files are BSIM4 files
+  bsim4::ProcessModel nfet_, pfet_;
   std::vector<solver::CellNetlist> cells_;
   std::vector<Exclusion> exclusions_;
-  std::string measured_on_, in_use_;  // device model of the exclusions and of the model files
+  std::string measured_on_;  // device model of the exclusions
   std::vector<characterise::CellResult> last_cells_;
 };
 

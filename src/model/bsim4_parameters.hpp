@@ -4,7 +4,7 @@
 #include <string_view>
 #include <vector>
 
-#include "model/mos.hpp"
+#include "model/device.hpp"
 
 namespace luprox::bsim4 {
 

@@ -86,11 +86,6 @@ void Circuit::set_wave(int source, Pwl wave) {
   sources_.at(source).wave = std::move(wave);
 }
 
-void Circuit::add_mos(model::Kind kind, const std::array<double, model::kParameterCount>& parameters,
-                      const model::Geometry& geometry, int drain, int gate, int source, int body) {
-  mos_.push_back({kind, parameters, geometry, {drain, gate, source, body}});
-}
-
 void Circuit::add_bsim4(const std::string& name, const bsim4::Device<double>& device, int drain, int gate, int source,
                         int body) {
   const auto inner = [&](int outer, double ohms, const char* side) {
@@ -174,14 +169,6 @@ void Circuit::evaluate(const Eigen::VectorXd& x, double time, double gmin, Eigen
     for (int t = 0; t < 4; ++t) v[t] = Dual(node_voltage(x, terminals[t]), t);
     return v;
   };
-  std::array<Dual, model::kParameterCount> p;
-  for (const auto& m : mos_) {
-    for (int i = 0; i < model::kParameterCount; ++i) p[i] = Dual(m.parameters[i]);
-    const auto v = terminal_voltages(m.terminals);
-    const model::Bias<Dual> bias{v[0], v[1], v[2], v[3]};
-    const auto r = model::evaluate<Dual>(m.kind, p.data(), m.geometry, temperature_, bias);
-    stamp_device(m.terminals, {&r.id, &r.ig, &r.is, &r.ib}, {&r.qd, &r.qg, &r.qs, &r.qb});
-  }
   for (const auto& m : bsim4_) {
     const auto v = terminal_voltages(m.terminals);
     const bsim4::Bias<Dual> bias{v[0], v[1], v[2], v[3]};

@@ -10,7 +10,6 @@
 #include <Eigen/Dense>
 
 #include "model/bsim4.hpp"
-#include "model/mos.hpp"
 
 namespace luprox::solver {
 
@@ -53,18 +52,14 @@ class Circuit {
   // Returns the source's index; its current is reported as the current it delivers out of `plus`
   int add_source(int plus, int minus, Pwl wave);
   void set_wave(int source, Pwl wave);
-  void add_mos(model::Kind kind, const std::array<double, model::kParameterCount>& parameters,
-               const model::Geometry& geometry, int drain, int gate, int source, int body);
   // A BSIM4 device whose outer diffusion resistors, where nonzero, get an inner node
   // each (NAME#drain, NAME#source); a zero resistance joins the inner and outer node
   void add_bsim4(const std::string& name, const bsim4::Device<double>& device, int drain, int gate, int source,
                  int body);
-  void set_temperature(double celsius) { temperature_ = celsius; }
 
   int nodes() const { return static_cast<int>(names_.size()); }
   int sources() const { return static_cast<int>(sources_.size()); }
   int unknowns() const { return nodes() + sources(); }
-  int mos_count() const { return static_cast<int>(mos_.size() + bsim4_.size()); }
 
   // Times where a source wave bends, in (0, end]
   std::vector<double> breakpoints(double end) const;
@@ -77,12 +72,6 @@ class Circuit {
   struct Resistor { int a, b; double conductance; };
   struct Capacitor { int a, b; double farads; };
   struct Source { int plus, minus; Pwl wave; };
-  struct Mos {
-    model::Kind kind;
-    std::array<double, model::kParameterCount> parameters;
-    model::Geometry geometry;
-    std::array<int, 4> terminals;  // drain, gate, source, body
-  };
   struct Bsim4 {
     bsim4::Device<double> device;
     std::array<int, 4> terminals;  // inner drain, gate, inner source, body
@@ -92,9 +81,7 @@ class Circuit {
   std::vector<Resistor> resistors_;
   std::vector<Capacitor> capacitors_;
   std::vector<Source> sources_;
-  std::vector<Mos> mos_;
   std::vector<Bsim4> bsim4_;
-  double temperature_ = 25.0;
 };
 
 // Accepted points of a run: node voltages, then source unknowns

@@ -31,7 +31,7 @@ int main(int argc, char** argv) {
     characterise::Setup setup;
     setup.point = nominal;
     setup.label = "nominal";
-    setup.devices = characterise::devices_at(model::load_process_model(nfet), model::load_process_model(pfet), space,
+    setup.devices = characterise::devices_at(bsim4::load_process_model(nfet), bsim4::load_process_model(pfet), space,
                                              nominal);
     setup.workers = workers;
     const auto cells = solver::read_cell_netlists(root + "/cells");

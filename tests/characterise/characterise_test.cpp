@@ -24,11 +24,11 @@ void step(const std::string& text) {
 
 std::string source_path(const std::string& relative) { return std::string(LUPROX_SOURCE_DIR) + "/" + relative; }
 
-// Fitted models committed by luprox fit
+// Committed models of tests/cases/models
 characterise::Setup fitted_setup(const Point& point, int workers = 1) {
   const ProcessSpace space = load_process_space(source_path("config/process.toml"));
-  const auto nfet = model::load_process_model(source_path("tests/cases/models/nfet_01v8.json"));
-  const auto pfet = model::load_process_model(source_path("tests/cases/models/pfet_01v8.json"));
+  const auto nfet = bsim4::load_process_model(source_path("tests/cases/models/nfet_01v8.json"));
+  const auto pfet = bsim4::load_process_model(source_path("tests/cases/models/pfet_01v8.json"));
   characterise::Setup setup;
   setup.point = point;
   setup.label = "test point";
@@ -251,15 +251,19 @@ TEST(Characterise, PinCapacitanceIsChargeOverSwing) {
   const auto results = characterise_cells({cell("luprox_inv_1")}, setup, Index{{0.01, 0.2}, {0.001, 0.02}});
   const double stated = results[0].inputs.at(0).rise_capacitance * 1e-12;
 
-  // Gate charge of both devices at the two DC states of the inverter
+  // Gate charge of both devices at the two DC states of the inverter, where no current flows through the
+  // diffusion resistors, so the inner nodes sit at the outer ones
+  const auto inverter = cell("luprox_inv_1");
+  const auto& nfet = inverter.transistors.at(0);
+  const auto& pfet = inverter.transistors.at(1);
+  ASSERT_EQ(nfet.device, setup.devices.nfet.device);
+  ASSERT_EQ(pfet.device, setup.devices.pfet.device);
+  const auto n = prepare_transistor(setup.devices, nfet, point, inverter.name);
+  const auto p = prepare_transistor(setup.devices, pfet, point, inverter.name);
   const auto gate_charge = [&](double a) {
     const double y = a > 0.9 ? 0.0 : 1.8;
-    model::Geometry n = setup.devices.nfet.geometry, p = setup.devices.pfet.geometry;
-    n.l = p.l = point.l_um * 1e-6;
-    const auto qn = model::evaluate<double>(model::Kind::nfet, setup.devices.nfet_card.data(), n, point.temp,
-                                            {y, a, 0.0, 0.0});
-    const auto qp = model::evaluate<double>(model::Kind::pfet, setup.devices.pfet_card.data(), p, point.temp,
-                                            {y, a, 1.8, 1.8});
+    const auto qn = bsim4::evaluate<double, double>(n, {y, a, 0.0, 0.0});
+    const auto qp = bsim4::evaluate<double, double>(p, {y, a, 1.8, 1.8});
     return qn.qg + qp.qg;
   };
   const double expected = (gate_charge(1.8) - gate_charge(0.0)) / 1.8;

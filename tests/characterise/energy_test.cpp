@@ -23,8 +23,8 @@ std::string source_path(const std::string& relative) { return std::string(LUPROX
 
 Setup nominal_setup() {
   const ProcessSpace space = load_process_space(source_path("config/process.toml"));
-  const auto nfet = model::load_process_model(source_path("tests/cases/models/nfet_01v8.json"));
-  const auto pfet = model::load_process_model(source_path("tests/cases/models/pfet_01v8.json"));
+  const auto nfet = bsim4::load_process_model(source_path("tests/cases/models/nfet_01v8.json"));
+  const auto pfet = bsim4::load_process_model(source_path("tests/cases/models/pfet_01v8.json"));
   Setup setup;
   setup.label = "energy test";
   setup.devices = devices_at(nfet, pfet, space, setup.point);
@@ -32,7 +32,7 @@ Setup nominal_setup() {
   return setup;
 }
 
-// Inverter bench of the test's own on the cards of the setup; the output may be held by a source
+// Inverter bench of the test's own on the devices of the setup; the output may be held by a source
 struct InverterBench {
   solver::Circuit circuit;
   int supply = -1, input = -1, output = -1;
@@ -41,16 +41,17 @@ struct InverterBench {
 InverterBench inverter(const Setup& setup, const solver::Pwl& wave, double load, bool hold_output_high) {
   InverterBench bench;
   auto& circuit = bench.circuit;
-  circuit.set_temperature(setup.point.temp);
   const int vpwr = circuit.node("VPWR"), a = circuit.node("A");
   bench.output = circuit.node("Y");
   bench.supply = circuit.add_source(vpwr, solver::kGround, {{0.0, kSupply}});
   bench.input = circuit.add_source(a, solver::kGround, wave);
   if (hold_output_high) circuit.add_source(bench.output, solver::kGround, {{0.0, kSupply}});
-  model::Geometry n = setup.devices.nfet.geometry, p = setup.devices.pfet.geometry;
-  n.l = p.l = setup.point.l_um * 1e-6;
-  circuit.add_mos(model::Kind::nfet, setup.devices.nfet_card, n, bench.output, a, solver::kGround, solver::kGround);
-  circuit.add_mos(model::Kind::pfet, setup.devices.pfet_card, p, bench.output, a, vpwr, vpwr);
+  const auto cell = solver::read_cell_netlist(source_path("cells/luprox_inv_1.spice"));
+  for (const auto& device : cell.transistors) {
+    const bool n = device.device == setup.devices.nfet.device;
+    circuit.add_bsim4("x." + device.name, prepare_transistor(setup.devices, device, setup.point, cell.name),
+                      bench.output, a, n ? solver::kGround : vpwr, n ? solver::kGround : vpwr);
+  }
   if (load > 0.0) circuit.add_capacitor(bench.output, solver::kGround, load);
   return bench;
 }

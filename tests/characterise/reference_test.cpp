@@ -106,7 +106,7 @@ TEST(Reference, InverterDelayMatchesNgspice) {
   setup.point = point;
   setup.label = "nominal";
   setup.devices =
-      devices_at(model::load_process_model(nfet_path), model::load_process_model(pfet_path), space, point);
+      devices_at(bsim4::load_process_model(nfet_path), bsim4::load_process_model(pfet_path), space, point);
   const std::string netlist = write_netlist(kit, cell, point, source_path("build/tests/characterise/reference/fit"));
 
   for (bool rises : {true, false}) {

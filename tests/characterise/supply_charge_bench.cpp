@@ -2,6 +2,7 @@
 #include <algorithm>
 #include <cstdio>
 #include <string>
+#include <vector>
 
 #include <fmt/core.h>
 
@@ -29,9 +30,10 @@ int main(int argc, char** argv) {
   const std::string models = argc > 2 ? argv[2] : "tests/cases/models";
   const ProcessSpace space = load_process_space(source_path("config/process.toml"));
   const Point point = find_corner(source_path("signoff/luprox.limits.toml"), space, corner);
-  const auto nfet = model::load_process_model(source_path(models + "/nfet_01v8.json"));
-  const auto pfet = model::load_process_model(source_path(models + "/pfet_01v8.json"));
+  const auto nfet = bsim4::load_process_model(source_path(models + "/nfet_01v8.json"));
+  const auto pfet = bsim4::load_process_model(source_path(models + "/pfet_01v8.json"));
   const auto devices = characterise::devices_at(nfet, pfet, space, point);
+  const auto cell = solver::read_cell_netlist(source_path("cells/luprox_inv_1.spice"));
   const double vdd = characterise::kSupply;
   fmt::print("luprox_inv_1 at {}, charges in fC; the pfet's source and its well have sources of their own\n", corner);
   fmt::print("{:>5} {:>6} {:>7} | {:>8} {:>8} {:>8} | {:>8} {:>8} {:>8} {:>8} | {:>6}\n", "input", "slew", "load",
@@ -42,17 +44,24 @@ int main(int argc, char** argv) {
       for (double load : {0.0005e-12, 0.005e-12, 0.05e-12}) {
         // Inverter with separate sources on the pfet's source and well
         solver::Circuit circuit;
-        circuit.set_temperature(point.temp);
         const int vpwr = circuit.node("VPWR"), vpb = circuit.node("VPB"), a = circuit.node("A"), y = circuit.node("Y");
         const int supply = circuit.add_source(vpwr, solver::kGround, {{0.0, vdd}});
         const int well = circuit.add_source(vpb, solver::kGround, {{0.0, vdd}});
         const double ramp = slew / 0.6, from = rises ? 0.0 : vdd;
         circuit.add_source(a, solver::kGround, {{0.0, from}, {ramp, vdd - from}});
-        model::Geometry n = devices.nfet.geometry, p = devices.pfet.geometry;
-        n.l = p.l = point.l_um * 1e-6;
-        circuit.add_mos(model::Kind::nfet, devices.nfet_card, n, y, a, solver::kGround, solver::kGround);
-        circuit.add_mos(model::Kind::pfet, devices.pfet_card, p, y, a, vpwr, vpb);
+        for (const auto& device : cell.transistors) {
+          const bool n = device.device == devices.nfet.device;
+          circuit.add_bsim4("x." + device.name, characterise::prepare_transistor(devices, device, point, cell.name), y,
+                            a, n ? solver::kGround : vpwr, n ? solver::kGround : vpb);
+        }
         circuit.add_capacitor(y, solver::kGround, load);
+
+        // The pfet's source side: VPWR and its inner source node where the diffusion resistance makes one
+        std::vector<int> source_side{vpwr};
+        for (const auto& device : cell.transistors) {
+          const int inner = circuit.find_node("x." + device.name + "#source");
+          if (device.device == devices.pfet.device && inner != solver::kGround) source_side.push_back(inner);
+        }
 
         // Run until the output settles, as the characterisation does
         solver::RunOptions options;
@@ -76,9 +85,11 @@ int main(int argc, char** argv) {
         const double drawn = solver::delivered_charge(trace, supply, 0.0, end);
         const double into_well = solver::delivered_charge(trace, well, 0.0, end);
         const double conducted = integral(trace, [&](int k) { return conduction[k]; });
-        const double own_source = solver::coupled_charge(circuit, trace, {vpwr}, a);
+        const double own_source = solver::coupled_charge(circuit, trace, source_side, a);
         const double own_well = solver::coupled_charge(circuit, trace, {vpb}, a);
-        const double from_output = solver::coupled_charge(circuit, trace, {vpwr, vpb}, y);
+        std::vector<int> supply_side = source_side;
+        supply_side.push_back(vpb);
+        const double from_output = solver::coupled_charge(circuit, trace, supply_side, y);
         double peak = 0.0;
         for (int k = 0; k <= trace.steps(); ++k) peak = std::max(peak, trace.voltage(k, y));
         fmt::print("{:>5} {:6.3f} {:7.4f} | {:8.3f} {:8.3f} {:8.3f} | {:8.3f} {:8.3f} {:8.3f} {:8.3f} | {:6.3f}\n",

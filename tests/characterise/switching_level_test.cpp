@@ -29,22 +29,18 @@ void step(const std::string& text) {
 
 std::string source_path(const std::string& relative) { return std::string(LUPROX_SOURCE_DIR) + "/" + relative; }
 
-model::Geometry at_length(model::Geometry geometry, double l_um) {
-  geometry.l = l_um * 1e-6;
-  return geometry;
-}
-
 // Input level where the output equals the input, by bisection on operating points
 double luprox_level(const characterise::Devices& devices, const Point& point) {
   solver::Circuit circuit;
   const int supply = circuit.node("vdd"), input = circuit.node("a"), output = circuit.node("y");
   circuit.add_source(supply, solver::kGround, {{0.0, 1.8}});
   const int source = circuit.add_source(input, solver::kGround, {{0.0, 0.9}});
-  circuit.add_mos(model::Kind::nfet, devices.nfet_card, at_length(devices.nfet.geometry, point.l_um), output, input,
-                  solver::kGround, solver::kGround);
-  circuit.add_mos(model::Kind::pfet, devices.pfet_card, at_length(devices.pfet.geometry, point.l_um), output, input,
-                  supply, supply);
-  circuit.set_temperature(point.temp);
+  const auto cell = solver::read_cell_netlist(source_path("cells/luprox_inv_1.spice"));
+  for (const auto& device : cell.transistors) {
+    const bool n = device.device == devices.nfet.device;
+    circuit.add_bsim4("x." + device.name, characterise::prepare_transistor(devices, device, point, cell.name), output,
+                      input, n ? solver::kGround : supply, n ? solver::kGround : supply);
+  }
 
   double low = 0.2, high = 1.6;
   for (int iteration = 0; iteration < 40; ++iteration) {
@@ -90,8 +86,8 @@ bool pending_lists(const std::string& key) {
 TEST(SwitchingLevel, InverterAgainstNgspiceAtEachCorner) {
   const spice::Kit kit = spice::load_kit();
   const ProcessSpace space = load_process_space(source_path("config/process.toml"));
-  const auto nfet = model::load_process_model(source_path("tests/cases/models/nfet_01v8.json"));
-  const auto pfet = model::load_process_model(source_path("tests/cases/models/pfet_01v8.json"));
+  const auto nfet = bsim4::load_process_model(source_path("tests/cases/models/nfet_01v8.json"));
+  const auto pfet = bsim4::load_process_model(source_path("tests/cases/models/pfet_01v8.json"));
 
   for (const Point& point : read_corners(source_path("signoff/luprox.limits.toml"), space)) {
     const characterise::Devices devices = characterise::devices_at(nfet, pfet, space, point);

@@ -3,6 +3,8 @@
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <iterator>
+#include <stdexcept>
 #include <string>
 
 #include <fmt/core.h>
@@ -63,6 +65,20 @@ liberty::FlowPaths flow_paths(const std::string& nfet_model, const std::string& 
   return paths;
 }
 
+// The folder's model files with the nfet's "model": "bsim4" line taken out, so that it is no BSIM4 file
+std::string without_family(const std::string& folder) {
+  const std::string path = folder + "/nfet_01v8.json";
+  std::ifstream in(path);
+  std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+  in.close();
+  const std::string line = "  \"model\": \"bsim4\",\n";
+  const auto at = text.find(line);
+  if (at == std::string::npos) throw std::runtime_error(path + " has no model line");
+  text.erase(at, line.size());
+  std::ofstream(path) << text;
+  return path;
+}
+
 }  // namespace
 
 TEST(CardCommand, CornerCardCarriesEquationSix) {
@@ -114,16 +130,17 @@ TEST(CardCommand, CardWidthIsTheKitWidthOfTheCells) {
   }
 }
 
-TEST(CardCommand, FirstModelFilesHaveNoCard) {
+TEST(CardCommand, FileWithoutTheBsim4FamilyHasNoCard) {
+  const std::string models = write_models(source_path("build/test_card/models_no_family"));
+  const std::string path = without_family(models);
   const ProcessSpace space = load_process_space(source_path("config/process.toml"));
-  Point point;
-  step("the committed first-model files");
+  step("an nfet model file without \"model\": \"bsim4\"");
   try {
-    write_point_card(space, point, source_path("tests/cases/models"), source_path("build/test_card/none"), "test");
-    FAIL() << "a card was written from the first model";
+    write_point_card(space, Point{}, models, source_path("build/test_card/none"), "test");
+    FAIL() << "a card was written from a file that is no BSIM4 file";
   } catch (const std::runtime_error& error) {
     step(error.what());
-    EXPECT_NE(std::string(error.what()).find("nfet_01v8.json"), std::string::npos);
+    EXPECT_NE(std::string(error.what()).find(path + " is not a BSIM4 model file"), std::string::npos);
   }
 }
 
@@ -181,7 +198,7 @@ TEST(CardCommand, FlowOnModelFilesMatchesTheSolverOnTheCard) {
   from_models.devices = characterise::devices_at(bsim4::load_process_model(models + "/nfet_01v8.json"),
                                                  bsim4::load_process_model(models + "/pfet_01v8.json"), space, slow_hot);
   from_card.devices = characterise::devices_from_card(bsim4::read_card(path));
-  ASSERT_TRUE(from_models.devices.bsim4());
+  ASSERT_EQ(from_models.devices.nfet_values.size(), bsim4::parameter_table().size());
   for (auto* setup : {&from_models, &from_card}) setup->limits.supply = characterise::kSupply;
 
   const auto cells = solver::read_cell_netlists(source_path("cells"));
@@ -198,11 +215,18 @@ TEST(CardCommand, FlowOnModelFilesMatchesTheSolverOnTheCard) {
   EXPECT_EQ(a.transition, b.transition);
 }
 
-TEST(CardCommand, MixedModelFilesAreRefused) {
+TEST(CardCommand, FlowRefusesAFileWithoutTheBsim4Family) {
   const std::string models = write_models(source_path("build/test_card/models_mixed"));
-  const liberty::FlowPaths paths = flow_paths(models + "/nfet_01v8.json", source_path("tests/cases/models/pfet_01v8.json"));
-  step("a BSIM4 nfet file with a first-model pfet file");
-  EXPECT_THROW(liberty::LibraryFlow(paths, 1), std::runtime_error);
+  const std::string path = without_family(models);
+  const liberty::FlowPaths paths = flow_paths(path, models + "/pfet_01v8.json");
+  step("an nfet model file without \"model\": \"bsim4\" beside a BSIM4 pfet file");
+  try {
+    liberty::LibraryFlow(paths, 1);
+    FAIL() << "the flow took a file that is no BSIM4 file";
+  } catch (const std::runtime_error& error) {
+    step(error.what());
+    EXPECT_NE(std::string(error.what()).find(path + " is not a BSIM4 model file"), std::string::npos);
+  }
 }
 
 TEST(CardCommand, ExclusionsOfTheFirstModelValidateNoBsim4Point) {

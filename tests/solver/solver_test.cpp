@@ -6,7 +6,7 @@
 #include <fmt/core.h>
 #include <gtest/gtest.h>
 
-#include "model/mos.hpp"
+#include "model/bsim4_process.hpp"
 #include "solver/circuit.hpp"
 #include "solver/measure.hpp"
 #include "solver/netlist.hpp"
@@ -47,17 +47,19 @@ double rc_delay(const Trace& trace, int out, double ramp) {
   return t50.value_or(0.0) - 0.5 * ramp;
 }
 
-// Fitted models committed by luprox fit
-model::ProcessModel fitted_model(model::Kind kind) {
-  return model::load_process_model(
-      source_path(kind == model::Kind::nfet ? "tests/cases/models/nfet_01v8.json"
-                                            : "tests/cases/models/pfet_01v8.json"));
-}
-
-model::Geometry geometry(model::Kind kind, double l_um) {
-  model::Geometry g = fitted_model(kind).geometry;
-  g.l = l_um * 1e-6;
-  return g;
+// Committed model of one type at the nominal process, on the cells' fixed geometry at 0.18 um and 25 C
+bsim4::Device<double> nominal_device(model::Kind kind) {
+  const auto model = bsim4::load_process_model(
+      source_path(kind == model::Kind::nfet ? "tests/cases/models/nfet_01v8.json" : "tests/cases/models/pfet_01v8.json"));
+  bsim4::Instance instance;
+  instance.l = 0.18e-6;
+  instance.w = model.geometry.w;
+  instance.ad = model.geometry.ad;
+  instance.as = model.geometry.as;
+  instance.pd = model.geometry.pd;
+  instance.ps = model.geometry.ps;
+  const auto values = bsim4::parameters_at(model, 0.0, 0.0);
+  return bsim4::prepare<double>(kind, values.data(), instance, 25.0);
 }
 
 // Inverter driven by a ramp on A, loaded by `load` farads
@@ -68,10 +70,8 @@ Circuit inverter(double load, double ramp) {
   const int y = circuit.node("y");
   circuit.add_source(vdd, kGround, {{0.0, 1.8}});
   circuit.add_source(a, kGround, {{0.0, 0.0}, {ramp, 1.8}});
-  const auto n = model::parameters_at(fitted_model(model::Kind::nfet), 0.0, 0.0);
-  const auto p = model::parameters_at(fitted_model(model::Kind::pfet), 0.0, 0.0);
-  circuit.add_mos(model::Kind::nfet, n, geometry(model::Kind::nfet, 0.18), y, a, kGround, kGround);
-  circuit.add_mos(model::Kind::pfet, p, geometry(model::Kind::pfet, 0.18), y, a, vdd, vdd);
+  circuit.add_bsim4("xn", nominal_device(model::Kind::nfet), y, a, kGround, kGround);
+  circuit.add_bsim4("xp", nominal_device(model::Kind::pfet), y, a, vdd, vdd);
   circuit.add_capacitor(y, kGround, load);
   return circuit;
 }

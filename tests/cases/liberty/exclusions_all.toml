@@ -1,5 +1,5 @@
 # Every cell left out of the nominal library, for the empty-library test
-model = "charge"
+model = "bsim4"
 
 [[exclusion]]
 cell = "luprox_inv_1"

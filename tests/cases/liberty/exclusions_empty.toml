@@ -1,3 +1,3 @@
 # No exclusions
-model = "charge"
+model = "bsim4"
 

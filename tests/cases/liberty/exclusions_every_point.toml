@@ -1,5 +1,5 @@
 # One cell left out everywhere and one at nominal
-model = "charge"
+model = "bsim4"
 
 [[exclusion]]
 cell = "luprox_inv_1"

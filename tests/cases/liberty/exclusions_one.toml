@@ -1,5 +1,5 @@
 # One cell left out of the nominal library, for the exclusion test
-model = "charge"
+model = "bsim4"
 
 [[exclusion]]
 cell = "luprox_nor2_1"

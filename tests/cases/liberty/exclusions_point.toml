@@ -1,5 +1,5 @@
 # Cells left out at three corners, for the tests of points that equal a corner and of points never validated
-model = "charge"
+model = "bsim4"
 
 [[exclusion]]
 cell = "luprox_nor2_1"

@@ -1,4 +1,4 @@
-model = "charge"
+model = "bsim4"
 
 [[exclusion]]
 cell = "luprox_xor9_1"
