@@ -342,7 +342,7 @@ TEST(Exclusions, CommittedFileAtCornersAndElsewhere) {
 TEST(Specify, DelaysInNanoseconds) {
   step("nand2 written in ps");
   const auto delays = specify_delays(source_path("tests/cases/liberty/verilog/luprox_nand2_1.v"), "luprox_nand2_1");
-  const std::vector<double> expected{0.05, 0.05};
+  const std::vector<double> expected{0.1, 0.1};
   EXPECT_EQ(delays.at({"B", "Y"}), expected);
   for (const char* name : {"garbled", "no_timescale", "no_specify"}) {
     step(fmt::format("{} fails", name));
@@ -362,23 +362,23 @@ TEST(Specify, RangeJustPastFails) {
   arc.has_rise = arc.has_fall = true;
   arc.cell_rise = characterise::make_table({0.01, 0.2}, {0.001, 0.02});
   arc.cell_fall = arc.cell_rise;
-  arc.cell_rise.values = {0.0200, 0.0400, 0.0300, 0.0501};
+  arc.cell_rise.values = {0.0200, 0.0400, 0.0300, 0.1001};
   arc.cell_fall.values = {0.0100, 0.0300, 0.0200, 0.0450};
   cell.arcs.push_back(arc);
   const std::string verilog = source_path("tests/cases/liberty/verilog/luprox_inv_1.v");
-  step("50 ps inside 10 to 50.1 ps passes");
+  step("100 ps inside 10 to 100.1 ps passes");
   EXPECT_NO_THROW(check_specify(cell, verilog, "test"));
-  step("largest entry lowered to 49.9 ps fails");
-  cell.arcs[0].cell_rise.values[3] = 0.0499;
+  step("largest entry lowered to 99.9 ps fails");
+  cell.arcs[0].cell_rise.values[3] = 0.0999;
   EXPECT_THROW(check_specify(cell, verilog, "test"), std::runtime_error);
-  step("smallest entry raised to 50.1 ps fails, in the other table");
-  cell.arcs[0].cell_rise.values[3] = 0.0501;
-  cell.arcs[0].cell_fall.values = {0.0501, 0.0600, 0.0700, 0.0800};
-  cell.arcs[0].cell_rise.values = {0.0501, 0.0600, 0.0700, 0.0800};
+  step("smallest entry raised to 100.1 ps fails, in the other table");
+  cell.arcs[0].cell_rise.values[3] = 0.1001;
+  cell.arcs[0].cell_fall.values = {0.1001, 0.1100, 0.1200, 0.1300};
+  cell.arcs[0].cell_rise.values = {0.1001, 0.1100, 0.1200, 0.1300};
   EXPECT_THROW(check_specify(cell, verilog, "test"), std::runtime_error);
   step("arc without a specify path fails");
   cell.arcs[0].cell_fall.values = {0.0100, 0.0300, 0.0200, 0.0450};
-  cell.arcs[0].cell_rise.values = {0.0200, 0.0400, 0.0300, 0.0501};
+  cell.arcs[0].cell_rise.values = {0.0200, 0.0400, 0.0300, 0.1001};
   cell.arcs.push_back(cell.arcs[0]);
   cell.arcs[1].pin = "B";
   EXPECT_THROW(check_specify(cell, verilog, "test"), std::runtime_error);

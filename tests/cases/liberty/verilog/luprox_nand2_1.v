@@ -3,7 +3,7 @@
 module luprox_nand2_1 (input A, input B, output Y);
   nand (Y, A, B);
   specify
-    (A => Y) = (50, 50);
-    (B => Y) = (50, 50);
+    (A => Y) = (100, 100);
+    (B => Y) = (100, 100);
   endspecify
 endmodule

@@ -3,7 +3,7 @@
 module luprox_nor2_1 (input A, input B, output Y);
   nor (Y, A, B);
   specify
-    (A => Y) = (0.050, 0.050);
-    (B => Y) = (0.050, 0.050);
+    (A => Y) = (0.100, 0.100);
+    (B => Y) = (0.100, 0.100);
   endspecify
 endmodule
