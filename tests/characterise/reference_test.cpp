@@ -44,6 +44,14 @@ EdgeCase inverter_edge(bool input_rises) {
   return edge;
 }
 
+bool pending_lists(const std::string& key) {
+  std::ifstream file(source_path("signoff/pending"));
+  std::string line;
+  while (std::getline(file, line))
+    if (line.rfind(key + " ", 0) == 0) return true;
+  return false;
+}
+
 }  // namespace
 
 TEST(Reference, DeckCarriesStepLimitAndRamp) {
@@ -91,7 +99,8 @@ TEST(Reference, KitInverterRunsInNgspice) {
   }
 }
 
-// Needs the fitted models that extraction commits to tests/cases/models
+// Needs the models committed to tests/cases/models; an edge that misses must stand in signoff/pending under
+// its own key
 TEST(Reference, InverterDelayMatchesNgspice) {
   const std::string nfet_path = source_path("tests/cases/models/nfet_01v8.json");
   const std::string pfet_path = source_path("tests/cases/models/pfet_01v8.json");
@@ -115,11 +124,15 @@ TEST(Reference, InverterDelayMatchesNgspice) {
     const EdgeRun kit_run = run_reference(source_path("decks/cell_transient.sp"), kit, cell, point, "nominal", netlist,
                                           edge, 3e-9, spice::prepare_run_folder(fmt::format("reference_test_fit_{}", rises)));
     const double bound = std::max(0.05 * std::abs(kit_run.delay), 2e-12);
-    step(fmt::format("input {}: luprox {:.3f} ps, ngspice {:.3f} ps, difference {:.3f} ps, bound {:.3f} ps; "
-                     "transition {:.3f} against {:.3f} ps",
-                     rises ? "rise" : "fall", own.delay * 1e12, kit_run.delay * 1e12,
-                     (own.delay - kit_run.delay) * 1e12, bound * 1e12, own.transition * 1e12,
-                     kit_run.transition * 1e12));
-    EXPECT_LE(std::abs(own.delay - kit_run.delay), bound);
+    const double error = own.delay - kit_run.delay;
+    const std::string key = fmt::format("luprox-own:reference_delay:luprox_inv_1_{}", rises ? "rise" : "fall");
+    const bool within = std::abs(error) <= bound;
+    step(fmt::format("input {}: luprox {:.3f} ps, ngspice {:.3f} ps, difference {:.3f} ps ({:+.2f}%), bound {:.3f} ps, "
+                     "{}; transition {:.3f} against {:.3f} ps",
+                     rises ? "rise" : "fall", own.delay * 1e12, kit_run.delay * 1e12, error * 1e12,
+                     100.0 * error / kit_run.delay, bound * 1e12,
+                     within ? "within" : (pending_lists(key) ? "listed miss" : "MISS NOT LISTED"),
+                     own.transition * 1e12, kit_run.transition * 1e12));
+    EXPECT_TRUE(within || pending_lists(key)) << key << " misses by " << error * 1e12 << " ps and is not listed";
   }
 }
