@@ -4,14 +4,14 @@ LUPROX  := $(BUILD)/luprox
 WORKERS ?= $(shell nproc)
 export WORKERS
 
-.PHONY: all help deps build sample sweep fit netlists liberty reports unit playback own-checks signoff check
+.PHONY: all help deps build sample sweep fit netlists liberty reports unit playback corner-playback own-checks signoff check
 
 all: liberty
 
 help:
 	@echo "make              sample, sweep, fit, netlists and the corner libraries, all written under build/"
 	@echo "make check        build, unit tests, the main job, own checks and signoff run signoff/luprox.toml"
-	@echo "make reports      refit with the ablation study and rewrite the committed reports/fit.md and"
+	@echo "make reports      refit and rewrite the committed reports/fit.md, reports/playback.md and"
 	@echo "                  reports/playback_hand_card.md"
 	@echo "make WORKERS=N    parallel compile jobs, ngspice runs, fit threads, transients and tests (now $(WORKERS))"
 
@@ -39,14 +39,14 @@ liberty: fit netlists
 	$(LUPROX) liberty --all-corners --workers $(WORKERS)
 
 # Committed reports, rewritten only here
-reports: sweep
-	$(LUPROX) fit --workers $(WORKERS) --ablation --report reports/fit.md
+reports: sweep netlists
+	$(LUPROX) fit --workers $(WORKERS) --report reports/fit.md
+	$(LUPROX) playback $(CORNER_PLAYBACK) --report reports/playback.md
 	$(LUPROX) playback $(PLAYBACK) --report reports/playback_hand_card.md
 
 # Tests and checks
 unit: build
 	cd $(BUILD) && ctest --output-on-failure -j$(WORKERS)
-	$(BUILD)/model_eval_bench
 	$(BUILD)/bsim4_bench
 
 # The cells on a hand card in the solver and in ngspice, with the time per transient of each
@@ -54,7 +54,13 @@ PLAYBACK = --card tests/cases/cards/good_hand.spice --workers $(WORKERS)
 playback: build
 	$(LUPROX) playback $(PLAYBACK) --report build/reports/playback_hand_card.md
 
-own-checks: liberty
+# Every arc of the cells at the six corners three ways: the solver and ngspice on the corner's card from the
+# fitted model, and ngspice on the kit; any miss of a cell that the exclusions keep fails
+CORNER_PLAYBACK = --all-corners --models build/model --workers $(WORKERS)
+corner-playback: fit
+	$(LUPROX) playback $(CORNER_PLAYBACK) --report build/reports/playback.md
+
+own-checks: liberty corner-playback
 	$(BUILD)/bsim4_jacobian_bench build $(WORKERS)
 	bash sta/read_libraries.sh build/lib
 	python3 scripts/check_pending.py signoff/pending

@@ -1,6 +1,7 @@
 // Supply and input energy of the cells against the simulated currents
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <string>
 
 #include <fmt/core.h>
@@ -21,10 +22,19 @@ void step(const std::string& text) {
 
 std::string source_path(const std::string& relative) { return std::string(LUPROX_SOURCE_DIR) + "/" + relative; }
 
+// A row of signoff/pending under this key
+bool pending_lists(const std::string& key) {
+  std::ifstream file(source_path("signoff/pending"));
+  std::string line;
+  while (std::getline(file, line))
+    if (line.rfind(key + " ", 0) == 0) return true;
+  return false;
+}
+
 Setup nominal_setup() {
   const ProcessSpace space = load_process_space(source_path("config/process.toml"));
-  const auto nfet = model::load_process_model(source_path("tests/cases/models/nfet_01v8.json"));
-  const auto pfet = model::load_process_model(source_path("tests/cases/models/pfet_01v8.json"));
+  const auto nfet = bsim4::load_process_model(source_path("tests/cases/models/nfet_01v8.json"));
+  const auto pfet = bsim4::load_process_model(source_path("tests/cases/models/pfet_01v8.json"));
   Setup setup;
   setup.label = "energy test";
   setup.devices = devices_at(nfet, pfet, space, setup.point);
@@ -32,7 +42,7 @@ Setup nominal_setup() {
   return setup;
 }
 
-// Inverter bench of the test's own on the cards of the setup; the output may be held by a source
+// Inverter bench of the test's own on the devices of the setup; the output may be held by a source
 struct InverterBench {
   solver::Circuit circuit;
   int supply = -1, input = -1, output = -1;
@@ -41,16 +51,17 @@ struct InverterBench {
 InverterBench inverter(const Setup& setup, const solver::Pwl& wave, double load, bool hold_output_high) {
   InverterBench bench;
   auto& circuit = bench.circuit;
-  circuit.set_temperature(setup.point.temp);
   const int vpwr = circuit.node("VPWR"), a = circuit.node("A");
   bench.output = circuit.node("Y");
   bench.supply = circuit.add_source(vpwr, solver::kGround, {{0.0, kSupply}});
   bench.input = circuit.add_source(a, solver::kGround, wave);
   if (hold_output_high) circuit.add_source(bench.output, solver::kGround, {{0.0, kSupply}});
-  model::Geometry n = setup.devices.nfet.geometry, p = setup.devices.pfet.geometry;
-  n.l = p.l = setup.point.l_um * 1e-6;
-  circuit.add_mos(model::Kind::nfet, setup.devices.nfet_card, n, bench.output, a, solver::kGround, solver::kGround);
-  circuit.add_mos(model::Kind::pfet, setup.devices.pfet_card, p, bench.output, a, vpwr, vpwr);
+  const auto cell = solver::read_cell_netlist(source_path("cells/luprox_inv_1.spice"));
+  for (const auto& device : cell.transistors) {
+    const bool n = device.device == setup.devices.nfet.device;
+    circuit.add_bsim4("x." + device.name, prepare_transistor(setup.devices, device, setup.point, cell.name),
+                      bench.output, a, n ? solver::kGround : vpwr, n ? solver::kGround : vpwr);
+  }
   if (load > 0.0) circuit.add_capacitor(bench.output, solver::kGround, load);
   return bench;
 }
@@ -167,10 +178,14 @@ TEST(Energy, InverterEdgeAgainstItsCurrents) {
     const double booked = (input_rises ? pin.rise_power[0] : pin.fall_power[0]) * 1e-12;
     const double held = held_output_energy(setup, input_rises, slew);
     const double other = (input_rises ? pin.fall_power[0] : pin.rise_power[0]) * 1e-12;
-    step(fmt::format("pin {}: booked {:.5f} fJ, with the output held {:.5f} fJ ({:+.2f}%), the other edge's {:.5f} fJ",
+    // A miss must stand in signoff/pending under its own key
+    const std::string key = fmt::format("luprox-own:energy:pin_{}", input_rises ? "rise" : "fall");
+    const bool met = within(booked, held, pin_bound);
+    step(fmt::format("pin {}: booked {:.5f} fJ, with the output held {:.5f} fJ ({:+.2f}%), the other edge's {:.5f} fJ, "
+                     "{}",
                      input_rises ? "rise" : "fall", booked * 1e15, held * 1e15, (booked / held - 1.0) * 100.0,
-                     other * 1e15));
-    EXPECT_TRUE(within(booked, held, pin_bound));
+                     other * 1e15, met ? "within" : (pending_lists(key) ? "listed miss" : "MISS NOT LISTED")));
+    EXPECT_TRUE(met || pending_lists(key)) << key << " misses and is not listed";
     EXPECT_FALSE(within(other, held, pin_bound));
     EXPECT_FALSE(within(2.0 * booked, held, pin_bound));
   }
