@@ -370,6 +370,13 @@ RefitReport refit(const Dataset& data, const std::array<double, kQuantityCount>&
                              nullptr, blocks);
     problem.AddResidualBlock(new WallCost(data.points[t], unknowns, columns, wall_weight, first_term), nullptr, blocks);
   }
+  // The walls also stand at the corners of the process space, which no training point reaches
+  std::vector<PointData> corners(data.box_corners.size());
+  for (std::size_t c = 0; c < corners.size(); ++c) {
+    corners[c].length_deviation = data.box_corners[c].first;
+    corners[c].threshold_deviation = data.box_corners[c].second;
+    problem.AddResidualBlock(new WallCost(corners[c], unknowns, columns, wall_weight, first_term), nullptr, blocks);
+  }
   for (std::size_t k = first_term; k < unknowns.terms.size(); ++k)
     problem.AddResidualBlock(new RidgeCost, nullptr, unknowns.terms[k].data());
   // The nominal values stay inside their bounds; rsh stays above zero, so the inner nodes stay

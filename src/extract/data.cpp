@@ -200,6 +200,16 @@ Dataset read_dataset(const std::string& build_dir, const std::string& set, const
     }
     data.points.push_back(std::move(point_data));
   }
+  for (const double l_um : {space.l_um.low, space.l_um.high})
+    for (const double dvt : {data.kind == model::Kind::nfet ? space.dvtn.low : space.dvtp.low,
+                             data.kind == model::Kind::nfet ? space.dvtn.high : space.dvtp.high}) {
+      Point corner;
+      corner.l_um = l_um;
+      corner.dvtn = corner.dvtp = dvt;
+      const Deviation deviation =
+          data.kind == model::Kind::nfet ? nfet_deviation(space, corner) : pfet_deviation(space, corner);
+      data.box_corners.push_back({deviation.length, deviation.threshold});
+    }
   return data;
 }
 

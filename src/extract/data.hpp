@@ -57,6 +57,9 @@ struct Dataset {
   model::Geometry geometry; // fixed geometry in metres; l is set per point
   std::vector<PointData> points;
   std::array<int, kQuantityCount> rows{}, left_out{};
+  // The corners of the process space as (length, threshold) deviations, where the fit's bound walls also stand,
+  // because a library may be asked for there; empty for data without a process space
+  std::vector<std::pair<double, double>> box_corners;
 };
 
 struct Floors {

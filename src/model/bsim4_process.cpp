@@ -1,6 +1,7 @@
 // BSIM4 model files and equation 6
 #include "model/bsim4_process.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <stdexcept>
@@ -64,6 +65,11 @@ std::vector<double> parameters_at(const ProcessModel& model, double length_devia
       throw std::runtime_error(fmt::format("{}: term on {}, which has no nominal value", model.device,
                                            parameter_table()[term.parameter].name));
     value += term.a1 * x + term.a2 * x * x + term.a3 * x * x * x;
+  }
+  // A polynomial that leaves its parameter's physical bounds somewhere in the process space stops at them
+  for (const Term& term : model.terms) {
+    const Bound& range = bound(parameter_table()[term.parameter], model.kind);
+    values[term.parameter] = std::clamp(values[term.parameter], range.low, range.high);
   }
   return values;
 }

@@ -11,6 +11,7 @@
 #include <gtest/gtest.h>
 
 #include "model/bsim4.hpp"
+#include "model/bsim4_process.hpp"
 #include "ngspice_reference.hpp"
 
 namespace {
@@ -385,3 +386,24 @@ TEST(Bsim4Model, OuterResistorsAndDelvto) {
 }
 
 }  // namespace
+
+// Equation 6 stops at a parameter's physical bounds: eta0 of an nfet with a length term that crosses zero at the
+// short end and five at the long end
+TEST(Bsim4Process, PolynomialStopsAtTheBounds) {
+  bsim4::ProcessModel model;
+  model.device = "sky130_fd_pr__nfet_01v8";
+  model.kind = Kind::nfet;
+  model.nominal = bsim4::default_values(Kind::nfet);
+  model.nominal[bsim4::P::eta0] = 1e-4;
+  model.terms.push_back({bsim4::P::eta0, 0, 1e-3, 0.0, 0.0});
+  model.terms.push_back({bsim4::P::u0, 1, 0.0, 0.0, -10.0});
+  EXPECT_DOUBLE_EQ(bsim4::parameters_at(model, -1.0, 0.0)[bsim4::P::eta0], 0.0);
+  EXPECT_NEAR(bsim4::parameters_at(model, -0.05, 0.0)[bsim4::P::eta0], 5e-5, 1e-15);
+  EXPECT_NEAR(bsim4::parameters_at(model, 1.0, 0.0)[bsim4::P::eta0], 1.1e-3, 1e-15);
+  // u0 falls below its low bound at a threshold deviation of 1 and stays there
+  const auto& u0 = bsim4::bound(bsim4::parameter_table()[bsim4::P::u0], Kind::nfet);
+  EXPECT_DOUBLE_EQ(bsim4::parameters_at(model, 0.0, 1.0)[bsim4::P::u0], u0.low);
+  model.terms[0].a1 = 10.0;
+  EXPECT_DOUBLE_EQ(bsim4::parameters_at(model, 1.0, 0.0)[bsim4::P::eta0],
+                   bsim4::bound(bsim4::parameter_table()[bsim4::P::eta0], Kind::nfet).high);
+}
