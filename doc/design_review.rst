@@ -489,6 +489,47 @@ failing case that was measured on the training sweeps.
      - The last stage and the search run on every eighth bias of each
        point, the last refit on every bias, with iteration limits by count.
      - ``bsim4_jacobian_bench``; the fit's time in its report.
+   * - X6
+     - The pfet's threshold rises from 0.77 V to 0.99 V with 1.8 V of body
+       bias, so windows from the threshold at zero body bias put its
+       subthreshold current into the body-effect and series-resistance
+       stages, with errors of 100% to 400% there.
+     - serious
+     - The threshold is extrapolated at each body bias of the data, and each
+       window follows it, straight between the body biases.
+     - ``Bsim4Stages.ThresholdBetweenBodyBiases`` (the last interval, both
+       ends, no estimate at zero body bias); the fit log.
+   * - X7
+     - At Vgs 0 and 0.15 V the pfet's current is leakage (it grows 4 times
+       from Vgs 0 to 0.15 V at Vds 1.8 V), which the subthreshold and DIBL
+       stages followed with eta0 at its bound of 5.
+     - serious
+     - The subthreshold windows take a current only from ten times the
+       off-state current of its curve (Id at Vgs 0, the same Vds and Vbs).
+     - ``Bsim4Stages.SubthresholdWindowLeavesLeakageOut`` (just past the
+       ratio on both sides, no off-state current);
+       ``Floors.OffStateCurrentOfEachCurve``.
+   * - X8
+     - The refits of the search start from Ceres' trust radius of 1e4 with
+       four iterations, and every step of the pfet's search was rejected:
+       after drout(length) the refit left the objective at 0.290581 to the
+       digit, and the search stopped after one index.
+     - serious
+     - The candidate fits, the step refits and the last refit start from a
+       radius of 1 in the scaled unknowns; the stages keep 1e4. A screened
+       candidate whose fit does not lower the objective gives way to the
+       next, up to six a step.
+     - The fit log of ``luprox fit --model bsim4`` (the pfet's search keeps
+       seven indices).
+   * - X9
+     - Ceres asks for the Jacobian again at the same unknowns after it
+       accepts a step, and each request solved every point again: two full
+       Jacobians an iteration.
+     - minor
+     - The evaluation cache answers a request at the same unknowns from
+       what it holds.
+     - The stage times in the fit report (the nfet's last stage 145 s before,
+       52 s after, on the same data).
 
 Review of the BSIM4 extraction
 ------------------------------
@@ -547,10 +588,16 @@ was done about each.
    * - E6
      - The pick and the stop rule use the data part only, while the refits
        minimise data, walls and ridge; the walls act only at training
-       points, not at the corners of the box.
-     - minor
-     - None yet (``luprox-todo:bsim4_fit``).
-     - None yet.
+       points, not at the corners of the box. The nfet's eta0(length) fell
+       below zero at L = 0.15 um, and the card writer refused the kit_point
+       card.
+     - serious
+     - The walls also stand at the four corners of the process space, and
+       equation 6 stops each parameter with a term at its physical bounds,
+       so the fit, the solver and the card see the same value. The pick and
+       the stop rule still use the data part only.
+     - ``Bsim4Process.PolynomialStopsAtTheBounds``; the corner cards of
+       ``luprox playback --all-corners``.
    * - E7
      - One bias that does not solve threw away the whole fit after the
        search.
@@ -577,5 +624,6 @@ was done about each.
      - The vth0 threshold term is chosen before the search and never scored,
        and the stage windows take one threshold at zero body bias.
      - minor
-     - None yet. The report states the term's start.
-     - None yet.
+     - The windows follow the threshold of each body bias (X6). The vth0
+       term is still not scored; the report states its start.
+     - ``Bsim4Stages.ThresholdBetweenBodyBiases``.
