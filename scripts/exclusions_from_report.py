@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Exclusions and pending rows from a signoff report of whole libraries."""
+"""Exclusions and pending rows from a signoff report of whole libraries and a corner playback report."""
 import json
 import re
 import sys
@@ -53,52 +53,128 @@ def misses(report):
 
 MODELS = ("charge", "bsim4")
 
+# The summary table of luprox playback: one row a corner, cell and arc with its shares of the bounds
+PLAYBACK_HEADER = ("| corner | cell | arc | solver delay | solver slew | worst solver entry | model delay | "
+                   "model slew | worst model entry | result |")
 
-def write_exclusions(path, excluded, source, run, model):
+
+def playback_misses(text):
+    """(cell, corner) -> (largest share, reason) for every arc whose solver or model share passes 1."""
+    lines = text.splitlines()
+    try:
+        start = lines.index(PLAYBACK_HEADER)
+    except ValueError:
+        raise ValueError("playback report has no summary table")
+    rows = 0
+    found = {}
+    for line in lines[start + 2:]:
+        if not line.startswith("|"):
+            break
+        fields = [field.strip() for field in line.strip().strip("|").split("|")]
+        if len(fields) != 10:
+            raise ValueError(f"unparsed playback row {line!r}")
+        corner, cell, arc = fields[0], fields[1], fields[2]
+        try:
+            solver = max(float(fields[3]), float(fields[4]))
+            model = max(float(fields[6]), float(fields[7]))
+        except ValueError:
+            raise ValueError(f"unparsed share in playback row {line!r}")
+        rows += 1
+        for part, share, entry, bound in (("model", model, fields[8], "3% or 1.2 ps"),
+                                          ("solver", solver, fields[5], "0.5% or 0.2 ps")):
+            if share > 1.0:
+                reason = f"playback {arc}: {part} error {share:.2f} of {bound}, {entry}"
+                if (cell, corner) not in found or share > found[(cell, corner)][0]:
+                    found[(cell, corner)] = (share, reason)
+    if rows == 0:
+        raise ValueError("playback summary table has no rows")
+    return found
+
+
+def joined(excluded, played):
+    """Every cell left out by either report, with the reasons of both."""
+    keys = sorted(set(excluded) | set(played))
+    return {key: "; ".join(part[1] for part in (excluded.get(key), played.get(key)) if part) for key in keys}
+
+
+def write_exclusions(path, excluded, played, source, run, model):
     lines = [f"# Written by scripts/exclusions_from_report.py from {source}" + (f", {run}." if run else "."),
-             "# Each cell whose delay or slew misses ngspice at a corner is left out of that",
-             "# corner's library whole; the reason gives its largest miss. The entries hold for",
-             "# the device model named below, on which they were measured.", "",
+             "# Each cell whose delay or slew misses ngspice at a corner, or whose model or solver",
+             "# misses its share in the corner playback, is left out of that corner's library",
+             "# whole; the reason gives its largest miss of each. The entries hold for the device",
+             "# model named below, on which they were measured.", "",
              f'model = "{model}"', ""]
-    for (cell, corner), (size, reason) in sorted(excluded.items()):
+    for (cell, corner), reason in joined(excluded, played).items():
         lines += ["[[exclusion]]", f'cell = "{cell}"', f'corner = "{corner}"',
                   "reason = " + json.dumps(reason), ""]
     with open(path, "w", encoding="utf-8") as handle:
         handle.write("\n".join(lines))
 
 
-def update_pending(path, excluded, pending, empty):
+def update_pending(path, excluded, played, pending, empty):
     """Replace the luprox: rows of the pending list, keeping the project's own rows."""
     with open(path, encoding="utf-8") as handle:
         kept = [line for line in handle.read().splitlines() if line.strip() and not line.startswith("luprox:")]
     rows = []
     for corner in empty:
+        parts = []
         sizes = ", ".join(f"{cell} {size:.1f}%" for (cell, where), (size, _) in sorted(excluded.items())
                           if where == corner)
+        if sizes:
+            parts.append(f"largest delay or slew miss against ngspice: {sizes}")
+        shares = ", ".join(f"{cell} {share:.2f}" for (cell, where), (share, _) in sorted(played.items())
+                           if where == corner)
+        if shares:
+            parts.append(f"largest playback share: {shares}")
         rows.append(f"luprox:liberty:{corner}/present every cell left out, so the corner has no library; "
-                    f"largest delay or slew miss against ngspice: {sizes} (config/exclusions.toml gives each)")
+                    f"{'; '.join(parts)} (config/exclusions.toml gives each)")
     rows += [f"luprox:liberty:{cell}/{corner}/present left out, {reason}"
-             for (cell, corner), (size, reason) in sorted(excluded.items()) if corner not in empty]
+             for (cell, corner), reason in joined(excluded, played).items() if corner not in empty]
     rows += [f"{key} {reason}" for key, reason in pending]
     with open(path, "w", encoding="utf-8") as handle:
         handle.write("\n".join(kept + rows) + "\n")
 
 
 def main(argv):
+    argv = list(argv)
+    playback = None
+    if "--playback" in argv:
+        at = argv.index("--playback")
+        if at + 1 >= len(argv):
+            argv = []
+        else:
+            playback = argv[at + 1]
+            del argv[at:at + 2]
     if len(argv) not in (5, 6) or argv[4] not in MODELS:
-        print("usage: exclusions_from_report.py REPORT.json EXCLUSIONS.toml PENDING charge|bsim4 [RUN]",
-              file=sys.stderr)
+        print("usage: exclusions_from_report.py REPORT.json EXCLUSIONS.toml PENDING charge|bsim4 [RUN] "
+              "[--playback PLAYBACK.md]", file=sys.stderr)
         return 2
     try:
         with open(argv[1], encoding="utf-8") as handle:
             report = json.load(handle)
         excluded, pending, empty = misses(report)
-        write_exclusions(argv[2], excluded, argv[1], argv[5] if len(argv) == 6 else "", argv[4])
-        update_pending(argv[3], excluded, pending, empty)
+        played = {}
+        if playback is not None:
+            with open(playback, encoding="utf-8") as handle:
+                played = playback_misses(handle.read())
+            # A corner is empty when each of its cells is left out by either report
+            cells = {}
+            for item in report["checks"]["arcs"]["items"]:
+                match = ITEM.match(item["name"])
+                cells.setdefault(match["corner"], set()).add(match["cell"])
+            empty = sorted(corner for corner, names in cells.items()
+                           if all((cell, corner) in excluded or (cell, corner) in played for cell in names))
+            # A cell left out is not judged, so its other misses leave the list with it
+            pending = [(key, reason) for key, reason in pending
+                       if tuple(key.split(":", 2)[2].split("/")[:2]) not in played]
+        source = argv[1] + (f" and {playback}" if playback else "")
+        write_exclusions(argv[2], excluded, played, source, argv[5] if len(argv) == 6 else "", argv[4])
+        update_pending(argv[3], excluded, played, pending, empty)
     except (OSError, ValueError) as error:
         print(f"exclusions_from_report: {error}", file=sys.stderr)
         return 1
-    print(f"exclusions_from_report: {len(excluded)} cells left out, {len(pending)} other misses listed")
+    left = len(set(excluded) | set(played))
+    print(f"exclusions_from_report: {left} cells left out, {len(pending)} other misses listed")
     if empty:
         print(f"exclusions_from_report: no cell is left at {', '.join(empty)}; drop the lib of these corners "
               "from signoff/luprox.limits.toml")

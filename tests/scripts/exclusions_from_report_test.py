@@ -12,13 +12,14 @@ cases = os.path.join(root, "tests", "cases", "exclusions")
 work = tempfile.mkdtemp(prefix="exclusions_test_")
 
 
-def run(report, model="charge"):
+def run(report, model="charge", playback=None):
     pending = os.path.join(work, "pending")
     shutil.copy(os.path.join(cases, "pending.txt"), pending)
     exclusions = os.path.join(work, "exclusions.toml")
     if os.path.exists(exclusions):
         os.remove(exclusions)
-    result = subprocess.run([sys.executable, script, os.path.join(cases, report), exclusions, pending, model],
+    extra = ["--playback", os.path.join(cases, playback)] if playback else []
+    result = subprocess.run([sys.executable, script, os.path.join(cases, report), exclusions, pending, model] + extra,
                             capture_output=True, text=True)
     read = lambda path: open(path).read() if os.path.exists(path) else ""
     return result.returncode, read(exclusions), read(pending)
@@ -49,6 +50,26 @@ checks.append(("every_cell.json: nominal keeps its cell", "luprox:liberty:nomina
 
 for report in ("garbled_name.json", "no_error.json", "odd_status.json", "no_arcs.json", "no_such.json"):
     checks.append((f"{report}: fails", run(report)[0] == 1))
+
+# The corner playback leaves out a cell whose model or solver share passes 1, with its largest share
+for playback in ("playback_forward.md", "playback_backward.md"):
+    code, exclusions, pending = run("forward.json", "bsim4", playback)
+    checks.append((f"{playback}: exit 0", code == 0))
+    checks.append((f"{playback}: inv_1 left out at slow_hot with its larger share",
+                   "playback A->Y rise: model error 2.50 of 3% or 1.2 ps" in exclusions
+                   and "model error 1.01" not in exclusions))
+    checks.append((f"{playback}: the signoff miss keeps its exclusion", "+33.3%" in exclusions))
+    checks.append((f"{playback}: slow_hot has no cell left", "luprox:liberty:slow_hot/present every cell left out" in pending))
+code, exclusions, pending = run("forward.json", "bsim4", "playback_forward.md")
+checks.append(("playback_forward.md: a share of 1.00 keeps nominal inv_1",
+               not any(line.startswith('corner = "nominal"') for line in exclusions.splitlines())))
+checks.append(("playback_forward.md: nominal leakage stays listed", "luprox_inv_1/nominal/leakage/A " in pending))
+code, exclusions, pending = run("forward.json", "bsim4", "playback_backward.md")
+checks.append(("playback_backward.md: a solver share of 1.02 leaves nominal inv_1 out",
+               "solver error 1.02 of 0.5% or 0.2 ps" in exclusions))
+checks.append(("playback_backward.md: the leakage of a cell left out is not listed", "nominal/leakage" not in pending))
+for playback in ("playback_garbled.md", "playback_no_table.md", "no_such.md"):
+    checks.append((f"{playback}: fails", run("forward.json", "bsim4", playback)[0] == 1))
 
 failures = 0
 for name, passed in checks:

@@ -1,0 +1,3 @@
+# Corner playback
+
+A made-up playback summary for the exclusion tests: no summary table.
