@@ -627,3 +627,108 @@ was done about each.
      - The windows follow the threshold of each body bias (X6). The vth0
        term is still not scored; the report states its start.
      - ``Bsim4Stages.ThresholdBetweenBodyBiases``.
+
+Review of the switch-over to BSIM4
+----------------------------------
+
+One fresh reviewer read the issue, the plan and the change that moves the
+flow, the solver and the characterisation to the BSIM4 model, and ran
+nothing. Its findings are S1 to S10, with what was done about each. S11 came
+from the first run that left every cell out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - S1
+     - A first version let the corner playback pass a cell and corner that
+       ``signoff/pending`` listed, whatever its measured error, and kept such
+       a cell in the library. An entry past the whole 5% or 2 ps bound at a
+       playback entry that signoff does not sample would ship.
+     - serious
+     - Dropped before it was merged. A cell whose model or solver misses its
+       share in the playback is left out of that corner's library like a
+       cell that misses signoff; ``scripts/exclusions_from_report.py
+       --playback`` writes both into ``config/exclusions.toml``.
+     - ``tests/scripts/exclusions_from_report_test.py`` (a share of 1.00
+       and of 1.01, two arcs in both orders, a garbled row, no table).
+   * - S2
+     - A row for a model-share miss would also have hidden the solver's
+       misses of the same cell and corner.
+     - serious
+     - As S1: no miss is listed in place of leaving the cell out.
+     - As S1.
+   * - S3
+     - ``length_cubic.patch`` still patched the deleted ``mos.cpp`` and
+       pinned a term that the BSIM4 fit does not choose.
+     - serious
+     - The patch drops the cubic coefficient in
+       ``src/model/bsim4_process.cpp`` of the length term whose removal
+       moves the tables most in ``reports/length_cubic.md``.
+     - ``length_cubic_term_in_committed_models``; ``fault_patches_apply``;
+       signoff's ``faults`` check.
+   * - S4
+     - The exclusions and the ``luprox:`` rows still held the first model's
+       misses, and signoff would end on rows under which nothing fails.
+     - serious
+     - Both rewritten from a signoff run on libraries that held every cell
+       and from the corner playback, on the models of ``reports/fit.md``.
+     - ``make check``.
+   * - S5
+     - With no exclusion, ``liberty_point_without_cells`` would characterise
+       the dense grid inside the unit tests and then fail.
+     - serious
+     - Every cell is left out at some corner today, so the point never
+       validated keeps none. The test still depends on the committed
+       exclusions.
+     - ``liberty_point_without_cells``.
+   * - S6
+     - ``threshold_sign.patch`` applied only with fuzz after the bound
+       clamp joined ``parameters_at``.
+     - minor
+     - Rewritten from the file as it stands; a test applies every fault
+       patch with no fuzz.
+     - ``fault_patches_apply``.
+   * - S7
+     - The fitted models that the unit tests read were not committed, and
+       came from a trial run.
+     - minor
+     - ``tests/cases/fitted/`` holds the models of the run of
+       ``reports/fit.md``, with that run's command in each file.
+     - ``SwitchingLevel.*``, ``Reference.InverterDelayMatchesNgspice``,
+       ``FitFigure.*``.
+   * - S8
+     - The pending list was read only after the playback had run.
+     - minor
+     - Gone with S1.
+     - None.
+   * - S9
+     - The inverter's input pin books 5.62% more energy for a falling input
+       than the supply gives with the output held, on the hand BSIM4
+       models, against a 5% bound. It appeared with the switch-over and may
+       be a booking fault rather than a model effect.
+     - minor
+     - None yet. It stands in ``luprox-own:energy:pin_fall`` with its
+       measured figure.
+     - ``Energy.InverterEdgeAgainstItsCurrents``.
+   * - S10
+     - The playback's two inner entries (0.15 ns with 8 fF, 0.05 ns with
+       30 fF) are fixed values, not entries of the chosen index.
+     - minor
+     - None yet (``luprox-todo:playback_entries``).
+     - ``CornerPlayback.EntriesAreTheDenseCornersAndTwoInner``.
+   * - S11
+     - With every cell left out no library is written, so OpenSTA and Yosys
+       read none and signoff's ``arcs`` and ``faults`` checks have no table
+       to judge.
+     - serious
+     - ``sta/read_libraries.sh`` fails on a folder without a library unless
+       ``signoff/pending`` holds ``luprox-own:libraries:none``; the fault
+       builds fail with the reason, and both faults stand on the list with
+       their shifts measured on libraries that hold every cell.
+     - ``read_libraries_without_library``; signoff's ``faults`` check.

@@ -37,8 +37,8 @@ Running the flow
 files of the stage before it under ``build/``, so you can run one alone. The
 binary is ``build/cmake/luprox``, and you run it from the repository root.
 Everything that ``make`` writes lies below ``build/``. The committed fit report
-``reports/fit.md`` is rewritten only by ``make reports``, which refits with the
-ablation study.
+``reports/fit.md`` and the corner playback ``reports/playback.md`` are rewritten
+only by ``make reports``.
 
 ==========  ============================================  ===========================================
 stage       command                                       output
@@ -149,7 +149,11 @@ it.
 
 ``scripts/exclusions_from_report.py`` writes ``config/exclusions.toml`` and the
 ``luprox:`` rows of ``signoff/pending`` from the ``report.json`` of a signoff
-run on libraries that hold every cell.
+run on libraries that hold every cell, and with ``--playback
+build/reports/playback.md`` also from the corner playback. A cell is left out
+where its delay or slew misses ngspice in signoff, or where its model or the
+solver misses its share of the error budget in the playback (3% or 1.2 ps for
+the model, 0.5% or 0.2 ps for the solver).
 
 The BSIM4 model
 ---------------
@@ -159,12 +163,12 @@ with the selectors of the kit's cards: ``mobmod`` 0, ``capmod`` 2, ``rdsmod`` 0,
 ``diomod`` 1, ``tempmod`` 0, no gate current and no body resistance network. It
 follows ngspice's ``bsim4v5`` device, constants and clamps included, and its
 tests hold every terminal current and charge to that device within 10⁻⁶
-relative. The main job still fits and uses the first, charge-based model, until
-the BSIM4 fit is built.
+relative.
 
-A BSIM4 model file carries ``"model": "bsim4"``, the nominal value of each
-parameter it gives and the terms of equation 6. ``luprox liberty --models DIR``
-runs the cells on BSIM4 when both files in ``DIR`` are BSIM4 files.
+A model file carries ``"model": "bsim4"``, the nominal value of each parameter
+it gives and the terms of equation 6. At a point, each parameter with a term
+stops at its physical bounds, so the fit, the solver and the card see the same
+value.
 ``luprox card`` writes the model at a point as an ngspice card:
 
 .. code-block:: sh

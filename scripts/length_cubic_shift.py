@@ -26,7 +26,7 @@ def prepare(models):
     for folder in ("cells", "config", "signoff"):
         shutil.copytree(folder, os.path.join(work, folder))
     with open(os.path.join(work, "config/exclusions.toml"), "w", encoding="utf-8") as handle:
-        handle.write("# Every cell, for the shift measurement\n")
+        handle.write('# Every cell, for the shift measurement\n\nmodel = "bsim4"\n')
     os.makedirs(os.path.join(work, "build/model"))
     os.makedirs(os.path.join(work, "build/lib"))
     shutil.copy("build/lib/index.json", os.path.join(work, "build/lib/index.json"))
@@ -38,7 +38,8 @@ def prepare(models):
 
 def write_corners(luprox, work, corners):
     for corner in corners:
-        subprocess.run([luprox, "liberty", "--corner", corner], cwd=work, check=True, stdout=subprocess.DEVNULL)
+        subprocess.run([luprox, "liberty", "--corner", corner, "--workers", os.environ.get("WORKERS", "2")], cwd=work,
+                       check=True, stdout=subprocess.DEVNULL)
 
 
 def main(argv):

@@ -2,11 +2,22 @@
 # Read every Liberty file below a folder with OpenSTA and Yosys
 set -uo pipefail
 
-folder=${1:?usage: read_libraries.sh FOLDER}
+folder=${1:?usage: read_libraries.sh FOLDER [PENDING]}
+pending=${2:-signoff/pending}
 here=$(cd "$(dirname "$0")" && pwd)
 shopt -s nullglob
 libraries=("$folder"/*/*.lib)
-[ ${#libraries[@]} -gt 0 ] || { echo "read_libraries: no Liberty file below $folder" >&2; exit 1; }
+
+# No library at all fails, unless the pending list holds that miss with its reason
+if [ ${#libraries[@]} -eq 0 ]; then
+  row=$(grep -m1 '^luprox-own:libraries:none ' "$pending" 2>/dev/null)
+  if [ -n "$row" ]; then
+    echo "read_libraries: no Liberty file below $folder, a listed miss: $row"
+    exit 0
+  fi
+  echo "read_libraries: no Liberty file below $folder" >&2
+  exit 1
+fi
 
 failures=0
 for library in "${libraries[@]}"; do

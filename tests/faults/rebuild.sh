@@ -3,6 +3,11 @@
 set -euo pipefail
 workers=${WORKERS:-2}
 
+# With no clean library there is nothing a fault can shift, so stop before the build
+shopt -s nullglob
+clean=(build/lib/*/luprox_*.lib)
+[ ${#clean[@]} -gt 0 ] || { echo "rebuild: no clean library in build/lib, every cell is left out at every corner" >&2; exit 1; }
+
 # Configure a fresh tree by a relative path, because a copied tree still names the original sources
 echo "rebuild: configuring build/fault"
 cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release > /dev/null

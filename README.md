@@ -9,15 +9,15 @@ You need Debian 13 with the sky130A kit in `$PDK_ROOT`, ngspice, OpenSTA (`sta`)
 | command | what it does |
 |---|---|
 | `make` | the main job on the installed kit: samples the process space, sweeps both devices in ngspice, fits the models, and writes the netlists and the Liberty files of the six signoff corners |
-| `make check` | the tests: builds, runs the unit tests and the model benchmarks, plays the cells back on a hand card in the solver and in ngspice, runs the main job, reads every library with OpenSTA and Yosys, checks the pending list, and ends with `signoff run signoff/luprox.toml` |
-| `make reports` | refits the models with the ablation study and rewrites the committed `reports/fit.md` and `reports/playback_hand_card.md` |
+| `make check` | the tests: builds, runs the unit tests and the model benchmarks, plays the cells back on a hand card in the solver and in ngspice, runs the main job, plays every arc back at the six corners, reads every library with OpenSTA and Yosys, checks the pending list, and ends with `signoff run signoff/luprox.toml` |
+| `make reports` | refits the models and rewrites the committed `reports/fit.md`, `reports/playback.md` and `reports/playback_hand_card.md` |
 | `make help` | lists these targets |
 
 `.ci/run` runs `make check` on a fresh clone.
 
-On two cores (`taskset` to two cores, so `WORKERS` is 2), from clean clones of commit 221c83d, `make` took 2675 s (about 45 minutes) and `make check` took 2950 s (about 49 minutes, of a `.ci/run` of 50 minutes). The fit of the first model takes most of both, 1977 s to 2151 s, the sweeps take 145 s, and signoff's two fault builds took 400 s. A clean-clone `.ci/run` of commit 9bec361 on two cores took 3099 s (about 52 minutes), of which the fit of the first model took 1922 s and signoff's fault builds 470 s.
+The fit takes most of the time. On eight workers it took 610 s for both devices (`reports/fit.md`). On two cores the nfet alone took 925 s (commit 311c595, `taskset -c 0,1`), and the two-core time of the whole `.ci/run` is given in `signoff/pending` under `luprox-own:budget:fit`.
 
-`make` writes only below `build/`, so `git status` stays clean after it. The committed reports in `reports/` change only through `make reports`, or through `build/cmake/luprox fit --ablation --report reports/fit.md`, except `reports/fit_bsim4.md` and `reports/playback.md`, which the BSIM4 commands named in their first lines wrote. Today `make` writes the following.
+`make` writes only below `build/`, so `git status` stays clean after it. The committed reports in `reports/` change only through `make reports`, except `reports/length_cubic.md`, which `scripts/length_cubic_shift.py` wrote. Today `make` writes the following.
 
 | path | contents |
 |---|---|
@@ -25,13 +25,15 @@ On two cores (`taskset` to two cores, so `WORKERS` is 2), from clean clones of c
 | `build/points/`, `build/data/` | the sampled process points and the ngspice sweeps of both devices |
 | `build/model/` | the fitted models, `nfet_01v8.json` and `pfet_01v8.json` |
 | `build/reports/fit.md` | the fit report of this run |
-| `build/reports/playback_hand_card.md` | the playback of `make check` |
+| `build/reports/playback_hand_card.md` | the playback on the hand card of `make check` |
+| `build/cards/CORNER/` | the ngspice card of each corner, written from the fitted models by the corner playback |
+| `build/reports/playback.md` | the corner playback of `make check` |
 | `build/netlists/CORNER/` | the cell netlists of each signoff corner |
 | `build/lib/index.json` | the table index, chosen from the dense grid at the nominal corner |
 | `build/lib/CORNER/luprox_CORNER.lib` | a library for each corner that keeps at least one cell |
 | `build/cache/`, `build/runs/` | cached ngspice results and the run folders of the workers |
 
-With the exclusions of today (`config/exclusions.toml`), only `build/lib/slow_hot/luprox_slow_hot.lib` is written, and it holds `luprox_inv_1` alone. At the other five corners every cell misses ngspice, so no library is written there, and `signoff/pending` lists each miss.
+With the exclusions of today (`config/exclusions.toml`), no library is written. Every cell misses its share of the error budget in the corner playback at every corner, and most also miss ngspice in signoff's own comparison, so each is left out, and `signoff/pending` lists each corner with the largest misses.
 
 ## Workers
 
@@ -68,13 +70,13 @@ The binary is `build/cmake/luprox`. Each stage reads the files of the stage befo
 
 NAME is the corner's name, or for any other point its label (`l165_n040_p020_t085`). The user guide is in `doc/`.
 
-## The BSIM4 model
+## The device model
 
-The BSIM4 v4.5 model (`src/model/bsim4.hpp`), evaluated in the project's own C++ and held to ngspice's `bsim4v5` device, stands beside the first, charge-based model. The main job still fits and uses the first model. The BSIM4 fit is built and runs alone (`luprox fit --model bsim4`), but its models do not yet meet the accuracy that the switch-over needs (`luprox-todo:bsim4_fit` in `signoff/pending` gives the figures). The model files choose the model: a folder of files that carry `"model": "bsim4"` makes `luprox liberty --models DIR`, `luprox card` and `luprox playback --corner` run on BSIM4.
+Both devices use BSIM4 v4.5 (`src/model/bsim4.hpp`), evaluated in the project's own C++ and held to ngspice's `bsim4v5` device. `luprox fit` fits it from the BSIM4 defaults in the stages of an ordinary extraction, then chooses the process indices by the greedy search of the paper. In the run of `reports/fit.md` the relative RMS of Id is 2.8% (nfet) and 13.1% (pfet) on the training points, and 9.8% and 17.5% at the unseen points.
 
 | command | writes |
 |---|---|
-| `build/cmake/luprox fit --model bsim4` | fits the BSIM4 model of both devices from the sweeps (staged from the BSIM4 defaults, then the greedy search) into `build/model_bsim4/` (`--out DIR`), with the report at `--report PATH`; `reports/fit_bsim4.md` is the report of one such run |
-| `build/cmake/luprox card --corner NAME --models DIR`, or `--all-corners`, or `--point ...` | `build/cards/NAME/luprox_NAME.spice`, an ngspice card that a cell netlist can include in place of the kit |
+| `build/cmake/luprox fit` | `build/model/DEVICE.json` and the fit report at `--report PATH` |
+| `build/cmake/luprox card --corner NAME`, or `--all-corners`, or `--point ...` | `build/cards/NAME/luprox_NAME.spice`, an ngspice card of the fitted model that a cell netlist can include in place of the kit |
 | `build/cmake/luprox playback --card FILE` | runs every arc of the cells on the card in the luprox solver and in ngspice, and prints the solver's error and the time per transient of each (`--report PATH` writes the table) |
-| `build/cmake/luprox playback --all-corners --models DIR`, or `--corner NAME` | runs every arc of the cells at the corners in the luprox solver, in ngspice on each corner's card and in ngspice on the kit, and reports the solver error (0.5% or 0.2 ps) and the model error (3% or 1.2 ps) per cell, arc and corner; any miss of a cell that is not left out fails the run (`--report PATH` writes the report) |
+| `build/cmake/luprox playback --all-corners`, or `--corner NAME` | runs every arc of the cells at the corners in the luprox solver, in ngspice on each corner's card and in ngspice on the kit, and reports the solver error (0.5% or 0.2 ps) and the model error (3% or 1.2 ps) per cell, arc and corner; any miss of a cell that is not left out fails the run |

@@ -1,8 +1,8 @@
 # Model fit
 
-This report was written by `luprox fit --device all --workers 3 --ablation` at commit aeb921f. The whole fit took 1485 s.
+This report was written by `luprox fit --device all --workers 8` at commit c0f1d95. The whole fit took 610 s on 8 workers.
 
-Each device's model follows equation 6 of "TCAD-based Process-Aware HSPICE Model Parameter Extraction" (section 2), and the indices were chosen by the greedy search of equations 13 to 15. The objective is equation 8: the sum over quantities of the mean squared relative error over training points and bias points, plus the bound penalty and the ridge.
+Each device's model is BSIM4 v4.5 whose free parameters follow equation 6 of "TCAD-based Process-Aware HSPICE Model Parameter Extraction" (section 2). The nominal values come from a staged fit that starts at the BSIM4 defaults, and the indices from the greedy search of equations 13 to 15. The objective is equation 8: the sum over quantities of the mean squared relative error over training points and bias points, plus the bound penalty and the ridge. Every quantity is compared at the device terminals, with the inner nodes behind the outer diffusion resistors solved, and the admittances at the decks' 1 MHz.
 
 ## sky130_fd_pr__nfet_01v8
 
@@ -12,50 +12,71 @@ Relative RMS error per quantity, in percent, over the points used. Values below 
 
 | quantity | training | unseen | used (training) | left out (training) | used (unseen) | left out (unseen) |
 |---|---|---|---|---|---|---|
-| id | 5.642 | 8.186 | 64804 | 92 | 17201 | 37 |
-| gm | 8.582 | 11.617 | 61758 | 3138 | 16249 | 989 |
-| gds | 9.540 | 12.881 | 64896 | 0 | 17238 | 0 |
-| cg | 3.557 | 3.828 | 4992 | 0 | 1326 | 0 |
-| cd | 6.068 | 6.271 | 3328 | 0 | 884 | 0 |
+| id | 2.834 | 9.788 | 64804 | 92 | 17201 | 37 |
+| gm | 3.427 | 5.072 | 61758 | 3138 | 16249 | 989 |
+| gds | 3.924 | 6.373 | 64896 | 0 | 17238 | 0 |
+| cg | 0.953 | 1.195 | 4992 | 0 | 1326 | 0 |
+| cd | 1.564 | 1.997 | 3328 | 0 | 884 | 0 |
 
-The training set holds 128 points and the unseen set 34.
+The training set holds 128 points and the unseen set 34. The model does not solve at 0 training and 0 unseen bias groups, which the figures leave out.
 
 Id at the switching level (Vgs 0.9 V, the Vds nearest 0.9 V, no body bias), relative error over the points, in percent:
 
 | set | RMS | worst | points |
 |---|---|---|---|
-| training | 7.804 | 21.396 | 128 |
-| unseen | 10.232 | 20.729 | 34 |
+| training | 1.589 | 4.884 | 128 |
+| unseen | 2.042 | 4.240 | 34 |
 
 Relative RMS error (and mean error) by gate-voltage band on the training set, in percent:
 
 | quantity | Vgs below 0.3 V | Vgs 0.3 to 0.6 V | Vgs 0.6 to 0.9 V | Vgs from 0.9 V |
 |---|---|---|---|---|
-| id | 2.657 (-0.08) | 5.705 (+0.03) | 8.248 (-3.29) | 5.320 (-0.25) |
-| gm | 13.819 (-1.30) | 8.961 (-1.07) | 9.254 (-3.83) | 6.709 (-0.23) |
-| gds | 4.519 (+0.21) | 9.593 (+0.90) | 11.930 (-1.15) | 9.810 (-0.45) |
-| cg | 2.020 (+1.85) | 2.541 (+0.41) | 5.689 (-4.89) | 3.353 (+0.59) |
-| cd | 2.772 (-0.67) | none | none | 8.122 (-0.20) |
+| id | 4.674 (-1.51) | 2.748 (-0.07) | 3.158 (-0.24) | 1.924 (+0.01) |
+| gm | 6.418 (+0.49) | 3.679 (+0.58) | 3.193 (-0.31) | 2.413 (-0.07) |
+| gds | 2.637 (-0.46) | 3.672 (+0.17) | 3.984 (+0.90) | 4.269 (+0.09) |
+| cg | 1.274 (-1.15) | 0.729 (-0.03) | 1.100 (+0.76) | 0.851 (+0.48) |
+| cd | 1.486 (+0.57) | none | none | 1.638 (-0.67) |
+
+### Stages of the nominal fit
+
+rsh and rdsw start from the linear-region resistance (Vgs 1.8 V, Vds 0.05 V) as a line in length over 52 points within 30 C of 25 C: 387.7 ohm at L = 0, half of it on the two outer resistors (rsh 96.9 ohm a square) and half on rdsw (126.0 ohm um). The vth0 term on the threshold deviation starts at the shift that defines the deviation (a1 = +0.076 V).
+
+| stage | points | rows | iterations | objective before | after | seconds | parameters moved |
+|---|---|---|---|---|---|---|---|
+| threshold and mobility | 8 | 112 | 5 | 0.92321 | 0.011875 | 0.0 | vth0 0.4425, u0 0.03401 |
+| mobility degradation | 8 | 112 | 5 | 0.011875 | 0.0017064 | 0.0 | vth0 0.4506, u0 0.01456, ua -1.343e-09, ub 1.32e-18 |
+| body effect | 8 | 304 | 7 | 0.090801 | 0.0034091 | 0.1 | k1 0.5406, k2 -0.0656, uc 6.472e-11 |
+| subthreshold | 8 | 406 | 11 | 5.2547 | 0.013438 | 0.1 | voff -0.1511, nfactor 3.343, minv 0.02417 |
+| series resistance | 8 | 1371 | 41 | 0.026075 | 0.023955 | 1.1 | rdsw 131, prwg 5.478, prwb -0.219, rsh 113.7 |
+| short channel and DIBL | 8 | 2910 | 60 | 1.6249 | 0.046893 | 2.7 | dvt0 6.429, dvt1 0.7269, dsub 0.01541, eta0 0.0001544, etab -5.658e-05, cdscd 0.02272 |
+| saturation | 8 | 7470 | 52 | 0.30361 | 0.087245 | 4.6 | vsat 3.256e+04, a0 2.772, ags 10, keta -0.09677 |
+| output resistance | 8 | 7950 | 58 | 0.085615 | 0.070824 | 6.5 | pclm 0.9721, pdiblc1 0, pdiblc2 0.02032, pdiblcb 0.01147, drout 1.301, pscbe1 4.164e+08, pscbe2 3.968e-06 |
+| temperature | 8 | 11897 | 38 | 0.68701 | 0.046169 | 4.6 | kt1 -0.2723, kt2 -0.02604, ute -2.541, ua1 -1.19e-09, ub1 -1.505e-19, uc1 -2.644e-10, at 1.653e+04 |
+| charges | 8 | 12486 | 54 | 0.82042 | 0.54739 | 12.5 | cgso 1.174e-09, cf 0, dlc 5.691e-08, voffcv 0.03191, noff 3.05, acde 0.06886, moin 1 |
+| junctions | 8 | 12486 | 52 | 0.54739 | 0.11177 | 21.0 | cjs 0.001775, mjs 0.4902, pbs 1.466, cjsws 2.296e-10, mjsws 0.99, pbsws 1.753, cjswgs 6.503e-11, mjswgs 0, pbswgs 2.488, jss 0.002052, jsws 2.991e-10 |
+| all free parameters | 128 | 36638 | 16 | 1.2297 | 0.018776 | 56.4 | dlc 3.403e-08, vth0 0.4328, k1 0.6704, k2 -0.1064, dvt0 4.263, dvt1 0.5397, dsub 0.01663, drout 3.188e-05, eta0 0.0001113, etab -0.0001251, voff -0.1653, nfactor 3.387, cdscd 0.007712, minv 0.0245, u0 0.01484, ua -1.378e-09, ub 1.266e-18, uc 4.032e-11, vsat 6.884e+04, a0 0.5119, ags -1, keta -0.06527, pclm 0.2747, pdiblc2 0.03299, pdiblcb 0.1718, pscbe1 2.666e+08, pscbe2 0, rdsw 47.6, prwg 0.09281, prwb -1.605, rsh 127.5, kt1 -0.2588, kt2 -0.02947, ute -1.191, ua1 3.538e-10, ub1 -6.367e-20, uc1 2.394e-11, at 1.134e+04, cgso 6.411e-10, voffcv -0.1702, noff 3.58, acde 10, moin 6.71, cjs 0.0004624, mjs 0.99, pbs 1.118, cjsws 1.05e-11, pbsws 0.3669, cjswgs 8.328e-10, mjswgs 0.1543, pbswgs 0.1749, jss 0.000195, jsws 1.455e-11 |
 
 ### Chosen indices
 
-The nominal fit ended at an objective of 0.573665 (data 0.573662, penalty 2.66e-06, ridge 0).
+The search starts at an objective of 0.018776 on its subset of the biases.
 
-| step | parameter | deviation | screened | after refit | gain (%) | kept |
-|---|---|---|---|---|---|---|
-| 1 | vth0 | threshold | 0.481106 | 0.0736789 | 87.16 | yes |
-| 2 | etab | length | 0.0530017 | 0.0425823 | 42.21 | yes |
-| 3 | mstar | length | 0.0377164 | 0.0317332 | 25.48 | yes |
-| 4 | k2 | length | 0.0310363 | 0.02885 | 9.09 | yes |
-| 5 | kt1 | length | 0.0281456 | 0.0280053 | 2.93 | yes |
-| 6 | vsat | length | 0.0273881 | 0.0267283 | 4.56 | yes |
-| 7 | rsw | threshold | 0.0264582 | 0.0263704 | 1.34 | yes |
-| 8 | pclm | length | 0.0261189 | 0.0256332 | 2.80 | yes |
-| 9 | agidl | length | 0.0254142 | 0.0253516 | 1.10 | yes |
-| 10 | abulk | length | 0.0251898 | 0.0246025 | 2.95 | yes |
-| 11 | voffcv | length | 0.0244822 | 0.0244336 | 0.69 | no |
+| step | parameter | deviation | screened | fitted alone | after refit | gain (%) | kept | seconds |
+|---|---|---|---|---|---|---|---|---|
+| 1 | pdiblc2 | length | 0.0163548 | 0.0163692 | 0.0112248 | 12.82 | yes | 12.6 |
+| 2 | pdiblcb | length | 0.0108324 | 0.0108354 | 0.0101796 | 3.47 | yes | 13.6 |
+| 3 | dlc | length | 0.00979917 | 0.00979534 | 0.00953091 | 3.77 | yes | 12.9 |
+| 4 | cdscd | length | 0.00922829 | 0.00922782 | 0.00845794 | 3.18 | yes | 13.5 |
+| 5 | minv | length | 0.00810381 | 0.00807648 | 0.00698445 | 4.51 | yes | 13.2 |
+| 6 | jsws | length | 0.00683899 | 0.0068472 | 0.00673679 | 1.97 | yes | 13.6 |
+| 7 | eta0 | length | 0.00661693 | 0.00661468 | 0.00480991 | 1.81 | yes | 14.2 |
+| 8 | a0 | length | 0.00471862 | 0.00472192 | 0.00446186 | 1.83 | yes | 14.1 |
+| 9 | dsub | length | 0.00441013 | 0.00440668 | 0.00422733 | 1.24 | yes | 14.4 |
+| 10 | kt1 | length | 0.00417989 | 0.00416915 | 0.00411104 | 1.38 | yes | 14.2 |
+| 11 | nfactor | length | 0.00407872 | 0.00407219 | 0.0039279 | 0.94 | no | 13.7 |
 
-A step is kept when it lowers the objective by at least 1%, and the search stops at the first that does not or after 16 indices.
+After the last refit on every bias the objective is 0.00386566.
+
+The gain is that of the index fitted alone, with every other value held. A step is kept when that gain is at least 1% of the objective, and the search stops at the first that is not or after 16 indices.
 
 ### Coefficients
 
@@ -63,95 +84,89 @@ Coefficients are per unit of normalised deviation, in the parameter's unit.
 
 | parameter | deviation | a1 | a2 | a3 | unit |
 |---|---|---|---|---|---|
-| vth0 | threshold | 0.0751861 | -2.25441e-05 | 0.000215785 | V |
-| etab | length | -0.00920589 | -0.000285848 | 0.00042614 | 1/V |
-| mstar | length | -0.0871775 | 0.0858461 | -0.0391166 | 1 |
-| k2 | length | 0.00884739 | -0.00640295 | 0.0023615 | 1 |
-| kt1 | length | 0.0130882 | -0.00426083 | 0.00176411 | V |
-| vsat | length | 36630 | 1061.94 | 519.041 | m/s |
-| rsw | threshold | 0.000146527 | -3.34492e-05 | 3.89291e-05 | ohm m |
-| pclm | length | -0.0232562 | 0.0211179 | -0.00545149 | 1 |
-| agidl | length | 3.41183e-08 | -1.32865e-08 | -1.51926e-08 | A/(V m) |
-| abulk | length | 0.00974121 | 0.0493415 | -0.0182626 | 1 |
+| vth0 | threshold | 0.0758716 | -0.000308759 | 0.000197645 | V |
+| pdiblc2 | length | -0.0139585 | 0.00366235 | -0.00643332 | - |
+| pdiblcb | length | 0.140255 | -0.102922 | 0.166204 | 1/V |
+| dlc | length | 3.47991e-09 | 2.84463e-10 | 1.00111e-10 | m |
+| cdscd | length | 0.0002764 | 0.000745827 | 0.000804742 | F/(V m^2) |
+| minv | length | -0.00180266 | 0.193079 | -0.115004 | - |
+| jsws | length | -2.91979e-11 | 6.95962e-12 | 4.37191e-11 | A/m |
+| eta0 | length | 5.56783e-05 | -4.95114e-06 | 7.13574e-05 | - |
+| a0 | length | -0.30593 | 0.157288 | -0.243411 | - |
+| dsub | length | -0.000493886 | 0.00114107 | -0.000845738 | - |
+| kt1 | length | -0.00365232 | 0.003884 | 0.00121808 | V |
 
-### Nominal values
+### Nominal values of the free parameters
 
 | parameter | value | unit |
 |---|---|---|
-| vth0 | 0.76729 | V |
-| gamma | 0.727361 | V^0.5 |
-| phi | 1.02158 | V |
-| eta0 | 0.0339574 | 1 |
-| nfactor | 1.25795 | 1 |
-| u0 | 0.0596505 | m^2/Vs |
-| theta | 0.72469 | 1/V |
-| vsat | 135725 | m/s |
-| pclm | 0.121535 | 1 |
-| dlen | 1.47674e-08 | m |
-| dwid | 2.54648e-07 | m |
-| rsw | 0.000666795 | ohm m |
-| kt1 | -0.0929762 | V |
-| ute | -0.766295 | 1 |
-| at | 20259.3 | m/s |
-| toxe | 3.19558e-09 | m |
-| cgo | 4.74284e-10 | F/m |
-| cj | 0.00114183 | F/m^2 |
-| cjsw | 1.38678e-10 | F/m |
-| mj | 0.347435 | 1 |
-| pb | 0.242052 | V |
-| gjmin | 1.00788e-12 | S |
-| voff | -0.0726601 | V |
-| etab | 0.0126794 | 1/V |
-| etad | 0.119345 | 1/V |
-| theta2 | 0.142943 | 1/V^2 |
-| voffcv | -0.0813342 | V |
-| noff | 4.07458 | 1 |
-| k2 | -0.145439 | 1 |
-| nds | 0.0187398 | 1/V |
-| kt2 | 0.0118498 | 1 |
-| js | 5.96403e-16 | A |
-| ej | 0.98779 | V |
-| agidl | -1.01802e-08 | A/(V m) |
-| bgidl | 1.99984 | V |
-| mstar | 0.463372 | 1 |
-| delta | 0.0266154 | V |
-| prwg | 7.84321 | 1/V |
-| thetab | 0.0640792 | 1/V^2 |
-| abulk | 0.61701 | 1 |
-
-### Parameters beyond the starting list
-
-Each parameter below was added to the 22 of the starting list where the residuals showed a systematic error none of them could carry. The table shows what each one removes: the nominal fit over 3 training points (the one nearest the nominal process at 25 C, the coldest and the hottest) with every parameter free, and again with this one held at the value where it has no effect. The RMS columns are relative errors in percent, with and without the parameter.
-
-| parameter | role | objective with | without | Id | gm | gds | Cg | Cd |
-|---|---|---|---|---|---|---|---|---|
-| voff | subthreshold level against strong inversion | 0.078457 | 0.12134 | 13.19 / 17.15 | 17.44 / 22.44 | 16.04 / 18.98 | 3.64 / 3.81 | 6.00 / 6.39 |
-| etab | DIBL growth with reverse body bias | 0.078457 | 0.10059 | 13.19 / 14.79 | 17.44 / 19.42 | 16.04 / 18.95 | 3.64 / 3.58 | 6.00 / 6.16 |
-| etad | DIBL roll-off with drain voltage | 0.078457 | 0.081878 | 13.19 / 13.33 | 17.44 / 17.60 | 16.04 / 16.79 | 3.64 / 3.70 | 6.00 / 5.96 |
-| theta2 | quadratic mobility degradation | 0.078457 | 0.079343 | 13.19 / 13.17 | 17.44 / 17.52 | 16.04 / 16.24 | 3.64 / 3.59 | 6.00 / 6.02 |
-| voffcv | onset of the inversion charge | 0.078457 | 0.080178 | 13.19 / 13.18 | 17.44 / 17.43 | 16.04 / 16.03 | 3.64 / 6.68 | 6.00 / 4.76 |
-| noff | width of the charge onset | 0.078457 | 0.082623 | 13.19 / 13.29 | 17.44 / 17.51 | 16.04 / 16.15 | 3.64 / 5.79 | 6.00 / 6.98 |
-| k2 | linear body effect | 0.078457 | 0.10235 | 13.19 / 15.01 | 17.44 / 19.67 | 16.04 / 17.87 | 3.64 / 6.37 | 6.00 / 7.16 |
-| nds |  | 0.078457 | 0.078846 | 13.19 / 13.18 | 17.44 / 17.61 | 16.04 / 15.99 | 3.64 / 3.59 | 6.00 / 6.02 |
-| kt2 | body effect on the threshold temperature coefficient | 0.078457 | 0.11006 | 13.19 / 16.12 | 17.44 / 20.50 | 16.04 / 19.22 | 3.64 / 3.93 | 6.00 / 5.97 |
-| js | junction saturation current (with ej) | 0.078457 | 0.10731 | 13.19 / 21.29 | 17.44 / 17.53 | 16.04 / 16.22 | 3.64 / 3.64 | 6.00 / 6.01 |
-| agidl | gate-induced drain leakage (with bgidl) | 0.078457 | 0.080933 | 13.19 / 13.31 | 17.44 / 17.98 | 16.04 / 16.12 | 3.64 / 3.66 | 6.00 / 5.98 |
-| mstar | width of moderate inversion | 0.078457 | 0.079284 | 13.19 / 13.29 | 17.44 / 17.57 | 16.04 / 16.08 | 3.64 / 3.55 | 6.00 / 6.01 |
-| delta |  | 0.078457 | 0.078554 | 13.19 / 13.18 | 17.44 / 17.44 | 16.04 / 16.07 | 3.64 / 3.64 | 6.00 / 6.01 |
-| prwg | gate dependence of the series resistance | 0.078457 | 0.083481 | 13.19 / 13.89 | 17.44 / 17.98 | 16.04 / 16.28 | 3.64 / 3.93 | 6.00 / 6.18 |
-| thetab | body effect on mobility degradation | 0.078457 | 0.079396 | 13.19 / 13.32 | 17.44 / 17.56 | 16.04 / 16.10 | 3.64 / 3.60 | 6.00 / 6.01 |
-| abulk | bulk-charge factor against the body effect | 0.078457 | 0.079248 | 13.19 / 13.26 | 17.44 / 17.47 | 16.04 / 16.15 | 3.64 / 3.72 | 6.00 / 6.06 |
+| dlc | 3.41796e-08 | m |
+| vth0 | 0.432461 | V |
+| k1 | 0.669739 | V^0.5 |
+| k2 | -0.105663 | - |
+| dvt0 | 4.18837 | - |
+| dvt1 | 0.539148 | - |
+| dsub | 0.0169832 | - |
+| drout | 5.71413e-05 | - |
+| eta0 | 0.00014751 | - |
+| etab | -8.88132e-05 | 1/V |
+| voff | -0.166369 | V |
+| nfactor | 3.30269 | - |
+| cdscd | 0.00833531 | F/(V m^2) |
+| minv | -0.0105243 | - |
+| u0 | 0.0145849 | m^2/(V s) |
+| ua | -1.39013e-09 | m/V |
+| ub | 1.20062e-18 | (m/V)^2 |
+| uc | 2.89968e-11 | m/V^2 |
+| vsat | 64647.1 | m/s |
+| a0 | 0.629845 | - |
+| ags | 0.072976 | 1/V |
+| keta | -0.0650356 | 1/V |
+| pclm | 0.270631 | - |
+| pdiblc1 | 0 | - |
+| pdiblc2 | 0.0305913 | - |
+| pdiblcb | 0.0110009 | 1/V |
+| pscbe1 | 2.66573e+08 | V/m |
+| pscbe2 | 0 | m/V |
+| rdsw | 55.386 | ohm um |
+| prwg | 0 | 1/V |
+| prwb | -0.55583 | 1/V^0.5 |
+| rsh | 138.79 | ohm/sq |
+| kt1 | -0.259497 | V |
+| kt2 | -0.0315828 | - |
+| ute | -1.17658 | - |
+| ua1 | 3.041e-10 | m/V |
+| ub1 | 5.86836e-20 | (m/V)^2 |
+| uc1 | 5.96361e-11 | m/V^2 |
+| at | 10405.7 | m/s |
+| cgso | 5.63699e-10 | F/m |
+| cgdo | 0 | F/m |
+| cf | 0 | F/m |
+| voffcv | -0.163474 | V |
+| noff | 3.42917 | - |
+| acde | 10 | m/V |
+| moin | 10.7149 | - |
+| cjs | 0.000484127 | F/m^2 |
+| mjs | 0.99 | - |
+| pbs | 1.58166 | V |
+| cjsws | 1.20251e-11 | F/m |
+| mjsws | 0.99 | - |
+| pbsws | 1.62859 | V |
+| cjswgs | 7.95747e-10 | F/m |
+| mjswgs | 0.185196 | - |
+| pbswgs | 0.354143 | V |
+| jss | 0.000200114 | A/m^2 |
+| jsws | 1.53427e-11 | A/m |
 
 ### Time
 
 | stage | seconds |
 |---|---|
 | read data | 0.8 |
-| nominal fit | 108.7 |
-| screening | 25.1 |
-| refits | 452.8 |
-| accuracy check | 1.2 |
-| ablation fits | 55.0 |
+| nominal stages | 109.7 |
+| greedy search | 149.9 |
+| last refit on every bias | 52.1 |
+| accuracy check | 0.2 |
 
 ## sky130_fd_pr__pfet_01v8
 
@@ -161,54 +176,68 @@ Relative RMS error per quantity, in percent, over the points used. Values below 
 
 | quantity | training | unseen | used (training) | left out (training) | used (unseen) | left out (unseen) |
 |---|---|---|---|---|---|---|
-| id | 10.040 | 12.513 | 64836 | 60 | 17212 | 26 |
-| gm | 17.824 | 43.018 | 62075 | 2821 | 16222 | 1016 |
-| gds | 14.904 | 18.889 | 64896 | 0 | 17238 | 0 |
-| cg | 4.404 | 4.838 | 4992 | 0 | 1326 | 0 |
-| cd | 9.164 | 9.453 | 3328 | 0 | 884 | 0 |
+| id | 13.135 | 17.506 | 64836 | 60 | 17212 | 26 |
+| gm | 23.074 | 22.409 | 62075 | 2821 | 16222 | 1016 |
+| gds | 22.980 | 26.609 | 64896 | 0 | 17238 | 0 |
+| cg | 3.726 | 4.552 | 4992 | 0 | 1326 | 0 |
+| cd | 5.659 | 6.916 | 3328 | 0 | 884 | 0 |
 
-The training set holds 128 points and the unseen set 34.
+The training set holds 128 points and the unseen set 34. The model does not solve at 0 training and 0 unseen bias groups, which the figures leave out.
 
 Id at the switching level (Vgs 0.9 V, the Vds nearest 0.9 V, no body bias), relative error over the points, in percent:
 
 | set | RMS | worst | points |
 |---|---|---|---|
-| training | 7.883 | 21.652 | 128 |
-| unseen | 9.240 | 18.562 | 34 |
+| training | 8.299 | 24.125 | 128 |
+| unseen | 17.480 | 41.248 | 34 |
 
 Relative RMS error (and mean error) by gate-voltage band on the training set, in percent:
 
 | quantity | Vgs below 0.3 V | Vgs 0.3 to 0.6 V | Vgs 0.6 to 0.9 V | Vgs from 0.9 V |
 |---|---|---|---|---|
-| id | 9.418 (+1.42) | 12.844 (-4.72) | 14.012 (-4.52) | 7.657 (-0.91) |
-| gm | 34.138 (-6.60) | 20.432 (-8.73) | 14.799 (-4.95) | 11.793 (-0.42) |
-| gds | 19.509 (-3.01) | 15.780 (-3.86) | 17.609 (-1.21) | 12.002 (+0.08) |
-| cg | 3.204 (+0.63) | 4.798 (-0.39) | 6.856 (-5.58) | 3.616 (+1.71) |
-| cd | 4.655 (-0.56) | none | none | 12.095 (-1.72) |
+| id | 19.424 (-10.07) | 18.640 (-6.36) | 13.801 (+1.77) | 7.698 (-1.96) |
+| gm | 56.261 (-23.56) | 23.495 (-6.28) | 14.133 (+1.77) | 8.138 (-2.36) |
+| gds | 34.271 (-21.18) | 28.335 (-12.72) | 25.348 (-0.64) | 15.236 (-1.45) |
+| cg | 3.950 (-0.32) | 3.132 (-0.10) | 3.198 (-0.31) | 3.950 (+1.57) |
+| cd | 3.176 (+1.14) | none | none | 7.345 (-1.55) |
+
+### Stages of the nominal fit
+
+rsh and rdsw start from the linear-region resistance (Vgs 1.8 V, Vds 0.05 V) as a line in length over 52 points within 30 C of 25 C: 664.3 ohm at L = 0, half of it on the two outer resistors (rsh 166.1 ohm a square) and half on rdsw (332.1 ohm um). The vth0 term on the threshold deviation starts at the shift that defines the deviation (a1 = -0.082 V).
+
+| stage | points | rows | iterations | objective before | after | seconds | parameters moved |
+|---|---|---|---|---|---|---|---|
+| threshold and mobility | 8 | 112 | 10 | 2.4757 | 0.032768 | 0.1 | vth0 -0.5526, u0 0.008242 |
+| mobility degradation | 8 | 112 | 8 | 0.032768 | 0.022309 | 0.1 | vth0 -0.519, u0 0.001547, ua -1.767e-09, ub 1.2e-18 |
+| body effect | 8 | 288 | 5 | 0.099727 | 0.020884 | 0.1 | k1 0.5439, k2 -0.05907, uc 2.969e-11 |
+| subthreshold | 8 | 450 | 11 | 23.349 | 0.18371 | 0.2 | voff -0.3951, nfactor 2.715, minv 0.02018 |
+| series resistance | 8 | 1386 | 26 | 1.9153 | 1.9062 | 0.8 | rdsw 0, prwg 0.4539, prwb 0.08287, rsh 261 |
+| short channel and DIBL | 8 | 3939 | 60 | 2.9406 | 0.44784 | 3.5 | dvt0 55.33, dvt1 1.162, dsub 0.7206, eta0 5, etab 0.08758, cdscd 0.03857 |
+| saturation | 8 | 8259 | 13 | 0.38237 | 0.26792 | 1.3 | vsat 8.533e+04, a0 4.925, ags 5.324, keta -0.01985 |
+| output resistance | 8 | 8499 | 60 | 0.26941 | 0.25174 | 7.1 | pclm 2.223, pdiblc1 0.592, pdiblc2 0, pdiblcb 0.04694, drout 0.5385, pscbe1 1.652e+08, pscbe2 1.84e-08 |
+| temperature | 8 | 11952 | 37 | 41.136 | 0.28936 | 5.1 | kt1 -0.7336, kt2 -0.1221, ute -1.861, ua1 5.622e-10, ub1 -1.074e-18, uc1 -5.241e-11, at 1.416e+05 |
+| charges | 8 | 12551 | 60 | 2.274 | 1.7631 | 10.8 | cgso 1.082e-09, cf 0, dlc 5.974e-08, voffcv 0.05032, noff 2.656, acde 0.0787, moin 1 |
+| junctions | 8 | 12551 | 60 | 1.7631 | 0.40774 | 20.6 | cjs 0, mjs 0.1042, pbs 2.481, cjsws 3.454e-10, mjsws 0.3547, pbsws 0.5107, cjswgs 2.718e-10, mjswgs 0.99, pbswgs 0.9322, jss 0.006862, jsws 1.241e-09 |
+| all free parameters | 128 | 36654 | 16 | 33.417 | 0.37053 | 71.1 | dlc 2.575e-08, vth0 -0.546, k1 0.5518, k2 -0.005567, dvt0 49.92, dvt1 0.8503, dsub 0.7287, drout 0.7757, etab 4.636, voff -0.3792, nfactor 0.866, cdscd 0.02754, minv -0.1267, u0 0.001341, ua -1.747e-09, ub 9.878e-19, uc 3.964e-11, vsat 2.07e+05, a0 0.5565, ags -1, keta 0.1247, pclm 2.537, pdiblc1 4.633, pdiblcb -0.7957, pscbe1 1.302e+09, pscbe2 3.02e-07, rdsw 451, prwg 0.4649, prwb 3.427, rsh 668.2, kt1 -0.578, kt2 -0.07202, ute -0.208, ua1 -5.369e-10, ub1 7.245e-19, uc1 -1.022e-11, at 3.919e+05, cgso 4.183e-10, voffcv -0.09163, noff 6.495, acde 10, moin 2.85, cjs 0.0001512, mjs 0.99, pbs 0.8682, cjsws 3.309e-10, mjsws 0.1069, pbsws 0.1161, cjswgs 2.182e-10, pbswgs 0.8621, jss 0.0001931, jsws 1.709e-11 |
 
 ### Chosen indices
 
-The nominal fit ended at an objective of 0.92618 (data 0.926145, penalty 3.51e-05, ridge 0).
+The search starts at an objective of 0.370534 on its subset of the biases.
 
-| step | parameter | deviation | screened | after refit | gain (%) | kept |
-|---|---|---|---|---|---|---|
-| 1 | nfactor | length | 0.824979 | 0.673215 | 27.31 | yes |
-| 2 | vth0 | threshold | 0.538439 | 0.438527 | 34.86 | yes |
-| 3 | etab | length | 0.415434 | 0.184645 | 57.89 | yes |
-| 4 | agidl | length | 0.17376 | 0.161837 | 12.35 | yes |
-| 5 | etad | length | 0.156132 | 0.123858 | 23.47 | yes |
-| 6 | mstar | length | 0.122129 | 0.116417 | 6.01 | yes |
-| 7 | bgidl | length | 0.114359 | 0.111017 | 4.64 | yes |
-| 8 | k2 | length | 0.109322 | 0.103086 | 7.14 | yes |
-| 9 | voffcv | length | 0.102184 | 0.101975 | 1.08 | yes |
-| 10 | theta | length | 0.100841 | 0.0989095 | 3.01 | yes |
-| 11 | toxe | length | 0.0980964 | 0.0936804 | 5.29 | yes |
-| 12 | kt2 | length | 0.092987 | 0.0925836 | 1.17 | yes |
-| 13 | eta0 | length | 0.0922894 | 0.0764974 | 17.37 | yes |
-| 14 | kt1 | length | 0.0763162 | 0.0744674 | 2.65 | yes |
-| 15 | agidl | threshold | 0.0743306 | 0.0740155 | 0.61 | no |
+| step | parameter | deviation | screened | fitted alone | after refit | gain (%) | kept | seconds |
+|---|---|---|---|---|---|---|---|---|
+| 1 | drout | length | 0.291413 | 0.291063 | 0.244459 | 21.45 | yes | 15.2 |
+| 2 | voff | length | 0.223738 | 0.22111 | 0.157496 | 9.55 | yes | 15.4 |
+| 3 | dsub | length | 0.151452 | 0.151526 | 0.142197 | 3.79 | yes | 15.6 |
+| 4 | voff | threshold | 0.139227 | 0.139256 | 0.133674 | 2.07 | yes | 15.8 |
+| 5 | etab | length | 0.131892 | 0.1319 | 0.129853 | 1.33 | yes | 15.3 |
+| 6 | cgso | length | 0.128154 | 0.128151 | 0.12763 | 1.31 | yes | 15.3 |
+| 7 | a0 | length | 0.125927 | 0.125857 | 0.117616 | 1.39 | yes | 14.6 |
+| 8 | kt2 | length | 0.116893 | 0.116885 | 0.113582 | 0.62 | no | 12.7 |
 
-A step is kept when it lowers the objective by at least 1%, and the search stops at the first that does not or after 16 indices.
+After the last refit on every bias the objective is 0.128064.
+
+The gain is that of the index fitted alone, with every other value held. A step is kept when that gain is at least 1% of the objective, and the search stops at the first that is not or after 16 indices.
 
 ### Coefficients
 
@@ -216,97 +245,84 @@ Coefficients are per unit of normalised deviation, in the parameter's unit.
 
 | parameter | deviation | a1 | a2 | a3 | unit |
 |---|---|---|---|---|---|
-| nfactor | length | -0.175778 | 0.000970103 | -0.0106361 | 1 |
-| vth0 | threshold | 0.072394 | -0.00176043 | 0.00119415 | V |
-| etab | length | -0.00310755 | -0.00372884 | 0.00272476 | 1/V |
-| agidl | length | -0.0099356 | 0.0379619 | -0.0307404 | A/(V m) |
-| etad | length | -0.0753224 | 0.0391555 | 0.142035 | 1/V |
-| mstar | length | -0.0496096 | -0.005827 | 0.00394651 | 1 |
-| bgidl | length | 1.56855 | 5.27905 | -2.13109 | V |
-| k2 | length | 0.0176806 | -0.00594709 | -5.83093e-05 | 1 |
-| voffcv | length | 0.049632 | -0.0181833 | -0.0179144 | V |
-| theta | length | -0.57787 | 0.390902 | -0.321772 | 1/V |
-| toxe | length | 2.5352e-10 | 3.05884e-11 | 9.0754e-11 | m |
-| kt2 | length | -0.0189433 | -0.0220339 | 0.00642164 | 1 |
-| eta0 | length | -0.0601787 | 0.0162106 | 0.0202174 | 1 |
-| kt1 | length | 0.00774697 | -0.0178801 | 0.0031252 | V |
+| vth0 | threshold | -0.0819604 | 0.00304283 | 0.00019407 | V |
+| drout | length | 0.102131 | 0.360097 | 0.285743 | - |
+| voff | length | 0.0495338 | 0.0213871 | -0.00246362 | V |
+| dsub | length | 0.0499361 | -0.00159168 | 0.0218225 | - |
+| voff | threshold | -0.00585988 | 0.0019019 | -0.00343993 | V |
+| etab | length | 0.802564 | 0.959462 | 0.19644 | 1/V |
+| cgso | length | -1.03535e-10 | -2.19524e-11 | -3.05794e-12 | F/m |
+| a0 | length | 3.35086 | 0.950589 | -0.402227 | - |
 
-### Nominal values
+### Nominal values of the free parameters
 
 | parameter | value | unit |
 |---|---|---|
-| vth0 | 0.90435 | V |
-| gamma | 1.45173 | V^0.5 |
-| phi | 1.88458 | V |
-| eta0 | 0.0549262 | 1 |
-| nfactor | 1.2007 | 1 |
-| u0 | 0.0134437 | m^2/Vs |
-| theta | 3.76613 | 1/V |
-| vsat | 57195.2 | m/s |
-| pclm | 0.157892 | 1 |
-| dlen | 7.66567e-08 | m |
-| dwid | 3e-07 | m |
-| rsw | 0.00300001 | ohm m |
-| kt1 | -0.371997 | V |
-| ute | 0.0195689 | 1 |
-| at | 43041.1 | m/s |
-| toxe | 2.25096e-09 | m |
-| cgo | 2.18282e-10 | F/m |
-| cj | 0.000888602 | F/m^2 |
-| cjsw | 1.48428e-10 | F/m |
-| mj | 0.40227 | 1 |
-| pb | 0.22615 | V |
-| gjmin | 1.03889e-12 | S |
-| voff | -0.309238 | V |
-| etab | 0.0042782 | 1/V |
-| etad | 0.00871334 | 1/V |
-| theta2 | -1.9969 | 1/V^2 |
-| voffcv | -0.0956413 | V |
-| noff | 4.72558 | 1 |
-| k2 | -0.322559 | 1 |
-| nds | -0.00201135 | 1/V |
-| kt2 | 0.0652533 | 1 |
-| js | 5.2427e-16 | A |
-| ej | 1.02188 | V |
-| agidl | 0.00214772 | A/(V m) |
-| bgidl | 16.3029 | V |
-| mstar | 0.50662 | 1 |
-| delta | 0.00401489 | V |
-| prwg | 2.83421 | 1/V |
-| thetab | 0.0920492 | 1/V^2 |
-| abulk | 0.797047 | 1 |
-
-### Parameters beyond the starting list
-
-Each parameter below was added to the 22 of the starting list where the residuals showed a systematic error none of them could carry. The table shows what each one removes: the nominal fit over 3 training points (the one nearest the nominal process at 25 C, the coldest and the hottest) with every parameter free, and again with this one held at the value where it has no effect. The RMS columns are relative errors in percent, with and without the parameter.
-
-| parameter | role | objective with | without | Id | gm | gds | Cg | Cd |
-|---|---|---|---|---|---|---|---|---|
-| voff | subthreshold level against strong inversion | 0.20622 | 0.38674 | 21.22 / 31.00 | 27.30 / 39.53 | 27.12 / 33.87 | 6.41 / 10.59 | 9.52 / 9.16 |
-| etab | DIBL growth with reverse body bias | 0.20622 | 0.20969 | 21.22 / 21.42 | 27.30 / 27.33 | 27.12 / 27.51 | 6.41 / 6.57 | 9.52 / 9.55 |
-| etad | DIBL roll-off with drain voltage | 0.20622 | 0.20773 | 21.22 / 20.85 | 27.30 / 27.40 | 27.12 / 27.34 | 6.41 / 8.10 | 9.52 / 8.87 |
-| theta2 | quadratic mobility degradation | 0.20622 | 0.2062 | 21.22 / 21.22 | 27.30 / 27.34 | 27.12 / 27.07 | 6.41 / 6.49 | 9.52 / 9.44 |
-| voffcv | onset of the inversion charge | 0.20622 | 0.20613 | 21.22 / 21.20 | 27.30 / 27.31 | 27.12 / 27.08 | 6.41 / 6.87 | 9.52 / 9.24 |
-| noff | width of the charge onset | 0.20622 | 0.21211 | 21.22 / 21.28 | 27.30 / 27.34 | 27.12 / 27.22 | 6.41 / 7.83 | 9.52 / 10.91 |
-| k2 | linear body effect | 0.20622 | 0.23104 | 21.22 / 22.41 | 27.30 / 28.83 | 27.12 / 28.20 | 6.41 / 9.11 | 9.52 / 9.93 |
-| nds |  | 0.20622 | 0.20696 | 21.22 / 21.20 | 27.30 / 27.50 | 27.12 / 27.04 | 6.41 / 6.69 | 9.52 / 9.37 |
-| kt2 | body effect on the threshold temperature coefficient | 0.20622 | 0.231 | 21.22 / 23.55 | 27.30 / 28.13 | 27.12 / 28.60 | 6.41 / 8.09 | 9.52 / 9.00 |
-| js | junction saturation current (with ej) | 0.20622 | 0.21586 | 21.22 / 23.33 | 27.30 / 27.32 | 27.12 / 27.14 | 6.41 / 6.50 | 9.52 / 9.44 |
-| agidl | gate-induced drain leakage (with bgidl) | 0.20622 | 0.20651 | 21.22 / 21.20 | 27.30 / 27.16 | 27.12 / 27.33 | 6.41 / 6.50 | 9.52 / 9.44 |
-| mstar | width of moderate inversion | 0.20622 | 0.2061 | 21.22 / 21.21 | 27.30 / 27.32 | 27.12 / 27.08 | 6.41 / 6.52 | 9.52 / 9.44 |
-| delta |  | 0.20622 | 0.20623 | 21.22 / 21.21 | 27.30 / 27.32 | 27.12 / 27.09 | 6.41 / 6.57 | 9.52 / 9.41 |
-| prwg | gate dependence of the series resistance | 0.20622 | 0.20629 | 21.22 / 21.02 | 27.30 / 27.37 | 27.12 / 27.06 | 6.41 / 7.58 | 9.52 / 9.07 |
-| thetab | body effect on mobility degradation | 0.20622 | 0.20639 | 21.22 / 21.22 | 27.30 / 27.41 | 27.12 / 27.05 | 6.41 / 6.46 | 9.52 / 9.45 |
-| abulk | bulk-charge factor against the body effect | 0.20622 | 0.20642 | 21.22 / 20.99 | 27.30 / 27.38 | 27.12 / 27.05 | 6.41 / 7.83 | 9.52 / 8.98 |
+| dlc | 2.55478e-08 | m |
+| vth0 | -0.528056 | V |
+| k1 | 0.548232 | V^0.5 |
+| k2 | -0.00187052 | - |
+| dvt0 | 41.3678 | - |
+| dvt1 | 0.860899 | - |
+| dsub | 0.729687 | - |
+| drout | 0.806448 | - |
+| eta0 | 3.76079 | - |
+| etab | 3.04176 | 1/V |
+| voff | -0.40414 | V |
+| nfactor | 1.4623 | - |
+| cdscd | 0.0219916 | F/(V m^2) |
+| minv | -0.0840946 | - |
+| u0 | 0.00139935 | m^2/(V s) |
+| ua | -1.73121e-09 | m/V |
+| ub | 1.01707e-18 | (m/V)^2 |
+| uc | 5.70406e-11 | m/V^2 |
+| vsat | 43987.9 | m/s |
+| a0 | 0.360964 | - |
+| ags | 4.22663 | 1/V |
+| keta | 0.0397793 | 1/V |
+| pclm | 1.98803 | - |
+| pdiblc1 | 3.79621 | - |
+| pdiblc2 | 0.00754435 | - |
+| pdiblcb | -0.799685 | 1/V |
+| pscbe1 | 1.30186e+09 | V/m |
+| pscbe2 | 0 | m/V |
+| rdsw | 347.7 | ohm um |
+| prwg | 2.00627 | 1/V |
+| prwb | 2.98068 | 1/V^0.5 |
+| rsh | 677.083 | ohm/sq |
+| kt1 | -0.615486 | V |
+| kt2 | -0.0952649 | - |
+| ute | -0.251566 | - |
+| ua1 | -4.27331e-10 | m/V |
+| ub1 | 6.63422e-19 | (m/V)^2 |
+| uc1 | -3.46749e-11 | m/V^2 |
+| at | -9601.89 | m/s |
+| cgso | 3.58699e-10 | F/m |
+| cgdo | 0 | F/m |
+| cf | 0 | F/m |
+| voffcv | -0.0966291 | V |
+| noff | 7.06288 | - |
+| acde | 10 | m/V |
+| moin | 2.04925 | - |
+| cjs | 0.000140499 | F/m^2 |
+| mjs | 0.99 | - |
+| pbs | 1.08823 | V |
+| cjsws | 3.0168e-10 | F/m |
+| mjsws | 0.15343 | - |
+| pbsws | 0.191123 | V |
+| cjswgs | 2.14953e-10 | F/m |
+| mjswgs | 0.99 | - |
+| pbswgs | 1.04659 | V |
+| jss | 0.000176997 | A/m^2 |
+| jsws | 1.41324e-11 | A/m |
 
 ### Time
 
 | stage | seconds |
 |---|---|
-| read data | 0.7 |
-| nominal fit | 75.0 |
-| screening | 35.7 |
-| refits | 595.6 |
-| accuracy check | 1.3 |
-| ablation fits | 133.0 |
+| read data | 0.8 |
+| nominal stages | 120.7 |
+| greedy search | 119.8 |
+| last refit on every bias | 55.5 |
+| accuracy check | 0.2 |
 
