@@ -111,11 +111,22 @@ def write_exclusions(path, excluded, played, source, run, model):
         handle.write("\n".join(lines))
 
 
-def update_pending(path, excluded, played, pending, empty):
-    """Replace the luprox: rows of the pending list, keeping the project's own rows."""
+# Checks of signoff that cannot run without any library, each with the item that it fails
+NO_LIBRARY_CHECKS = ("logic", "reference", "arcs", "liberty")
+
+
+def update_pending(path, excluded, played, pending, empty, corners):
+    """Replace the luprox: rows of the pending list, keeping the project's own rows and the fault rows."""
     with open(path, encoding="utf-8") as handle:
-        kept = [line for line in handle.read().splitlines() if line.strip() and not line.startswith("luprox:")]
+        kept = [line for line in handle.read().splitlines()
+                if line.strip() and not line.startswith("luprox-own:left_out:")
+                and (not line.startswith("luprox:") or line.startswith("luprox:faults:"))]
+    # With no library at any corner signoff judges none, so each corner's misses stand under the project's key
+    nowhere = bool(corners) and set(empty) == set(corners)
     rows = []
+    if nowhere:
+        rows += [f"luprox:{check}:run no library is written at any corner, because every cell is left out at every "
+                 "corner (the luprox-own:left_out rows give each corner's largest misses)" for check in NO_LIBRARY_CHECKS]
     for corner in empty:
         parts = []
         sizes = ", ".join(f"{cell} {size:.1f}%" for (cell, where), (size, _) in sorted(excluded.items())
@@ -126,7 +137,8 @@ def update_pending(path, excluded, played, pending, empty):
                            if where == corner)
         if shares:
             parts.append(f"largest playback share: {shares}")
-        rows.append(f"luprox:liberty:{corner}/present every cell left out, so the corner has no library; "
+        key = f"luprox-own:left_out:{corner}" if nowhere else f"luprox:liberty:{corner}/present"
+        rows.append(f"{key} every cell left out, so the corner has no library; "
                     f"{'; '.join(parts)} (config/exclusions.toml gives each)")
     rows += [f"luprox:liberty:{cell}/{corner}/present left out, {reason}"
              for (cell, corner), reason in joined(excluded, played).items() if corner not in empty]
@@ -169,7 +181,8 @@ def main(argv):
                        if tuple(key.split(":", 2)[2].split("/")[:2]) not in played]
         source = argv[1] + (f" and {playback}" if playback else "")
         write_exclusions(argv[2], excluded, played, source, argv[5] if len(argv) == 6 else "", argv[4])
-        update_pending(argv[3], excluded, played, pending, empty)
+        corners = sorted({ITEM.match(item["name"])["corner"] for item in report["checks"]["arcs"]["items"]})
+        update_pending(argv[3], excluded, played, pending, empty, corners)
     except (OSError, ValueError) as error:
         print(f"exclusions_from_report: {error}", file=sys.stderr)
         return 1

@@ -80,7 +80,8 @@ def main(argv):
     shutil.rmtree(baseline)
     with open(report, "w", encoding="utf-8") as handle:
         handle.write("# Shift of each cubic length term\n\n"
-                     f"Written by `scripts/length_cubic_shift.py` from build/model and build/lib. Each row drops "
+                     f"Written by `scripts/length_cubic_shift.py` from build/model (written by "
+                     f"`{models['nfet_01v8'].get('generator', 'an unnamed run')}`) and build/lib. Each row drops "
                      "the cubic coefficient of one chosen length term, rewrites the library of the corners "
                      f"{', '.join(corners)}, and gives the table entry that moved most, as a share of the 5% or 2 ps "
                      "bound. Both libraries hold every cell, also those that `config/exclusions.toml` leaves "

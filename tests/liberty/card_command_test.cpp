@@ -231,7 +231,8 @@ TEST(CardCommand, FlowRefusesAFileWithoutTheBsim4Family) {
 
 TEST(CardCommand, ExclusionsOfTheFirstModelValidateNoBsim4Point) {
   const std::string models = write_models(source_path("build/test_card/models_exclusions"));
-  const liberty::FlowPaths paths = flow_paths(models + "/nfet_01v8.json", models + "/pfet_01v8.json");
+  liberty::FlowPaths paths = flow_paths(models + "/nfet_01v8.json", models + "/pfet_01v8.json");
+  paths.exclusions = source_path("tests/cases/liberty/exclusions_charge.toml");
   ASSERT_EQ(liberty::exclusions_model(paths.exclusions), "charge");
   const liberty::LibraryFlow flow(paths, 1);
 

@@ -59,15 +59,21 @@ for playback in ("playback_forward.md", "playback_backward.md"):
                    "playback A->Y rise: model error 2.50 of 3% or 1.2 ps" in exclusions
                    and "model error 1.01" not in exclusions))
     checks.append((f"{playback}: the signoff miss keeps its exclusion", "+33.3%" in exclusions))
-    checks.append((f"{playback}: slow_hot has no cell left", "luprox:liberty:slow_hot/present every cell left out" in pending))
 code, exclusions, pending = run("forward.json", "bsim4", "playback_forward.md")
 checks.append(("playback_forward.md: a share of 1.00 keeps nominal inv_1",
                not any(line.startswith('corner = "nominal"') for line in exclusions.splitlines())))
 checks.append(("playback_forward.md: nominal leakage stays listed", "luprox_inv_1/nominal/leakage/A " in pending))
+checks.append(("playback_forward.md: slow_hot has no cell left",
+               "luprox:liberty:slow_hot/present every cell left out" in pending and "luprox:arcs:run " not in pending))
+checks.append(("playback_forward.md: the fault row is kept", "luprox:faults:length_cubic no check" in pending))
 code, exclusions, pending = run("forward.json", "bsim4", "playback_backward.md")
 checks.append(("playback_backward.md: a solver share of 1.02 leaves nominal inv_1 out",
                "solver error 1.02 of 0.5% or 0.2 ps" in exclusions))
 checks.append(("playback_backward.md: the leakage of a cell left out is not listed", "nominal/leakage" not in pending))
+checks.append(("playback_backward.md: no corner keeps a cell, so each check that needs a library is listed",
+               all(f"luprox:{check}:run no library" in pending for check in ("logic", "reference", "arcs", "liberty"))
+               and "luprox-own:left_out:slow_hot every cell left out" in pending
+               and "luprox:liberty:slow_hot/present" not in pending))
 for playback in ("playback_garbled.md", "playback_no_table.md", "no_such.md"):
     checks.append((f"{playback}: fails", run("forward.json", "bsim4", playback)[0] == 1))
 

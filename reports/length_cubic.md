@@ -1,73 +1,86 @@
-# Shift of the cubic length terms
+# Shift of each cubic length term
 
-Written by `scripts/length_cubic_shift.py` from the models in `tests/cases/models` (the final fit) and the index of a
-nominal dense run, with the luprox binary of commit aeb921f. Each row drops the cubic coefficient of one chosen length
-term, rewrites the corner libraries with every cell, and gives the table entry that moved most as a share of the 5% or
-2 ps bound. The ranking ran at `kit_point` and `slow_hot` (one corner at each end of the length range):
-
-```
-python3 scripts/length_cubic_shift.py build/cmake/luprox ranking.md kit_point,slow_hot all
-```
+Written by `scripts/length_cubic_shift.py` from build/model (written by `luprox fit at commit c0f1d95: luprox fit --device all --workers 8`) and build/lib. Each row drops the cubic coefficient of one chosen length term, rewrites the library of the corners kit_point, slow_hot, fast_cold, skew_np, skew_pn, and gives the table entry that moved most, as a share of the 5% or 2 ps bound. Both libraries hold every cell, also those that `config/exclusions.toml` leaves out of the committed flow.
 
 | device | parameter | a3 | corner | largest shift |
 |---|---|---|---|---|
-| nfet_01v8 | etab | 0.0004261 | kit_point | luprox_nand2_1 A->Y cell_fall -0.01 ps at 54.79 ps, 0.00 of the bound |
-| nfet_01v8 | etab | 0.0004261 | slow_hot | luprox_nand2_1 A->Y cell_fall +0.01 ps at 44.92 ps, 0.00 of the bound |
-| nfet_01v8 | mstar | -0.03912 | kit_point | luprox_nor2_1 A->Y cell_fall -1.90 ps at 3.60 ps, 0.95 of the bound |
-| nfet_01v8 | mstar | -0.03912 | slow_hot | luprox_inv_1 A->Y cell_fall +8.48 ps at 72.23 ps, 2.35 of the bound |
-| nfet_01v8 | k2 | 0.002361 | kit_point | luprox_nand2_1 B->Y cell_fall +0.14 ps at 53.89 ps, 0.05 of the bound |
-| nfet_01v8 | k2 | 0.002361 | slow_hot | luprox_nand2_1 A->Y cell_fall -1.14 ps at 762.76 ps, 0.03 of the bound |
-| nfet_01v8 | kt1 | 0.001764 | kit_point | luprox_inv_1 A->Y cell_rise +0.00 ps at 15.22 ps, 0.00 of the bound |
-| nfet_01v8 | kt1 | 0.001764 | slow_hot | luprox_inv_1 A->Y cell_fall -0.61 ps at 72.23 ps, 0.17 of the bound |
-| nfet_01v8 | vsat | 519 | kit_point | luprox_inv_1 A->Y fall_transition -0.64 ps at 383.98 ps, 0.03 of the bound |
-| nfet_01v8 | vsat | 519 | slow_hot | luprox_nor2_1 B->Y cell_fall +0.03 ps at 41.73 ps, 0.01 of the bound |
-| nfet_01v8 | pclm | -0.005451 | kit_point | luprox_nor2_1 A->Y cell_fall +0.84 ps at 26.36 ps, 0.42 of the bound |
-| nfet_01v8 | pclm | -0.005451 | slow_hot | luprox_inv_1 A->Y cell_fall -0.54 ps at 72.23 ps, 0.15 of the bound |
-| nfet_01v8 | agidl | -1.519e-08 | kit_point | luprox_nand2_1 B->Y cell_fall +0.00 ps at 61.57 ps, 0.00 of the bound |
-| nfet_01v8 | agidl | -1.519e-08 | slow_hot | luprox_nand2_1 B->Y fall_transition +0.00 ps at 101.17 ps, 0.00 of the bound |
-| nfet_01v8 | abulk | -0.01826 | kit_point | luprox_nand2_1 A->Y cell_fall -0.36 ps at 54.79 ps, 0.13 of the bound |
-| nfet_01v8 | abulk | -0.01826 | slow_hot | luprox_nand2_1 B->Y fall_transition +0.19 ps at 42.00 ps, 0.09 of the bound |
-| pfet_01v8 | nfactor | -0.01064 | kit_point | luprox_inv_1 A->Y cell_fall -0.31 ps at 4.39 ps, 0.16 of the bound |
-| pfet_01v8 | nfactor | -0.01064 | slow_hot | luprox_inv_1 A->Y cell_fall +0.50 ps at 72.23 ps, 0.14 of the bound |
-| pfet_01v8 | etab | 0.002725 | kit_point | luprox_nor2_1 A->Y cell_rise -0.04 ps at 41.00 ps, 0.02 of the bound |
-| pfet_01v8 | etab | 0.002725 | slow_hot | luprox_nor2_1 A->Y cell_rise +0.06 ps at 59.77 ps, 0.02 of the bound |
-| pfet_01v8 | agidl | -0.03074 | kit_point | luprox_nor2_1 B->Y rise_transition -0.00 ps at 106.34 ps, 0.00 of the bound |
-| pfet_01v8 | agidl | -0.03074 | slow_hot | luprox_nor2_1 B->Y rise_transition +0.00 ps at 98.61 ps, 0.00 of the bound |
-| pfet_01v8 | etad | 0.142 | kit_point | luprox_nand2_1 A->Y cell_rise +17.02 ps at 126.87 ps, 2.68 of the bound |
-| pfet_01v8 | etad | 0.142 | slow_hot | luprox_inv_1 A->Y cell_rise -6.85 ps at 222.79 ps, 0.62 of the bound |
-| pfet_01v8 | mstar | 0.003947 | kit_point | luprox_nand2_1 A->Y cell_fall -0.18 ps at 54.79 ps, 0.06 of the bound |
-| pfet_01v8 | mstar | 0.003947 | slow_hot | luprox_inv_1 A->Y cell_fall +0.24 ps at 72.23 ps, 0.07 of the bound |
-| pfet_01v8 | bgidl | -2.131 | kit_point | luprox_nor2_1 B->Y rise_transition +0.00 ps at 58.53 ps, 0.00 of the bound |
-| pfet_01v8 | bgidl | -2.131 | slow_hot | luprox_nor2_1 B->Y rise_transition +0.00 ps at 120.19 ps, 0.00 of the bound |
-| pfet_01v8 | k2 | -5.831e-05 | kit_point | luprox_nor2_1 B->Y cell_rise -0.04 ps at 1088.76 ps, 0.00 of the bound |
-| pfet_01v8 | k2 | -5.831e-05 | slow_hot | luprox_nand2_1 B->Y rise_transition +0.00 ps at 57.73 ps, 0.00 of the bound |
-| pfet_01v8 | voffcv | -0.01791 | kit_point | luprox_nor2_1 B->Y cell_fall +0.22 ps at 56.33 ps, 0.08 of the bound |
-| pfet_01v8 | voffcv | -0.01791 | slow_hot | luprox_nor2_1 B->Y cell_rise -0.32 ps at 77.85 ps, 0.08 of the bound |
-| pfet_01v8 | theta | -0.3218 | kit_point | luprox_nand2_1 B->Y cell_rise -21.95 ps at 507.85 ps, 0.86 of the bound |
-| pfet_01v8 | theta | -0.3218 | slow_hot | luprox_nand2_1 B->Y cell_rise +3.40 ps at 43.97 ps, 1.55 of the bound |
-| pfet_01v8 | toxe | 9.075e-11 | kit_point | luprox_inv_1 A->Y cell_fall -1.96 ps at 4.39 ps, 0.98 of the bound |
-| pfet_01v8 | toxe | 9.075e-11 | slow_hot | luprox_nand2_1 B->Y cell_rise -21.11 ps at 788.77 ps, 0.54 of the bound |
-| pfet_01v8 | kt2 | 0.006422 | kit_point | luprox_inv_1 A->Y cell_rise +0.00 ps at 15.22 ps, 0.00 of the bound |
-| pfet_01v8 | kt2 | 0.006422 | slow_hot | luprox_nor2_1 A->Y cell_rise -2.16 ps at 1584.07 ps, 0.03 of the bound |
-| pfet_01v8 | eta0 | 0.02022 | kit_point | luprox_nand2_1 A->Y cell_rise -18.29 ps at 126.87 ps, 2.88 of the bound |
-| pfet_01v8 | eta0 | 0.02022 | slow_hot | luprox_inv_1 A->Y cell_rise +21.79 ps at 222.79 ps, 1.96 of the bound |
-| pfet_01v8 | kt1 | 0.003125 | kit_point | luprox_inv_1 A->Y cell_rise +0.00 ps at 15.22 ps, 0.00 of the bound |
-| pfet_01v8 | kt1 | 0.003125 | slow_hot | luprox_inv_1 A->Y cell_fall +0.37 ps at 72.23 ps, 0.10 of the bound |
-
-The pfet's `eta0(length)` moved the tables most (2.88 of the bound at `kit_point`), so `tests/faults/length_cubic.patch`
-drops its cubic coefficient. Its shift at the five corners with l at a range end:
-
-```
-python3 scripts/length_cubic_shift.py build/cmake/luprox chosen.md kit_point,slow_hot,fast_cold,skew_np,skew_pn pfet_01v8:eta0
-```
-
-| device | parameter | a3 | corner | largest shift |
-|---|---|---|---|---|
-| pfet_01v8 | eta0 | 0.02022 | kit_point | luprox_nand2_1 A->Y cell_rise -18.29 ps at 126.87 ps, 2.88 of the bound |
-| pfet_01v8 | eta0 | 0.02022 | slow_hot | luprox_inv_1 A->Y cell_rise +21.79 ps at 222.79 ps, 1.96 of the bound |
-| pfet_01v8 | eta0 | 0.02022 | fast_cold | luprox_nand2_1 A->Y cell_fall +4.17 ps at -9.83 ps, 2.08 of the bound |
-| pfet_01v8 | eta0 | 0.02022 | skew_np | luprox_nand2_1 A->Y cell_rise -21.29 ps at 23.28 ps, 10.65 of the bound |
-| pfet_01v8 | eta0 | 0.02022 | skew_pn | luprox_inv_1 A->Y cell_rise +30.26 ps at 496.74 ps, 1.22 of the bound |
-
-Whether signoff catches the fault depends on which cells stand in the corner libraries, because a cell that
-`config/exclusions.toml` leaves out is not simulated. The `faults` check of the CI run gives the verdict.
+| nfet_01v8 | pdiblc2 | -0.006433 | kit_point | luprox_nor2_1 A->Y cell_fall +5.77 ps at 34.48 ps, 2.89 of the bound |
+| nfet_01v8 | pdiblc2 | -0.006433 | slow_hot | luprox_inv_1 A->Y cell_fall -6.25 ps at 61.94 ps, 2.02 of the bound |
+| nfet_01v8 | pdiblc2 | -0.006433 | fast_cold | luprox_nor2_1 B->Y cell_fall +6.35 ps at 39.96 ps, 3.18 of the bound |
+| nfet_01v8 | pdiblc2 | -0.006433 | skew_np | luprox_nor2_1 A->Y cell_rise -1.62 ps at 32.32 ps, 0.81 of the bound |
+| nfet_01v8 | pdiblc2 | -0.006433 | skew_pn | luprox_nor2_1 B->Y cell_fall -9.52 ps at 39.26 ps, 4.76 of the bound |
+| nfet_01v8 | pdiblcb | 0.1662 | kit_point | luprox_nand2_1 A->Y cell_fall +0.17 ps at 60.73 ps, 0.06 of the bound |
+| nfet_01v8 | pdiblcb | 0.1662 | slow_hot | luprox_nand2_1 A->Y cell_fall -0.07 ps at 131.81 ps, 0.01 of the bound |
+| nfet_01v8 | pdiblcb | 0.1662 | fast_cold | luprox_nand2_1 A->Y cell_fall +0.15 ps at 25.29 ps, 0.08 of the bound |
+| nfet_01v8 | pdiblcb | 0.1662 | skew_np | luprox_nand2_1 A->Y cell_fall +0.08 ps at 43.85 ps, 0.04 of the bound |
+| nfet_01v8 | pdiblcb | 0.1662 | skew_pn | luprox_nand2_1 A->Y cell_fall -0.06 ps at 26.54 ps, 0.03 of the bound |
+| nfet_01v8 | dlc | 1.001e-10 | kit_point | luprox_nand2_1 B->Y cell_rise -0.01 ps at 39.71 ps, 0.01 of the bound |
+| nfet_01v8 | dlc | 1.001e-10 | slow_hot | luprox_nand2_1 B->Y cell_rise +0.02 ps at 40.48 ps, 0.01 of the bound |
+| nfet_01v8 | dlc | 1.001e-10 | fast_cold | luprox_nand2_1 B->Y cell_rise -0.01 ps at 40.03 ps, 0.01 of the bound |
+| nfet_01v8 | dlc | 1.001e-10 | skew_np | luprox_nand2_1 B->Y cell_rise -0.03 ps at -9.18 ps, 0.02 of the bound |
+| nfet_01v8 | dlc | 1.001e-10 | skew_pn | luprox_nand2_1 B->Y cell_fall +0.02 ps at -14.68 ps, 0.01 of the bound |
+| nfet_01v8 | cdscd | 0.0008047 | kit_point | luprox_nor2_1 A->Y cell_fall +0.10 ps at 34.48 ps, 0.05 of the bound |
+| nfet_01v8 | cdscd | 0.0008047 | slow_hot | luprox_inv_1 A->Y cell_fall -0.09 ps at 61.94 ps, 0.03 of the bound |
+| nfet_01v8 | cdscd | 0.0008047 | fast_cold | luprox_nor2_1 A->Y cell_fall -0.04 ps at -33.86 ps, 0.02 of the bound |
+| nfet_01v8 | cdscd | 0.0008047 | skew_np | luprox_nor2_1 A->Y cell_rise -0.13 ps at 32.32 ps, 0.06 of the bound |
+| nfet_01v8 | cdscd | 0.0008047 | skew_pn | luprox_nand2_1 A->Y cell_fall +0.03 ps at -38.63 ps, 0.01 of the bound |
+| nfet_01v8 | minv | -0.115 | kit_point | luprox_nor2_1 A->Y cell_fall -2.17 ps at 11.32 ps, 1.08 of the bound |
+| nfet_01v8 | minv | -0.115 | slow_hot | luprox_inv_1 A->Y cell_fall +3.38 ps at 61.94 ps, 1.09 of the bound |
+| nfet_01v8 | minv | -0.115 | fast_cold | luprox_nor2_1 A->Y cell_fall -1.83 ps at -33.86 ps, 0.92 of the bound |
+| nfet_01v8 | minv | -0.115 | skew_np | luprox_nor2_1 A->Y cell_rise +2.54 ps at 32.32 ps, 1.27 of the bound |
+| nfet_01v8 | minv | -0.115 | skew_pn | luprox_nand2_1 A->Y cell_fall +2.42 ps at -38.63 ps, 1.21 of the bound |
+| nfet_01v8 | jsws | 4.372e-11 | kit_point | luprox_nand2_1 B->Y fall_transition +0.00 ps at 114.75 ps, 0.00 of the bound |
+| nfet_01v8 | jsws | 4.372e-11 | slow_hot | luprox_nand2_1 B->Y fall_transition -0.42 ps at 81.58 ps, 0.10 of the bound |
+| nfet_01v8 | jsws | 4.372e-11 | fast_cold | luprox_inv_1 A->Y cell_rise +0.00 ps at 13.35 ps, 0.00 of the bound |
+| nfet_01v8 | jsws | 4.372e-11 | skew_np | luprox_nand2_1 B->Y fall_transition +0.23 ps at 49.28 ps, 0.09 of the bound |
+| nfet_01v8 | jsws | 4.372e-11 | skew_pn | luprox_inv_1 A->Y cell_rise +0.00 ps at 28.83 ps, 0.00 of the bound |
+| nfet_01v8 | eta0 | 7.136e-05 | kit_point | luprox_nor2_1 A->Y cell_fall -2.53 ps at 34.48 ps, 1.27 of the bound |
+| nfet_01v8 | eta0 | 7.136e-05 | slow_hot | luprox_inv_1 A->Y cell_fall +5.93 ps at 61.94 ps, 1.91 of the bound |
+| nfet_01v8 | eta0 | 7.136e-05 | fast_cold | luprox_nor2_1 B->Y cell_fall -2.78 ps at 39.96 ps, 1.39 of the bound |
+| nfet_01v8 | eta0 | 7.136e-05 | skew_np | luprox_nor2_1 A->Y cell_rise +0.80 ps at 32.32 ps, 0.40 of the bound |
+| nfet_01v8 | eta0 | 7.136e-05 | skew_pn | luprox_nor2_1 B->Y cell_fall +7.82 ps at 39.26 ps, 3.91 of the bound |
+| nfet_01v8 | a0 | -0.2434 | kit_point | luprox_nor2_1 A->Y cell_fall -2.15 ps at 34.48 ps, 1.08 of the bound |
+| nfet_01v8 | a0 | -0.2434 | slow_hot | luprox_inv_1 A->Y cell_fall +3.26 ps at 61.94 ps, 1.05 of the bound |
+| nfet_01v8 | a0 | -0.2434 | fast_cold | luprox_nor2_1 B->Y cell_fall -2.05 ps at 39.96 ps, 1.03 of the bound |
+| nfet_01v8 | a0 | -0.2434 | skew_np | luprox_nor2_1 A->Y cell_rise +1.74 ps at 32.32 ps, 0.87 of the bound |
+| nfet_01v8 | a0 | -0.2434 | skew_pn | luprox_nor2_1 B->Y cell_fall +3.34 ps at 39.26 ps, 1.67 of the bound |
+| nfet_01v8 | dsub | -0.0008457 | kit_point | luprox_nor2_1 A->Y cell_fall -0.76 ps at 34.48 ps, 0.38 of the bound |
+| nfet_01v8 | dsub | -0.0008457 | slow_hot | luprox_inv_1 A->Y cell_fall +2.10 ps at 61.94 ps, 0.68 of the bound |
+| nfet_01v8 | dsub | -0.0008457 | fast_cold | luprox_nor2_1 B->Y cell_fall -0.84 ps at 39.96 ps, 0.42 of the bound |
+| nfet_01v8 | dsub | -0.0008457 | skew_np | luprox_nor2_1 A->Y cell_rise +0.24 ps at 32.32 ps, 0.12 of the bound |
+| nfet_01v8 | dsub | -0.0008457 | skew_pn | luprox_nor2_1 B->Y cell_fall +2.76 ps at -1.54 ps, 1.38 of the bound |
+| nfet_01v8 | kt1 | 0.001218 | kit_point | luprox_nor2_1 A->Y cell_fall -0.01 ps at 34.48 ps, 0.00 of the bound |
+| nfet_01v8 | kt1 | 0.001218 | slow_hot | luprox_inv_1 A->Y cell_fall -0.42 ps at 61.94 ps, 0.14 of the bound |
+| nfet_01v8 | kt1 | 0.001218 | fast_cold | luprox_nor2_1 A->Y cell_fall -0.31 ps at 33.13 ps, 0.16 of the bound |
+| nfet_01v8 | kt1 | 0.001218 | skew_np | luprox_nor2_1 A->Y cell_rise -0.35 ps at 32.32 ps, 0.17 of the bound |
+| nfet_01v8 | kt1 | 0.001218 | skew_pn | luprox_nand2_1 B->Y cell_fall +0.37 ps at 12.85 ps, 0.19 of the bound |
+| pfet_01v8 | drout | 0.2857 | kit_point | luprox_nand2_1 A->Y cell_rise +20.71 ps at 117.18 ps, 3.53 of the bound |
+| pfet_01v8 | drout | 0.2857 | slow_hot | luprox_nand2_1 A->Y cell_rise -0.12 ps at 240.52 ps, 0.01 of the bound |
+| pfet_01v8 | drout | 0.2857 | fast_cold | luprox_nand2_1 A->Y cell_rise +21.67 ps at 173.25 ps, 2.50 of the bound |
+| pfet_01v8 | drout | 0.2857 | skew_np | luprox_nand2_1 A->Y cell_rise +20.35 ps at 29.94 ps, 10.18 of the bound |
+| pfet_01v8 | drout | 0.2857 | skew_pn | luprox_inv_1 A->Y rise_transition +0.03 ps at 55.24 ps, 0.01 of the bound |
+| pfet_01v8 | voff | -0.002464 | kit_point | luprox_nor2_1 B->Y rise_transition +0.02 ps at 78.29 ps, 0.01 of the bound |
+| pfet_01v8 | voff | -0.002464 | slow_hot | luprox_nor2_1 B->Y rise_transition +0.04 ps at 85.07 ps, 0.01 of the bound |
+| pfet_01v8 | voff | -0.002464 | fast_cold | luprox_nor2_1 B->Y rise_transition +0.00 ps at 54.75 ps, 0.00 of the bound |
+| pfet_01v8 | voff | -0.002464 | skew_np | luprox_nor2_1 B->Y rise_transition +0.01 ps at 63.88 ps, 0.00 of the bound |
+| pfet_01v8 | voff | -0.002464 | skew_pn | luprox_nor2_1 B->Y rise_transition +0.07 ps at 145.85 ps, 0.01 of the bound |
+| pfet_01v8 | dsub | 0.02182 | kit_point | luprox_nand2_1 A->Y cell_rise +8.21 ps at 117.18 ps, 1.40 of the bound |
+| pfet_01v8 | dsub | 0.02182 | slow_hot | luprox_nand2_1 A->Y cell_rise -1.32 ps at 240.52 ps, 0.11 of the bound |
+| pfet_01v8 | dsub | 0.02182 | fast_cold | luprox_inv_1 A->Y cell_fall -1.95 ps at -39.11 ps, 0.97 of the bound |
+| pfet_01v8 | dsub | 0.02182 | skew_np | luprox_nand2_1 A->Y cell_rise +8.34 ps at 29.94 ps, 4.17 of the bound |
+| pfet_01v8 | dsub | 0.02182 | skew_pn | luprox_inv_1 A->Y cell_rise -1.98 ps at 517.26 ps, 0.08 of the bound |
+| pfet_01v8 | etab | 0.1964 | kit_point | luprox_nor2_1 A->Y cell_rise +0.06 ps at 42.38 ps, 0.03 of the bound |
+| pfet_01v8 | etab | 0.1964 | slow_hot | luprox_nor2_1 B->Y rise_transition +0.02 ps at 105.62 ps, 0.00 of the bound |
+| pfet_01v8 | etab | 0.1964 | fast_cold | luprox_nor2_1 A->Y cell_rise +0.06 ps at 42.41 ps, 0.03 of the bound |
+| pfet_01v8 | etab | 0.1964 | skew_np | luprox_nor2_1 A->Y cell_rise +0.23 ps at 32.32 ps, 0.11 of the bound |
+| pfet_01v8 | etab | 0.1964 | skew_pn | luprox_nor2_1 B->Y rise_transition +0.03 ps at 145.85 ps, 0.00 of the bound |
+| pfet_01v8 | cgso | -3.058e-12 | kit_point | luprox_nor2_1 A->Y cell_rise -0.03 ps at 36.91 ps, 0.01 of the bound |
+| pfet_01v8 | cgso | -3.058e-12 | slow_hot | luprox_nor2_1 A->Y cell_rise +0.04 ps at 52.96 ps, 0.02 of the bound |
+| pfet_01v8 | cgso | -3.058e-12 | fast_cold | luprox_nor2_1 B->Y cell_fall -0.04 ps at 22.90 ps, 0.02 of the bound |
+| pfet_01v8 | cgso | -3.058e-12 | skew_np | luprox_nor2_1 B->Y cell_rise -0.02 ps at 25.79 ps, 0.01 of the bound |
+| pfet_01v8 | cgso | -3.058e-12 | skew_pn | luprox_nor2_1 B->Y cell_fall +0.05 ps at -1.54 ps, 0.02 of the bound |
+| pfet_01v8 | a0 | -0.4022 | kit_point | luprox_inv_1 A->Y cell_fall +2.10 ps at 11.75 ps, 1.05 of the bound |
+| pfet_01v8 | a0 | -0.4022 | slow_hot | luprox_inv_1 A->Y cell_fall -1.13 ps at 61.94 ps, 0.36 of the bound |
+| pfet_01v8 | a0 | -0.4022 | fast_cold | luprox_inv_1 A->Y cell_fall +1.63 ps at -39.11 ps, 0.82 of the bound |
+| pfet_01v8 | a0 | -0.4022 | skew_np | luprox_nand2_1 A->Y cell_rise -5.85 ps at 29.94 ps, 2.93 of the bound |
+| pfet_01v8 | a0 | -0.4022 | skew_pn | luprox_nor2_1 B->Y cell_rise +5.05 ps at 674.59 ps, 0.15 of the bound |
