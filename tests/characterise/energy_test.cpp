@@ -7,6 +7,8 @@
 #include <fmt/core.h>
 #include <gtest/gtest.h>
 
+#include "pending_list.hpp"
+
 #include "characterise/characterise.hpp"
 #include "solver/measure.hpp"
 
@@ -22,14 +24,7 @@ void step(const std::string& text) {
 
 std::string source_path(const std::string& relative) { return std::string(LUPROX_SOURCE_DIR) + "/" + relative; }
 
-// A row of signoff/pending under this key
-bool pending_lists(const std::string& key) {
-  std::ifstream file(source_path("signoff/pending"));
-  std::string line;
-  while (std::getline(file, line))
-    if (line.rfind(key + " ", 0) == 0) return true;
-  return false;
-}
+using test::pending_lists;
 
 Setup nominal_setup() {
   const ProcessSpace space = load_process_space(source_path("config/process.toml"));

@@ -8,6 +8,8 @@
 #include <fmt/core.h>
 #include <gtest/gtest.h>
 
+#include "pending_list.hpp"
+
 #include "characterise/characterise.hpp"
 #include "characterise/reference.hpp"
 #include "spice/deck_template.hpp"
@@ -44,13 +46,7 @@ EdgeCase inverter_edge(bool input_rises) {
   return edge;
 }
 
-bool pending_lists(const std::string& key) {
-  std::ifstream file(source_path("signoff/pending"));
-  std::string line;
-  while (std::getline(file, line))
-    if (line.rfind(key + " ", 0) == 0) return true;
-  return false;
-}
+using test::pending_lists;
 
 }  // namespace
 

@@ -8,6 +8,8 @@
 #include <fmt/core.h>
 #include <gtest/gtest.h>
 
+#include "pending_list.hpp"
+
 #include "characterise/characterise.hpp"
 #include "solver/circuit.hpp"
 #include "spice/kit.hpp"
@@ -72,13 +74,7 @@ double ngspice_level(const spice::Kit& kit, const Point& point, const std::strin
   throw std::runtime_error("ngspice sweep never crosses the switching level");
 }
 
-bool pending_lists(const std::string& key) {
-  std::ifstream file(source_path("signoff/pending"));
-  std::string line;
-  while (std::getline(file, line))
-    if (line.rfind(key + " ", 0) == 0) return true;
-  return false;
-}
+using test::pending_lists;
 
 }  // namespace
 
