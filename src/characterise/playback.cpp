@@ -617,8 +617,10 @@ std::vector<std::string> playback_misses(const std::vector<ArcSummary>& arcs) {
 std::string corner_playback_report(const std::vector<solver::CellNetlist>& cells,
                                    const std::vector<CornerSetup>& corners, const std::vector<CornerResult>& results,
                                    const std::vector<ArcSummary>& arcs, const CornerPlayback& settings,
-                                   const std::string& generator, double seconds) {
+                                   const std::string& generator, double seconds,
+                                   const std::string& models_generator) {
   std::string text = fmt::format("# Playback at the signoff corners\n\nWritten by `{}`.\n\n", generator);
+  if (!models_generator.empty()) text += fmt::format("The model files were written by `{}`.\n\n", models_generator);
 
   // Steps where the references settled
   std::map<double, std::size_t> card_steps, kit_steps;

@@ -178,6 +178,7 @@ std::vector<std::string> playback_misses(const std::vector<ArcSummary>& arcs);
 std::string corner_playback_report(const std::vector<solver::CellNetlist>& cells,
                                    const std::vector<CornerSetup>& corners, const std::vector<CornerResult>& results,
                                    const std::vector<ArcSummary>& arcs, const CornerPlayback& settings,
-                                   const std::string& generator, double seconds);
+                                   const std::string& generator, double seconds,
+                                   const std::string& models_generator = "");
 
 }  // namespace luprox::characterise

@@ -446,6 +446,19 @@ double threshold_estimate(const Dataset& data, double vbs) {
   return peak->vgs - peak->reference[id] / peak->reference[gm] - 0.5 * vds;
 }
 
+std::vector<int> parameters_at_bound(const bsim4::ProcessModel& model, const std::vector<int>& parameters) {
+  const Kind kind = model.kind;
+  std::vector<int> out;
+  for (int i : parameters) {
+    const auto& range = bsim4::bound(bsim4::parameter_table().at(i), kind);
+    const double low = i == bsim4::P::rsh ? std::max(range.low, kLowestRsh) : range.low;
+    const double tolerance = 1e-6 * parameter_scale(i, kind);
+    const double value = model.nominal.at(i);
+    if (std::abs(value - low) <= tolerance || std::abs(value - range.high) <= tolerance) out.push_back(i);
+  }
+  return out;
+}
+
 Thresholds threshold_estimates(const Dataset& data) {
   std::vector<double> biases;
   for (const auto& point : data.points)
@@ -784,6 +797,13 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
     report.after = data_objective(part, weights, model, form, options.workers);
     for (int i : stage.parameters)
       if (model.nominal[i] != before[i]) report.moved.push_back({i, model.nominal[i]});
+    report.at_bound = parameters_at_bound(model, stage.parameters);
+    if (stage.every_point) report.without_effect = inert;
+    if (!report.at_bound.empty()) {
+      std::string names;
+      for (int i : report.at_bound) names += std::string(names.empty() ? "" : ", ") + name_of(i);
+      log(fmt::format("{}: stage '{}' leaves {} at a bound", data.short_name, stage.name, names));
+    }
     report.seconds = seconds_since(stage_start);
     std::string moved;
     for (const auto& [i, value] : report.moved)

@@ -89,8 +89,14 @@ struct StageReport {
   int points = 0, rows = 0, iterations = 0;
   double before = 0.0, after = 0.0;                // objective of the stage's data, in its form
   std::vector<std::pair<int, double>> moved;       // parameter and its value after, where it moved
+  std::vector<int> at_bound;                       // its parameters that ended at a bound of the fit
+  std::vector<int> without_effect;                 // its parameters that had no effect on its data and stayed
   double seconds = 0.0;
 };
+
+// Of the parameters, those whose nominal value lies at a bound of the fit (rsh's lowest is kLowestRsh), within a
+// millionth of the parameter's scale
+std::vector<int> parameters_at_bound(const bsim4::ProcessModel& model, const std::vector<int>& parameters);
 
 // The training points nearest the nominal process (length and threshold deviations, and temperature unless
 // every_temperature), as a data set restricted to the stage's biases and quantities

@@ -232,17 +232,28 @@ std::string fit_report(const std::vector<DeviceFit>& fits, const std::string& co
         "defines the deviation (a1 = {:+.3f} V).\n\n",
         fit.result.resistance.points, fit.result.resistance.intercept, fit.result.resistance.rsh,
         fit.result.resistance.rdsw, model.terms.empty() ? 0.0 : fit.result.model.terms.front().a1);
-    out << "| stage | points | rows | iterations | objective before | after | seconds | parameters moved |\n";
-    out << "|---|---|---|---|---|---|---|---|\n";
+    out << "Each stage frees its own parameters, which join the free list there; the objective before and after gives "
+           "the residual they removed on the stage's data. A parameter left at a bound of the fit, or without effect "
+           "on the last stage's data, stays where it is.\n\n";
+    out << "| stage | points | rows | iterations | objective before | after | seconds | parameters moved | at a bound |\n";
+    out << "|---|---|---|---|---|---|---|---|---|\n";
+    const auto names = [](const std::vector<int>& list) {
+      std::string text;
+      for (int i : list) text += fmt::format("{}{}", text.empty() ? "" : ", ", name_of(i));
+      return text.empty() ? std::string("none") : text;
+    };
     for (const StageReport& stage : fit.result.stages) {
       std::string moved;
       for (const auto& [i, value] : stage.moved)
         moved += fmt::format("{}{} {:.4g}", moved.empty() ? "" : ", ", name_of(i), value);
-      out << fmt::format("| {} | {} | {} | {} | {:.5g} | {:.5g} | {:.1f} | {} |\n", stage.name, stage.points,
+      out << fmt::format("| {} | {} | {} | {} | {:.5g} | {:.5g} | {:.1f} | {} | {} |\n", stage.name, stage.points,
                          stage.rows, stage.iterations, stage.before, stage.after, stage.seconds,
-                         moved.empty() ? "none" : moved);
+                         moved.empty() ? "none" : moved, names(stage.at_bound));
     }
     out << "\n";
+    if (!fit.result.stages.empty() && !fit.result.stages.back().without_effect.empty())
+      out << fmt::format("In the last stage {} had no effect on the data at the model and left the free list.\n\n",
+                         names(fit.result.stages.back().without_effect));
 
     out << "### Chosen indices\n\n";
     out << fmt::format("The search starts at an objective of {:.6g} on its subset of the biases.\n\n",

@@ -156,7 +156,8 @@ void play_corners(const PlaybackOptions& options) {
   generator += fmt::format(" --reference-step {:g} --workers {}", settings.reference_start_step * 1e12, options.workers);
   const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   const std::string report =
-      characterise::corner_playback_report(cells, corners, results, arcs, settings, generator, seconds);
+      characterise::corner_playback_report(cells, corners, results, arcs, settings, generator, seconds,
+                                           bsim4::load_process_model(options.models + "/nfet_01v8.json").generator);
   fmt::print("{}", report.substr(0, report.find("\n## Entries")));
   if (!options.report.empty()) {
     write_report(options.report, report);

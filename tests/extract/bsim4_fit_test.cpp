@@ -258,3 +258,24 @@ TEST(Bsim4Stages, SubthresholdWindowLeavesLeakageOut) {
   group.vbs = 1.8;
   EXPECT_TRUE(subthreshold->acts(group));
 }
+
+// A value at either bound, and rsh at its lowest of the fit, count; a value just inside does not
+TEST(Bsim4Stages, ParametersAtABound) {
+  bsim4::ProcessModel model;
+  model.kind = bsim4::Kind::pfet;
+  model.nominal = extract::b4::start_values(bsim4::Kind::pfet);
+  const auto& eta0 = bsim4::bound(bsim4::parameter_table()[bsim4::P::eta0], bsim4::Kind::pfet);
+  const auto& etab = bsim4::bound(bsim4::parameter_table()[bsim4::P::etab], bsim4::Kind::pfet);
+  model.nominal[bsim4::P::eta0] = eta0.high;
+  model.nominal[bsim4::P::etab] = etab.low;
+  model.nominal[bsim4::P::rsh] = extract::b4::kLowestRsh;
+  model.nominal[bsim4::P::dsub] = 0.5;
+  const std::vector<int> asked = {bsim4::P::dsub, bsim4::P::eta0, bsim4::P::etab, bsim4::P::rsh};
+  auto found = extract::b4::parameters_at_bound(model, asked);
+  EXPECT_EQ(found, (std::vector<int>{bsim4::P::eta0, bsim4::P::etab, bsim4::P::rsh}));
+  step("eta0 a thousandth of its scale inside its upper bound, rsh 1% above its lowest");
+  model.nominal[bsim4::P::eta0] = eta0.high - 1e-3 * extract::b4::parameter_scale(bsim4::P::eta0, bsim4::Kind::pfet);
+  model.nominal[bsim4::P::rsh] = 1.01 * extract::b4::kLowestRsh;
+  found = extract::b4::parameters_at_bound(model, asked);
+  EXPECT_EQ(found, (std::vector<int>{bsim4::P::etab}));
+}
