@@ -232,9 +232,9 @@ std::string fit_report(const std::vector<DeviceFit>& fits, const std::string& co
         "defines the deviation (a1 = {:+.3f} V).\n\n",
         fit.result.resistance.points, fit.result.resistance.intercept, fit.result.resistance.rsh,
         fit.result.resistance.rdsw, model.terms.empty() ? 0.0 : fit.result.model.terms.front().a1);
-    out << "Each stage frees its own parameters, which join the free list there; the objective before and after gives "
-           "the residual they removed on the stage's data. A parameter left at a bound of the fit, or without effect "
-           "on the last stage's data, stays where it is.\n\n";
+    out << "Each stage frees its own parameters, which join the free list there, and the objective before and after "
+           "gives the residual they removed on the stage's data. The last column names the stage's parameters that "
+           "ended at a bound of the fit.\n\n";
     out << "| stage | points | rows | iterations | objective before | after | seconds | parameters moved | at a bound |\n";
     out << "|---|---|---|---|---|---|---|---|---|\n";
     const auto names = [](const std::vector<int>& list) {
