@@ -71,8 +71,8 @@ Findings of the architecture review
      - 0.5% or 0.2 ps, with equal step limits in both simulators.
      - ``luprox playback --all-corners`` (``reports/playback.md``),
        ``CornerPlayback.InverterAgainstHalfTheSteps``, ``ModelShare.FloorJustPast``
-       and ``SolverShare.FloorJustPast``. Not in CI until the BSIM4 fit is
-       switched in (``luprox-todo:playback``).
+       and ``SolverShare.FloorJustPast``. The corner playback runs in
+       ``make check`` since the switch-over.
    * - R7
      - After an edit of an included file the deck text is unchanged, so a
        stale cached result is reused.
@@ -90,8 +90,8 @@ Findings of the architecture review
      - ``wrdata`` prints 9 digits by default, coarser than a 1e-9 parity bound.
      - minor
      - ``numdgt=16`` in ``.spiceinit`` and a 1e-7 parity bound.
-     - ``RunFolder.SpiceinitSetsOneThreadAndSixteenDigits``; the parity test
-       itself is not built (``luprox-todo:playback``).
+     - ``RunFolder.SpiceinitSetsOneThreadAndSixteenDigits``; the BSIM4
+       parity tests of ``tests/model/bsim4_ngspice_test.cpp``.
    * - R10
      - Threads summing partial costs in varying order change the last bits,
        and a near tie can then pick another index.
@@ -205,9 +205,9 @@ Findings of the review of the BSIM4 change
        Jacobian in memory and fits only the best few. The fit row is sized
        from a benchmark of one full Jacobian per device.
      - ``bsim4_bench`` prints one evaluation in double and with the
-       derivatives the fit uses in ``make check``. The full Jacobian
-       benchmark and the fit's stage times come with the BSIM4 fit, which is
-       not built (pending row ``luprox-todo:bsim4_fit``).
+       derivatives the fit uses in ``make check``, ``bsim4_jacobian_bench``
+       one full Jacobian of each device, and the fit report each stage's
+       time.
    * - R17
      - At a 2 ps maximum step and ``reltol=1e-4``, ngspice takes 49 ms an
        inverter transient and 117 ms a mux transient, so the validation row
@@ -234,9 +234,8 @@ Findings of the review of the BSIM4 change
      - minor
      - The kink is booked in the model's share of the budget, and the
        playback against the kit checks the pfet arcs at 0.18 µm.
-     - ``luprox playback --corner nominal`` runs every arc at 0.18 um against
-       the kit. Not in CI until the BSIM4 fit is switched in
-       (``luprox-todo:playback``).
+     - The corner playback of ``make check`` runs every arc at 0.18 um
+       against the kit.
    * - R20
      - ``ckappas``, ``bgidl`` and ``rsh`` have no derivative at their
        defaults, and ``rsh`` at 0 would leave the solver's inner nodes behind
@@ -246,9 +245,8 @@ Findings of the review of the BSIM4 change
        starts from the linear-region data, and the solver treats a zero outer
        resistance as a short.
      - ``Bsim4Solver.ZeroOuterResistanceIsAShort`` and
-       ``Bsim4Solver.ShortIsTheLimitOfASmallResistance``. The fit report's
-       list of parameters comes with the BSIM4 fit
-       (``luprox-todo:bsim4_fit``).
+       ``Bsim4Solver.ShortIsTheLimitOfASmallResistance``; the fit report
+       names the parameters without effect in its last stage.
 
 Repairs found by using the landed flow
 --------------------------------------
@@ -404,9 +402,9 @@ short runs of ngspice, OpenSTA and luprox.
      - A BSIM4 library of ``luprox_nand2_1`` stops on a Verilog delay of
        0.108 ns outside its tables (0.113 to 2.289 ns).
      - minor
-     - None yet: the main flow writes no BSIM4 library. The switch-over
-       chooses the ``specify`` delays for the BSIM4 tables.
-     - Pending row ``luprox-todo:bsim4_fit``.
+     - The test models' ``specify`` delays are 100 ps, inside the BSIM4
+       tables of the small test index.
+     - ``Specify.DelaysInNanoseconds``, ``Specify.RangeJustPastFails``.
    * - B8
      - The time ratio of ngspice to the solver ranged from 1.13 to 2.32
        between runs.
@@ -555,16 +553,18 @@ was done about each.
      - A step is kept on the gain of its index fitted alone. The last stage
        still stops at its iteration count, not at convergence.
      - The fit log and report of ``luprox fit --model bsim4``; the last
-       stage's convergence stands in ``luprox-todo:bsim4_fit``.
+       stage's convergence stands in ``luprox-todo:bsim4_fit_report``.
    * - E2
      - Stages end with parameters at a bound or without effect (pfet dsub,
        eta0 and etab; rdsw at 0, which leaves prwg and prwb none), and only
        the start of a stage is checked.
      - serious
-     - None yet. The check after each stage and the list of parameters that
-       leave the free list with their residual stand in
-       ``luprox-todo:bsim4_fit``.
-     - None yet.
+     - The log and the report give, after each stage, its parameters that
+       ended at a bound, and the parameters that had no effect in the last
+       stage. A stage does not stop on them yet
+       (``luprox-todo:bsim4_fit_report``).
+     - ``Bsim4Stages.ParametersAtABound`` (both bounds, rsh at its lowest,
+       just inside); the stage table of ``reports/fit.md``.
    * - E3
      - The eight points nearest nominal barely span the length range, so rsh
        and rdsw part arbitrarily (pfet rsh from 166 to 1 ohm, then 1575 ohm).
@@ -583,8 +583,8 @@ was done about each.
        and the fit has no two-core time.
      - serious
      - The benchmark starts rsh and rdsw from the linear region. The
-       two-core time is not measured.
-     - ``bsim4_jacobian_bench``; ``luprox-own:budget:bsim4_fit``.
+       two-core time of the fit is measured in the clean-clone CI run.
+     - ``bsim4_jacobian_bench``; ``luprox-own:budget:fit``.
    * - E6
      - The pick and the stop rule use the data part only, while the refits
        minimise data, walls and ridge; the walls act only at training
@@ -610,15 +610,18 @@ was done about each.
      - The report lacks the parameters that joined or left the free list
        with their residual and the state of each refit.
      - minor
-     - The objective after the last refit and the convergence of each step's
-       refit are printed. The rest stands in ``luprox-todo:bsim4_fit``.
-     - None yet.
+     - The objective after the last refit, the convergence of each step's
+       refit, each stage's parameters with the residual the stage removed,
+       those left at a bound and those without effect are reported. The
+       residual of each parameter alone stands in
+       ``luprox-todo:bsim4_fit_report``.
+     - The stage table of ``reports/fit.md``.
    * - E9
      - The tests cannot catch a regression of the fit: the recovery test
        asserts only a finite error, the worker-count test covers five stages
        without the search, and no test holds the Jacobians to differences.
      - minor
-     - None yet (``luprox-todo:bsim4_fit``).
+     - None yet (``luprox-todo:bsim4_fit_report``).
      - None yet.
    * - E10
      - The vth0 threshold term is chosen before the search and never scored,

@@ -15,7 +15,7 @@ You need Debian 13 with the sky130A kit in `$PDK_ROOT`, ngspice, OpenSTA (`sta`)
 
 `.ci/run` runs `make check` on a fresh clone.
 
-The fit takes most of the time. On eight workers it took 610 s for both devices (`reports/fit.md`). On two cores the nfet alone took 925 s (commit 311c595, `taskset -c 0,1`), and the two-core time of the whole `.ci/run` is given in `signoff/pending` under `luprox-own:budget:fit`.
+On two cores (`taskset -c 0,1`, so `WORKERS` is 2), a clean-clone `.ci/run` of commit cae4e7a took 2245 s (about 37 minutes), of which `make check` took 2241 s. The fit takes most of it, 1690 s for both devices (nfet 872 s, pfet 816 s). The unit tests took 56 s, the sweeps 96 s, the index from the dense grid 39 s, the corner playback 45 s, and one full Jacobian of each device over every training bias 17.8 s (nfet) and 18.8 s (pfet). On eight workers the fit took 567 s (`reports/fit.md`).
 
 `make` writes only below `build/`, so `git status` stays clean after it. The committed reports in `reports/` change only through `make reports`, except `reports/length_cubic.md`, which `scripts/length_cubic_shift.py` wrote. Today `make` writes the following.
 

@@ -1,6 +1,6 @@
 # Model fit
 
-This report was written by `luprox fit --device all --workers 8` at commit c0f1d95. The whole fit took 610 s on 8 workers.
+This report was written by `luprox fit --device all --workers 8 --report reports/fit.md` at commit 3e7516b. The whole fit took 567 s on 8 workers.
 
 Each device's model is BSIM4 v4.5 whose free parameters follow equation 6 of "TCAD-based Process-Aware HSPICE Model Parameter Extraction" (section 2). The nominal values come from a staged fit that starts at the BSIM4 defaults, and the indices from the greedy search of equations 13 to 15. The objective is equation 8: the sum over quantities of the mean squared relative error over training points and bias points, plus the bound penalty and the ridge. Every quantity is compared at the device terminals, with the inner nodes behind the outer diffusion resistors solved, and the admittances at the decks' 1 MHz.
 
@@ -41,20 +41,24 @@ Relative RMS error (and mean error) by gate-voltage band on the training set, in
 
 rsh and rdsw start from the linear-region resistance (Vgs 1.8 V, Vds 0.05 V) as a line in length over 52 points within 30 C of 25 C: 387.7 ohm at L = 0, half of it on the two outer resistors (rsh 96.9 ohm a square) and half on rdsw (126.0 ohm um). The vth0 term on the threshold deviation starts at the shift that defines the deviation (a1 = +0.076 V).
 
-| stage | points | rows | iterations | objective before | after | seconds | parameters moved |
-|---|---|---|---|---|---|---|---|
-| threshold and mobility | 8 | 112 | 5 | 0.92321 | 0.011875 | 0.0 | vth0 0.4425, u0 0.03401 |
-| mobility degradation | 8 | 112 | 5 | 0.011875 | 0.0017064 | 0.0 | vth0 0.4506, u0 0.01456, ua -1.343e-09, ub 1.32e-18 |
-| body effect | 8 | 304 | 7 | 0.090801 | 0.0034091 | 0.1 | k1 0.5406, k2 -0.0656, uc 6.472e-11 |
-| subthreshold | 8 | 406 | 11 | 5.2547 | 0.013438 | 0.1 | voff -0.1511, nfactor 3.343, minv 0.02417 |
-| series resistance | 8 | 1371 | 41 | 0.026075 | 0.023955 | 1.1 | rdsw 131, prwg 5.478, prwb -0.219, rsh 113.7 |
-| short channel and DIBL | 8 | 2910 | 60 | 1.6249 | 0.046893 | 2.7 | dvt0 6.429, dvt1 0.7269, dsub 0.01541, eta0 0.0001544, etab -5.658e-05, cdscd 0.02272 |
-| saturation | 8 | 7470 | 52 | 0.30361 | 0.087245 | 4.6 | vsat 3.256e+04, a0 2.772, ags 10, keta -0.09677 |
-| output resistance | 8 | 7950 | 58 | 0.085615 | 0.070824 | 6.5 | pclm 0.9721, pdiblc1 0, pdiblc2 0.02032, pdiblcb 0.01147, drout 1.301, pscbe1 4.164e+08, pscbe2 3.968e-06 |
-| temperature | 8 | 11897 | 38 | 0.68701 | 0.046169 | 4.6 | kt1 -0.2723, kt2 -0.02604, ute -2.541, ua1 -1.19e-09, ub1 -1.505e-19, uc1 -2.644e-10, at 1.653e+04 |
-| charges | 8 | 12486 | 54 | 0.82042 | 0.54739 | 12.5 | cgso 1.174e-09, cf 0, dlc 5.691e-08, voffcv 0.03191, noff 3.05, acde 0.06886, moin 1 |
-| junctions | 8 | 12486 | 52 | 0.54739 | 0.11177 | 21.0 | cjs 0.001775, mjs 0.4902, pbs 1.466, cjsws 2.296e-10, mjsws 0.99, pbsws 1.753, cjswgs 6.503e-11, mjswgs 0, pbswgs 2.488, jss 0.002052, jsws 2.991e-10 |
-| all free parameters | 128 | 36638 | 16 | 1.2297 | 0.018776 | 56.4 | dlc 3.403e-08, vth0 0.4328, k1 0.6704, k2 -0.1064, dvt0 4.263, dvt1 0.5397, dsub 0.01663, drout 3.188e-05, eta0 0.0001113, etab -0.0001251, voff -0.1653, nfactor 3.387, cdscd 0.007712, minv 0.0245, u0 0.01484, ua -1.378e-09, ub 1.266e-18, uc 4.032e-11, vsat 6.884e+04, a0 0.5119, ags -1, keta -0.06527, pclm 0.2747, pdiblc2 0.03299, pdiblcb 0.1718, pscbe1 2.666e+08, pscbe2 0, rdsw 47.6, prwg 0.09281, prwb -1.605, rsh 127.5, kt1 -0.2588, kt2 -0.02947, ute -1.191, ua1 3.538e-10, ub1 -6.367e-20, uc1 2.394e-11, at 1.134e+04, cgso 6.411e-10, voffcv -0.1702, noff 3.58, acde 10, moin 6.71, cjs 0.0004624, mjs 0.99, pbs 1.118, cjsws 1.05e-11, pbsws 0.3669, cjswgs 8.328e-10, mjswgs 0.1543, pbswgs 0.1749, jss 0.000195, jsws 1.455e-11 |
+Each stage frees its own parameters, which join the free list there, and the objective before and after gives the residual they removed on the stage's data. The last column names the stage's parameters that ended at a bound of the fit.
+
+| stage | points | rows | iterations | objective before | after | seconds | parameters moved | at a bound |
+|---|---|---|---|---|---|---|---|---|
+| threshold and mobility | 8 | 112 | 5 | 0.92321 | 0.011875 | 0.0 | vth0 0.4425, u0 0.03401 | none |
+| mobility degradation | 8 | 112 | 5 | 0.011875 | 0.0017064 | 0.0 | vth0 0.4506, u0 0.01456, ua -1.343e-09, ub 1.32e-18 | none |
+| body effect | 8 | 304 | 7 | 0.090801 | 0.0034091 | 0.1 | k1 0.5406, k2 -0.0656, uc 6.472e-11 | none |
+| subthreshold | 8 | 406 | 11 | 5.2547 | 0.013438 | 0.1 | voff -0.1511, nfactor 3.343, minv 0.02417 | none |
+| series resistance | 8 | 1371 | 41 | 0.026075 | 0.023955 | 1.0 | rdsw 131, prwg 5.478, prwb -0.219, rsh 113.7 | none |
+| short channel and DIBL | 8 | 2910 | 60 | 1.6249 | 0.046893 | 3.0 | dvt0 6.429, dvt1 0.7269, dsub 0.01541, eta0 0.0001544, etab -5.658e-05, cdscd 0.02272 | none |
+| saturation | 8 | 7470 | 52 | 0.30361 | 0.087245 | 5.0 | vsat 3.256e+04, a0 2.772, ags 10, keta -0.09677 | ags |
+| output resistance | 8 | 7950 | 58 | 0.085615 | 0.070824 | 6.0 | pclm 0.9721, pdiblc1 0, pdiblc2 0.02032, pdiblcb 0.01147, drout 1.301, pscbe1 4.164e+08, pscbe2 3.968e-06 | pdiblc1 |
+| temperature | 8 | 11897 | 38 | 0.68701 | 0.046169 | 4.3 | kt1 -0.2723, kt2 -0.02604, ute -2.541, ua1 -1.19e-09, ub1 -1.505e-19, uc1 -2.644e-10, at 1.653e+04 | none |
+| charges | 8 | 12486 | 54 | 0.82042 | 0.54739 | 11.4 | cgso 1.174e-09, cf 0, dlc 5.691e-08, voffcv 0.03191, noff 3.05, acde 0.06886, moin 1 | cgdo, cf, moin |
+| junctions | 8 | 12486 | 52 | 0.54739 | 0.11177 | 20.4 | cjs 0.001775, mjs 0.4902, pbs 1.466, cjsws 2.296e-10, mjsws 0.99, pbsws 1.753, cjswgs 6.503e-11, mjswgs 0, pbswgs 2.488, jss 0.002052, jsws 2.991e-10 | mjsws, mjswgs |
+| all free parameters | 128 | 36638 | 16 | 1.2297 | 0.018776 | 54.9 | dlc 3.403e-08, vth0 0.4328, k1 0.6704, k2 -0.1064, dvt0 4.263, dvt1 0.5397, dsub 0.01663, drout 3.188e-05, eta0 0.0001113, etab -0.0001251, voff -0.1653, nfactor 3.387, cdscd 0.007712, minv 0.0245, u0 0.01484, ua -1.378e-09, ub 1.266e-18, uc 4.032e-11, vsat 6.884e+04, a0 0.5119, ags -1, keta -0.06527, pclm 0.2747, pdiblc2 0.03299, pdiblcb 0.1718, pscbe1 2.666e+08, pscbe2 0, rdsw 47.6, prwg 0.09281, prwb -1.605, rsh 127.5, kt1 -0.2588, kt2 -0.02947, ute -1.191, ua1 3.538e-10, ub1 -6.367e-20, uc1 2.394e-11, at 1.134e+04, cgso 6.411e-10, voffcv -0.1702, noff 3.58, acde 10, moin 6.71, cjs 0.0004624, mjs 0.99, pbs 1.118, cjsws 1.05e-11, pbsws 0.3669, cjswgs 8.328e-10, mjswgs 0.1543, pbswgs 0.1749, jss 0.000195, jsws 1.455e-11 | ags, pdiblc1, pscbe2, cgdo, cf, acde, mjs, mjsws |
+
+In the last stage drout, mjsws, pbswgs had no effect on the data at the model and left the free list.
 
 ### Chosen indices
 
@@ -62,17 +66,17 @@ The search starts at an objective of 0.018776 on its subset of the biases.
 
 | step | parameter | deviation | screened | fitted alone | after refit | gain (%) | kept | seconds |
 |---|---|---|---|---|---|---|---|---|
-| 1 | pdiblc2 | length | 0.0163548 | 0.0163692 | 0.0112248 | 12.82 | yes | 12.6 |
+| 1 | pdiblc2 | length | 0.0163548 | 0.0163692 | 0.0112248 | 12.82 | yes | 12.7 |
 | 2 | pdiblcb | length | 0.0108324 | 0.0108354 | 0.0101796 | 3.47 | yes | 13.6 |
-| 3 | dlc | length | 0.00979917 | 0.00979534 | 0.00953091 | 3.77 | yes | 12.9 |
-| 4 | cdscd | length | 0.00922829 | 0.00922782 | 0.00845794 | 3.18 | yes | 13.5 |
-| 5 | minv | length | 0.00810381 | 0.00807648 | 0.00698445 | 4.51 | yes | 13.2 |
-| 6 | jsws | length | 0.00683899 | 0.0068472 | 0.00673679 | 1.97 | yes | 13.6 |
-| 7 | eta0 | length | 0.00661693 | 0.00661468 | 0.00480991 | 1.81 | yes | 14.2 |
-| 8 | a0 | length | 0.00471862 | 0.00472192 | 0.00446186 | 1.83 | yes | 14.1 |
-| 9 | dsub | length | 0.00441013 | 0.00440668 | 0.00422733 | 1.24 | yes | 14.4 |
-| 10 | kt1 | length | 0.00417989 | 0.00416915 | 0.00411104 | 1.38 | yes | 14.2 |
-| 11 | nfactor | length | 0.00407872 | 0.00407219 | 0.0039279 | 0.94 | no | 13.7 |
+| 3 | dlc | length | 0.00979917 | 0.00979534 | 0.00953091 | 3.77 | yes | 14.4 |
+| 4 | cdscd | length | 0.00922829 | 0.00922782 | 0.00845794 | 3.18 | yes | 15.1 |
+| 5 | minv | length | 0.00810381 | 0.00807648 | 0.00698445 | 4.51 | yes | 14.3 |
+| 6 | jsws | length | 0.00683899 | 0.0068472 | 0.00673679 | 1.97 | yes | 13.4 |
+| 7 | eta0 | length | 0.00661693 | 0.00661468 | 0.00480991 | 1.81 | yes | 12.9 |
+| 8 | a0 | length | 0.00471862 | 0.00472192 | 0.00446186 | 1.83 | yes | 11.7 |
+| 9 | dsub | length | 0.00441013 | 0.00440668 | 0.00422733 | 1.24 | yes | 13.0 |
+| 10 | kt1 | length | 0.00417989 | 0.00416915 | 0.00411104 | 1.38 | yes | 13.7 |
+| 11 | nfactor | length | 0.00407872 | 0.00407219 | 0.0039279 | 0.94 | no | 12.6 |
 
 After the last refit on every bias the objective is 0.00386566.
 
@@ -163,9 +167,9 @@ Coefficients are per unit of normalised deviation, in the parameter's unit.
 | stage | seconds |
 |---|---|
 | read data | 0.8 |
-| nominal stages | 109.7 |
-| greedy search | 149.9 |
-| last refit on every bias | 52.1 |
+| nominal stages | 106.3 |
+| greedy search | 147.5 |
+| last refit on every bias | 45.9 |
 | accuracy check | 0.2 |
 
 ## sky130_fd_pr__pfet_01v8
@@ -205,20 +209,24 @@ Relative RMS error (and mean error) by gate-voltage band on the training set, in
 
 rsh and rdsw start from the linear-region resistance (Vgs 1.8 V, Vds 0.05 V) as a line in length over 52 points within 30 C of 25 C: 664.3 ohm at L = 0, half of it on the two outer resistors (rsh 166.1 ohm a square) and half on rdsw (332.1 ohm um). The vth0 term on the threshold deviation starts at the shift that defines the deviation (a1 = -0.082 V).
 
-| stage | points | rows | iterations | objective before | after | seconds | parameters moved |
-|---|---|---|---|---|---|---|---|
-| threshold and mobility | 8 | 112 | 10 | 2.4757 | 0.032768 | 0.1 | vth0 -0.5526, u0 0.008242 |
-| mobility degradation | 8 | 112 | 8 | 0.032768 | 0.022309 | 0.1 | vth0 -0.519, u0 0.001547, ua -1.767e-09, ub 1.2e-18 |
-| body effect | 8 | 288 | 5 | 0.099727 | 0.020884 | 0.1 | k1 0.5439, k2 -0.05907, uc 2.969e-11 |
-| subthreshold | 8 | 450 | 11 | 23.349 | 0.18371 | 0.2 | voff -0.3951, nfactor 2.715, minv 0.02018 |
-| series resistance | 8 | 1386 | 26 | 1.9153 | 1.9062 | 0.8 | rdsw 0, prwg 0.4539, prwb 0.08287, rsh 261 |
-| short channel and DIBL | 8 | 3939 | 60 | 2.9406 | 0.44784 | 3.5 | dvt0 55.33, dvt1 1.162, dsub 0.7206, eta0 5, etab 0.08758, cdscd 0.03857 |
-| saturation | 8 | 8259 | 13 | 0.38237 | 0.26792 | 1.3 | vsat 8.533e+04, a0 4.925, ags 5.324, keta -0.01985 |
-| output resistance | 8 | 8499 | 60 | 0.26941 | 0.25174 | 7.1 | pclm 2.223, pdiblc1 0.592, pdiblc2 0, pdiblcb 0.04694, drout 0.5385, pscbe1 1.652e+08, pscbe2 1.84e-08 |
-| temperature | 8 | 11952 | 37 | 41.136 | 0.28936 | 5.1 | kt1 -0.7336, kt2 -0.1221, ute -1.861, ua1 5.622e-10, ub1 -1.074e-18, uc1 -5.241e-11, at 1.416e+05 |
-| charges | 8 | 12551 | 60 | 2.274 | 1.7631 | 10.8 | cgso 1.082e-09, cf 0, dlc 5.974e-08, voffcv 0.05032, noff 2.656, acde 0.0787, moin 1 |
-| junctions | 8 | 12551 | 60 | 1.7631 | 0.40774 | 20.6 | cjs 0, mjs 0.1042, pbs 2.481, cjsws 3.454e-10, mjsws 0.3547, pbsws 0.5107, cjswgs 2.718e-10, mjswgs 0.99, pbswgs 0.9322, jss 0.006862, jsws 1.241e-09 |
-| all free parameters | 128 | 36654 | 16 | 33.417 | 0.37053 | 71.1 | dlc 2.575e-08, vth0 -0.546, k1 0.5518, k2 -0.005567, dvt0 49.92, dvt1 0.8503, dsub 0.7287, drout 0.7757, etab 4.636, voff -0.3792, nfactor 0.866, cdscd 0.02754, minv -0.1267, u0 0.001341, ua -1.747e-09, ub 9.878e-19, uc 3.964e-11, vsat 2.07e+05, a0 0.5565, ags -1, keta 0.1247, pclm 2.537, pdiblc1 4.633, pdiblcb -0.7957, pscbe1 1.302e+09, pscbe2 3.02e-07, rdsw 451, prwg 0.4649, prwb 3.427, rsh 668.2, kt1 -0.578, kt2 -0.07202, ute -0.208, ua1 -5.369e-10, ub1 7.245e-19, uc1 -1.022e-11, at 3.919e+05, cgso 4.183e-10, voffcv -0.09163, noff 6.495, acde 10, moin 2.85, cjs 0.0001512, mjs 0.99, pbs 0.8682, cjsws 3.309e-10, mjsws 0.1069, pbsws 0.1161, cjswgs 2.182e-10, pbswgs 0.8621, jss 0.0001931, jsws 1.709e-11 |
+Each stage frees its own parameters, which join the free list there, and the objective before and after gives the residual they removed on the stage's data. The last column names the stage's parameters that ended at a bound of the fit.
+
+| stage | points | rows | iterations | objective before | after | seconds | parameters moved | at a bound |
+|---|---|---|---|---|---|---|---|---|
+| threshold and mobility | 8 | 112 | 10 | 2.4757 | 0.032768 | 0.1 | vth0 -0.5526, u0 0.008242 | none |
+| mobility degradation | 8 | 112 | 8 | 0.032768 | 0.022309 | 0.0 | vth0 -0.519, u0 0.001547, ua -1.767e-09, ub 1.2e-18 | none |
+| body effect | 8 | 288 | 5 | 0.099727 | 0.020884 | 0.1 | k1 0.5439, k2 -0.05907, uc 2.969e-11 | none |
+| subthreshold | 8 | 450 | 11 | 23.349 | 0.18371 | 0.1 | voff -0.3951, nfactor 2.715, minv 0.02018 | none |
+| series resistance | 8 | 1386 | 26 | 1.9153 | 1.9062 | 0.7 | rdsw 0, prwg 0.4539, prwb 0.08287, rsh 261 | rdsw |
+| short channel and DIBL | 8 | 3939 | 60 | 2.9406 | 0.44784 | 3.3 | dvt0 55.33, dvt1 1.162, dsub 0.7206, eta0 5, etab 0.08758, cdscd 0.03857 | eta0 |
+| saturation | 8 | 8259 | 13 | 0.38237 | 0.26792 | 1.0 | vsat 8.533e+04, a0 4.925, ags 5.324, keta -0.01985 | none |
+| output resistance | 8 | 8499 | 60 | 0.26941 | 0.25174 | 7.3 | pclm 2.223, pdiblc1 0.592, pdiblc2 0, pdiblcb 0.04694, drout 0.5385, pscbe1 1.652e+08, pscbe2 1.84e-08 | pdiblc2 |
+| temperature | 8 | 11952 | 37 | 41.136 | 0.28936 | 5.4 | kt1 -0.7336, kt2 -0.1221, ute -1.861, ua1 5.622e-10, ub1 -1.074e-18, uc1 -5.241e-11, at 1.416e+05 | none |
+| charges | 8 | 12551 | 60 | 2.274 | 1.7631 | 11.1 | cgso 1.082e-09, cf 0, dlc 5.974e-08, voffcv 0.05032, noff 2.656, acde 0.0787, moin 1 | cgdo, cf, moin |
+| junctions | 8 | 12551 | 60 | 1.7631 | 0.40774 | 19.1 | cjs 0, mjs 0.1042, pbs 2.481, cjsws 3.454e-10, mjsws 0.3547, pbsws 0.5107, cjswgs 2.718e-10, mjswgs 0.99, pbswgs 0.9322, jss 0.006862, jsws 1.241e-09 | cjs, mjswgs |
+| all free parameters | 128 | 36654 | 16 | 33.417 | 0.37053 | 68.3 | dlc 2.575e-08, vth0 -0.546, k1 0.5518, k2 -0.005567, dvt0 49.92, dvt1 0.8503, dsub 0.7287, drout 0.7757, etab 4.636, voff -0.3792, nfactor 0.866, cdscd 0.02754, minv -0.1267, u0 0.001341, ua -1.747e-09, ub 9.878e-19, uc 3.964e-11, vsat 2.07e+05, a0 0.5565, ags -1, keta 0.1247, pclm 2.537, pdiblc1 4.633, pdiblcb -0.7957, pscbe1 1.302e+09, pscbe2 3.02e-07, rdsw 451, prwg 0.4649, prwb 3.427, rsh 668.2, kt1 -0.578, kt2 -0.07202, ute -0.208, ua1 -5.369e-10, ub1 7.245e-19, uc1 -1.022e-11, at 3.919e+05, cgso 4.183e-10, voffcv -0.09163, noff 6.495, acde 10, moin 2.85, cjs 0.0001512, mjs 0.99, pbs 0.8682, cjsws 3.309e-10, mjsws 0.1069, pbsws 0.1161, cjswgs 2.182e-10, pbswgs 0.8621, jss 0.0001931, jsws 1.709e-11 | eta0, ags, pdiblc2, cgdo, cf, acde, mjs, mjswgs |
+
+In the last stage prwg, prwb, mjs, pbs, mjswgs had no effect on the data at the model and left the free list.
 
 ### Chosen indices
 
@@ -226,14 +234,14 @@ The search starts at an objective of 0.370534 on its subset of the biases.
 
 | step | parameter | deviation | screened | fitted alone | after refit | gain (%) | kept | seconds |
 |---|---|---|---|---|---|---|---|---|
-| 1 | drout | length | 0.291413 | 0.291063 | 0.244459 | 21.45 | yes | 15.2 |
-| 2 | voff | length | 0.223738 | 0.22111 | 0.157496 | 9.55 | yes | 15.4 |
-| 3 | dsub | length | 0.151452 | 0.151526 | 0.142197 | 3.79 | yes | 15.6 |
-| 4 | voff | threshold | 0.139227 | 0.139256 | 0.133674 | 2.07 | yes | 15.8 |
-| 5 | etab | length | 0.131892 | 0.1319 | 0.129853 | 1.33 | yes | 15.3 |
-| 6 | cgso | length | 0.128154 | 0.128151 | 0.12763 | 1.31 | yes | 15.3 |
-| 7 | a0 | length | 0.125927 | 0.125857 | 0.117616 | 1.39 | yes | 14.6 |
-| 8 | kt2 | length | 0.116893 | 0.116885 | 0.113582 | 0.62 | no | 12.7 |
+| 1 | drout | length | 0.291413 | 0.291063 | 0.244459 | 21.45 | yes | 14.2 |
+| 2 | voff | length | 0.223738 | 0.22111 | 0.157496 | 9.55 | yes | 13.6 |
+| 3 | dsub | length | 0.151452 | 0.151526 | 0.142197 | 3.79 | yes | 12.1 |
+| 4 | voff | threshold | 0.139227 | 0.139256 | 0.133674 | 2.07 | yes | 11.9 |
+| 5 | etab | length | 0.131892 | 0.1319 | 0.129853 | 1.33 | yes | 12.6 |
+| 6 | cgso | length | 0.128154 | 0.128151 | 0.12763 | 1.31 | yes | 12.1 |
+| 7 | a0 | length | 0.125927 | 0.125857 | 0.117616 | 1.39 | yes | 13.0 |
+| 8 | kt2 | length | 0.116893 | 0.116885 | 0.113582 | 0.62 | no | 12.8 |
 
 After the last refit on every bias the objective is 0.128064.
 
@@ -320,9 +328,9 @@ Coefficients are per unit of normalised deviation, in the parameter's unit.
 
 | stage | seconds |
 |---|---|
-| read data | 0.8 |
-| nominal stages | 120.7 |
-| greedy search | 119.8 |
-| last refit on every bias | 55.5 |
+| read data | 0.5 |
+| nominal stages | 116.5 |
+| greedy search | 102.3 |
+| last refit on every bias | 46.6 |
 | accuracy check | 0.2 |
 

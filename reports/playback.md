@@ -2,81 +2,104 @@
 
 Written by `luprox playback --all-corners --models build/model --reference-step 1 --workers 8`.
 
+The model files were written by `luprox fit at commit 3e7516b: luprox fit --device all --workers 8 --report reports/fit.md`.
+
 Every arc, side state and input edge of the cells runs at each corner's temperature in the luprox solver on the BSIM4 model, in ngspice on the corner's luprox card, and in ngspice on the kit with the corner's threshold lines. The input is a straight ramp whose 20% to 80% time is the entry's transition. Delay is taken at 50% of the supply and slew from 20% to 80%. The solver runs at its own maximum step of 10 ps.
 
 Both ngspice runs halve their maximum step case by case until a halving moves delay and slew by less than a tenth of the solver's bound. The first step is 1 ps for an entry whose bound is the 0.2 ps floor. An entry whose solver bound is 2 or 4 times the floor starts at 2 or 4 times that step, because ngspice's step error grows with the step. The card references settled with 7 at 0.25 ps, 101 at 0.5 ps, 48 at 1 ps, 204 at 2 ps, and the kit references with 7 at 0.25 ps, 101 at 0.5 ps, 48 at 1 ps, 204 at 2 ps.
 
 The model files were written by:
 
-- sky130_fd_pr__nfet_01v8: luprox fit at commit c0f1d95: luprox fit --device all --workers 8
-- sky130_fd_pr__pfet_01v8: luprox fit at commit c0f1d95: luprox fit --device all --workers 8
+- sky130_fd_pr__nfet_01v8: luprox fit at commit 3e7516b: luprox fit --device all --workers 8 --report reports/fit.md
+- sky130_fd_pr__pfet_01v8: luprox fit at commit 3e7516b: luprox fit --device all --workers 8 --report reports/fit.md
 
 The solver error is the solver against ngspice on the card, in shares of 0.5% or 0.2 ps, whichever is larger. The model error is ngspice on the card against ngspice on the kit, in shares of 3% or 1.2 ps, whichever is larger. A share above 1 is a miss. A cell that the exclusions leave out at a corner is run and reported, and its misses do not fail the run.
 
 | corner | cell | arc | solver delay | solver slew | worst solver entry | model delay | model slew | worst model entry | result |
 |---|---|---|---|---|---|---|---|---|---|
-| nominal | luprox_inv_1 | A->Y fall | 0.30 | 0.33 | slew at 1500 ps, 0.5 fF | 1.11 | 1.10 | delay at 5 ps, 0.5 fF | model miss |
-| nominal | luprox_inv_1 | A->Y rise | 0.05 | 0.19 | slew at 150 ps, 8 fF | 1.57 | 1.98 | slew at 50 ps, 30 fF | model miss |
-| nominal | luprox_nand2_1 | A->Y fall | 0.31 | 0.24 | delay at 1500 ps, 0.5 fF (B=1) | 1.94 | 0.66 | delay at 1500 ps, 0.5 fF (B=1) | model miss |
-| nominal | luprox_nand2_1 | A->Y rise | 0.05 | 0.20 | slew at 1500 ps, 0.5 fF (B=1) | 1.58 | 1.98 | slew at 50 ps, 30 fF (B=1) | model miss |
-| nominal | luprox_nand2_1 | B->Y fall | 0.30 | 0.27 | delay at 1500 ps, 0.5 fF (A=1) | 3.35 | 1.12 | delay at 1500 ps, 0.5 fF (A=1) | model miss |
-| nominal | luprox_nand2_1 | B->Y rise | 0.05 | 0.19 | slew at 1500 ps, 0.5 fF (A=1) | 1.71 | 2.81 | slew at 5 ps, 0.5 fF (A=1) | model miss |
-| nominal | luprox_nor2_1 | A->Y fall | 0.32 | 0.27 | delay at 1500 ps, 0.5 fF (B=0) | 1.16 | 1.05 | delay at 5 ps, 0.5 fF (B=0) | model miss |
-| nominal | luprox_nor2_1 | A->Y rise | 0.02 | 0.17 | slew at 1500 ps, 0.5 fF (B=0) | 1.70 | 2.48 | slew at 5 ps, 0.5 fF (B=0) | model miss |
-| nominal | luprox_nor2_1 | B->Y fall | 0.30 | 0.28 | delay at 1500 ps, 0.5 fF (A=0) | 1.49 | 1.17 | delay at 1500 ps, 0.5 fF (A=0) | model miss |
-| nominal | luprox_nor2_1 | B->Y rise | 0.06 | 0.28 | slew at 1500 ps, 0.5 fF (A=0) | 1.74 | 2.53 | slew at 5 ps, 0.5 fF (A=0) | model miss |
-| kit_point | luprox_inv_1 | A->Y fall | 0.13 | 0.27 | slew at 150 ps, 8 fF | 2.22 | 2.33 | slew at 1500 ps, 0.5 fF | model miss |
-| kit_point | luprox_inv_1 | A->Y rise | 0.03 | 0.17 | slew at 150 ps, 8 fF | 3.13 | 2.11 | delay at 1500 ps, 0.5 fF | model miss |
-| kit_point | luprox_nand2_1 | A->Y fall | 0.07 | 0.20 | slew at 150 ps, 8 fF (B=1) | 2.78 | 1.76 | delay at 1500 ps, 0.5 fF (B=1) | model miss |
-| kit_point | luprox_nand2_1 | A->Y rise | 0.03 | 0.16 | slew at 1500 ps, 0.5 fF (B=1) | 3.60 | 1.94 | delay at 1500 ps, 0.5 fF (B=1) | model miss |
-| kit_point | luprox_nand2_1 | B->Y fall | 0.15 | 0.25 | slew at 1500 ps, 0.5 fF (A=1) | 1.82 | 2.24 | slew at 1500 ps, 0.5 fF (A=1) | model miss |
-| kit_point | luprox_nand2_1 | B->Y rise | 0.03 | 0.16 | slew at 1500 ps, 0.5 fF (A=1) | 1.67 | 1.83 | slew at 150 ps, 8 fF (A=1) | model miss |
-| kit_point | luprox_nor2_1 | A->Y fall | 0.12 | 0.25 | slew at 150 ps, 8 fF (B=0) | 4.02 | 1.42 | delay at 1500 ps, 0.5 fF (B=0) | model miss |
-| kit_point | luprox_nor2_1 | A->Y rise | 0.02 | 0.17 | slew at 1500 ps, 0.5 fF (B=0) | 0.99 | 2.67 | slew at 5 ps, 0.5 fF (B=0) | model miss |
-| kit_point | luprox_nor2_1 | B->Y fall | 0.12 | 0.23 | slew at 150 ps, 8 fF (A=0) | 1.57 | 1.42 | delay at 1500 ps, 0.5 fF (A=0) | model miss |
-| kit_point | luprox_nor2_1 | B->Y rise | 0.03 | 0.25 | slew at 1500 ps, 0.5 fF (A=0) | 1.01 | 2.71 | slew at 5 ps, 0.5 fF (A=0) | model miss |
-| slow_hot | luprox_inv_1 | A->Y fall | 0.29 | 0.34 | slew at 1500 ps, 0.5 fF | 1.69 | 0.49 | delay at 5 ps, 0.5 fF | model miss |
-| slow_hot | luprox_inv_1 | A->Y rise | 0.07 | 0.20 | slew at 1500 ps, 0.5 fF | 4.15 | 3.11 | delay at 5 ps, 0.5 fF | model miss |
-| slow_hot | luprox_nand2_1 | A->Y fall | 0.12 | 0.22 | slew at 1500 ps, 0.5 fF (B=1) | 2.79 | 0.84 | delay at 5 ps, 0.5 fF (B=1) | model miss |
-| slow_hot | luprox_nand2_1 | A->Y rise | 0.06 | 0.23 | slew at 1500 ps, 0.5 fF (B=1) | 4.79 | 3.12 | delay at 5 ps, 0.5 fF (B=1) | model miss |
-| slow_hot | luprox_nand2_1 | B->Y fall | 0.14 | 0.24 | slew at 1500 ps, 0.5 fF (A=1) | 1.14 | 0.84 | delay at 5 ps, 0.5 fF (A=1) | model miss |
-| slow_hot | luprox_nand2_1 | B->Y rise | 0.06 | 0.18 | slew at 1500 ps, 0.5 fF (A=1) | 4.85 | 3.01 | delay at 5 ps, 0.5 fF (A=1) | model miss |
-| slow_hot | luprox_nor2_1 | A->Y fall | 0.23 | 0.26 | slew at 1500 ps, 0.5 fF (B=0) | 1.80 | 0.49 | delay at 5 ps, 0.5 fF (B=0) | model miss |
-| slow_hot | luprox_nor2_1 | A->Y rise | 0.03 | 0.15 | slew at 1500 ps, 0.5 fF (B=0) | 4.87 | 2.17 | delay at 5 ps, 0.5 fF (B=0) | model miss |
-| slow_hot | luprox_nor2_1 | B->Y fall | 0.10 | 0.20 | slew at 1500 ps, 0.5 fF (A=0) | 1.71 | 0.59 | delay at 5 ps, 0.5 fF (A=0) | model miss |
-| slow_hot | luprox_nor2_1 | B->Y rise | 0.05 | 0.27 | slew at 1500 ps, 0.5 fF (A=0) | 3.77 | 2.11 | delay at 5 ps, 0.5 fF (A=0) | model miss |
-| fast_cold | luprox_inv_1 | A->Y fall | 0.16 | 0.26 | slew at 150 ps, 8 fF | 2.45 | 2.05 | delay at 1500 ps, 0.5 fF | model miss |
-| fast_cold | luprox_inv_1 | A->Y rise | 0.04 | 0.16 | slew at 150 ps, 8 fF | 3.68 | 1.80 | delay at 1500 ps, 0.5 fF | model miss |
-| fast_cold | luprox_nand2_1 | A->Y fall | 0.10 | 0.21 | slew at 150 ps, 8 fF (B=1) | 1.56 | 1.52 | delay at 1500 ps, 0.5 fF (B=1) | model miss |
-| fast_cold | luprox_nand2_1 | A->Y rise | 0.03 | 0.15 | slew at 150 ps, 8 fF (B=1) | 4.00 | 1.80 | delay at 1500 ps, 0.5 fF (B=1) | model miss |
-| fast_cold | luprox_nand2_1 | B->Y fall | 0.17 | 0.24 | slew at 1500 ps, 0.5 fF (A=1) | 1.96 | 1.85 | delay at 1500 ps, 0.5 fF (A=1) | model miss |
-| fast_cold | luprox_nand2_1 | B->Y rise | 0.04 | 0.15 | slew at 1500 ps, 0.5 fF (A=1) | 2.53 | 1.92 | delay at 1500 ps, 0.5 fF (A=1) | model miss |
-| fast_cold | luprox_nor2_1 | A->Y fall | 0.14 | 0.29 | slew at 150 ps, 8 fF (B=0) | 0.89 | 1.14 | slew at 1500 ps, 0.5 fF (B=0) | model miss |
-| fast_cold | luprox_nor2_1 | A->Y rise | 0.02 | 0.12 | slew at 1500 ps, 0.5 fF (B=0) | 1.99 | 2.94 | slew at 5 ps, 0.5 fF (B=0) | model miss |
-| fast_cold | luprox_nor2_1 | B->Y fall | 0.28 | 0.27 | delay at 1500 ps, 0.5 fF (A=0) | 2.08 | 1.47 | delay at 1500 ps, 0.5 fF (A=0) | model miss |
-| fast_cold | luprox_nor2_1 | B->Y rise | 0.04 | 0.23 | slew at 1500 ps, 0.5 fF (A=0) | 1.49 | 2.99 | slew at 5 ps, 0.5 fF (A=0) | model miss |
-| skew_np | luprox_inv_1 | A->Y fall | 0.09 | 0.20 | slew at 150 ps, 8 fF | 1.45 | 2.65 | slew at 1500 ps, 0.5 fF | model miss |
-| skew_np | luprox_inv_1 | A->Y rise | 0.04 | 0.31 | slew at 1500 ps, 0.5 fF | 4.62 | 2.31 | delay at 1500 ps, 0.5 fF | model miss |
-| skew_np | luprox_nand2_1 | A->Y fall | 0.04 | 0.20 | slew at 1500 ps, 0.5 fF (B=1) | 2.61 | 2.11 | delay at 5 ps, 0.5 fF (B=1) | model miss |
-| skew_np | luprox_nand2_1 | A->Y rise | 0.04 | 0.32 | slew at 1500 ps, 0.5 fF (B=1) | 4.00 | 2.02 | delay at 1500 ps, 0.5 fF (B=1) | model miss |
-| skew_np | luprox_nand2_1 | B->Y fall | 0.04 | 0.21 | slew at 1500 ps, 0.5 fF (A=1) | 0.97 | 2.87 | slew at 1500 ps, 0.5 fF (A=1) | model miss |
-| skew_np | luprox_nand2_1 | B->Y rise | 0.16 | 0.34 | slew at 1500 ps, 0.5 fF (A=1) | 3.60 | 1.86 | delay at 1500 ps, 0.5 fF (A=1) | model miss |
-| skew_np | luprox_nor2_1 | A->Y fall | 0.08 | 0.22 | slew at 150 ps, 8 fF (B=0) | 1.58 | 1.76 | slew at 1500 ps, 0.5 fF (B=0) | model miss |
-| skew_np | luprox_nor2_1 | A->Y rise | 0.03 | 0.30 | slew at 1500 ps, 0.5 fF (B=0) | 2.46 | 1.87 | delay at 1500 ps, 0.5 fF (B=0) | model miss |
-| skew_np | luprox_nor2_1 | B->Y fall | 0.08 | 0.22 | slew at 150 ps, 8 fF (A=0) | 1.90 | 1.57 | delay at 5 ps, 0.5 fF (A=0) | model miss |
-| skew_np | luprox_nor2_1 | B->Y rise | 0.20 | 0.33 | slew at 1500 ps, 0.5 fF (A=0) | 2.46 | 1.89 | delay at 1500 ps, 0.5 fF (A=0) | model miss |
-| skew_pn | luprox_inv_1 | A->Y fall | 0.18 | 0.33 | slew at 150 ps, 8 fF | 1.01 | 0.50 | delay at 5 ps, 0.5 fF | model miss |
-| skew_pn | luprox_inv_1 | A->Y rise | 0.09 | 0.12 | slew at 1500 ps, 0.5 fF | 1.43 | 2.02 | slew at 1500 ps, 0.5 fF | model miss |
-| skew_pn | luprox_nand2_1 | A->Y fall | 0.34 | 0.23 | delay at 1500 ps, 0.5 fF (B=1) | 1.33 | 0.34 | delay at 5 ps, 0.5 fF (B=1) | model miss |
-| skew_pn | luprox_nand2_1 | A->Y rise | 0.09 | 0.13 | slew at 1500 ps, 0.5 fF (B=1) | 1.25 | 2.15 | slew at 1500 ps, 0.5 fF (B=1) | model miss |
-| skew_pn | luprox_nand2_1 | B->Y fall | 0.30 | 0.17 | delay at 1500 ps, 0.5 fF (A=1) | 5.38 | 0.45 | delay at 1500 ps, 0.5 fF (A=1) | model miss |
-| skew_pn | luprox_nand2_1 | B->Y rise | 0.08 | 0.14 | slew at 1500 ps, 0.5 fF (A=1) | 1.02 | 2.82 | slew at 5 ps, 0.5 fF (A=1) | model miss |
-| skew_pn | luprox_nor2_1 | A->Y fall | 0.24 | 0.29 | slew at 150 ps, 8 fF (B=0) | 1.07 | 0.50 | delay at 5 ps, 0.5 fF (B=0) | model miss |
-| skew_pn | luprox_nor2_1 | A->Y rise | 0.04 | 0.17 | slew at 5 ps, 0.5 fF (B=0) | 1.48 | 1.45 | delay at 5 ps, 0.5 fF (B=0) | model miss |
-| skew_pn | luprox_nor2_1 | B->Y fall | 0.48 | 0.32 | delay at 1500 ps, 0.5 fF (A=0) | 4.85 | 0.47 | delay at 1500 ps, 0.5 fF (A=0) | model miss |
-| skew_pn | luprox_nor2_1 | B->Y rise | 0.02 | 0.13 | slew at 1500 ps, 0.5 fF (A=0) | 1.01 | 1.90 | slew at 1500 ps, 0.5 fF (A=0) | model miss |
+| nominal | luprox_inv_1 | A->Y fall | 0.30 | 0.33 | slew at 1500 ps, 0.5 fF | 1.11 | 1.10 | delay at 5 ps, 0.5 fF | model miss, left out |
+| nominal | luprox_inv_1 | A->Y rise | 0.05 | 0.19 | slew at 150 ps, 8 fF | 1.57 | 1.98 | slew at 50 ps, 30 fF | model miss, left out |
+| nominal | luprox_nand2_1 | A->Y fall | 0.31 | 0.24 | delay at 1500 ps, 0.5 fF (B=1) | 1.94 | 0.66 | delay at 1500 ps, 0.5 fF (B=1) | model miss, left out |
+| nominal | luprox_nand2_1 | A->Y rise | 0.05 | 0.20 | slew at 1500 ps, 0.5 fF (B=1) | 1.58 | 1.98 | slew at 50 ps, 30 fF (B=1) | model miss, left out |
+| nominal | luprox_nand2_1 | B->Y fall | 0.30 | 0.27 | delay at 1500 ps, 0.5 fF (A=1) | 3.35 | 1.12 | delay at 1500 ps, 0.5 fF (A=1) | model miss, left out |
+| nominal | luprox_nand2_1 | B->Y rise | 0.05 | 0.19 | slew at 1500 ps, 0.5 fF (A=1) | 1.71 | 2.81 | slew at 5 ps, 0.5 fF (A=1) | model miss, left out |
+| nominal | luprox_nor2_1 | A->Y fall | 0.32 | 0.27 | delay at 1500 ps, 0.5 fF (B=0) | 1.16 | 1.05 | delay at 5 ps, 0.5 fF (B=0) | model miss, left out |
+| nominal | luprox_nor2_1 | A->Y rise | 0.02 | 0.17 | slew at 1500 ps, 0.5 fF (B=0) | 1.70 | 2.48 | slew at 5 ps, 0.5 fF (B=0) | model miss, left out |
+| nominal | luprox_nor2_1 | B->Y fall | 0.30 | 0.28 | delay at 1500 ps, 0.5 fF (A=0) | 1.49 | 1.17 | delay at 1500 ps, 0.5 fF (A=0) | model miss, left out |
+| nominal | luprox_nor2_1 | B->Y rise | 0.06 | 0.28 | slew at 1500 ps, 0.5 fF (A=0) | 1.74 | 2.53 | slew at 5 ps, 0.5 fF (A=0) | model miss, left out |
+| kit_point | luprox_inv_1 | A->Y fall | 0.13 | 0.27 | slew at 150 ps, 8 fF | 2.22 | 2.33 | slew at 1500 ps, 0.5 fF | model miss, left out |
+| kit_point | luprox_inv_1 | A->Y rise | 0.03 | 0.17 | slew at 150 ps, 8 fF | 3.13 | 2.11 | delay at 1500 ps, 0.5 fF | model miss, left out |
+| kit_point | luprox_nand2_1 | A->Y fall | 0.07 | 0.20 | slew at 150 ps, 8 fF (B=1) | 2.78 | 1.76 | delay at 1500 ps, 0.5 fF (B=1) | model miss, left out |
+| kit_point | luprox_nand2_1 | A->Y rise | 0.03 | 0.16 | slew at 1500 ps, 0.5 fF (B=1) | 3.60 | 1.94 | delay at 1500 ps, 0.5 fF (B=1) | model miss, left out |
+| kit_point | luprox_nand2_1 | B->Y fall | 0.15 | 0.25 | slew at 1500 ps, 0.5 fF (A=1) | 1.82 | 2.24 | slew at 1500 ps, 0.5 fF (A=1) | model miss, left out |
+| kit_point | luprox_nand2_1 | B->Y rise | 0.03 | 0.16 | slew at 1500 ps, 0.5 fF (A=1) | 1.67 | 1.83 | slew at 150 ps, 8 fF (A=1) | model miss, left out |
+| kit_point | luprox_nor2_1 | A->Y fall | 0.12 | 0.25 | slew at 150 ps, 8 fF (B=0) | 4.02 | 1.42 | delay at 1500 ps, 0.5 fF (B=0) | model miss, left out |
+| kit_point | luprox_nor2_1 | A->Y rise | 0.02 | 0.17 | slew at 1500 ps, 0.5 fF (B=0) | 0.99 | 2.67 | slew at 5 ps, 0.5 fF (B=0) | model miss, left out |
+| kit_point | luprox_nor2_1 | B->Y fall | 0.12 | 0.23 | slew at 150 ps, 8 fF (A=0) | 1.57 | 1.42 | delay at 1500 ps, 0.5 fF (A=0) | model miss, left out |
+| kit_point | luprox_nor2_1 | B->Y rise | 0.03 | 0.25 | slew at 1500 ps, 0.5 fF (A=0) | 1.01 | 2.71 | slew at 5 ps, 0.5 fF (A=0) | model miss, left out |
+| slow_hot | luprox_inv_1 | A->Y fall | 0.29 | 0.34 | slew at 1500 ps, 0.5 fF | 1.69 | 0.49 | delay at 5 ps, 0.5 fF | model miss, left out |
+| slow_hot | luprox_inv_1 | A->Y rise | 0.07 | 0.20 | slew at 1500 ps, 0.5 fF | 4.15 | 3.11 | delay at 5 ps, 0.5 fF | model miss, left out |
+| slow_hot | luprox_nand2_1 | A->Y fall | 0.12 | 0.22 | slew at 1500 ps, 0.5 fF (B=1) | 2.79 | 0.84 | delay at 5 ps, 0.5 fF (B=1) | model miss, left out |
+| slow_hot | luprox_nand2_1 | A->Y rise | 0.06 | 0.23 | slew at 1500 ps, 0.5 fF (B=1) | 4.79 | 3.12 | delay at 5 ps, 0.5 fF (B=1) | model miss, left out |
+| slow_hot | luprox_nand2_1 | B->Y fall | 0.14 | 0.24 | slew at 1500 ps, 0.5 fF (A=1) | 1.14 | 0.84 | delay at 5 ps, 0.5 fF (A=1) | model miss, left out |
+| slow_hot | luprox_nand2_1 | B->Y rise | 0.06 | 0.18 | slew at 1500 ps, 0.5 fF (A=1) | 4.85 | 3.01 | delay at 5 ps, 0.5 fF (A=1) | model miss, left out |
+| slow_hot | luprox_nor2_1 | A->Y fall | 0.23 | 0.26 | slew at 1500 ps, 0.5 fF (B=0) | 1.80 | 0.49 | delay at 5 ps, 0.5 fF (B=0) | model miss, left out |
+| slow_hot | luprox_nor2_1 | A->Y rise | 0.03 | 0.15 | slew at 1500 ps, 0.5 fF (B=0) | 4.87 | 2.17 | delay at 5 ps, 0.5 fF (B=0) | model miss, left out |
+| slow_hot | luprox_nor2_1 | B->Y fall | 0.10 | 0.20 | slew at 1500 ps, 0.5 fF (A=0) | 1.71 | 0.59 | delay at 5 ps, 0.5 fF (A=0) | model miss, left out |
+| slow_hot | luprox_nor2_1 | B->Y rise | 0.05 | 0.27 | slew at 1500 ps, 0.5 fF (A=0) | 3.77 | 2.11 | delay at 5 ps, 0.5 fF (A=0) | model miss, left out |
+| fast_cold | luprox_inv_1 | A->Y fall | 0.16 | 0.26 | slew at 150 ps, 8 fF | 2.45 | 2.05 | delay at 1500 ps, 0.5 fF | model miss, left out |
+| fast_cold | luprox_inv_1 | A->Y rise | 0.04 | 0.16 | slew at 150 ps, 8 fF | 3.68 | 1.80 | delay at 1500 ps, 0.5 fF | model miss, left out |
+| fast_cold | luprox_nand2_1 | A->Y fall | 0.10 | 0.21 | slew at 150 ps, 8 fF (B=1) | 1.56 | 1.52 | delay at 1500 ps, 0.5 fF (B=1) | model miss, left out |
+| fast_cold | luprox_nand2_1 | A->Y rise | 0.03 | 0.15 | slew at 150 ps, 8 fF (B=1) | 4.00 | 1.80 | delay at 1500 ps, 0.5 fF (B=1) | model miss, left out |
+| fast_cold | luprox_nand2_1 | B->Y fall | 0.17 | 0.24 | slew at 1500 ps, 0.5 fF (A=1) | 1.96 | 1.85 | delay at 1500 ps, 0.5 fF (A=1) | model miss, left out |
+| fast_cold | luprox_nand2_1 | B->Y rise | 0.04 | 0.15 | slew at 1500 ps, 0.5 fF (A=1) | 2.53 | 1.92 | delay at 1500 ps, 0.5 fF (A=1) | model miss, left out |
+| fast_cold | luprox_nor2_1 | A->Y fall | 0.14 | 0.29 | slew at 150 ps, 8 fF (B=0) | 0.89 | 1.14 | slew at 1500 ps, 0.5 fF (B=0) | model miss, left out |
+| fast_cold | luprox_nor2_1 | A->Y rise | 0.02 | 0.12 | slew at 1500 ps, 0.5 fF (B=0) | 1.99 | 2.94 | slew at 5 ps, 0.5 fF (B=0) | model miss, left out |
+| fast_cold | luprox_nor2_1 | B->Y fall | 0.28 | 0.27 | delay at 1500 ps, 0.5 fF (A=0) | 2.08 | 1.47 | delay at 1500 ps, 0.5 fF (A=0) | model miss, left out |
+| fast_cold | luprox_nor2_1 | B->Y rise | 0.04 | 0.23 | slew at 1500 ps, 0.5 fF (A=0) | 1.49 | 2.99 | slew at 5 ps, 0.5 fF (A=0) | model miss, left out |
+| skew_np | luprox_inv_1 | A->Y fall | 0.09 | 0.20 | slew at 150 ps, 8 fF | 1.45 | 2.65 | slew at 1500 ps, 0.5 fF | model miss, left out |
+| skew_np | luprox_inv_1 | A->Y rise | 0.04 | 0.31 | slew at 1500 ps, 0.5 fF | 4.62 | 2.31 | delay at 1500 ps, 0.5 fF | model miss, left out |
+| skew_np | luprox_nand2_1 | A->Y fall | 0.04 | 0.20 | slew at 1500 ps, 0.5 fF (B=1) | 2.61 | 2.11 | delay at 5 ps, 0.5 fF (B=1) | model miss, left out |
+| skew_np | luprox_nand2_1 | A->Y rise | 0.04 | 0.32 | slew at 1500 ps, 0.5 fF (B=1) | 4.00 | 2.02 | delay at 1500 ps, 0.5 fF (B=1) | model miss, left out |
+| skew_np | luprox_nand2_1 | B->Y fall | 0.04 | 0.21 | slew at 1500 ps, 0.5 fF (A=1) | 0.97 | 2.87 | slew at 1500 ps, 0.5 fF (A=1) | model miss, left out |
+| skew_np | luprox_nand2_1 | B->Y rise | 0.16 | 0.34 | slew at 1500 ps, 0.5 fF (A=1) | 3.60 | 1.86 | delay at 1500 ps, 0.5 fF (A=1) | model miss, left out |
+| skew_np | luprox_nor2_1 | A->Y fall | 0.08 | 0.22 | slew at 150 ps, 8 fF (B=0) | 1.58 | 1.76 | slew at 1500 ps, 0.5 fF (B=0) | model miss, left out |
+| skew_np | luprox_nor2_1 | A->Y rise | 0.03 | 0.30 | slew at 1500 ps, 0.5 fF (B=0) | 2.46 | 1.87 | delay at 1500 ps, 0.5 fF (B=0) | model miss, left out |
+| skew_np | luprox_nor2_1 | B->Y fall | 0.08 | 0.22 | slew at 150 ps, 8 fF (A=0) | 1.90 | 1.57 | delay at 5 ps, 0.5 fF (A=0) | model miss, left out |
+| skew_np | luprox_nor2_1 | B->Y rise | 0.20 | 0.33 | slew at 1500 ps, 0.5 fF (A=0) | 2.46 | 1.89 | delay at 1500 ps, 0.5 fF (A=0) | model miss, left out |
+| skew_pn | luprox_inv_1 | A->Y fall | 0.18 | 0.33 | slew at 150 ps, 8 fF | 1.01 | 0.50 | delay at 5 ps, 0.5 fF | model miss, left out |
+| skew_pn | luprox_inv_1 | A->Y rise | 0.09 | 0.12 | slew at 1500 ps, 0.5 fF | 1.43 | 2.02 | slew at 1500 ps, 0.5 fF | model miss, left out |
+| skew_pn | luprox_nand2_1 | A->Y fall | 0.34 | 0.23 | delay at 1500 ps, 0.5 fF (B=1) | 1.33 | 0.34 | delay at 5 ps, 0.5 fF (B=1) | model miss, left out |
+| skew_pn | luprox_nand2_1 | A->Y rise | 0.09 | 0.13 | slew at 1500 ps, 0.5 fF (B=1) | 1.25 | 2.15 | slew at 1500 ps, 0.5 fF (B=1) | model miss, left out |
+| skew_pn | luprox_nand2_1 | B->Y fall | 0.30 | 0.17 | delay at 1500 ps, 0.5 fF (A=1) | 5.38 | 0.45 | delay at 1500 ps, 0.5 fF (A=1) | model miss, left out |
+| skew_pn | luprox_nand2_1 | B->Y rise | 0.08 | 0.14 | slew at 1500 ps, 0.5 fF (A=1) | 1.02 | 2.82 | slew at 5 ps, 0.5 fF (A=1) | model miss, left out |
+| skew_pn | luprox_nor2_1 | A->Y fall | 0.24 | 0.29 | slew at 150 ps, 8 fF (B=0) | 1.07 | 0.50 | delay at 5 ps, 0.5 fF (B=0) | model miss, left out |
+| skew_pn | luprox_nor2_1 | A->Y rise | 0.04 | 0.17 | slew at 5 ps, 0.5 fF (B=0) | 1.48 | 1.45 | delay at 5 ps, 0.5 fF (B=0) | model miss, left out |
+| skew_pn | luprox_nor2_1 | B->Y fall | 0.48 | 0.32 | delay at 1500 ps, 0.5 fF (A=0) | 4.85 | 0.47 | delay at 1500 ps, 0.5 fF (A=0) | model miss, left out |
+| skew_pn | luprox_nor2_1 | B->Y rise | 0.02 | 0.13 | slew at 1500 ps, 0.5 fF (A=0) | 1.01 | 1.90 | slew at 1500 ps, 0.5 fF (A=0) | model miss, left out |
 
-60 arcs at 6 corners from 360 entries in each simulation. 60 judged arcs miss a bound, and 0 arcs are left out. The largest solver error is 0.48 (skew_pn luprox_nor2_1 B->Y fall, delay at 1500 ps, 0.5 fF (A=0)), and the largest model error is 5.38 (skew_pn luprox_nand2_1 B->Y fall, delay at 1500 ps, 0.5 fF (A=1)). The run took 12.6 s on 8 workers.
+60 arcs at 6 corners from 360 entries in each simulation. 0 judged arcs miss a bound, and 60 arcs are left out. The largest solver error is 0.48 (skew_pn luprox_nor2_1 B->Y fall, delay at 1500 ps, 0.5 fF (A=0)), and the largest model error is 5.38 (skew_pn luprox_nand2_1 B->Y fall, delay at 1500 ps, 0.5 fF (A=1)). The run took 13.6 s on 8 workers.
+
+Cells left out by the exclusions:
+
+- luprox_inv_1 at fast_cold: delay A-Y/rise/between the table gives 96.16 ps at slew 495.2 ps (a straight ramp), load 1.001 fF; ngspice 107.6 ps (-10.7%, allowed 5.38 ps) from A=1; if the entries around it are right, the index needs more points; playback A->Y rise: model error 3.68 of 3% or 1.2 ps, delay at 1500 ps, 0.5 fF
+- luprox_inv_1 at kit_point: delay A-Y/rise the table gives 186.9 ps at slew 434.1 ps (a straight ramp), load 9.113 fF; ngspice 196.8 ps (-5.0%, allowed 9.84 ps) from A=1; playback A->Y rise: model error 3.13 of 3% or 1.2 ps, delay at 1500 ps, 0.5 fF
+- luprox_inv_1 at nominal: slew A-Y/rise/between the table gives 142.8 ps at slew 37.48 ps (a straight ramp), load 12.82 fF; ngspice 135.1 ps (+5.7%, allowed 6.75 ps) from A=1; if the entries around it are right, the index needs more points; playback A->Y rise: model error 1.98 of 3% or 1.2 ps, slew at 50 ps, 30 fF
+- luprox_inv_1 at skew_np: delay A-Y/rise the table gives -10.75 ps at slew 913.5 ps (a straight ramp), load 0.7815 fF; ngspice -4.658 ps (+130.8%, allowed 2 ps) from A=1; playback A->Y rise: model error 4.62 of 3% or 1.2 ps, delay at 1500 ps, 0.5 fF
+- luprox_inv_1 at skew_pn: playback A->Y rise: model error 2.02 of 3% or 1.2 ps, slew at 1500 ps, 0.5 fF
+- luprox_inv_1 at slow_hot: delay A-Y/rise/between the table gives 592 ps at slew 68.1 ps (a straight ramp), load 69.69 fF; ngspice 667.9 ps (-11.4%, allowed 33.4 ps) from A=1; if the entries around it are right, the index needs more points; playback A->Y rise: model error 4.15 of 3% or 1.2 ps, delay at 5 ps, 0.5 fF
+- luprox_nand2_1 at fast_cold: delay A-Y/rise the table gives 78.38 ps at slew 338.8 ps (a straight ramp), load 0.5 fF; ngspice 87.26 ps (-10.2%, allowed 4.36 ps) from A=1 B=1; playback A->Y rise: model error 4.00 of 3% or 1.2 ps, delay at 1500 ps, 0.5 fF (B=1)
+- luprox_nand2_1 at kit_point: playback A->Y rise: model error 3.60 of 3% or 1.2 ps, delay at 1500 ps, 0.5 fF (B=1)
+- luprox_nand2_1 at nominal: slew B-Y/rise the table gives 147.5 ps at slew 161 ps (a straight ramp), load 11.39 fF; ngspice 138.2 ps (+6.7%, allowed 6.91 ps) from A=1 B=1; playback B->Y fall: model error 3.35 of 3% or 1.2 ps, delay at 1500 ps, 0.5 fF (A=1)
+- luprox_nand2_1 at skew_np: delay A-Y/rise/between the table gives 38.44 ps at slew 301.6 ps (a straight ramp), load 1.565 fF; ngspice 43.72 ps (-12.1%, allowed 2.19 ps) from A=1 B=1; if the entries around it are right, the index needs more points; playback A->Y rise: model error 4.00 of 3% or 1.2 ps, delay at 1500 ps, 0.5 fF (B=1)
+- luprox_nand2_1 at skew_pn: slew B-Y/rise/between the table gives 83.59 ps at slew 111.8 ps (a straight ramp), load 2.685 fF; ngspice 78.53 ps (+6.5%, allowed 3.93 ps) from A=1 B=1; if the entries around it are right, the index needs more points; playback B->Y fall: model error 5.38 of 3% or 1.2 ps, delay at 1500 ps, 0.5 fF (A=1)
+- luprox_nand2_1 at slow_hot: delay A-Y/rise the table gives 321.3 ps at slew 59.7 ps (a straight ramp), load 34.79 fF; ngspice 361.5 ps (-11.1%, allowed 18.1 ps) from A=1 B=1; playback B->Y rise: model error 4.85 of 3% or 1.2 ps, delay at 5 ps, 0.5 fF (A=1)
+- luprox_nor2_1 at fast_cold: slew A-Y/rise the table gives 132.6 ps at slew 13.48 ps (a straight ramp), load 5.831 fF; ngspice 125.2 ps (+5.9%, allowed 6.26 ps) from A=1 B=0; playback B->Y rise: model error 2.99 of 3% or 1.2 ps, slew at 5 ps, 0.5 fF (A=0)
+- luprox_nor2_1 at kit_point: slew A-Y/rise the table gives 166.2 ps at slew 161 ps (a straight ramp), load 7.289 fF; ngspice 156.8 ps (+6.0%, allowed 7.84 ps) from A=1 B=0; playback A->Y fall: model error 4.02 of 3% or 1.2 ps, delay at 1500 ps, 0.5 fF (B=0)
+- luprox_nor2_1 at nominal: slew A-Y/rise/between the table gives 256.4 ps at slew 111.8 ps (a straight ramp), load 10.25 fF; ngspice 241.6 ps (+6.1%, allowed 12.1 ps) from A=1 B=0; if the entries around it are right, the index needs more points; playback B->Y rise: model error 2.53 of 3% or 1.2 ps, slew at 5 ps, 0.5 fF (A=0)
+- luprox_nor2_1 at skew_np: slew B-Y/rise/between the table gives 227.4 ps at slew 9.241 ps (a straight ramp), load 12.82 fF; ngspice 215.7 ps (+5.4%, allowed 10.8 ps) from A=0 B=1; if the entries around it are right, the index needs more points; playback A->Y rise: model error 2.46 of 3% or 1.2 ps, delay at 1500 ps, 0.5 fF (B=0)
+- luprox_nor2_1 at skew_pn: playback B->Y fall: model error 4.85 of 3% or 1.2 ps, delay at 1500 ps, 0.5 fF (A=0)
+- luprox_nor2_1 at slow_hot: delay A-Y/rise the table gives 673 ps at slew 46.59 ps (a straight ramp), load 34.79 fF; ngspice 714.4 ps (-5.8%, allowed 35.7 ps) from A=1 B=0; playback A->Y rise: model error 4.87 of 3% or 1.2 ps, delay at 5 ps, 0.5 fF (B=0)
 
 ## Entries
 

@@ -1,6 +1,6 @@
 # Playback on a card
 
-<!-- Written by luprox playback --card tests/cases/cards/good_hand.spice --temps 25,125 --entries 0.005:0.0005,0.15:0.008,1.5:0.085 --reference-step 1 --workers 2 -->
+<!-- Written by luprox playback --card tests/cases/cards/good_hand.spice --temps 25,125 --entries 0.005:0.0005,0.15:0.008,1.5:0.085 --reference-step 1 --workers 8 -->
 
 Card `tests/cases/cards/good_hand.spice`, L 0.18 um. The solver runs at its own maximum step of 10 ps. Its error is taken against ngspice at a reference step, halved from 1 ps until a halving moves delay and slew by less than a tenth of the solver's bound, and given as a share of that bound (0.5% or 0.2 ps, whichever is larger). The share against ngspice at the solver's own step is given too, because that is where ngspice's step error shows.
 
@@ -68,4 +68,4 @@ Card `tests/cases/cards/good_hand.spice`, L 0.18 um. The solver runs at its own 
 | luprox_nor2_1 | B->Y rise | A=0 | 125 | 1500.0 | 85.00 | 0.5 | 2787.707 | 2787.711 | 0.00 | 0.00 | 2972.744 | 2972.728 | 0.00 | 0.00 |
 
 60 transients in each simulator. Worst share against the reference: 0.21 (luprox_inv_1 A->Y fall at 150 ps, 8 fF, 25 C). Worst share against ngspice at equal steps: 3.43.
-Median time per transient at equal steps, on 2 workers: solver 18.11 ms, ngspice 27.37 ms, of which 12.93 ms is ngspice's start-up with the card (median of three runs without a transient). Ratio ngspice/solver 1.51 with the start-up, 0.80 without it.
+Median time per transient at equal steps, on 8 workers: solver 14.64 ms, ngspice 23.40 ms, of which 12.11 ms is ngspice's start-up with the card (median of three runs without a transient). Ratio ngspice/solver 1.60 with the start-up, 0.77 without it.
