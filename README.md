@@ -15,7 +15,7 @@ You need Debian 13 with the sky130A kit in `$PDK_ROOT`, ngspice, OpenSTA (`sta`)
 
 `.ci/run` runs `make check` on a fresh clone.
 
-On two cores (`taskset -c 0,1`, so `WORKERS` is 2), a clean-clone `.ci/run` of commit cae4e7a took 2245 s (about 37 minutes), of which `make check` took 2241 s. The fit takes most of it, 1690 s for both devices (nfet 872 s, pfet 816 s). The unit tests took 56 s, the sweeps 96 s, the index from the dense grid 39 s, the corner playback 45 s, and one full Jacobian of each device over every training bias 17.8 s (nfet) and 18.8 s (pfet). On eight workers the fit took 567 s (`reports/fit.md`).
+On two cores (`taskset -c 0,1`, so `WORKERS` is 2), a clean-clone `.ci/run` of commit c8af247 took 38 minutes, of which `make check` took 2302 s. The fit takes most of it, 1718 s for both devices (nfet 902 s, pfet 814 s), and it writes the same model files as on eight workers. The unit tests took 52 s, the sweeps 109 s, the index from the dense grid 31 s, the corner playback 39 s, and one full Jacobian of each device over every training bias 20.8 s (nfet) and 17.3 s (pfet). On eight workers the fit took 567 s (`reports/fit.md`).
 
 `make` writes only below `build/`, so `git status` stays clean after it. The committed reports in `reports/` change only through `make reports`, except `reports/length_cubic.md`, which `scripts/length_cubic_shift.py` wrote. Today `make` writes the following.
 
