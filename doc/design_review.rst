@@ -552,8 +552,11 @@ was done about each.
      - serious
      - A step is kept on the gain of its index fitted alone. The last stage
        still stops at its iteration count, not at convergence.
-     - The fit log and report of ``luprox fit --model bsim4``; the last
-       stage's convergence stands in ``luprox-todo:bsim4_fit_report``.
+     - The fit log and report of ``luprox fit``. The last stage is not run
+       to convergence: its 16 iterations took 168 s (nfet) and 206 s (pfet)
+       on two cores in the clean-clone CI run of c8af247, and the fit
+       already misses its budget, so more iterations wait for a faster
+       Jacobian (``luprox-todo:bsim4_fit_report``).
    * - E2
      - Stages end with parameters at a bound or without effect (pfet dsub,
        eta0 and etab; rdsw at 0, which leaves prwg and prwb none), and only
@@ -561,7 +564,8 @@ was done about each.
      - serious
      - The log and the report give, after each stage, its parameters that
        ended at a bound, and the parameters that had no effect in the last
-       stage. A stage does not stop on them yet
+       stage. A stage does not stop on them: that needs a rule for what the
+       next stage then frees, which is not written
        (``luprox-todo:bsim4_fit_report``).
      - ``Bsim4Stages.ParametersAtABound`` (both bounds, rsh at its lowest,
        just inside); the stage table of ``reports/fit.md``.
@@ -613,16 +617,19 @@ was done about each.
      - The objective after the last refit, the convergence of each step's
        refit, each stage's parameters with the residual the stage removed,
        those left at a bound and those without effect are reported. The
-       residual of each parameter alone stands in
-       ``luprox-todo:bsim4_fit_report``.
+       residual of each parameter alone is not: it takes a refit without
+       each of the 57 parameters, and the fit's budget holds no such run
+       (``luprox-todo:bsim4_fit_report``).
      - The stage table of ``reports/fit.md``.
    * - E9
      - The tests cannot catch a regression of the fit: the recovery test
        asserts only a finite error, the worker-count test covers five stages
        without the search, and no test holds the Jacobians to differences.
      - minor
-     - None yet (``luprox-todo:bsim4_fit_report``).
-     - None yet.
+     - Not built. No test holds a fit to a reference model or the Jacobians
+       to finite differences; the work of this issue went to the pfet and
+       the switch-over (``luprox-todo:bsim4_fit_report``).
+     - None.
    * - E10
      - The vth0 threshold term is chosen before the search and never scored,
        and the stage windows take one threshold at zero body bias.
@@ -637,7 +644,8 @@ Review of the switch-over to BSIM4
 One fresh reviewer read the issue, the plan and the change that moves the
 flow, the solver and the characterisation to the BSIM4 model, and ran
 nothing. Its findings are S1 to S10, with what was done about each. S11 came
-from the first run that left every cell out.
+from the first run that left every cell out, and S12 from reading the change
+again.
 
 .. list-table::
    :header-rows: 1
@@ -723,8 +731,10 @@ from the first run that left every cell out.
      - The playback's two inner entries (0.15 ns with 8 fF, 0.05 ns with
        30 fF) are fixed values, not entries of the chosen index.
      - minor
-     - None yet (``luprox-todo:playback_entries``).
-     - ``CornerPlayback.EntriesAreTheDenseCornersAndTwoInner``.
+     - Not changed. Reading the inner entries from ``build/lib/index.json``
+       is not built (``luprox-todo:playback_entries``).
+     - ``CornerPlayback.EntriesAreTheDenseCornersAndTwoInner`` holds the
+       fixed entries.
    * - S11
      - With every cell left out no library is written, so OpenSTA and Yosys
        read none and signoff's ``arcs`` and ``faults`` checks have no table
@@ -735,3 +745,16 @@ from the first run that left every cell out.
        builds fail with the reason, and both faults stand on the list with
        their shifts measured on libraries that hold every cell.
      - ``read_libraries_without_library``; signoff's ``faults`` check.
+   * - S12
+     - Found on reading the change again. The fit evaluates equation 6
+       without the stop at the bounds (its unknowns and walls), while the
+       screen, the reported objective, the solver and the card stop each
+       parameter at its bounds. Where a term crosses a bound at a training
+       point the refit and the screen see different values, and the
+       reported wall penalty reads zero there.
+     - minor
+     - None yet. Giving the fit the same stop changes the fitted models,
+       which then need a new fit, playback and signoff run. The bound walls
+       push the fit's own values back inside at the training points and the
+       box corners meanwhile.
+     - None.

@@ -31,6 +31,18 @@ const char* name_of(int parameter) { return bsim4::parameter_table().at(paramete
 
 const char* deviation_name(int deviation) { return deviation == 0 ? "length" : "threshold"; }
 
+std::string names_of(const std::vector<int>& parameters) {
+  std::string names;
+  for (int i : parameters) names += std::string(names.empty() ? "" : ", ") + name_of(i);
+  return names;
+}
+
+// Lowest value the fit gives a parameter: its bound, and for rsh kLowestRsh, so that the inner nodes stay
+double fit_low(int parameter, Kind kind) {
+  const double low = bsim4::bound(bsim4::parameter_table().at(parameter), kind).low;
+  return parameter == bsim4::P::rsh ? std::max(low, kLowestRsh) : low;
+}
+
 // Columns of a refit: the freed nominal values first, then each term's parameter not among them
 std::vector<int> columns_of(const std::vector<int>& free, const std::vector<bsim4::Term>& terms) {
   std::vector<int> columns = free;
@@ -382,8 +394,8 @@ RefitReport refit(const Dataset& data, const std::array<double, kQuantityCount>&
   // The nominal values stay inside their bounds; rsh stays above zero, so the inner nodes stay
   for (std::size_t k = 0; k < free.size(); ++k) {
     const auto& range = bsim4::bound(bsim4::parameter_table()[free[k]], kind);
-    const double low = free[k] == bsim4::P::rsh ? std::max(range.low, kLowestRsh) : range.low;
-    problem.SetParameterLowerBound(unknowns.nominal.data(), static_cast<int>(k), low / unknowns.scales[k]);
+    problem.SetParameterLowerBound(unknowns.nominal.data(), static_cast<int>(k),
+                                   fit_low(free[k], kind) / unknowns.scales[k]);
     problem.SetParameterUpperBound(unknowns.nominal.data(), static_cast<int>(k), range.high / unknowns.scales[k]);
   }
 
@@ -450,11 +462,10 @@ std::vector<int> parameters_at_bound(const bsim4::ProcessModel& model, const std
   const Kind kind = model.kind;
   std::vector<int> out;
   for (int i : parameters) {
-    const auto& range = bsim4::bound(bsim4::parameter_table().at(i), kind);
-    const double low = i == bsim4::P::rsh ? std::max(range.low, kLowestRsh) : range.low;
+    const double high = bsim4::bound(bsim4::parameter_table().at(i), kind).high;
     const double tolerance = 1e-6 * parameter_scale(i, kind);
     const double value = model.nominal.at(i);
-    if (std::abs(value - low) <= tolerance || std::abs(value - range.high) <= tolerance) out.push_back(i);
+    if (std::abs(value - fit_low(i, kind)) <= tolerance || std::abs(value - high) <= tolerance) out.push_back(i);
   }
   return out;
 }
@@ -707,118 +718,9 @@ std::vector<Candidate> screen(const Dataset& data, const bsim4::ProcessModel& mo
   return candidates;
 }
 
-FitResult fit_device(const Dataset& data, const FitOptions& options) {
-  auto log = [&](const std::string& line) {
-    if (options.log) options.log(line);
-  };
-  const Kind kind = kind_of(data);
-  FitResult result;
-  bsim4::ProcessModel& model = result.model;
-  model.device = data.device;
-  model.kind = data.kind;
-  model.geometry = data.geometry;
-  model.geometry.l = 0.0;
-  model.nominal = start_values(kind);
+namespace {
 
-  // The threshold deviation is a shift of the threshold by (dvt - nominal) = h * deviation, which the kit applies as
-  // delvto on vth0, so its own term starts at that slope: a1 = h (the pfet's vth0 moves away from zero). Without
-  // it the points nearest nominal differ by tens of millivolts of threshold that no nominal value can follow.
-  model.terms.push_back({bsim4::P::vth0, 1, (kind == Kind::nfet ? 1.0 : -1.0) * options.threshold_half_width, 0.0, 0.0});
-
-  // rsh and rdsw from the linear-region data, so that the inner nodes exist from the start
-  result.resistance = resistance_start(data);
-  model.nominal[bsim4::P::rsh] = result.resistance.rsh;
-  model.nominal[bsim4::P::rdsw] = result.resistance.rdsw;
-  log(fmt::format("{}: linear-region resistance {:.1f} ohm at L = 0 over {} points: rsh starts at {:.1f} ohm, rdsw at "
-                  "{:.1f} ohm um",
-                  data.short_name, result.resistance.intercept, result.resistance.points, result.resistance.rsh,
-                  result.resistance.rdsw));
-
-  // The stages of the nominal fit, every coefficient at zero. Each stage keeps the biases of the stages before it
-  // in its data, so that a stage cannot trade away what they fitted
-  const auto nominal_start = std::chrono::steady_clock::now();
-  result.thresholds = threshold_estimates(data);
-  for (const auto& [vbs, threshold] : result.thresholds.by_body_bias)
-    log(fmt::format("{}: threshold {:.3f} V at a body bias of {} V by linear extrapolation at the largest gm",
-                    data.short_name, threshold, vbs));
-  const std::vector<Stage> plan = stages(result.thresholds);
-  const std::size_t stage_count =
-      options.stages < 0 ? plan.size() : std::min(plan.size(), static_cast<std::size_t>(options.stages));
-  for (std::size_t n = 0; n < stage_count; ++n) {
-    const Stage& own = plan[n];
-    Stage stage = own;
-    if (!own.every_point) {
-      std::vector<Stage> earlier(plan.begin(), plan.begin() + n);
-      stage.acts = [own, earlier](const Group& g) {
-        if (own.acts(g)) return true;
-        for (const Stage& e : earlier)
-          if (e.acts(g)) return true;
-        return false;
-      };
-      for (const Stage& e : earlier)
-        for (int q = 0; q < kQuantityCount; ++q) stage.quantities[q] = stage.quantities[q] || e.quantities[q];
-    }
-    const auto stage_start = std::chrono::steady_clock::now();
-    Dataset part = stage_data(stage.every_point ? thinned(data, options.search_stride) : data, stage,
-                              options.stage_points);
-    int own_rows = 0;
-    for (const auto& point : part.points)
-      for (const auto& group : point.groups)
-        if (own.acts(group))
-          for (int q = 0; q < kQuantityCount; ++q) own_rows += group.used[q] && own.quantities[q] ? 1 : 0;
-    if (own_rows == 0)
-      throw std::runtime_error(fmt::format("{}: stage '{}' has no data of its own", data.short_name, own.name));
-    const auto weights = stage_weights(part, stage);
-    // The last stage frees everything, and a parameter that an earlier stage left where it has no effect
-    // (a resistance coefficient at rdsw = 0) stays where it is
-    const std::vector<int> inert = inert_parameters(part, weights, model, stage.parameters, options.workers);
-    if (!inert.empty() && stage.every_point) {
-      std::string names;
-      for (int i : inert) names += std::string(names.empty() ? "" : ", ") + name_of(i);
-      log(fmt::format("{}: stage '{}': {} have no effect at the model and stay", data.short_name, stage.name, names));
-    } else if (!inert.empty()) {
-      std::string names;
-      for (int i : inert) names += std::string(names.empty() ? "" : ", ") + name_of(i);
-      throw std::runtime_error(fmt::format("{}: stage '{}' has data on which {} {} no effect", data.short_name,
-                                           stage.name, names, inert.size() == 1 ? "has" : "have"));
-    }
-    // Currents spanning decades are fitted on their logarithm, every other stage on equation 8's relative form
-    const Form form = stage.logarithmic ? Form::logarithmic : Form::relative;
-    StageReport report;
-    report.name = stage.name;
-    report.points = static_cast<int>(part.points.size());
-    for (const auto& point : part.points) report.rows += point.rows;
-    report.before = data_objective(part, weights, model, form, options.workers);
-    const std::vector<double> before = model.nominal;
-    const RefitReport fit = refit(part, weights, model, stage.parameters, form,
-                                  stage.every_point ? options.final_iterations : options.stage_iterations,
-                                  options.workers, model.terms.size());
-    report.iterations = fit.iterations;
-    report.after = data_objective(part, weights, model, form, options.workers);
-    for (int i : stage.parameters)
-      if (model.nominal[i] != before[i]) report.moved.push_back({i, model.nominal[i]});
-    report.at_bound = parameters_at_bound(model, stage.parameters);
-    if (stage.every_point) report.without_effect = inert;
-    if (!report.at_bound.empty()) {
-      std::string names;
-      for (int i : report.at_bound) names += std::string(names.empty() ? "" : ", ") + name_of(i);
-      log(fmt::format("{}: stage '{}' leaves {} at a bound", data.short_name, stage.name, names));
-    }
-    report.seconds = seconds_since(stage_start);
-    std::string moved;
-    for (const auto& [i, value] : report.moved)
-      moved += fmt::format("{}{} {:.4g}", moved.empty() ? "" : ", ", name_of(i), value);
-    log(fmt::format("{}: stage '{}' on {} points, {} rows: objective {:.6g} -> {:.6g} in {} iterations ({:.1f} s); "
-                    "moved {}",
-                    data.short_name, stage.name, report.points, report.rows, report.before, report.after,
-                    report.iterations, report.seconds, moved.empty() ? "nothing" : moved));
-    result.stages.push_back(report);
-  }
-  result.nominal_seconds = seconds_since(nominal_start);
-  if (options.search) search_and_refit(data, options, result);
-  return result;
-}
-
+// Steps 2 to 5 of the greedy search from result.model, then the last refit on every bias
 void search_and_refit(const Dataset& data, const FitOptions& options, FitResult& result) {
   auto log = [&](const std::string& line) {
     if (options.log) options.log(line);
@@ -940,5 +842,114 @@ void search_and_refit(const Dataset& data, const FitOptions& options, FitResult&
   }
   result.last_seconds = seconds_since(last_start);
 }
+
+}  // namespace
+
+FitResult fit_device(const Dataset& data, const FitOptions& options) {
+  auto log = [&](const std::string& line) {
+    if (options.log) options.log(line);
+  };
+  const Kind kind = kind_of(data);
+  FitResult result;
+  bsim4::ProcessModel& model = result.model;
+  model.device = data.device;
+  model.kind = data.kind;
+  model.geometry = data.geometry;
+  model.geometry.l = 0.0;
+  model.nominal = start_values(kind);
+
+  // The threshold deviation is a shift of the threshold by (dvt - nominal) = h * deviation, which the kit applies as
+  // delvto on vth0, so its own term starts at that slope: a1 = h (the pfet's vth0 moves away from zero). Without
+  // it the points nearest nominal differ by tens of millivolts of threshold that no nominal value can follow.
+  model.terms.push_back({bsim4::P::vth0, 1, (kind == Kind::nfet ? 1.0 : -1.0) * options.threshold_half_width, 0.0, 0.0});
+
+  // rsh and rdsw from the linear-region data, so that the inner nodes exist from the start
+  result.resistance = resistance_start(data);
+  model.nominal[bsim4::P::rsh] = result.resistance.rsh;
+  model.nominal[bsim4::P::rdsw] = result.resistance.rdsw;
+  log(fmt::format("{}: linear-region resistance {:.1f} ohm at L = 0 over {} points: rsh starts at {:.1f} ohm, rdsw at "
+                  "{:.1f} ohm um",
+                  data.short_name, result.resistance.intercept, result.resistance.points, result.resistance.rsh,
+                  result.resistance.rdsw));
+
+  // The stages of the nominal fit, every coefficient at zero. Each stage keeps the biases of the stages before it
+  // in its data, so that a stage cannot trade away what they fitted
+  const auto nominal_start = std::chrono::steady_clock::now();
+  result.thresholds = threshold_estimates(data);
+  for (const auto& [vbs, threshold] : result.thresholds.by_body_bias)
+    log(fmt::format("{}: threshold {:.3f} V at a body bias of {} V by linear extrapolation at the largest gm",
+                    data.short_name, threshold, vbs));
+  const std::vector<Stage> plan = stages(result.thresholds);
+  const std::size_t stage_count =
+      options.stages < 0 ? plan.size() : std::min(plan.size(), static_cast<std::size_t>(options.stages));
+  for (std::size_t n = 0; n < stage_count; ++n) {
+    const Stage& own = plan[n];
+    Stage stage = own;
+    if (!own.every_point) {
+      std::vector<Stage> earlier(plan.begin(), plan.begin() + n);
+      stage.acts = [own, earlier](const Group& g) {
+        if (own.acts(g)) return true;
+        for (const Stage& e : earlier)
+          if (e.acts(g)) return true;
+        return false;
+      };
+      for (const Stage& e : earlier)
+        for (int q = 0; q < kQuantityCount; ++q) stage.quantities[q] = stage.quantities[q] || e.quantities[q];
+    }
+    const auto stage_start = std::chrono::steady_clock::now();
+    Dataset part = stage_data(stage.every_point ? thinned(data, options.search_stride) : data, stage,
+                              options.stage_points);
+    int own_rows = 0;
+    for (const auto& point : part.points)
+      for (const auto& group : point.groups)
+        if (own.acts(group))
+          for (int q = 0; q < kQuantityCount; ++q) own_rows += group.used[q] && own.quantities[q] ? 1 : 0;
+    if (own_rows == 0)
+      throw std::runtime_error(fmt::format("{}: stage '{}' has no data of its own", data.short_name, own.name));
+    const auto weights = stage_weights(part, stage);
+    // The last stage frees everything, and a parameter that an earlier stage left where it has no effect
+    // (a resistance coefficient at rdsw = 0) stays where it is
+    const std::vector<int> inert = inert_parameters(part, weights, model, stage.parameters, options.workers);
+    if (!inert.empty() && stage.every_point) {
+      log(fmt::format("{}: stage '{}': {} have no effect at the model and stay", data.short_name, stage.name,
+                      names_of(inert)));
+    } else if (!inert.empty()) {
+      throw std::runtime_error(fmt::format("{}: stage '{}' has data on which {} {} no effect", data.short_name,
+                                           stage.name, names_of(inert), inert.size() == 1 ? "has" : "have"));
+    }
+    // Currents spanning decades are fitted on their logarithm, every other stage on equation 8's relative form
+    const Form form = stage.logarithmic ? Form::logarithmic : Form::relative;
+    StageReport report;
+    report.name = stage.name;
+    report.points = static_cast<int>(part.points.size());
+    for (const auto& point : part.points) report.rows += point.rows;
+    report.before = data_objective(part, weights, model, form, options.workers);
+    const std::vector<double> before = model.nominal;
+    const RefitReport fit = refit(part, weights, model, stage.parameters, form,
+                                  stage.every_point ? options.final_iterations : options.stage_iterations,
+                                  options.workers, model.terms.size());
+    report.iterations = fit.iterations;
+    report.after = data_objective(part, weights, model, form, options.workers);
+    for (int i : stage.parameters)
+      if (model.nominal[i] != before[i]) report.moved.push_back({i, model.nominal[i]});
+    report.at_bound = parameters_at_bound(model, stage.parameters);
+    if (stage.every_point) report.without_effect = inert;
+    if (!report.at_bound.empty())
+      log(fmt::format("{}: stage '{}' leaves {} at a bound", data.short_name, stage.name, names_of(report.at_bound)));
+    report.seconds = seconds_since(stage_start);
+    std::string moved;
+    for (const auto& [i, value] : report.moved)
+      moved += fmt::format("{}{} {:.4g}", moved.empty() ? "" : ", ", name_of(i), value);
+    log(fmt::format("{}: stage '{}' on {} points, {} rows: objective {:.6g} -> {:.6g} in {} iterations ({:.1f} s); "
+                    "moved {}",
+                    data.short_name, stage.name, report.points, report.rows, report.before, report.after,
+                    report.iterations, report.seconds, moved.empty() ? "nothing" : moved));
+    result.stages.push_back(report);
+  }
+  result.nominal_seconds = seconds_since(nominal_start);
+  if (options.search) search_and_refit(data, options, result);
+  return result;
+}
+
 
 }  // namespace luprox::extract::b4

@@ -156,9 +156,6 @@ struct FitResult {
 // The whole fit of one device from the BSIM4 start values
 FitResult fit_device(const Dataset& data, const FitOptions& options);
 
-// Steps 2 to 5 of the greedy search from result.model, then the last refit on every bias
-void search_and_refit(const Dataset& data, const FitOptions& options, FitResult& result);
-
 // Every bias_stride-th group of each point, the same groups whatever the worker count
 Dataset thinned(const Dataset& data, int stride);
 

@@ -112,12 +112,18 @@ Floors floors_of(const ProcessSpace& space) {
   return floors;
 }
 
+namespace {
+
+// A bias voltage in whole microvolts, so that the same bias written twice meets in one key
+long microvolts(double volts) { return std::lround(volts * 1e6); }
+
+}  // namespace
+
 PointData make_point_data(const std::vector<Sample>& samples, const Floors& floors) {
   PointData data;
   std::map<std::tuple<long, long, long>, std::size_t> slots;
   for (const Sample& sample : samples) {
-    // Bias keys in microvolts, so that the same bias written twice meets in one group
-    auto key = std::make_tuple(std::lround(sample.vgs * 1e6), std::lround(sample.vds * 1e6), std::lround(sample.vbs * 1e6));
+    auto key = std::make_tuple(microvolts(sample.vgs), microvolts(sample.vds), microvolts(sample.vbs));
     auto found = slots.find(key);
     if (found == slots.end()) {
       found = slots.emplace(key, data.groups.size()).first;
@@ -146,9 +152,9 @@ PointData make_point_data(const std::vector<Sample>& samples, const Floors& floo
   std::map<std::pair<long, long>, double> off;
   for (const Group& group : data.groups)
     if (group.vgs == 0.0 && group.present[id])
-      off[{std::lround(group.vds * 1e6), std::lround(group.vbs * 1e6)}] = group.reference[id];
+      off[{microvolts(group.vds), microvolts(group.vbs)}] = group.reference[id];
   for (Group& group : data.groups) {
-    const auto found = off.find({std::lround(group.vds * 1e6), std::lround(group.vbs * 1e6)});
+    const auto found = off.find({microvolts(group.vds), microvolts(group.vbs)});
     if (found != off.end()) group.off_id = found->second;
   }
   return data;
