@@ -95,17 +95,33 @@ signoff, which reads its models first, applies them.
 Cells
 -----
 
-================== ======================= ================================
+================== ======================= ========================================
 cell               function                arcs
-================== ======================= ================================
+================== ======================= ========================================
 ``luprox_inv_1``   Y = !A                  A→Y negative unate
 ``luprox_nand2_1`` Y = !(A & B)            A→Y, B→Y negative unate
 ``luprox_nor2_1``  Y = !(A | B)            A→Y, B→Y negative unate
-================== ======================= ================================
+``luprox_mux2_1``  Y = (A0&!S) | (A1&S)    A0→Y, A1→Y positive unate, S→Y non-unate
+================== ======================= ========================================
 
 Every nfet is 0.65 µm wide and every pfet 1.00 µm, at the point's length.
 The area in the library is 0.5 µm² per transistor, an estimate, because the
 cells have no layout.
+
+The mux has 12 transistors: an inverter on each of A0, A1 and S, two
+transmission gates that pass the inverted A0 while S is low and the inverted
+A1 while S is high, and an output inverter. Its inner node between the
+transmission gates and the output inverter is driven only through a channel.
+With the inner diffusion nodes, its bench has 37 unknowns in the solver.
+
+Every arc is simulated in each side state that lets its input move the
+output, with both input edges, and each table keeps the slowest state at each
+entry. The select arc moves Y only while A0 and A1 differ. It rises with S
+when A0 is low and A1 high, and falls with S in the opposite state, so its
+``timing`` group is ``non_unate`` with ``when : "!A0&A1 | A0&!A1"``, and its
+``cell_rise`` holds the slower of a rising S (A1 high) and a falling S (A0
+high). The data arcs take no ``when``, because their condition would only
+restate that S selects them.
 
 Power
 -----
@@ -118,7 +134,8 @@ it exactly.
   input transition. That share is the supply voltage times the charge that the
   pin's own voltage change moves through the cell's capacitance into the supply
   net, summed along the transient with the capacitance matrix of each accepted
-  point, and averaged over the loads and side states. The supply net is
+  point, and averaged over the loads and the side states in which the pin
+  moves the output. The supply net is
   ``VPWR`` and every other node within 1% of the supply at the start and at the
   end of the edge, other than the inputs.
 * Each arc's ``internal_power`` holds the rest of the edge's energy.
@@ -126,6 +143,18 @@ it exactly.
 As the pin rises, the charge that its capacitance held against the supply
 returns to it, so the pin's ``rise_power`` is negative and about as large as
 its ``fall_power``.
+
+An edge that moves no output still switches the cell's inner nodes, for
+example A0 of the mux while S is high, which switches the A0 inverter, or A of
+the NAND2 while B is low. An input pin that has such side states therefore has
+a second ``internal_power`` group, whose ``when`` names them. It holds the
+whole supply energy of the edge less leakage, against the input transition,
+as the mean over those states at the smallest load of the index. The pin's
+first group then takes the ``when`` of the states in which the pin moves the
+output. Such a run stops once the output is back within 0.1% of the supply of
+its level and no node moves faster than 0.1% of the supply a nanosecond,
+because a stack node between two devices that are off drifts on leakage for
+microseconds. A run whose output moves by half the supply fails.
 
 Leaving out what misses
 -----------------------

@@ -14,12 +14,13 @@ module luprox_nand2_1 (
 );
   nand (Y, A, B);
 
-  // Rise and fall delays are the nominal library's cell_rise and cell_fall at an input
-  // transition of 0.098 ns and a load of 0.0091 pF, rounded to 1 ps. luprox liberty checks
-  // at every write that each lies within the range of its arc's tables.
+  // Rise and fall delays are cell_rise and cell_fall at the nominal corner, at an input
+  // transition of 0.098 ns and a load of 0.0091 pF, rounded to 1 ps, from a library of every
+  // cell on the models of the committed fit report. luprox liberty checks at every write
+  // that each lies within the range of its arc's tables.
   specify
-    (A => Y) = (0.127, 0.107);
-    (B => Y) = (0.139, 0.108);
+    (A => Y) = (0.125, 0.102);
+    (B => Y) = (0.139, 0.107);
   endspecify
 endmodule
 `endcelldefine

@@ -198,6 +198,9 @@ EdgeRun run_edge(const solver::CellNetlist& cell, const Setup& setup, const Edge
   measure_crossings(trace.time, solver::node_wave(trace, bench.circuit.find_node(edge.pin)),
                     solver::node_wave(trace, output), edge, context, run);
   run.steps = trace.steps();
+  run.rejected = trace.rejected;
+  run.newton_most = trace.newton_most;
+  run.unknowns = bench.circuit.unknowns();
 
   // Energy and input charge over the whole run
   const double end = trace.time.back();
@@ -210,6 +213,57 @@ EdgeRun run_edge(const solver::CellNetlist& cell, const Setup& setup, const Edge
   run.input_energy = kSupply * solver::coupled_charge(bench.circuit, trace, supply_net(bench, trace),
                                                       bench.circuit.find_node(edge.pin));
   return run;
+}
+
+double run_quiet_edge(const solver::CellNetlist& cell, const Setup& setup, const EdgeCase& edge, double leakage_before,
+                      double leakage_after) {
+  const double ramp = edge.slew / 0.6;
+  const std::string context =
+      fmt::format("{} {} {}{} with no output edge, slew {:g} ns, load {:g} pF, at {}", cell.name, edge.pin,
+                  edge.input_rises ? "rise" : "fall", state_text(edge.others), edge.slew * 1e9, edge.load * 1e12,
+                  setup.label);
+
+  std::map<std::string, solver::Pwl> waves;
+  for (const auto& [pin, level] : edge.others) waves[pin] = {{0.0, level ? kSupply : 0.0}};
+  const double from = edge.input_rises ? 0.0 : kSupply;
+  waves[edge.pin] = {{0.0, from}, {ramp, kSupply - from}};
+  const Bench bench = build_bench(cell, setup, waves, edge.load);
+
+  // Stop once the output is back at its level and no node moves faster than 0.1% of the supply a
+  // nanosecond; a node that only leakage holds, such as a stack node between two off devices, drifts
+  // for microseconds and would never reach its DC level
+  const int nodes = bench.circuit.nodes();
+  solver::RunOptions options;
+  options.limits = setup.limits;
+  options.tolerances = setup.tolerances;
+  options.context = context;
+  options.stop_time = ramp + 50e-9;
+  bool settled = false;
+  double start_level = 0.0, output_move = 0.0;
+  options.stop_when = [&](const solver::Trace& trace) {
+    const int last = trace.steps();
+    const double level = trace.voltage(last, bench.output);
+    if (last == 1) start_level = trace.voltage(0, bench.output);
+    output_move = std::max(output_move, std::abs(level - start_level));
+    if (output_move >= 0.5 * kSupply) return true;
+    if (trace.time[last] < ramp) return false;
+    const double rate = (trace.state[last].head(nodes) - trace.state[last - 1].head(nodes)).cwiseAbs().maxCoeff() /
+                        (trace.time[last] - trace.time[last - 1]);
+    settled = rate <= 1e-3 * kSupply / 1e-9 && std::abs(level - start_level) <= 1e-3 * kSupply;
+    return settled;
+  };
+  const solver::Trace trace = solver::transient(bench.circuit, options);
+
+  // A kick through the gate-drain overlap can move an output with a small load by a tenth of the supply;
+  // only a move to the middle of the supply would be an output edge
+  if (output_move >= 0.5 * kSupply)
+    throw std::runtime_error(fmt::format("{}: the output moved by {:.3g} V, to the middle of the supply", context,
+                                         output_move));
+  if (!settled) throw std::runtime_error(fmt::format("{}: the nodes did not settle within 50 ns of the ramp", context));
+
+  const double end = trace.time.back();
+  return kSupply * solver::delivered_charge(trace, bench.supply, 0.0, end) -
+         0.5 * (leakage_before + leakage_after) * end;
 }
 
 Table slowest(const std::vector<Table>& tables) {
@@ -258,8 +312,39 @@ std::vector<CellResult> characterise_cells(const std::vector<solver::CellNetlist
           for (std::size_t i = 0; i < index.slew_ns.size(); ++i)
             for (std::size_t j = 0; j < index.load_pf.size(); ++j) jobs.push_back({c, a, s, rises, i, j});
 
+  // One job per cell, arc, quiet side state, input edge and input transition, at the smallest load
+  struct QuietJob {
+    std::size_t cell, arc, state;
+    bool input_rises;
+    std::size_t i;
+  };
+  std::vector<QuietJob> quiet_jobs;
+  for (std::size_t c = 0; c < cells.size(); ++c)
+    for (std::size_t a = 0; a < plans[c].arcs.size(); ++a)
+      for (std::size_t s = 0; s < plans[c].arcs[a].quiet.size(); ++s)
+        for (bool rises : {true, false})
+          for (std::size_t i = 0; i < index.slew_ns.size(); ++i) quiet_jobs.push_back({c, a, s, rises, i});
+
   std::vector<EdgeRun> runs(jobs.size());
-  spice::run_pool_each(jobs.size(), setup.workers, [&](int, std::size_t k) {
+  std::vector<double> quiet_energy(quiet_jobs.size());
+  spice::run_pool_each(jobs.size() + quiet_jobs.size(), setup.workers, [&](int, std::size_t k) {
+    if (k >= jobs.size()) {
+      const QuietJob& job = quiet_jobs[k - jobs.size()];
+      const auto& plan = plans[job.cell];
+      const auto& arc = plan.arcs[job.arc];
+      EdgeCase edge;
+      edge.pin = arc.pin;
+      edge.others = arc.quiet[job.state];
+      edge.input_rises = job.input_rises;
+      edge.slew = index.slew_ns[job.i] * 1e-9;
+      edge.load = index.load_pf.front() * 1e-12;
+      auto before = edge.others, after = edge.others;
+      before[arc.pin] = !job.input_rises;
+      after[arc.pin] = job.input_rises;
+      quiet_energy[k - jobs.size()] =
+          run_quiet_edge(cells[job.cell], setup, edge, plan.leakage.at(before), plan.leakage.at(after));
+      return;
+    }
     const Job& job = jobs[k];
     const auto& plan = plans[job.cell];
     const auto& arc = plan.arcs[job.arc];
@@ -331,6 +416,7 @@ std::vector<CellResult> characterise_cells(const std::vector<solver::CellNetlist
       ArcResult out;
       out.pin = arc.pin;
       out.sense = arc.sense;
+      if (arc.sense == Sense::non_unate) out.when = when_condition(plans[c].inputs, arc);
       out.has_rise = !delay[1].empty();
       out.has_fall = !delay[0].empty();
       if (out.has_rise) {
@@ -344,10 +430,28 @@ std::vector<CellResult> characterise_cells(const std::vector<solver::CellNetlist
         out.fall_power = slowest(energy[0]);
       }
       result.arcs.push_back(out);
-      PinResult pin{arc.pin, capacitance[1] * 1e12, capacitance[0] * 1e12, {}, {}};
+      PinResult pin;
+      pin.name = arc.pin;
+      pin.rise_capacitance = capacitance[1] * 1e12;
+      pin.fall_capacitance = capacitance[0] * 1e12;
       for (std::size_t i = 0; i < index.slew_ns.size(); ++i) {
         pin.rise_power.push_back(own[1][i] * 1e12);
         pin.fall_power.push_back(own[0][i] * 1e12);
+      }
+
+      // Edges that move no output, the mean over their side states
+      if (!arc.quiet.empty()) {
+        pin.when = when_condition(plans[c].inputs, arc);
+        pin.quiet_when = when_condition(plans[c].inputs, arc.pin, arc.quiet);
+        pin.quiet_rise_power.assign(index.slew_ns.size(), 0.0);
+        pin.quiet_fall_power.assign(index.slew_ns.size(), 0.0);
+        for (std::size_t k = 0; k < quiet_jobs.size(); ++k) {
+          const QuietJob& job = quiet_jobs[k];
+          if (job.cell != c || job.arc != a) continue;
+          auto& power = job.input_rises ? pin.quiet_rise_power : pin.quiet_fall_power;
+          power[job.i] += quiet_energy[k] * 1e12 / static_cast<double>(arc.quiet.size());
+          ++result.transients;
+        }
       }
       result.inputs.push_back(pin);
     }

@@ -68,6 +68,9 @@ struct EdgeRun {
   double input_energy = 0.0; // J, the part of `energy` that the input's own change moves into the supply net
   double input_charge = 0.0; // C, delivered by the input source
   int steps = 0;
+  int rejected = 0;          // steps the solver tried again
+  int newton_most = 0;       // most Newton iterations of an accepted step
+  int unknowns = 0;          // of the bench
 };
 
 struct EdgeCase {
@@ -89,6 +92,12 @@ void measure_crossings(const std::vector<double>& time, const std::vector<double
 EdgeRun run_edge(const solver::CellNetlist& cell, const Setup& setup, const EdgeCase& edge, double leakage_before,
                  double leakage_after);
 
+// An input edge that moves no output: the supply energy less leakage in J, from the start until the output
+// is back within 0.1% of the supply of its level and no node moves faster than 0.1% of the supply a
+// nanosecond; throws when the output moves by half the supply or more
+double run_quiet_edge(const solver::CellNetlist& cell, const Setup& setup, const EdgeCase& edge, double leakage_before,
+                      double leakage_after);
+
 // DC power from every source with the inputs at `state`, in W
 double leakage_power(const solver::CellNetlist& cell, const Setup& setup, const std::map<std::string, bool>& state);
 
@@ -96,6 +105,7 @@ double leakage_power(const solver::CellNetlist& cell, const Setup& setup, const 
 struct ArcResult {
   std::string pin;
   Sense sense = Sense::non_unate;
+  std::string when;  // the side states of a non-unate arc, as a Liberty condition; empty otherwise
   bool has_rise = false, has_fall = false;
   Table cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power;
 };
@@ -104,8 +114,14 @@ struct PinResult {
   std::string name;
   double rise_capacitance = 0.0, fall_capacitance = 0.0;  // pF
   // pJ per input transition of the index: the pin's own share of the supply energy as it rises or falls,
-  // the mean over loads and side states
+  // the mean over loads and the side states in which it moves the output; `when` names those states
+  // and is empty when every state does
+  std::string when;
   std::vector<double> rise_power, fall_power;
+  // pJ per input transition: the whole supply energy of an edge in the side states in which the pin moves
+  // no output, the mean over those states at the smallest load; empty when there is no such state
+  std::string quiet_when;
+  std::vector<double> quiet_rise_power, quiet_fall_power;
 };
 
 struct LeakageResult {

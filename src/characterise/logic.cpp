@@ -168,6 +168,24 @@ std::string when_string(const std::vector<std::string>& inputs, const std::map<s
   return text;
 }
 
+std::string when_condition(const std::vector<std::string>& inputs, const std::string& pin,
+                           const std::vector<std::map<std::string, bool>>& states) {
+  if (states.empty()) throw std::runtime_error(fmt::format("condition of {} without side states", pin));
+  std::vector<std::string> others;
+  for (const auto& input : inputs)
+    if (input != pin) others.push_back(input);
+  if (others.empty()) throw std::runtime_error(fmt::format("{} has no side input to condition on", pin));
+  std::string text;
+  for (const auto& state : states) text += (text.empty() ? "" : " | ") + when_string(others, state);
+  return text;
+}
+
+std::string when_condition(const std::vector<std::string>& inputs, const ArcCase& arc) {
+  std::vector<std::map<std::string, bool>> states;
+  for (const auto& state : arc.states) states.push_back(state.others);
+  return when_condition(inputs, arc.pin, states);
+}
+
 std::vector<ArcCase> arc_cases(const Function& function, const std::vector<std::string>& inputs) {
   for (const auto& name : function.names())
     if (std::find(inputs.begin(), inputs.end(), name) == inputs.end())
@@ -186,7 +204,10 @@ std::vector<ArcCase> arc_cases(const Function& function, const std::vector<std::
       low[pin] = false;
       high[pin] = true;
       const bool out_low = function(low), out_high = function(high);
-      if (out_low == out_high) continue;
+      if (out_low == out_high) {
+        arc.quiet.push_back(state);
+        continue;
+      }
       arc.states.push_back({state, out_high == false});
       (out_high ? rises : falls) = true;
     }

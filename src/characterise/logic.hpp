@@ -36,6 +36,7 @@ struct ArcCase {
   std::string pin;
   Sense sense = Sense::non_unate;
   std::vector<SideState> states;
+  std::vector<std::map<std::string, bool>> quiet;  // side states in which the pin moves no output
 };
 
 // Arcs of every input that moves the output; throws when the function names a pin not in `inputs`
@@ -46,5 +47,12 @@ std::vector<std::map<std::string, bool>> input_states(const std::vector<std::str
 
 // Liberty when string of a full state, as "!A&B"
 std::string when_string(const std::vector<std::string>& inputs, const std::map<std::string, bool>& state);
+
+// Liberty when string that allows exactly the given side states of a pin, as "A0&!A1 | !A0&A1"
+std::string when_condition(const std::vector<std::string>& inputs, const std::string& pin,
+                           const std::vector<std::map<std::string, bool>>& states);
+
+// The same for the side states of an arc
+std::string when_condition(const std::vector<std::string>& inputs, const ArcCase& arc);
 
 }  // namespace luprox::characterise

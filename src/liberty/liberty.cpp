@@ -163,9 +163,19 @@ std::string write_library(const Library& library) {
       out += fmt::format("      fall_capacitance : {};\n", number(pin.fall_capacitance));
       out += fmt::format("      max_transition : {};\n", number(index.slew_ns.back()));
       out += "      internal_power () {\n";
+      if (!pin.when.empty()) out += fmt::format("        when : \"{}\";\n", pin.when);
       write_input_table(out, "rise_power", index.slew_ns, pin.rise_power, where + " " + pin.name + " rise_power");
       write_input_table(out, "fall_power", index.slew_ns, pin.fall_power, where + " " + pin.name + " fall_power");
       out += "      }\n";
+      if (!pin.quiet_when.empty()) {
+        out += "      internal_power () {\n";
+        out += fmt::format("        when : \"{}\";\n", pin.quiet_when);
+        write_input_table(out, "rise_power", index.slew_ns, pin.quiet_rise_power,
+                          where + " " + pin.name + " rise_power with no output edge");
+        write_input_table(out, "fall_power", index.slew_ns, pin.quiet_fall_power,
+                          where + " " + pin.name + " fall_power with no output edge");
+        out += "      }\n";
+      }
       out += "    }\n";
     }
 
@@ -182,6 +192,7 @@ std::string write_library(const Library& library) {
       out += fmt::format("        related_pin : \"{}\";\n", arc.pin);
       out += fmt::format("        timing_sense : {};\n", characterise::sense_name(arc.sense));
       out += "        timing_type : combinational;\n";
+      if (!arc.when.empty()) out += fmt::format("        when : \"{}\";\n", arc.when);
       if (arc.has_rise) {
         write_table(out, "cell_rise", "luprox_delay", arc.cell_rise, name + " cell_rise");
         write_table(out, "rise_transition", "luprox_delay", arc.rise_transition, name + " rise_transition");

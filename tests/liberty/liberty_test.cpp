@@ -71,14 +71,16 @@ std::string nominal_library(const std::string& folder) {
 }  // namespace
 
 TEST(Liberty, HeaderAndCells) {
-  step("characterise three cells on a 2 x 2 index");
+  step("characterise four cells on a 2 x 2 index");
   const std::string text = read_text(nominal_library("header"));
   for (const char* part :
        {"library (luprox_nominal)", "nom_voltage : 1.8;", "nom_temperature : 25;", "operating_conditions (luprox_nominal)",
         "input_threshold_pct_rise : 50;", "output_threshold_pct_fall : 50;", "slew_lower_threshold_pct_rise : 20;",
         "slew_upper_threshold_pct_fall : 80;", "slew_derate_from_library : 1.0;", "time_unit : \"1ns\";",
         "capacitive_load_unit (1, pf);", "cell (luprox_inv_1)", "cell (luprox_nand2_1)", "cell (luprox_nor2_1)",
-        "function : \"!(A & B)\";", "timing_sense : negative_unate;", "pg_type : primary_power;", "when : \"!A&B\";",
+        "cell (luprox_mux2_1)", "function : \"(A0&!S) | (A1&S)\";", "timing_sense : non_unate;",
+        "when : \"!A0&A1 | A0&!A1\";", "timing_sense : positive_unate;", "when : \"!A1&S | A1&S\";",
+        "when : \"!A0&!A1 | A0&A1\";", "when : \"!B\";", "function : \"!(A & B)\";", "timing_sense : negative_unate;", "pg_type : primary_power;", "when : \"!A&B\";",
         "area : 2;", "max_capacitance : 0.02;", "power_lut_template (luprox_input_energy)",
         "rise_power (luprox_input_energy)", "fall_power (luprox_input_energy)"}) {
     step(fmt::format("has {}", part));
@@ -99,7 +101,7 @@ TEST(Liberty, OpenStaReadsWithoutWarning) {
   const auto [status, output] = run(fmt::format("sta -no_init -no_splash -exit {}", script));
   step(fmt::format("exit {}, output: {}", status, output));
   EXPECT_EQ(status, 0);
-  EXPECT_NE(output.find("CELLS 3"), std::string::npos);
+  EXPECT_NE(output.find("CELLS 4"), std::string::npos);
   EXPECT_FALSE(std::regex_search(output, std::regex("(^|\\n)\\[?(warning|error)", std::regex::icase))) << output;
 }
 
@@ -182,7 +184,11 @@ TEST(Liberty, InputPinEnergyNeedsOneValuePerTransition) {
   cell.function = "!A";
   cell.area = 1.0;
   cell.leakage = {{"!A", 1.0}, {"A", 1.0}};
-  characterise::PinResult pin{"A", 0.002, 0.002, {-0.0025, -0.0026}, {0.0025, 0.0026}};
+  characterise::PinResult pin;
+  pin.name = "A";
+  pin.rise_capacitance = pin.fall_capacitance = 0.002;
+  pin.rise_power = {-0.0025, -0.0026};
+  pin.fall_power = {0.0025, 0.0026};
   cell.inputs.push_back(pin);
   characterise::ArcResult arc;
   arc.pin = "A";

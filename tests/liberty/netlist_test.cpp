@@ -139,7 +139,7 @@ TEST(Netlist, PointNetlistsSitInTheLibraryFolderAndReadBack) {
   // Written as luprox netlist --point writes them, then included after the models
   const std::string folder = source_path("build/tests/liberty/netlists_point/" + label);
   const auto paths = liberty::write_corner_netlists(kit, source_path("cells"), point, folder);
-  ASSERT_EQ(paths.size(), 3u);
+  ASSERT_EQ(paths.size(), 4u);
   std::string deck = "* luprox point netlist read-back\n" + spice::model_lines(kit) + fmt::format(".temp {}\n", point.temp);
   std::vector<std::string> devices;
   std::vector<double> expected;

@@ -15,3 +15,8 @@ reason = "test entry, no measurement behind it"
 cell = "luprox_nor2_1"
 corner = "nominal"
 reason = "test entry, no measurement behind it"
+
+[[exclusion]]
+cell = "luprox_mux2_1"
+corner = "nominal"
+reason = "test entry, no measurement behind it"
