@@ -758,3 +758,124 @@ again.
        push the fit's own values back inside at the training points and the
        box corners meanwhile.
      - None.
+
+The transmission-gate mux
+-------------------------
+
+The mux brought the first non-unate arc, the first inner node that only
+channels drive, and the first input edges that switch inner nodes without
+moving the output. M1 to M4 came from building and measuring it. One fresh
+reviewer then read the issue, the plan and the change, and ran short
+programs on the committed models and cards. Its findings are M5 to M9, with
+what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - M1
+     - The select arc's delay depends on the data inputs. On the hand card
+       at 0.1 ns and 10 fF, Y rises 258.8 ps after a rising S with A1 high
+       and 328.3 ps after a falling S with A0 high, so a table of one state
+       alone can be 21% fast.
+     - serious
+     - Every side state in which S moves Y is simulated with both S edges,
+       and each table keeps the slowest state at each entry. The group is
+       ``non_unate`` with ``when : "!A0&A1 | A0&!A1"``.
+     - ``Mux.SelectArcAgainstNgspice`` on the hand card and on the fitted
+       models at fast_cold, where the slower state of the falling output is
+       the other one. signoff's ``liberty`` and ``arcs`` checks read the
+       condition and judge the table against the slowest state.
+   * - M2
+     - An input edge that moves no output still switches inner nodes. With
+       S high, a rise and a fall of A0 switch the A0 inverter, which takes
+       8.94 fJ from the supply in ngspice at nominal, while the pin's only
+       ``internal_power`` group booked -0.049 fJ, its coupling share.
+       signoff's ``arcs`` check failed the energy of A0, A1 and S at every
+       corner.
+     - serious
+     - A pin with such side states gets a second ``internal_power`` group
+       whose ``when`` names them, with the whole supply energy of those
+       edges less leakage. The first group takes the ``when`` of the states
+       in which the pin moves the output.
+     - ``Mux.QuietEdgeEnergyAgainstTheChargeOfItsNode`` (18.03 fJ against
+       18.37 fJ from the DC charge of the inverter's output node on the hand
+       card); signoff's ``arcs`` check passes the energy of every mux pin at
+       every corner on libraries that hold every cell.
+   * - M3
+     - A run of such an edge that stops on node voltages never ends when a
+       stack node is held by no device. The NOR2's node between its pfets,
+       with B high and A rising, drifts on leakage faster than 0.1% of the
+       supply a nanosecond at 125 °C, and a first version failed the whole
+       skew_np library after 50 ns.
+     - serious
+     - The run stops once the output is back at its level and the supply
+       current has stayed at its leakage, within a thousandth of its peak or
+       1 nA, for two maximum steps.
+     - ``QuietEdge.StackNodeOnLeakageStillEnds`` and
+       ``Mux.QuietEdgeLimitsJustInsideAndJustPast``.
+   * - M4
+     - The node between the transmission gates and the output inverter is
+       driven only through a channel, and a transmission gate's source and
+       drain exchange during an edge, so the solver's start, step control
+       and limits could fail there.
+     - serious
+     - None needed. The model exchanges source and drain by the sign of
+       Vds as ``bsim4v5`` does, and the operating point converges from zero.
+     - ``Mux.SolverWithinItsLimitsAtTheSlowestEntry``: at skew_pn, 1.5 ns
+       and 85 fF, every mux edge takes at most 684 of the 200,000 steps
+       allowed and 3 of 50 Newton iterations, with 37 unknowns. The corner
+       playback keeps the solver within 0.82 of its share on the mux.
+   * - M5
+     - The mux misses its model share in the corner playback at every
+       corner (worst 6.02 of 3% or 1.2 ps at skew_np), so a library that
+       kept it would hold an unvalidated cell.
+     - serious
+     - The mux was measured at every corner with signoff and the corner
+       playback, and is left out of every corner, with its largest misses
+       in ``config/exclusions.toml`` and the ``luprox-own:left_out`` rows.
+     - The corner playback in ``make check``, which fails on a miss of a
+       cell that the exclusions keep.
+   * - M6
+     - Found by the reviewer, and the same case as M3: the NOR2 edge above
+       failed at skew_np and at an unseen point at 125 °C.
+     - serious
+     - As M3.
+     - As M3.
+   * - M7
+     - The pin's own share of the energy of an edge that moves the output
+       jumps between input transitions. At fast_cold the A1 fall books
+       0.57 fJ at 5 ps where A0 books 2.80 fJ, because the supply net is
+       chosen by voltage within 1% at the run's last point, and the
+       switching pfet's inner source ends at 1.7801 V at 5 ps and 1.7825 V
+       at 100 ps, either side of the 1.782 V cut-off. The edge's whole
+       energy is unchanged; only its split between the pin and the arc
+       moves. This was there before the mux.
+     - minor
+     - Not changed. Taking the supply net from the connections (``VPWR``,
+       ``VPB`` and the inner diffusion nodes that a resistor joins to them)
+       changes every pin's booking and needs its own measurement.
+     - None.
+   * - M8
+     - The slowest side state was picked in one order only on the mux: on
+       the hand card both output edges pick A0 high.
+     - minor
+     - The test also runs the fitted models at fast_cold at 5 ps and
+       0.5 fF, where the falling output's slower state is A1 high (69.70 ps
+       against 64.50 ps).
+     - ``Mux.SelectArcAgainstNgspice``.
+   * - M9
+     - The solver's limits were shown on the hand card at 25 °C only, and
+       the limit of a quiet edge's output move was not tested just past.
+     - minor
+     - The limits test runs the fitted models at skew_pn, which holds the
+       slowest table entry of the six corners (S falling with A0 high,
+       1711 ps). The output and supply-current limits are functions with
+       cases just inside and just past each.
+     - ``Mux.SolverWithinItsLimitsAtTheSlowestEntry``,
+       ``Mux.QuietEdgeLimitsJustInsideAndJustPast``.

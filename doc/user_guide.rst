@@ -152,9 +152,11 @@ whole supply energy of the edge less leakage, against the input transition,
 as the mean over those states at the smallest load of the index. The pin's
 first group then takes the ``when`` of the states in which the pin moves the
 output. Such a run stops once the output is back within 0.1% of the supply of
-its level and no node moves faster than 0.1% of the supply a nanosecond,
-because a stack node between two devices that are off drifts on leakage for
-microseconds. A run whose output moves by half the supply fails.
+its level and the supply current has stayed at its leakage, within a
+thousandth of its peak or 1 nA, for two maximum steps. Node voltages are no
+measure of the end, because a stack node between two devices that are off
+drifts on leakage for microseconds. A run whose output moves by half the
+supply fails.
 
 Leaving out what misses
 -----------------------

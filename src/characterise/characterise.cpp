@@ -215,6 +215,10 @@ EdgeRun run_edge(const solver::CellNetlist& cell, const Setup& setup, const Edge
   return run;
 }
 
+bool moves_output(double output_move) { return output_move >= 0.5 * kSupply; }
+
+bool supply_settled(double excess, double peak) { return excess <= std::max(1e-3 * peak, 1e-9); }
+
 double run_quiet_edge(const solver::CellNetlist& cell, const Setup& setup, const EdgeCase& edge, double leakage_before,
                       double leakage_after) {
   const double ramp = edge.slew / 0.6;
@@ -229,37 +233,44 @@ double run_quiet_edge(const solver::CellNetlist& cell, const Setup& setup, const
   waves[edge.pin] = {{0.0, from}, {ramp, kSupply - from}};
   const Bench bench = build_bench(cell, setup, waves, edge.load);
 
-  // Stop once the output is back at its level and no node moves faster than 0.1% of the supply a
-  // nanosecond; a node that only leakage holds, such as a stack node between two off devices, drifts
-  // for microseconds and would never reach its DC level
-  const int nodes = bench.circuit.nodes();
+  // Stop once the output is back at its level and the supply current has stayed at its leakage, within a
+  // thousandth of its peak or 1 nA, for two maximum steps. A node's voltage is no measure, because a stack node
+  // between two devices that are off drifts on leakage for microseconds.
+  const double leakage_current = leakage_after / kSupply;
+  const double quiet_span = 2.0 * setup.tolerances.max_step;
   solver::RunOptions options;
   options.limits = setup.limits;
   options.tolerances = setup.tolerances;
   options.context = context;
   options.stop_time = ramp + 50e-9;
   bool settled = false;
-  double start_level = 0.0, output_move = 0.0;
+  double start_level = 0.0, output_move = 0.0, peak = 0.0, quiet_since = -1.0;
   options.stop_when = [&](const solver::Trace& trace) {
     const int last = trace.steps();
+    const double time = trace.time[last];
     const double level = trace.voltage(last, bench.output);
     if (last == 1) start_level = trace.voltage(0, bench.output);
     output_move = std::max(output_move, std::abs(level - start_level));
-    if (output_move >= 0.5 * kSupply) return true;
-    if (trace.time[last] < ramp) return false;
-    const double rate = (trace.state[last].head(nodes) - trace.state[last - 1].head(nodes)).cwiseAbs().maxCoeff() /
-                        (trace.time[last] - trace.time[last - 1]);
-    settled = rate <= 1e-3 * kSupply / 1e-9 && std::abs(level - start_level) <= 1e-3 * kSupply;
+    if (moves_output(output_move)) return true;
+    const double excess = std::abs(trace.source_current(last, bench.supply) - leakage_current);
+    peak = std::max(peak, excess);
+    if (time < ramp || std::abs(level - start_level) > 1e-3 * kSupply || !supply_settled(excess, peak)) {
+      quiet_since = -1.0;
+      return false;
+    }
+    if (quiet_since < 0.0) quiet_since = time;
+    settled = time - quiet_since >= quiet_span;
     return settled;
   };
   const solver::Trace trace = solver::transient(bench.circuit, options);
 
   // A kick through the gate-drain overlap can move an output with a small load by a tenth of the supply;
   // only a move to the middle of the supply would be an output edge
-  if (output_move >= 0.5 * kSupply)
+  if (moves_output(output_move))
     throw std::runtime_error(fmt::format("{}: the output moved by {:.3g} V, to the middle of the supply", context,
                                          output_move));
-  if (!settled) throw std::runtime_error(fmt::format("{}: the nodes did not settle within 50 ns of the ramp", context));
+  if (!settled)
+    throw std::runtime_error(fmt::format("{}: the supply current did not settle within 50 ns of the ramp", context));
 
   const double end = trace.time.back();
   return kSupply * solver::delivered_charge(trace, bench.supply, 0.0, end) -

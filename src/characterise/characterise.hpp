@@ -93,10 +93,17 @@ EdgeRun run_edge(const solver::CellNetlist& cell, const Setup& setup, const Edge
                  double leakage_after);
 
 // An input edge that moves no output: the supply energy less leakage in J, from the start until the output
-// is back within 0.1% of the supply of its level and no node moves faster than 0.1% of the supply a
-// nanosecond; throws when the output moves by half the supply or more
+// is back within 0.1% of the supply of its level and the supply current has settled at its leakage; throws
+// when the output moves by half the supply or more
 double run_quiet_edge(const solver::CellNetlist& cell, const Setup& setup, const EdgeCase& edge, double leakage_before,
                       double leakage_after);
+
+// A quiet edge's output that moved by half the supply or more made an output edge
+bool moves_output(double output_move);
+
+// A quiet edge's supply current, `excess` A away from its leakage, has settled: within a thousandth of its
+// largest excess so far or 1 nA
+bool supply_settled(double excess, double peak);
 
 // DC power from every source with the inputs at `state`, in W
 double leakage_power(const solver::CellNetlist& cell, const Setup& setup, const std::map<std::string, bool>& state);

@@ -230,9 +230,12 @@ std::string playback_report(const std::vector<solver::CellNetlist>& cells, const
   double worst = 0.0, worst_equal = 0.0;
   std::string worst_case;
   std::vector<double> solver_times, ngspice_times;
+  std::vector<std::vector<double>> cell_solver_times(cells.size()), cell_ngspice_times(cells.size());
   for (const auto& result : results) {
     const auto& edge = result.playback.edge;
     const auto& cell = cells.at(result.playback.cell);
+    cell_solver_times[result.playback.cell].push_back(result.solver_seconds);
+    cell_ngspice_times[result.playback.cell].push_back(result.ngspice_seconds);
     const double delay_share = solver_share(result.solver.delay, result.reference.delay);
     const double slew_share = solver_share(result.solver.transition, result.reference.transition);
     const double delay_equal = solver_share(result.solver.delay, result.equal.delay);
@@ -270,6 +273,15 @@ std::string playback_report(const std::vector<solver::CellNetlist>& cells, const
       setup.workers, 1e3 * solver_median, 1e3 * ngspice_median, 1e3 * startup,
       solver_median > 0.0 ? ngspice_median / solver_median : 0.0,
       solver_median > 0.0 ? (ngspice_median - startup) / solver_median : 0.0);
+
+  // Medians of each cell
+  text += "\n| cell | transients | solver (ms) | ngspice (ms) | ngspice less start-up (ms) |\n|---|---|---|---|---|\n";
+  for (std::size_t c = 0; c < cells.size(); ++c) {
+    if (cell_solver_times[c].empty()) continue;
+    const double solver_cell = median(cell_solver_times[c]), ngspice_cell = median(cell_ngspice_times[c]);
+    text += fmt::format("| {} | {} | {:.2f} | {:.2f} | {:.2f} |\n", cells[c].name, cell_solver_times[c].size(),
+                        1e3 * solver_cell, 1e3 * ngspice_cell, 1e3 * (ngspice_cell - startup));
+  }
   return text;
 }
 

@@ -12,6 +12,7 @@
 #include "characterise/index.hpp"
 #include "characterise/logic.hpp"
 #include "characterise/playback.hpp"
+#include "commands.hpp"
 #include "model/bsim4_parameters.hpp"
 #include "model/card.hpp"
 #include "spice/ngspice.hpp"
@@ -64,6 +65,77 @@ const PlaybackResult& find_result(const std::vector<PlaybackResult>& results, bo
   for (const auto& result : results)
     if (result.playback.edge.output_rises == output_rises && result.playback.edge.others == others) return result;
   throw std::runtime_error("no playback result of that output edge and side state");
+}
+
+
+// The select arc's tables from the solver against ngspice on the same card at one entry, both side states and
+// both S edges; returns the side state of the slowest Y rise and Y fall
+std::pair<std::map<std::string, bool>, std::map<std::string, bool>> check_select_arc(const std::string& card_path,
+                                                                                    double temp, double slew,
+                                                                                    double load) {
+  const bsim4::Card card = bsim4::read_card(card_path);
+  const std::vector<solver::CellNetlist> cells{mux()};
+  characterise::Setup setup = card_setup(card, 2);
+  setup.point.temp = temp;
+
+  step(fmt::format("solver tables of the mux on {} at {:g} C, {:g} ps and {:g} fF", card.name, temp, slew * 1e12,
+                   load * 1e15));
+  const auto tables = characterise_cells(cells, setup, Index{{slew * 1e9}, {load * 1e12}});
+  const auto& arc = tables.at(0).arcs.at(2);
+  if (arc.pin != "S" || !arc.has_rise || !arc.has_fall) throw std::runtime_error("no S arc with both output edges");
+
+  step("ngspice on the same card, both side states and both S edges");
+  std::vector<PlaybackCase> cases;
+  for (const auto& item : playback_cases(cells, {{slew, load}}, {temp}))
+    if (item.edge.pin == "S") cases.push_back(item);
+  EXPECT_EQ(cases.size(), 4u);
+  PlaybackSetup playback;
+  playback.card_path = card_path;
+  playback.deck_template = source_path("decks/cell_playback.sp");
+  playback.limits.supply = kSupply;
+  playback.workers = 2;
+  const auto results = run_playback(cells, cases, playback);
+
+  // Each S edge gives one output edge per side state, so a swapped sense fails the output's crossing
+  const std::map<std::string, bool> follows{{"A0", false}, {"A1", true}}, opposes{{"A0", true}, {"A1", false}};
+  for (const auto& result : results) {
+    const auto& edge = result.playback.edge;
+    step(fmt::format("S {} with A0={} A1={}: Y {} in ngspice after {:.3f} ps, slew {:.3f} ps",
+                     edge.input_rises ? "rise" : "fall", edge.others.at("A0"), edge.others.at("A1"),
+                     edge.output_rises ? "rises" : "falls", result.reference.delay * 1e12,
+                     result.reference.transition * 1e12));
+    EXPECT_EQ(edge.output_rises, edge.input_rises == (edge.others == follows));
+  }
+
+  std::map<std::string, bool> slowest_state[2];
+  for (bool rises : {true, false}) {
+    const auto& a = find_result(results, rises, follows).reference;
+    const auto& b = find_result(results, rises, opposes).reference;
+    slowest_state[rises] = a.delay > b.delay ? follows : opposes;
+    const double slowest_delay = std::max(a.delay, b.delay);
+    const double slowest_slew = std::max(a.transition, b.transition);
+    const double table_delay = (rises ? arc.cell_rise : arc.cell_fall).at(0, 0) * 1e-9;
+    const double table_slew = (rises ? arc.rise_transition : arc.fall_transition).at(0, 0) * 1e-9;
+    step(fmt::format("Y {}: table {:.3f} ps against the slowest state {:.3f} ps ({:.2f} of the solver bound), slew "
+                     "{:.3f} against {:.3f} ps ({:.2f})",
+                     rises ? "rise" : "fall", table_delay * 1e12, slowest_delay * 1e12,
+                     solver_share(table_delay, slowest_delay), table_slew * 1e12, slowest_slew * 1e12,
+                     solver_share(table_slew, slowest_slew)));
+    EXPECT_LE(solver_share(table_delay, slowest_delay), 1.0);
+    EXPECT_LE(solver_share(table_slew, slowest_slew), 1.0);
+
+    // The faster state and the other output edge lie outside the bound, so a wrong pick would fail
+    const double fastest_delay = std::min(a.delay, b.delay);
+    step(fmt::format("  faster state {:.3f} ps at {:.2f} of the bound", fastest_delay * 1e12,
+                     solver_share(table_delay, fastest_delay)));
+    EXPECT_GT(solver_share(table_delay, fastest_delay), 1.0);
+    const double other_edge = std::max(find_result(results, !rises, follows).reference.delay,
+                                       find_result(results, !rises, opposes).reference.delay);
+    step(fmt::format("  other output edge {:.3f} ps at {:.2f} of the bound", other_edge * 1e12,
+                     solver_share(table_delay, other_edge)));
+    EXPECT_GT(solver_share(table_delay, other_edge), 1.0);
+  }
+  return {slowest_state[1], slowest_state[0]};
 }
 
 }  // namespace
@@ -121,64 +193,20 @@ TEST(Mux, ArcsSensesAndSelectCondition) {
 
 TEST(Mux, SelectArcAgainstNgspice) {
   spice::set_work_root(source_path("build/test_mux/select"));
-  const bsim4::Card card = bsim4::read_card(source_path(kHandCard));
-  const std::vector<solver::CellNetlist> cells{mux()};
-  const double slew = 0.1e-9, load = 10e-15;
 
-  step("solver tables of the mux on the hand card at 0.1 ns and 10 fF");
-  const auto tables = characterise_cells(cells, card_setup(card, 2), Index{{slew * 1e9}, {load * 1e12}});
-  const auto& arc = tables.at(0).arcs.at(2);
-  ASSERT_EQ(arc.pin, "S");
-  ASSERT_TRUE(arc.has_rise && arc.has_fall);
+  step("hand card, where A0 high is the slower state of both output edges");
+  const auto hand = check_select_arc(source_path(kHandCard), 25.0, 0.1e-9, 10e-15);
 
-  step("ngspice on the same card, both side states and both S edges");
-  std::vector<PlaybackCase> cases;
-  for (const auto& item : playback_cases(cells, {{slew, load}}, {25.0}))
-    if (item.edge.pin == "S") cases.push_back(item);
-  ASSERT_EQ(cases.size(), 4u);
-  PlaybackSetup setup;
-  setup.card_path = source_path(kHandCard);
-  setup.deck_template = source_path("decks/cell_playback.sp");
-  setup.limits.supply = kSupply;
-  setup.workers = 2;
-  const auto results = run_playback(cells, cases, setup);
+  step("fitted models at fast_cold, where A1 high is the slower state of the falling output");
+  const ProcessSpace space = load_process_space(source_path("config/process.toml"));
+  const Point corner = find_corner(source_path("signoff/luprox.limits.toml"), space, "fast_cold");
+  const std::string card = write_point_card(space, corner, source_path("tests/cases/fitted"),
+                                            source_path("build/test_mux/cards"),
+                                            "luprox card --corner fast_cold --models tests/cases/fitted");
+  const auto fitted = check_select_arc(card, corner.temp, 5e-12, 0.5e-15);
 
-  // Each S edge gives one output edge per side state, so a swapped sense fails the output's crossing
-  const std::map<std::string, bool> follows{{"A0", false}, {"A1", true}}, opposes{{"A0", true}, {"A1", false}};
-  for (const auto& result : results) {
-    const auto& edge = result.playback.edge;
-    step(fmt::format("S {} with A0={} A1={}: Y {} in ngspice after {:.3f} ps, slew {:.3f} ps", edge.input_rises ? "rise" : "fall",
-                     edge.others.at("A0"), edge.others.at("A1"), edge.output_rises ? "rises" : "falls",
-                     result.reference.delay * 1e12, result.reference.transition * 1e12));
-    EXPECT_EQ(edge.output_rises, edge.input_rises == (edge.others == follows));
-  }
-
-  for (bool rises : {true, false}) {
-    const auto& a = find_result(results, rises, follows).reference;
-    const auto& b = find_result(results, rises, opposes).reference;
-    const double slowest_delay = std::max(a.delay, b.delay);
-    const double slowest_slew = std::max(a.transition, b.transition);
-    const double table_delay = (rises ? arc.cell_rise : arc.cell_fall).at(0, 0) * 1e-9;
-    const double table_slew = (rises ? arc.rise_transition : arc.fall_transition).at(0, 0) * 1e-9;
-    step(fmt::format("Y {}: table {:.3f} ps against the slowest state {:.3f} ps ({:.2f} of the solver bound), slew "
-                     "{:.3f} against {:.3f} ps ({:.2f})",
-                     rises ? "rise" : "fall", table_delay * 1e12, slowest_delay * 1e12,
-                     solver_share(table_delay, slowest_delay), table_slew * 1e12, slowest_slew * 1e12,
-                     solver_share(table_slew, slowest_slew)));
-    EXPECT_LE(solver_share(table_delay, slowest_delay), 1.0);
-    EXPECT_LE(solver_share(table_slew, slowest_slew), 1.0);
-
-    // The faster state and the other output edge lie outside the bound, so a wrong pick would fail
-    const double fastest_delay = std::min(a.delay, b.delay);
-    step(fmt::format("  faster state {:.3f} ps at {:.2f} of the bound", fastest_delay * 1e12,
-                     solver_share(table_delay, fastest_delay)));
-    EXPECT_GT(solver_share(table_delay, fastest_delay), 1.0);
-    const double other_edge = std::max(find_result(results, !rises, follows).reference.delay,
-                                       find_result(results, !rises, opposes).reference.delay);
-    step(fmt::format("  other output edge {:.3f} ps at {:.2f} of the bound", other_edge * 1e12,
-                     solver_share(table_delay, other_edge)));
-    EXPECT_GT(solver_share(table_delay, other_edge), 1.0);
-  }
+  // The two entries pick the slower state in both orders
+  EXPECT_NE(hand.second, fitted.second);
 }
 
 TEST(Mux, SelectPinCapacitanceAgainstGateAreas) {
@@ -208,13 +236,20 @@ TEST(Mux, SelectPinCapacitanceAgainstGateAreas) {
 }
 
 TEST(Mux, SolverWithinItsLimitsAtTheSlowestEntry) {
-  const bsim4::Card card = bsim4::read_card(source_path(kHandCard));
-  const auto cell = mux();
-  const characterise::Setup setup = card_setup(card, 1);
+  // The fitted models at skew_pn, whose S fall with A0 high at the dense grid's largest input transition
+  // and load is the slowest table entry of the six corners
   const ProcessSpace space = load_process_space(source_path("config/process.toml"));
+  const Point corner = find_corner(source_path("signoff/luprox.limits.toml"), space, "skew_pn");
+  characterise::Setup setup;
+  setup.point = corner;
+  setup.label = "skew_pn";
+  setup.devices = devices_at(bsim4::load_process_model(source_path("tests/cases/fitted/nfet_01v8.json")),
+                             bsim4::load_process_model(source_path("tests/cases/fitted/pfet_01v8.json")), space, corner);
+  setup.limits.supply = kSupply;
+  const auto cell = mux();
   const Index dense = dense_index(space);
   const double slew = dense.slew_ns.back() * 1e-9, load = dense.load_pf.back() * 1e-12;
-  step(fmt::format("limits: {} steps, {} Newton iterations a step, {} unknowns; entry {:g} ns, {:g} pF",
+  step(fmt::format("limits: {} steps, {} Newton iterations a step, {} unknowns; entry {:g} ns, {:g} pF at skew_pn",
                    setup.limits.max_steps, setup.limits.max_newton, solver::kMaxUnknowns, slew * 1e9, load * 1e12));
 
   for (const auto& arc : arc_cases(Function(cell.function), solver::input_pins(cell)))
@@ -303,5 +338,47 @@ TEST(Mux, QuietEdgeThatMovesTheOutputFails) {
   } catch (const std::runtime_error& error) {
     step(error.what());
     EXPECT_NE(std::string(error.what()).find("the output moved"), std::string::npos);
+  }
+}
+
+TEST(Mux, QuietEdgeLimitsJustInsideAndJustPast) {
+  step("output moved 0.8999 V and 0.9001 V against half the supply");
+  EXPECT_FALSE(moves_output(0.8999));
+  EXPECT_TRUE(moves_output(0.9001));
+
+  step("supply current 0.99 and 1.01 thousandths of a 1 mA peak from its leakage");
+  EXPECT_TRUE(supply_settled(0.99e-6, 1e-3));
+  EXPECT_FALSE(supply_settled(1.01e-6, 1e-3));
+
+  step("0.99 and 1.01 nA where a thousandth of the 0.1 uA peak is smaller");
+  EXPECT_TRUE(supply_settled(0.99e-9, 1e-7));
+  EXPECT_FALSE(supply_settled(1.01e-9, 1e-7));
+}
+
+TEST(QuietEdge, StackNodeOnLeakageStillEnds) {
+  // With B high and A rising, the node between the nor2's two pfets is held by neither and drifts on leakage
+  // faster than 0.1% of the supply a nanosecond at 125 C; a stop on node voltages never came
+  const ProcessSpace space = load_process_space(source_path("config/process.toml"));
+  const Point corner = find_corner(source_path("signoff/luprox.limits.toml"), space, "skew_np");
+  characterise::Setup setup;
+  setup.point = corner;
+  setup.label = "skew_np";
+  setup.devices = devices_at(bsim4::load_process_model(source_path("tests/cases/fitted/nfet_01v8.json")),
+                             bsim4::load_process_model(source_path("tests/cases/fitted/pfet_01v8.json")), space, corner);
+  setup.limits.supply = kSupply;
+  const auto nor = solver::read_cell_netlist(source_path("cells/luprox_nor2_1.spice"));
+  EdgeCase edge;
+  edge.pin = "A";
+  edge.others = {{"B", true}};
+  edge.input_rises = true;
+  edge.load = 0.5e-15;
+  const double before = leakage_power(nor, setup, {{"A", false}, {"B", true}});
+  const double after = leakage_power(nor, setup, {{"A", true}, {"B", true}});
+  step(fmt::format("leakage {:.4g} nW before and {:.4g} nW after", before * 1e9, after * 1e9));
+  for (double slew : {5e-12, 1.5e-9}) {
+    edge.slew = slew;
+    const double energy = run_quiet_edge(nor, setup, edge, before, after);
+    step(fmt::format("nor2 A rise with B high at skew_np, {:g} ps: {:.4f} fJ", slew * 1e12, energy * 1e15));
+    EXPECT_TRUE(std::isfinite(energy));
   }
 }

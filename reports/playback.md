@@ -6,7 +6,7 @@ The model files were written by `luprox fit at commit 3e7516b: luprox fit --devi
 
 Every arc, side state and input edge of the cells runs at each corner's temperature in the luprox solver on the BSIM4 model, in ngspice on the corner's luprox card, and in ngspice on the kit with the corner's threshold lines. The input is a straight ramp whose 20% to 80% time is the entry's transition. Delay is taken at 50% of the supply and slew from 20% to 80%. The solver runs at its own maximum step of 10 ps.
 
-Both ngspice runs halve their maximum step case by case until a halving moves delay and slew by less than a tenth of the solver's bound. The first step is 1 ps for an entry whose bound is the 0.2 ps floor. An entry whose solver bound is 2 or 4 times the floor starts at 2 or 4 times that step, because ngspice's step error grows with the step. The card references settled with 7 at 0.25 ps, 101 at 0.5 ps, 48 at 1 ps, 204 at 2 ps, and the kit references with 7 at 0.25 ps, 101 at 0.5 ps, 48 at 1 ps, 204 at 2 ps.
+Both ngspice runs halve their maximum step case by case until a halving moves delay and slew by less than a tenth of the solver's bound. The first step is 1 ps for an entry whose bound is the 0.2 ps floor. An entry whose solver bound is 2 or 4 times the floor starts at 2 or 4 times that step, because ngspice's step error grows with the step. The card references settled with 7 at 0.25 ps, 293 at 0.5 ps, 113 at 1 ps, 379 at 2 ps, and the kit references with 7 at 0.25 ps, 293 at 0.5 ps, 112 at 1 ps, 380 at 2 ps.
 
 The model files were written by:
 
@@ -19,6 +19,12 @@ The solver error is the solver against ngspice on the card, in shares of 0.5% or
 |---|---|---|---|---|---|---|---|---|---|
 | nominal | luprox_inv_1 | A->Y fall | 0.30 | 0.33 | slew at 1500 ps, 0.5 fF | 1.11 | 1.10 | delay at 5 ps, 0.5 fF | model miss, left out |
 | nominal | luprox_inv_1 | A->Y rise | 0.05 | 0.19 | slew at 150 ps, 8 fF | 1.57 | 1.98 | slew at 50 ps, 30 fF | model miss, left out |
+| nominal | luprox_mux2_1 | A0->Y rise | 0.05 | 0.23 | slew at 1500 ps, 0.5 fF (A1=0 S=0) | 1.66 | 1.94 | slew at 5 ps, 85 fF (A1=0 S=0) | model miss, left out |
+| nominal | luprox_mux2_1 | A0->Y fall | 0.07 | 0.50 | slew at 1500 ps, 0.5 fF (A1=0 S=0) | 1.73 | 0.68 | delay at 5 ps, 0.5 fF (A1=0 S=0) | model miss, left out |
+| nominal | luprox_mux2_1 | A1->Y rise | 0.05 | 0.28 | slew at 1500 ps, 0.5 fF (A0=0 S=1) | 1.66 | 1.94 | slew at 5 ps, 85 fF (A0=0 S=1) | model miss, left out |
+| nominal | luprox_mux2_1 | A1->Y fall | 0.08 | 0.50 | slew at 1500 ps, 0.5 fF (A0=0 S=1) | 1.84 | 0.61 | delay at 5 ps, 0.5 fF (A0=0 S=1) | model miss, left out |
+| nominal | luprox_mux2_1 | S->Y rise | 0.08 | 0.32 | slew at 1500 ps, 0.5 fF (A0=0 A1=1) | 1.56 | 1.95 | slew at 1500 ps, 85 fF (A0=1 A1=0) | model miss, left out |
+| nominal | luprox_mux2_1 | S->Y fall | 0.14 | 0.43 | slew at 1500 ps, 0.5 fF (A0=0 A1=1) | 1.40 | 2.95 | slew at 1500 ps, 0.5 fF (A0=0 A1=1) | model miss, left out |
 | nominal | luprox_nand2_1 | A->Y fall | 0.31 | 0.24 | delay at 1500 ps, 0.5 fF (B=1) | 1.94 | 0.66 | delay at 1500 ps, 0.5 fF (B=1) | model miss, left out |
 | nominal | luprox_nand2_1 | A->Y rise | 0.05 | 0.20 | slew at 1500 ps, 0.5 fF (B=1) | 1.58 | 1.98 | slew at 50 ps, 30 fF (B=1) | model miss, left out |
 | nominal | luprox_nand2_1 | B->Y fall | 0.30 | 0.27 | delay at 1500 ps, 0.5 fF (A=1) | 3.35 | 1.12 | delay at 1500 ps, 0.5 fF (A=1) | model miss, left out |
@@ -29,6 +35,12 @@ The solver error is the solver against ngspice on the card, in shares of 0.5% or
 | nominal | luprox_nor2_1 | B->Y rise | 0.06 | 0.28 | slew at 1500 ps, 0.5 fF (A=0) | 1.74 | 2.53 | slew at 5 ps, 0.5 fF (A=0) | model miss, left out |
 | kit_point | luprox_inv_1 | A->Y fall | 0.13 | 0.27 | slew at 150 ps, 8 fF | 2.22 | 2.33 | slew at 1500 ps, 0.5 fF | model miss, left out |
 | kit_point | luprox_inv_1 | A->Y rise | 0.03 | 0.17 | slew at 150 ps, 8 fF | 3.13 | 2.11 | delay at 1500 ps, 0.5 fF | model miss, left out |
+| kit_point | luprox_mux2_1 | A0->Y rise | 0.03 | 0.25 | slew at 1500 ps, 0.5 fF (A1=0 S=0) | 0.44 | 0.93 | slew at 5 ps, 85 fF (A1=1 S=0) | left out |
+| kit_point | luprox_mux2_1 | A0->Y fall | 0.07 | 0.52 | slew at 1500 ps, 0.5 fF (A1=0 S=0) | 0.98 | 0.74 | delay at 1500 ps, 0.5 fF (A1=1 S=0) | left out |
+| kit_point | luprox_mux2_1 | A1->Y rise | 0.04 | 0.28 | slew at 1500 ps, 0.5 fF (A0=1 S=1) | 0.45 | 0.93 | slew at 5 ps, 85 fF (A0=1 S=1) | left out |
+| kit_point | luprox_mux2_1 | A1->Y fall | 0.08 | 0.55 | slew at 1500 ps, 0.5 fF (A0=1 S=1) | 0.93 | 0.69 | delay at 50 ps, 30 fF (A0=0 S=1) | left out |
+| kit_point | luprox_mux2_1 | S->Y rise | 0.05 | 0.30 | slew at 1500 ps, 0.5 fF (A0=0 A1=1) | 3.45 | 1.64 | delay at 5 ps, 0.5 fF (A0=1 A1=0) | model miss, left out |
+| kit_point | luprox_mux2_1 | S->Y fall | 0.10 | 0.38 | slew at 1500 ps, 0.5 fF (A0=0 A1=1) | 1.94 | 3.04 | slew at 1500 ps, 0.5 fF (A0=0 A1=1) | model miss, left out |
 | kit_point | luprox_nand2_1 | A->Y fall | 0.07 | 0.20 | slew at 150 ps, 8 fF (B=1) | 2.78 | 1.76 | delay at 1500 ps, 0.5 fF (B=1) | model miss, left out |
 | kit_point | luprox_nand2_1 | A->Y rise | 0.03 | 0.16 | slew at 1500 ps, 0.5 fF (B=1) | 3.60 | 1.94 | delay at 1500 ps, 0.5 fF (B=1) | model miss, left out |
 | kit_point | luprox_nand2_1 | B->Y fall | 0.15 | 0.25 | slew at 1500 ps, 0.5 fF (A=1) | 1.82 | 2.24 | slew at 1500 ps, 0.5 fF (A=1) | model miss, left out |
@@ -39,6 +51,12 @@ The solver error is the solver against ngspice on the card, in shares of 0.5% or
 | kit_point | luprox_nor2_1 | B->Y rise | 0.03 | 0.25 | slew at 1500 ps, 0.5 fF (A=0) | 1.01 | 2.71 | slew at 5 ps, 0.5 fF (A=0) | model miss, left out |
 | slow_hot | luprox_inv_1 | A->Y fall | 0.29 | 0.34 | slew at 1500 ps, 0.5 fF | 1.69 | 0.49 | delay at 5 ps, 0.5 fF | model miss, left out |
 | slow_hot | luprox_inv_1 | A->Y rise | 0.07 | 0.20 | slew at 1500 ps, 0.5 fF | 4.15 | 3.11 | delay at 5 ps, 0.5 fF | model miss, left out |
+| slow_hot | luprox_mux2_1 | A0->Y rise | 0.04 | 0.30 | slew at 1500 ps, 0.5 fF (A1=1 S=0) | 3.42 | 3.33 | delay at 5 ps, 85 fF (A1=1 S=0) | model miss, left out |
+| slow_hot | luprox_mux2_1 | A0->Y fall | 0.11 | 0.75 | slew at 1500 ps, 0.5 fF (A1=1 S=0) | 2.54 | 3.25 | slew at 1500 ps, 0.5 fF (A1=0 S=0) | model miss, left out |
+| slow_hot | luprox_mux2_1 | A1->Y rise | 0.04 | 0.36 | slew at 1500 ps, 0.5 fF (A0=0 S=1) | 3.42 | 3.31 | delay at 5 ps, 85 fF (A0=0 S=1) | model miss, left out |
+| slow_hot | luprox_mux2_1 | A1->Y fall | 0.10 | 0.82 | slew at 1500 ps, 0.5 fF (A0=1 S=1) | 2.42 | 3.43 | slew at 1500 ps, 0.5 fF (A0=0 S=1) | model miss, left out |
+| slow_hot | luprox_mux2_1 | S->Y rise | 0.06 | 0.41 | slew at 1500 ps, 0.5 fF (A0=0 A1=1) | 4.03 | 3.94 | delay at 5 ps, 0.5 fF (A0=1 A1=0) | model miss, left out |
+| slow_hot | luprox_mux2_1 | S->Y fall | 0.12 | 0.47 | slew at 1500 ps, 0.5 fF (A0=0 A1=1) | 3.47 | 4.51 | slew at 1500 ps, 0.5 fF (A0=0 A1=1) | model miss, left out |
 | slow_hot | luprox_nand2_1 | A->Y fall | 0.12 | 0.22 | slew at 1500 ps, 0.5 fF (B=1) | 2.79 | 0.84 | delay at 5 ps, 0.5 fF (B=1) | model miss, left out |
 | slow_hot | luprox_nand2_1 | A->Y rise | 0.06 | 0.23 | slew at 1500 ps, 0.5 fF (B=1) | 4.79 | 3.12 | delay at 5 ps, 0.5 fF (B=1) | model miss, left out |
 | slow_hot | luprox_nand2_1 | B->Y fall | 0.14 | 0.24 | slew at 1500 ps, 0.5 fF (A=1) | 1.14 | 0.84 | delay at 5 ps, 0.5 fF (A=1) | model miss, left out |
@@ -49,6 +67,12 @@ The solver error is the solver against ngspice on the card, in shares of 0.5% or
 | slow_hot | luprox_nor2_1 | B->Y rise | 0.05 | 0.27 | slew at 1500 ps, 0.5 fF (A=0) | 3.77 | 2.11 | delay at 5 ps, 0.5 fF (A=0) | model miss, left out |
 | fast_cold | luprox_inv_1 | A->Y fall | 0.16 | 0.26 | slew at 150 ps, 8 fF | 2.45 | 2.05 | delay at 1500 ps, 0.5 fF | model miss, left out |
 | fast_cold | luprox_inv_1 | A->Y rise | 0.04 | 0.16 | slew at 150 ps, 8 fF | 3.68 | 1.80 | delay at 1500 ps, 0.5 fF | model miss, left out |
+| fast_cold | luprox_mux2_1 | A0->Y rise | 0.04 | 0.20 | slew at 1500 ps, 0.5 fF (A1=0 S=0) | 1.08 | 0.75 | delay at 1500 ps, 0.5 fF (A1=0 S=0) | model miss, left out |
+| fast_cold | luprox_mux2_1 | A0->Y fall | 0.05 | 0.29 | slew at 1500 ps, 0.5 fF (A1=0 S=0) | 1.81 | 0.78 | delay at 1500 ps, 0.5 fF (A1=1 S=0) | model miss, left out |
+| fast_cold | luprox_mux2_1 | A1->Y rise | 0.04 | 0.15 | slew at 1500 ps, 0.5 fF (A0=1 S=1) | 1.05 | 0.81 | delay at 1500 ps, 0.5 fF (A0=0 S=1) | model miss, left out |
+| fast_cold | luprox_mux2_1 | A1->Y fall | 0.06 | 0.25 | slew at 1500 ps, 0.5 fF (A0=0 S=1) | 1.76 | 0.70 | delay at 1500 ps, 0.5 fF (A0=1 S=1) | model miss, left out |
+| fast_cold | luprox_mux2_1 | S->Y rise | 0.07 | 0.21 | slew at 1500 ps, 0.5 fF (A0=0 A1=1) | 3.58 | 1.32 | delay at 1500 ps, 0.5 fF (A0=1 A1=0) | model miss, left out |
+| fast_cold | luprox_mux2_1 | S->Y fall | 0.12 | 0.39 | slew at 1500 ps, 0.5 fF (A0=0 A1=1) | 1.89 | 3.53 | slew at 1500 ps, 0.5 fF (A0=0 A1=1) | model miss, left out |
 | fast_cold | luprox_nand2_1 | A->Y fall | 0.10 | 0.21 | slew at 150 ps, 8 fF (B=1) | 1.56 | 1.52 | delay at 1500 ps, 0.5 fF (B=1) | model miss, left out |
 | fast_cold | luprox_nand2_1 | A->Y rise | 0.03 | 0.15 | slew at 150 ps, 8 fF (B=1) | 4.00 | 1.80 | delay at 1500 ps, 0.5 fF (B=1) | model miss, left out |
 | fast_cold | luprox_nand2_1 | B->Y fall | 0.17 | 0.24 | slew at 1500 ps, 0.5 fF (A=1) | 1.96 | 1.85 | delay at 1500 ps, 0.5 fF (A=1) | model miss, left out |
@@ -59,6 +83,12 @@ The solver error is the solver against ngspice on the card, in shares of 0.5% or
 | fast_cold | luprox_nor2_1 | B->Y rise | 0.04 | 0.23 | slew at 1500 ps, 0.5 fF (A=0) | 1.49 | 2.99 | slew at 5 ps, 0.5 fF (A=0) | model miss, left out |
 | skew_np | luprox_inv_1 | A->Y fall | 0.09 | 0.20 | slew at 150 ps, 8 fF | 1.45 | 2.65 | slew at 1500 ps, 0.5 fF | model miss, left out |
 | skew_np | luprox_inv_1 | A->Y rise | 0.04 | 0.31 | slew at 1500 ps, 0.5 fF | 4.62 | 2.31 | delay at 1500 ps, 0.5 fF | model miss, left out |
+| skew_np | luprox_mux2_1 | A0->Y rise | 0.04 | 0.47 | slew at 1500 ps, 0.5 fF (A1=1 S=0) | 0.66 | 0.78 | slew at 5 ps, 85 fF (A1=1 S=0) | left out |
+| skew_np | luprox_mux2_1 | A0->Y fall | 0.06 | 0.56 | slew at 1500 ps, 0.5 fF (A1=1 S=0) | 0.73 | 0.64 | delay at 5 ps, 85 fF (A1=0 S=0) | left out |
+| skew_np | luprox_mux2_1 | A1->Y rise | 0.04 | 0.50 | slew at 1500 ps, 0.5 fF (A0=0 S=1) | 0.67 | 0.78 | slew at 5 ps, 85 fF (A0=1 S=1) | left out |
+| skew_np | luprox_mux2_1 | A1->Y fall | 0.05 | 0.46 | slew at 1500 ps, 0.5 fF (A0=1 S=1) | 0.74 | 0.64 | delay at 5 ps, 85 fF (A0=0 S=1) | left out |
+| skew_np | luprox_mux2_1 | S->Y rise | 0.10 | 0.36 | slew at 1500 ps, 0.5 fF (A0=0 A1=1) | 6.02 | 1.12 | delay at 1500 ps, 0.5 fF (A0=1 A1=0) | model miss, left out |
+| skew_np | luprox_mux2_1 | S->Y fall | 0.07 | 0.34 | slew at 1500 ps, 0.5 fF (A0=0 A1=1) | 1.92 | 2.32 | slew at 1500 ps, 0.5 fF (A0=0 A1=1) | model miss, left out |
 | skew_np | luprox_nand2_1 | A->Y fall | 0.04 | 0.20 | slew at 1500 ps, 0.5 fF (B=1) | 2.61 | 2.11 | delay at 5 ps, 0.5 fF (B=1) | model miss, left out |
 | skew_np | luprox_nand2_1 | A->Y rise | 0.04 | 0.32 | slew at 1500 ps, 0.5 fF (B=1) | 4.00 | 2.02 | delay at 1500 ps, 0.5 fF (B=1) | model miss, left out |
 | skew_np | luprox_nand2_1 | B->Y fall | 0.04 | 0.21 | slew at 1500 ps, 0.5 fF (A=1) | 0.97 | 2.87 | slew at 1500 ps, 0.5 fF (A=1) | model miss, left out |
@@ -69,6 +99,12 @@ The solver error is the solver against ngspice on the card, in shares of 0.5% or
 | skew_np | luprox_nor2_1 | B->Y rise | 0.20 | 0.33 | slew at 1500 ps, 0.5 fF (A=0) | 2.46 | 1.89 | delay at 1500 ps, 0.5 fF (A=0) | model miss, left out |
 | skew_pn | luprox_inv_1 | A->Y fall | 0.18 | 0.33 | slew at 150 ps, 8 fF | 1.01 | 0.50 | delay at 5 ps, 0.5 fF | model miss, left out |
 | skew_pn | luprox_inv_1 | A->Y rise | 0.09 | 0.12 | slew at 1500 ps, 0.5 fF | 1.43 | 2.02 | slew at 1500 ps, 0.5 fF | model miss, left out |
+| skew_pn | luprox_mux2_1 | A0->Y rise | 0.08 | 0.40 | slew at 1500 ps, 0.5 fF (A1=0 S=0) | 2.25 | 1.17 | delay at 1500 ps, 0.5 fF (A1=1 S=0) | model miss, left out |
+| skew_pn | luprox_mux2_1 | A0->Y fall | 0.11 | 0.43 | slew at 1500 ps, 0.5 fF (A1=1 S=0) | 1.17 | 1.61 | slew at 1500 ps, 0.5 fF (A1=1 S=0) | model miss, left out |
+| skew_pn | luprox_mux2_1 | A1->Y rise | 0.08 | 0.38 | slew at 1500 ps, 0.5 fF (A0=0 S=1) | 2.23 | 1.17 | delay at 1500 ps, 0.5 fF (A0=1 S=1) | model miss, left out |
+| skew_pn | luprox_mux2_1 | A1->Y fall | 0.11 | 0.37 | slew at 1500 ps, 0.5 fF (A0=1 S=1) | 1.32 | 0.81 | delay at 5 ps, 0.5 fF (A0=1 S=1) | model miss, left out |
+| skew_pn | luprox_mux2_1 | S->Y rise | 0.12 | 0.36 | slew at 1500 ps, 0.5 fF (A0=0 A1=1) | 1.99 | 1.31 | delay at 1500 ps, 0.5 fF (A0=0 A1=1) | model miss, left out |
+| skew_pn | luprox_mux2_1 | S->Y fall | 0.14 | 0.57 | slew at 1500 ps, 0.5 fF (A0=0 A1=1) | 2.08 | 3.24 | slew at 1500 ps, 0.5 fF (A0=0 A1=1) | model miss, left out |
 | skew_pn | luprox_nand2_1 | A->Y fall | 0.34 | 0.23 | delay at 1500 ps, 0.5 fF (B=1) | 1.33 | 0.34 | delay at 5 ps, 0.5 fF (B=1) | model miss, left out |
 | skew_pn | luprox_nand2_1 | A->Y rise | 0.09 | 0.13 | slew at 1500 ps, 0.5 fF (B=1) | 1.25 | 2.15 | slew at 1500 ps, 0.5 fF (B=1) | model miss, left out |
 | skew_pn | luprox_nand2_1 | B->Y fall | 0.30 | 0.17 | delay at 1500 ps, 0.5 fF (A=1) | 5.38 | 0.45 | delay at 1500 ps, 0.5 fF (A=1) | model miss, left out |
@@ -78,7 +114,7 @@ The solver error is the solver against ngspice on the card, in shares of 0.5% or
 | skew_pn | luprox_nor2_1 | B->Y fall | 0.48 | 0.32 | delay at 1500 ps, 0.5 fF (A=0) | 4.85 | 0.47 | delay at 1500 ps, 0.5 fF (A=0) | model miss, left out |
 | skew_pn | luprox_nor2_1 | B->Y rise | 0.02 | 0.13 | slew at 1500 ps, 0.5 fF (A=0) | 1.01 | 1.90 | slew at 1500 ps, 0.5 fF (A=0) | model miss, left out |
 
-60 arcs at 6 corners from 360 entries in each simulation. 0 judged arcs miss a bound, and 60 arcs are left out. The largest solver error is 0.48 (skew_pn luprox_nor2_1 B->Y fall, delay at 1500 ps, 0.5 fF (A=0)), and the largest model error is 5.38 (skew_pn luprox_nand2_1 B->Y fall, delay at 1500 ps, 0.5 fF (A=1)). The run took 13.6 s on 8 workers.
+96 arcs at 6 corners from 792 entries in each simulation. 0 judged arcs miss a bound, and 96 arcs are left out. The largest solver error is 0.82 (slow_hot luprox_mux2_1 A1->Y fall, slew at 1500 ps, 0.5 fF (A0=1 S=1)), and the largest model error is 6.02 (skew_np luprox_mux2_1 S->Y rise, delay at 1500 ps, 0.5 fF (A0=1 A1=0)). The run took 48.1 s on 8 workers.
 
 Cells left out by the exclusions:
 
@@ -88,6 +124,12 @@ Cells left out by the exclusions:
 - luprox_inv_1 at skew_np: delay A-Y/rise the table gives -10.75 ps at slew 913.5 ps (a straight ramp), load 0.7815 fF; ngspice -4.658 ps (+130.8%, allowed 2 ps) from A=1; playback A->Y rise: model error 4.62 of 3% or 1.2 ps, delay at 1500 ps, 0.5 fF
 - luprox_inv_1 at skew_pn: playback A->Y rise: model error 2.02 of 3% or 1.2 ps, slew at 1500 ps, 0.5 fF
 - luprox_inv_1 at slow_hot: delay A-Y/rise/between the table gives 592 ps at slew 68.1 ps (a straight ramp), load 69.69 fF; ngspice 667.9 ps (-11.4%, allowed 33.4 ps) from A=1; if the entries around it are right, the index needs more points; playback A->Y rise: model error 4.15 of 3% or 1.2 ps, delay at 5 ps, 0.5 fF
+- luprox_mux2_1 at fast_cold: delay S-Y@!A0&A1|A0&!A1/rise the table gives 197.8 ps at slew 556.3 ps (a straight ramp), load 1.909 fF; ngspice 217.3 ps (-9.0%, allowed 10.9 ps) from A0=1 A1=0 S=1, the slowest side state; playback S->Y rise: model error 3.58 of 3% or 1.2 ps, delay at 1500 ps, 0.5 fF (A0=1 A1=0)
+- luprox_mux2_1 at kit_point: delay S-Y@!A0&A1|A0&!A1/rise the table gives 158.8 ps at slew 338.8 ps (a straight ramp), load 1.909 fF; ngspice 172.2 ps (-7.8%, allowed 8.61 ps) from A0=1 A1=0 S=1, the slowest side state; playback S->Y rise: model error 3.45 of 3% or 1.2 ps, delay at 5 ps, 0.5 fF (A0=1 A1=0)
+- luprox_mux2_1 at nominal: slew A1-Y/rise the table gives 569.8 ps at slew 556.3 ps (a straight ramp), load 54.38 fF; ngspice 539.9 ps (+5.5%, allowed 27 ps) from A0=1 A1=0 S=1; playback S->Y fall: model error 2.95 of 3% or 1.2 ps, slew at 1500 ps, 0.5 fF (A0=0 A1=1)
+- luprox_mux2_1 at skew_np: playback S->Y rise: model error 6.02 of 3% or 1.2 ps, delay at 1500 ps, 0.5 fF (A0=1 A1=0)
+- luprox_mux2_1 at skew_pn: playback S->Y fall: model error 3.24 of 3% or 1.2 ps, slew at 1500 ps, 0.5 fF (A0=0 A1=1)
+- luprox_mux2_1 at slow_hot: delay S-Y@!A0&A1|A0&!A1/rise/between the table gives 537.6 ps at slew 37.48 ps (a straight ramp), load 48.94 fF; ngspice 604.9 ps (-11.1%, allowed 30.2 ps) from A0=1 A1=0 S=1, the slowest side state; if the entries around it are right, the index needs more points; playback S->Y fall: model error 4.51 of 3% or 1.2 ps, slew at 1500 ps, 0.5 fF (A0=0 A1=1)
 - luprox_nand2_1 at fast_cold: delay A-Y/rise the table gives 78.38 ps at slew 338.8 ps (a straight ramp), load 0.5 fF; ngspice 87.26 ps (-10.2%, allowed 4.36 ps) from A=1 B=1; playback A->Y rise: model error 4.00 of 3% or 1.2 ps, delay at 1500 ps, 0.5 fF (B=1)
 - luprox_nand2_1 at kit_point: playback A->Y rise: model error 3.60 of 3% or 1.2 ps, delay at 1500 ps, 0.5 fF (B=1)
 - luprox_nand2_1 at nominal: slew B-Y/rise the table gives 147.5 ps at slew 161 ps (a straight ramp), load 11.39 fF; ngspice 138.2 ps (+6.7%, allowed 6.91 ps) from A=1 B=1; playback B->Y fall: model error 3.35 of 3% or 1.2 ps, delay at 1500 ps, 0.5 fF (A=1)
@@ -119,6 +161,78 @@ Times in ps. Each share is the error of the entry against its bound.
 | nominal | luprox_inv_1 | A->Y rise | - | 1500 | 85 | 1295.796 | 1295.803 | 1272.321 | 973.290 | 973.215 | 928.299 | 0.00 | 0.02 | 0.62 | 1.61 |
 | nominal | luprox_inv_1 | A->Y rise | - | 150 | 8 | 136.179 | 136.212 | 135.031 | 100.728 | 100.635 | 95.330 | 0.05 | 0.19 | 0.29 | 1.85 |
 | nominal | luprox_inv_1 | A->Y rise | - | 50 | 30 | 247.937 | 247.930 | 239.498 | 319.149 | 319.049 | 301.141 | 0.01 | 0.06 | 1.17 | 1.98 |
+| nominal | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 5 | 0.5 | 83.918 | 83.912 | 83.130 | 22.418 | 22.399 | 21.745 | 0.01 | 0.10 | 0.31 | 0.54 |
+| nominal | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 5 | 85 | 689.501 | 689.416 | 660.878 | 883.670 | 883.611 | 834.993 | 0.02 | 0.01 | 1.44 | 1.94 |
+| nominal | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 1500 | 0.5 | 246.296 | 246.354 | 234.869 | 41.268 | 41.220 | 40.859 | 0.05 | 0.23 | 1.63 | 0.29 |
+| nominal | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 1500 | 85 | 875.486 | 875.428 | 833.834 | 884.302 | 884.277 | 836.181 | 0.01 | 0.01 | 1.66 | 1.92 |
+| nominal | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 150 | 8 | 192.059 | 192.075 | 187.695 | 95.541 | 95.516 | 91.092 | 0.02 | 0.05 | 0.78 | 1.62 |
+| nominal | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 50 | 30 | 316.604 | 316.589 | 306.737 | 319.452 | 319.390 | 302.284 | 0.01 | 0.04 | 1.07 | 1.89 |
+| nominal | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 5 | 0.5 | 116.765 | 116.803 | 111.026 | 23.487 | 23.444 | 22.762 | 0.07 | 0.21 | 1.73 | 0.57 |
+| nominal | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 5 | 85 | 451.231 | 451.173 | 439.272 | 394.244 | 394.160 | 390.951 | 0.03 | 0.04 | 0.90 | 0.27 |
+| nominal | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 1500 | 0.5 | 508.117 | 508.209 | 493.180 | 49.101 | 48.980 | 49.050 | 0.04 | 0.50 | 1.02 | 0.05 |
+| nominal | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 1500 | 85 | 896.557 | 896.463 | 870.427 | 402.894 | 402.769 | 398.950 | 0.02 | 0.06 | 1.00 | 0.32 |
+| nominal | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 150 | 8 | 231.063 | 231.122 | 222.660 | 61.099 | 61.042 | 59.816 | 0.05 | 0.19 | 1.27 | 0.68 |
+| nominal | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 50 | 30 | 276.980 | 276.977 | 266.498 | 153.957 | 153.885 | 151.999 | 0.00 | 0.09 | 1.31 | 0.41 |
+| nominal | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 5 | 0.5 | 83.919 | 83.913 | 83.142 | 22.418 | 22.400 | 21.746 | 0.01 | 0.09 | 0.31 | 0.54 |
+| nominal | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 5 | 85 | 689.501 | 689.415 | 660.889 | 883.670 | 883.611 | 834.993 | 0.02 | 0.01 | 1.44 | 1.94 |
+| nominal | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 1500 | 0.5 | 246.311 | 246.370 | 234.886 | 41.267 | 41.220 | 40.859 | 0.05 | 0.23 | 1.63 | 0.29 |
+| nominal | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 1500 | 85 | 875.497 | 875.440 | 833.847 | 884.302 | 884.277 | 836.181 | 0.01 | 0.01 | 1.66 | 1.92 |
+| nominal | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 150 | 8 | 192.063 | 192.079 | 187.703 | 95.540 | 95.515 | 91.091 | 0.02 | 0.05 | 0.78 | 1.62 |
+| nominal | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 50 | 30 | 316.605 | 316.589 | 306.747 | 319.452 | 319.390 | 302.283 | 0.01 | 0.04 | 1.07 | 1.89 |
+| nominal | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 5 | 0.5 | 116.760 | 116.799 | 111.026 | 23.488 | 23.445 | 22.762 | 0.07 | 0.22 | 1.73 | 0.57 |
+| nominal | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 5 | 85 | 451.235 | 451.177 | 439.280 | 394.245 | 394.160 | 390.955 | 0.03 | 0.04 | 0.90 | 0.27 |
+| nominal | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 1500 | 0.5 | 508.114 | 508.205 | 493.178 | 49.102 | 48.981 | 49.051 | 0.04 | 0.50 | 1.02 | 0.05 |
+| nominal | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 1500 | 85 | 896.566 | 896.472 | 870.436 | 402.899 | 402.773 | 398.958 | 0.02 | 0.06 | 1.00 | 0.32 |
+| nominal | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 150 | 8 | 231.063 | 231.122 | 222.659 | 61.102 | 61.046 | 59.816 | 0.05 | 0.18 | 1.27 | 0.68 |
+| nominal | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 50 | 30 | 276.983 | 276.980 | 266.500 | 153.963 | 153.890 | 152.005 | 0.00 | 0.09 | 1.31 | 0.41 |
+| nominal | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 5 | 0.5 | 81.531 | 81.525 | 80.761 | 22.395 | 22.374 | 21.640 | 0.01 | 0.10 | 0.32 | 0.61 |
+| nominal | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 5 | 85 | 686.923 | 686.839 | 658.204 | 883.670 | 883.611 | 834.995 | 0.02 | 0.01 | 1.45 | 1.94 |
+| nominal | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 1500 | 0.5 | 246.040 | 246.101 | 234.772 | 41.618 | 41.560 | 41.152 | 0.05 | 0.28 | 1.61 | 0.33 |
+| nominal | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 1500 | 85 | 875.327 | 875.274 | 833.738 | 884.299 | 884.276 | 836.179 | 0.01 | 0.01 | 1.66 | 1.92 |
+| nominal | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 150 | 8 | 190.574 | 190.589 | 186.288 | 95.421 | 95.378 | 90.886 | 0.02 | 0.09 | 0.77 | 1.65 |
+| nominal | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 50 | 30 | 314.132 | 314.106 | 304.213 | 319.463 | 319.365 | 302.250 | 0.02 | 0.06 | 1.08 | 1.89 |
+| nominal | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 5 | 0.5 | 119.933 | 119.982 | 113.718 | 22.938 | 22.895 | 22.425 | 0.08 | 0.22 | 1.84 | 0.39 |
+| nominal | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 5 | 85 | 453.877 | 453.817 | 441.725 | 394.284 | 394.194 | 390.990 | 0.03 | 0.05 | 0.91 | 0.27 |
+| nominal | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 1500 | 0.5 | 510.433 | 510.529 | 494.788 | 48.293 | 48.172 | 48.268 | 0.04 | 0.50 | 1.06 | 0.07 |
+| nominal | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 1500 | 85 | 897.284 | 897.187 | 871.000 | 402.928 | 402.771 | 398.976 | 0.02 | 0.08 | 1.00 | 0.32 |
+| nominal | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 150 | 8 | 233.455 | 233.514 | 224.674 | 60.835 | 60.783 | 59.689 | 0.05 | 0.17 | 1.31 | 0.61 |
+| nominal | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 50 | 30 | 279.565 | 279.561 | 268.874 | 153.946 | 153.864 | 152.038 | 0.00 | 0.11 | 1.32 | 0.40 |
+| nominal | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 5 | 0.5 | 81.534 | 81.528 | 80.766 | 22.395 | 22.374 | 21.640 | 0.01 | 0.10 | 0.31 | 0.61 |
+| nominal | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 5 | 85 | 686.926 | 686.842 | 658.208 | 883.670 | 883.611 | 834.996 | 0.02 | 0.01 | 1.45 | 1.94 |
+| nominal | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 1500 | 0.5 | 246.054 | 246.115 | 234.786 | 41.617 | 41.559 | 41.151 | 0.05 | 0.28 | 1.61 | 0.33 |
+| nominal | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 1500 | 85 | 875.338 | 875.285 | 833.750 | 884.299 | 884.276 | 836.179 | 0.01 | 0.01 | 1.66 | 1.92 |
+| nominal | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 150 | 8 | 190.577 | 190.592 | 186.294 | 95.420 | 95.378 | 90.885 | 0.02 | 0.09 | 0.77 | 1.65 |
+| nominal | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 50 | 30 | 314.134 | 314.109 | 304.217 | 319.464 | 319.365 | 302.250 | 0.02 | 0.06 | 1.08 | 1.89 |
+| nominal | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 5 | 0.5 | 119.933 | 119.982 | 113.718 | 22.940 | 22.896 | 22.426 | 0.08 | 0.22 | 1.84 | 0.39 |
+| nominal | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 5 | 85 | 453.885 | 453.825 | 441.734 | 394.284 | 394.195 | 390.994 | 0.03 | 0.05 | 0.91 | 0.27 |
+| nominal | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 1500 | 0.5 | 510.428 | 510.525 | 494.786 | 48.295 | 48.174 | 48.269 | 0.04 | 0.50 | 1.06 | 0.07 |
+| nominal | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 1500 | 85 | 897.293 | 897.196 | 871.009 | 402.932 | 402.776 | 398.984 | 0.02 | 0.08 | 1.00 | 0.32 |
+| nominal | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 150 | 8 | 233.457 | 233.516 | 224.674 | 60.838 | 60.787 | 59.690 | 0.05 | 0.17 | 1.31 | 0.61 |
+| nominal | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 50 | 30 | 279.571 | 279.568 | 268.878 | 153.952 | 153.869 | 152.044 | 0.00 | 0.11 | 1.33 | 0.40 |
+| nominal | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 5 | 0.5 | 61.732 | 61.729 | 64.169 | 22.193 | 22.183 | 21.525 | 0.01 | 0.05 | 1.27 | 0.55 |
+| nominal | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 5 | 85 | 667.066 | 666.984 | 641.652 | 883.652 | 883.629 | 834.996 | 0.02 | 0.01 | 1.32 | 1.94 |
+| nominal | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 1500 | 0.5 | 158.340 | 158.404 | 157.298 | 43.992 | 43.922 | 46.434 | 0.08 | 0.32 | 0.23 | 1.80 |
+| nominal | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 1500 | 85 | 788.372 | 788.315 | 759.238 | 885.833 | 885.811 | 837.891 | 0.01 | 0.01 | 1.28 | 1.91 |
+| nominal | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 150 | 8 | 165.718 | 165.717 | 165.463 | 95.865 | 95.819 | 91.438 | 0.00 | 0.10 | 0.05 | 1.60 |
+| nominal | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 50 | 30 | 293.307 | 293.279 | 286.569 | 319.449 | 319.367 | 302.248 | 0.02 | 0.05 | 0.78 | 1.89 |
+| nominal | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 5 | 0.5 | 95.446 | 95.488 | 93.624 | 20.759 | 20.725 | 20.891 | 0.09 | 0.17 | 0.66 | 0.14 |
+| nominal | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 5 | 85 | 427.212 | 427.102 | 420.363 | 394.130 | 394.072 | 390.910 | 0.05 | 0.03 | 0.53 | 0.27 |
+| nominal | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 1500 | 0.5 | 433.552 | 433.594 | 423.445 | 39.577 | 39.491 | 43.320 | 0.02 | 0.43 | 0.80 | 2.95 |
+| nominal | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 1500 | 85 | 811.990 | 811.899 | 797.421 | 401.781 | 401.665 | 399.233 | 0.02 | 0.06 | 0.61 | 0.20 |
+| nominal | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 150 | 8 | 198.617 | 198.626 | 194.959 | 59.455 | 59.404 | 58.701 | 0.01 | 0.17 | 0.63 | 0.40 |
+| nominal | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 50 | 30 | 248.883 | 248.851 | 243.309 | 153.456 | 153.374 | 151.679 | 0.03 | 0.11 | 0.76 | 0.37 |
+| nominal | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 5 | 0.5 | 88.989 | 89.051 | 92.965 | 22.422 | 22.384 | 22.225 | 0.14 | 0.19 | 1.40 | 0.13 |
+| nominal | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 5 | 85 | 422.288 | 422.188 | 420.541 | 394.251 | 394.177 | 390.992 | 0.05 | 0.04 | 0.13 | 0.27 |
+| nominal | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 1500 | 0.5 | 175.580 | 175.633 | 179.582 | 20.461 | 20.425 | 20.811 | 0.06 | 0.18 | 0.73 | 0.32 |
+| nominal | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 1500 | 85 | 507.635 | 507.585 | 506.860 | 394.087 | 394.003 | 390.452 | 0.02 | 0.04 | 0.05 | 0.30 |
+| nominal | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 150 | 8 | 186.403 | 186.454 | 186.268 | 59.685 | 59.637 | 58.889 | 0.05 | 0.16 | 0.03 | 0.42 |
+| nominal | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 50 | 30 | 246.527 | 246.539 | 245.007 | 153.873 | 153.789 | 152.016 | 0.01 | 0.11 | 0.21 | 0.39 |
+| nominal | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 5 | 0.5 | 93.512 | 93.503 | 98.106 | 22.570 | 22.549 | 21.949 | 0.02 | 0.10 | 1.56 | 0.50 |
+| nominal | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 5 | 85 | 699.130 | 699.040 | 675.804 | 883.669 | 883.625 | 834.995 | 0.03 | 0.01 | 1.15 | 1.94 |
+| nominal | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 1500 | 0.5 | 409.410 | 409.477 | 417.259 | 23.635 | 23.599 | 23.413 | 0.03 | 0.18 | 0.62 | 0.16 |
+| nominal | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 1500 | 85 | 1015.961 | 1015.996 | 996.192 | 883.319 | 883.282 | 834.468 | 0.01 | 0.01 | 0.66 | 1.95 |
+| nominal | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 150 | 8 | 215.468 | 215.458 | 217.781 | 95.505 | 95.473 | 91.048 | 0.01 | 0.07 | 0.36 | 1.62 |
+| nominal | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 50 | 30 | 328.727 | 328.697 | 323.909 | 319.489 | 319.395 | 302.290 | 0.02 | 0.06 | 0.49 | 1.89 |
 | nominal | luprox_nand2_1 | A->Y fall | B=1 | 5 | 0.5 | 20.011 | 20.010 | 21.976 | 17.888 | 17.878 | 17.629 | 0.01 | 0.05 | 1.64 | 0.21 |
 | nominal | luprox_nand2_1 | A->Y fall | B=1 | 5 | 85 | 515.480 | 515.423 | 513.946 | 676.069 | 676.002 | 673.820 | 0.02 | 0.02 | 0.10 | 0.11 |
 | nominal | luprox_nand2_1 | A->Y fall | B=1 | 1500 | 0.5 | 31.192 | 31.254 | 33.580 | 153.821 | 153.637 | 150.674 | 0.31 | 0.24 | 1.94 | 0.66 |
@@ -179,6 +293,78 @@ Times in ps. Each share is the error of the entry against its bound.
 | kit_point | luprox_inv_1 | A->Y rise | - | 1500 | 85 | 1044.043 | 1044.044 | 1072.455 | 913.819 | 913.757 | 875.835 | 0.00 | 0.01 | 0.88 | 1.44 |
 | kit_point | luprox_inv_1 | A->Y rise | - | 150 | 8 | 109.419 | 109.436 | 113.614 | 93.918 | 93.837 | 89.414 | 0.03 | 0.17 | 1.23 | 1.65 |
 | kit_point | luprox_inv_1 | A->Y rise | - | 50 | 30 | 192.036 | 192.034 | 196.212 | 261.073 | 260.995 | 253.705 | 0.00 | 0.06 | 0.71 | 0.96 |
+| kit_point | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 5 | 0.5 | 66.461 | 66.454 | 67.314 | 19.488 | 19.472 | 18.851 | 0.02 | 0.08 | 0.43 | 0.52 |
+| kit_point | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 5 | 85 | 534.123 | 534.045 | 539.512 | 723.173 | 723.144 | 703.606 | 0.03 | 0.01 | 0.34 | 0.93 |
+| kit_point | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 1500 | 0.5 | 224.334 | 224.372 | 223.532 | 41.482 | 41.429 | 41.707 | 0.03 | 0.25 | 0.13 | 0.22 |
+| kit_point | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 1500 | 85 | 723.732 | 723.676 | 723.968 | 724.414 | 724.385 | 705.123 | 0.02 | 0.01 | 0.01 | 0.91 |
+| kit_point | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 150 | 8 | 160.816 | 160.834 | 160.777 | 78.854 | 78.832 | 76.942 | 0.02 | 0.06 | 0.01 | 0.82 |
+| kit_point | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 50 | 30 | 250.027 | 250.009 | 252.725 | 261.388 | 261.316 | 254.524 | 0.01 | 0.06 | 0.36 | 0.89 |
+| kit_point | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 5 | 0.5 | 90.435 | 90.467 | 88.660 | 20.205 | 20.180 | 19.610 | 0.07 | 0.12 | 0.68 | 0.48 |
+| kit_point | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 5 | 85 | 398.080 | 398.034 | 388.812 | 371.567 | 371.480 | 366.745 | 0.02 | 0.05 | 0.79 | 0.43 |
+| kit_point | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 1500 | 0.5 | 327.615 | 327.649 | 337.565 | 47.481 | 47.357 | 46.362 | 0.02 | 0.52 | 0.98 | 0.72 |
+| kit_point | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 1500 | 85 | 697.485 | 697.369 | 690.163 | 382.137 | 381.957 | 375.516 | 0.03 | 0.09 | 0.35 | 0.57 |
+| kit_point | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 150 | 8 | 188.572 | 188.579 | 185.535 | 55.315 | 55.272 | 54.064 | 0.01 | 0.16 | 0.55 | 0.74 |
+| kit_point | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 50 | 30 | 233.468 | 233.458 | 227.349 | 142.594 | 142.516 | 140.337 | 0.01 | 0.11 | 0.90 | 0.52 |
+| kit_point | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 5 | 0.5 | 66.466 | 66.459 | 67.350 | 19.490 | 19.474 | 18.854 | 0.02 | 0.08 | 0.44 | 0.52 |
+| kit_point | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 5 | 85 | 534.127 | 534.049 | 539.549 | 723.173 | 723.143 | 703.605 | 0.03 | 0.01 | 0.34 | 0.93 |
+| kit_point | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 1500 | 0.5 | 224.357 | 224.395 | 223.587 | 41.481 | 41.429 | 41.706 | 0.03 | 0.25 | 0.12 | 0.22 |
+| kit_point | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 1500 | 85 | 723.752 | 723.696 | 724.022 | 724.413 | 724.384 | 705.122 | 0.02 | 0.01 | 0.02 | 0.91 |
+| kit_point | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 150 | 8 | 160.826 | 160.843 | 160.813 | 78.854 | 78.831 | 76.941 | 0.02 | 0.06 | 0.01 | 0.82 |
+| kit_point | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 50 | 30 | 250.032 | 250.014 | 252.759 | 261.387 | 261.315 | 254.524 | 0.01 | 0.06 | 0.36 | 0.89 |
+| kit_point | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 5 | 0.5 | 90.435 | 90.467 | 88.667 | 20.206 | 20.181 | 19.611 | 0.07 | 0.12 | 0.68 | 0.48 |
+| kit_point | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 5 | 85 | 398.094 | 398.048 | 388.850 | 371.571 | 371.484 | 366.759 | 0.02 | 0.05 | 0.79 | 0.43 |
+| kit_point | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 1500 | 0.5 | 327.624 | 327.658 | 337.594 | 47.482 | 47.358 | 46.363 | 0.02 | 0.52 | 0.98 | 0.71 |
+| kit_point | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 1500 | 85 | 697.510 | 697.395 | 690.226 | 382.148 | 381.968 | 375.547 | 0.03 | 0.09 | 0.35 | 0.57 |
+| kit_point | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 150 | 8 | 188.578 | 188.584 | 185.547 | 55.318 | 55.275 | 54.069 | 0.01 | 0.16 | 0.55 | 0.74 |
+| kit_point | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 50 | 30 | 233.479 | 233.468 | 227.373 | 142.603 | 142.524 | 140.358 | 0.01 | 0.11 | 0.89 | 0.51 |
+| kit_point | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 5 | 0.5 | 64.779 | 64.770 | 65.651 | 19.489 | 19.475 | 18.766 | 0.03 | 0.07 | 0.45 | 0.59 |
+| kit_point | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 5 | 85 | 532.359 | 532.273 | 537.661 | 723.152 | 723.143 | 703.606 | 0.03 | 0.00 | 0.33 | 0.93 |
+| kit_point | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 1500 | 0.5 | 223.750 | 223.791 | 223.127 | 41.828 | 41.769 | 41.993 | 0.04 | 0.28 | 0.10 | 0.18 |
+| kit_point | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 1500 | 85 | 723.448 | 723.390 | 723.750 | 724.391 | 724.382 | 705.120 | 0.02 | 0.00 | 0.02 | 0.91 |
+| kit_point | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 150 | 8 | 159.849 | 159.864 | 159.905 | 78.809 | 78.772 | 76.817 | 0.02 | 0.09 | 0.01 | 0.85 |
+| kit_point | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 50 | 30 | 248.326 | 248.304 | 251.012 | 261.349 | 261.294 | 254.498 | 0.02 | 0.04 | 0.36 | 0.89 |
+| kit_point | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 5 | 0.5 | 92.722 | 92.757 | 90.509 | 19.820 | 19.789 | 19.366 | 0.08 | 0.16 | 0.83 | 0.35 |
+| kit_point | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 5 | 85 | 400.064 | 400.012 | 390.535 | 371.581 | 371.499 | 366.765 | 0.03 | 0.04 | 0.81 | 0.43 |
+| kit_point | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 1500 | 0.5 | 329.075 | 329.114 | 338.491 | 46.816 | 46.687 | 45.800 | 0.02 | 0.55 | 0.92 | 0.65 |
+| kit_point | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 1500 | 85 | 698.001 | 697.886 | 690.529 | 382.133 | 381.953 | 375.531 | 0.03 | 0.09 | 0.36 | 0.57 |
+| kit_point | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 150 | 8 | 190.051 | 190.057 | 186.692 | 55.143 | 55.101 | 53.984 | 0.01 | 0.15 | 0.60 | 0.69 |
+| kit_point | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 50 | 30 | 235.363 | 235.352 | 228.977 | 142.567 | 142.513 | 140.366 | 0.01 | 0.08 | 0.93 | 0.51 |
+| kit_point | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 5 | 0.5 | 64.786 | 64.777 | 65.672 | 19.490 | 19.475 | 18.769 | 0.03 | 0.07 | 0.45 | 0.59 |
+| kit_point | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 5 | 85 | 532.366 | 532.280 | 537.684 | 723.152 | 723.143 | 703.606 | 0.03 | 0.00 | 0.34 | 0.93 |
+| kit_point | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 1500 | 0.5 | 223.773 | 223.813 | 223.178 | 41.827 | 41.768 | 41.992 | 0.04 | 0.28 | 0.09 | 0.18 |
+| kit_point | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 1500 | 85 | 723.467 | 723.410 | 723.801 | 724.391 | 724.381 | 705.119 | 0.02 | 0.00 | 0.02 | 0.91 |
+| kit_point | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 150 | 8 | 159.858 | 159.874 | 159.935 | 78.808 | 78.772 | 76.818 | 0.02 | 0.09 | 0.01 | 0.85 |
+| kit_point | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 50 | 30 | 248.333 | 248.312 | 251.036 | 261.350 | 261.294 | 254.498 | 0.02 | 0.04 | 0.36 | 0.89 |
+| kit_point | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 5 | 0.5 | 92.725 | 92.760 | 90.521 | 19.822 | 19.790 | 19.368 | 0.08 | 0.16 | 0.82 | 0.35 |
+| kit_point | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 5 | 85 | 400.081 | 400.029 | 390.578 | 371.585 | 371.503 | 366.778 | 0.03 | 0.04 | 0.81 | 0.43 |
+| kit_point | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 1500 | 0.5 | 329.084 | 329.122 | 338.521 | 46.818 | 46.688 | 45.801 | 0.02 | 0.55 | 0.93 | 0.65 |
+| kit_point | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 1500 | 85 | 698.027 | 697.911 | 690.594 | 382.143 | 381.964 | 375.562 | 0.03 | 0.09 | 0.35 | 0.57 |
+| kit_point | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 150 | 8 | 190.058 | 190.064 | 186.708 | 55.147 | 55.105 | 53.989 | 0.01 | 0.15 | 0.60 | 0.69 |
+| kit_point | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 50 | 30 | 235.376 | 235.365 | 229.007 | 142.576 | 142.522 | 140.388 | 0.01 | 0.08 | 0.93 | 0.51 |
+| kit_point | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 5 | 0.5 | 46.879 | 46.874 | 51.094 | 19.048 | 19.040 | 18.571 | 0.03 | 0.04 | 2.75 | 0.39 |
+| kit_point | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 5 | 85 | 514.366 | 514.288 | 523.122 | 723.152 | 723.143 | 703.606 | 0.03 | 0.00 | 0.56 | 0.93 |
+| kit_point | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 1500 | 0.5 | 142.827 | 142.863 | 152.724 | 44.145 | 44.080 | 46.355 | 0.05 | 0.30 | 2.15 | 1.64 |
+| kit_point | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 1500 | 85 | 646.813 | 646.742 | 659.953 | 726.616 | 726.587 | 707.141 | 0.02 | 0.01 | 0.67 | 0.92 |
+| kit_point | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 150 | 8 | 135.307 | 135.309 | 139.995 | 79.381 | 79.337 | 77.571 | 0.00 | 0.11 | 1.12 | 0.76 |
+| kit_point | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 50 | 30 | 229.469 | 229.457 | 235.446 | 261.361 | 261.290 | 254.495 | 0.01 | 0.05 | 0.85 | 0.89 |
+| kit_point | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 5 | 0.5 | 73.762 | 73.787 | 73.308 | 18.207 | 18.188 | 18.196 | 0.07 | 0.10 | 0.22 | 0.01 |
+| kit_point | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 5 | 85 | 379.588 | 379.495 | 372.513 | 371.523 | 371.435 | 366.732 | 0.05 | 0.05 | 0.62 | 0.43 |
+| kit_point | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 1500 | 0.5 | 283.607 | 283.659 | 286.709 | 38.276 | 38.200 | 42.031 | 0.04 | 0.38 | 0.35 | 3.04 |
+| kit_point | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 1500 | 85 | 639.316 | 639.208 | 632.521 | 379.320 | 379.178 | 374.768 | 0.03 | 0.07 | 0.35 | 0.39 |
+| kit_point | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 150 | 8 | 162.631 | 162.634 | 161.399 | 54.280 | 54.233 | 53.552 | 0.00 | 0.17 | 0.26 | 0.42 |
+| kit_point | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 50 | 30 | 211.289 | 211.254 | 207.139 | 142.219 | 142.163 | 140.120 | 0.03 | 0.08 | 0.66 | 0.49 |
+| kit_point | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 5 | 0.5 | 71.344 | 71.378 | 75.795 | 19.456 | 19.431 | 19.223 | 0.10 | 0.13 | 1.94 | 0.17 |
+| kit_point | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 5 | 85 | 378.302 | 378.208 | 375.572 | 371.556 | 371.496 | 366.778 | 0.05 | 0.03 | 0.23 | 0.43 |
+| kit_point | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 1500 | 0.5 | 170.286 | 170.323 | 179.211 | 18.922 | 18.883 | 19.211 | 0.04 | 0.20 | 1.65 | 0.27 |
+| kit_point | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 1500 | 85 | 481.835 | 481.757 | 483.196 | 376.054 | 375.953 | 369.422 | 0.03 | 0.05 | 0.10 | 0.59 |
+| kit_point | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 150 | 8 | 158.492 | 158.527 | 159.334 | 53.774 | 53.737 | 52.869 | 0.04 | 0.14 | 0.17 | 0.55 |
+| kit_point | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 50 | 30 | 214.451 | 214.447 | 213.001 | 142.518 | 142.460 | 140.362 | 0.00 | 0.08 | 0.23 | 0.50 |
+| kit_point | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 5 | 0.5 | 67.039 | 67.032 | 74.780 | 19.645 | 19.634 | 19.108 | 0.02 | 0.06 | 3.45 | 0.44 |
+| kit_point | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 5 | 85 | 534.717 | 534.629 | 546.985 | 723.150 | 723.136 | 703.606 | 0.03 | 0.00 | 0.75 | 0.93 |
+| kit_point | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 1500 | 0.5 | 246.638 | 246.676 | 271.935 | 22.564 | 22.534 | 22.229 | 0.03 | 0.15 | 3.10 | 0.25 |
+| kit_point | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 1500 | 85 | 716.468 | 716.474 | 746.226 | 722.955 | 722.928 | 703.255 | 0.00 | 0.01 | 1.33 | 0.93 |
+| kit_point | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 150 | 8 | 162.009 | 161.995 | 172.552 | 78.540 | 78.533 | 76.714 | 0.02 | 0.02 | 2.04 | 0.79 |
+| kit_point | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 50 | 30 | 251.221 | 251.197 | 261.112 | 261.343 | 261.318 | 254.528 | 0.02 | 0.02 | 1.27 | 0.89 |
 | kit_point | luprox_nand2_1 | A->Y fall | B=1 | 5 | 0.5 | 17.321 | 17.320 | 19.375 | 16.130 | 16.127 | 15.872 | 0.00 | 0.01 | 1.71 | 0.21 |
 | kit_point | luprox_nand2_1 | A->Y fall | B=1 | 5 | 85 | 473.905 | 473.848 | 472.183 | 622.863 | 622.793 | 620.349 | 0.02 | 0.02 | 0.12 | 0.13 |
 | kit_point | luprox_nand2_1 | A->Y fall | B=1 | 1500 | 0.5 | 60.728 | 60.739 | 66.256 | 175.491 | 175.317 | 166.539 | 0.04 | 0.20 | 2.78 | 1.76 |
@@ -239,6 +425,78 @@ Times in ps. Each share is the error of the entry against its bound.
 | slow_hot | luprox_inv_1 | A->Y rise | - | 1500 | 85 | 1375.779 | 1375.791 | 1443.061 | 1044.906 | 1044.849 | 1130.539 | 0.00 | 0.01 | 1.55 | 2.53 |
 | slow_hot | luprox_inv_1 | A->Y rise | - | 150 | 8 | 146.233 | 146.280 | 156.335 | 107.808 | 107.722 | 117.462 | 0.06 | 0.16 | 2.14 | 2.76 |
 | slow_hot | luprox_inv_1 | A->Y rise | - | 50 | 30 | 273.646 | 273.628 | 308.585 | 352.793 | 352.704 | 389.012 | 0.01 | 0.05 | 3.78 | 3.11 |
+| slow_hot | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 5 | 0.5 | 123.839 | 123.842 | 128.483 | 28.099 | 28.070 | 31.523 | 0.00 | 0.15 | 1.20 | 2.88 |
+| slow_hot | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 5 | 85 | 799.774 | 799.675 | 891.124 | 977.328 | 977.279 | 1077.726 | 0.02 | 0.01 | 3.42 | 3.11 |
+| slow_hot | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 1500 | 0.5 | 382.543 | 382.615 | 380.087 | 44.257 | 44.192 | 48.286 | 0.04 | 0.29 | 0.22 | 2.83 |
+| slow_hot | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 1500 | 85 | 1084.002 | 1083.936 | 1165.476 | 978.346 | 978.331 | 1079.174 | 0.01 | 0.00 | 2.33 | 3.11 |
+| slow_hot | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 150 | 8 | 249.324 | 249.326 | 261.301 | 108.824 | 108.787 | 120.877 | 0.00 | 0.07 | 1.53 | 3.33 |
+| slow_hot | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 50 | 30 | 387.153 | 387.104 | 422.701 | 353.678 | 353.627 | 391.337 | 0.03 | 0.03 | 2.81 | 3.21 |
+| slow_hot | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 5 | 0.5 | 151.327 | 151.408 | 163.875 | 28.179 | 28.121 | 31.171 | 0.11 | 0.29 | 2.54 | 2.54 |
+| slow_hot | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 5 | 85 | 616.202 | 616.163 | 637.318 | 570.375 | 570.329 | 581.139 | 0.01 | 0.02 | 1.11 | 0.62 |
+| slow_hot | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 1500 | 0.5 | 571.312 | 571.462 | 573.494 | 44.090 | 43.926 | 48.668 | 0.05 | 0.74 | 0.12 | 3.25 |
+| slow_hot | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 1500 | 85 | 1075.414 | 1075.333 | 1086.892 | 576.754 | 576.695 | 588.258 | 0.02 | 0.02 | 0.35 | 0.66 |
+| slow_hot | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 150 | 8 | 282.489 | 282.572 | 294.189 | 83.166 | 83.098 | 86.557 | 0.06 | 0.16 | 1.32 | 1.33 |
+| slow_hot | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 50 | 30 | 362.736 | 362.722 | 378.080 | 219.443 | 219.314 | 224.388 | 0.01 | 0.12 | 1.35 | 0.75 |
+| slow_hot | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 5 | 0.5 | 123.838 | 123.841 | 128.518 | 28.104 | 28.069 | 31.521 | 0.00 | 0.18 | 1.21 | 2.88 |
+| slow_hot | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 5 | 85 | 799.759 | 799.660 | 891.144 | 977.327 | 977.279 | 1077.726 | 0.02 | 0.01 | 3.42 | 3.11 |
+| slow_hot | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 1500 | 0.5 | 382.604 | 382.676 | 380.140 | 44.256 | 44.191 | 48.282 | 0.04 | 0.30 | 0.22 | 2.82 |
+| slow_hot | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 1500 | 85 | 1084.042 | 1083.976 | 1165.508 | 978.346 | 978.331 | 1079.174 | 0.01 | 0.00 | 2.33 | 3.11 |
+| slow_hot | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 150 | 8 | 249.328 | 249.331 | 261.319 | 108.814 | 108.776 | 120.866 | 0.00 | 0.07 | 1.53 | 3.33 |
+| slow_hot | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 50 | 30 | 387.140 | 387.091 | 422.720 | 353.678 | 353.625 | 391.336 | 0.03 | 0.03 | 2.81 | 3.21 |
+| slow_hot | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 5 | 0.5 | 151.325 | 151.400 | 163.865 | 28.174 | 28.122 | 31.169 | 0.10 | 0.26 | 2.54 | 2.54 |
+| slow_hot | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 5 | 85 | 616.216 | 616.180 | 637.334 | 570.366 | 570.330 | 581.146 | 0.01 | 0.01 | 1.11 | 0.62 |
+| slow_hot | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 1500 | 0.5 | 571.292 | 571.442 | 573.461 | 44.094 | 43.931 | 48.671 | 0.05 | 0.75 | 0.12 | 3.25 |
+| slow_hot | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 1500 | 85 | 1075.436 | 1075.355 | 1086.901 | 576.767 | 576.708 | 588.277 | 0.02 | 0.02 | 0.35 | 0.66 |
+| slow_hot | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 150 | 8 | 282.486 | 282.569 | 294.177 | 83.174 | 83.106 | 86.560 | 0.06 | 0.16 | 1.32 | 1.33 |
+| slow_hot | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 50 | 30 | 362.749 | 362.735 | 378.086 | 219.466 | 219.336 | 224.411 | 0.01 | 0.12 | 1.35 | 0.75 |
+| slow_hot | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 5 | 0.5 | 120.451 | 120.454 | 124.798 | 28.093 | 28.067 | 31.433 | 0.01 | 0.13 | 1.16 | 2.80 |
+| slow_hot | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 5 | 85 | 796.066 | 795.972 | 886.964 | 977.319 | 977.275 | 1077.731 | 0.02 | 0.01 | 3.42 | 3.11 |
+| slow_hot | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 1500 | 0.5 | 382.089 | 382.164 | 379.771 | 44.723 | 44.642 | 48.724 | 0.04 | 0.36 | 0.21 | 2.79 |
+| slow_hot | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 1500 | 85 | 1083.614 | 1083.545 | 1165.090 | 978.344 | 978.322 | 1079.168 | 0.01 | 0.00 | 2.33 | 3.11 |
+| slow_hot | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 150 | 8 | 246.498 | 246.497 | 258.228 | 108.631 | 108.567 | 120.537 | 0.00 | 0.12 | 1.51 | 3.31 |
+| slow_hot | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 50 | 30 | 383.498 | 383.455 | 418.631 | 353.615 | 353.536 | 391.244 | 0.02 | 0.04 | 2.80 | 3.21 |
+| slow_hot | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 5 | 0.5 | 155.453 | 155.534 | 167.683 | 27.807 | 27.753 | 30.855 | 0.10 | 0.27 | 2.42 | 2.59 |
+| slow_hot | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 5 | 85 | 620.091 | 620.051 | 641.094 | 570.457 | 570.409 | 581.235 | 0.01 | 0.02 | 1.09 | 0.62 |
+| slow_hot | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 1500 | 0.5 | 573.294 | 573.441 | 575.015 | 43.131 | 42.956 | 47.889 | 0.05 | 0.81 | 0.09 | 3.43 |
+| slow_hot | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 1500 | 85 | 1076.384 | 1076.299 | 1087.799 | 576.841 | 576.771 | 588.361 | 0.02 | 0.02 | 0.35 | 0.66 |
+| slow_hot | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 150 | 8 | 285.967 | 286.047 | 297.442 | 82.994 | 82.922 | 86.497 | 0.06 | 0.17 | 1.28 | 1.38 |
+| slow_hot | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 50 | 30 | 366.513 | 366.499 | 381.732 | 219.518 | 219.401 | 224.558 | 0.01 | 0.11 | 1.33 | 0.77 |
+| slow_hot | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 5 | 0.5 | 120.469 | 120.472 | 124.812 | 28.095 | 28.068 | 31.433 | 0.00 | 0.14 | 1.16 | 2.80 |
+| slow_hot | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 5 | 85 | 796.078 | 795.982 | 886.971 | 977.314 | 977.281 | 1077.731 | 0.02 | 0.01 | 3.42 | 3.11 |
+| slow_hot | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 1500 | 0.5 | 382.142 | 382.217 | 379.815 | 44.720 | 44.640 | 48.720 | 0.04 | 0.36 | 0.21 | 2.79 |
+| slow_hot | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 1500 | 85 | 1083.650 | 1083.581 | 1165.116 | 978.345 | 978.322 | 1079.169 | 0.01 | 0.00 | 2.33 | 3.11 |
+| slow_hot | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 150 | 8 | 246.511 | 246.509 | 258.237 | 108.624 | 108.561 | 120.530 | 0.00 | 0.12 | 1.51 | 3.31 |
+| slow_hot | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 50 | 30 | 383.509 | 383.466 | 418.637 | 353.615 | 353.536 | 391.244 | 0.02 | 0.04 | 2.80 | 3.21 |
+| slow_hot | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 5 | 0.5 | 155.458 | 155.532 | 167.672 | 27.803 | 27.756 | 30.856 | 0.10 | 0.24 | 2.41 | 2.58 |
+| slow_hot | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 5 | 85 | 620.119 | 620.080 | 641.117 | 570.459 | 570.411 | 581.242 | 0.01 | 0.02 | 1.09 | 0.62 |
+| slow_hot | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 1500 | 0.5 | 573.267 | 573.415 | 574.976 | 43.138 | 42.962 | 47.893 | 0.05 | 0.82 | 0.09 | 3.43 |
+| slow_hot | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 1500 | 85 | 1076.405 | 1076.321 | 1087.807 | 576.855 | 576.785 | 588.381 | 0.02 | 0.02 | 0.35 | 0.66 |
+| slow_hot | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 150 | 8 | 285.971 | 286.051 | 297.432 | 83.004 | 82.931 | 86.504 | 0.06 | 0.17 | 1.28 | 1.38 |
+| slow_hot | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 50 | 30 | 366.537 | 366.523 | 381.744 | 219.543 | 219.426 | 224.585 | 0.01 | 0.11 | 1.33 | 0.77 |
+| slow_hot | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 5 | 0.5 | 93.938 | 93.944 | 100.279 | 27.838 | 27.810 | 31.218 | 0.01 | 0.14 | 2.11 | 2.84 |
+| slow_hot | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 5 | 85 | 769.462 | 769.364 | 862.487 | 977.325 | 977.290 | 1077.731 | 0.03 | 0.01 | 3.60 | 3.11 |
+| slow_hot | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 1500 | 0.5 | 289.575 | 289.663 | 291.152 | 49.628 | 49.526 | 56.164 | 0.06 | 0.41 | 0.17 | 3.94 |
+| slow_hot | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 1500 | 85 | 994.321 | 994.238 | 1081.349 | 980.769 | 980.737 | 1081.766 | 0.02 | 0.01 | 2.69 | 3.11 |
+| slow_hot | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 150 | 8 | 215.126 | 215.118 | 229.274 | 108.616 | 108.560 | 120.539 | 0.01 | 0.10 | 2.06 | 3.31 |
+| slow_hot | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 50 | 30 | 355.318 | 355.266 | 392.577 | 353.583 | 353.526 | 391.236 | 0.03 | 0.03 | 3.17 | 3.21 |
+| slow_hot | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 5 | 0.5 | 125.212 | 125.261 | 137.717 | 26.584 | 26.533 | 29.597 | 0.08 | 0.25 | 3.01 | 2.55 |
+| slow_hot | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 5 | 85 | 588.537 | 588.416 | 610.025 | 570.326 | 570.278 | 581.104 | 0.04 | 0.02 | 1.18 | 0.62 |
+| slow_hot | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 1500 | 0.5 | 471.735 | 471.828 | 481.315 | 45.827 | 45.720 | 52.865 | 0.04 | 0.47 | 0.66 | 4.51 |
+| slow_hot | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 1500 | 85 | 975.071 | 975.020 | 995.884 | 579.291 | 579.208 | 592.043 | 0.01 | 0.03 | 0.70 | 0.72 |
+| slow_hot | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 150 | 8 | 244.361 | 244.366 | 256.593 | 82.039 | 81.975 | 85.499 | 0.00 | 0.15 | 1.59 | 1.37 |
+| slow_hot | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 50 | 30 | 330.983 | 330.933 | 346.286 | 219.095 | 218.996 | 224.110 | 0.03 | 0.09 | 1.48 | 0.76 |
+| slow_hot | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 5 | 0.5 | 125.485 | 125.560 | 140.153 | 27.591 | 27.545 | 30.709 | 0.12 | 0.23 | 3.47 | 2.64 |
+| slow_hot | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 5 | 85 | 589.667 | 589.569 | 613.129 | 570.456 | 570.405 | 581.239 | 0.03 | 0.02 | 1.28 | 0.62 |
+| slow_hot | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 1500 | 0.5 | 304.629 | 304.681 | 323.133 | 26.115 | 26.070 | 29.222 | 0.03 | 0.22 | 1.90 | 2.63 |
+| slow_hot | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 1500 | 85 | 767.903 | 767.859 | 795.056 | 569.515 | 569.478 | 579.683 | 0.01 | 0.01 | 1.14 | 0.59 |
+| slow_hot | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 150 | 8 | 245.147 | 245.177 | 260.553 | 82.559 | 82.503 | 86.176 | 0.02 | 0.14 | 1.97 | 1.42 |
+| slow_hot | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 50 | 30 | 335.059 | 335.046 | 353.247 | 219.516 | 219.390 | 224.575 | 0.01 | 0.11 | 1.72 | 0.77 |
+| slow_hot | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 5 | 0.5 | 129.818 | 129.813 | 147.671 | 28.242 | 28.217 | 31.754 | 0.01 | 0.12 | 4.03 | 2.95 |
+| slow_hot | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 5 | 85 | 805.807 | 805.697 | 910.246 | 977.314 | 977.291 | 1077.732 | 0.03 | 0.00 | 3.83 | 3.11 |
+| slow_hot | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 1500 | 0.5 | 458.610 | 458.690 | 481.239 | 28.527 | 28.485 | 32.423 | 0.03 | 0.21 | 1.56 | 3.28 |
+| slow_hot | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 1500 | 85 | 1135.022 | 1135.047 | 1244.071 | 976.929 | 976.896 | 1077.001 | 0.00 | 0.01 | 2.92 | 3.10 |
+| slow_hot | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 150 | 8 | 265.725 | 265.718 | 288.744 | 108.855 | 108.822 | 120.964 | 0.01 | 0.06 | 2.66 | 3.35 |
+| slow_hot | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 50 | 30 | 395.059 | 395.007 | 441.842 | 353.716 | 353.640 | 391.355 | 0.03 | 0.04 | 3.53 | 3.21 |
 | slow_hot | luprox_nand2_1 | A->Y fall | B=1 | 5 | 0.5 | 32.269 | 32.269 | 35.616 | 28.291 | 28.283 | 29.005 | 0.00 | 0.04 | 2.79 | 0.60 |
 | slow_hot | luprox_nand2_1 | A->Y fall | B=1 | 5 | 85 | 787.114 | 787.055 | 806.339 | 1046.077 | 1046.032 | 1072.942 | 0.02 | 0.01 | 0.80 | 0.84 |
 | slow_hot | luprox_nand2_1 | A->Y fall | B=1 | 1500 | 0.5 | 131.811 | 131.891 | 134.946 | 163.242 | 163.064 | 165.772 | 0.12 | 0.22 | 0.75 | 0.54 |
@@ -299,6 +557,78 @@ Times in ps. Each share is the error of the entry against its bound.
 | fast_cold | luprox_inv_1 | A->Y rise | - | 1500 | 85 | 1093.624 | 1093.625 | 1127.327 | 887.474 | 887.396 | 847.354 | 0.00 | 0.02 | 1.00 | 1.58 |
 | fast_cold | luprox_inv_1 | A->Y rise | - | 150 | 8 | 114.138 | 114.158 | 118.636 | 91.126 | 91.055 | 86.378 | 0.04 | 0.16 | 1.26 | 1.80 |
 | fast_cold | luprox_inv_1 | A->Y rise | - | 50 | 30 | 193.244 | 193.256 | 198.396 | 258.022 | 257.933 | 251.903 | 0.01 | 0.07 | 0.86 | 0.80 |
+| fast_cold | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 5 | 0.5 | 58.847 | 58.839 | 59.174 | 17.602 | 17.597 | 16.713 | 0.03 | 0.03 | 0.19 | 0.74 |
+| fast_cold | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 5 | 85 | 524.400 | 524.321 | 532.142 | 714.801 | 714.779 | 699.048 | 0.03 | 0.01 | 0.49 | 0.75 |
+| fast_cold | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 1500 | 0.5 | 171.411 | 171.445 | 166.065 | 40.085 | 40.045 | 39.367 | 0.04 | 0.20 | 1.08 | 0.56 |
+| fast_cold | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 1500 | 85 | 664.971 | 664.922 | 662.692 | 715.473 | 715.437 | 699.959 | 0.01 | 0.01 | 0.11 | 0.74 |
+| fast_cold | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 150 | 8 | 148.319 | 148.341 | 147.624 | 76.877 | 76.859 | 75.160 | 0.03 | 0.05 | 0.16 | 0.75 |
+| fast_cold | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 50 | 30 | 240.165 | 240.155 | 243.209 | 258.172 | 258.143 | 252.530 | 0.01 | 0.02 | 0.42 | 0.74 |
+| fast_cold | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 5 | 0.5 | 84.716 | 84.739 | 82.541 | 18.907 | 18.886 | 18.137 | 0.05 | 0.11 | 0.89 | 0.62 |
+| fast_cold | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 5 | 85 | 348.750 | 348.697 | 340.665 | 309.638 | 309.529 | 308.184 | 0.03 | 0.07 | 0.79 | 0.15 |
+| fast_cold | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 1500 | 0.5 | 366.992 | 366.999 | 388.113 | 50.617 | 50.543 | 51.755 | 0.00 | 0.29 | 1.81 | 0.78 |
+| fast_cold | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 1500 | 85 | 703.362 | 703.247 | 706.210 | 322.630 | 322.425 | 318.241 | 0.03 | 0.13 | 0.14 | 0.44 |
+| fast_cold | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 150 | 8 | 183.127 | 183.140 | 179.915 | 48.300 | 48.264 | 47.170 | 0.01 | 0.15 | 0.60 | 0.77 |
+| fast_cold | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 50 | 30 | 213.254 | 213.249 | 207.042 | 120.599 | 120.539 | 119.340 | 0.00 | 0.10 | 1.00 | 0.33 |
+| fast_cold | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 5 | 0.5 | 58.851 | 58.843 | 59.181 | 17.604 | 17.598 | 16.714 | 0.03 | 0.03 | 0.19 | 0.74 |
+| fast_cold | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 5 | 85 | 524.405 | 524.325 | 532.149 | 714.800 | 714.779 | 699.048 | 0.03 | 0.01 | 0.49 | 0.75 |
+| fast_cold | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 1500 | 0.5 | 171.419 | 171.454 | 166.073 | 40.084 | 40.044 | 39.366 | 0.04 | 0.20 | 1.08 | 0.56 |
+| fast_cold | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 1500 | 85 | 664.979 | 664.930 | 662.701 | 715.473 | 715.436 | 699.959 | 0.01 | 0.01 | 0.11 | 0.74 |
+| fast_cold | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 150 | 8 | 148.323 | 148.345 | 147.630 | 76.877 | 76.859 | 75.160 | 0.03 | 0.05 | 0.16 | 0.75 |
+| fast_cold | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 50 | 30 | 240.169 | 240.159 | 243.215 | 258.173 | 258.143 | 252.530 | 0.01 | 0.02 | 0.42 | 0.74 |
+| fast_cold | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 5 | 0.5 | 84.712 | 84.735 | 82.542 | 18.909 | 18.887 | 18.137 | 0.05 | 0.11 | 0.89 | 0.62 |
+| fast_cold | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 5 | 85 | 348.751 | 348.699 | 340.670 | 309.640 | 309.530 | 308.186 | 0.03 | 0.07 | 0.79 | 0.15 |
+| fast_cold | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 1500 | 0.5 | 366.995 | 367.001 | 388.118 | 50.617 | 50.543 | 51.755 | 0.00 | 0.29 | 1.81 | 0.78 |
+| fast_cold | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 1500 | 85 | 703.370 | 703.255 | 706.219 | 322.635 | 322.430 | 318.246 | 0.03 | 0.13 | 0.14 | 0.44 |
+| fast_cold | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 150 | 8 | 183.128 | 183.141 | 179.916 | 48.301 | 48.266 | 47.171 | 0.01 | 0.15 | 0.60 | 0.77 |
+| fast_cold | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 50 | 30 | 213.256 | 213.250 | 207.045 | 120.602 | 120.542 | 119.342 | 0.00 | 0.10 | 1.00 | 0.34 |
+| fast_cold | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 5 | 0.5 | 57.284 | 57.276 | 57.636 | 17.586 | 17.583 | 16.613 | 0.03 | 0.01 | 0.21 | 0.81 |
+| fast_cold | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 5 | 85 | 522.739 | 522.661 | 530.421 | 714.815 | 714.780 | 699.048 | 0.03 | 0.01 | 0.49 | 0.75 |
+| fast_cold | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 1500 | 0.5 | 171.022 | 171.057 | 165.825 | 40.378 | 40.349 | 39.614 | 0.04 | 0.14 | 1.05 | 0.61 |
+| fast_cold | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 1500 | 85 | 664.768 | 664.717 | 662.544 | 715.451 | 715.436 | 699.958 | 0.02 | 0.00 | 0.11 | 0.74 |
+| fast_cold | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 150 | 8 | 147.590 | 147.611 | 146.988 | 76.825 | 76.797 | 75.050 | 0.03 | 0.07 | 0.14 | 0.78 |
+| fast_cold | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 50 | 30 | 238.630 | 238.620 | 241.694 | 258.179 | 258.133 | 252.518 | 0.01 | 0.04 | 0.42 | 0.74 |
+| fast_cold | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 5 | 0.5 | 87.150 | 87.178 | 84.434 | 18.386 | 18.364 | 17.812 | 0.06 | 0.11 | 1.08 | 0.46 |
+| fast_cold | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 5 | 85 | 350.667 | 350.617 | 342.310 | 309.643 | 309.537 | 308.195 | 0.03 | 0.07 | 0.81 | 0.15 |
+| fast_cold | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 1500 | 0.5 | 368.949 | 368.950 | 389.460 | 50.564 | 50.501 | 51.221 | 0.00 | 0.25 | 1.76 | 0.47 |
+| fast_cold | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 1500 | 85 | 703.931 | 703.817 | 706.627 | 322.579 | 322.374 | 318.219 | 0.03 | 0.13 | 0.13 | 0.44 |
+| fast_cold | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 150 | 8 | 184.680 | 184.691 | 181.111 | 48.047 | 48.013 | 47.032 | 0.01 | 0.14 | 0.66 | 0.70 |
+| fast_cold | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 50 | 30 | 215.120 | 215.114 | 208.619 | 120.551 | 120.489 | 119.330 | 0.01 | 0.10 | 1.04 | 0.32 |
+| fast_cold | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 5 | 0.5 | 57.286 | 57.278 | 57.639 | 17.586 | 17.584 | 16.614 | 0.03 | 0.01 | 0.21 | 0.81 |
+| fast_cold | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 5 | 85 | 522.741 | 522.662 | 530.424 | 714.815 | 714.780 | 699.048 | 0.03 | 0.01 | 0.49 | 0.75 |
+| fast_cold | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 1500 | 0.5 | 171.030 | 171.065 | 165.833 | 40.378 | 40.349 | 39.614 | 0.04 | 0.15 | 1.05 | 0.61 |
+| fast_cold | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 1500 | 85 | 664.775 | 664.724 | 662.552 | 715.451 | 715.436 | 699.958 | 0.02 | 0.00 | 0.11 | 0.74 |
+| fast_cold | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 150 | 8 | 147.593 | 147.614 | 146.992 | 76.824 | 76.797 | 75.050 | 0.03 | 0.07 | 0.14 | 0.78 |
+| fast_cold | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 50 | 30 | 238.632 | 238.622 | 241.697 | 258.179 | 258.133 | 252.518 | 0.01 | 0.04 | 0.42 | 0.74 |
+| fast_cold | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 5 | 0.5 | 87.151 | 87.179 | 84.436 | 18.386 | 18.364 | 17.812 | 0.06 | 0.11 | 1.08 | 0.46 |
+| fast_cold | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 5 | 85 | 350.673 | 350.622 | 342.317 | 309.644 | 309.538 | 308.197 | 0.03 | 0.07 | 0.81 | 0.14 |
+| fast_cold | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 1500 | 0.5 | 368.951 | 368.952 | 389.465 | 50.565 | 50.501 | 51.221 | 0.00 | 0.25 | 1.76 | 0.47 |
+| fast_cold | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 1500 | 85 | 703.939 | 703.825 | 706.636 | 322.583 | 322.378 | 318.224 | 0.03 | 0.13 | 0.13 | 0.44 |
+| fast_cold | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 150 | 8 | 184.682 | 184.693 | 181.113 | 48.049 | 48.015 | 47.033 | 0.01 | 0.14 | 0.66 | 0.70 |
+| fast_cold | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 50 | 30 | 215.124 | 215.118 | 208.623 | 120.554 | 120.492 | 119.332 | 0.01 | 0.10 | 1.04 | 0.32 |
+| fast_cold | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 5 | 0.5 | 41.717 | 41.712 | 44.920 | 17.336 | 17.330 | 16.514 | 0.02 | 0.03 | 2.38 | 0.68 |
+| fast_cold | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 5 | 85 | 507.123 | 507.052 | 517.736 | 714.806 | 714.780 | 699.048 | 0.03 | 0.01 | 0.69 | 0.75 |
+| fast_cold | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 1500 | 0.5 | 93.652 | 93.686 | 97.476 | 42.127 | 42.083 | 43.815 | 0.07 | 0.21 | 1.30 | 1.32 |
+| fast_cold | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 1500 | 85 | 589.343 | 589.291 | 598.103 | 716.862 | 716.841 | 701.201 | 0.02 | 0.01 | 0.49 | 0.74 |
+| fast_cold | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 150 | 8 | 125.004 | 125.018 | 128.661 | 77.318 | 77.309 | 75.712 | 0.02 | 0.02 | 0.94 | 0.70 |
+| fast_cold | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 50 | 30 | 222.314 | 222.305 | 228.261 | 258.204 | 258.132 | 252.518 | 0.01 | 0.06 | 0.87 | 0.74 |
+| fast_cold | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 5 | 0.5 | 69.675 | 69.704 | 68.747 | 16.312 | 16.294 | 16.330 | 0.08 | 0.09 | 0.46 | 0.03 |
+| fast_cold | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 5 | 85 | 331.204 | 331.115 | 325.537 | 309.562 | 309.456 | 308.146 | 0.05 | 0.07 | 0.57 | 0.14 |
+| fast_cold | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 1500 | 0.5 | 323.396 | 323.458 | 336.829 | 35.424 | 35.347 | 39.585 | 0.04 | 0.39 | 1.32 | 3.53 |
+| fast_cold | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 1500 | 85 | 639.423 | 639.315 | 645.469 | 318.307 | 318.122 | 316.746 | 0.03 | 0.12 | 0.32 | 0.14 |
+| fast_cold | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 150 | 8 | 158.122 | 158.130 | 157.240 | 46.872 | 46.829 | 46.394 | 0.01 | 0.18 | 0.19 | 0.31 |
+| fast_cold | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 50 | 30 | 191.951 | 191.922 | 188.106 | 120.130 | 120.065 | 119.045 | 0.03 | 0.11 | 0.68 | 0.29 |
+| fast_cold | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 5 | 0.5 | 64.465 | 64.503 | 68.371 | 17.871 | 17.845 | 17.618 | 0.12 | 0.13 | 1.89 | 0.19 |
+| fast_cold | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 5 | 85 | 327.454 | 327.408 | 325.920 | 309.645 | 309.527 | 308.197 | 0.03 | 0.08 | 0.15 | 0.14 |
+| fast_cold | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 1500 | 0.5 | 116.860 | 116.899 | 120.663 | 16.780 | 16.742 | 17.074 | 0.07 | 0.19 | 1.04 | 0.28 |
+| fast_cold | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 1500 | 85 | 381.363 | 381.293 | 379.816 | 311.896 | 311.779 | 309.085 | 0.04 | 0.08 | 0.13 | 0.29 |
+| fast_cold | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 150 | 8 | 143.405 | 143.452 | 143.253 | 46.387 | 46.355 | 45.656 | 0.07 | 0.14 | 0.05 | 0.51 |
+| fast_cold | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 50 | 30 | 190.589 | 190.597 | 188.775 | 120.460 | 120.401 | 119.295 | 0.01 | 0.10 | 0.32 | 0.31 |
+| fast_cold | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 5 | 0.5 | 63.227 | 63.220 | 69.832 | 17.776 | 17.761 | 16.924 | 0.02 | 0.07 | 3.16 | 0.70 |
+| fast_cold | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 5 | 85 | 528.799 | 528.714 | 542.794 | 714.814 | 714.774 | 699.047 | 0.03 | 0.01 | 0.86 | 0.75 |
+| fast_cold | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 1500 | 0.5 | 289.250 | 289.284 | 324.050 | 20.692 | 20.662 | 20.174 | 0.02 | 0.15 | 3.58 | 0.41 |
+| fast_cold | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 1500 | 85 | 756.555 | 756.562 | 798.810 | 714.543 | 714.527 | 698.710 | 0.00 | 0.00 | 1.76 | 0.75 |
+| fast_cold | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 150 | 8 | 161.233 | 161.223 | 171.314 | 76.586 | 76.563 | 74.882 | 0.01 | 0.06 | 1.96 | 0.75 |
+| fast_cold | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 50 | 30 | 246.821 | 246.815 | 256.581 | 258.226 | 258.147 | 252.533 | 0.01 | 0.06 | 1.27 | 0.74 |
 | fast_cold | luprox_nand2_1 | A->Y fall | B=1 | 5 | 0.5 | 14.193 | 14.192 | 15.698 | 12.867 | 12.860 | 12.473 | 0.01 | 0.03 | 1.25 | 0.32 |
 | fast_cold | luprox_nand2_1 | A->Y fall | B=1 | 5 | 85 | 383.624 | 383.569 | 381.868 | 498.456 | 498.372 | 495.334 | 0.03 | 0.03 | 0.15 | 0.20 |
 | fast_cold | luprox_nand2_1 | A->Y fall | B=1 | 1500 | 0.5 | 2.243 | 2.254 | 0.381 | 160.763 | 160.598 | 153.605 | 0.05 | 0.21 | 1.56 | 1.52 |
@@ -359,6 +689,78 @@ Times in ps. Each share is the error of the entry against its bound.
 | skew_np | luprox_inv_1 | A->Y rise | - | 1500 | 85 | 827.041 | 827.042 | 856.028 | 911.838 | 911.754 | 885.625 | 0.00 | 0.02 | 1.13 | 0.98 |
 | skew_np | luprox_inv_1 | A->Y rise | - | 150 | 8 | 87.891 | 87.906 | 92.348 | 93.865 | 93.789 | 90.650 | 0.03 | 0.16 | 1.60 | 1.15 |
 | skew_np | luprox_inv_1 | A->Y rise | - | 50 | 30 | 165.034 | 165.032 | 169.321 | 231.647 | 231.579 | 226.215 | 0.00 | 0.06 | 0.84 | 0.79 |
+| skew_np | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 5 | 0.5 | 75.657 | 75.654 | 77.033 | 22.257 | 22.233 | 22.409 | 0.01 | 0.12 | 0.60 | 0.15 |
+| skew_np | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 5 | 85 | 485.942 | 485.842 | 492.686 | 641.394 | 641.352 | 626.753 | 0.04 | 0.01 | 0.46 | 0.78 |
+| skew_np | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 1500 | 0.5 | 361.915 | 361.979 | 364.073 | 48.064 | 47.953 | 48.453 | 0.04 | 0.46 | 0.19 | 0.34 |
+| skew_np | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 1500 | 85 | 817.427 | 817.362 | 822.221 | 646.613 | 646.586 | 632.154 | 0.02 | 0.01 | 0.20 | 0.76 |
+| skew_np | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 150 | 8 | 175.810 | 175.819 | 177.078 | 74.520 | 74.486 | 73.324 | 0.01 | 0.09 | 0.24 | 0.53 |
+| skew_np | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 50 | 30 | 243.829 | 243.791 | 247.383 | 232.900 | 232.853 | 228.029 | 0.03 | 0.04 | 0.48 | 0.71 |
+| skew_np | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 5 | 0.5 | 94.391 | 94.420 | 93.382 | 21.809 | 21.785 | 21.507 | 0.06 | 0.12 | 0.37 | 0.23 |
+| skew_np | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 5 | 85 | 489.144 | 489.071 | 478.599 | 502.756 | 502.708 | 493.338 | 0.03 | 0.02 | 0.73 | 0.63 |
+| skew_np | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 1500 | 0.5 | 171.955 | 171.993 | 174.742 | 43.563 | 43.445 | 43.558 | 0.04 | 0.55 | 0.52 | 0.09 |
+| skew_np | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 1500 | 85 | 614.389 | 614.282 | 602.018 | 510.244 | 510.139 | 500.488 | 0.03 | 0.04 | 0.68 | 0.64 |
+| skew_np | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 150 | 8 | 185.142 | 185.144 | 183.210 | 67.434 | 67.383 | 66.194 | 0.00 | 0.15 | 0.35 | 0.60 |
+| skew_np | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 50 | 30 | 262.113 | 262.093 | 256.977 | 187.197 | 187.137 | 183.874 | 0.02 | 0.06 | 0.66 | 0.59 |
+| skew_np | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 5 | 0.5 | 75.766 | 75.763 | 77.298 | 22.262 | 22.238 | 22.428 | 0.01 | 0.12 | 0.66 | 0.16 |
+| skew_np | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 5 | 85 | 485.983 | 485.883 | 492.905 | 641.285 | 641.244 | 626.639 | 0.04 | 0.01 | 0.47 | 0.78 |
+| skew_np | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 1500 | 0.5 | 362.098 | 362.160 | 364.503 | 48.050 | 47.937 | 48.412 | 0.03 | 0.47 | 0.21 | 0.33 |
+| skew_np | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 1500 | 85 | 817.491 | 817.428 | 822.529 | 646.484 | 646.455 | 632.025 | 0.02 | 0.01 | 0.21 | 0.76 |
+| skew_np | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 150 | 8 | 175.925 | 175.934 | 177.364 | 74.505 | 74.479 | 73.326 | 0.01 | 0.07 | 0.27 | 0.52 |
+| skew_np | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 50 | 30 | 243.914 | 243.874 | 247.642 | 232.854 | 232.813 | 227.991 | 0.03 | 0.04 | 0.51 | 0.70 |
+| skew_np | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 5 | 0.5 | 94.439 | 94.469 | 93.468 | 21.820 | 21.793 | 21.524 | 0.06 | 0.14 | 0.36 | 0.22 |
+| skew_np | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 5 | 85 | 489.461 | 489.386 | 479.055 | 503.007 | 502.951 | 493.535 | 0.03 | 0.02 | 0.72 | 0.64 |
+| skew_np | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 1500 | 0.5 | 172.245 | 172.282 | 175.140 | 43.561 | 43.440 | 43.561 | 0.04 | 0.56 | 0.54 | 0.09 |
+| skew_np | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 1500 | 85 | 614.939 | 614.832 | 602.864 | 510.566 | 510.460 | 500.839 | 0.03 | 0.04 | 0.66 | 0.64 |
+| skew_np | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 150 | 8 | 185.245 | 185.248 | 183.396 | 67.482 | 67.430 | 66.296 | 0.00 | 0.16 | 0.34 | 0.57 |
+| skew_np | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 50 | 30 | 262.306 | 262.286 | 257.324 | 187.348 | 187.291 | 184.092 | 0.02 | 0.06 | 0.64 | 0.58 |
+| skew_np | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 5 | 0.5 | 74.015 | 74.011 | 75.431 | 22.247 | 22.225 | 22.272 | 0.01 | 0.11 | 0.63 | 0.04 |
+| skew_np | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 5 | 85 | 484.306 | 484.199 | 490.955 | 641.390 | 641.350 | 626.751 | 0.04 | 0.01 | 0.46 | 0.78 |
+| skew_np | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 1500 | 0.5 | 361.116 | 361.178 | 363.426 | 48.065 | 47.945 | 48.473 | 0.03 | 0.50 | 0.21 | 0.36 |
+| skew_np | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 1500 | 85 | 817.071 | 817.002 | 821.912 | 646.584 | 646.576 | 632.140 | 0.02 | 0.00 | 0.20 | 0.76 |
+| skew_np | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 150 | 8 | 174.600 | 174.610 | 175.984 | 74.500 | 74.463 | 73.216 | 0.01 | 0.10 | 0.26 | 0.57 |
+| skew_np | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 50 | 30 | 242.206 | 242.165 | 245.715 | 232.838 | 232.807 | 227.959 | 0.03 | 0.03 | 0.48 | 0.71 |
+| skew_np | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 5 | 0.5 | 96.205 | 96.229 | 94.974 | 21.664 | 21.642 | 21.430 | 0.05 | 0.11 | 0.44 | 0.18 |
+| skew_np | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 5 | 85 | 491.035 | 490.955 | 480.328 | 502.763 | 502.732 | 493.358 | 0.03 | 0.01 | 0.74 | 0.63 |
+| skew_np | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 1500 | 0.5 | 172.301 | 172.336 | 174.919 | 43.282 | 43.186 | 43.403 | 0.04 | 0.45 | 0.49 | 0.17 |
+| skew_np | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 1500 | 85 | 614.695 | 614.586 | 602.228 | 510.282 | 510.189 | 500.541 | 0.04 | 0.04 | 0.68 | 0.64 |
+| skew_np | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 150 | 8 | 186.209 | 186.211 | 184.097 | 67.435 | 67.382 | 66.248 | 0.00 | 0.16 | 0.38 | 0.57 |
+| skew_np | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 50 | 30 | 263.843 | 263.821 | 258.536 | 187.281 | 187.218 | 183.971 | 0.02 | 0.07 | 0.68 | 0.59 |
+| skew_np | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 5 | 0.5 | 74.104 | 74.101 | 75.626 | 22.249 | 22.235 | 22.290 | 0.01 | 0.07 | 0.67 | 0.05 |
+| skew_np | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 5 | 85 | 484.331 | 484.230 | 491.113 | 641.283 | 641.247 | 626.650 | 0.04 | 0.01 | 0.47 | 0.78 |
+| skew_np | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 1500 | 0.5 | 361.284 | 361.346 | 363.831 | 48.047 | 47.932 | 48.432 | 0.03 | 0.48 | 0.23 | 0.34 |
+| skew_np | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 1500 | 85 | 817.136 | 817.068 | 822.208 | 646.459 | 646.449 | 632.016 | 0.02 | 0.00 | 0.21 | 0.76 |
+| skew_np | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 150 | 8 | 174.700 | 174.710 | 176.229 | 74.502 | 74.461 | 73.223 | 0.01 | 0.11 | 0.29 | 0.56 |
+| skew_np | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 50 | 30 | 242.283 | 242.241 | 245.924 | 232.796 | 232.771 | 227.928 | 0.03 | 0.02 | 0.50 | 0.71 |
+| skew_np | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 5 | 0.5 | 96.281 | 96.305 | 95.095 | 21.679 | 21.656 | 21.455 | 0.05 | 0.12 | 0.42 | 0.17 |
+| skew_np | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 5 | 85 | 491.384 | 491.306 | 480.830 | 503.019 | 502.974 | 493.554 | 0.03 | 0.02 | 0.73 | 0.64 |
+| skew_np | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 1500 | 0.5 | 172.611 | 172.646 | 175.339 | 43.281 | 43.182 | 43.405 | 0.04 | 0.46 | 0.51 | 0.17 |
+| skew_np | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 1500 | 85 | 615.268 | 615.159 | 603.099 | 510.604 | 510.510 | 500.890 | 0.04 | 0.04 | 0.67 | 0.64 |
+| skew_np | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 150 | 8 | 186.332 | 186.335 | 184.308 | 67.488 | 67.435 | 66.359 | 0.00 | 0.16 | 0.37 | 0.54 |
+| skew_np | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 50 | 30 | 264.069 | 264.046 | 258.925 | 187.438 | 187.374 | 184.189 | 0.02 | 0.07 | 0.66 | 0.58 |
+| skew_np | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 5 | 0.5 | 52.588 | 52.585 | 57.865 | 20.795 | 20.786 | 21.470 | 0.01 | 0.04 | 3.04 | 0.57 |
+| skew_np | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 5 | 85 | 462.340 | 462.230 | 473.231 | 641.371 | 641.367 | 626.751 | 0.05 | 0.00 | 0.77 | 0.78 |
+| skew_np | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 1500 | 0.5 | 286.603 | 286.653 | 300.563 | 46.346 | 46.264 | 47.878 | 0.03 | 0.36 | 1.54 | 1.12 |
+| skew_np | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 1500 | 85 | 749.936 | 749.839 | 770.031 | 651.459 | 651.439 | 636.889 | 0.03 | 0.01 | 0.87 | 0.76 |
+| skew_np | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 150 | 8 | 146.113 | 146.105 | 152.256 | 74.680 | 74.640 | 73.805 | 0.01 | 0.11 | 1.35 | 0.38 |
+| skew_np | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 50 | 30 | 218.936 | 218.896 | 226.444 | 232.785 | 232.742 | 227.922 | 0.04 | 0.04 | 1.11 | 0.70 |
+| skew_np | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 5 | 0.5 | 75.847 | 75.858 | 76.108 | 20.889 | 20.872 | 20.829 | 0.03 | 0.09 | 0.11 | 0.04 |
+| skew_np | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 5 | 85 | 470.315 | 470.239 | 461.486 | 502.981 | 502.939 | 493.527 | 0.03 | 0.02 | 0.63 | 0.64 |
+| skew_np | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 1500 | 0.5 | 126.118 | 126.165 | 121.981 | 41.402 | 41.331 | 44.420 | 0.07 | 0.34 | 1.14 | 2.32 |
+| skew_np | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 1500 | 85 | 561.250 | 561.147 | 545.143 | 511.109 | 511.034 | 502.396 | 0.04 | 0.03 | 0.98 | 0.57 |
+| skew_np | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 150 | 8 | 158.656 | 158.640 | 157.582 | 67.747 | 67.701 | 66.979 | 0.02 | 0.14 | 0.22 | 0.36 |
+| skew_np | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 50 | 30 | 240.059 | 240.019 | 236.238 | 187.210 | 187.143 | 183.986 | 0.03 | 0.07 | 0.53 | 0.57 |
+| skew_np | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 5 | 0.5 | 82.607 | 82.621 | 87.669 | 21.536 | 21.509 | 21.383 | 0.03 | 0.13 | 1.92 | 0.11 |
+| skew_np | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 5 | 85 | 477.564 | 477.467 | 473.294 | 503.033 | 502.972 | 493.554 | 0.04 | 0.02 | 0.29 | 0.64 |
+| skew_np | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 1500 | 0.5 | 321.033 | 321.071 | 332.131 | 22.416 | 22.379 | 22.851 | 0.02 | 0.18 | 1.11 | 0.39 |
+| skew_np | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 1500 | 85 | 733.717 | 733.651 | 733.275 | 516.245 | 516.195 | 503.765 | 0.02 | 0.02 | 0.02 | 0.82 |
+| skew_np | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 150 | 8 | 183.624 | 183.639 | 186.076 | 66.488 | 66.444 | 65.444 | 0.02 | 0.13 | 0.44 | 0.51 |
+| skew_np | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 50 | 30 | 255.544 | 255.524 | 255.049 | 187.423 | 187.347 | 184.177 | 0.01 | 0.08 | 0.06 | 0.57 |
+| skew_np | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 5 | 0.5 | 65.136 | 65.137 | 73.591 | 22.343 | 22.324 | 22.809 | 0.00 | 0.09 | 3.83 | 0.40 |
+| skew_np | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 5 | 85 | 475.334 | 475.246 | 489.164 | 641.394 | 641.354 | 626.753 | 0.04 | 0.01 | 0.95 | 0.78 |
+| skew_np | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 1500 | 0.5 | 86.430 | 86.474 | 105.527 | 24.862 | 24.818 | 25.326 | 0.10 | 0.22 | 6.02 | 0.42 |
+| skew_np | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 1500 | 85 | 499.826 | 499.812 | 523.878 | 642.050 | 642.024 | 627.098 | 0.01 | 0.01 | 1.53 | 0.79 |
+| skew_np | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 150 | 8 | 145.132 | 145.115 | 156.769 | 73.727 | 73.704 | 72.858 | 0.02 | 0.06 | 2.48 | 0.39 |
+| skew_np | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 50 | 30 | 229.615 | 229.579 | 240.862 | 232.912 | 232.857 | 228.052 | 0.03 | 0.05 | 1.56 | 0.70 |
 | skew_np | luprox_nand2_1 | A->Y fall | B=1 | 5 | 0.5 | 24.565 | 24.565 | 27.692 | 22.776 | 22.766 | 22.730 | 0.00 | 0.05 | 2.61 | 0.03 |
 | skew_np | luprox_nand2_1 | A->Y fall | B=1 | 5 | 85 | 666.349 | 666.289 | 666.220 | 883.750 | 883.698 | 884.208 | 0.02 | 0.01 | 0.00 | 0.02 |
 | skew_np | luprox_nand2_1 | A->Y fall | B=1 | 1500 | 0.5 | 248.437 | 248.445 | 257.896 | 202.498 | 202.296 | 190.227 | 0.01 | 0.20 | 1.22 | 2.11 |
@@ -419,6 +821,78 @@ Times in ps. Each share is the error of the entry against its bound.
 | skew_pn | luprox_inv_1 | A->Y rise | - | 1500 | 85 | 1827.601 | 1827.644 | 1792.857 | 1307.133 | 1307.090 | 1262.349 | 0.00 | 0.01 | 0.65 | 1.18 |
 | skew_pn | luprox_inv_1 | A->Y rise | - | 150 | 8 | 193.405 | 193.492 | 191.806 | 137.028 | 136.952 | 132.382 | 0.09 | 0.11 | 0.29 | 1.15 |
 | skew_pn | luprox_inv_1 | A->Y rise | - | 50 | 30 | 387.635 | 387.642 | 380.564 | 471.253 | 471.169 | 454.908 | 0.00 | 0.04 | 0.62 | 1.19 |
+| skew_pn | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 5 | 0.5 | 96.155 | 96.148 | 95.783 | 26.990 | 26.976 | 26.971 | 0.01 | 0.07 | 0.13 | 0.00 |
+| skew_pn | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 5 | 85 | 1054.559 | 1054.477 | 1028.953 | 1306.857 | 1306.819 | 1262.593 | 0.02 | 0.01 | 0.83 | 1.17 |
+| skew_pn | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 1500 | 0.5 | 231.474 | 231.562 | 216.914 | 41.192 | 41.109 | 40.313 | 0.08 | 0.40 | 2.25 | 0.66 |
+| skew_pn | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 1500 | 85 | 1202.197 | 1202.149 | 1161.073 | 1307.625 | 1307.590 | 1263.803 | 0.01 | 0.01 | 1.18 | 1.15 |
+| skew_pn | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 150 | 8 | 231.082 | 231.113 | 228.266 | 137.669 | 137.610 | 134.288 | 0.03 | 0.09 | 0.42 | 0.82 |
+| skew_pn | luprox_mux2_1 | A0->Y rise | A1=0 S=0 | 50 | 30 | 451.122 | 451.119 | 443.230 | 471.405 | 471.316 | 456.292 | 0.00 | 0.04 | 0.59 | 1.10 |
+| skew_pn | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 5 | 0.5 | 159.582 | 159.617 | 154.557 | 32.813 | 32.769 | 31.340 | 0.04 | 0.22 | 1.09 | 1.19 |
+| skew_pn | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 5 | 85 | 479.207 | 479.053 | 472.359 | 343.918 | 343.801 | 349.637 | 0.06 | 0.07 | 0.47 | 0.56 |
+| skew_pn | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 1500 | 0.5 | 852.893 | 853.107 | 832.793 | 60.743 | 60.611 | 63.676 | 0.05 | 0.43 | 0.81 | 1.60 |
+| skew_pn | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 1500 | 85 | 1228.967 | 1228.900 | 1200.324 | 349.789 | 349.604 | 355.813 | 0.01 | 0.11 | 0.79 | 0.58 |
+| skew_pn | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 150 | 8 | 296.536 | 296.695 | 286.627 | 61.773 | 61.674 | 62.639 | 0.11 | 0.32 | 1.17 | 0.51 |
+| skew_pn | luprox_mux2_1 | A0->Y fall | A1=0 S=0 | 50 | 30 | 328.297 | 328.331 | 318.914 | 141.960 | 141.858 | 143.969 | 0.02 | 0.14 | 0.98 | 0.49 |
+| skew_pn | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 5 | 0.5 | 96.158 | 96.150 | 95.786 | 26.990 | 26.976 | 26.971 | 0.02 | 0.07 | 0.13 | 0.00 |
+| skew_pn | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 5 | 85 | 1054.561 | 1054.479 | 1028.956 | 1306.857 | 1306.819 | 1262.593 | 0.02 | 0.01 | 0.83 | 1.17 |
+| skew_pn | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 1500 | 0.5 | 231.477 | 231.565 | 216.913 | 41.191 | 41.108 | 40.313 | 0.08 | 0.40 | 2.25 | 0.66 |
+| skew_pn | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 1500 | 85 | 1202.199 | 1202.150 | 1161.071 | 1307.625 | 1307.590 | 1263.803 | 0.01 | 0.01 | 1.18 | 1.15 |
+| skew_pn | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 150 | 8 | 231.084 | 231.114 | 228.266 | 137.669 | 137.610 | 134.288 | 0.03 | 0.09 | 0.42 | 0.82 |
+| skew_pn | luprox_mux2_1 | A0->Y rise | A1=1 S=0 | 50 | 30 | 451.124 | 451.122 | 443.233 | 471.405 | 471.316 | 456.292 | 0.00 | 0.04 | 0.59 | 1.10 |
+| skew_pn | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 5 | 0.5 | 159.578 | 159.614 | 154.555 | 32.814 | 32.770 | 31.340 | 0.04 | 0.22 | 1.09 | 1.19 |
+| skew_pn | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 5 | 85 | 479.207 | 479.052 | 472.357 | 343.919 | 343.803 | 349.637 | 0.06 | 0.07 | 0.47 | 0.56 |
+| skew_pn | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 1500 | 0.5 | 852.889 | 853.103 | 832.789 | 60.742 | 60.611 | 63.677 | 0.05 | 0.43 | 0.81 | 1.61 |
+| skew_pn | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 1500 | 85 | 1228.967 | 1228.900 | 1200.320 | 349.791 | 349.606 | 355.813 | 0.01 | 0.11 | 0.79 | 0.58 |
+| skew_pn | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 150 | 8 | 296.533 | 296.692 | 286.625 | 61.774 | 61.675 | 62.639 | 0.11 | 0.32 | 1.17 | 0.51 |
+| skew_pn | luprox_mux2_1 | A0->Y fall | A1=1 S=0 | 50 | 30 | 328.294 | 328.329 | 318.912 | 141.962 | 141.860 | 143.969 | 0.02 | 0.14 | 0.98 | 0.49 |
+| skew_pn | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 5 | 0.5 | 92.757 | 92.751 | 92.397 | 26.832 | 26.816 | 26.696 | 0.01 | 0.08 | 0.13 | 0.10 |
+| skew_pn | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 5 | 85 | 1050.810 | 1050.728 | 1025.095 | 1306.858 | 1306.819 | 1262.595 | 0.02 | 0.01 | 0.83 | 1.17 |
+| skew_pn | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 1500 | 0.5 | 231.822 | 231.914 | 217.361 | 41.297 | 41.218 | 40.342 | 0.08 | 0.38 | 2.23 | 0.72 |
+| skew_pn | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 1500 | 85 | 1202.232 | 1202.184 | 1161.151 | 1307.624 | 1307.590 | 1263.803 | 0.01 | 0.01 | 1.18 | 1.15 |
+| skew_pn | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 150 | 8 | 229.205 | 229.231 | 226.365 | 137.487 | 137.427 | 134.060 | 0.02 | 0.09 | 0.42 | 0.84 |
+| skew_pn | luprox_mux2_1 | A1->Y rise | A0=0 S=1 | 50 | 30 | 447.659 | 447.653 | 439.661 | 471.392 | 471.310 | 456.286 | 0.00 | 0.03 | 0.61 | 1.10 |
+| skew_pn | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 5 | 0.5 | 165.404 | 165.436 | 159.157 | 31.293 | 31.247 | 30.271 | 0.04 | 0.23 | 1.32 | 0.81 |
+| skew_pn | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 5 | 85 | 482.891 | 482.740 | 475.790 | 343.877 | 343.769 | 349.651 | 0.06 | 0.06 | 0.49 | 0.56 |
+| skew_pn | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 1500 | 0.5 | 857.624 | 857.821 | 836.866 | 63.001 | 62.884 | 64.301 | 0.05 | 0.37 | 0.83 | 0.73 |
+| skew_pn | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 1500 | 85 | 1230.690 | 1230.620 | 1201.784 | 349.693 | 349.489 | 355.760 | 0.01 | 0.12 | 0.80 | 0.59 |
+| skew_pn | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 150 | 8 | 300.580 | 300.747 | 290.178 | 60.883 | 60.792 | 62.071 | 0.11 | 0.30 | 1.21 | 0.69 |
+| skew_pn | luprox_mux2_1 | A1->Y fall | A0=0 S=1 | 50 | 30 | 332.014 | 332.053 | 322.322 | 141.668 | 141.569 | 143.808 | 0.02 | 0.14 | 1.01 | 0.52 |
+| skew_pn | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 5 | 0.5 | 92.758 | 92.752 | 92.397 | 26.830 | 26.816 | 26.696 | 0.01 | 0.07 | 0.13 | 0.10 |
+| skew_pn | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 5 | 85 | 1050.810 | 1050.729 | 1025.094 | 1306.857 | 1306.819 | 1262.595 | 0.02 | 0.01 | 0.83 | 1.17 |
+| skew_pn | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 1500 | 0.5 | 231.824 | 231.916 | 217.361 | 41.296 | 41.218 | 40.342 | 0.08 | 0.38 | 2.23 | 0.72 |
+| skew_pn | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 1500 | 85 | 1202.233 | 1202.185 | 1161.149 | 1307.624 | 1307.590 | 1263.803 | 0.01 | 0.01 | 1.18 | 1.15 |
+| skew_pn | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 150 | 8 | 229.205 | 229.231 | 226.364 | 137.486 | 137.427 | 134.060 | 0.02 | 0.09 | 0.42 | 0.84 |
+| skew_pn | luprox_mux2_1 | A1->Y rise | A0=1 S=1 | 50 | 30 | 447.659 | 447.652 | 439.660 | 471.393 | 471.310 | 456.286 | 0.00 | 0.03 | 0.61 | 1.10 |
+| skew_pn | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 5 | 0.5 | 165.402 | 165.435 | 159.155 | 31.293 | 31.247 | 30.271 | 0.04 | 0.23 | 1.32 | 0.81 |
+| skew_pn | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 5 | 85 | 482.893 | 482.742 | 475.788 | 343.877 | 343.770 | 349.651 | 0.06 | 0.06 | 0.49 | 0.56 |
+| skew_pn | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 1500 | 0.5 | 857.620 | 857.818 | 836.862 | 63.001 | 62.884 | 64.302 | 0.05 | 0.37 | 0.83 | 0.73 |
+| skew_pn | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 1500 | 85 | 1230.690 | 1230.620 | 1201.781 | 349.695 | 349.491 | 355.760 | 0.01 | 0.12 | 0.80 | 0.59 |
+| skew_pn | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 150 | 8 | 300.579 | 300.746 | 290.176 | 60.883 | 60.792 | 62.071 | 0.11 | 0.30 | 1.21 | 0.69 |
+| skew_pn | luprox_mux2_1 | A1->Y fall | A0=1 S=1 | 50 | 30 | 332.014 | 332.052 | 322.320 | 141.669 | 141.571 | 143.808 | 0.02 | 0.14 | 1.01 | 0.52 |
+| skew_pn | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 5 | 0.5 | 74.699 | 74.699 | 76.116 | 26.788 | 26.770 | 26.665 | 0.00 | 0.09 | 0.62 | 0.09 |
+| skew_pn | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 5 | 85 | 1032.777 | 1032.714 | 1008.944 | 1306.858 | 1306.826 | 1262.595 | 0.01 | 0.00 | 0.79 | 1.17 |
+| skew_pn | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 1500 | 0.5 | 143.145 | 143.233 | 135.174 | 40.492 | 40.419 | 42.079 | 0.12 | 0.36 | 1.99 | 1.31 |
+| skew_pn | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 1500 | 85 | 1113.656 | 1113.620 | 1079.833 | 1309.631 | 1309.606 | 1266.017 | 0.01 | 0.00 | 1.04 | 1.15 |
+| skew_pn | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 150 | 8 | 207.822 | 207.832 | 207.498 | 137.625 | 137.569 | 134.218 | 0.01 | 0.08 | 0.05 | 0.83 |
+| skew_pn | luprox_mux2_1 | S->Y rise | A0=0 A1=1 | 50 | 30 | 428.925 | 428.922 | 423.043 | 471.404 | 471.310 | 456.285 | 0.00 | 0.04 | 0.46 | 1.10 |
+| skew_pn | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 5 | 0.5 | 131.211 | 131.300 | 131.687 | 24.181 | 24.126 | 25.479 | 0.14 | 0.27 | 0.10 | 1.13 |
+| skew_pn | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 5 | 85 | 441.736 | 441.623 | 444.092 | 343.574 | 343.457 | 349.430 | 0.05 | 0.07 | 0.19 | 0.57 |
+| skew_pn | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 1500 | 0.5 | 753.513 | 753.565 | 744.822 | 40.337 | 40.223 | 44.561 | 0.01 | 0.57 | 0.39 | 3.24 |
+| skew_pn | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 1500 | 85 | 1112.430 | 1112.377 | 1106.213 | 351.233 | 351.037 | 358.321 | 0.01 | 0.11 | 0.19 | 0.68 |
+| skew_pn | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 150 | 8 | 252.349 | 252.463 | 250.751 | 58.039 | 57.953 | 60.101 | 0.09 | 0.30 | 0.23 | 1.19 |
+| skew_pn | luprox_mux2_1 | S->Y fall | A0=0 A1=1 | 50 | 30 | 286.337 | 286.373 | 285.681 | 140.724 | 140.612 | 143.093 | 0.03 | 0.16 | 0.08 | 0.58 |
+| skew_pn | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 5 | 0.5 | 107.551 | 107.606 | 114.780 | 28.967 | 28.912 | 29.722 | 0.10 | 0.28 | 2.08 | 0.68 |
+| skew_pn | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 5 | 85 | 422.494 | 422.368 | 430.354 | 343.843 | 343.715 | 349.644 | 0.06 | 0.07 | 0.62 | 0.57 |
+| skew_pn | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 1500 | 0.5 | 162.658 | 162.731 | 166.432 | 22.892 | 22.826 | 24.375 | 0.09 | 0.33 | 0.74 | 1.29 |
+| skew_pn | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 1500 | 85 | 471.267 | 471.182 | 477.413 | 343.138 | 342.994 | 348.696 | 0.04 | 0.08 | 0.44 | 0.55 |
+| skew_pn | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 150 | 8 | 209.721 | 209.836 | 211.618 | 58.707 | 58.628 | 60.729 | 0.11 | 0.27 | 0.28 | 1.15 |
+| skew_pn | luprox_mux2_1 | S->Y fall | A0=1 A1=0 | 50 | 30 | 265.939 | 266.012 | 269.557 | 141.456 | 141.367 | 143.752 | 0.05 | 0.13 | 0.44 | 0.55 |
+| skew_pn | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 5 | 0.5 | 132.420 | 132.407 | 138.582 | 27.197 | 27.182 | 27.213 | 0.02 | 0.08 | 1.49 | 0.03 |
+| skew_pn | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 5 | 85 | 1090.672 | 1090.580 | 1071.386 | 1306.850 | 1306.819 | 1262.594 | 0.02 | 0.00 | 0.60 | 1.17 |
+| skew_pn | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 1500 | 0.5 | 751.381 | 751.497 | 756.292 | 28.048 | 28.022 | 28.290 | 0.03 | 0.13 | 0.21 | 0.22 |
+| skew_pn | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 1500 | 85 | 1710.787 | 1710.884 | 1690.447 | 1306.797 | 1306.774 | 1262.455 | 0.01 | 0.00 | 0.40 | 1.17 |
+| skew_pn | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 150 | 8 | 300.360 | 300.392 | 303.343 | 137.704 | 137.651 | 134.328 | 0.02 | 0.08 | 0.32 | 0.82 |
+| skew_pn | luprox_mux2_1 | S->Y rise | A0=1 A1=0 | 50 | 30 | 492.943 | 492.942 | 490.227 | 471.396 | 471.318 | 456.294 | 0.00 | 0.03 | 0.18 | 1.10 |
 | skew_pn | luprox_nand2_1 | A->Y fall | B=1 | 5 | 0.5 | 17.607 | 17.607 | 19.198 | 15.311 | 15.311 | 15.095 | 0.00 | 0.00 | 1.33 | 0.18 |
 | skew_pn | luprox_nand2_1 | A->Y fall | B=1 | 5 | 85 | 438.855 | 438.797 | 443.631 | 569.294 | 569.213 | 575.010 | 0.03 | 0.03 | 0.36 | 0.34 |
 | skew_pn | luprox_nand2_1 | A->Y fall | B=1 | 1500 | 0.5 | -52.509 | -52.420 | -53.708 | 150.460 | 150.316 | 151.108 | 0.34 | 0.19 | 0.80 | 0.17 |
