@@ -876,6 +876,8 @@ what was done about each.
      - The limits test runs the fitted models at skew_pn, which holds the
        slowest table entry of the six corners (S falling with A0 high,
        1711 ps). The output and supply-current limits are functions with
-       cases just inside and just past each.
+       cases just inside and just past each. A run whose supply current has
+       not settled 50 ns after the ramp fails, and that path has no test,
+       because no cell of the project gives such a run.
      - ``Mux.SolverWithinItsLimitsAtTheSlowestEntry``,
        ``Mux.QuietEdgeLimitsJustInsideAndJustPast``.
