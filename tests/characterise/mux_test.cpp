@@ -44,6 +44,19 @@ Setup card_setup(const bsim4::Card& card, int workers) {
   return setup;
 }
 
+// The solver on the fitted models of tests/cases/fitted at a signoff corner
+Setup fitted_setup(const std::string& name) {
+  const ProcessSpace space = load_process_space(source_path("config/process.toml"));
+  Setup setup;
+  setup.point = find_corner(source_path("signoff/luprox.limits.toml"), space, name);
+  setup.label = name;
+  setup.devices = devices_at(bsim4::load_process_model(source_path("tests/cases/fitted/nfet_01v8.json")),
+                             bsim4::load_process_model(source_path("tests/cases/fitted/pfet_01v8.json")), space,
+                             setup.point);
+  setup.limits.supply = kSupply;
+  return setup;
+}
+
 // Gate capacitance of one device of the cells from its card values: the oxide over the channel less the
 // length offsets, and the overlap and fringe on both sides
 double gate_capacitance(const bsim4::Card& card, model::Kind kind, double w_um) {
@@ -239,13 +252,7 @@ TEST(Mux, SolverWithinItsLimitsAtTheSlowestEntry) {
   // The fitted models at skew_pn, whose S fall with A0 high at the dense grid's largest input transition
   // and load is the slowest table entry of the six corners
   const ProcessSpace space = load_process_space(source_path("config/process.toml"));
-  const Point corner = find_corner(source_path("signoff/luprox.limits.toml"), space, "skew_pn");
-  characterise::Setup setup;
-  setup.point = corner;
-  setup.label = "skew_pn";
-  setup.devices = devices_at(bsim4::load_process_model(source_path("tests/cases/fitted/nfet_01v8.json")),
-                             bsim4::load_process_model(source_path("tests/cases/fitted/pfet_01v8.json")), space, corner);
-  setup.limits.supply = kSupply;
+  const characterise::Setup setup = fitted_setup("skew_pn");
   const auto cell = mux();
   const Index dense = dense_index(space);
   const double slew = dense.slew_ns.back() * 1e-9, load = dense.load_pf.back() * 1e-12;
@@ -358,14 +365,7 @@ TEST(Mux, QuietEdgeLimitsJustInsideAndJustPast) {
 TEST(QuietEdge, StackNodeOnLeakageStillEnds) {
   // With B high and A rising, the node between the nor2's two pfets is held by neither and drifts on leakage
   // faster than 0.1% of the supply a nanosecond at 125 C; a stop on node voltages never came
-  const ProcessSpace space = load_process_space(source_path("config/process.toml"));
-  const Point corner = find_corner(source_path("signoff/luprox.limits.toml"), space, "skew_np");
-  characterise::Setup setup;
-  setup.point = corner;
-  setup.label = "skew_np";
-  setup.devices = devices_at(bsim4::load_process_model(source_path("tests/cases/fitted/nfet_01v8.json")),
-                             bsim4::load_process_model(source_path("tests/cases/fitted/pfet_01v8.json")), space, corner);
-  setup.limits.supply = kSupply;
+  const characterise::Setup setup = fitted_setup("skew_np");
   const auto nor = solver::read_cell_netlist(source_path("cells/luprox_nor2_1.spice"));
   EdgeCase edge;
   edge.pin = "A";
