@@ -78,5 +78,5 @@ Both devices use BSIM4 v4.5 (`src/model/bsim4.hpp`), evaluated in the project's 
 |---|---|
 | `build/cmake/luprox fit` | `build/model/DEVICE.json` and the fit report at `--report PATH` |
 | `build/cmake/luprox card --corner NAME`, or `--all-corners`, or `--point ...` | `build/cards/NAME/luprox_NAME.spice`, an ngspice card of the fitted model that a cell netlist can include in place of the kit |
-| `build/cmake/luprox playback --card FILE` | runs every arc of the cells on the card in the luprox solver and in ngspice, and prints the solver's error and the time per transient of each (`--report PATH` writes the table) |
+| `build/cmake/luprox playback --card FILE` | runs every arc of the cells on the card in the luprox solver and in ngspice, and prints the solver's error and the time per transient of each simulator, overall and per cell (`--report PATH` writes the tables) |
 | `build/cmake/luprox playback --all-corners`, or `--corner NAME` | runs every arc of the cells at the corners in the luprox solver, in ngspice on each corner's card and in ngspice on the kit, and reports the solver error (0.5% or 0.2 ps) and the model error (3% or 1.2 ps) per cell, arc and corner; any miss of a cell that is not left out fails the run |
