@@ -4,7 +4,7 @@ LUPROX  := $(BUILD)/luprox
 WORKERS ?= $(shell nproc)
 export WORKERS
 
-.PHONY: all help deps build sample sweep fit netlists liberty reports unit playback corner-playback own-checks signoff check
+.PHONY: all help deps build sample sweep fit netlists liberty reports unit playback corner-playback validate own-checks signoff check
 
 all: liberty
 
@@ -38,11 +38,14 @@ netlists: build
 liberty: fit netlists
 	$(LUPROX) liberty --all-corners --workers $(WORKERS)
 
-# Committed reports, rewritten only here
+# Committed reports, rewritten only here; the validation keeps every cell at the six corners to measure them
 reports: sweep netlists
 	$(LUPROX) fit --workers $(WORKERS) --report reports/fit.md
 	$(LUPROX) playback $(CORNER_PLAYBACK) --report reports/playback.md
 	$(LUPROX) playback $(PLAYBACK) --report reports/playback_hand_card.md
+	$(LUPROX) step-study --corner fast_cold --workers $(WORKERS) --report reports/step_study.md
+	$(LUPROX) liberty --all-corners --workers $(WORKERS)
+	$(LUPROX) validate --every-cell --corners-only --plots --workers $(WORKERS) --report reports/validation.md
 
 # Tests and checks
 unit: build
@@ -60,7 +63,11 @@ CORNER_PLAYBACK = --all-corners --models build/model --workers $(WORKERS)
 corner-playback: fit
 	$(LUPROX) playback $(CORNER_PLAYBACK) --report build/reports/playback.md
 
-own-checks: liberty corner-playback
+# Every written table at the 34 unseen points against ngspice on the kit; an entry past 5% or 2 ps fails
+validate: liberty
+	$(LUPROX) validate --workers $(WORKERS) --report build/reports/validation.md
+
+own-checks: liberty corner-playback validate
 	$(BUILD)/bsim4_jacobian_bench build $(WORKERS)
 	bash sta/read_libraries.sh build/lib
 	python3 scripts/check_pending.py signoff/pending

@@ -186,6 +186,33 @@ where its delay or slew misses ngspice in signoff, or where its model or the
 solver misses its share of the error budget in the playback (3% or 1.2 ps for
 the model, 0.5% or 0.2 ps for the solver).
 
+Validation at the unseen points
+-------------------------------
+
+``luprox validate`` judges every written table at the 34 unseen points of
+``luprox sample`` (the nominal and kit points, the 16 corners of the process
+box and 16 random points) against ngspice running the kit on the same cell
+netlist. It writes each point's library with the exclusions in force, under
+``build/validation/lib/``, reads each delay and slew table by bilinear lookup
+as OpenSTA does, and takes from ngspice the slowest of the side states and
+input edges that make the table's output edge. At the six points that equal
+signoff corners it judges every index entry and the middle of each interval of
+both axes. At the others it judges the four index corners, the entry nearest
+the middle and two entries between index values, a third and two thirds
+along. An entry past 5% or 2 ps, whichever is larger, fails the run.
+
+The decks use ``reltol=1e-4`` and the maximum step that ``reports/step_study.md``
+chose, and the sample is sized from that report's time per transient of each
+cell. Where the estimate exceeds 10 minutes of ngspice on two cores, the
+whole-grid entries are thinned evenly, to every second, third and so on, and
+the report says so. With ``--every-cell`` the libraries keep every cell, which
+measures the cells that the exclusions leave out, and a miss does not fail.
+
+``luprox step-study`` chose that step. It runs every arc at the dense grid's
+fastest and slowest entry on the kit at one corner, halving the maximum step
+from 8 ps to 0.125 ps, and takes the widest step whose delay and slew, and
+those of every finer step, lie within 0.5% or 0.1 ps of the finest.
+
 The BSIM4 model
 ---------------
 

@@ -19,6 +19,11 @@ void add_liberty_command(CLI::App& app);
 void add_netlist_command(CLI::App& app);
 void add_card_command(CLI::App& app);
 void add_playback_command(CLI::App& app);
+void add_step_study_command(CLI::App& app);
+void add_validate_command(CLI::App& app);
+
+// Writes a report, making its folder; throws when it cannot
+void write_report(const std::string& path, const std::string& text);
 
 // --corner NAME, an every-corner flag and --point, exactly one of them given
 struct PointOptions {

@@ -17,6 +17,8 @@ int main(int argc, char** argv) {
   luprox::add_netlist_command(app);
   luprox::add_card_command(app);
   luprox::add_playback_command(app);
+  luprox::add_step_study_command(app);
+  luprox::add_validate_command(app);
 
   try {
     app.parse(argc, argv);

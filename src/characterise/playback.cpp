@@ -388,6 +388,41 @@ std::vector<EdgeRun> measure_batch(const spice::Files& files, const std::vector<
   return runs;
 }
 
+std::vector<EdgeRun> run_batch(const BatchDeck& deck, const solver::CellNetlist& cell,
+                               const std::vector<EdgeCase>& edges, std::vector<double>& stops,
+                               const std::string& folder) {
+  if (edges.size() != stops.size())
+    throw std::runtime_error(fmt::format("{}: {} edges with {} stop times", cell.name, edges.size(), stops.size()));
+  std::vector<EdgeRun> runs(edges.size());
+  std::vector<std::size_t> todo(edges.size());
+  for (std::size_t k = 0; k < todo.size(); ++k) todo[k] = k;
+  for (int extension = 0; !todo.empty(); ++extension) {
+    std::vector<EdgeCase> batch;
+    std::vector<double> ends;
+    std::vector<std::string> outputs;
+    for (std::size_t k : todo) {
+      outputs.push_back(fmt::format("case_{}.txt", batch.size()));
+      batch.push_back(edges[k]);
+      ends.push_back(stops[k]);
+    }
+    const std::string text = batch_deck(deck.template_text, deck.template_name, cell, batch, ends, deck.first_step,
+                                        deck.max_step, deck.fields, deck.l_um);
+    const auto files = spice::run_deck(folder, text, outputs);
+    std::vector<std::size_t> late;
+    for (std::size_t i = 0; i < todo.size(); ++i) {
+      const auto output = files.find(outputs[i]);
+      if (extension < kMaxExtensions && output != files.end() && !output_arrived(output->second, batch[i])) {
+        late.push_back(todo[i]);
+        stops[todo[i]] *= 2.0;
+        continue;
+      }
+      runs[todo[i]] = measure_case(files, i, batch[i], folder);
+    }
+    todo = late;
+  }
+  return runs;
+}
+
 std::vector<CornerResult> run_corner_playback(const std::vector<solver::CellNetlist>& cells,
                                               const std::vector<CornerSetup>& corners,
                                               const std::vector<std::pair<double, double>>& entries,

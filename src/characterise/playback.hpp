@@ -147,6 +147,19 @@ bool output_arrived(const std::string& wrdata_text, const EdgeCase& edge);
 std::vector<EdgeRun> measure_batch(const spice::Files& files, const std::vector<EdgeCase>& edges,
                                    const std::string& folder);
 
+// Deck of one cell's edges on a template at a fixed maximum step, run in `folder` and measured. Edges whose
+// output has not passed 80% by their stop are run again with twice the time, at most four times; `stops`
+// holds the ends that were used.
+struct BatchDeck {
+  std::string template_text, template_name;
+  std::map<std::string, std::string> fields;  // header fields of the template
+  double first_step = 1e-13, max_step = 1e-12;  // s
+  double l_um = 0.18;
+};
+std::vector<EdgeRun> run_batch(const BatchDeck& deck, const solver::CellNetlist& cell,
+                               const std::vector<EdgeCase>& edges, std::vector<double>& stops,
+                               const std::string& folder);
+
 // Largest share of a group of entries and the entry where it lies
 struct Worst {
   double share = 0.0;

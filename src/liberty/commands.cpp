@@ -1,5 +1,7 @@
 // liberty and netlist subcommands
 #include <cmath>
+#include <filesystem>
+#include <fstream>
 #include <memory>
 #include <stdexcept>
 #include <string>
@@ -12,6 +14,14 @@
 #include "spice/pool.hpp"
 
 namespace luprox {
+
+void write_report(const std::string& path, const std::string& text) {
+  const std::filesystem::path file(path);
+  if (file.has_parent_path()) std::filesystem::create_directories(file.parent_path());
+  std::ofstream out(file);
+  out << text;
+  if (!out) throw std::runtime_error("cannot write " + path);
+}
 
 void add_point_options(CLI::App* command, PointOptions& options, const std::string& all_flag) {
   auto* corner = command->add_option("--corner", options.corner, "signoff corner, as in signoff/luprox.limits.toml");

@@ -57,8 +57,12 @@ LibraryFlow::LibraryFlow(const FlowPaths& paths, int workers) : paths_(paths), w
   nfet_ = bsim4::load_process_model(paths_.nfet_model);
   pfet_ = bsim4::load_process_model(paths_.pfet_model);
   cells_ = solver::read_cell_netlists(paths_.cells);
-  exclusions_ = read_exclusions(paths_.exclusions);
-  measured_on_ = exclusions_model(paths_.exclusions);
+  // No exclusions file keeps every cell, for measurement
+  measured_on_ = kModel;
+  if (!paths_.exclusions.empty()) {
+    exclusions_ = read_exclusions(paths_.exclusions);
+    measured_on_ = exclusions_model(paths_.exclusions);
+  }
   const auto signoff_corners = corners();
   for (const auto& exclusion : exclusions_) {
     bool known = false;

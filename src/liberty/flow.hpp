@@ -15,7 +15,7 @@ struct FlowPaths {
   std::string limits = "signoff/luprox.limits.toml";
   std::string cells = "cells";
   std::string verilog = "cells/verilog";
-  std::string exclusions = "config/exclusions.toml";
+  std::string exclusions = "config/exclusions.toml";  // empty: every cell is kept
   std::string nfet_model = "build/model/nfet_01v8.json";
   std::string pfet_model = "build/model/pfet_01v8.json";
   std::string libraries = "build/lib";

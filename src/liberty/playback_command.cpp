@@ -58,14 +58,6 @@ struct PlaybackOptions {
   int workers = spice::default_workers();
 };
 
-void write_report(const std::string& path, const std::string& text) {
-  const std::filesystem::path file(path);
-  if (file.has_parent_path()) std::filesystem::create_directories(file.parent_path());
-  std::ofstream out(file);
-  out << text;
-  if (!out) throw std::runtime_error("cannot write " + path);
-}
-
 void play_card(const PlaybackOptions& options) {
   std::vector<double> temps;
   for (const auto& item : split(options.temps, ','))

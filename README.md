@@ -10,7 +10,7 @@ You need Debian 13 with the sky130A kit in `$PDK_ROOT`, ngspice, OpenSTA (`sta`)
 |---|---|
 | `make` | the main job on the installed kit: samples the process space, sweeps both devices in ngspice, fits the models, and writes the netlists and the Liberty files of the six signoff corners |
 | `make check` | the tests: builds, runs the unit tests and the model benchmarks, plays the cells back on a hand card in the solver and in ngspice, runs the main job, plays every arc back at the six corners, reads every library with OpenSTA and Yosys, checks the pending list, and ends with `signoff run signoff/luprox.toml` |
-| `make reports` | refits the models and rewrites the committed `reports/fit.md`, `reports/playback.md` and `reports/playback_hand_card.md` |
+| `make reports` | refits the models and rewrites the committed `reports/fit.md`, `reports/playback.md`, `reports/playback_hand_card.md`, `reports/step_study.md` and `reports/validation.md` |
 | `make help` | lists these targets |
 
 `.ci/run` runs `make check` on a fresh clone.
@@ -31,6 +31,7 @@ On two cores (`taskset -c 0,1`, so `WORKERS` is 2), a clean-clone `.ci/run` of c
 | `build/netlists/CORNER/` | the cell netlists of each signoff corner |
 | `build/lib/index.json` | the table index, chosen from the dense grid at the nominal corner |
 | `build/lib/CORNER/luprox_CORNER.lib` | a library for each corner that keeps at least one cell |
+| `build/validation/lib/NAME/`, `build/reports/validation.md` | the library of each of the 34 unseen points that keeps a cell, and the validation of its tables against ngspice on the kit |
 | `build/cache/`, `build/runs/` | cached ngspice results and the run folders of the workers |
 
 With the exclusions of today (`config/exclusions.toml`), no library is written. Every cell misses its share of the error budget in the corner playback at every corner, and most also miss ngspice in signoff's own comparison, so each is left out, and `signoff/pending` lists each corner with the largest misses.
@@ -79,4 +80,6 @@ Both devices use BSIM4 v4.5 (`src/model/bsim4.hpp`), evaluated in the project's 
 | `build/cmake/luprox fit` | `build/model/DEVICE.json` and the fit report at `--report PATH` |
 | `build/cmake/luprox card --corner NAME`, or `--all-corners`, or `--point ...` | `build/cards/NAME/luprox_NAME.spice`, an ngspice card of the fitted model that a cell netlist can include in place of the kit |
 | `build/cmake/luprox playback --card FILE` | runs every arc of the cells on the card in the luprox solver and in ngspice, and prints the solver's error and the time per transient of each simulator, overall and per cell (`--report PATH` writes the tables) |
+| `build/cmake/luprox step-study --corner NAME` | halves ngspice's maximum step on the kit at the dense grid's fastest and slowest entry of every arc, chooses the widest step that holds 0.5% or 0.1 ps, and times a transient of each cell there (`--report PATH`) |
+| `build/cmake/luprox validate` | writes the library of each of the 34 unseen points with the exclusions in force, runs ngspice on the kit at every index entry and between them at the six corners and at seven entries of each table at the other points, thinned evenly to 10 minutes of ngspice on two cores, and fails on any entry past 5% or 2 ps (`--report PATH`, `--plots` for PNG histograms under `build/validation/plots/`); `--every-cell --corners-only` keeps every cell to measure it, and does not fail |
 | `build/cmake/luprox playback --all-corners`, or `--corner NAME` | runs every arc of the cells at the corners in the luprox solver, in ngspice on each corner's card and in ngspice on the kit, and reports the solver error (0.5% or 0.2 ps) and the model error (3% or 1.2 ps) per cell, arc and corner; any miss of a cell that is not left out fails the run |
