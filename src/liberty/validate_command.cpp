@@ -162,7 +162,7 @@ void validate(const ValidateOptions& options) {
   while (cost(stride) > kBudget) ++stride;
   for (auto& plan : plans)
     if (whole_grid[plan.point]) plan.entries = characterise::thinned(plan.entries, stride);
-  fmt::print("validate: {} tables at {} points, whole-grid entries thinned to every {}, about {:.0f} core-s of "
+  fmt::print("validate: {} tables at {} points, whole-grid entries kept one in {}, about {:.0f} core-s of "
              "ngspice at {:g} ps\n",
              plans.size(), points.size(), stride, cost(1) > 0.0 ? cost(stride) : 0.0, step.max_step * 1e12);
   std::fflush(stdout);
@@ -192,13 +192,16 @@ void validate(const ValidateOptions& options) {
     }
   }
 
-  // ngspice on the kit
-  const spice::Kit kit = spice::load_kit();
-  std::vector<double> lengths;
-  for (const auto& point : points) lengths.push_back(point.l_um);
-  spice::prefetch_delvto_factors(kit, lengths, options.workers);
-  std::vector<std::string> headers;
-  for (const auto& point : points) headers.push_back(spice::deck_header(kit, point));
+  // ngspice on the kit, at the points that have a deck
+  std::vector<std::string> headers(points.size());
+  if (!decks.empty()) {
+    const spice::Kit kit = spice::load_kit();
+    std::vector<double> lengths;
+    for (const auto& deck : decks) lengths.push_back(points[deck.point].l_um);
+    spice::prefetch_delvto_factors(kit, lengths, options.workers);
+    for (const auto& deck : decks)
+      if (headers[deck.point].empty()) headers[deck.point] = spice::deck_header(kit, points[deck.point]);
+  }
   characterise::BatchDeck base;
   base.template_name = "decks/cell_playback_kit.sp";
   base.template_text = spice::read_template(base.template_name);
