@@ -196,12 +196,11 @@ std::vector<PlaybackResult> run_playback(const std::vector<solver::CellNetlist>&
   return results;
 }
 
-double ngspice_startup(const PlaybackSetup& setup) {
-  const std::string deck = fmt::format(
-      "* luprox playback start-up on {}\n.include \"{}\"\nvdd a 0 1.8\nrload a 0 1k\n.control\nop\nwrdata startup.txt "
-      "v(a)\n.endc\n.end\n",
-      setup.card_path, std::filesystem::absolute(setup.card_path).string());
-  const std::string folder = spice::prepare_run_folder("playback_startup");
+double startup_seconds(const std::string& title, const std::string& models, const std::string& folder_name) {
+  const std::string deck =
+      fmt::format("* {}\n{}\nvdd a 0 1.8\nrload a 0 1k\n.control\nop\nwrdata startup.txt v(a)\n.endc\n.end\n", title,
+                  models);
+  const std::string folder = spice::prepare_run_folder(folder_name);
   std::vector<double> times;
   for (int run = 0; run < 3; ++run) {
     const auto start = std::chrono::steady_clock::now();
@@ -210,6 +209,12 @@ double ngspice_startup(const PlaybackSetup& setup) {
   }
   std::sort(times.begin(), times.end());
   return times[1];
+}
+
+double ngspice_startup(const PlaybackSetup& setup) {
+  return startup_seconds("luprox playback start-up on " + setup.card_path,
+                         fmt::format(".include \"{}\"", std::filesystem::absolute(setup.card_path).string()),
+                         "playback_startup");
 }
 
 std::string playback_report(const std::vector<solver::CellNetlist>& cells, const std::vector<PlaybackResult>& results,

@@ -84,7 +84,10 @@ std::string playback_deck(const std::string& template_text, const solver::CellNe
 std::string playback_report(const std::vector<solver::CellNetlist>& cells, const std::vector<PlaybackResult>& results,
                             const PlaybackSetup& setup, double startup, const std::string& generator);
 
-// Median wall time of three ngspice runs that load the card and solve one operating point
+// Median wall time of three ngspice runs that load `models` (deck lines) and solve one operating point
+double startup_seconds(const std::string& title, const std::string& models, const std::string& folder_name);
+
+// The same for the card of a playback
 double ngspice_startup(const PlaybackSetup& setup);
 
 // Entries of the corner playback as (slew s, load F): the four corners of the dense grid, then

@@ -78,20 +78,8 @@ StepStudy run_step_study(const std::vector<solver::CellNetlist>& cells, const st
 
   // Start-up: ngspice loading the kit and solving one operating point
   StepStudy study;
-  {
-    const std::string deck = fmt::format("* luprox step study start-up at {}\n{}\nvdd a 0 1.8\nrload a 0 1k\n.control\n"
-                                         "op\nwrdata startup.txt v(a)\n.endc\n.end\n",
-                                         setup.label, setup.kit_header);
-    const std::string folder = spice::prepare_run_folder("step_study_startup");
-    std::vector<double> times;
-    for (int run = 0; run < 3; ++run) {
-      const auto start = std::chrono::steady_clock::now();
-      spice::run_deck(folder, deck, {"startup.txt"});
-      times.push_back(seconds_since(start));
-    }
-    std::sort(times.begin(), times.end());
-    study.startup = times[1];
-  }
+  study.startup = startup_seconds("luprox step study start-up at " + setup.label, setup.kit_header,
+                                  "step_study_startup");
 
   study.steps = steps;
   study.runs.assign(steps.size(), std::vector<EdgeRun>(cases.size()));

@@ -8,6 +8,8 @@
 #include <fmt/core.h>
 #include <gtest/gtest.h>
 
+#include "test_steps.hpp"
+
 #include "characterise/characterise.hpp"
 #include "characterise/index.hpp"
 #include "characterise/logic.hpp"
@@ -19,15 +21,10 @@
 
 using namespace luprox;
 using namespace luprox::characterise;
+using luprox::test::source_path;
+using luprox::test::step;
 
 namespace {
-
-void step(const std::string& text) {
-  fmt::print("  step: {}\n", text);
-  std::fflush(stdout);
-}
-
-std::string source_path(const std::string& relative) { return std::string(LUPROX_SOURCE_DIR) + "/" + relative; }
 
 solver::CellNetlist mux() { return solver::read_cell_netlist(source_path("cells/luprox_mux2_1.spice")); }
 

@@ -7,21 +7,18 @@
 #include <fmt/core.h>
 #include <gtest/gtest.h>
 
+#include "test_steps.hpp"
+
 #include "characterise/step_study.hpp"
 #include "spice/kit.hpp"
 #include "spice/ngspice.hpp"
 
 using namespace luprox;
 using namespace luprox::characterise;
+using luprox::test::source_path;
+using luprox::test::step;
 
 namespace {
-
-void step(const std::string& text) {
-  fmt::print("  step: {}\n", text);
-  std::fflush(stdout);
-}
-
-std::string source_path(const std::string& relative) { return std::string(LUPROX_SOURCE_DIR) + "/" + relative; }
 
 // A study of two cases at three steps with the given delays in ps; slews equal the finest step's
 StepStudy fabricated(const std::vector<std::vector<double>>& delays_ps) {

@@ -7,6 +7,8 @@
 #include <fmt/core.h>
 #include <gtest/gtest.h>
 
+#include "test_steps.hpp"
+
 #include "characterise/playback.hpp"
 #include "characterise/reference.hpp"
 #include "characterise/validate.hpp"
@@ -16,15 +18,10 @@
 
 using namespace luprox;
 using namespace luprox::characterise;
+using luprox::test::source_path;
+using luprox::test::step;
 
 namespace {
-
-void step(const std::string& text) {
-  fmt::print("  step: {}\n", text);
-  std::fflush(stdout);
-}
-
-std::string source_path(const std::string& relative) { return std::string(LUPROX_SOURCE_DIR) + "/" + relative; }
 
 Judged judged(const std::string& cell, double share) {
   Judged item;
