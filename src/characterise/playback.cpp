@@ -522,50 +522,33 @@ std::vector<CornerResult> run_corner_playback(const std::vector<solver::CellNetl
     spice::run_pool_each(batches.size(), settings.workers, [&](int worker, std::size_t b) {
       const Batch& batch = batches[b];
       const CornerSetup& corner = corners[batch.corner];
-      std::map<std::string, std::string> fields;
+      BatchDeck deck;
+      deck.template_text = batch.way == 1 ? kit_template : card_template;
+      deck.template_name = batch.way == 1 ? settings.kit_template : settings.card_template;
       if (batch.way == 1) {
-        fields["label"] = corner.point.name;
-        fields["header"] = corner.kit_header;
+        deck.fields["label"] = corner.point.name;
+        deck.fields["header"] = corner.kit_header;
       } else {
-        fields["card"] = std::filesystem::absolute(corner.card_path).string();
-        fields["card_name"] = cards[batch.corner].name;
-        fields["temp"] = fmt::format("{:g}", corner.point.temp);
+        deck.fields["card"] = std::filesystem::absolute(corner.card_path).string();
+        deck.fields["card_name"] = cards[batch.corner].name;
+        deck.fields["temp"] = fmt::format("{:g}", corner.point.temp);
       }
+      deck.first_step = settings.tolerances.first_step;
+      deck.max_step = step;
+      deck.l_um = corner.point.l_um;
       const std::string folder = spice::prepare_run_folder(fmt::format("playback_{}", worker));
 
-      // Run every case, then again with twice the time those whose output came late
+      // Count each doubling of a case's end as one run again for longer
+      std::vector<EdgeCase> edges;
       std::vector<double> stops;
-      for (std::size_t k : batch.members) stops.push_back(stop_time(results[k].playback.edge, previous[batch.way][k]));
-      measured[b].resize(batch.members.size());
-      std::vector<std::size_t> todo(batch.members.size());
-      for (std::size_t m = 0; m < todo.size(); ++m) todo[m] = m;
-      for (int extension = 0; !todo.empty(); ++extension) {
-        std::vector<EdgeCase> edges;
-        std::vector<double> ends;
-        std::vector<std::string> outputs;
-        for (std::size_t m : todo) {
-          outputs.push_back(fmt::format("case_{}.txt", edges.size()));
-          edges.push_back(results[batch.members[m]].playback.edge);
-          ends.push_back(stops[m]);
-        }
-        const std::string deck =
-            batch_deck(batch.way == 1 ? kit_template : card_template,
-                       batch.way == 1 ? settings.kit_template : settings.card_template, cells.at(batch.cell), edges,
-                       ends, settings.tolerances.first_step, step, fields, corner.point.l_um);
-        const auto files = spice::run_deck(folder, deck, outputs);
-        std::vector<std::size_t> late;
-        for (std::size_t i = 0; i < todo.size(); ++i) {
-          const auto text = files.find(outputs[i]);
-          if (extension < kMaxExtensions && text != files.end() && !output_arrived(text->second, edges[i])) {
-            late.push_back(todo[i]);
-            stops[todo[i]] *= 2.0;
-            continue;
-          }
-          measured[b][todo[i]] = measure_case(files, i, edges[i], folder);
-        }
-        extended[b] += static_cast<int>(late.size());
-        todo = late;
+      for (std::size_t k : batch.members) {
+        edges.push_back(results[k].playback.edge);
+        stops.push_back(stop_time(results[k].playback.edge, previous[batch.way][k]));
       }
+      const std::vector<double> first_stops = stops;
+      measured[b] = run_batch(deck, cells.at(batch.cell), edges, stops, folder);
+      for (std::size_t m = 0; m < stops.size(); ++m)
+        extended[b] += static_cast<int>(std::lround(std::log2(stops[m] / first_stops[m])));
     });
 
     // Keep the cases that a halving no longer moves
