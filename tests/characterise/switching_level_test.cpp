@@ -106,6 +106,6 @@ TEST(SwitchingLevel, BoundIsTheModelShareAtTheSlowestRamp) {
   step(fmt::format("bound {:.4f} mV", kLevelBound * 1e3));
   EXPECT_NEAR(kLevelBound, 0.864e-3, 1e-9);
   EXPECT_FALSE(std::abs(kLevelBound * 1.001) <= kLevelBound);
-  EXPECT_TRUE(pending_lists("luprox-todo:unseen_points"));
+  EXPECT_TRUE(pending_lists("luprox-todo:kit_median"));
   EXPECT_FALSE(pending_lists("luprox-own:switching_level:nokit"));
 }
