@@ -6,6 +6,7 @@
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
 
 #include <fmt/core.h>
 
@@ -43,26 +44,94 @@ std::vector<TableEntry> table_entries(const Index& index, bool whole_grid) {
   std::vector<TableEntry> entries;
   const auto middle = [](const std::vector<double>& axis, std::size_t i) { return 0.5 * (axis[i] + axis[i + 1]); };
   if (whole_grid) {
-    for (double slew : slews)
-      for (double load : loads) entries.push_back({slew, load, true});
+    for (std::size_t i = 0; i < slews.size(); ++i)
+      for (std::size_t j = 0; j < loads.size(); ++j) entries.push_back({slews[i], loads[j], true, i, j});
     for (std::size_t i = 0; i + 1 < slews.size(); ++i)
-      for (std::size_t j = 0; j + 1 < loads.size(); ++j) entries.push_back({middle(slews, i), middle(loads, j), false});
+      for (std::size_t j = 0; j + 1 < loads.size(); ++j)
+        entries.push_back({middle(slews, i), middle(loads, j), false, i, j});
     return entries;
   }
-  for (double slew : {slews.front(), slews.back()})
-    for (double load : {loads.front(), loads.back()}) entries.push_back({slew, load, true});
-  entries.push_back({slews[slews.size() / 2], loads[loads.size() / 2], true});
-  for (std::size_t part : {1u, 2u})
-    entries.push_back({middle(slews, part * (slews.size() - 1) / 3), middle(loads, part * (loads.size() - 1) / 3),
-                       false});
+  for (std::size_t i : {std::size_t{0}, slews.size() - 1})
+    for (std::size_t j : {std::size_t{0}, loads.size() - 1}) entries.push_back({slews[i], loads[j], true, i, j});
+  entries.push_back({slews[slews.size() / 2], loads[loads.size() / 2], true, slews.size() / 2, loads.size() / 2});
+  for (std::size_t part : {1u, 2u}) {
+    const std::size_t i = part * (slews.size() - 1) / 3, j = part * (loads.size() - 1) / 3;
+    entries.push_back({middle(slews, i), middle(loads, j), false, i, j});
+  }
   return entries;
 }
 
-std::vector<TableEntry> thinned(const std::vector<TableEntry>& entries, std::size_t stride) {
-  if (stride == 0) throw std::runtime_error("thinning with a stride of 0");
+std::size_t largest_stride(const Index& index) {
+  if (index.slew_ns.size() < 2 || index.load_pf.size() < 2) throw std::runtime_error("stride of an index with one value");
+  return std::min(index.slew_ns.size(), index.load_pf.size()) - 1;
+}
+
+std::vector<TableEntry> thinned(const std::vector<TableEntry>& entries, const Index& index, std::size_t stride) {
+  if (stride == 0 || stride > largest_stride(index))
+    throw std::runtime_error(fmt::format("thinning with a stride of {}, outside 1 to {}", stride, largest_stride(index)));
+  const std::size_t last_row = index.slew_ns.size() - 1, last_column = index.load_pf.size() - 1;
   std::vector<TableEntry> kept;
-  for (std::size_t k = 0; k < entries.size(); k += stride) kept.push_back(entries[k]);
+  for (const auto& entry : entries) {
+    const bool corner = entry.on_grid && (entry.row == 0 || entry.row == last_row) &&
+                        (entry.column == 0 || entry.column == last_column);
+    if (corner || (entry.row + entry.column) % stride == 0) kept.push_back(entry);
+  }
   return kept;
+}
+
+std::size_t budget_stride(const std::function<double(std::size_t)>& cost, std::size_t largest, double budget) {
+  if (largest == 0) throw std::runtime_error("budget stride without a stride to try");
+  for (std::size_t stride = 1; stride <= largest; ++stride)
+    if (cost(stride) <= budget) return stride;
+  throw std::runtime_error(fmt::format("the estimated {:.0f} core-s of ngspice exceed the budget of {:.0f} core-s even "
+                                       "at one entry in {} of the whole grid",
+                                       cost(largest), budget, largest));
+}
+
+std::vector<TableJob> table_jobs(const std::string& point, const std::vector<CellResult>& cells,
+                                 const std::vector<TableEntry>& entries) {
+  std::vector<TableJob> jobs;
+  for (const auto& cell : cells)
+    for (const auto& arc : cell.arcs)
+      for (bool rises : {true, false}) {
+        if (rises ? !arc.has_rise : !arc.has_fall) continue;
+        TableJob job;
+        job.point = point;
+        job.cell = cell.name;
+        job.pin = arc.pin;
+        job.output_rises = rises;
+        job.delay = rises ? &arc.cell_rise : &arc.cell_fall;
+        job.slew = rises ? &arc.rise_transition : &arc.fall_transition;
+        job.entries = entries;
+        jobs.push_back(job);
+      }
+  return jobs;
+}
+
+std::vector<Judged> judge_table(const TableJob& job, const std::vector<std::vector<EdgeRun>>& runs) {
+  if (runs.size() != job.entries.size())
+    throw std::runtime_error(fmt::format("{} {}: {} entries with runs of {}", job.point, job.cell, job.entries.size(),
+                                         runs.size()));
+  std::vector<Judged> judged;
+  for (std::size_t e = 0; e < job.entries.size(); ++e) {
+    const auto& entry = job.entries[e];
+    const auto [delay, slew] = slowest_of(runs[e]);
+    for (const auto& [quantity, table, ngspice] :
+         {std::tuple{Quantity::delay, job.delay, delay}, std::tuple{Quantity::slew, job.slew, slew}}) {
+      Judged item;
+      item.point = job.point;
+      item.cell = job.cell;
+      item.pin = job.pin;
+      item.output_rises = job.output_rises;
+      item.quantity = quantity;
+      item.entry = entry;
+      item.table = lookup(*table, entry.slew_ns, entry.load_pf) * 1e-9;
+      item.ngspice = ngspice;
+      item.share = library_share(item.table, item.ngspice);
+      judged.push_back(item);
+    }
+  }
+  return judged;
 }
 
 const char* quantity_name(Quantity quantity) { return quantity == Quantity::delay ? "delay" : "slew"; }

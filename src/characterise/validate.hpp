@@ -1,6 +1,7 @@
 // Written tables against ngspice on the kit
 #pragma once
 
+#include <functional>
 #include <map>
 #include <string>
 #include <utility>
@@ -21,14 +22,23 @@ double library_share(double table, double ngspice);
 struct TableEntry {
   double slew_ns = 0.0, load_pf = 0.0;
   bool on_grid = false;
+  std::size_t row = 0, column = 0;  // the index entry, or the interval it lies in
 };
 
 // On the whole grid, every index entry and the middle of each interval of both axes; else the four index
 // corners, the entry nearest the middle and the middles of the intervals a third and two thirds along
 std::vector<TableEntry> table_entries(const Index& index, bool whole_grid);
 
-// Every stride-th entry, the first kept; a stride of 1 keeps them all
-std::vector<TableEntry> thinned(const std::vector<TableEntry>& entries, std::size_t stride);
+// Whole-grid entries on a lattice of one in `stride` along each diagonal, and the four index corners, so that
+// every slew row and load column keeps entries; a stride of 1 keeps them all
+std::vector<TableEntry> thinned(const std::vector<TableEntry>& entries, const Index& index, std::size_t stride);
+
+// Largest stride that still keeps an entry in every row and column, on the grid and between it
+std::size_t largest_stride(const Index& index);
+
+// Smallest stride up to `largest` whose estimated cost lies within the budget; throws with the estimate when
+// even the largest does not fit
+std::size_t budget_stride(const std::function<double(std::size_t)>& cost, std::size_t largest, double budget);
 
 enum class Quantity { delay, slew };
 const char* quantity_name(Quantity quantity);
@@ -42,6 +52,22 @@ struct Judged {
   double table = 0.0, ngspice = 0.0;  // s
   double share = 0.0;                 // signed
 };
+
+// One table pair (delay and slew of one arc and output edge) of a cell at a point, and where it is judged
+struct TableJob {
+  std::string point, cell, pin;
+  bool output_rises = false;
+  const Table* delay = nullptr;
+  const Table* slew = nullptr;
+  std::vector<TableEntry> entries;
+};
+
+// Every table pair of the cells of a library, each judged at the given entries; the jobs point into `cells`
+std::vector<TableJob> table_jobs(const std::string& point, const std::vector<CellResult>& cells,
+                                 const std::vector<TableEntry>& entries);
+
+// Each entry's delay and slew read from its tables against the slowest of that entry's ngspice runs
+std::vector<Judged> judge_table(const TableJob& job, const std::vector<std::vector<EdgeRun>>& runs);
 
 // Edges to run for one arc of a cell at one entry: each side state and input edge that gives the output edge
 std::vector<EdgeCase> entry_edges(const solver::CellNetlist& cell, const std::string& pin, bool output_rises,

@@ -45,16 +45,6 @@ struct ValidateOptions {
   int workers = spice::default_workers();
 };
 
-// One table at one point: its values, and the entries where ngspice judges it
-struct TablePlan {
-  std::size_t point = 0;
-  std::string cell, pin;
-  bool output_rises = false;
-  const characterise::Table* delay = nullptr;
-  const characterise::Table* slew = nullptr;
-  std::vector<characterise::TableEntry> entries;
-};
-
 // One deck: a cell at a point, with edges of several table entries
 struct Deck {
   std::size_t point = 0;
@@ -110,6 +100,7 @@ void validate(const ValidateOptions& options) {
   }
 
   // Libraries, and the tables each holds
+  const auto library_start = std::chrono::steady_clock::now();
   std::vector<std::vector<characterise::CellResult>> written(points.size());
   std::vector<std::string> notes(points.size());
   for (std::size_t p = 0; p < points.size(); ++p) {
@@ -123,48 +114,48 @@ void validate(const ValidateOptions& options) {
     notes[p] = fmt::format("{}: {} with {} cells, judged {}", name, path, written[p].size(),
                            whole_grid[p] ? "on the whole grid" : "at seven entries of each table");
   }
-  std::vector<TablePlan> plans;
+  const double library_seconds =
+      std::chrono::duration<double>(std::chrono::steady_clock::now() - library_start).count();
+  std::vector<characterise::TableJob> plans;
+  std::vector<std::size_t> plan_point;
   for (std::size_t p = 0; p < points.size(); ++p)
-    for (const auto& cell : written[p])
-      for (const auto& arc : cell.arcs)
-        for (bool rises : {true, false}) {
-          if (rises ? !arc.has_rise : !arc.has_fall) continue;
-          TablePlan plan;
-          plan.point = p;
-          plan.cell = cell.name;
-          plan.pin = arc.pin;
-          plan.output_rises = rises;
-          plan.delay = rises ? &arc.cell_rise : &arc.cell_fall;
-          plan.slew = rises ? &arc.rise_transition : &arc.fall_transition;
-          plan.entries = characterise::table_entries(index, whole_grid[p]);
-          plans.push_back(plan);
-        }
+    for (auto& job : characterise::table_jobs(liberty::point_folder(points[p]), written[p],
+                                              characterise::table_entries(index, whole_grid[p]))) {
+      plans.push_back(std::move(job));
+      plan_point.push_back(p);
+    }
 
-  // Thin the whole-grid entries evenly until the estimated ngspice time fits the budget
+  // Thin the whole-grid entries on a lattice until the estimated ngspice time fits the budget; the start-up
+  // counts once a deck
   const auto cost = [&](std::size_t stride) {
+    std::map<std::pair<std::size_t, std::string>, double> transients;
     double seconds = 0.0;
-    for (const auto& plan : plans) {
+    for (std::size_t t = 0; t < plans.size(); ++t) {
+      const auto& plan = plans[t];
       const auto found = step.seconds.find(plan.cell);
       if (found == step.seconds.end())
         throw std::runtime_error(fmt::format("validate: {} gives no time per transient of {}", options.step_study,
                                              plan.cell));
-      const std::size_t entries =
-          whole_grid[plan.point] ? characterise::thinned(plan.entries, stride).size() : plan.entries.size();
-      const double transients =
+      const std::size_t entries = whole_grid[plan_point[t]]
+                                      ? characterise::thinned(plan.entries, index, stride).size()
+                                      : plan.entries.size();
+      const double count =
           static_cast<double>(entries) *
           static_cast<double>(
               characterise::entry_edges(netlist(plan.cell), plan.pin, plan.output_rises, plan.entries.front()).size());
-      seconds += transients * found->second + std::ceil(transients / kDeckTransients) * step.startup;
+      seconds += count * found->second;
+      transients[{plan_point[t], plan.cell}] += count;
     }
+    for (const auto& [key, count] : transients) seconds += std::ceil(count / kDeckTransients) * step.startup;
     return seconds;
   };
-  std::size_t stride = 1;
-  while (cost(stride) > kBudget) ++stride;
-  for (auto& plan : plans)
-    if (whole_grid[plan.point]) plan.entries = characterise::thinned(plan.entries, stride);
-  fmt::print("validate: {} tables at {} points, whole-grid entries kept one in {}, about {:.0f} core-s of "
+  const std::size_t stride = characterise::budget_stride(cost, characterise::largest_stride(index), kBudget);
+  const double estimate = cost(stride);
+  for (std::size_t t = 0; t < plans.size(); ++t)
+    if (whole_grid[plan_point[t]]) plans[t].entries = characterise::thinned(plans[t].entries, index, stride);
+  fmt::print("validate: {} tables at {} points, whole-grid entries kept one in {}, an estimated {:.0f} core-s of "
              "ngspice at {:g} ps\n",
-             plans.size(), points.size(), stride, cost(1) > 0.0 ? cost(stride) : 0.0, step.max_step * 1e12);
+             plans.size(), points.size(), stride, estimate, step.max_step * 1e12);
   std::fflush(stdout);
 
   // Decks of each point and cell, the run of an edge ending a quarter past the table's own delay and slew
@@ -178,10 +169,10 @@ void validate(const ValidateOptions& options) {
       const double slew = characterise::lookup(*plan.slew, entry.slew_ns, entry.load_pf) * 1e-9;
       for (const auto& edge :
            characterise::entry_edges(netlist(plan.cell), plan.pin, plan.output_rises, entry)) {
-        const auto key = std::pair{plan.point, plan.cell};
+        const auto key = std::pair{plan_point[t], plan.cell};
         auto found = open_deck.find(key);
         if (found == open_deck.end() || decks[found->second].edges.size() >= kDeckTransients) {
-          decks.push_back({plan.point, plan.cell, {}, {}, {}});
+          decks.push_back({plan_point[t], plan.cell, {}, {}, {}});
           found = open_deck.insert_or_assign(key, decks.size() - 1).first;
         }
         Deck& deck = decks[found->second];
@@ -226,34 +217,16 @@ void validate(const ValidateOptions& options) {
   });
 
   // Each table entry against the slowest of its runs
-  std::map<std::pair<std::size_t, std::size_t>, std::vector<characterise::EdgeRun>> by_entry;
+  std::vector<std::vector<std::vector<characterise::EdgeRun>>> entry_runs(plans.size());
+  for (std::size_t t = 0; t < plans.size(); ++t) entry_runs[t].resize(plans[t].entries.size());
   for (std::size_t d = 0; d < decks.size(); ++d)
-    for (std::size_t k = 0; k < decks[d].owners.size(); ++k) by_entry[decks[d].owners[k]].push_back(runs[d][k]);
-  std::vector<characterise::Judged> judged;
-  for (std::size_t t = 0; t < plans.size(); ++t) {
-    const auto& plan = plans[t];
-    for (std::size_t e = 0; e < plan.entries.size(); ++e) {
-      const auto found = by_entry.find({t, e});
-      if (found == by_entry.end()) throw std::runtime_error("validate: an entry without ngspice runs");
-      const auto [delay, slew] = characterise::slowest_of(found->second);
-      const auto& entry = plan.entries[e];
-      for (const auto& [quantity, table, ngspice] :
-           {std::tuple{characterise::Quantity::delay, plan.delay, delay},
-            std::tuple{characterise::Quantity::slew, plan.slew, slew}}) {
-        characterise::Judged item;
-        item.point = liberty::point_folder(points[plan.point]);
-        item.cell = plan.cell;
-        item.pin = plan.pin;
-        item.output_rises = plan.output_rises;
-        item.quantity = quantity;
-        item.entry = entry;
-        item.table = characterise::lookup(*table, entry.slew_ns, entry.load_pf) * 1e-9;
-        item.ngspice = ngspice;
-        item.share = characterise::library_share(item.table, item.ngspice);
-        judged.push_back(item);
-      }
+    for (std::size_t k = 0; k < decks[d].owners.size(); ++k) {
+      const auto [t, e] = decks[d].owners[k];
+      entry_runs[t][e].push_back(runs[d][k]);
     }
-  }
+  std::vector<characterise::Judged> judged;
+  for (std::size_t t = 0; t < plans.size(); ++t)
+    for (auto& item : characterise::judge_table(plans[t], entry_runs[t])) judged.push_back(std::move(item));
 
   // Report, histograms and the gate
   characterise::ValidationRun run;
@@ -265,10 +238,15 @@ void validate(const ValidateOptions& options) {
   run.workers = options.workers;
   run.max_step = step.max_step;
   run.notes = notes;
+  const double measured = run.seconds - library_seconds;
   if (stride > 1)
-    run.notes.push_back(fmt::format("Whole-grid entries are thinned evenly to one in {}, so that the estimated "
-                                    "{:.0f} core-s of ngspice fit the budget of {:.0f} core-s.",
-                                    stride, cost(stride), kBudget));
+    run.notes.push_back(fmt::format("Whole-grid entries are kept one in {} on a lattice that keeps every slew row, "
+                                    "load column and index corner, so that the estimated {:.0f} core-s of ngspice "
+                                    "fit the budget of {:.0f} core-s.",
+                                    stride, estimate, kBudget));
+  run.notes.push_back(fmt::format("The libraries took {:.1f} s and ngspice with the judging {:.1f} s on {} workers, "
+                                  "against an estimate of {:.0f} core-s of ngspice.",
+                                  library_seconds, measured, options.workers, estimate));
   const std::string report = "# Validation at the unseen points\n\n" + characterise::validation_report(judged, run);
   if (!options.report.empty()) {
     write_report(options.report, report);

@@ -1,4 +1,5 @@
 // Validation of written tables against ngspice on the kit
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <string>
@@ -108,10 +109,96 @@ TEST(Validate, EntriesOfTheWholeGridAndOfTheFixedSet) {
   EXPECT_DOUBLE_EQ(whole.back().load_pf, 0.55);
   const auto fixed = table_entries(index, false);
   EXPECT_EQ(fixed.size(), 7u);
-  EXPECT_EQ(thinned(whole, 4).size(), 5u);
-  EXPECT_EQ(thinned(whole, 1).size(), whole.size());
-  EXPECT_THROW(thinned(whole, 0), std::runtime_error);
+  EXPECT_EQ(thinned(whole, index, 1).size(), whole.size());
+  EXPECT_EQ(largest_stride(index), 2u);
+  EXPECT_THROW(thinned(whole, index, 0), std::runtime_error);
+  EXPECT_THROW(thinned(whole, index, 3), std::runtime_error);
   EXPECT_THROW(table_entries(Index{{0.1}, {0.01, 0.1}}, true), std::runtime_error);
+}
+
+TEST(Validate, ThinningKeepsEveryRowColumnAndCorner) {
+  Index index;
+  for (int i = 0; i < 18; ++i) index.slew_ns.push_back(0.005 * std::pow(1.4, i));
+  for (int j = 0; j < 20; ++j) index.load_pf.push_back(0.0005 * std::pow(1.3, j));
+  const auto whole = table_entries(index, true);
+  for (std::size_t stride : {std::size_t{2}, std::size_t{10}, largest_stride(index)}) {
+    const auto kept = thinned(whole, index, stride);
+    step(fmt::format("one in {}: {} of {} entries", stride, kept.size(), whole.size()));
+    for (bool on_grid : {true, false}) {
+      const std::size_t rows = index.slew_ns.size() - (on_grid ? 0 : 1);
+      const std::size_t columns = index.load_pf.size() - (on_grid ? 0 : 1);
+      for (std::size_t i = 0; i < rows; ++i)
+        EXPECT_TRUE(std::any_of(kept.begin(), kept.end(), [&](const TableEntry& e) {
+          return e.on_grid == on_grid && e.row == i;
+        })) << "row " << i << (on_grid ? " on the grid" : " between");
+      for (std::size_t j = 0; j < columns; ++j)
+        EXPECT_TRUE(std::any_of(kept.begin(), kept.end(), [&](const TableEntry& e) {
+          return e.on_grid == on_grid && e.column == j;
+        })) << "column " << j << (on_grid ? " on the grid" : " between");
+    }
+    for (std::size_t i : {std::size_t{0}, std::size_t{17}})
+      for (std::size_t j : {std::size_t{0}, std::size_t{19}})
+        EXPECT_TRUE(std::any_of(kept.begin(), kept.end(), [&](const TableEntry& e) {
+          return e.on_grid && e.row == i && e.column == j;
+        })) << "corner " << i << ", " << j;
+  }
+}
+
+TEST(Validate, BudgetStrideJustInsideAndJustPast) {
+  // A cost of 1000 core-s over the stride, plus 100 core-s of the fixed entries
+  const auto cost = [](std::size_t stride) { return 100.0 + 1000.0 / static_cast<double>(stride); };
+  step("a budget of 1100 core-s takes every entry, 1099.9 takes one in two");
+  EXPECT_EQ(budget_stride(cost, 17, 1100.0), 1u);
+  EXPECT_EQ(budget_stride(cost, 17, 1099.9), 2u);
+  step("just inside and just past the largest stride's cost");
+  EXPECT_EQ(budget_stride(cost, 10, 200.0), 10u);
+  EXPECT_THROW(budget_stride(cost, 10, 199.9), std::runtime_error);
+  EXPECT_THROW(budget_stride(cost, 0, 1e9), std::runtime_error);
+}
+
+TEST(Validate, TablesOfEachOutputEdgeAreJudgedAgainstTheirRuns) {
+  // A cell whose rise tables read 100 ps and fall tables 80 ps everywhere
+  CellResult cell;
+  cell.name = "luprox_inv_1";
+  ArcResult arc;
+  arc.pin = "A";
+  arc.has_rise = arc.has_fall = true;
+  const auto flat = [](double ps) {
+    Table table = make_table({0.01, 1.0}, {0.001, 0.1});
+    table.values.assign(4, ps * 1e-3);
+    return table;
+  };
+  arc.cell_rise = flat(100.0);
+  arc.rise_transition = flat(50.0);
+  arc.cell_fall = flat(80.0);
+  arc.fall_transition = flat(40.0);
+  cell.arcs.push_back(arc);
+  const std::vector<TableEntry> entries{{0.1, 0.01, false, 0, 0}};
+  const std::vector<CellResult> cells{cell};
+  const auto jobs = table_jobs("nominal", cells, entries);
+  ASSERT_EQ(jobs.size(), 2u);
+
+  const auto runs_of = [](double delay_ps, double slew_ps) {
+    EdgeRun run;
+    run.delay = delay_ps * 1e-12;
+    run.transition = slew_ps * 1e-12;
+    return run;
+  };
+  for (const auto& job : jobs) {
+    const double delay = job.output_rises ? 100.0 : 80.0, slew = job.output_rises ? 50.0 : 40.0;
+    step(fmt::format("output {}: runs of its own edge match, those of the other edge miss",
+                     job.output_rises ? "rise" : "fall"));
+    const auto own = judge_table(job, {{runs_of(delay, slew)}});
+    ASSERT_EQ(own.size(), 2u);
+    EXPECT_NEAR(own[0].share, 0.0, 1e-9);
+    EXPECT_NEAR(own[1].share, 0.0, 1e-9);
+    const auto other = judge_table(job, {{runs_of(180.0 - delay, 90.0 - slew)}});
+    EXPECT_FALSE(gate_misses(other).empty());
+  }
+  step("the slowest of two runs in either order");
+  EXPECT_NEAR(judge_table(jobs[0], {{runs_of(100.0, 50.0), runs_of(90.0, 45.0)}})[0].share, 0.0, 1e-9);
+  EXPECT_NEAR(judge_table(jobs[0], {{runs_of(90.0, 45.0), runs_of(100.0, 50.0)}})[0].share, 0.0, 1e-9);
+  EXPECT_THROW(judge_table(jobs[0], {}), std::runtime_error);
 }
 
 TEST(Validate, SelectArcEdgesOfEachOutputEdge) {
