@@ -211,7 +211,11 @@ measures the cells that the exclusions leave out, and a miss does not fail.
 ``luprox step-study`` chose that step. It runs every arc at the dense grid's
 fastest and slowest entry on the kit at one corner, halving the maximum step
 from 8 ps to 0.125 ps, and takes the widest step whose delay and slew, and
-those of every finer step, lie within 0.5% or 0.1 ps of the finest.
+those of every finer step, lie within 0.5% or 0.1 ps of the finest. It runs at
+fast_cold unless told otherwise, because that corner has the fastest edges,
+where the 0.1 ps floor binds first. It also times a transient of each cell at
+the chosen step in a deck of 40 or more, which is what ``luprox validate``
+sizes its sample from.
 
 The BSIM4 model
 ---------------
