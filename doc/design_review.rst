@@ -881,3 +881,98 @@ what was done about each.
        because no cell of the project gives such a run.
      - ``Mux.SolverWithinItsLimitsAtTheSlowestEntry``,
        ``Mux.QuietEdgeLimitsJustInsideAndJustPast``.
+
+Validation at the unseen points
+-------------------------------
+
+``luprox step-study`` and ``luprox validate`` are new stages. One fresh
+reviewer read the issue, the plan and the first version of the change, and ran
+short programs against its functions. Its findings are V3 to V9, with what was
+done about each. V1 and V2 came from the first runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - V1
+     - signoff samples one grid entry and one entry between index values
+       of each table, so a table can miss elsewhere and pass. At kit_point,
+       with every cell kept, signoff passed every table of the NAND2, while
+       the whole-grid validation finds its A->Y ``cell_rise`` 10.8% fast at
+       1.5 ns into 0.5 fF.
+     - serious
+     - ``luprox validate`` judges every written table at the 34 unseen
+       points, on the whole grid at the six corners, and fails on any entry
+       past 5% or 2 ps.
+     - ``make check`` runs it; ``reports/validation.md``.
+   * - V2
+     - The first plan's 2 ps step misses the reference share of 0.5% or
+       0.1 ps: the inverter's slew at 5 ps into 0.5 fF moves 1.70 of it at
+       fast_cold.
+     - serious
+     - The step study chooses 1 ps (worst share 0.43 against 0.125 ps), and
+       the decks read it from ``reports/step_study.md``.
+     - ``StepStudy.*``; ``reports/step_study.md``.
+   * - V3
+     - The first version did not commit ``reports/step_study.md``, which the
+       gate reads, so a fresh clone failed at the validation.
+     - serious
+     - Committed, from its named run.
+     - The clean-clone ``.ci/run``.
+   * - V4
+     - Thinning every n-th entry of a list ordered by slew, then load, drops
+       whole load columns when n divides the load count: one in two never
+       judged 85 fF, and the index corners at 85 fF went unjudged.
+     - serious
+     - The whole-grid entries are thinned on a lattice of one in n along each
+       diagonal, with the four index corners always kept, so every slew row
+       and load column keeps entries.
+     - ``Validate.ThinningKeepsEveryRowColumnAndCorner`` (one in 2, 10 and
+       17 on an 18 x 20 index).
+   * - V5
+     - The thinning loop had no end when the fixed entries of the 28 other
+       points alone exceed the budget, and could thin a whole-grid table to
+       one entry.
+     - serious
+     - The stride stops at the largest that keeps every row and column, and
+       the run fails with the estimate when that does not fit.
+     - ``Validate.BudgetStrideJustInsideAndJustPast``.
+   * - V6
+     - The budget covers ngspice only. Writing the kit_point library with
+       every cell took 185 s of a 571 s run on two workers, so 34 libraries
+       that keep every cell would take about 105 minutes on two cores. The
+       six corner libraries are also written a second time. The start-up was
+       counted once a table instead of once a deck.
+     - serious
+     - The start-up counts once a deck, and the report gives the library
+       time and the ngspice time beside the estimate. The library time is
+       not limited and the corner libraries are not reused: no library is
+       written today, so the cost does not arise, and limits by seconds are
+       not used.
+     - The printed times of ``make check``.
+   * - V7
+     - ``config/exclusions.toml`` names signoff corners or ``*``, so a cell
+       that misses at one of the 28 other points can be left out only
+       everywhere, and no row ties that miss to its measured error.
+     - serious
+     - Not built (``luprox-todo:point_exclusions``). Today those points leave
+       out every cell that misses at any corner, which is every cell.
+     - None.
+   * - V8
+     - The ``length_cubic`` fault build does not run the validation, so the
+       fault's shift is not judged on every entry.
+     - serious
+     - Not built (``luprox-todo:validate_fault``). The fault builds stop
+       before any validation today, because no clean library is written.
+     - None.
+   * - V9
+     - The planning and judging were in the command, so a swap of a rise
+       and a fall table there passed every test.
+     - minor
+     - Table pairs and judging moved into the characterisation.
+     - ``Validate.TablesOfEachOutputEdgeAreJudgedAgainstTheirRuns``.
