@@ -26,6 +26,9 @@ std::string where_text(const Judged& item) {
                      item.entry.on_grid ? "" : " (between index values)");
 }
 
+// In percent of the size of the ngspice value, so that its sign is that of the share
+double relative_error(const Judged& item) { return (item.table - item.ngspice) / std::abs(item.ngspice) * 100.0; }
+
 const char* const kBinNames[kBins] = {"below -1", "-1 to -0.5", "-0.5 to -0.25", "-0.25 to 0",
                                       "0 to 0.25", "0.25 to 0.5", "0.5 to 1",   "above 1"};
 
@@ -177,8 +180,8 @@ std::vector<std::string> gate_misses(const std::vector<Judged>& judged) {
       misses.push_back(fmt::format("{} {}->Y {} at {}: table {:.4g} ps, ngspice {:.4g} ps ({:+.1f}%, {:+.2f} of the "
                                    "bound)",
                                    item.cell, item.pin, table_name(item.quantity, item.output_rises),
-                                   where_text(item), item.table * 1e12, item.ngspice * 1e12,
-                                   (item.table / item.ngspice - 1.0) * 100.0, item.share));
+                                   where_text(item), item.table * 1e12, item.ngspice * 1e12, relative_error(item),
+                                   item.share));
   return misses;
 }
 
@@ -251,7 +254,7 @@ std::string validation_report(const std::vector<Judged>& judged, const Validatio
     for (const auto& table : tables)
       text += fmt::format("| {} | {}->Y | {} | {} | {:+.2f} | {:+.1f}% ({:.4g} against {:.4g} ps) | {} | {:.2f} |\n",
                           table.cell, table.pin, table_name(table.quantity, table.output_rises), table.count,
-                          table.worst.share, (table.worst.table / table.worst.ngspice - 1.0) * 100.0,
+                          table.worst.share, relative_error(table.worst),
                           table.worst.table * 1e12, table.worst.ngspice * 1e12, where_text(table.worst),
                           table.median);
 
@@ -267,19 +270,29 @@ std::string validation_report(const std::vector<Judged>& judged, const Validatio
     text += "```\n";
   }
 
-  const auto misses = gate_misses(judged);
+  // The largest misses, so that the report stays short; the run prints every one
+  std::vector<Judged> past;
+  for (const auto& item : judged)
+    if (std::abs(item.share) > 1.0) past.push_back(item);
+  std::stable_sort(past.begin(), past.end(),
+                   [](const Judged& a, const Judged& b) { return std::abs(a.share) > std::abs(b.share); });
   text += "\n## Entries past the bound\n\n";
-  if (misses.empty()) text += "Every judged entry lies within the bound.\n";
-  for (const auto& miss : misses) text += "- " + miss + "\n";
+  if (past.empty()) text += "Every judged entry lies within the bound.\n";
+  else
+    text += fmt::format("{} of {} entries lie past the bound. The {} largest follow.\n\n", past.size(), judged.size(),
+                        std::min(past.size(), kListedMisses));
+  if (past.size() > kListedMisses) past.resize(kListedMisses);
+  for (const auto& miss : gate_misses(past)) text += "- " + miss + "\n";
   return text;
 }
 
 std::string histogram_script(const TableSummary& table, const std::string& png) {
-  std::string text = "set terminal png size 720,420\n";
+  std::string text = "set terminal png size 800,480 noenhanced\n";
   text += fmt::format("set output '{}'\n", png);
   text += fmt::format("set title '{} {}->Y {}, {} entries'\n", table.cell, table.pin,
                       table_name(table.quantity, table.output_rises), table.count);
-  text += "set style fill solid 0.6\nset boxwidth 0.8\nset yrange [0:*]\n";
+  text += "set style fill solid 0.6\nset boxwidth 0.8\nset yrange [0:*]\nset offsets 0, 0, graph 0.05, 0\n";
+  text += "set xtics rotate by -30\n";
   text += "set xlabel 'signed error in shares of the 5% or 2 ps bound'\nset ylabel 'entries'\nset xtics (";
   for (int bin = 0; bin < kBins; ++bin) text += fmt::format("{}'{}' {}", bin ? ", " : "", kBinNames[bin], bin);
   text += ")\nplot '-' using 1:2 with boxes notitle\n";

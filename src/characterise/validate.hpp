@@ -98,7 +98,10 @@ struct TableSummary {
 // Tables in the order they first appear
 std::vector<TableSummary> summarise_tables(const std::vector<Judged>& judged);
 
-// Markdown report: the points and what was judged there, a row and a text histogram per table, the misses
+// Entries past the bound that the report lists, the largest first
+inline constexpr std::size_t kListedMisses = 40;
+
+// Markdown report: the points and what was judged there, a row and a text histogram per table, the largest misses
 struct ValidationRun {
   std::string generator;
   double seconds = 0.0;
