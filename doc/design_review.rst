@@ -903,8 +903,9 @@ done about each. V1 and V2 came from the first runs.
      - signoff samples one grid entry and one entry between index values
        of each table, so a table can miss elsewhere and pass. At kit_point,
        with every cell kept, signoff passed every table of the NAND2, while
-       the whole-grid validation finds its A->Y ``cell_rise`` 10.8% fast at
-       1.5 ns into 0.5 fF.
+       ``luprox validate --every-cell --corner kit_point`` (one entry in two
+       of the whole grid) finds its A->Y ``cell_rise`` 10.8% fast at 1.5 ns
+       into 0.5 fF.
      - serious
      - ``luprox validate`` judges every written table at the 34 unseen
        points, on the whole grid at the six corners, and fails on any entry
