@@ -9,7 +9,7 @@ You need Debian 13 with the sky130A kit in `$PDK_ROOT`, ngspice, OpenSTA (`sta`)
 | command | what it does |
 |---|---|
 | `make` | the main job on the installed kit: samples the process space, sweeps both devices in ngspice, fits the models, and writes the netlists and the Liberty files of the six signoff corners |
-| `make check` | the tests: builds, runs the unit tests and the model benchmarks, plays the cells back on a hand card in the solver and in ngspice, runs the main job, plays every arc back at the six corners, reads every library with OpenSTA and Yosys, checks the pending list, and ends with `signoff run signoff/luprox.toml` |
+| `make check` | the tests: builds, runs the unit tests and the model benchmarks, plays the cells back on a hand card in the solver and in ngspice, runs the main job, plays every arc back at the six corners, judges every written table at the 34 unseen points against ngspice on the kit (`luprox validate`), reads every library with OpenSTA and Yosys, checks the pending list, and ends with `signoff run signoff/luprox.toml` |
 | `make reports` | refits the models and rewrites the committed `reports/fit.md`, `reports/playback.md`, `reports/playback_hand_card.md`, `reports/step_study.md` and `reports/validation.md` |
 | `make help` | lists these targets |
 
