@@ -528,6 +528,22 @@ failing case that was measured on the training sweeps.
        what it holds.
      - The stage times in the fit report (the nfet's last stage 145 s before,
        52 s after, on the same data).
+   * - X10
+     - The pfet's nominal stages fit eight points near the nominal process,
+       and their result carries badly to the 128 training points: the last
+       stage starts at an objective of 26 to 46, and its 16 iterations
+       decide the outcome (40 iterations end at 0.283 instead of 0.371).
+       Found by a helper's trials in a scratch copy of the fit.
+     - serious
+     - Not changed yet. In those trials, a first stage that frees ``toxe``
+       with ``dlc`` on the strong-inversion Cg over every length (it finds
+       4.18 nm), with the subthreshold windows run up to the threshold,
+       lowered the pfet's relative RMS Id to 10.94% and 14.46% (training
+       and unseen, from 13.14% and 17.51%) and gds to 17.51% and 20.55% in
+       a full pfet fit. Freeing ``toxe`` without the window made it far
+       worse (52.6% Id). The nfet was not refitted with it and the full test
+       suite was not run, so it is not adopted.
+     - None in the project; the trials ran in a scratch copy.
 
 Review of the BSIM4 extraction
 ------------------------------
