@@ -543,7 +543,7 @@ failing case that was measured on the training sweeps.
        a full pfet fit. Freeing ``toxe`` without the window made it far
        worse (52.6% Id). The nfet was not refitted with it and the full test
        suite was not run, so it is not adopted.
-     - None in the project; the trials ran in a scratch copy.
+     - None in the project, because the trials ran in a scratch copy.
 
 Review of the BSIM4 extraction
 ------------------------------
@@ -821,8 +821,8 @@ what was done about each.
        in which the pin moves the output.
      - ``Mux.QuietEdgeEnergyAgainstTheChargeOfItsNode`` (18.03 fJ against
        18.37 fJ from the DC charge of the inverter's output node on the hand
-       card); signoff's ``arcs`` check passes the energy of every mux pin at
-       every corner on libraries that hold every cell.
+       card). signoff's ``arcs`` check passes the energy of every mux pin
+       at every corner on libraries that hold every cell.
    * - M3
      - A run of such an edge that stops on node voltages never ends when a
        stack node is held by no device. The NOR2's node between its pfets,
@@ -870,7 +870,7 @@ what was done about each.
        chosen by voltage within 1% at the run's last point, and the
        switching pfet's inner source ends at 1.7801 V at 5 ps and 1.7825 V
        at 100 ps, either side of the 1.782 V cut-off. The edge's whole
-       energy is unchanged; only its split between the pin and the arc
+       energy is unchanged, and only its split between the pin and the arc
        moves. This was there before the mux.
      - minor
      - Not changed. Taking the supply net from the connections (``VPWR``,
@@ -926,7 +926,8 @@ done about each. V1 and V2 came from the first runs.
      - ``luprox validate`` judges every written table at the 34 unseen
        points, on the whole grid at the six corners, and fails on any entry
        past 5% or 2 ps.
-     - ``make check`` runs it; ``reports/validation.md``.
+     - ``make check`` runs it, and ``reports/validation.md`` gives the
+       measuring run.
    * - V2
      - The first plan's 2 ps step misses the reference share of 0.5% or
        0.1 ps: the inverter's slew at 5 ps into 0.5 fF moves 1.70 of it at
@@ -934,7 +935,7 @@ done about each. V1 and V2 came from the first runs.
      - serious
      - The step study chooses 1 ps (worst share 0.43 against 0.125 ps), and
        the decks read it from ``reports/step_study.md``.
-     - ``StepStudy.*``; ``reports/step_study.md``.
+     - ``StepStudy.*`` and ``reports/step_study.md``.
    * - V3
      - The first version did not commit ``reports/step_study.md``, which the
        gate reads, so a fresh clone failed at the validation.
