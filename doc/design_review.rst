@@ -978,16 +978,19 @@ done about each. V1 and V2 came from the first runs.
        that misses at one of the 28 other points can be left out only
        everywhere, and no row ties that miss to its measured error.
      - serious
-     - Not built (``luprox-todo:point_exclusions``). Today those points leave
-       out every cell that misses at any corner, which is every cell.
-     - None.
+     - Not built in this change, which reached the gate and its report
+       first; ``luprox-todo:point_exclusions`` holds it. Today those points
+       leave out every cell that misses at any corner, which is every cell,
+       so no miss at them can arise yet.
+     - No test, since nothing is built.
    * - V8
      - The ``length_cubic`` fault build does not run the validation, so the
        fault's shift is not judged on every entry.
      - serious
-     - Not built (``luprox-todo:validate_fault``). The fault builds stop
-       before any validation today, because no clean library is written.
-     - None.
+     - Not built in this change; ``luprox-todo:validate_fault`` holds it.
+       Building it now would judge nothing, because the fault builds stop
+       before any validation while no clean library is written.
+     - No test, since nothing is built.
    * - V9
      - The planning and judging were in the command, so a swap of a rise
        and a fall table there passed every test.

@@ -66,6 +66,30 @@ std::string state_text(const std::map<std::string, bool>& others) {
   return text.empty() ? "" : " (" + text + ")";
 }
 
+// The bench of one input edge: a full ramp of slew / 0.6 from 0 s with the side inputs held, and run options
+// that end 50 ns after the ramp
+struct EdgeBench {
+  Bench bench;
+  double ramp = 0.0;
+  solver::RunOptions options;
+};
+
+EdgeBench edge_bench(const solver::CellNetlist& cell, const Setup& setup, const EdgeCase& edge,
+                     const std::string& context) {
+  EdgeBench out;
+  out.ramp = edge.slew / 0.6;
+  std::map<std::string, solver::Pwl> waves;
+  for (const auto& [pin, level] : edge.others) waves[pin] = {{0.0, level ? kSupply : 0.0}};
+  const double from = edge.input_rises ? 0.0 : kSupply;
+  waves[edge.pin] = {{0.0, from}, {out.ramp, kSupply - from}};
+  out.bench = build_bench(cell, setup, waves, edge.load);
+  out.options.limits = setup.limits;
+  out.options.tolerances = setup.tolerances;
+  out.options.context = context;
+  out.options.stop_time = out.ramp + 50e-9;
+  return out;
+}
+
 }  // namespace
 
 std::string format_point(const Point& point) {
@@ -164,26 +188,18 @@ void measure_crossings(const std::vector<double>& time, const std::vector<double
 
 EdgeRun run_edge(const solver::CellNetlist& cell, const Setup& setup, const EdgeCase& edge, double leakage_before,
                  double leakage_after) {
-  const double ramp = edge.slew / 0.6;
   const std::string context = fmt::format(
       "{} {}->{}{} input {}, slew {:g} ns, load {:g} pF, at {}", cell.name, edge.pin, cell.output,
       state_text(edge.others), edge.input_rises ? "rise" : "fall", edge.slew * 1e9, edge.load * 1e12, setup.label);
 
-  // Full ramp of slew / 0.6 from 0 s; side inputs held
-  std::map<std::string, solver::Pwl> waves;
-  for (const auto& [pin, level] : edge.others) waves[pin] = {{0.0, level ? kSupply : 0.0}};
-  const double from = edge.input_rises ? 0.0 : kSupply;
-  waves[edge.pin] = {{0.0, from}, {ramp, kSupply - from}};
-  const Bench bench = build_bench(cell, setup, waves, edge.load);
+  EdgeBench made = edge_bench(cell, setup, edge, context);
+  const Bench& bench = made.bench;
+  const double ramp = made.ramp;
+  solver::RunOptions& options = made.options;
 
   // Stop once the output has settled within 0.1% of the supply of its rail after the ramp
   const double final_level = edge.output_rises ? kSupply : 0.0;
   const int output = bench.output;
-  solver::RunOptions options;
-  options.limits = setup.limits;
-  options.tolerances = setup.tolerances;
-  options.context = context;
-  options.stop_time = ramp + 50e-9;
   bool settled = false;
   options.stop_when = [&](const solver::Trace& trace) {
     const int last = trace.steps();
@@ -221,28 +237,20 @@ bool supply_settled(double excess, double peak) { return excess <= std::max(1e-3
 
 double run_quiet_edge(const solver::CellNetlist& cell, const Setup& setup, const EdgeCase& edge, double leakage_before,
                       double leakage_after) {
-  const double ramp = edge.slew / 0.6;
   const std::string context =
       fmt::format("{} {} {}{} with no output edge, slew {:g} ns, load {:g} pF, at {}", cell.name, edge.pin,
                   edge.input_rises ? "rise" : "fall", state_text(edge.others), edge.slew * 1e9, edge.load * 1e12,
                   setup.label);
-
-  std::map<std::string, solver::Pwl> waves;
-  for (const auto& [pin, level] : edge.others) waves[pin] = {{0.0, level ? kSupply : 0.0}};
-  const double from = edge.input_rises ? 0.0 : kSupply;
-  waves[edge.pin] = {{0.0, from}, {ramp, kSupply - from}};
-  const Bench bench = build_bench(cell, setup, waves, edge.load);
+  EdgeBench made = edge_bench(cell, setup, edge, context);
+  const Bench& bench = made.bench;
+  const double ramp = made.ramp;
+  solver::RunOptions& options = made.options;
 
   // Stop once the output is back at its level and the supply current has stayed at its leakage, within a
   // thousandth of its peak or 1 nA, for two maximum steps. A node's voltage is no measure, because a stack node
   // between two devices that are off drifts on leakage for microseconds.
   const double leakage_current = leakage_after / kSupply;
   const double quiet_span = 2.0 * setup.tolerances.max_step;
-  solver::RunOptions options;
-  options.limits = setup.limits;
-  options.tolerances = setup.tolerances;
-  options.context = context;
-  options.stop_time = ramp + 50e-9;
   bool settled = false;
   double start_level = 0.0, output_move = 0.0, peak = 0.0, quiet_since = -1.0;
   options.stop_when = [&](const solver::Trace& trace) {

@@ -399,13 +399,13 @@ std::vector<EdgeRun> run_batch(const BatchDeck& deck, const solver::CellNetlist&
   if (edges.size() != stops.size())
     throw std::runtime_error(fmt::format("{}: {} edges with {} stop times", cell.name, edges.size(), stops.size()));
   std::vector<EdgeRun> runs(edges.size());
-  std::vector<std::size_t> todo(edges.size());
-  for (std::size_t k = 0; k < todo.size(); ++k) todo[k] = k;
-  for (int extension = 0; !todo.empty(); ++extension) {
+  std::vector<std::size_t> remaining(edges.size());
+  for (std::size_t k = 0; k < remaining.size(); ++k) remaining[k] = k;
+  for (int extension = 0; !remaining.empty(); ++extension) {
     std::vector<EdgeCase> batch;
     std::vector<double> ends;
     std::vector<std::string> outputs;
-    for (std::size_t k : todo) {
+    for (std::size_t k : remaining) {
       outputs.push_back(fmt::format("case_{}.txt", batch.size()));
       batch.push_back(edges[k]);
       ends.push_back(stops[k]);
@@ -414,16 +414,16 @@ std::vector<EdgeRun> run_batch(const BatchDeck& deck, const solver::CellNetlist&
                                         deck.max_step, deck.fields, deck.l_um);
     const auto files = spice::run_deck(folder, text, outputs);
     std::vector<std::size_t> late;
-    for (std::size_t i = 0; i < todo.size(); ++i) {
+    for (std::size_t i = 0; i < remaining.size(); ++i) {
       const auto output = files.find(outputs[i]);
       if (extension < kMaxExtensions && output != files.end() && !output_arrived(output->second, batch[i])) {
-        late.push_back(todo[i]);
-        stops[todo[i]] *= 2.0;
+        late.push_back(remaining[i]);
+        stops[remaining[i]] *= 2.0;
         continue;
       }
-      runs[todo[i]] = measure_case(files, i, batch[i], folder);
+      runs[remaining[i]] = measure_case(files, i, batch[i], folder);
     }
-    todo = late;
+    remaining = late;
   }
   return runs;
 }

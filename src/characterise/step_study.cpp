@@ -44,23 +44,13 @@ double reference_share(double value, double reference) {
 
 std::vector<StepCase> step_cases(const std::vector<solver::CellNetlist>& cells, const Index& dense) {
   if (dense.slew_ns.empty() || dense.load_pf.empty()) throw std::runtime_error("step study on an empty grid");
+  const double slowest_slew = dense.slew_ns.back() * 1e-9;
   std::vector<StepCase> cases;
-  for (std::size_t c = 0; c < cells.size(); ++c)
-    for (bool slowest : {false, true})
-      for (const auto& arc : arc_cases(Function(cells[c].function), solver::input_pins(cells[c])))
-        for (const auto& side : arc.states)
-          for (bool rises : {true, false}) {
-            StepCase item;
-            item.cell = c;
-            item.slowest = slowest;
-            item.edge.pin = arc.pin;
-            item.edge.others = side.others;
-            item.edge.input_rises = rises;
-            item.edge.output_rises = rises != side.inverting;
-            item.edge.slew = (slowest ? dense.slew_ns.back() : dense.slew_ns.front()) * 1e-9;
-            item.edge.load = (slowest ? dense.load_pf.back() : dense.load_pf.front()) * 1e-12;
-            cases.push_back(item);
-          }
+  for (const auto& item : playback_cases(cells,
+                                         {{dense.slew_ns.front() * 1e-9, dense.load_pf.front() * 1e-12},
+                                          {slowest_slew, dense.load_pf.back() * 1e-12}},
+                                         {25.0}))
+    cases.push_back({item.cell, item.edge, item.edge.slew == slowest_slew});
   return cases;
 }
 

@@ -230,7 +230,7 @@ TEST(Validate, StepStudyReportIsRead) {
   }
 }
 
-TEST(Validate, EntryAgainstAHandBuiltDeck) {
+TEST(Validate, EntryAgainstTheTestsOwnDeck) {
   spice::set_work_root(source_path("build/test_validate/hand"));
   const ProcessSpace space = load_process_space(source_path("config/process.toml"));
   const Point point = find_corner(source_path("signoff/luprox.limits.toml"), space, "kit_point");
@@ -242,10 +242,10 @@ TEST(Validate, EntryAgainstAHandBuiltDeck) {
   const auto runs = run_batch(kit_deck(point, "decks/cell_playback_kit.sp"), inverter, edges, stops,
                               spice::prepare_run_folder("validate_hand_0"));
 
-  // A deck written out by hand: the same kit header, the netlist, a falling ramp on A and .meas lines
+  // The test's own deck: the same kit header and netlist, a falling ramp on A, and .meas lines for the crossings
   const spice::Kit kit = spice::load_kit();
   const std::string deck = fmt::format(
-      "* luprox inverter at kit_point by hand\n{}\n.options reltol=1e-4\n{}\nvpwr vpwr 0 1.8\n"
+      "* luprox inverter at kit_point, the validation test's own deck\n{}\n.options reltol=1e-4\n{}\nvpwr vpwr 0 1.8\n"
       "va a 0 pwl(0 1.8 {:.9g} 0)\nxinv a 0 0 vpwr vpwr y luprox_inv_1\ncy y 0 10f\n"
       ".control\ntran 0.1p 1n 0 1p\n"
       "meas tran tin when v(a)=0.9 fall=1\nmeas tran tout when v(y)=0.9 rise=1\n"
@@ -258,7 +258,7 @@ TEST(Validate, EntryAgainstAHandBuiltDeck) {
   ASSERT_TRUE(line >> index >> delay);
   double index2 = 0.0;
   ASSERT_TRUE(line >> index2 >> slew);
-  step(fmt::format("delay {:.4f} against {:.4f} ps by hand, slew {:.4f} against {:.4f} ps", runs[0].delay * 1e12,
+  step(fmt::format("delay {:.4f} against {:.4f} ps from the test's deck, slew {:.4f} against {:.4f} ps", runs[0].delay * 1e12,
                    delay * 1e12, runs[0].transition * 1e12, slew * 1e12));
   EXPECT_LE(std::abs(runs[0].delay - delay), std::max(0.005 * delay, 0.1e-12));
   EXPECT_LE(std::abs(runs[0].transition - slew), std::max(0.005 * slew, 0.1e-12));
