@@ -15,7 +15,7 @@ You need Debian 13 with the sky130A kit in `$PDK_ROOT`, ngspice, OpenSTA (`sta`)
 
 `.ci/run` runs `make check` on a fresh clone.
 
-On two cores (`taskset -c 0,1`, so `WORKERS` is 2), a clean-clone `.ci/run` of commit 797cf23 took 54 minutes (3242 s), nearly all of it `make check`. The fit takes most of it, 2187 s for both devices (nfet 1178 s, pfet 1009 s), and it writes the same model files as on eight workers. The unit tests took 95 s, the sweeps 116 s, the index from the dense grid 249 s, the corner playback 153 s, the validation no time (it judged no table), and one full Jacobian of each device over every training bias 16.6 s (nfet) and 16.1 s (pfet). The fit's code and result are those of commit c8af247, whose run on two cores of this machine took 1718 s for the fit and 38 minutes in all, so the machine's speed varies by about a quarter between runs. The mux brought most of the rest: the dense grid and the corner playback took 31 s and 39 s before it. On eight workers the fit took 567 s (`reports/fit.md`).
+On two cores (`taskset -c 0,1`, so `WORKERS` is 2), a clean-clone `.ci/run` of commit fbd6956 took 44 minutes (2657 s), nearly all of it `make check`. The fit takes most of it, 1703 s for both devices (nfet 824 s, pfet 877 s), and it writes the same model files as on eight workers. The unit tests took 67 s, the sweeps 98 s, the index from the dense grid 257 s, the corner playback 136 s, the validation no time (it judged no table), and one full Jacobian of each device over every training bias 16.0 s (nfet) and 16.7 s (pfet). The run of commit 797cf23, with the same fit, took 54 minutes, its fit 2187 s, so the machine's speed varies by about a quarter between runs. The mux brought most of the time beyond the fit: the dense grid and the corner playback took 31 s and 39 s before it. On eight workers the fit took 567 s (`reports/fit.md`).
 
 `make` writes only below `build/`, so `git status` stays clean after it. The committed reports in `reports/` change only through `make reports`, except `reports/length_cubic.md`, which `scripts/length_cubic_shift.py` wrote. Today `make` writes the following.
 
