@@ -552,7 +552,7 @@ std::vector<Stage> stages(const Thresholds& thresholds) {
                   [](const Group&) { return true; }});
   list.push_back({"junctions", {cjs, mjs, pbs, cjsws, mjsws, pbsws, cjswgs, mjswgs, pbswgs, jss, jsws},
                   quantities({cd, id}), [](const Group& g) { return g.vgs == 0.0; }});
-  Stage all{"all free parameters", bsim4::free_parameters(), quantities({id, gm, gds, cg, cd}),
+  Stage all{"all free parameters", {}, quantities({id, gm, gds, cg, cd}),
             [](const Group&) { return true; }};
   all.every_temperature = true;
   all.every_point = true;
@@ -730,7 +730,7 @@ void search_and_refit(const Dataset& data, const FitOptions& options, FitResult&
   const auto search_start = std::chrono::steady_clock::now();
   const Dataset search = thinned(data, options.search_stride);
   const auto search_weights = quantity_weights(search);
-  const std::vector<int>& free = bsim4::free_parameters();
+  const std::vector<int>& free = bsim4::free_parameters(model.kind);
   double current = data_objective(search, search_weights, model, Form::relative, options.workers);
   result.nominal_objective = current;
   log(fmt::format("{}: nominal objective {:.6g} on every {}th bias", data.short_name, current, options.search_stride));

@@ -98,6 +98,8 @@ std::vector<double> start_values(Kind kind) {
   given_or(dlc, std::isnan(values[lint]) ? 0.0 : values[lint]);
   given_or(cgso, 0.0);
   given_or(cgdo, 0.0);
+  given_or(dwc, values[wint]);
+  given_or(cgbo, 2.0 * values[dwc] * values[epsrox] * 8.85418e-12 / values[toxe]);
   // bsim4v5's fringing capacitance from the oxide thickness
   const double toxe_value = values[toxe], eps_ratio = values[epsrox];
   if (std::isnan(toxe_value) || std::isnan(eps_ratio)) throw std::runtime_error("the BSIM4 defaults lack toxe or epsrox");
@@ -105,7 +107,7 @@ std::vector<double> start_values(Kind kind) {
   given_or(cjswgs, values[cjsws]);
   given_or(mjswgs, values[mjsws]);
   given_or(pbswgs, values[pbsws]);
-  for (int i : bsim4::free_parameters())
+  for (int i : bsim4::free_parameters(kind))
     if (std::isnan(values[i]))
       throw std::runtime_error(fmt::format("no start value for {}", bsim4::parameter_table()[i].name));
   return values;
@@ -153,7 +155,8 @@ bool point_jacobian(const Dataset& data, const std::array<double, kQuantityCount
   if (n <= 8) return jacobian_n<8>(data, weights, point, values, columns, form, residuals, jacobian);
   if (n <= 16) return jacobian_n<16>(data, weights, point, values, columns, form, residuals, jacobian);
   if (n <= 32) return jacobian_n<32>(data, weights, point, values, columns, form, residuals, jacobian);
-  if (n <= 57) return jacobian_n<57>(data, weights, point, values, columns, form, residuals, jacobian);
+  if (n <= 64) return jacobian_n<64>(data, weights, point, values, columns, form, residuals, jacobian);
+  if (n <= 96) return jacobian_n<96>(data, weights, point, values, columns, form, residuals, jacobian);
   return jacobian_n<kMaxColumns>(data, weights, point, values, columns, form, residuals, jacobian);
 }
 
@@ -206,7 +209,7 @@ Objective objective(const Dataset& data, const std::array<double, kQuantityCount
     for (double r : residuals) sum += r * r;
     sums[t] = sum;
     double w = 0.0;
-    for (int i : bsim4::free_parameters()) {
+    for (int i : bsim4::free_parameters(kind)) {
       const double past = wall(i, kind, values[i]);
       w += past * past;
     }

@@ -17,12 +17,13 @@ namespace luprox::extract::b4 {
 
 using bsim4::Kind;
 
-// Most columns of one Jacobian: the 57 free parameters and room for a few that join
-inline constexpr int kMaxColumns = 64;
+// Most columns of one Jacobian: a device's free list and room for those that join it
+inline constexpr int kMaxColumns = 128;
 
 // Start of the nominal fit: the BSIM4 defaults of the type, with the values that bsim4v5 derives for the free
 // parameters that have no default of their own (vth0 0.7 V, k1 0.53, k2 -0.0186, dsub = drout, dlc = lint,
-// the overlap capacitances at zero, cf from toxe, the gate-edge junction values from the sidewall's), and
+// dwc = wint, the overlap capacitances at zero, cgbo and cf from toxe, the gate-edge junction values from the
+// sidewall's), and
 // rsh at zero until the linear-region data give it a start
 std::vector<double> start_values(Kind kind);
 

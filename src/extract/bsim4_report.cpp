@@ -287,7 +287,7 @@ std::string fit_report(const std::vector<DeviceFit>& fits, const std::string& co
                          unit_of(term.parameter));
     out << "\n### Nominal values of the free parameters\n\n";
     out << "| parameter | value | unit |\n|---|---|---|\n";
-    for (int i : bsim4::free_parameters())
+    for (int i : bsim4::free_parameters(model.kind))
       out << fmt::format("| {} | {:.6g} | {} |\n", name_of(i), model.nominal[i], unit_of(i));
 
     out << "\n### Time\n\n";

@@ -17,26 +17,27 @@ constexpr double NaN = std::numeric_limits<double>::quiet_NaN();
 
 // Both types alike
 ParameterInfo same(const char* name, const char* unit, double value, Bound bound) {
-  return {name, unit, value, value, bound, bound, false, ""};
+  return {name, unit, value, value, bound, bound, ""};
 }
 
 // Type-dependent default, same bound
 ParameterInfo typed(const char* name, const char* unit, double nmos, double pmos, Bound bound) {
-  return {name, unit, nmos, pmos, bound, bound, false, ""};
+  return {name, unit, nmos, pmos, bound, bound, ""};
 }
 
-ParameterInfo free_same(const char* name, const char* unit, double value, Bound bound, const char* group) {
-  return {name, unit, value, value, bound, bound, true, group};
+// One the fit can free, in its group
+ParameterInfo grouped(const char* name, const char* unit, double value, Bound bound, const char* group) {
+  return {name, unit, value, value, bound, bound, group};
 }
 
 std::vector<ParameterInfo> build_table() {
-  const Bound any_length{-1e-6, 1e-6};     // m, offsets such as lint or xl
+  const Bound any_length{-1e-6, 1e-6};     // m, offsets such as xl
   const Bound coefficient{-1.0, 1.0};      // the size-dependence coefficients ll, lw, ...
   const Bound exponent{-10.0, 10.0};       // lln, lwn, ...
   std::vector<ParameterInfo> t = {
       // process and geometry
       same("tnom", "degC", 27.0, {-60.0, 200.0}),
-      same("toxe", "m", 3.0e-9, {0.5e-9, 20e-9}),
+      grouped("toxe", "m", 3.0e-9, {0.5e-9, 20e-9}, "oxide"),
       same("toxp", "m", NaN, {0.5e-9, 20e-9}),  // toxe - dtox
       same("toxm", "m", NaN, {0.5e-9, 20e-9}),  // toxe
       same("dtox", "m", 0.0, {-5e-9, 5e-9}),
@@ -53,7 +54,7 @@ std::vector<ParameterInfo> build_table() {
       same("vbm", "V", -3.0, {-10.0, 10.0}),
       same("xt", "m", 1.55e-7, {0.0, 1e-5}),
       same("binunit", "-", 1.0, {0.0, 2.0}),
-      same("lint", "m", 0.0, any_length),
+      grouped("lint", "m", 0.0, {-5e-8, 7e-8}, "charge"),  // held at dlc
       same("ll", "m^lln", 0.0, coefficient),
       same("lln", "-", 1.0, exponent),
       same("lw", "m^lwn", 0.0, coefficient),
@@ -62,7 +63,7 @@ std::vector<ParameterInfo> build_table() {
       same("llc", "m^lln", NaN, coefficient),         // ll
       same("lwc", "m^lwn", NaN, coefficient),         // lw
       same("lwlc", "m^(lln+lwn)", NaN, coefficient),  // lwl
-      same("wint", "m", 0.0, any_length),
+      grouped("wint", "m", 0.0, {-1e-7, 1e-7}, "width"),
       same("wl", "m^wln", 0.0, coefficient),
       same("wln", "-", 1.0, exponent),
       same("ww", "m^wwn", 0.0, coefficient),
@@ -73,76 +74,78 @@ std::vector<ParameterInfo> build_table() {
       same("wwlc", "m^(wln+wwn)", NaN, coefficient),  // wwl
       same("xl", "m", 0.0, any_length),
       same("xw", "m", 0.0, any_length),
-      free_same("dlc", "m", NaN, {-1e-7, 1e-7}, "charge"),  // lint
-      same("dwc", "m", NaN, {-1e-7, 1e-7}),                 // wint
+      grouped("dlc", "m", NaN, {-5e-8, 7e-8}, "charge"),  // lint; L - 2 dlc stays above zero at 0.15 um
+      grouped("dwc", "m", NaN, {-1e-7, 1e-7}, "charge"),    // wint
       same("dwj", "m", NaN, {-1e-7, 1e-7}),                 // dwc
 
       // threshold and body effect
-      {"vth0", "V", NaN, NaN, {0.0, 1.5}, {-1.5, 0.0}, true, "threshold"},  // from vfb, phi and k1
+      {"vth0", "V", NaN, NaN, {0.0, 1.5}, {-1.5, 0.0}, "threshold"},  // from vfb, phi and k1
       same("vfb", "V", NaN, {-3.0, 3.0}),                                    // from vth0, or -1
-      free_same("k1", "V^0.5", NaN, {0.0, 3.0}, "threshold"),                // from gamma1, gamma2
-      free_same("k2", "-", NaN, {-1.0, 1.0}, "threshold"),
-      same("k3", "-", 80.0, {-1000.0, 1000.0}),
-      same("k3b", "1/V", 0.0, {-100.0, 100.0}),
-      same("w0", "m", 2.5e-6, {0.0, 1e-4}),
-      same("lpe0", "m", 1.74e-7, {-5e-8, 1e-5}),
-      same("lpeb", "m", 0.0, {-5e-8, 1e-5}),
-      free_same("dvt0", "-", 2.2, {0.0, 100.0}, "threshold"),
-      free_same("dvt1", "-", 0.53, {0.0, 10.0}, "threshold"),
-      same("dvt2", "1/V", -0.032, {-1.0, 1.0}),
-      same("dvt0w", "-", 0.0, {0.0, 100.0}),
-      same("dvt1w", "1/m", 5.3e6, {0.0, 1e9}),
-      same("dvt2w", "1/V", -0.032, {-1.0, 1.0}),
+      grouped("k1", "V^0.5", NaN, {0.0, 3.0}, "threshold"),                // from gamma1, gamma2
+      grouped("k2", "-", NaN, {-1.0, 1.0}, "threshold"),
+      grouped("k3", "-", 80.0, {-1000.0, 1000.0}, "width"),
+      grouped("k3b", "1/V", 0.0, {-100.0, 100.0}, "width"),
+      grouped("w0", "m", 2.5e-6, {0.0, 1e-4}, "width"),
+      grouped("lpe0", "m", 1.74e-7, {-5e-8, 1e-5}, "threshold"),
+      grouped("lpeb", "m", 0.0, {-5e-8, 1e-5}, "threshold"),
+      grouped("dvt0", "-", 2.2, {0.0, 100.0}, "threshold"),
+      grouped("dvt1", "-", 0.53, {0.0, 10.0}, "threshold"),
+      grouped("dvt2", "1/V", -0.032, {-1.0, 1.0}, "threshold"),
+      // the narrow-width term can raise or lower the threshold
+      grouped("dvt0w", "-", 0.0, {-100.0, 100.0}, "width"),
+      grouped("dvt1w", "1/m", 5.3e6, {0.0, 1e9}, "width"),
+      grouped("dvt2w", "1/V", -0.032, {-1.0, 1.0}, "width"),
       same("dvtp0", "m", 0.0, {0.0, 1e-5}),
       same("dvtp1", "1/V", 0.0, {0.0, 100.0}),
-      free_same("dsub", "-", NaN, {0.0, 10.0}, "threshold"),  // drout
-      free_same("drout", "-", 0.56, {0.0, 10.0}, "output"),
-      free_same("eta0", "-", 0.08, {0.0, 5.0}, "threshold"),
-      free_same("etab", "1/V", -0.07, {-5.0, 5.0}, "threshold"),
+      grouped("dsub", "-", NaN, {0.0, 10.0}, "threshold"),  // drout
+      grouped("drout", "-", 0.56, {0.0, 10.0}, "output"),
+      grouped("eta0", "-", 0.08, {0.0, 5.0}, "threshold"),
+      grouped("etab", "1/V", -0.07, {-5.0, 5.0}, "threshold"),
 
       // subthreshold
-      free_same("voff", "V", -0.08, {-1.0, 1.0}, "subthreshold"),
-      same("voffl", "V m", 0.0, {-1e-6, 1e-6}),
-      free_same("nfactor", "-", 1.0, {0.0, 10.0}, "subthreshold"),
-      same("cdsc", "F/m^2", 2.4e-4, {0.0, 1.0}),
-      same("cdscb", "F/(V m^2)", 0.0, {-1.0, 1.0}),
-      free_same("cdscd", "F/(V m^2)", 0.0, {-0.1, 1.0}, "subthreshold"),
-      same("cit", "F/m^2", 0.0, {-1.0, 1.0}),
-      free_same("minv", "-", 0.0, {-10.0, 10.0}, "subthreshold"),
+      grouped("voff", "V", -0.08, {-1.0, 1.0}, "subthreshold"),
+      grouped("voffl", "V m", 0.0, {-1e-7, 1e-7}, "subthreshold"),
+      grouped("nfactor", "-", 1.0, {0.0, 10.0}, "subthreshold"),
+      grouped("cdsc", "F/m^2", 2.4e-4, {0.0, 0.05}, "subthreshold"),
+      grouped("cdscb", "F/(V m^2)", 0.0, {-0.01, 0.01}, "subthreshold"),
+      grouped("cdscd", "F/(V m^2)", 0.0, {-0.1, 1.0}, "subthreshold"),
+      grouped("cit", "F/m^2", 0.0, {-0.01, 0.01}, "subthreshold"),
+      grouped("minv", "-", 0.0, {-10.0, 10.0}, "subthreshold"),
       same("tvoff", "1/K", 0.0, {-1.0, 1.0}),
 
       // mobility (mobmod 0 defaults)
-      {"u0", "m^2/(V s)", 0.067, 0.025, {1e-4, 0.2}, {1e-4, 0.2}, true, "mobility"},
-      free_same("ua", "m/V", 1.0e-9, {-1e-7, 1e-7}, "mobility"),
-      free_same("ub", "(m/V)^2", 1.0e-19, {-1e-16, 1e-16}, "mobility"),
-      free_same("uc", "m/V^2", -0.0465e-9, {-1e-7, 1e-7}, "mobility"),
+      {"u0", "m^2/(V s)", 0.067, 0.025, {1e-4, 0.2}, {1e-4, 0.2}, "mobility"},
+      grouped("ua", "m/V", 1.0e-9, {-1e-7, 1e-7}, "mobility"),
+      grouped("ub", "(m/V)^2", 1.0e-19, {-1e-16, 1e-16}, "mobility"),
+      grouped("uc", "m/V^2", -0.0465e-9, {-1e-7, 1e-7}, "mobility"),
       same("ud", "m^-2", 1.0e14, {0.0, 1e20}),
       same("up", "-", 0.0, {-10.0, 10.0}),
       same("lp", "m", 1.0e-8, {1e-10, 1e-5}),
       typed("eu", "-", 1.67, 1.0, {0.0, 10.0}),  // read by mobmod 2 only
 
       // saturation, bulk charge, output resistance
-      free_same("vsat", "m/s", 8.0e4, {1e3, 1e6}, "saturation"),
-      free_same("a0", "-", 1.0, {-5.0, 20.0}, "saturation"),
-      free_same("ags", "1/V", 0.0, {-1.0, 10.0}, "saturation"),
+      grouped("vsat", "m/s", 8.0e4, {1e3, 1e6}, "saturation"),
+      grouped("a0", "-", 1.0, {-5.0, 20.0}, "saturation"),
+      grouped("ags", "1/V", 0.0, {-1.0, 10.0}, "saturation"),
       same("a1", "1/V", 0.0, {-10.0, 10.0}),
-      same("a2", "-", 1.0, {0.0, 2.0}),
-      same("b0", "m", 0.0, {-1e-5, 1e-5}),
-      same("b1", "m", 0.0, {-1e-5, 1e-5}),
-      free_same("keta", "1/V", -0.047, {-1.0, 1.0}, "saturation"),
-      same("dwg", "m/V", 0.0, {-1e-7, 1e-7}),
-      same("dwb", "m/V^0.5", 0.0, {-1e-7, 1e-7}),
+      // bsim4v5 clamps a2 to 0.01 to 1
+      grouped("a2", "-", 1.0, {0.01, 1.0}, "saturation"),
+      grouped("b0", "m", 0.0, {-1e-5, 1e-5}, "saturation"),
+      grouped("b1", "m", 0.0, {-1e-5, 1e-5}, "saturation"),
+      grouped("keta", "1/V", -0.047, {-1.0, 1.0}, "saturation"),
+      grouped("dwg", "m/V", 0.0, {-5e-8, 5e-8}, "mobility"),
+      grouped("dwb", "m/V^0.5", 0.0, {-5e-8, 5e-8}, "body"),
       same("delta", "V", 0.01, {0.0, 1.0}),
-      free_same("pclm", "-", 1.3, {1e-4, 50.0}, "output"),
-      free_same("pdiblc1", "-", 0.39, {0.0, 10.0}, "output"),
-      free_same("pdiblc2", "-", 0.0086, {0.0, 1.0}, "output"),
-      free_same("pdiblcb", "1/V", 0.0, {-5.0, 5.0}, "output"),
+      grouped("pclm", "-", 1.3, {1e-4, 50.0}, "output"),
+      grouped("pdiblc1", "-", 0.39, {0.0, 10.0}, "output"),
+      grouped("pdiblc2", "-", 0.0086, {0.0, 1.0}, "output"),
+      grouped("pdiblcb", "1/V", 0.0, {-5.0, 5.0}, "output"),
       same("fprout", "V/m^0.5", 0.0, {0.0, 1e3}),
       same("pdits", "1/V", 0.0, {0.0, 10.0}),
       same("pditsd", "1/V", 0.0, {0.0, 10.0}),
       same("pditsl", "1/m", 0.0, {0.0, 1e8}),
-      free_same("pscbe1", "V/m", 4.24e8, {0.0, 1e11}, "output"),
-      free_same("pscbe2", "m/V", 1.0e-5, {0.0, 1.0}, "output"),
+      grouped("pscbe1", "V/m", 4.24e8, {0.0, 1e11}, "output"),
+      grouped("pscbe2", "m/V", 1.0e-5, {0.0, 1.0}, "output"),
       same("pvag", "-", 0.0, {-10.0, 50.0}),
       same("lambda", "-", NaN, {0.0, 1e-8}),  // velocity overshoot only when given and positive
       same("vtl", "m/s", NaN, {0.0, 1e6}),    // source-end velocity limit only when given and positive
@@ -150,66 +153,66 @@ std::vector<ParameterInfo> build_table() {
       same("xn", "-", 3.0, {0.0, 100.0}),
 
       // series resistance
-      free_same("rdsw", "ohm um", 200.0, {0.0, 1e5}, "series"),
+      grouped("rdsw", "ohm um", 200.0, {0.0, 1e5}, "series"),
       same("rdswmin", "ohm um", 0.0, {0.0, 1e5}),
-      free_same("prwg", "1/V", 1.0, {0.0, 50.0}, "series"),
-      free_same("prwb", "1/V^0.5", 0.0, {-10.0, 10.0}, "series"),
+      grouped("prwg", "1/V", 1.0, {0.0, 50.0}, "series"),
+      grouped("prwb", "1/V^0.5", 0.0, {-10.0, 10.0}, "series"),
       same("wr", "-", 1.0, {0.0, 2.0}),
-      free_same("rsh", "ohm/sq", 0.0, {0.0, 1e4}, "series"),
+      grouped("rsh", "ohm/sq", 0.0, {0.0, 1e4}, "series"),
 
       // substrate current, GIDL and GISL
-      same("alpha0", "A m/V", 0.0, {0.0, 1.0}),
-      same("alpha1", "A/V", 0.0, {0.0, 10.0}),
-      same("beta0", "V", 0.0, {0.0, 100.0}),
-      same("agidl", "1/ohm", 0.0, {0.0, 1.0}),
-      same("bgidl", "V/m", 2.3e9, {0.0, 1e11}),
-      same("cgidl", "V^3", 0.5, {0.0, 100.0}),
-      same("egidl", "V", 0.8, {-2.0, 5.0}),
+      grouped("alpha0", "A m/V", 0.0, {0.0, 1e-4}, "output"),
+      grouped("alpha1", "A/V", 0.0, {0.0, 10.0}, "output"),
+      grouped("beta0", "V", 0.0, {0.0, 100.0}, "output"),
+      grouped("agidl", "1/ohm", 0.0, {0.0, 1e-3}, "leakage"),
+      grouped("bgidl", "V/m", 2.3e9, {0.0, 1e11}, "leakage"),
+      grouped("cgidl", "V^3", 0.5, {0.0, 100.0}, "leakage"),
+      grouped("egidl", "V", 0.8, {-2.0, 5.0}, "leakage"),
 
       // temperature
-      free_same("kt1", "V", -0.11, {-2.0, 2.0}, "temperature"),
+      grouped("kt1", "V", -0.11, {-2.0, 2.0}, "temperature"),
       same("kt1l", "V m", 0.0, {-1e-6, 1e-6}),
-      free_same("kt2", "-", 0.022, {-1.0, 1.0}, "temperature"),
-      free_same("ute", "-", -1.5, {-5.0, 2.0}, "temperature"),
-      free_same("ua1", "m/V", 1.0e-9, {-1e-7, 1e-7}, "temperature"),
-      free_same("ub1", "(m/V)^2", -1.0e-18, {-1e-16, 1e-16}, "temperature"),
-      free_same("uc1", "m/V^2", -0.056e-9, {-1e-7, 1e-7}, "temperature"),
+      grouped("kt2", "-", 0.022, {-1.0, 1.0}, "temperature"),
+      grouped("ute", "-", -1.5, {-5.0, 2.0}, "temperature"),
+      grouped("ua1", "m/V", 1.0e-9, {-1e-7, 1e-7}, "temperature"),
+      grouped("ub1", "(m/V)^2", -1.0e-18, {-1e-16, 1e-16}, "temperature"),
+      grouped("uc1", "m/V^2", -0.056e-9, {-1e-7, 1e-7}, "temperature"),
       same("ud1", "m^-2", 0.0, {-1e20, 1e20}),
-      free_same("at", "m/s", 3.3e4, {-1e5, 1e6}, "temperature"),
+      grouped("at", "m/s", 3.3e4, {-1e5, 1e6}, "temperature"),
       same("prt", "ohm um", 0.0, {-1e4, 1e4}),
 
       // charge and overlap
-      free_same("cgso", "F/m", NaN, {0.0, 1e-8}, "charge"),  // dlc*coxe - cgsl, or 0.6*xj*coxe
-      free_same("cgdo", "F/m", NaN, {0.0, 1e-8}, "charge"),  // dlc*coxe - cgdl, or 0.6*xj*coxe
-      same("cgbo", "F/m", NaN, {0.0, 1e-8}),                  // 2*dwc*coxe
-      same("cgsl", "F/m", 0.0, {0.0, 1e-8}),
-      same("cgdl", "F/m", 0.0, {0.0, 1e-8}),
+      grouped("cgso", "F/m", NaN, {0.0, 1e-8}, "charge"),  // dlc*coxe - cgsl, or 0.6*xj*coxe
+      grouped("cgdo", "F/m", NaN, {0.0, 1e-8}, "charge"),  // dlc*coxe - cgdl, or 0.6*xj*coxe
+      grouped("cgbo", "F/m", NaN, {0.0, 1e-8}, "charge"),    // 2*dwc*coxe
+      grouped("cgsl", "F/m", 0.0, {0.0, 1e-8}, "charge"),
+      grouped("cgdl", "F/m", 0.0, {0.0, 1e-8}, "charge"),
       same("ckappas", "V", 0.6, {0.0, 10.0}),
       same("ckappad", "V", NaN, {0.0, 10.0}),               // ckappas
-      free_same("cf", "F/m", NaN, {0.0, 1e-8}, "charge"),  // fringing from toxe
+      grouped("cf", "F/m", NaN, {0.0, 1e-8}, "charge"),  // fringing from toxe
       same("clc", "m", 1.0e-7, {0.0, 1e-5}),
       same("cle", "-", 0.6, {0.0, 10.0}),
       same("xpart", "-", 0.0, {0.0, 1.0}),
-      free_same("voffcv", "V", 0.0, {-1.0, 1.0}, "charge"),
-      free_same("noff", "-", 1.0, {0.1, 10.0}, "charge"),
-      free_same("acde", "m/V", 1.0, {0.01, 10.0}, "charge"),
-      free_same("moin", "-", 15.0, {1.0, 100.0}, "charge"),
+      grouped("voffcv", "V", 0.0, {-1.0, 1.0}, "charge"),
+      grouped("noff", "-", 1.0, {0.1, 10.0}, "charge"),
+      grouped("acde", "m/V", 1.0, {0.01, 10.0}, "charge"),
+      grouped("moin", "-", 15.0, {1.0, 100.0}, "charge"),
 
       // source junction
-      free_same("cjs", "F/m^2", 5.0e-4, {0.0, 0.1}, "junction"),
-      free_same("mjs", "-", 0.5, {0.0, 0.99}, "junction"),
-      free_same("pbs", "V", 1.0, {0.1, 5.0}, "junction"),
-      free_same("cjsws", "F/m", 5.0e-10, {0.0, 1e-8}, "junction"),
-      free_same("mjsws", "-", 0.33, {0.0, 0.99}, "junction"),
-      free_same("pbsws", "V", 1.0, {0.1, 5.0}, "junction"),
-      free_same("cjswgs", "F/m", NaN, {0.0, 1e-8}, "junction"),  // cjsws
-      free_same("mjswgs", "-", NaN, {0.0, 0.99}, "junction"),    // mjsws
-      free_same("pbswgs", "V", NaN, {0.1, 5.0}, "junction"),     // pbsws
-      free_same("jss", "A/m^2", 1.0e-4, {0.0, 1.0}, "leakage"),
-      free_same("jsws", "A/m", 0.0, {0.0, 1e-3}, "leakage"),
+      grouped("cjs", "F/m^2", 5.0e-4, {0.0, 0.1}, "junction"),
+      grouped("mjs", "-", 0.5, {0.0, 0.99}, "junction"),
+      grouped("pbs", "V", 1.0, {0.1, 5.0}, "junction"),
+      grouped("cjsws", "F/m", 5.0e-10, {0.0, 1e-8}, "junction"),
+      grouped("mjsws", "-", 0.33, {0.0, 0.99}, "junction"),
+      grouped("pbsws", "V", 1.0, {0.1, 5.0}, "junction"),
+      grouped("cjswgs", "F/m", NaN, {0.0, 1e-8}, "junction"),  // cjsws
+      grouped("mjswgs", "-", NaN, {0.0, 0.99}, "junction"),    // mjsws
+      grouped("pbswgs", "V", NaN, {0.1, 5.0}, "junction"),     // pbsws
+      grouped("jss", "A/m^2", 1.0e-4, {0.0, 1.0}, "leakage"),
+      grouped("jsws", "A/m", 0.0, {0.0, 1e-3}, "leakage"),
       same("jswgs", "A/m", 0.0, {0.0, 1e-3}),
-      same("njs", "-", 1.0, {0.1, 10.0}),
-      same("xtis", "-", 3.0, {0.0, 20.0}),
+      grouped("njs", "-", 1.0, {0.1, 10.0}, "leakage"),
+      grouped("xtis", "-", 3.0, {0.0, 20.0}, "junction temperature"),
       same("ijthsfwd", "A", 0.1, {1e-15, 10.0}),
       same("ijthsrev", "A", 0.1, {1e-15, 10.0}),
       same("xjbvs", "-", 1.0, {0.0, 10.0}),
@@ -236,12 +239,12 @@ std::vector<ParameterInfo> build_table() {
       same("bvd", "V", NaN, {0.1, 100.0}),
 
       // junction temperature
-      same("tpb", "V/K", 0.0, {-0.1, 0.1}),
-      same("tcj", "1/K", 0.0, {-0.1, 0.1}),
-      same("tpbsw", "V/K", 0.0, {-0.1, 0.1}),
-      same("tcjsw", "1/K", 0.0, {-0.1, 0.1}),
-      same("tpbswg", "V/K", 0.0, {-0.1, 0.1}),
-      same("tcjswg", "1/K", 0.0, {-0.1, 0.1}),
+      grouped("tpb", "V/K", 0.0, {-0.1, 0.1}, "junction temperature"),
+      grouped("tcj", "1/K", 0.0, {-0.1, 0.1}, "junction temperature"),
+      grouped("tpbsw", "V/K", 0.0, {-0.1, 0.1}, "junction temperature"),
+      grouped("tcjsw", "1/K", 0.0, {-0.1, 0.1}, "junction temperature"),
+      grouped("tpbswg", "V/K", 0.0, {-0.1, 0.1}, "junction temperature"),
+      grouped("tcjswg", "1/K", 0.0, {-0.1, 0.1}, "junction temperature"),
 
       // trap-assisted tunnelling leakage
       same("jtss", "A/m^2", 0.0, {0.0, 1.0}),
@@ -343,16 +346,51 @@ std::vector<double> default_values(Kind kind) {
   return values;
 }
 
-const std::vector<int>& free_parameters() {
-  static const std::vector<int> list = [] {
-    std::vector<int> out;
-    const auto& table = parameter_table();
-    for (int i = 0; i < static_cast<int>(table.size()); ++i) {
-      if (table[i].free) out.push_back(i);
-    }
-    return out;
-  }();
-  return list;
+namespace {
+
+// The free list of each type, in table order. It must equal the list that scripts/kit_structure.py writes
+// to config/free_parameters.toml from the kit's cards, which a test checks.
+const char* const nfet_free[] = {
+    "toxe", "lint", "wint", "dlc", "dwc", "vth0", "k1", "k2", "k3", "k3b", "w0", "lpe0", "lpeb", "dvt0",
+    "dvt2", "dvt0w", "dvt1w", "dvt2w", "dsub", "drout", "eta0", "etab", "voff", "voffl", "nfactor", "cdsc",
+    "cdscd", "u0", "ua", "ub", "uc", "vsat", "a0", "ags", "a2", "keta", "pclm", "pdiblc1", "pdiblc2", "pdiblcb",
+    "pscbe1", "pscbe2", "rdsw", "prwg", "rsh", "alpha0", "alpha1", "beta0", "kt1", "kt2", "ute", "ua1", "ub1",
+    "uc1", "at", "cgso", "cgdo", "cgbo", "cf", "voffcv", "noff", "acde", "moin", "cjs", "mjs", "pbs", "cjsws",
+    "mjsws", "pbsws", "cjswgs", "mjswgs", "pbswgs", "jss", "jsws", "njs", "xtis", "tpb", "tcj", "tcjsw"};
+const char* const pfet_free[] = {
+    "toxe", "lint", "wint", "dlc", "dwc", "vth0", "k1", "k2", "k3", "k3b", "w0", "lpe0", "dvt0", "dvt1",
+    "dvt2", "dvt0w", "dvt1w", "dvt2w", "dsub", "drout", "eta0", "etab", "voff", "nfactor", "cdsc", "cdscb",
+    "cit", "u0", "ua", "ub", "uc", "vsat", "a0", "ags", "a2", "b0", "b1", "keta", "dwg", "dwb", "pclm", "pdiblc1",
+    "pdiblc2", "pdiblcb", "pscbe1", "pscbe2", "rdsw", "prwg", "prwb", "rsh", "alpha0", "alpha1", "beta0",
+    "agidl", "bgidl", "cgidl", "egidl", "kt1", "kt2", "ute", "ua1", "ub1", "uc1", "at", "cgso", "cgdo", "cgbo",
+    "cgsl", "cgdl", "cf", "voffcv", "noff", "acde", "moin", "cjs", "mjs", "pbs", "cjsws", "mjsws", "pbsws",
+    "cjswgs", "mjswgs", "pbswgs", "jss", "jsws", "njs", "xtis", "tpb", "tcj", "tcjsw", "tcjswg", "tpbsw"};
+
+template <std::size_t N>
+std::vector<int> free_list(const char* const (&names)[N]) {
+  std::vector<int> out;
+  for (const char* name : names) {
+    const int index = parameter_index(name, "the free list");
+    if (std::string_view(parameter_table()[index].group).empty())
+      throw std::logic_error(std::string("the free list holds ") + name + ", which has no group of the fit");
+    out.push_back(index);
+  }
+  std::sort(out.begin(), out.end());
+  if (std::adjacent_find(out.begin(), out.end()) != out.end())
+    throw std::logic_error("the free list holds a parameter twice");
+  return out;
+}
+
+}  // namespace
+
+const std::vector<int>& free_parameters(Kind kind) {
+  static const std::vector<int> nfet = free_list(nfet_free), pfet = free_list(pfet_free);
+  return kind == Kind::nfet ? nfet : pfet;
+}
+
+bool is_free(int parameter, Kind kind) {
+  const auto& list = free_parameters(kind);
+  return std::binary_search(list.begin(), list.end(), parameter);
 }
 
 const std::vector<Selector>& fixed_selectors() {

@@ -20,8 +20,7 @@ struct ParameterInfo {
   const char* unit;   // SI unit, "-" for none
   double nmos_default, pmos_default;  // NaN where bsim4v5 derives the value from others when not given
   Bound nmos_bound, pmos_bound;       // physical bounds; a card value outside them is refused
-  bool free;          // the fit frees it
-  const char* group;  // "threshold", "mobility", ... for the free ones, "" otherwise
+  const char* group;  // the fit's group ("threshold", "mobility", ...) where it can free it, "" otherwise
 };
 
 // Every parameter the model reads, in the order of the value vectors
@@ -88,8 +87,10 @@ enum Index : int { LUPROX_BSIM4_PARAMETER_NAMES(LUPROX_BSIM4_ENUM_ENTRY) count }
 #undef LUPROX_BSIM4_ENUM_ENTRY
 }  // namespace P
 
-// Indices of the parameters the fit frees, in table order (57 of them)
-const std::vector<int>& free_parameters();
+// Indices of the parameters the fit frees for a type, in table order: the kit's structure as
+// scripts/kit_structure.py measures it (config/free_parameters.toml)
+const std::vector<int>& free_parameters(Kind kind);
+bool is_free(int parameter, Kind kind);
 
 // Model selectors that luprox fixes; a card must give these values or leave them out.
 // level 54 and version 4.5 are required as well; binunit is in the table.

@@ -122,14 +122,14 @@ ProcessModel load_process_model(const std::string& json_path) {
     model.nominal[index] = number_value;
   }
   for (std::size_t i = 0; i < parameter_table().size(); ++i)
-    if (parameter_table()[i].free && std::isnan(model.nominal[i]))
+    if (is_free(static_cast<int>(i), model.kind) && std::isnan(model.nominal[i]))
       throw std::runtime_error(
           fmt::format("{}: free parameter {} has no nominal value", json_path, parameter_table()[i].name));
 
   for (const json& t : root.value("terms", json::array())) {
     Term term;
     term.parameter = known_parameter(text(t, "parameter", json_path), json_path);
-    if (!parameter_table()[term.parameter].free)
+    if (!is_free(term.parameter, model.kind))
       throw std::runtime_error(fmt::format("{}: term on {}, which the fit does not free", json_path,
                                            parameter_table()[term.parameter].name));
     term.deviation = deviation_index(text(t, "deviation", json_path), json_path);

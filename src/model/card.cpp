@@ -360,9 +360,7 @@ class CardReader {
     // Check that nothing falls back to a default the C++ does not share
     std::vector<std::string> required = {"level", "version", "tnom", "binunit"};
     required.insert(required.end(), std::begin(bin_names), std::end(bin_names));
-    for (const ParameterInfo& info : parameter_table()) {
-      if (info.free) required.push_back(info.name);
-    }
+    for (int index : free_parameters(reader.model.kind)) required.push_back(parameter_table()[index].name);
     for (const std::string& name : required) {
       if (!reader.given.count(name))
         refuse(path_, reader.model_line, name, "no line for it in model " + reader.model.model_name + bin_suffix);
@@ -412,7 +410,7 @@ void check_model(const Card& card, const CardModel& model) {
     const ParameterInfo& info = parameter_table()[i];
     double value = model.values[i];
     if (std::isnan(value)) {
-      if (info.free || static_cast<int>(i) == P::tnom) refuse_model(card, model, info.name, "no value");
+      if (is_free(static_cast<int>(i), model.kind) || static_cast<int>(i) == P::tnom) refuse_model(card, model, info.name, "no value");
       continue;
     }
     const Bound& limits = bound(info, model.kind);

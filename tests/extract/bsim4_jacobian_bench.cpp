@@ -15,10 +15,11 @@ int main(int argc, char** argv) {
   const int workers = argc > 2 ? std::stoi(argv[2]) : 1;
   try {
     const ProcessSpace space = load_process_space(std::string(LUPROX_SOURCE_DIR) + "/config/process.toml");
-    const std::vector<int>& columns = bsim4::free_parameters();
-    std::printf("BSIM4 Jacobian of the training data, %zu free parameters, %d workers\n", columns.size(), workers);
+    std::printf("BSIM4 Jacobian of the training data over each device's free parameters, %d workers\n", workers);
     for (const char* device : {"nfet_01v8", "pfet_01v8"}) {
       const extract::Dataset data = extract::read_dataset(build, "training", device, space);
+      const std::vector<int>& columns =
+          bsim4::free_parameters(data.kind == model::Kind::nfet ? bsim4::Kind::nfet : bsim4::Kind::pfet);
       const auto weights = extract::quantity_weights(data);
       // The start values with rsh and rdsw from the linear region, so the inner nodes are solved as in the fit
       auto start = extract::b4::start_values(data.kind == model::Kind::nfet ? bsim4::Kind::nfet : bsim4::Kind::pfet);

@@ -76,18 +76,18 @@ int main() {
     std::printf("  evaluate  Jet<double,4> voltages          %9.3f us  (%d calls)\n", microseconds_since(start, count), count);
   }
 
-  // Time the fit's form: T = Jet<double, 57> seeded on the 57 free parameters, and
+  // Time the fit's form: T = Jet<double, 128> seeded on the nfet's free parameters, and
   // V = Jet<T, 2> seeded on vg and vd. One evaluate gives id, qg and qd with their derivatives
-  // in vg and vd (gm, gds, Cgg, Cgd, Cdg, Cdd), each carrying its 57 parameter derivatives.
+  // in vg and vd (gm, gds, Cgg, Cgd, Cdg, Cdd), each carrying its parameter derivatives.
   {
-    using P57 = ceres::Jet<double, 57>;
-    using V2 = ceres::Jet<P57, 2>;
-    const auto& free = bsim4::free_parameters();
-    std::vector<P57> jv(values.size());
-    for (std::size_t i = 0; i < values.size(); ++i) jv[i] = P57(values[i]);
+    using Wide = ceres::Jet<double, 128>;
+    using V2 = ceres::Jet<Wide, 2>;
+    const auto& free = bsim4::free_parameters(bsim4::Kind::nfet);
+    std::vector<Wide> jv(values.size());
+    for (std::size_t i = 0; i < values.size(); ++i) jv[i] = Wide(values[i]);
     for (std::size_t k = 0; k < free.size(); ++k) {
       double x = values[free[k]];
-      jv[free[k]] = std::isnan(x) ? P57(x) : P57(x, static_cast<int>(k));
+      jv[free[k]] = std::isnan(x) ? Wide(x) : Wide(x, static_cast<int>(k));
     }
 
     const int prepares = 2000;
@@ -105,7 +105,7 @@ int main() {
     for (int i = 0; i < count; ++i) {
       double vg = -0.3 + 2.1 * (i % 97) / 96.0;
       double vd = -0.2 + 2.0 * (i % 89) / 88.0;
-      bsim4::Bias<V2> b{V2(P57(vd), 1), V2(P57(vg), 0), V2(P57(0.0)), V2(P57(0.0))};
+      bsim4::Bias<V2> b{V2(Wide(vd), 1), V2(Wide(vg), 0), V2(Wide(0.0)), V2(Wide(0.0))};
       auto r = bsim4::evaluate(fit_device, b);
       sink += r.id.v[0].a + r.id.v[1].v[0] + r.qg.v[0].v[3];
     }

@@ -117,37 +117,6 @@ TEST(Bsim4Reference, CardReaderRefusesWhatTheModelDoesNotRead) {
   EXPECT_THROW(test::read_card_model("/nonexistent/card.spice", "m", kind), std::runtime_error);
 }
 
-TEST(Bsim4Table, FreeParametersAreThePlansInTheirGroups) {
-  const std::map<std::string, std::vector<std::string>> plan = {
-      {"threshold", {"vth0", "k1", "k2", "dvt0", "dvt1", "dsub", "eta0", "etab"}},
-      {"subthreshold", {"voff", "nfactor", "cdscd", "minv"}},
-      {"mobility", {"u0", "ua", "ub", "uc"}},
-      {"saturation", {"vsat", "a0", "ags", "keta"}},
-      {"output", {"pclm", "pdiblc1", "pdiblc2", "pdiblcb", "drout", "pscbe1", "pscbe2"}},
-      {"series", {"rdsw", "prwg", "prwb", "rsh"}},
-      {"leakage", {"jss", "jsws"}},
-      {"temperature", {"kt1", "kt2", "ute", "ua1", "ub1", "uc1", "at"}},
-      {"charge", {"cgso", "cgdo", "cf", "dlc", "voffcv", "noff", "acde", "moin"}},
-      {"junction", {"cjs", "mjs", "pbs", "cjsws", "mjsws", "pbsws", "cjswgs", "mjswgs", "pbswgs"}},
-  };
-  std::set<std::string> planned;
-  for (const auto& [group, names] : plan) {
-    for (const auto& name : names) {
-      planned.insert(name);
-      int index = bsim4::find_parameter(name);
-      ASSERT_GE(index, 0) << name;
-      const auto& info = bsim4::parameter_table()[index];
-      EXPECT_TRUE(info.free) << name;
-      EXPECT_EQ(std::string(info.group), group) << name;
-    }
-  }
-  EXPECT_EQ(planned.size(), 57u);
-  EXPECT_EQ(bsim4::free_parameters().size(), 57u);
-  for (int index : bsim4::free_parameters()) {
-    EXPECT_TRUE(planned.count(bsim4::parameter_table()[index].name)) << bsim4::parameter_table()[index].name;
-  }
-}
-
 TEST(Bsim4Table, NamesUniqueDefaultsInsideBounds) {
   const auto& table = bsim4::parameter_table();
   EXPECT_EQ(static_cast<int>(table.size()), bsim4::parameter_count());
@@ -156,7 +125,6 @@ TEST(Bsim4Table, NamesUniqueDefaultsInsideBounds) {
   for (const auto& info : table) {
     EXPECT_TRUE(names.insert(info.name).second) << "twice: " << info.name;
     EXPECT_FALSE(std::string(info.unit).empty()) << info.name;
-    EXPECT_EQ(info.free, std::string(info.group) != "") << info.name;
     for (Kind kind : {Kind::nfet, Kind::pfet}) {
       const auto& b = bsim4::bound(info, kind);
       EXPECT_LT(b.low, b.high) << info.name;

@@ -331,7 +331,7 @@ TEST(CardInNgspice, CppOnTheCardReadBackMatchesNgspice) {
     const std::map<int, double> filled = {{P::cf, 1.05e-10}, {P::dlc, 1.6e-8}, {P::cgso, 2.3e-10},
                                           {P::cgdo, 2.3e-10}, {P::cjswgs, 2.6e-10}, {P::mjswgs, 0.5},
                                           {P::pbswgs, 0.9}, {P::k1, 0.54}, {P::k2, -0.02}};
-    for (int index : free_parameters()) {
+    for (int index : free_parameters(kind)) {
       if (!std::isnan(entry.values[index])) continue;
       auto value = filled.find(index);
       ASSERT_NE(value, filled.end()) << model << " leaves free " << parameter_table()[index].name << " unset";
