@@ -359,9 +359,12 @@ bool step_kept(double before, double after, double stop_fraction) {
   return before - after >= stop_fraction * before;
 }
 
-RefitReport refit(const Dataset& data, const std::array<double, kQuantityCount>& weights, bsim4::ProcessModel& model,
-                  const std::vector<int>& free, Form form, int iterations, int workers, std::size_t first_term,
-                  double radius) {
+namespace {
+
+// One Levenberg-Marquardt solve within the bounds
+RefitReport solve_once(const Dataset& data, const std::array<double, kQuantityCount>& weights,
+                       bsim4::ProcessModel& model, const std::vector<int>& free, Form form, int iterations, int workers,
+                       std::size_t first_term, double radius) {
   const Kind kind = kind_of(data);
   first_term = std::min(first_term, model.terms.size());
   Unknowns unknowns(model, free, kind);
@@ -404,10 +407,11 @@ RefitReport refit(const Dataset& data, const std::array<double, kQuantityCount>&
   options.linear_solver_type = ceres::DENSE_QR;
   options.num_threads = 1;
   options.max_num_iterations = iterations;
+  options.max_num_consecutive_invalid_steps = kInvalidSteps;
   options.initial_trust_region_radius = radius;
-  options.function_tolerance = 1e-10;
-  options.parameter_tolerance = 1e-12;
-  options.gradient_tolerance = 1e-12;
+  options.function_tolerance = kFunctionTolerance;
+  options.parameter_tolerance = kParameterTolerance;
+  options.gradient_tolerance = kGradientTolerance;
   options.logging_type = ceres::SILENT;
   options.minimizer_progress_to_stdout = false;
   ceres::Solver::Summary summary;
@@ -422,9 +426,54 @@ RefitReport refit(const Dataset& data, const std::array<double, kQuantityCount>&
   unknowns.store(model);
   RefitReport report;
   report.iterations = static_cast<int>(summary.iterations.size()) - 1;
+  report.limit = iterations;
   report.objective = 2.0 * summary.final_cost;
   report.converged = summary.termination_type == ceres::CONVERGENCE;
+  report.message = summary.message;
+  if (!summary.iterations.empty()) report.radius = summary.iterations.back().trust_region_radius;
   return report;
+}
+
+}  // namespace
+
+RefitReport refit(const Dataset& data, const std::array<double, kQuantityCount>& weights, bsim4::ProcessModel& model,
+                  const std::vector<int>& free, Form form, int iterations, int workers, std::size_t first_term,
+                  double radius) {
+  // A step that a bound cuts short is rejected again and again, until the trust region collapses and Ceres
+  // reports convergence where there is none. So a parameter that ends at a bound is held there and the others
+  // are solved again, until a solve ends with none newly at a bound.
+  std::vector<int> active = free;
+  RefitReport total;
+  total.limit = iterations;
+  while (true) {
+    const RefitReport once = solve_once(data, weights, model, active, form, iterations - total.iterations, workers,
+                                        first_term, radius);
+    total.iterations += once.iterations;
+    total.objective = once.objective;
+    total.converged = once.converged;
+    total.message = once.message;
+    total.radius = once.radius;
+    ++total.rounds;
+    if (!once.converged) return total;
+    const std::vector<int> at = parameters_at_bound(model, active);
+    if (at.empty()) return total;
+    for (int i : at) {
+      active.erase(std::find(active.begin(), active.end(), i));
+      total.held.push_back(i);
+    }
+    const bool terms_left = first_term < model.terms.size();
+    if (active.empty() && !terms_left) return total;
+    if (total.iterations >= iterations) {
+      total.converged = false;
+      return total;
+    }
+  }
+}
+
+void require_converged(const RefitReport& report, const std::string& what) {
+  if (report.converged) return;
+  throw std::runtime_error(fmt::format("{} did not converge within its limit of {} iterations ({} taken)", what,
+                                       report.limit, report.iterations));
 }
 
 double threshold_estimate(const Dataset& data, double vbs) {
@@ -495,17 +544,17 @@ double Thresholds::at(double vbs) const {
   return by_body_bias.back().second;
 }
 
-std::vector<Stage> stages(const Thresholds& thresholds) {
+std::vector<Stage> stages(const Thresholds& thresholds, const std::vector<int>& fitted) {
   using namespace bsim4::P;
   auto quantities = [](std::initializer_list<Quantity> list) {
     std::array<bool, kQuantityCount> on{};
     for (Quantity q : list) on[q] = true;
     return on;
   };
-  // The order of an ordinary extraction: the linear region in strong inversion, then the subthreshold slope at
-  // low Vds, the series resistance, the short-channel threshold and DIBL from the subthreshold current at high
-  // Vds, saturation and output resistance. The windows follow the extrapolated threshold of the data.
-  // Each window follows the threshold at the group's own body bias
+  // The order of an ordinary extraction: the overlaps first, then the linear region in strong inversion, the
+  // subthreshold slope at low Vds, the series resistance, the short-channel threshold and DIBL from the
+  // subthreshold current at high Vds, saturation and output resistance. The windows follow the extrapolated
+  // threshold of the data. Each window follows the threshold at the group's own body bias
   const auto strong = [thresholds](const Group& g, double above) {
     return g.vgs >= thresholds.at(g.vbs) + kStrongInversion + above;
   };
@@ -518,15 +567,22 @@ std::vector<Stage> stages(const Thresholds& thresholds) {
   };
   const auto on = [thresholds](const Group& g) { return g.vgs >= thresholds.at(g.vbs); };
   std::vector<Stage> list;
+  // The overlaps and the C-V length offset on the whole Cg sweep of every length, once the oxide stage has set
+  // toxe from the slope of Cg in length. The threshold is still the default here, so the later stages do not
+  // keep these biases, which would pull the threshold towards the Cg transition
+  Stage overlaps{"overlaps", {dlc, cgso, cgsl, cf}, quantities({cg}), [](const Group&) { return true; }};
+  overlaps.every_length = true;
+  overlaps.carried = false;
+  list.push_back(overlaps);
   // The low-field mobility and threshold come first alone, because with the degradation free from the defaults
   // a near-zero mobility denominator can fit the linear region as well as a physical one
   list.push_back({"threshold and mobility", {vth0, u0}, quantities({id, gm}),
                   [strong](const Group& g) { return g.vds < 0.06 && g.vbs == 0.0 && strong(g, 0.0); }});
-  list.push_back({"mobility degradation", {vth0, u0, ua, ub}, quantities({id, gm}),
+  list.push_back({"mobility degradation", {vth0, u0, ua, ub, dwg}, quantities({id, gm}),
                   [strong](const Group& g) { return g.vds < 0.06 && g.vbs == 0.0 && strong(g, 0.0); }});
-  list.push_back({"body effect", {k1, k2, uc}, quantities({id, gm}),
+  list.push_back({"body effect", {k1, k2, k3b, uc, dwb}, quantities({id, gm}),
                   [strong](const Group& g) { return g.vds < 0.06 && strong(g, 0.0); }});
-  Stage subthreshold{"subthreshold", {voff, nfactor, minv}, quantities({id, gm}),
+  Stage subthreshold{"subthreshold", {voff, voffl, nfactor, cdsc, cdscb, cit, minv}, quantities({id, gm}),
                      [weak](const Group& g) { return g.vds < 0.06 && weak(g); }};
   subthreshold.logarithmic = true;
   list.push_back(subthreshold);
@@ -536,28 +592,46 @@ std::vector<Stage> stages(const Thresholds& thresholds) {
                [strong](const Group& g) { return g.vds <= 0.35 && strong(g, 0.15); }};
   series.every_length = true;
   list.push_back(series);
-  Stage short_channel{"short channel and DIBL", {dvt0, dvt1, dsub, eta0, etab, cdscd}, quantities({id, gm}),
-                      [weak](const Group& g) { return g.vds >= 0.5 && weak(g); }};
+  Stage short_channel{"short channel and DIBL",
+                      {lpe0, lpeb, dvt0, dvt1, dvt2, dvt0w, dvt1w, dvt2w, k3, w0, dsub, eta0, etab, cdscd},
+                      quantities({id, gm}), [weak](const Group& g) { return g.vds >= 0.5 && weak(g); }};
   short_channel.logarithmic = true;
   list.push_back(short_channel);
-  list.push_back({"saturation", {vsat, a0, ags, keta}, quantities({id, gm}),
+  list.push_back({"saturation", {vsat, a0, ags, a2, b0, b1, keta}, quantities({id, gm}),
                   [strong](const Group& g) { return g.vds >= 0.5 && strong(g, 0.0); }});
-  list.push_back({"output resistance", {pclm, pdiblc1, pdiblc2, pdiblcb, drout, pscbe1, pscbe2}, quantities({id, gds}),
-                  [on](const Group& g) { return g.vds >= 0.5 && on(g); }});
+  list.push_back({"output resistance",
+                  {pclm, pdiblc1, pdiblc2, pdiblcb, drout, pscbe1, pscbe2, alpha0, alpha1, beta0},
+                  quantities({id, gds}), [on](const Group& g) { return g.vds >= 0.5 && on(g); }});
   Stage temperature{"temperature", {kt1, kt2, ute, ua1, ub1, uc1, at}, quantities({id, gm, gds}),
                     [](const Group&) { return true; }};
   temperature.every_temperature = true;
   list.push_back(temperature);
-  list.push_back({"charges", {cgso, cgdo, cf, dlc, voffcv, noff, acde, moin}, quantities({cg, cd}),
-                  [](const Group&) { return true; }});
-  list.push_back({"junctions", {cjs, mjs, pbs, cjsws, mjsws, pbsws, cjswgs, mjswgs, pbswgs, jss, jsws},
+  list.push_back({"charges", {dlc, dwc, cgso, cgbo, cgsl, cf, voffcv, noff, acde, moin},
+                  quantities({cg, cd}), [](const Group&) { return true; }});
+  list.push_back({"junctions",
+                  {cjs, mjs, pbs, cjsws, mjsws, pbsws, cjswgs, mjswgs, pbswgs, jss, jsws, njs, agidl, bgidl, cgidl,
+                   egidl},
                   quantities({cd, id}), [](const Group& g) { return g.vgs == 0.0; }});
-  Stage all{"all free parameters", {}, quantities({id, gm, gds, cg, cd}),
-            [](const Group&) { return true; }};
+  Stage junction_temperature{"junction temperature", {tpb, tcj, tpbsw, tcjsw, tpbswg, tcjswg, xtis},
+                             quantities({cd, id}), [](const Group& g) { return g.vgs == 0.0; }};
+  junction_temperature.every_temperature = true;
+  list.push_back(junction_temperature);
+  Stage all{"all free parameters", fitted, quantities({id, gm, gds, cg, cd}), [](const Group&) { return true; }};
   all.every_temperature = true;
   all.every_point = true;
   list.push_back(all);
-  return list;
+
+  // Only the fitted parameters of each stage, and no stage without one
+  std::vector<Stage> kept;
+  for (Stage stage : list) {
+    std::vector<int> own;
+    for (int i : stage.parameters)
+      if (std::find(fitted.begin(), fitted.end(), i) != fitted.end()) own.push_back(i);
+    if (own.empty()) continue;
+    stage.parameters = own;
+    kept.push_back(stage);
+  }
+  return kept;
 }
 
 Dataset stage_data(const Dataset& data, const Stage& stage, int point_count) {
@@ -645,7 +719,7 @@ std::vector<int> inert_parameters(const Dataset& data, const std::array<double, 
   return inert;
 }
 
-ResistanceStart resistance_start(const Dataset& data) {
+ResistanceStart resistance_start(const Dataset& data, double lint) {
   // Least squares R = intercept + slope * L over the points at 25 C or nearest it
   double sx = 0, sy = 0, sxx = 0, sxy = 0;
   int n = 0;
@@ -667,14 +741,218 @@ ResistanceStart resistance_start(const Dataset& data) {
   const double slope = (n * sxy - sx * sy) / (n * sxx - sx * sx);
   ResistanceStart start;
   start.points = n;
-  start.intercept = (sy - slope * sx) / n;
+  start.lint = lint;
+  const double zero_length = 2.0 * lint * 1e6;
+  start.intercept = (sy - slope * sx) / n + slope * zero_length;
   if (!(start.intercept > 0.0))
-    throw std::runtime_error(fmt::format("{}: the linear-region resistance has no positive intercept at L = 0 ({} ohm)",
-                                         data.short_name, start.intercept));
+    throw std::runtime_error(fmt::format("{}: the linear-region resistance has no positive intercept at L = {} um ({} "
+                                         "ohm)",
+                                         data.short_name, zero_length, start.intercept));
   // Half of the outside resistance on the two outer resistors, half on the model's own rdsw (ohm um over W)
   start.rsh = start.intercept / 4.0;
   start.rdsw = start.intercept / 2.0 * data.geometry.w * 1e6;
   return start;
+}
+
+ColumnCheck dependent_columns(const Eigen::MatrixXd& columns, double tolerance) {
+  ColumnCheck check;
+  const int count = static_cast<int>(columns.cols());
+  std::vector<int> kept;
+  Eigen::MatrixXd basis(columns.rows(), 0);
+  for (int j = 0; j < count; ++j) {
+    const double norm = columns.col(j).norm();
+    if (!(norm > 0.0)) {
+      check.zero.push_back(j);
+      continue;
+    }
+    // Residual against the kept columns' orthonormal basis, projected twice to hold the rounding down
+    Eigen::VectorXd residual = columns.col(j) / norm;
+    for (int pass = 0; pass < 2; ++pass)
+      if (basis.cols() > 0) residual -= basis * (basis.transpose() * residual);
+    const double left = residual.norm();
+    if (left < tolerance && !kept.empty()) {
+      // The kept columns that carry it, by their share of the least-squares combination
+      Eigen::MatrixXd span(columns.rows(), kept.size());
+      for (std::size_t k = 0; k < kept.size(); ++k) span.col(k) = columns.col(kept[k]);
+      const Eigen::VectorXd weights = span.colPivHouseholderQr().solve(columns.col(j));
+      std::vector<std::pair<double, int>> shares;
+      for (std::size_t k = 0; k < kept.size(); ++k)
+        shares.push_back({std::abs(weights[k]) * span.col(k).norm() / norm, kept[k]});
+      std::sort(shares.begin(), shares.end(), [](const auto& x, const auto& y) {
+        return x.first != y.first ? x.first > y.first : x.second < y.second;
+      });
+      ColumnDependence dependence;
+      dependence.column = j;
+      dependence.residual = left;
+      for (const auto& [share, column] : shares)
+        if (dependence.partners.size() < 3 && share >= 0.01) dependence.partners.push_back(column);
+      check.dependent.push_back(dependence);
+      continue;
+    }
+    kept.push_back(j);
+    basis.conservativeResize(Eigen::NoChange, basis.cols() + 1);
+    basis.col(basis.cols() - 1) = residual / left;
+  }
+  return check;
+}
+
+namespace {
+
+// Each point's compressed rows over `columns`, stacked: the same inner products as the full Jacobian's columns,
+// each column in units of its parameter's scale
+Eigen::MatrixXd stacked_columns(const Dataset& data, const std::vector<Compressed>& compressed,
+                                const std::vector<int>& columns) {
+  const Kind kind = kind_of(data);
+  const int width = static_cast<int>(columns.size());
+  Eigen::MatrixXd stacked = Eigen::MatrixXd::Zero(width * static_cast<Eigen::Index>(compressed.size()), width);
+  for (std::size_t t = 0; t < compressed.size(); ++t)
+    for (int k = 0; k < width; ++k)
+      stacked.block(static_cast<Eigen::Index>(t) * width, k, width, 1) =
+          compressed[t].r.col(k) * parameter_scale(columns[k], kind);
+  return stacked;
+}
+
+std::vector<Compressed> compress_all(const Dataset& data, const std::array<double, kQuantityCount>& weights,
+                                     const bsim4::ProcessModel& model, const std::vector<int>& columns, int workers) {
+  std::vector<Compressed> compressed(data.points.size());
+  std::vector<char> ok(data.points.size(), 0);
+  parallel_for(static_cast<int>(data.points.size()), workers, [&](int t) {
+    const auto values = values_at(model, data.points[t]);
+    ok[t] = b4::compress_point(data, weights, data.points[t], values.data(), columns, Form::relative, compressed[t]);
+  });
+  for (std::size_t t = 0; t < ok.size(); ++t)
+    if (!ok[t]) throw std::runtime_error("the model does not solve at " + data.points[t].path);
+  return compressed;
+}
+
+}  // namespace
+
+ParameterCheck dependent_parameters(const Dataset& data, const std::array<double, kQuantityCount>& weights,
+                                    const bsim4::ProcessModel& model, const std::vector<int>& parameters,
+                                    int workers) {
+  const std::vector<Compressed> compressed = compress_all(data, weights, model, parameters, workers);
+  const ColumnCheck check = dependent_columns(stacked_columns(data, compressed, parameters));
+  ParameterCheck result;
+  for (int column : check.zero) result.without_effect.push_back(parameters[column]);
+  for (const ColumnDependence& dependence : check.dependent) {
+    bsim4::Dependence dropped;
+    dropped.parameter = parameters[dependence.column];
+    dropped.residual = dependence.residual;
+    for (int column : dependence.partners) dropped.partners.push_back(parameters[column]);
+    result.dropped.push_back(dropped);
+  }
+  return result;
+}
+
+std::vector<std::pair<int, int>> dependent_candidates(const Dataset& data, const bsim4::ProcessModel& model,
+                                                      const std::vector<Compressed>& compressed,
+                                                      const std::vector<int>& columns) {
+  const Kind kind = kind_of(data);
+  const int width = static_cast<int>(columns.size());
+  // The chosen terms first, then every candidate in (parameter, deviation) order, three columns each
+  std::vector<std::pair<int, int>> order;
+  for (const auto& term : model.terms) order.push_back({term.parameter, term.deviation});
+  const std::size_t chosen = order.size();
+  for (int i : columns)
+    for (int j = 0; j < 2; ++j)
+      if (std::find(order.begin(), order.begin() + chosen, std::make_pair(i, j)) == order.begin() + chosen)
+        order.push_back({i, j});
+  Eigen::MatrixXd stacked =
+      Eigen::MatrixXd::Zero(width * static_cast<Eigen::Index>(compressed.size()), 3 * order.size());
+  for (std::size_t c = 0; c < order.size(); ++c) {
+    const int column = column_of(columns, order[c].first);
+    const double scale = parameter_scale(order[c].first, kind);
+    for (std::size_t t = 0; t < compressed.size(); ++t) {
+      const auto v = powers(deviation_of(data.points[t], order[c].second));
+      for (int n = 0; n < 3; ++n)
+        stacked.block(static_cast<Eigen::Index>(t) * width, 3 * c + n, width, 1) =
+            compressed[t].r.col(column) * (scale * v[n]);
+    }
+  }
+  // A candidate counts as dependent when all three of its columns are
+  const ColumnCheck check = dependent_columns(stacked);
+  std::vector<int> hits(order.size(), 0);
+  for (const ColumnDependence& dependence : check.dependent) ++hits[dependence.column / 3];
+  for (int column : check.zero) ++hits[column / 3];
+  std::vector<std::pair<int, int>> out;
+  for (std::size_t c = chosen; c < order.size(); ++c)
+    if (hits[c] == 3) out.push_back(order[c]);
+  return out;
+}
+
+OxideReport oxide_thickness(const Dataset& data, bsim4::ProcessModel& model, int workers) {
+  // The strong-inversion Cg of each training point: the largest Vgs at Vds and Vbs zero
+  OxideReport report;
+  for (const auto& point : data.points)
+    for (const auto& group : point.groups)
+      if (group.present[cg] && group.vds == 0.0 && group.vbs == 0.0) report.vgs = std::max(report.vgs, group.vgs);
+  std::vector<const Group*> groups(data.points.size(), nullptr);
+  for (std::size_t t = 0; t < data.points.size(); ++t)
+    for (const auto& group : data.points[t].groups)
+      if (group.present[cg] && group.vds == 0.0 && group.vbs == 0.0 && group.vgs == report.vgs) groups[t] = &group;
+  for (std::size_t t = 0; t < groups.size(); ++t)
+    if (!groups[t]) throw std::runtime_error(fmt::format("{}: no Cg at Vgs {} V, Vds 0 at {}", data.short_name,
+                                                         report.vgs, data.points[t].path));
+  report.points = static_cast<int>(groups.size());
+  if (report.points < 3) throw std::runtime_error(data.short_name + ": fewer than three points for the oxide stage");
+
+  // Least-squares slope of a value against L
+  const auto slope_of = [&](const std::vector<double>& values) {
+    double sx = 0, sy = 0, sxx = 0, sxy = 0;
+    const double n = static_cast<double>(values.size());
+    for (std::size_t t = 0; t < values.size(); ++t) {
+      const double x = data.points[t].point.l_um * 1e-6;
+      sx += x;
+      sy += values[t];
+      sxx += x * x;
+      sxy += x * values[t];
+    }
+    return (n * sxy - sx * sy) / (n * sxx - sx * sx);
+  };
+  std::vector<double> measured(groups.size());
+  for (std::size_t t = 0; t < groups.size(); ++t) measured[t] = groups[t]->reference[cg];
+  report.data_slope = slope_of(measured);
+  if (!(report.data_slope > 0.0))
+    throw std::runtime_error(fmt::format("{}: the strong-inversion Cg does not rise with L (slope {} F/m)",
+                                         data.short_name, report.data_slope));
+
+  // The model's slope at one toxe, with cf following toxe as bsim4v5 derives it
+  const auto model_slope = [&](double toxe) {
+    bsim4::ProcessModel trial = model;
+    trial.nominal[bsim4::P::toxe] = toxe;
+    trial.nominal[bsim4::P::cf] = 2.0 * trial.nominal[bsim4::P::epsrox] * 8.85418e-12 / 3.141592654 *
+                                  std::log(1.0 + 0.4e-6 / toxe);
+    std::vector<double> values(groups.size());
+    std::vector<char> ok(groups.size(), 0);
+    parallel_for(static_cast<int>(groups.size()), workers, [&](int t) {
+      std::array<double, kQuantityCount> out{};
+      const auto parameters = values_at(trial, data.points[t]);
+      ok[t] = group_values(data, data.points[t], parameters.data(), *groups[t], out);
+      values[t] = out[cg];
+    });
+    for (std::size_t t = 0; t < ok.size(); ++t)
+      if (!ok[t]) throw std::runtime_error("the model does not solve at " + data.points[t].path);
+    ++report.evaluations;
+    return slope_of(values);
+  };
+
+  // Bisection in log(toxe) within its bounds: a thicker oxide gives a smaller slope
+  const auto& range = bsim4::bound(bsim4::parameter_table()[bsim4::P::toxe], model.kind);
+  double low = range.low, high = range.high;
+  if (!(model_slope(low) > report.data_slope && model_slope(high) < report.data_slope))
+    throw std::runtime_error(fmt::format("{}: no oxide thickness within [{}, {}] m gives the strong-inversion Cg "
+                                         "slope of {} F/m",
+                                         data.short_name, low, high, report.data_slope));
+  while (high / low > 1.0 + 1e-9) {
+    const double middle = std::sqrt(low * high);
+    (model_slope(middle) > report.data_slope ? low : high) = middle;
+  }
+  report.toxe = std::sqrt(low * high);
+  report.model_slope = model_slope(report.toxe);
+  model.nominal[bsim4::P::toxe] = report.toxe;
+  model.nominal[bsim4::P::cf] =
+      2.0 * model.nominal[bsim4::P::epsrox] * 8.85418e-12 / 3.141592654 * std::log(1.0 + 0.4e-6 / report.toxe);
+  return report;
 }
 
 std::vector<Candidate> screen(const Dataset& data, const bsim4::ProcessModel& model,
@@ -720,6 +998,24 @@ std::vector<Candidate> screen(const Dataset& data, const bsim4::ProcessModel& mo
 
 namespace {
 
+// The last refit on every bias, over the fitted list and every term, to convergence
+void last_refit(const Dataset& data, const FitOptions& options, FitResult& result) {
+  const auto last_start = std::chrono::steady_clock::now();
+  bsim4::ProcessModel& model = result.model;
+  const auto weights = quantity_weights(data);
+  const RefitReport last = refit(data, weights, model, model.fitted, Form::relative, options.last_iterations,
+                                 options.workers, 0, options.step_radius);
+  result.last_iterations = last.iterations;
+  result.last_converged = last.converged;
+  result.last_seconds = seconds_since(last_start);
+  result.final_objective = objective(data, weights, model, options.workers).total();
+  if (options.log)
+    options.log(fmt::format("{}: last refit on every bias, objective {:.6g} ({} iterations{}, {:.1f} s)",
+                            data.short_name, result.final_objective, last.iterations,
+                            last.converged ? ", converged" : ", not converged", result.last_seconds));
+  require_converged(last, data.short_name + ": the last refit on every bias");
+}
+
 // Steps 2 to 5 of the greedy search from result.model, then the last refit on every bias
 void search_and_refit(const Dataset& data, const FitOptions& options, FitResult& result) {
   auto log = [&](const std::string& line) {
@@ -730,23 +1026,24 @@ void search_and_refit(const Dataset& data, const FitOptions& options, FitResult&
   const auto search_start = std::chrono::steady_clock::now();
   const Dataset search = thinned(data, options.search_stride);
   const auto search_weights = quantity_weights(search);
-  const std::vector<int>& free = bsim4::free_parameters(model.kind);
+  const std::vector<int> free = model.fitted;
   double current = data_objective(search, search_weights, model, Form::relative, options.workers);
   result.nominal_objective = current;
   log(fmt::format("{}: nominal objective {:.6g} on every {}th bias", data.short_name, current, options.search_stride));
   while (static_cast<int>(model.terms.size()) < options.max_terms) {
     const auto step_start = std::chrono::steady_clock::now();
-    // Step 2: screen every candidate from the compressed Jacobians at the model
-    std::vector<Compressed> compressed(search.points.size());
-    std::vector<char> ok(search.points.size(), 0);
-    parallel_for(static_cast<int>(search.points.size()), options.workers, [&](int t) {
-      const auto values = values_at(model, search.points[t]);
-      ok[t] = b4::compress_point(search, search_weights, search.points[t], values.data(), free, Form::relative,
-                             compressed[t]);
-    });
-    for (std::size_t t = 0; t < ok.size(); ++t)
-      if (!ok[t]) throw std::runtime_error("the model does not solve at " + search.points[t].path);
+    Step step;
+    // Step 2: screen every candidate from the compressed Jacobians at the model, less those that copy another
+    const std::vector<Compressed> compressed = compress_all(search, search_weights, model, free, options.workers);
+    step.dependent = dependent_candidates(search, model, compressed, free);
     std::vector<Candidate> candidates = screen(search, model, compressed, free, options.workers);
+    for (Candidate& candidate : candidates)
+      if (std::find(step.dependent.begin(), step.dependent.end(),
+                    std::make_pair(candidate.parameter, candidate.deviation)) != step.dependent.end())
+        candidate.valid = false;
+    for (const auto& [parameter, deviation] : step.dependent)
+      log(fmt::format("{}: candidate {}({}) left out, its columns lie in the span of the others'", data.short_name,
+                      name_of(parameter), deviation_name(deviation)));
 
     // The few best screened candidates that lower the objective when fitted with the model, each alone with all
     // else fixed; a candidate that the model cannot follow gives way to the next screened, up to candidates_tried
@@ -762,16 +1059,16 @@ void search_and_refit(const Dataset& data, const FitOptions& options, FitResult&
       bsim4::ProcessModel trial = model;
       bool started = false;
       for (const double fraction : {1.0, 0.5, 0.25, 0.0}) {
-        trial = model;
-        trial.terms.push_back({candidate.parameter, candidate.deviation, fraction * candidate.coefficients[0],
-                               fraction * candidate.coefficients[1], fraction * candidate.coefficients[2]});
-        if (!std::isfinite(data_objective(search, search_weights, trial, Form::relative, options.workers))) continue;
         try {
+          trial = model;
+          trial.terms.push_back({candidate.parameter, candidate.deviation, fraction * candidate.coefficients[0],
+                                 fraction * candidate.coefficients[1], fraction * candidate.coefficients[2]});
+          if (!std::isfinite(data_objective(search, search_weights, trial, Form::relative, options.workers))) continue;
           refit(search, search_weights, trial, {}, Form::relative, options.candidate_iterations, options.workers,
                 model.terms.size(), options.step_radius);
           started = true;
           break;
-        } catch (const std::runtime_error& error) {
+        } catch (const std::exception& error) {
           log(fmt::format("{}: candidate {}({}) at {} of its screened coefficients: {}", data.short_name,
                           name_of(candidate.parameter), deviation_name(candidate.deviation), fraction, error.what()));
         }
@@ -789,58 +1086,47 @@ void search_and_refit(const Dataset& data, const FitOptions& options, FitResult&
     const int chosen = pick_best(fitted);
     if (chosen < 0) throw std::runtime_error(data.short_name + ": no candidate could be fitted");
 
-    // Steps 3 and 4: add it and refit the nominal values and every chosen coefficient
-    Step step;
-    step.screened = 0.0;
+    // Step 5 judges the index by what it removes alone, because the refit also continues the nominal fit
     for (const auto& c : candidates)
       if (c.parameter == fitted[chosen].parameter && c.deviation == fitted[chosen].deviation) step.screened = c.objective;
     step.fitted = fitted[chosen].objective;
-    bsim4::ProcessModel trial = model;
-    trial.terms.push_back({fitted[chosen].parameter, fitted[chosen].deviation, fitted[chosen].coefficients[0],
-                           fitted[chosen].coefficients[1], fitted[chosen].coefficients[2]});
-    const RefitReport report =
-        refit(search, search_weights, trial, free, Form::relative, options.refit_iterations, options.workers, 0,
-              options.step_radius);
-    const double value = data_objective(search, search_weights, trial, Form::relative, options.workers);
-    step.term = trial.terms.back();
-    step.objective = value;
-    // The index is judged by what it removes alone, because the refit also continues the nominal fit
+    step.term = {fitted[chosen].parameter, fitted[chosen].deviation, fitted[chosen].coefficients[0],
+                 fitted[chosen].coefficients[1], fitted[chosen].coefficients[2]};
     step.kept = step_kept(current, step.fitted, options.stop_fraction);
+    if (!step.kept) {
+      step.seconds = seconds_since(step_start);
+      log(fmt::format("{}: step {} {}({}) fitted alone {:.6g} ({:.3g}% of {:.6g}), not kept ({:.1f} s)",
+                      data.short_name, result.steps.size() + 1, name_of(step.term.parameter),
+                      deviation_name(step.term.deviation), step.fitted, 100.0 * (current - step.fitted) / current,
+                      current, step.seconds));
+      result.steps.push_back(step);
+      break;
+    }
+
+    // Steps 3 and 4: add it and refit the nominal values and every chosen coefficient
+    bsim4::ProcessModel trial = model;
+    trial.terms.push_back(step.term);
+    const RefitReport report = refit(search, search_weights, trial, free, Form::relative, options.refit_iterations,
+                                     options.workers, 0, options.step_radius);
+    step.iterations = report.iterations;
+    step.converged = report.converged;
+    step.term = trial.terms.back();
+    step.objective = data_objective(search, search_weights, trial, Form::relative, options.workers);
     step.seconds = seconds_since(step_start);
-    log(fmt::format("{}: step {} {}({}) fitted alone {:.6g} ({:.3g}% of {:.6g}), refit {:.6g} ({} iterations{}){} "
+    log(fmt::format("{}: step {} {}({}) fitted alone {:.6g} ({:.3g}% of {:.6g}), refit {:.6g} ({} iterations{}) "
                     "({:.1f} s)",
                     data.short_name, result.steps.size() + 1, name_of(step.term.parameter),
                     deviation_name(step.term.deviation), step.fitted, 100.0 * (current - step.fitted) / current,
-                    current, value, report.iterations, report.converged ? ", converged" : "",
-                    step.kept ? "" : ", not kept", step.seconds));
+                    current, step.objective, report.iterations, report.converged ? ", converged" : ", not converged",
+                    step.seconds));
     result.steps.push_back(step);
-    if (!step.kept) break;
+    require_converged(report, fmt::format("{}: the refit of step {}", data.short_name, result.steps.size()));
     model = trial;
-    model.objective_history.push_back(value);
-    current = value;
+    model.objective_history.push_back(step.objective);
+    current = step.objective;
   }
   result.search_seconds = seconds_since(search_start);
-
-  // The last refit on every bias
-  const auto last_start = std::chrono::steady_clock::now();
-  const auto weights = quantity_weights(data);
-  // A bias that the search's subset did not hold can fail to solve; the model then stays as the search left it,
-  // and the report says so
-  try {
-    bsim4::ProcessModel refitted = model;
-    const RefitReport last =
-        refit(data, weights, refitted, free, Form::relative, options.last_iterations, options.workers, 0,
-              options.step_radius);
-    model = refitted;
-    result.final_objective = objective(data, weights, model, options.workers).total();
-    log(fmt::format("{}: last refit on every bias, objective {:.6g} ({} iterations{})", data.short_name,
-                    result.final_objective, last.iterations, last.converged ? ", converged" : ""));
-  } catch (const std::exception& error) {
-    result.last_failure = error.what();
-    log(fmt::format("{}: the last refit did not run, and the model stays as the search left it: {}", data.short_name,
-                    error.what()));
-  }
-  result.last_seconds = seconds_since(last_start);
+  last_refit(data, options, result);
 }
 
 }  // namespace
@@ -867,26 +1153,68 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
   result.resistance = resistance_start(data);
   model.nominal[bsim4::P::rsh] = result.resistance.rsh;
   model.nominal[bsim4::P::rdsw] = result.resistance.rdsw;
-  log(fmt::format("{}: linear-region resistance {:.1f} ohm at L = 0 over {} points: rsh starts at {:.1f} ohm, rdsw at "
-                  "{:.1f} ohm um",
-                  data.short_name, result.resistance.intercept, result.resistance.points, result.resistance.rsh,
-                  result.resistance.rdsw));
+  const auto nominal_start = std::chrono::steady_clock::now();
+
+  // Drop each free parameter whose column over the training biases is a multiple or a combination of others'.
+  // toxe is set by the oxide stage and lint at the overlap stage's dlc, and both are held there.
+  const bool holds_lint = bsim4::is_free(bsim4::P::lint, kind);
+  const bool sets_toxe = bsim4::is_free(bsim4::P::toxe, kind);
+  std::vector<int> candidates;
+  for (int i : bsim4::free_parameters(kind)) {
+    const auto& twins = bsim4::drain_twins();
+    const bool twin = std::any_of(twins.begin(), twins.end(), [i](const bsim4::Twin& t) { return t.drain == i; });
+    if (i != bsim4::P::lint && i != bsim4::P::toxe && !twin) candidates.push_back(i);
+  }
+  {
+    const Dataset search = thinned(data, options.search_stride);
+    const ParameterCheck check =
+        dependent_parameters(search, quantity_weights(search), model, candidates, options.workers);
+    model.dropped = check.dropped;
+    result.without_effect = check.without_effect;
+    for (const auto& dropped : check.dropped) {
+      std::string partners;
+      for (int i : dropped.partners) partners += std::string(partners.empty() ? "" : ", ") + name_of(i);
+      log(fmt::format("{}: {} dropped, its column is a combination of {} within {:.2g}", data.short_name,
+                      name_of(dropped.parameter), partners.empty() ? "the others'" : partners, dropped.residual));
+    }
+    if (!check.without_effect.empty())
+      log(fmt::format("{}: {} have no effect at the start", data.short_name, names_of(check.without_effect)));
+  }
+  for (int i : candidates) {
+    const bool dropped = std::any_of(model.dropped.begin(), model.dropped.end(),
+                                     [i](const bsim4::Dependence& d) { return d.parameter == i; });
+    if (!dropped) model.fitted.push_back(i);
+  }
+
+  // The oxide thickness from the slope of the strong-inversion Cg in length
+  const auto set_oxide = [&](const char* when) {
+    result.oxide = oxide_thickness(data, model, options.workers);
+    log(fmt::format("{}: toxe {:.4g} nm {}, from the strong-inversion Cg at Vgs {} V over {} points (slope {:.5g} "
+                    "F/m in the data, {:.5g} in the model)",
+                    data.short_name, result.oxide.toxe * 1e9, when, result.oxide.vgs, result.oxide.points,
+                    result.oxide.data_slope, result.oxide.model_slope));
+  };
+  if (sets_toxe) {
+    set_oxide("at the start");
+    result.first_toxe = result.oxide.toxe;
+  }
 
   // The stages of the nominal fit, every coefficient at zero. Each stage keeps the biases of the stages before it
   // in its data, so that a stage cannot trade away what they fitted
-  const auto nominal_start = std::chrono::steady_clock::now();
   result.thresholds = threshold_estimates(data);
   for (const auto& [vbs, threshold] : result.thresholds.by_body_bias)
     log(fmt::format("{}: threshold {:.3f} V at a body bias of {} V by linear extrapolation at the largest gm",
                     data.short_name, threshold, vbs));
-  const std::vector<Stage> plan = stages(result.thresholds);
+  const std::vector<Stage> plan = stages(result.thresholds, model.fitted);
   const std::size_t stage_count =
       options.stages < 0 ? plan.size() : std::min(plan.size(), static_cast<std::size_t>(options.stages));
   for (std::size_t n = 0; n < stage_count; ++n) {
     const Stage& own = plan[n];
     Stage stage = own;
     if (!own.every_point) {
-      std::vector<Stage> earlier(plan.begin(), plan.begin() + n);
+      std::vector<Stage> earlier;
+      for (std::size_t e = 0; e < n; ++e)
+        if (plan[e].carried) earlier.push_back(plan[e]);
       stage.acts = [own, earlier](const Group& g) {
         if (own.acts(g)) return true;
         for (const Stage& e : earlier)
@@ -907,49 +1235,83 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
     if (own_rows == 0)
       throw std::runtime_error(fmt::format("{}: stage '{}' has no data of its own", data.short_name, own.name));
     const auto weights = stage_weights(part, stage);
-    // The last stage frees everything, and a parameter that an earlier stage left where it has no effect
-    // (a resistance coefficient at rdsw = 0) stays where it is
-    const std::vector<int> inert = inert_parameters(part, weights, model, stage.parameters, options.workers);
-    if (!inert.empty() && stage.every_point) {
-      log(fmt::format("{}: stage '{}': {} have no effect at the model and stay", data.short_name, stage.name,
-                      names_of(inert)));
-    } else if (!inert.empty()) {
-      throw std::runtime_error(fmt::format("{}: stage '{}' has data on which {} {} no effect", data.short_name,
-                                           stage.name, names_of(inert), inert.size() == 1 ? "has" : "have"));
-    }
-    // Currents spanning decades are fitted on their logarithm, every other stage on equation 8's relative form
-    const Form form = stage.logarithmic ? Form::logarithmic : Form::relative;
+    // A parameter without effect on the stage's data at the model (a1 at 0, GIDL while agidl is 0) is held and
+    // named, and the stage fits the others
     StageReport report;
     report.name = stage.name;
+    report.without_effect = inert_parameters(part, weights, model, stage.parameters, options.workers);
+    std::vector<int> moving;
+    for (int i : stage.parameters)
+      if (std::find(report.without_effect.begin(), report.without_effect.end(), i) == report.without_effect.end())
+        moving.push_back(i);
+    if (!report.without_effect.empty())
+      log(fmt::format("{}: stage '{}': {} have no effect on its data at the model and are held", data.short_name,
+                      stage.name, names_of(report.without_effect)));
+    // Currents spanning decades are fitted on their logarithm, every other stage on equation 8's relative form
+    const Form form = stage.logarithmic ? Form::logarithmic : Form::relative;
     report.points = static_cast<int>(part.points.size());
     for (const auto& point : part.points) report.rows += point.rows;
     report.before = data_objective(part, weights, model, form, options.workers);
     const std::vector<double> before = model.nominal;
-    const RefitReport fit = refit(part, weights, model, stage.parameters, form,
-                                  stage.every_point ? options.final_iterations : options.stage_iterations,
-                                  options.workers, model.terms.size());
-    report.iterations = fit.iterations;
+    if (!moving.empty()) {
+      const RefitReport fit = refit(part, weights, model, moving, form, options.stage_iterations, options.workers,
+                                    model.terms.size());
+      report.iterations = fit.iterations;
+      report.converged = fit.converged;
+      log(fmt::format("{}: stage '{}': {} rounds, radius {:.3g}, held at a bound: {}; {}", data.short_name, stage.name,
+                      fit.rounds, fit.radius, fit.held.empty() ? std::string("none") : names_of(fit.held),
+                      fit.message));
+      require_converged(fit, fmt::format("{}: stage '{}'", data.short_name, stage.name));
+    } else {
+      report.converged = true;
+    }
     report.after = data_objective(part, weights, model, form, options.workers);
     for (int i : stage.parameters)
       if (model.nominal[i] != before[i]) report.moved.push_back({i, model.nominal[i]});
     report.at_bound = parameters_at_bound(model, stage.parameters);
-    if (stage.every_point) report.without_effect = inert;
     if (!report.at_bound.empty())
       log(fmt::format("{}: stage '{}' leaves {} at a bound", data.short_name, stage.name, names_of(report.at_bound)));
     report.seconds = seconds_since(stage_start);
     std::string moved;
     for (const auto& [i, value] : report.moved)
       moved += fmt::format("{}{} {:.4g}", moved.empty() ? "" : ", ", name_of(i), value);
-    log(fmt::format("{}: stage '{}' on {} points, {} rows: objective {:.6g} -> {:.6g} in {} iterations ({:.1f} s); "
-                    "moved {}",
+    log(fmt::format("{}: stage '{}' on {} points, {} rows: objective {:.6g} -> {:.6g} in {} iterations, converged "
+                    "({:.1f} s); moved {}",
                     data.short_name, stage.name, report.points, report.rows, report.before, report.after,
                     report.iterations, report.seconds, moved.empty() ? "nothing" : moved));
     result.stages.push_back(report);
+
+    // The slope depends a little on the threshold through the inversion charge's centroid, so toxe is set again
+    // once the threshold and body effect are fitted
+    if (stage.name == "body effect" && sets_toxe) set_oxide("with the threshold fitted");
+
+    // lint is set once, equal to the overlap stage's dlc, and held; the resistance starts again from it
+    if (stage.name == "overlaps" && holds_lint) {
+      model.nominal[bsim4::P::lint] = model.nominal[bsim4::P::dlc];
+      result.resistance = resistance_start(data, model.nominal[bsim4::P::lint]);
+      model.nominal[bsim4::P::rsh] = result.resistance.rsh;
+      model.nominal[bsim4::P::rdsw] = result.resistance.rdsw;
+      log(fmt::format("{}: lint held at dlc, {:.4g} nm; linear-region resistance {:.1f} ohm at Leff = 0: rsh starts "
+                      "at {:.1f} ohm, rdsw at {:.1f} ohm um",
+                      data.short_name, model.nominal[bsim4::P::lint] * 1e9, result.resistance.intercept,
+                      result.resistance.rsh, result.resistance.rdsw));
+    }
   }
   result.nominal_seconds = seconds_since(nominal_start);
   if (options.search) search_and_refit(data, options, result);
   return result;
 }
 
+FitResult refit_device(const Dataset& data, const FitOptions& options, const bsim4::ProcessModel& start) {
+  if (start.fitted.empty())
+    throw std::runtime_error(data.short_name + ": the model to refit from names no fitted parameters");
+  if (start.kind != data.kind) throw std::runtime_error(data.short_name + ": the model to refit is of the other type");
+  FitResult result;
+  result.refitted = true;
+  result.model = start;
+  result.model.objective_history.clear();
+  last_refit(data, options, result);
+  return result;
+}
 
 }  // namespace luprox::extract::b4

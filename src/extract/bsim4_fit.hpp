@@ -5,6 +5,8 @@
 #include <string>
 #include <vector>
 
+#include <Eigen/Core>
+
 #include "extract/bsim4_objective.hpp"
 
 namespace luprox::extract::b4 {
@@ -38,9 +40,27 @@ inline constexpr double kStepRadius = 1.0;
 
 struct RefitReport {
   int iterations = 0;
+  int limit = 0;
   double objective = 0.0;  // data + walls + ridge in the form fitted
-  bool converged = false;
+  bool converged = false;  // Ceres reported convergence by its function, parameter or gradient tolerance
+  std::string message;     // Ceres' reason for stopping
+  double radius = 0.0;     // the trust region's radius at the last iteration
+  int rounds = 0;          // solves, each after holding the parameters that ended at a bound
+  std::vector<int> held;   // parameters held at a bound
 };
+
+// Throws naming `what` when a refit stopped at its iteration limit without converging: a model that is not at its
+// optimum cannot be refitted to the same figures
+void require_converged(const RefitReport& report, const std::string& what);
+
+// Ceres' tolerances of every fit
+inline constexpr double kFunctionTolerance = 1e-8;
+inline constexpr double kParameterTolerance = 1e-10;
+inline constexpr double kGradientTolerance = 1e-12;
+
+// Failed steps in a row (a card the model refuses, a point that does not solve) that Ceres takes before it
+// gives up, each with a smaller trust region
+inline constexpr int kInvalidSteps = 40;
 
 // Levenberg-Marquardt over the nominal values of `free` (table indices) and the coefficients of the model's terms
 // from first_term on; the terms before it are held
@@ -58,6 +78,7 @@ struct Stage {
   bool every_point = false;                                       // the last stage: every training point
   bool logarithmic = false;                                       // fitted on the logarithm of each value
   bool every_length = false;                                      // points chosen by temperature alone
+  bool carried = true;                                            // later stages keep its biases
 };
 
 // Gate overdrive above the extrapolated threshold where the strong-inversion stages start, and below it where
@@ -80,17 +101,18 @@ struct Thresholds {
 };
 Thresholds threshold_estimates(const Dataset& data);
 
-// The stages in order, their bias windows from the thresholds, ending with all free parameters on every training
-// point
-std::vector<Stage> stages(const Thresholds& thresholds);
+// The stages in order, their bias windows from the thresholds, each with the parameters of `fitted` in its group,
+// ending with every fitted parameter on every training point; a stage left with no parameter is left out
+std::vector<Stage> stages(const Thresholds& thresholds, const std::vector<int>& fitted);
 
 struct StageReport {
   std::string name;
   int points = 0, rows = 0, iterations = 0;
+  bool converged = false;
   double before = 0.0, after = 0.0;                // objective of the stage's data, in its form
   std::vector<std::pair<int, double>> moved;       // parameter and its value after, where it moved
   std::vector<int> at_bound;                       // its parameters that ended at a bound of the fit
-  std::vector<int> without_effect;                 // its parameters that had no effect on its data and stayed
+  std::vector<int> without_effect;                 // its parameters that had no effect on its data and were held
   double seconds = 0.0;
 };
 
@@ -102,33 +124,69 @@ std::vector<int> parameters_at_bound(const bsim4::ProcessModel& model, const std
 // every_temperature), as a data set restricted to the stage's biases and quantities
 Dataset stage_data(const Dataset& data, const Stage& stage, int point_count);
 
-// Parameters whose Jacobian column is zero on the data at the model: a stage that cannot move them fails
+// Parameters whose Jacobian column is zero on the data at the model: a stage holds them and names them
 std::vector<int> inert_parameters(const Dataset& data, const std::array<double, kQuantityCount>& weights,
                                   const bsim4::ProcessModel& model, const std::vector<int>& parameters, int workers);
 
 // Start of rsh from the linear-region data: the resistance Vds / Id at Vgs 1.8 V, Vds 0.05 V, no body bias, as a
-// straight line in length over the training points, at L = 0, shared between the two outer resistors and the
-// model's own rdsw
+// straight line in length over the training points, where the effective length is zero (L = 2 lint), shared
+// between the two outer resistors and the model's own rdsw
 struct ResistanceStart {
-  double rsh = 0.0, rdsw = 0.0, intercept = 0.0;
+  double rsh = 0.0, rdsw = 0.0, intercept = 0.0, lint = 0.0;
   int points = 0;
 };
-ResistanceStart resistance_start(const Dataset& data);
+ResistanceStart resistance_start(const Dataset& data, double lint = 0.0);
 
+// Relative residual below which a sensitivity column counts as a multiple or a combination of others
+inline constexpr double kDependenceTolerance = 1e-6;
+
+// Columns, in order of priority, that lie within `tolerance` (relative residual) of the span of the earlier
+// columns kept, with the kept columns that carry them; columns of zero norm are listed apart
+struct ColumnDependence {
+  int column = 0;
+  std::vector<int> partners;  // kept columns in order of their share, at most three
+  double residual = 0.0;
+};
+struct ColumnCheck {
+  std::vector<ColumnDependence> dependent;
+  std::vector<int> zero;
+};
+ColumnCheck dependent_columns(const Eigen::MatrixXd& columns, double tolerance = kDependenceTolerance);
+
+// The same check on a model's sensitivity columns of `parameters` over a data set: each point's rows reduced by
+// QR, which keeps every inner product of the columns
+struct ParameterCheck {
+  std::vector<bsim4::Dependence> dropped;
+  std::vector<int> without_effect;
+};
+ParameterCheck dependent_parameters(const Dataset& data, const std::array<double, kQuantityCount>& weights,
+                                    const bsim4::ProcessModel& model, const std::vector<int>& parameters, int workers);
+
+// Oxide thickness from the slope of the strong-inversion Cg against L (Vgs at its largest, Vds and Vbs zero) over
+// the training points: toxe is set where the model's slope over the same points equals the data's
+struct OxideReport {
+  int points = 0;
+  double vgs = 0.0;
+  double data_slope = 0.0, model_slope = 0.0;  // F/m
+  double toxe = 0.0;
+  int evaluations = 0;
+};
+OxideReport oxide_thickness(const Dataset& data, bsim4::ProcessModel& model, int workers);
+
+// Iteration limits are counts well above what the committed fit needs; a stage or refit that reaches one fails
 struct FitOptions {
   int workers = 1;
   double threshold_half_width = 0.075;  // V per unit threshold deviation, the h of dvtn and dvtp
   int stage_points = 8;        // training points nearest nominal in each stage
-  int stage_iterations = 60;
-  int final_iterations = 16;   // the last stage, all free together on every training point
+  int stage_iterations = 2000;
+  int refit_iterations = 2000;  // each step's refit of the nominal values and every chosen coefficient
+  int last_iterations = 2000;   // the last refit, on every bias
   int max_terms = 16;
   double stop_fraction = 0.01;
   int candidates_fitted = 2;   // the best screened candidates that lower the objective when fitted with the model
   int candidates_tried = 6;    // most screened candidates fitted in one step
-  int candidate_iterations = 2;
-  int refit_iterations = 4;
+  int candidate_iterations = 3;  // candidate fits only rank, so they stop at this count
   int search_stride = 8;       // the last stage and the search use every search_stride-th DC bias of each point
-  int last_iterations = 4;     // the last refit, on every bias
   double step_radius = kStepRadius;  // first trust-region radius of the candidate fits and refits
   int stages = -1;             // the first this many stages of the nominal fit, or every stage when negative
   bool search = true;          // the greedy search and the last refit after the stages
@@ -139,22 +197,33 @@ struct Step {
   bsim4::Term term;
   double screened = 0.0, fitted = 0.0, objective = 0.0;
   bool kept = false;
+  int iterations = 0;
+  bool converged = false;
+  std::vector<std::pair<int, int>> dependent;  // candidates (parameter, deviation) the check left out this step
   double seconds = 0.0;
 };
 
 struct FitResult {
   bsim4::ProcessModel model;
+  OxideReport oxide;         // the last oxide stage, once the threshold is fitted
+  double first_toxe = 0.0;   // the oxide stage's toxe at the start values
+  std::vector<int> without_effect;  // free parameters whose column is zero at the start
   std::vector<StageReport> stages;
   std::vector<Step> steps;
   ResistanceStart resistance;
   Thresholds thresholds;
   double nominal_objective = 0.0, final_objective = 0.0;
+  int last_iterations = 0;
+  bool last_converged = false;
+  bool refitted = false;  // a refit from a model given, with its fitted list and terms, not a fit from the defaults
   double nominal_seconds = 0.0, search_seconds = 0.0, last_seconds = 0.0;
-  std::string last_failure;  // why the last refit did not run, empty when it ran
 };
 
 // The whole fit of one device from the BSIM4 start values
 FitResult fit_device(const Dataset& data, const FitOptions& options);
+
+// The last refit on every bias from a model, over its fitted list and every term, to convergence
+FitResult refit_device(const Dataset& data, const FitOptions& options, const bsim4::ProcessModel& start);
 
 // Every bias_stride-th group of each point, the same groups whatever the worker count
 Dataset thinned(const Dataset& data, int stride);
@@ -162,5 +231,11 @@ Dataset thinned(const Dataset& data, int stride);
 // Step 2's screen of every candidate not in the model, from compressed Jacobians over all free parameters
 std::vector<Candidate> screen(const Dataset& data, const bsim4::ProcessModel& model,
                               const std::vector<Compressed>& compressed, const std::vector<int>& columns, int workers);
+
+// Candidates whose three columns lie within kDependenceTolerance of the span of the chosen terms' and the earlier
+// candidates' columns, in (parameter, deviation) order
+std::vector<std::pair<int, int>> dependent_candidates(const Dataset& data, const bsim4::ProcessModel& model,
+                                                      const std::vector<Compressed>& compressed,
+                                                      const std::vector<int>& columns);
 
 }  // namespace luprox::extract::b4

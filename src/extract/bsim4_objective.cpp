@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <optional>
 #include <stdexcept>
 
 #include <Eigen/QR>
@@ -48,6 +49,19 @@ bool residuals_at(const Dataset& data, const std::array<double, kQuantityCount>&
   return true;
 }
 
+// The device of a parameter vector, or nothing where the model refuses the card (a C-V length at or below zero,
+// say), which the fit treats as a point that does not solve
+template <typename T>
+bool prepared(Kind kind, const T* values, const bsim4::Instance& instance, double temp,
+              std::optional<bsim4::Device<T>>& out) {
+  try {
+    out.emplace(bsim4::prepare<T>(kind, values, instance, temp));
+    return true;
+  } catch (const std::invalid_argument&) {
+    return false;
+  }
+}
+
 template <int N>
 bool jacobian_n(const Dataset& data, const std::array<double, kQuantityCount>& weights, const PointData& point,
                 const double* values, const std::vector<int>& columns, Form form, double* residuals,
@@ -62,12 +76,18 @@ bool jacobian_n(const Dataset& data, const std::array<double, kQuantityCount>& w
                                            bsim4::parameter_table()[columns[k]].name));
     seeded[columns[k]] = Jet(values[columns[k]], static_cast<int>(k));
   }
+  // A drain twin moves with its source side
+  for (const bsim4::Twin& twin : bsim4::drain_twins())
+    if (!std::isnan(values[twin.source])) seeded[twin.drain] = seeded[twin.source];
   const bsim4::Instance instance = instance_of(data, point);
-  const auto plain = bsim4::prepare<double>(data.kind == model::Kind::nfet ? Kind::nfet : Kind::pfet, values, instance,
-                                            point.point.temp);
-  const auto device = bsim4::prepare<Jet>(plain.kind, seeded.data(), instance, point.point.temp);
+  const Kind kind = data.kind == model::Kind::nfet ? Kind::nfet : Kind::pfet;
+  std::optional<bsim4::Device<double>> plain;
+  std::optional<bsim4::Device<Jet>> device;
+  if (!prepared(kind, values, instance, point.point.temp, plain) ||
+      !prepared(kind, seeded.data(), instance, point.point.temp, device))
+    return false;
   std::vector<Jet> rows(point.rows);
-  if (!residuals_at(data, weights, point, plain, device, form, rows.data())) return false;
+  if (!residuals_at(data, weights, point, *plain, *device, form, rows.data())) return false;
   const std::size_t width = columns.size();
   for (int row = 0; row < point.rows; ++row) {
     residuals[row] = rows[row].a;
@@ -136,14 +156,16 @@ bsim4::Instance instance_of(const Dataset& data, const PointData& point) {
 
 bool group_values(const Dataset& data, const PointData& point, const double* values, const Group& group,
                   std::array<double, kQuantityCount>& out) {
-  const auto device = bsim4::prepare<double>(kind_of(data), values, instance_of(data, point), point.point.temp);
-  return bsim4_terminal::values(device, device, group, spice::sweep_grid().frequency, out);
+  std::optional<bsim4::Device<double>> device;
+  if (!prepared(kind_of(data), values, instance_of(data, point), point.point.temp, device)) return false;
+  return bsim4_terminal::values(*device, *device, group, spice::sweep_grid().frequency, out);
 }
 
 bool point_residuals(const Dataset& data, const std::array<double, kQuantityCount>& weights, const PointData& point,
                      const double* values, Form form, double* residuals) {
-  const auto device = bsim4::prepare<double>(kind_of(data), values, instance_of(data, point), point.point.temp);
-  return residuals_at(data, weights, point, device, device, form, residuals);
+  std::optional<bsim4::Device<double>> device;
+  if (!prepared(kind_of(data), values, instance_of(data, point), point.point.temp, device)) return false;
+  return residuals_at(data, weights, point, *device, *device, form, residuals);
 }
 
 bool point_jacobian(const Dataset& data, const std::array<double, kQuantityCount>& weights, const PointData& point,

@@ -122,7 +122,8 @@ Accuracy accuracy(const Dataset& data, const bsim4::ProcessModel& model, int wor
 }
 
 DeviceFit fit_and_write(const std::string& build_dir, const std::string& model_dir, const std::string& short_name,
-                        const FitOptions& options, const std::string& generator, const ProcessSpace& space) {
+                        const FitOptions& options, const std::string& generator, const ProcessSpace& space,
+                        const std::string& refit_from) {
   DeviceFit fit;
   fit.short_name = short_name;
   auto log = [&](const std::string& line) {
@@ -139,7 +140,17 @@ DeviceFit fit_and_write(const std::string& build_dir, const std::string& model_d
                   unseen.points.size(), fit.read_seconds));
 
   start = std::chrono::steady_clock::now();
-  fit.result = fit_device(training, options);
+  if (refit_from.empty()) {
+    fit.result = fit_device(training, options);
+  } else {
+    fit.refit_from = (std::filesystem::path(refit_from) / (short_name + ".json")).string();
+    const bsim4::ProcessModel committed = bsim4::load_process_model(fit.refit_from);
+    if (committed.device != training.device)
+      throw std::runtime_error(fmt::format("{} holds {}, not {}", fit.refit_from, committed.device, training.device));
+    log(fmt::format("{}: refit from {} with its {} fitted parameters and {} terms", short_name, fit.refit_from,
+                    committed.fitted.size(), committed.terms.size()));
+    fit.result = refit_device(training, options, committed);
+  }
   fit.fit_seconds = seconds_since(start);
 
   // Write the model before the checks, so that a check that fails leaves the fit behind
@@ -224,58 +235,100 @@ std::string fit_report(const std::vector<DeviceFit>& fits, const std::string& co
     }
     out << "\n";
 
-    out << "### Stages of the nominal fit\n\n";
-    out << fmt::format(
-        "rsh and rdsw start from the linear-region resistance (Vgs 1.8 V, Vds 0.05 V) as a line in length over "
-        "{} points within 30 C of 25 C: {:.1f} ohm at L = 0, half of it on the two outer resistors (rsh {:.1f} ohm "
-        "a square) and half on rdsw ({:.1f} ohm um). The vth0 term on the threshold deviation starts at the shift that "
-        "defines the deviation (a1 = {:+.3f} V).\n\n",
-        fit.result.resistance.points, fit.result.resistance.intercept, fit.result.resistance.rsh,
-        fit.result.resistance.rdsw, model.terms.empty() ? 0.0 : fit.result.model.terms.front().a1);
-    out << "Each stage frees its own parameters, which join the free list there, and the objective before and after "
-           "gives the residual they removed on the stage's data. The last column names the stage's parameters that "
-           "ended at a bound of the fit.\n\n";
-    out << "| stage | points | rows | iterations | objective before | after | seconds | parameters moved | at a bound |\n";
-    out << "|---|---|---|---|---|---|---|---|---|\n";
     const auto names = [](const std::vector<int>& list) {
       std::string text;
       for (int i : list) text += fmt::format("{}{}", text.empty() ? "" : ", ", name_of(i));
       return text.empty() ? std::string("none") : text;
     };
-    for (const StageReport& stage : fit.result.stages) {
-      std::string moved;
-      for (const auto& [i, value] : stage.moved)
-        moved += fmt::format("{}{} {:.4g}", moved.empty() ? "" : ", ", name_of(i), value);
-      out << fmt::format("| {} | {} | {} | {} | {:.5g} | {:.5g} | {:.1f} | {} | {} |\n", stage.name, stage.points,
-                         stage.rows, stage.iterations, stage.before, stage.after, stage.seconds,
-                         moved.empty() ? "none" : moved, names(stage.at_bound));
-    }
-    out << "\n";
-    if (!fit.result.stages.empty() && !fit.result.stages.back().without_effect.empty())
-      out << fmt::format("In the last stage {} had no effect on the data at the model and left the free list.\n\n",
-                         names(fit.result.stages.back().without_effect));
+    const FitResult& result = fit.result;
+    if (result.refitted) {
+      out << "### Refit\n\n";
+      out << fmt::format("The model was refitted from `{}` on every bias of every training point, with its {} fitted "
+                         "parameters and its {} terms free, until Ceres reported convergence ({} iterations). Its "
+                         "stages and its search are those of the fit that wrote that file.\n\n",
+                         fit.refit_from, model.fitted.size(), model.terms.size(), result.last_iterations);
+      out << fmt::format("After the refit the objective is {:.6g}.\n\n", result.final_objective);
+    } else {
+      out << "### Free parameters\n\n";
+      out << fmt::format("The free list is the kit's structure as `scripts/kit_structure.py` measures it "
+                         "(`config/free_parameters.toml`): {} parameters. toxe is set by the oxide stage and lint "
+                         "once, equal to the overlap stage's dlc, and both are held. The drain side's overlaps cgdo "
+                         "and cgdl equal the source side's cgso and cgsl at every point, because the device is "
+                         "symmetric.\n\n",
+                         bsim4::free_parameters(model.kind).size());
+      if (model.dropped.empty()) {
+        out << "No free parameter's sensitivity column over the training biases of the search's subset is a "
+               "multiple or a combination of the others'.\n\n";
+      } else {
+        out << "These free parameters were dropped before the first stage, because their sensitivity column over the "
+               "training biases of the search's subset is, within a relative residual of 1e-6, a combination of the "
+               "kept columns named (the largest shares first). They stay at their start values.\n\n";
+        out << "| parameter | carried by | relative residual |\n|---|---|---|\n";
+        for (const auto& dropped : model.dropped)
+          out << fmt::format("| {} | {} | {:.2g} |\n", name_of(dropped.parameter), names(dropped.partners),
+                             dropped.residual);
+        out << "\n";
+      }
+      if (!result.without_effect.empty())
+        out << fmt::format("At the start values {} move no training quantity (a zero sensitivity column); they stay "
+                           "free and each stage holds them while they have no effect.\n\n",
+                           names(result.without_effect));
 
-    out << "### Chosen indices\n\n";
-    out << fmt::format("The search starts at an objective of {:.6g} on its subset of the biases.\n\n",
-                       fit.result.nominal_objective);
-    out << "| step | parameter | deviation | screened | fitted alone | after refit | gain (%) | kept | seconds |\n";
-    out << "|---|---|---|---|---|---|---|---|---|\n";
-    double before = fit.result.nominal_objective;
-    for (std::size_t n = 0; n < fit.result.steps.size(); ++n) {
-      const Step& step = fit.result.steps[n];
-      out << fmt::format("| {} | {} | {} | {:.6g} | {:.6g} | {:.6g} | {:.2f} | {} | {:.1f} |\n", n + 1,
-                         name_of(step.term.parameter), step.term.deviation == 0 ? "length" : "threshold",
-                         step.screened, step.fitted, step.objective, 100.0 * (before - step.fitted) / before,
-                         step.kept ? "yes" : "no", step.seconds);
-      if (step.kept) before = step.objective;
+      out << "### Stages of the nominal fit\n\n";
+      if (result.oxide.points > 0)
+        out << fmt::format("The oxide stage sets toxe where the model's slope of the Cg at Vgs {} V (Vds and Vbs "
+                           "zero) against L over the {} training points equals the data's, {:.5g} F/m: {:.4g} nm at "
+                           "the start values, and {:.4g} nm (the model's slope {:.5g} F/m) once the threshold and body "
+                           "effect are fitted, where it is held.\n\n",
+                           result.oxide.vgs, result.oxide.points, result.oxide.data_slope, result.first_toxe * 1e9,
+                           result.oxide.toxe * 1e9, result.oxide.model_slope);
+      out << fmt::format(
+          "rsh and rdsw start from the linear-region resistance (Vgs 1.8 V, Vds 0.05 V) as a line in length over "
+          "{} points within 30 C of 25 C: {:.1f} ohm at L = 2 lint = {:.1f} nm, half of it on the two outer "
+          "resistors (rsh {:.1f} ohm a square) and half on rdsw ({:.1f} ohm um). The vth0 term on the threshold "
+          "deviation starts at the shift that defines the deviation (a1 = {:+.3f} V).\n\n",
+          result.resistance.points, result.resistance.intercept, 2e9 * result.resistance.lint, result.resistance.rsh,
+          result.resistance.rdsw, model.terms.empty() ? 0.0 : model.terms.front().a1);
+      out << "Each stage frees its own parameters, which join the free list there, and the objective before and "
+             "after gives the residual they removed on the stage's data. Every stage ran until Ceres reported "
+             "convergence. A parameter without effect on a stage's data at its start is held there and named.\n\n";
+      out << "| stage | points | rows | iterations | objective before | after | seconds | parameters moved | at a "
+             "bound | held without effect |\n";
+      out << "|---|---|---|---|---|---|---|---|---|---|\n";
+      for (const StageReport& stage : result.stages) {
+        std::string moved;
+        for (const auto& [i, value] : stage.moved)
+          moved += fmt::format("{}{} {:.4g}", moved.empty() ? "" : ", ", name_of(i), value);
+        out << fmt::format("| {} | {} | {} | {} | {:.5g} | {:.5g} | {:.1f} | {} | {} | {} |\n", stage.name,
+                           stage.points, stage.rows, stage.iterations, stage.before, stage.after, stage.seconds,
+                           moved.empty() ? "none" : moved, names(stage.at_bound), names(stage.without_effect));
+      }
+      out << "\n";
+
+      out << "### Chosen indices\n\n";
+      out << fmt::format("The search starts at an objective of {:.6g} on its subset of the biases.\n\n",
+                         result.nominal_objective);
+      out << "| step | parameter | deviation | screened | fitted alone | after refit | gain (%) | refit iterations | "
+             "kept | candidates left out as copies | seconds |\n";
+      out << "|---|---|---|---|---|---|---|---|---|---|---|\n";
+      double before = result.nominal_objective;
+      for (std::size_t n = 0; n < result.steps.size(); ++n) {
+        const Step& step = result.steps[n];
+        out << fmt::format("| {} | {} | {} | {:.6g} | {:.6g} | {} | {:.2f} | {} | {} | {} | {:.1f} |\n", n + 1,
+                           name_of(step.term.parameter), step.term.deviation == 0 ? "length" : "threshold",
+                           step.screened, step.fitted, step.kept ? fmt::format("{:.6g}", step.objective) : "not run",
+                           100.0 * (before - step.fitted) / before, step.kept ? std::to_string(step.iterations) : "-",
+                           step.kept ? "yes" : "no", step.dependent.size(), step.seconds);
+        if (step.kept) before = step.objective;
+      }
+      out << fmt::format("\nAfter the last refit on every bias ({} iterations, converged) the objective is "
+                         "{:.6g}.\n",
+                         result.last_iterations, result.final_objective);
+      out << "\nThe gain is that of the index fitted alone, with every other value held. A step is kept when that "
+             "gain is at least 1% of the objective, and the search stops at the first that is not or after 16 "
+             "indices. A candidate whose three columns lie within a relative residual of 1e-6 of the span of the "
+             "chosen terms' and the earlier candidates' columns is left out of its step.\n\n";
     }
-    if (fit.result.last_failure.empty())
-      out << fmt::format("\nAfter the last refit on every bias the objective is {:.6g}.\n", fit.result.final_objective);
-    else
-      out << fmt::format("\nThe last refit on every bias did not run, so the model is the search's: {}\n",
-                         fit.result.last_failure);
-    out << "\nThe gain is that of the index fitted alone, with every other value held. A step is kept when that gain "
-           "is at least 1% of the objective, and the search stops at the first that is not or after 16 indices.\n\n";
 
     out << "### Coefficients\n\n";
     out << "Coefficients are per unit of normalised deviation, in the parameter's unit.\n\n";
@@ -289,6 +342,8 @@ std::string fit_report(const std::vector<DeviceFit>& fits, const std::string& co
     out << "| parameter | value | unit |\n|---|---|---|\n";
     for (int i : bsim4::free_parameters(model.kind))
       out << fmt::format("| {} | {:.6g} | {} |\n", name_of(i), model.nominal[i], unit_of(i));
+    out << "\ntoxe is held at the oxide stage's value, lint at the overlap stage's dlc, and the dropped parameters at "
+           "their start values.\n";
 
     out << "\n### Time\n\n";
     out << "| stage | seconds |\n|---|---|\n";

@@ -31,6 +31,7 @@ struct FitArguments {
   std::string build = "build";
   std::string config = "config/process.toml";
   std::string report = "build/reports/fit.md";
+  std::string refit_from;
 };
 
 // Short hash of the checked-out commit, read when the fit runs
@@ -69,7 +70,7 @@ void run_fit(const FitArguments& arguments, const std::string& command) {
     };
     const std::string generator = fmt::format("luprox fit at commit {}: {}", commit, command);
     fits.push_back(extract::b4::fit_and_write(arguments.build, arguments.build + "/model", device, options, generator,
-                                              space));
+                                              space, arguments.refit_from));
   }
 
   const double elapsed = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
@@ -95,11 +96,15 @@ void add_fit_command(CLI::App& app) {
   fit->add_option("--config", arguments->config, "process space")->capture_default_str();
   fit->add_option("--report", arguments->report, "report to write; reports/fit.md is the committed one")
       ->capture_default_str();
+  fit->add_option("--refit-from", arguments->refit_from,
+                  "folder of model files to refit on every bias, with their fitted lists and terms, instead of a fit "
+                  "from the defaults");
   fit->callback([arguments, fit]() {
     std::string command = "luprox fit --device " + arguments->device + " --workers " + std::to_string(arguments->workers);
     if (arguments->max_terms != 16) command += " --max-terms " + std::to_string(arguments->max_terms);
     if (arguments->build != "build") command += " --build " + arguments->build;
     if (arguments->report != "build/reports/fit.md") command += " --report " + arguments->report;
+    if (!arguments->refit_from.empty()) command += " --refit-from " + arguments->refit_from;
     run_fit(*arguments, command);
   });
 }

@@ -71,7 +71,14 @@ std::vector<double> parameters_at(const ProcessModel& model, double length_devia
     const Bound& range = bound(parameter_table()[term.parameter], model.kind);
     values[term.parameter] = std::clamp(values[term.parameter], range.low, range.high);
   }
+  for (const Twin& twin : drain_twins())
+    if (!std::isnan(values[twin.source])) values[twin.drain] = values[twin.source];
   return values;
+}
+
+const std::vector<Twin>& drain_twins() {
+  static const std::vector<Twin> twins = {{P::cgdo, P::cgso}, {P::cgdl, P::cgsl}};
+  return twins;
 }
 
 bool is_bsim4_file(const std::string& json_path) {
@@ -138,6 +145,29 @@ ProcessModel load_process_model(const std::string& json_path) {
     term.a3 = number(t, "a3", json_path);
     model.terms.push_back(term);
   }
+  // The fitted list and the dropped parameters, each free for the type
+  for (const json& value : root.value("fitted", json::array())) {
+    if (!value.is_string()) throw std::runtime_error(json_path + ": a name of 'fitted' is not a string");
+    const int index = known_parameter(value.get<std::string>(), json_path);
+    if (!is_free(index, model.kind))
+      throw std::runtime_error(fmt::format("{}: fitted {} is not free for the type", json_path, value.get<std::string>()));
+    model.fitted.push_back(index);
+  }
+  for (const json& entry : root.value("dropped", json::array())) {
+    Dependence dependence;
+    dependence.parameter = known_parameter(text(entry, "parameter", json_path), json_path);
+    if (!is_free(dependence.parameter, model.kind))
+      throw std::runtime_error(fmt::format("{}: dropped {} is not free for the type", json_path,
+                                           parameter_table()[dependence.parameter].name));
+    if (!entry.contains("partners") || !entry.at("partners").is_array())
+      throw std::runtime_error(json_path + ": a dropped parameter without partners");
+    for (const json& name : entry.at("partners")) {
+      if (!name.is_string()) throw std::runtime_error(json_path + ": a partner is not a string");
+      dependence.partners.push_back(known_parameter(name.get<std::string>(), json_path));
+    }
+    dependence.residual = number(entry, "residual", json_path);
+    model.dropped.push_back(dependence);
+  }
   for (const json& value : root.value("objective_history", json::array()))
     model.objective_history.push_back(value.get<double>());
   model.generator = root.value("generator", "");
@@ -173,6 +203,18 @@ void save_process_model(const ProcessModel& model, const std::string& json_path)
                      {"a2", term.a2},
                      {"a3", term.a3}});
   root["terms"] = terms;
+  json fitted = json::array();
+  for (int i : model.fitted) fitted.push_back(table.at(i).name);
+  root["fitted"] = fitted;
+  json dropped = json::array();
+  for (const Dependence& dependence : model.dropped) {
+    json partners = json::array();
+    for (int i : dependence.partners) partners.push_back(table.at(i).name);
+    dropped.push_back({{"parameter", table.at(dependence.parameter).name},
+                       {"partners", partners},
+                       {"residual", dependence.residual}});
+  }
+  root["dropped"] = dropped;
   root["objective_history"] = model.objective_history;
 
   std::ofstream out(json_path);

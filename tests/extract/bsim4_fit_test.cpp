@@ -23,12 +23,12 @@ void step(const std::string& text) {
   std::fflush(stdout);
 }
 
-// The hand card's nfet at 0.15, 0.18 and 0.21 um at 25 C, and at 0.18 um at 125 and -40 C, the data the
-// extraction tests fit. Its oxide, doping and length offsets are not the BSIM4 defaults, which the fit holds,
-// so it cannot recover the card exactly
+// The nfet of the extraction's hand card at 0.15, 0.18 and 0.21 um at 25 C, and at 0.18 um at 125 and -40 C, the
+// data the extraction tests fit. Its doping is not the BSIM4 default, which the fit holds, so it cannot recover the
+// card exactly
 extract::Dataset hand_data() {
   spice::set_work_root(test::source_path("build"));
-  return test::card_dataset(test::source_path("tests/cases/cards/good_hand.spice"), bsim4::Kind::nfet,
+  return test::card_dataset(test::source_path("tests/cases/cards/structure_hand.spice"), bsim4::Kind::nfet,
                             {{0.18, 25.0}, {0.15, 25.0}, {0.21, 25.0}, {0.18, 125.0}, {0.18, -40.0}},
                             spice::prepare_run_folder("bsim4_fit_test"));
 }
@@ -52,11 +52,10 @@ TEST(Bsim4Stages, RecoverTheHandCardsDrainCurrent) {
   options.workers = 2;
   options.search = false;
   options.search_stride = 1;
-  options.stage_iterations = 30;
-  options.final_iterations = 12;
   options.log = [](const std::string& line) { step(line); };
   const auto result = extract::b4::fit_device(data, options);
-  ASSERT_EQ(result.stages.size(), extract::b4::stages(result.thresholds).size());
+  ASSERT_EQ(result.stages.size(), extract::b4::stages(result.thresholds, result.model.fitted).size());
+  for (const auto& stage : result.stages) EXPECT_TRUE(stage.converged) << stage.name;
 
   std::vector<double> errors;
   int misses = 0;
@@ -78,6 +77,17 @@ TEST(Bsim4Stages, RecoverTheHandCardsDrainCurrent) {
     }
   }
   ASSERT_FALSE(errors.empty());
+
+  // The oxide stage recovers the card's toxe within 1%, and the overlap of each side (cgso, which cgdo follows,
+  // plus cf, which bsim4v5 adds to both) within 5%
+  const auto& nominal = result.model.nominal;
+  step(fmt::format("toxe {:.5g} nm against 4.15 nm; cgso + cf {:.5g}, cgdo + cf {:.5g} F/m against 3.3e-10",
+                   1e9 * nominal[bsim4::P::toxe], nominal[bsim4::P::cgso] + nominal[bsim4::P::cf],
+                   nominal[bsim4::P::cgdo] + nominal[bsim4::P::cf]));
+  EXPECT_NEAR(nominal[bsim4::P::toxe] / 4.15e-9, 1.0, 0.01);
+  EXPECT_NEAR((nominal[bsim4::P::cgso] + nominal[bsim4::P::cf]) / 3.3e-10, 1.0, 0.05);
+  EXPECT_NEAR((nominal[bsim4::P::cgdo] + nominal[bsim4::P::cf]) / 3.3e-10, 1.0, 0.05);
+
   std::sort(errors.begin(), errors.end());
   std::printf("Id of %zu biases: worst %.3g%%, median %.3g%%, %d past 0.1%% (listed misses, not a failure)\n",
               errors.size(), 100.0 * errors.back(), 100.0 * errors[errors.size() / 2], misses);
@@ -93,7 +103,6 @@ TEST(Bsim4Stages, ModelDoesNotDependOnTheWorkerCount) {
     options.workers = workers;
     options.stages = 5;
     options.search = false;
-    options.stage_iterations = 10;
     step(fmt::format("the first five stages on {} worker(s)", workers));
     nominal.push_back(extract::b4::fit_device(data, options).model.nominal);
   }
@@ -234,7 +243,7 @@ TEST(Bsim4Stages, ThresholdBetweenBodyBiases) {
 TEST(Bsim4Stages, SubthresholdWindowLeavesLeakageOut) {
   extract::b4::Thresholds thresholds;
   thresholds.by_body_bias = {{0.0, 0.5}, {1.8, 0.7}};
-  const auto plan = extract::b4::stages(thresholds);
+  const auto plan = extract::b4::stages(thresholds, bsim4::free_parameters(bsim4::Kind::nfet));
   const auto subthreshold = std::find_if(plan.begin(), plan.end(), [](const auto& s) { return s.name == "subthreshold"; });
   ASSERT_NE(subthreshold, plan.end());
   extract::Group group;

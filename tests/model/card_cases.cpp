@@ -29,12 +29,13 @@ const HandValue hand_values[] = {
     {P::k2, -0.021, 0.012},       {P::dsub, 0.47, 0.47},        {P::u0, 0.031, 0.0087},
     {P::vsat, 9.1e4, 7.4e4},      {P::rsh, 14.5, 27.0},         {P::cgso, 2.2e-10, 2.6e-10},
     {P::cgdo, 2.2e-10, 2.6e-10},  {P::cf, 1.1e-10, 1.1e-10},    {P::cjswgs, 3.1e-10, 2.7e-10},
-    {P::mjswgs, 0.41, 0.41},      {P::pbswgs, 0.83, 0.83},
+    {P::mjswgs, 0.41, 0.41},      {P::pbswgs, 0.83, 0.83},      {P::dwc, 0.0, 0.0},
+    {P::cgbo, 0.0, 0.0},
 };
 
-Card hand_card(double l_um) {
+Card hand_card(double l_um, const char* name = "luprox_good_hand") {
   Card card;
-  card.name = "luprox_good_hand";
+  card.name = name;
   card.point = fmt::format("hand values at l={} um", l_um);
   card.l_um = l_um;
   for (Kind kind : {Kind::nfet, Kind::pfet}) {
@@ -98,6 +99,12 @@ int main(int argc, char** argv) {
     const std::string good = card_text(hand_card(0.18), fmt::format("{} from hand values for the reader tests, no fit", program));
     const std::string other_length = card_text(hand_card(0.21), program);
 
+    // The extraction's hand card: the same values with lint equal to dlc, the structure the fit assumes
+    Card structure = hand_card(0.18, "luprox_structure_hand");
+    for (CardModel& model : structure.models) model.values[P::lint] = model.values[P::dlc];
+    const std::string structured = card_text(
+        structure, fmt::format("{} from hand values with lint equal to dlc for the extraction tests, no fit", program));
+
     const std::vector<Case> cases = {
         {"bad_bounds", "the pfet vth0 has lost its minus sign",
          [&](const std::string& t) { return replace_line(t, &pfet, "+ vth0=", "+ vth0=5.2000000000000002e-01"); }},
@@ -159,6 +166,7 @@ int main(int argc, char** argv) {
       std::printf("card_cases: wrote %s\n", path.c_str());
     };
     write("good_hand", good);
+    write("structure_hand", structured);
     for (const Case& item : cases) {
       std::string header = fmt::format("* luprox_{}\n* Written by {} for the reader tests: {}\n", item.name, program, item.fault);
       std::string body = good.substr(good.find('\n', good.find('\n') + 1) + 1);

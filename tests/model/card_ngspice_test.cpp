@@ -330,9 +330,16 @@ TEST(CardInNgspice, CppOnTheCardReadBackMatchesNgspice) {
     entry.model_name = kind == Kind::nfet ? "luprox_nfet_01v8" : "luprox_pfet_01v8";
     const std::map<int, double> filled = {{P::cf, 1.05e-10}, {P::dlc, 1.6e-8}, {P::cgso, 2.3e-10},
                                           {P::cgdo, 2.3e-10}, {P::cjswgs, 2.6e-10}, {P::mjswgs, 0.5},
-                                          {P::pbswgs, 0.9}, {P::k1, 0.54}, {P::k2, -0.02}};
+                                          {P::pbswgs, 0.9}, {P::k1, 0.54}, {P::k2, -0.02},
+                                          {P::dwc, 0.0},     {P::cgbo, 0.0}};
     for (int index : free_parameters(kind)) {
       if (!std::isnan(entry.values[index])) continue;
+      // A free parameter the hand card leaves out takes the default that ngspice would use
+      const double fallback = default_value(parameter_table()[index], kind);
+      if (!std::isnan(fallback)) {
+        entry.values[index] = fallback;
+        continue;
+      }
       auto value = filled.find(index);
       ASSERT_NE(value, filled.end()) << model << " leaves free " << parameter_table()[index].name << " unset";
       entry.values[index] = value->second;

@@ -97,6 +97,8 @@ CardModel hand_model(Kind kind) {
   model.values[P::mjswgs] = 0.4;
   model.values[P::pbswgs] = 0.85;
   model.values[P::rsh] = 12.0;
+  model.values[P::dwc] = 0.0;
+  model.values[P::cgbo] = 0.0;
   return model;
 }
 
@@ -186,17 +188,17 @@ TEST(CardRead, RefusesEachBadCard) {
   };
   const Case cases[] = {
       {"bad_missing_free.spice", 11, "u0", "no line"},
-      {"bad_garbled.spice", 95, "vsat", "plain number"},
-      {"bad_unknown.spice", 107, "pdibl1", "unknown"},
-      {"bad_bounds.spice", 245, "vth0", "outside"},
+      {"bad_garbled.spice", 96, "vsat", "plain number"},
+      {"bad_unknown.spice", 108, "pdibl1", "unknown"},
+      {"bad_bounds.spice", 248, "vth0", "outside"},
       {"bad_selector.spice", 15, "capmod", "is not 2"},
       {"bad_no_level.spice", 11, "level", "no line"},
-      {"bad_no_version.spice", 198, "version", "no line"},
-      {"bad_version.spice", 198, "version", "is not 4.5"},
-      {"bad_no_tnom.spice", 198, "tnom", "no line"},
+      {"bad_no_version.spice", 200, "version", "no line"},
+      {"bad_version.spice", 200, "version", "is not 4.5"},
+      {"bad_no_tnom.spice", 200, "tnom", "no line"},
       {"bad_no_binunit.spice", 11, "binunit", "no line"},
-      {"bad_twice.spice", 88, "k1", "twice"},
-      {"bad_subckt.spice", 196, "nokit_pfet_01v8", "neither"},
+      {"bad_twice.spice", 89, "k1", "twice"},
+      {"bad_subckt.spice", 198, "nokit_pfet_01v8", "neither"},
       {"bad_no_model.spice", 0, "no model", ""},
       {"bad_no_scale.spice", 0, "scale=1.0u", ""},
       {"bad_bin_length.spice", 12, "lmin", "does not match the card's length of 0.18 um"},
@@ -350,7 +352,7 @@ TEST(CardRead, BinsHoldTheLengthAndWidth) {
         std::string line = bins.substr(0, at) + fmt::format("{:.16e}", value) + bins.substr(end);
         spill(path, edited(text, kind, "+ lmin=", line));
         step(fmt::format("{} {} {:.16e} in place of {:.16e}", kind == Kind::nfet ? "nfet" : "pfet", name, value, written));
-        expect_refused(path, kind == Kind::nfet ? 12 : 199, name, name[0] == 'l' ? "length of 0.18 um" : "width of");
+        expect_refused(path, kind == Kind::nfet ? 12 : 201, name, name[0] == 'l' ? "length of 0.18 um" : "width of");
       }
     }
   }
@@ -361,11 +363,11 @@ TEST(CardRead, BinsHoldTheLengthAndWidth) {
 
   step("a bin limit given twice");
   spill(path, edited(text, Kind::pfet, "+ lmin=", line_of(text, Kind::pfet, "+ lmin=") + "\n+ wmax=1e-6"));
-  expect_refused(path, 200, "wmax", "twice");
+  expect_refused(path, 202, "wmax", "twice");
 
   step("a bin limit that is not a plain number");
   spill(path, edited(text, Kind::pfet, "+ lmin=", swapped(line_of(text, Kind::pfet, "+ lmin="), "lmin=1.7949999999999999e-07", "lmin=0.1795u")));
-  expect_refused(path, 199, "lmin", "plain number");
+  expect_refused(path, 201, "lmin", "plain number");
 
   step("a length one nanometre longer than the bins and the device line");
   spill(path, swapped(text, "* Length: 0.18 um", "* Length: 0.181 um"));

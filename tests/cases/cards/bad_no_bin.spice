@@ -54,6 +54,7 @@ msky130_fd_pr__nfet_01v8 d g s b luprox_nfet_01v8 w={nf == 1 && abs(l - 0.18) <=
 + xl=0.0000000000000000e+00
 + xw=0.0000000000000000e+00
 + dlc=1.2000000000000000e-08
++ dwc=0.0000000000000000e+00
 + vth0=4.6000000000000002e-01
 + k1=5.7999999999999996e-01
 + k2=-2.1000000000000001e-02
@@ -140,6 +141,7 @@ msky130_fd_pr__nfet_01v8 d g s b luprox_nfet_01v8 w={nf == 1 && abs(l - 0.18) <=
 + prt=0.0000000000000000e+00
 + cgso=2.1999999999999999e-10
 + cgdo=2.1999999999999999e-10
++ cgbo=0.0000000000000000e+00
 + cgsl=0.0000000000000000e+00
 + cgdl=0.0000000000000000e+00
 + ckappas=5.9999999999999998e-01
@@ -241,6 +243,7 @@ msky130_fd_pr__pfet_01v8 d g s b luprox_pfet_01v8 w={nf == 1 && abs(l - 0.18) <=
 + xl=0.0000000000000000e+00
 + xw=0.0000000000000000e+00
 + dlc=1.6000000000000001e-08
++ dwc=0.0000000000000000e+00
 + vth0=-5.2000000000000002e-01
 + k1=5.1000000000000001e-01
 + k2=1.2000000000000000e-02
@@ -327,6 +330,7 @@ msky130_fd_pr__pfet_01v8 d g s b luprox_pfet_01v8 w={nf == 1 && abs(l - 0.18) <=
 + prt=0.0000000000000000e+00
 + cgso=2.5999999999999998e-10
 + cgdo=2.5999999999999998e-10
++ cgbo=0.0000000000000000e+00
 + cgsl=0.0000000000000000e+00
 + cgdl=0.0000000000000000e+00
 + ckappas=5.9999999999999998e-01
