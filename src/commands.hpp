@@ -21,6 +21,8 @@ void add_card_command(CLI::App& app);
 void add_playback_command(CLI::App& app);
 void add_step_study_command(CLI::App& app);
 void add_validate_command(CLI::App& app);
+void add_effect_command(CLI::App& app);
+void add_parameters_command(CLI::App& app);
 
 // Writes a report, making its folder; throws when it cannot
 void write_report(const std::string& path, const std::string& text);

@@ -19,6 +19,8 @@ int main(int argc, char** argv) {
   luprox::add_playback_command(app);
   luprox::add_step_study_command(app);
   luprox::add_validate_command(app);
+  luprox::add_effect_command(app);
+  luprox::add_parameters_command(app);
 
   try {
     app.parse(argc, argv);

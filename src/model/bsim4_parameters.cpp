@@ -46,7 +46,7 @@ std::vector<ParameterInfo> build_table() {
       same("ndep", "cm^-3", 1.7e17, {1e14, 1e20}),
       same("nsub", "cm^-3", 6.0e16, {1e14, 1e20}),
       same("nsd", "cm^-3", 1.0e20, {1e17, 1e22}),
-      same("ngate", "cm^-3", 0.0, {0.0, 1e25}),
+      grouped("ngate", "cm^-3", 0.0, {0.0, 1e25}, "oxide"),
       same("phin", "V", 0.0, {-1.0, 1.0}),
       same("gamma1", "V^0.5", NaN, {0.0, 5.0}),  // from ndep
       same("gamma2", "V^0.5", NaN, {0.0, 5.0}),  // from nsub
@@ -118,7 +118,7 @@ std::vector<ParameterInfo> build_table() {
       grouped("ua", "m/V", 1.0e-9, {-1e-7, 1e-7}, "mobility"),
       grouped("ub", "(m/V)^2", 1.0e-19, {-1e-16, 1e-16}, "mobility"),
       grouped("uc", "m/V^2", -0.0465e-9, {-1e-7, 1e-7}, "mobility"),
-      same("ud", "m^-2", 1.0e14, {0.0, 1e20}),
+      grouped("ud", "m^-2", 1.0e14, {0.0, 1e20}, "mobility"),
       same("up", "-", 0.0, {-10.0, 10.0}),
       same("lp", "m", 1.0e-8, {1e-10, 1e-5}),
       typed("eu", "-", 1.67, 1.0, {0.0, 10.0}),  // read by mobmod 2 only
@@ -351,20 +351,20 @@ namespace {
 // The free list of each type, in table order. It must equal the list that scripts/kit_structure.py writes
 // to config/free_parameters.toml from the kit's cards, which a test checks.
 const char* const nfet_free[] = {
-    "toxe", "lint", "wint", "dlc", "dwc", "vth0", "k1", "k2", "k3", "k3b", "w0", "lpe0", "lpeb", "dvt0",
-    "dvt2", "dvt0w", "dvt1w", "dvt2w", "dsub", "drout", "eta0", "etab", "voff", "voffl", "nfactor", "cdsc",
-    "cdscd", "u0", "ua", "ub", "uc", "vsat", "a0", "ags", "a2", "keta", "pclm", "pdiblc1", "pdiblc2", "pdiblcb",
-    "pscbe1", "pscbe2", "rdsw", "prwg", "rsh", "alpha0", "alpha1", "beta0", "kt1", "kt2", "ute", "ua1", "ub1",
-    "uc1", "at", "cgso", "cgdo", "cgbo", "cf", "voffcv", "noff", "acde", "moin", "cjs", "mjs", "pbs", "cjsws",
-    "mjsws", "pbsws", "cjswgs", "mjswgs", "pbswgs", "jss", "jsws", "njs", "xtis", "tpb", "tcj", "tcjsw"};
+    "toxe", "lint", "wint", "dlc", "dwc", "vth0", "k1", "k2", "k3", "k3b", "w0", "lpe0", "lpeb", "dvt0", "dsub",
+    "drout", "eta0", "etab", "voff", "voffl", "nfactor", "cdsc", "cdscd", "u0", "ua", "ub", "uc", "ud", "vsat",
+    "a0", "ags", "a2", "keta", "pclm", "pdiblc1", "pdiblc2", "pdiblcb", "pscbe1", "pscbe2", "rdsw", "prwg", "rsh",
+    "alpha0", "alpha1", "beta0", "kt1", "kt2", "ute", "ua1", "ub1", "uc1", "at", "cgso", "cgdo", "cgbo", "cgsl",
+    "cgdl", "cf", "voffcv", "noff", "moin", "cjs", "mjs", "pbs", "cjsws", "mjsws", "pbsws", "cjswgs", "mjswgs",
+    "pbswgs", "jss", "jsws", "njs", "xtis", "tpb", "tcj", "tcjsw"};
 const char* const pfet_free[] = {
-    "toxe", "lint", "wint", "dlc", "dwc", "vth0", "k1", "k2", "k3", "k3b", "w0", "lpe0", "dvt0", "dvt1",
-    "dvt2", "dvt0w", "dvt1w", "dvt2w", "dsub", "drout", "eta0", "etab", "voff", "nfactor", "cdsc", "cdscb",
-    "cit", "u0", "ua", "ub", "uc", "vsat", "a0", "ags", "a2", "b0", "b1", "keta", "dwg", "dwb", "pclm", "pdiblc1",
-    "pdiblc2", "pdiblcb", "pscbe1", "pscbe2", "rdsw", "prwg", "prwb", "rsh", "alpha0", "alpha1", "beta0",
-    "agidl", "bgidl", "cgidl", "egidl", "kt1", "kt2", "ute", "ua1", "ub1", "uc1", "at", "cgso", "cgdo", "cgbo",
-    "cgsl", "cgdl", "cf", "voffcv", "noff", "acde", "moin", "cjs", "mjs", "pbs", "cjsws", "mjsws", "pbsws",
-    "cjswgs", "mjswgs", "pbswgs", "jss", "jsws", "njs", "xtis", "tpb", "tcj", "tcjsw", "tcjswg", "tpbsw"};
+    "toxe", "ngate", "lint", "wint", "dlc", "dwc", "vth0", "k1", "k2", "k3", "k3b", "w0", "lpe0", "dvt0", "dvt1",
+    "dvt2", "dsub", "drout", "eta0", "etab", "voff", "nfactor", "cdsc", "cdscb", "cit", "u0", "ua", "ub", "uc",
+    "ud", "vsat", "a0", "ags", "a2", "b0", "b1", "keta", "dwg", "dwb", "pclm", "pdiblc1", "pdiblc2", "pdiblcb",
+    "pscbe1", "pscbe2", "rdsw", "prwg", "prwb", "rsh", "alpha0", "alpha1", "beta0", "agidl", "bgidl", "cgidl",
+    "egidl", "kt1", "kt2", "ute", "ua1", "ub1", "uc1", "at", "cgso", "cgdo", "cgbo", "cgsl", "cgdl", "cf", "voffcv",
+    "noff", "moin", "cjs", "mjs", "pbs", "cjsws", "mjsws", "pbsws", "cjswgs", "mjswgs", "pbswgs", "jss", "jsws",
+    "njs", "xtis", "tpb", "tcj", "tpbsw", "tcjsw", "tcjswg"};
 
 template <std::size_t N>
 std::vector<int> free_list(const char* const (&names)[N]) {

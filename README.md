@@ -78,6 +78,9 @@ Both devices use BSIM4 v4.5 (`src/model/bsim4.hpp`), evaluated in the project's 
 | command | writes |
 |---|---|
 | `build/cmake/luprox fit` | `build/model/DEVICE.json` and the fit report at `--report PATH` |
+| `build/cmake/luprox effect --device DEVICE --names a,b` | prints, as CSV, the largest relative change of any training quantity when each named parameter moves by its scale from the fit's start, with the quantity, point and bias |
+| `build/cmake/luprox parameters --json` | prints the parameter table with defaults, bounds, groups, start values, scales and the free lists |
+| `scripts/kit_structure.py --write config/free_parameters.toml` | asks ngspice for the kit's bins at the luprox geometry, measures each parameter their cards set with `luprox effect`, and writes the free list of each device, which `nfet_free` and `pfet_free` in `src/model/bsim4_parameters.cpp` must equal |
 | `build/cmake/luprox card --corner NAME`, or `--all-corners`, or `--point ...` | `build/cards/NAME/luprox_NAME.spice`, an ngspice card of the fitted model that a cell netlist can include in place of the kit |
 | `build/cmake/luprox playback --card FILE` | runs every arc of the cells on the card in the luprox solver and in ngspice, and prints the solver's error and the time per transient of each simulator, overall and per cell (`--report PATH` writes the tables) |
 | `build/cmake/luprox step-study --corner NAME` | halves ngspice's maximum step on the kit at the dense grid's fastest and slowest entry of every arc, chooses the widest step that holds 0.5% or 0.1 ps, and times a transient of each cell there (`--report PATH`) |
