@@ -431,6 +431,10 @@ RefitReport solve_once(const Dataset& data, const std::array<double, kQuantityCo
   report.converged = summary.termination_type == ceres::CONVERGENCE;
   report.message = summary.message;
   if (!summary.iterations.empty()) report.radius = summary.iterations.back().trust_region_radius;
+  for (const auto& iteration : summary.iterations) {
+    if (!iteration.step_is_valid) ++report.invalid_steps;
+    else if (!iteration.step_is_successful) ++report.rejected_steps;
+  }
   return report;
 }
 
@@ -453,6 +457,8 @@ RefitReport refit(const Dataset& data, const std::array<double, kQuantityCount>&
     total.converged = once.converged;
     total.message = once.message;
     total.radius = once.radius;
+    total.invalid_steps += once.invalid_steps;
+    total.rejected_steps += once.rejected_steps;
     ++total.rounds;
     if (!once.converged) return total;
     const std::vector<int> at = parameters_at_bound(model, active);
@@ -578,11 +584,11 @@ std::vector<Stage> stages(const Thresholds& thresholds, const std::vector<int>& 
   // a near-zero mobility denominator can fit the linear region as well as a physical one
   list.push_back({"threshold and mobility", {vth0, u0}, quantities({id, gm}),
                   [strong](const Group& g) { return g.vds < 0.06 && g.vbs == 0.0 && strong(g, 0.0); }});
-  list.push_back({"mobility degradation", {vth0, u0, ua, ub, dwg}, quantities({id, gm}),
+  list.push_back({"mobility degradation", {vth0, u0, ua, ub}, quantities({id, gm}),
                   [strong](const Group& g) { return g.vds < 0.06 && g.vbs == 0.0 && strong(g, 0.0); }});
-  list.push_back({"body effect", {k1, k2, k3b, uc, dwb}, quantities({id, gm}),
+  list.push_back({"body effect", {k1, k2, k3b, uc}, quantities({id, gm}),
                   [strong](const Group& g) { return g.vds < 0.06 && strong(g, 0.0); }});
-  Stage subthreshold{"subthreshold", {voff, voffl, nfactor, cdsc, cdscb, cit, minv}, quantities({id, gm}),
+  Stage subthreshold{"subthreshold", {voff, voffl, nfactor, minv}, quantities({id, gm}),
                      [weak](const Group& g) { return g.vds < 0.06 && weak(g); }};
   subthreshold.logarithmic = true;
   list.push_back(subthreshold);
@@ -593,7 +599,8 @@ std::vector<Stage> stages(const Thresholds& thresholds, const std::vector<int>& 
   series.every_length = true;
   list.push_back(series);
   Stage short_channel{"short channel and DIBL",
-                      {lpe0, lpeb, dvt0, dvt1, dvt2, dvt0w, dvt1w, dvt2w, k3, w0, dsub, eta0, etab, cdscd},
+                      {lpe0, lpeb, dvt0, dvt1, dvt2, dvt0w, dvt1w, dvt2w, k3, w0, dsub, eta0, etab, cdsc, cdscb, cdscd,
+                       cit},
                       quantities({id, gm}), [weak](const Group& g) { return g.vds >= 0.5 && weak(g); }};
   short_channel.logarithmic = true;
   list.push_back(short_channel);
@@ -606,7 +613,7 @@ std::vector<Stage> stages(const Thresholds& thresholds, const std::vector<int>& 
                     [](const Group&) { return true; }};
   temperature.every_temperature = true;
   list.push_back(temperature);
-  list.push_back({"charges", {dlc, dwc, cgso, cgbo, cgsl, cf, voffcv, noff, acde, moin},
+  list.push_back({"charges", {dlc, cgso, cgbo, cgsl, cf, voffcv, noff, acde, moin},
                   quantities({cg, cd}), [](const Group&) { return true; }});
   list.push_back({"junctions",
                   {cjs, mjs, pbs, cjsws, mjsws, pbsws, cjswgs, mjswgs, pbswgs, jss, jsws, njs, agidl, bgidl, cgidl,
@@ -616,6 +623,8 @@ std::vector<Stage> stages(const Thresholds& thresholds, const std::vector<int>& 
                              quantities({cd, id}), [](const Group& g) { return g.vgs == 0.0; }};
   junction_temperature.every_temperature = true;
   list.push_back(junction_temperature);
+  // The width terms (wint, dwc, dwg, dwb), the Coulomb term ud and the poly depletion ngate act at the single
+  // width of each type mostly as a rescaling of what the stages above fit, so they join here only
   Stage all{"all free parameters", fitted, quantities({id, gm, gds, cg, cd}), [](const Group&) { return true; }};
   all.every_temperature = true;
   all.every_point = true;
@@ -1258,9 +1267,10 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
                                     model.terms.size());
       report.iterations = fit.iterations;
       report.converged = fit.converged;
-      log(fmt::format("{}: stage '{}': {} rounds, radius {:.3g}, held at a bound: {}; {}", data.short_name, stage.name,
-                      fit.rounds, fit.radius, fit.held.empty() ? std::string("none") : names_of(fit.held),
-                      fit.message));
+      log(fmt::format("{}: stage '{}': {} rounds, {} invalid and {} rejected steps, radius {:.3g}, held at a bound: "
+                      "{}; {}",
+                      data.short_name, stage.name, fit.rounds, fit.invalid_steps, fit.rejected_steps, fit.radius,
+                      fit.held.empty() ? std::string("none") : names_of(fit.held), fit.message));
       require_converged(fit, fmt::format("{}: stage '{}'", data.short_name, stage.name));
     } else {
       report.converged = true;

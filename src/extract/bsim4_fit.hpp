@@ -46,6 +46,8 @@ struct RefitReport {
   std::string message;     // Ceres' reason for stopping
   double radius = 0.0;     // the trust region's radius at the last iteration
   int rounds = 0;          // solves, each after holding the parameters that ended at a bound
+  int invalid_steps = 0;   // steps where the model did not solve at some point
+  int rejected_steps = 0;  // steps that did not lower the objective enough
   std::vector<int> held;   // parameters held at a bound
 };
 

@@ -63,7 +63,7 @@ std::vector<ParameterInfo> build_table() {
       same("llc", "m^lln", NaN, coefficient),         // ll
       same("lwc", "m^lwn", NaN, coefficient),         // lw
       same("lwlc", "m^(lln+lwn)", NaN, coefficient),  // lwl
-      grouped("wint", "m", 0.0, {-1e-7, 1e-7}, "width"),
+      grouped("wint", "m", 0.0, {-5e-8, 5e-8}, "width"),
       same("wl", "m^wln", 0.0, coefficient),
       same("wln", "-", 1.0, exponent),
       same("ww", "m^wwn", 0.0, coefficient),
@@ -75,7 +75,7 @@ std::vector<ParameterInfo> build_table() {
       same("xl", "m", 0.0, any_length),
       same("xw", "m", 0.0, any_length),
       grouped("dlc", "m", NaN, {-5e-8, 7e-8}, "charge"),  // lint; L - 2 dlc stays above zero at 0.15 um
-      grouped("dwc", "m", NaN, {-1e-7, 1e-7}, "charge"),    // wint
+      grouped("dwc", "m", NaN, {-5e-8, 5e-8}, "charge"),    // wint
       same("dwj", "m", NaN, {-1e-7, 1e-7}),                 // dwc
 
       // threshold and body effect
@@ -114,11 +114,12 @@ std::vector<ParameterInfo> build_table() {
       same("tvoff", "1/K", 0.0, {-1.0, 1.0}),
 
       // mobility (mobmod 0 defaults)
-      {"u0", "m^2/(V s)", 0.067, 0.025, {1e-4, 0.2}, {1e-4, 0.2}, "mobility"},
-      grouped("ua", "m/V", 1.0e-9, {-1e-7, 1e-7}, "mobility"),
-      grouped("ub", "(m/V)^2", 1.0e-19, {-1e-16, 1e-16}, "mobility"),
+      // the low-field mobility stays below the bulk mobility of electrons and holes
+      {"u0", "m^2/(V s)", 0.067, 0.025, {1e-3, 0.14}, {1e-3, 0.05}, "mobility"},
+      grouped("ua", "m/V", 1.0e-9, {-2e-9, 1e-7}, "mobility"),
+      grouped("ub", "(m/V)^2", 1.0e-19, {-1e-17, 1e-16}, "mobility"),
       grouped("uc", "m/V^2", -0.0465e-9, {-1e-7, 1e-7}, "mobility"),
-      grouped("ud", "m^-2", 1.0e14, {0.0, 1e20}, "mobility"),
+      grouped("ud", "m^-2", 1.0e14, {0.0, 1e16}, "mobility"),
       same("up", "-", 0.0, {-10.0, 10.0}),
       same("lp", "m", 1.0e-8, {1e-10, 1e-5}),
       typed("eu", "-", 1.67, 1.0, {0.0, 10.0}),  // read by mobmod 2 only
@@ -133,8 +134,8 @@ std::vector<ParameterInfo> build_table() {
       grouped("b0", "m", 0.0, {-1e-5, 1e-5}, "saturation"),
       grouped("b1", "m", 0.0, {-1e-5, 1e-5}, "saturation"),
       grouped("keta", "1/V", -0.047, {-1.0, 1.0}, "saturation"),
-      grouped("dwg", "m/V", 0.0, {-5e-8, 5e-8}, "mobility"),
-      grouped("dwb", "m/V^0.5", 0.0, {-5e-8, 5e-8}, "body"),
+      grouped("dwg", "m/V", 0.0, {-2e-8, 2e-8}, "mobility"),
+      grouped("dwb", "m/V^0.5", 0.0, {-2e-8, 2e-8}, "body"),
       same("delta", "V", 0.01, {0.0, 1.0}),
       grouped("pclm", "-", 1.3, {1e-4, 50.0}, "output"),
       grouped("pdiblc1", "-", 0.39, {0.0, 10.0}, "output"),
