@@ -32,9 +32,11 @@ RULES = [
     "reference value.",
     "A binning term (l, w or p before a name) counts as its parameter when it is not zero, because it moves the "
     "parameter's value in that bin.",
-    "An {expression} counts as set, because the script reads no value of the kit's parameter files.",
+    "An {expression} is evaluated by ngspice: its value is read with showmod from the bin that ngspice loads for "
+    "the luprox geometry and compared with the default like a plain number, at the six significant digits that "
+    "showmod prints. A name whose value showmod does not give fails the run.",
     "Where bsim4v5 derives a default, a value counts as set when it differs from what bsim4v5 derives from the "
-    "card's other values, and as set when that depends on an {expression}.",
+    "card's other values, with every {expression} among them evaluated by ngspice.",
     "toxm and toxp follow toxe and are never freed on their own; a value of theirs away from its default counts "
     "for toxe.",
     "binunit and tnom only fix the binning unit and the reference temperature, which luprox sets itself.",
@@ -48,8 +50,8 @@ RULES = [
     "zero in the fit and the parameter cannot act.",
     "A parameter without a start value of the fit is measured from the value bsim4v5 derives at the start.",
     "A model that does not solve at a training bias fails the run.",
-    "No value of the kit enters the model, a start value or a bound: every value comes from fitting the project's "
-    "own sweeps, starting from the BSIM4 defaults.",
+    "No value of the kit enters the model, a start value or a bound: a value of the kit only decides whether a name "
+    "is set, and every value comes from fitting the project's own sweeps, starting from the BSIM4 defaults.",
 ]
 
 # Defaults that bsim4v5 derives from other values when a card leaves them out
@@ -78,6 +80,8 @@ DERIVED_RULES = [
     "vfb = vth0 - phi - k1 sqrt(phi) where vth0 is given, else -1; vth0 = vfb + phi + k1 sqrt(phi) (type-signed)",
 ]
 FOLLOW_TOXE = ("toxm", "toxp")
+BIN_LIMITS = ("lmin", "lmax", "wmin", "wmax")
+RERUN = "python3 scripts/kit_structure.py --build build --workers 4 --write config/free_parameters.toml"
 SET_BY_LUPROX = {"binunit": "fixes the unit of the binning terms, which luprox sets itself",
                  "tnom": "fixes the reference temperature, which luprox sets itself"}
 
@@ -112,7 +116,11 @@ class KitStructureError(Exception):
 
 
 class Expression(str):
-    """A {expression} value, which counts as set."""
+    """A {expression} value of a card, before ngspice evaluates it."""
+
+
+class Evaluated(float):
+    """A value as showmod prints it, or one derived from such a value."""
 
 
 def progress(message):
@@ -162,8 +170,8 @@ def tt_section(library):
     return params, includes
 
 
-def bins_deck(params, includes, device):
-    """A deck with one instance per luprox length that asks ngspice for the bin it picks."""
+def showmod_deck(params, includes, device, names):
+    """A deck with one instance per luprox length that asks ngspice for the named values of the bin each one uses."""
     spec = DEVICES[device]
     lines = ["* luprox bins of " + spec["subcircuit"], *params]
     lines += [f'.include "{path}"' for path in includes]
@@ -173,27 +181,58 @@ def bins_deck(params, includes, device):
                      f"as={spec['area']} pd={spec['perimeter']} ps={spec['perimeter']}")
     lines += [".control", "op"]
     for index in range(len(LENGTHS)):
-        lines.append(f"showmod m.x{index}.m{spec['subcircuit']} : lmin lmax wmin wmax")
+        lines.append(f"showmod m.x{index}.m{spec['subcircuit']} : {' '.join(names)}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
+MODEL_LINE = re.compile(r"^\s*model\s+x(\d+):(\S+)\s*$")
+
+
+def parse_showmod(output):
+    """showmod's blocks by instance index, each (model, {name: printed value})."""
+    blocks, current = {}, None
+    for line in output.splitlines():
+        match = MODEL_LINE.match(line)
+        if match is not None:
+            current = {}
+            blocks[int(match.group(1))] = (match.group(2).lower(), current)
+            continue
+        if current is None:
+            continue
+        words = line.split()
+        if len(words) == 2:
+            current[words[0].lower()] = words[1]
+        elif current:
+            current = None
+    return blocks
+
+
+def showmod_number(text):
+    """A value as showmod prints it; None for its marks of an unknown or unreadable name."""
+    try:
+        number = float(text)
+    except (TypeError, ValueError):
+        return None
+    return number if math.isfinite(number) else None
+
+
 def parse_bins(output, device):
     """The model ngspice names for each instance, in the order of LENGTHS."""
-    found = dict(re.findall(r"^\s*model\s+x(\d+):(\S+)\s*$", output, re.M))
+    blocks = parse_showmod(output)
     bins = []
     for index, length in enumerate(LENGTHS):
-        if str(index) not in found:
+        if index not in blocks:
             raise KitStructureError(f"{device}: ngspice reports no bin for l = {length} um")
-        bins.append(found[str(index)].lower())
+        bins.append(blocks[index][0])
     return bins
 
 
-def ask_bins(params, includes, device):
-    """Runs ngspice on the bins deck in a scratch folder."""
+def run_ngspice(deck, device):
+    """ngspice's output for a deck, run in a scratch folder."""
     with tempfile.TemporaryDirectory(prefix="kit_structure_") as folder:
         with open(os.path.join(folder, "deck.sp"), "w", encoding="utf-8") as handle:
-            handle.write(bins_deck(params, includes, device))
+            handle.write(deck)
         with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as handle:
             handle.write("set num_threads=1\nset numdgt=16\n")
         try:
@@ -203,7 +242,58 @@ def ask_bins(params, includes, device):
             raise KitStructureError(f"{device}: ngspice did not run: {error}") from error
         if result.returncode != 0:
             raise KitStructureError(f"{device}: ngspice exited with {result.returncode}: {result.stderr[-2000:]}")
-        return parse_bins(result.stdout, device)
+        return result.stdout
+
+
+def ask_bins(params, includes, device):
+    return parse_bins(run_ngspice(showmod_deck(params, includes, device, BIN_LIMITS), device), device)
+
+
+def expression_names(cards):
+    """Names that some card gives as an {expression}, in card order."""
+    names = {}
+    for _, values in cards:
+        for name, value in values.items():
+            if isinstance(value, Expression):
+                names[name] = True
+    return list(names)
+
+
+def evaluate(cards, bins, output, device):
+    """The cards with every {expression} replaced by the value showmod prints for its bin; fails for a name that
+    showmod gives no number for."""
+    blocks = parse_showmod(output)
+    evaluated = []
+    for model, values in cards:
+        names = expression_names([(model, values)])
+        if not names:
+            evaluated.append((model, values))
+            continue
+
+        # Read the bin from the first instance that uses it
+        index = bins.index(model)
+        if index not in blocks or blocks[index][0] != model:
+            raise KitStructureError(f"{device}: showmod reports no values of {model} for instance x{index}")
+        printed = blocks[index][1]
+        values = dict(values)
+        for name in names:
+            number = showmod_number(printed.get(name))
+            if number is None:
+                raise KitStructureError(f"{device}: showmod of {model} gives no value for {name} = {values[name]} "
+                                        f"(printed {printed.get(name, 'nothing')})")
+            values[name] = Evaluated(number)
+        evaluated.append((model, values))
+    return evaluated
+
+
+def ask_values(params, includes, device, bins, cards):
+    """The cards with their {expression} values evaluated by ngspice."""
+    names = expression_names(cards)
+    if not names:
+        return cards
+    progress(f"{device}: asking ngspice showmod for {len(names)} names given as expressions: {' '.join(names)}")
+    output = run_ngspice(showmod_deck(params, includes, device, names), device)
+    return evaluate(cards, bins, output, device)
 
 
 # --- the cards ----------------------------------------------------------------------------------------------------
@@ -309,6 +399,10 @@ def parameter_table(luprox):
 
 
 def same(a, b):
+    # Compare a value from showmod at the six significant digits it prints, because a value that equals its default
+    # in ngspice would otherwise differ from it by the rounding of the print.
+    if isinstance(a, Evaluated) or isinstance(b, Evaluated):
+        return float(f"{a:.6g}") == float(f"{b:.6g}")
     return math.isclose(a, b, rel_tol=1e-9, abs_tol=0.0)
 
 
@@ -338,7 +432,7 @@ class Card:
         return name in self.values
 
     def value(self, name):
-        """The card's value, or what bsim4v5 takes when it is not given; an Expression where one enters."""
+        """The card's value, or what bsim4v5 takes when it is not given."""
         if name in self.values:
             return self.values[name]
         return self.default(name)
@@ -359,10 +453,7 @@ class Card:
             return self.arithmetic(lambda toxe, dtox: toxe - (dtox if name == "toxp" else 0.0), "toxe", "dtox")
         if name in ("cgso", "cgdo"):
             edge = "cgsl" if name == "cgso" else "cgdl"
-            dlc = self.value("dlc")
-            if isinstance(dlc, Expression):
-                return dlc
-            if self.given("dlc") and dlc > 0.0:
+            if self.given("dlc") and self.value("dlc") > 0.0:
                 return self.arithmetic(lambda dlc, edge, coxe: dlc * coxe - edge, "dlc", edge, "coxe")
             return self.arithmetic(lambda xj, coxe: 0.6 * xj * coxe, "xj", "coxe")
         if name == "cgbo":
@@ -385,22 +476,16 @@ class Card:
 
     def arithmetic(self, function, *names):
         inputs = [self.input(name) for name in names]
-        for value in inputs:
-            if isinstance(value, Expression):
-                return value
-        return function(*inputs)
+        result = function(*inputs)
+        return Evaluated(result) if any(isinstance(value, Evaluated) for value in inputs) else result
 
     def threshold(self, left_out):
-        """vbx, k1, k2, vfb and vth0 as bsim4v5 sets them up from this card without left_out, or Expressions where
-        one enters."""
+        """vbx, k1, k2, vfb and vth0 as bsim4v5 sets them up from this card without left_out."""
         names = ("tnom", "ndep", "phin", "xt", "nsub", "vbm", "epsrox", "toxe")
         inputs = {name: self.input(name) for name in names}
         for name in ("k1", "k2", "vfb", "vth0", "gamma1", "gamma2", "vbx"):
             if self.given(name) and name != left_out:
                 inputs[name] = self.values[name]
-        for value in inputs.values():
-            if isinstance(value, Expression):
-                return {name: value for name in ("vbx", "k1", "k2", "vfb", "vth0")}
         coxe = inputs["epsrox"] * 8.85418e-12 / inputs["toxe"]
         tnom = inputs["tnom"] + 273.15
         vtm0 = 8.617087e-5 * tnom
@@ -430,25 +515,25 @@ class Card:
         else:
             vfb = -1.0
         vth0 = inputs.get("vth0", sign * (vfb + phi + k1 * math.sqrt(phi)))
-        return {"vbx": vbx, "k1": k1, "k2": k2, "vfb": vfb, "vth0": vth0}
+        results = {"vbx": vbx, "k1": k1, "k2": k2, "vfb": vfb, "vth0": vth0}
+        if any(isinstance(value, Evaluated) for value in inputs.values()):
+            return {name: Evaluated(value) for name, value in results.items()}
+        return results
 
 
 def set_away(card, name):
     """Why the card sets name away from its default, or None when it does not. The kit's value is compared, never
     reported."""
     value = card.values[name]
-    if isinstance(value, Expression):
-        return f"{name} is an expression"
+    evaluated = ", as ngspice evaluates its expression" if isinstance(value, Evaluated) else ""
     if name in ("lambda", "vtl"):
-        return f"{name} is positive, which turns it on" if value > 0.0 else None
+        return f"{name} is positive{evaluated}, which turns it on" if value > 0.0 else None
     default = card.default(name)
-    if isinstance(default, Expression):
-        return f"{name} is given where bsim4v5 would derive it from an expression"
     if same(value, default):
         return None
     if card.defaults.get(name) is None:
-        return f"{name} differs from the value bsim4v5 derives"
-    return f"{name} differs from its default"
+        return f"{name} differs from the value bsim4v5 derives{evaluated}"
+    return f"{name} differs from its default{evaluated}"
 
 
 def decide(cards, table, kind):
@@ -466,19 +551,22 @@ def decide(cards, table, kind):
                 order.append(name)
 
     # Find where each table parameter is set, counting its binning terms and toxe's followers
-    set_where = {}
+    set_where, evaluated = {}, set()
     for model, values in cards:
         card = Card(values, defaults, kind)
         for name in values:
             what, target = kinds[name]
             if what == "not read":
                 continue
+            if isinstance(values[name], Expression):
+                raise KitStructureError(f"{model}: {name} = {values[name]} has no value from ngspice")
+            if isinstance(values[name], Evaluated):
+                evaluated.add(name)
             if what == "table":
                 why = set_away(card, name)
             else:
-                term = values[name]
-                zero = not isinstance(term, Expression) and term == 0.0
-                why = None if zero else f"binning term {name} is not zero"
+                suffix = ", as ngspice evaluates its expression" if isinstance(values[name], Evaluated) else ""
+                why = None if values[name] == 0.0 else f"binning term {name} is not zero{suffix}"
             if why is None:
                 continue
             if target in FOLLOW_TOXE:
@@ -496,6 +584,8 @@ def decide(cards, table, kind):
             rows.append((name, "follows toxe", "never freed on its own"))
         elif name in SET_BY_LUPROX:
             rows.append((name, "left off", SET_BY_LUPROX[name]))
+        elif name not in set_where and name in evaluated:
+            rows.append((name, "left off", "at its default in every bin, as ngspice evaluates its expression"))
         elif name not in set_where:
             rows.append((name, "left off", "at its default in every bin"))
         else:
@@ -628,10 +718,10 @@ def toml_list(key, names):
     return [f"{key} = ["] + [f"  {line}" for line in lines] + ["]"]
 
 
-def toml_text(results, command):
+def toml_text(results):
     """The committed list: per device its bins, free names, measured effects and the names left off."""
     lines = ["# Generated by scripts/kit_structure.py; edit the script or its inputs, not this file. Rerun it from the",
-             "# repository root after the training sweeps with", f"#   {command}", "#"]
+             "# repository root after the training sweeps with", f"#   {RERUN}", "#"]
     for rule in RULES:
         lines += ["# " + line for line in textwrap.wrap(rule, 110)]
     lines += ["#", "# Defaults that bsim4v5 derives, against which a given value is compared:"]
@@ -682,6 +772,7 @@ def structure(device, library, table, luprox, build, workers):
         card = find_card(includes, model)
         progress(f"{device}: {model} gives {len(card)} names")
         cards.append((model, card))
+    cards = ask_values(params, includes, device, bins, cards)
     rows, candidates = decide(cards, table, DEVICES[device]["kind"])
     order = [entry["name"] for entry in table]
     names = sorted(candidates, key=order.index)
@@ -716,9 +807,8 @@ def main(argv):
         if arguments.write:
             if len(devices) != len(DEVICES):
                 raise KitStructureError("--write needs both devices")
-            command = "python3 scripts/kit_structure.py " + " ".join(argv[1:])
             with open(arguments.write, "w", encoding="utf-8") as handle:
-                handle.write(toml_text(results, command))
+                handle.write(toml_text(results))
             progress(f"wrote {arguments.write}")
     except (KitStructureError, OSError) as error:
         print(f"kit_structure: {error}", file=sys.stderr)

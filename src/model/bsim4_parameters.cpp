@@ -354,17 +354,17 @@ const char* const nfet_free[] = {
     "toxe", "lint", "wint", "dlc", "dwc", "vth0", "k1", "k2", "k3", "k3b", "w0", "lpe0", "lpeb", "dvt0", "dsub",
     "drout", "eta0", "etab", "voff", "voffl", "nfactor", "cdsc", "cdscd", "u0", "ua", "ub", "uc", "ud", "vsat",
     "a0", "ags", "a2", "keta", "pclm", "pdiblc1", "pdiblc2", "pdiblcb", "pscbe1", "pscbe2", "rdsw", "prwg", "rsh",
-    "alpha0", "alpha1", "beta0", "kt1", "kt2", "ute", "ua1", "ub1", "uc1", "at", "cgso", "cgdo", "cgbo", "cgsl",
-    "cgdl", "cf", "voffcv", "noff", "moin", "cjs", "mjs", "pbs", "cjsws", "mjsws", "pbsws", "cjswgs", "mjswgs",
-    "pbswgs", "jss", "jsws", "njs", "xtis", "tpb", "tcj", "tcjsw"};
+    "alpha0", "alpha1", "beta0", "kt1", "kt2", "ute", "ua1", "ub1", "uc1", "at", "cgso", "cgdo", "cgbo", "cf",
+    "voffcv", "noff", "moin", "cjs", "mjs", "pbs", "cjsws", "mjsws", "pbsws", "cjswgs", "mjswgs", "pbswgs", "jss",
+    "jsws", "njs", "xtis", "tpb", "tcj", "tcjsw"};
 const char* const pfet_free[] = {
     "toxe", "ngate", "lint", "wint", "dlc", "dwc", "vth0", "k1", "k2", "k3", "k3b", "w0", "lpe0", "dvt0", "dvt1",
     "dvt2", "dsub", "drout", "eta0", "etab", "voff", "nfactor", "cdsc", "cdscb", "cit", "u0", "ua", "ub", "uc",
     "ud", "vsat", "a0", "ags", "a2", "b0", "b1", "keta", "dwg", "dwb", "pclm", "pdiblc1", "pdiblc2", "pdiblcb",
     "pscbe1", "pscbe2", "rdsw", "prwg", "prwb", "rsh", "alpha0", "alpha1", "beta0", "agidl", "bgidl", "cgidl",
-    "egidl", "kt1", "kt2", "ute", "ua1", "ub1", "uc1", "at", "cgso", "cgdo", "cgbo", "cgsl", "cgdl", "cf", "voffcv",
-    "noff", "moin", "cjs", "mjs", "pbs", "cjsws", "mjsws", "pbsws", "cjswgs", "mjswgs", "pbswgs", "jss", "jsws",
-    "njs", "xtis", "tpb", "tcj", "tpbsw", "tcjsw", "tcjswg"};
+    "egidl", "kt1", "kt2", "ute", "ua1", "ub1", "uc1", "at", "cgso", "cgdo", "cgsl", "cgdl", "cf", "voffcv", "noff",
+    "moin", "cjs", "mjs", "pbs", "cjsws", "mjsws", "pbsws", "cjswgs", "mjswgs", "pbswgs", "jss", "jsws", "njs",
+    "xtis", "tpb", "tcj", "tpbsw", "tcjsw", "tcjswg"};
 
 template <std::size_t N>
 std::vector<int> free_list(const char* const (&names)[N]) {

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Kit structure script tests on made-up cards, without ngspice or luprox."""
+"""Kit structure script tests on made-up cards and showmod output, without ngspice or luprox."""
 import importlib.util
 import os
 import subprocess
@@ -25,13 +25,21 @@ def entry(name, default):
 # A made-up table in the order and form of luprox parameters --json
 TABLE = [entry("tnom", 27.0), entry("toxe", 3e-9), entry("toxp", None), entry("toxm", None), entry("dtox", 0.0),
          entry("epsrox", 3.9), entry("binunit", 1.0), entry("lint", 0.0), entry("wint", 0.0), entry("dlc", None),
-         entry("vth0", None), entry("k3", 80.0), entry("k3b", 0.0), entry("u0", 0.067), entry("ua", 1e-9),
-         entry("ub", 1e-19), entry("b0", 0.0), entry("b1", 0.0)]
+         entry("dwc", None), entry("vth0", None), entry("k3", 80.0), entry("k3b", 0.0), entry("u0", 0.067),
+         entry("ua", 1e-9), entry("ub", 1e-19), entry("b0", 0.0), entry("b1", 0.0), entry("cgsl", 0.0),
+         entry("cgdl", 0.0)]
+SHOWMOD = open(os.path.join(cases, "showmod.txt"), encoding="utf-8").read()
+BINS = ["demo_model.1", "demo_model.1", "demo_model.2"]
+
+
+def raw_cards(*models):
+    lines = open(os.path.join(cases, "cards.spice"), encoding="utf-8").read().splitlines()
+    return [(model, kit_structure.read_card(lines, model, "cards.spice")) for model in models]
 
 
 def cards(*models):
-    lines = open(os.path.join(cases, "cards.spice"), encoding="utf-8").read().splitlines()
-    return [(model, kit_structure.read_card(lines, model, "cards.spice")) for model in models]
+    """The made-up cards with their expressions evaluated from the made-up showmod output."""
+    return kit_structure.evaluate(raw_cards(*models), BINS, SHOWMOD, "nfet_01v8")
 
 
 def effect_row(name, effect, through="-"):
@@ -68,7 +76,14 @@ check("value away from its default measured", decision["u0"][0] == "measure" and
       str(decision.get("u0")))
 check("value set in one bin only measured", decision["ub"][0] == "measure" and "demo_model.2" in candidates["ub"],
       str(decision.get("ub")))
-check("expression counts as set", decision["wint"][0] == "measure", str(decision.get("wint")))
+check("expression away from its default measured", decision["wint"][0] == "measure" and
+      decision["cgdl"][0] == "measure" and "evaluates" in candidates["cgdl"], str(decision.get("cgdl")))
+check("expression at its default left off", decision["cgsl"] == ("left off", "at its default in every bin, as "
+      "ngspice evaluates its expression") and "cgsl" not in candidates, str(decision.get("cgsl")))
+check("binning term expression at zero leaves its parameter off", decision["k3b"][0] == "left off" and
+      "k3b" not in candidates, str(decision.get("k3b")))
+check("derived default from an expression compared at showmod's digits", decision["dwc"][0] == "left off" and
+      "dwc" not in candidates, str(decision.get("dwc")))
 check("toxm follows toxe", decision["toxm"][0] == "follows toxe" and "toxm" not in candidates and
       decision["toxe"][0] == "measure", str(decision.get("toxm")))
 check("binunit is set by luprox", decision["binunit"][0] == "left off" and "binunit" not in candidates)
@@ -80,12 +95,35 @@ first, _ = kit_structure.decide(cards("demo_model.1"), TABLE, "nfet")
 check("derived default equal left off", dict((n, w) for n, w, _ in first)["dlc"] == "left off")
 check("derived default different measured", decision["dlc"][0] == "measure" and "demo_model.2" in candidates["dlc"])
 
+# Values read from showmod output in ngspice's form
+check("showmod output gives the bins", kit_structure.parse_bins(SHOWMOD, "nfet_01v8") == BINS)
+evaluated = dict(cards("demo_model.1", "demo_model.2"))
+check("showmod values replace expressions", evaluated["demo_model.1"]["cgdl"] == 2.5e-12 and
+      evaluated["demo_model.1"]["cgsl"] == 0.0 and evaluated["demo_model.2"]["wint"] == 1.23457e-08 and
+      evaluated["demo_model.1"]["dwc"] == 1.234567e-08 and
+      isinstance(evaluated["demo_model.1"]["wint"], kit_structure.Evaluated),
+      str(evaluated["demo_model.1"].get("cgdl")))
+unknown = raw_cards("demo_model.1")
+unknown[0][1]["madeup"] = kit_structure.Expression("{made_up_value}")
+check("name showmod marks unknown fails", "madeup" in (raises(kit_structure.evaluate, unknown, BINS, SHOWMOD,
+                                                               "nfet_01v8") or ""))
+unknown[0][1].pop("madeup")
+unknown[0][1]["ub"] = kit_structure.Expression("{made_up_value}")
+check("name missing from showmod fails", "ub" in (raises(kit_structure.evaluate, unknown, BINS, SHOWMOD,
+                                                          "nfet_01v8") or ""))
+check("bin missing from showmod fails", raises(kit_structure.evaluate, raw_cards("demo_model.2"), BINS,
+                                               SHOWMOD.split(" BSIM4v5 models")[0], "nfet_01v8") is not None)
+check("expression left unevaluated fails", "wint" in (raises(kit_structure.decide, raw_cards("demo_model.1"),
+                                                              TABLE, "nfet") or ""))
+
 # Kept just past 0.1% and left off just below it and exactly at it
 effects = {name: effect_row(name, 0.5) for name in candidates}
 effects["k3"] = effect_row("k3", 0.00101)
 effects["u0"] = effect_row("u0", 0.00099)
 effects["wint"] = effect_row("wint", 0.001)
 free, left_off, settled = kit_structure.settle(rows, effects, TABLE)
+check("expression away from its default kept", "cgdl" in free and "cgsl" not in free and
+      "cgsl" in left_off, str(free))
 check("effect just past 0.1% kept", "k3" in free, str(free))
 check("effect just below 0.1% left off", "u0" not in free and "not above 0.1%" in left_off.get("u0", ""),
       str(left_off.get("u0")))
@@ -104,10 +142,13 @@ check("through a free parameter kept", free == ["b0", "b1"], str(free))
 # The committed file reads back as TOML
 result = {"bins": ["demo_model.1", "demo_model.1", "demo_model.2"], "free": ["toxe", "k3"],
           "left_off": {"u0": "effect 0.099%"}, "effects": {"k3": effect_row("k3", 0.00101)}}
-text = kit_structure.toml_text({"nfet_01v8": result}, "python3 scripts/kit_structure.py --write out.toml")
+text = kit_structure.toml_text({"nfet_01v8": result})
 written = tomllib.loads(text)["nfet_01v8"]
 check("written list reads back", written["free"] == ["toxe", "k3"] and written["effect"]["k3"]["effect"] == 0.00101
       and text.startswith("# Generated by scripts/kit_structure.py"))
+rerun = "#   python3 scripts/kit_structure.py --build build --workers 4 --write config/free_parameters.toml\n"
+check("header gives the rerun in the repository's build folder", rerun in text and
+      "expression} counts as set" not in text)
 
 # Garbled card lines fail
 lines = open(os.path.join(cases, "garbled.spice"), encoding="utf-8").read().splitlines()
