@@ -4,15 +4,18 @@ LUPROX  := $(BUILD)/luprox
 WORKERS ?= $(shell nproc)
 export WORKERS
 
-.PHONY: all help deps build sample sweep fit netlists liberty reports unit playback corner-playback validate own-checks signoff check
+.PHONY: all help deps build sample sweep fit netlists liberty reports unit playback corner-playback validate validate-all own-checks signoff check
 
 all: liberty
 
 help:
-	@echo "make              sample, sweep, fit, netlists and the corner libraries, all written under build/"
-	@echo "make check        build, unit tests, the main job, own checks and signoff run signoff/luprox.toml"
-	@echo "make reports      refit and rewrite the committed reports/fit.md, reports/playback.md and"
-	@echo "                  reports/playback_hand_card.md"
+	@echo "make              sample, sweep, fit from the BSIM4 defaults, netlists and the corner libraries, all under build/"
+	@echo "make check        build, unit tests, the main job with the models refitted from tests/cases/fitted, own"
+	@echo "                  checks and signoff run signoff/luprox.toml"
+	@echo "make reports      fit from the defaults, copy the models to tests/cases/fitted, and rewrite the committed"
+	@echo "                  reports/fit.md, reports/playback.md, reports/playback_hand_card.md, reports/step_study.md"
+	@echo "                  and reports/validation.md"
+	@echo "make validate-all judge every table entry at every unseen point against ngspice, without CI's thinning"
 	@echo "make WORKERS=N    parallel compile jobs, ngspice runs, fit threads, transients and tests (now $(WORKERS))"
 
 deps:
@@ -29,8 +32,16 @@ sample: build
 sweep: sample
 	$(LUPROX) sweep --workers $(WORKERS)
 
+# The main job fits from the BSIM4 defaults. make check sets FIT_FROM to refit the committed models on the fresh
+# sweeps instead, and fails when the refit does not converge or moves a figure of reports/fit.md by over 0.1 point
+FIT_FROM ?=
 fit: sweep
+ifeq ($(FIT_FROM),)
 	$(LUPROX) fit --workers $(WORKERS) --report build/reports/fit.md
+else
+	$(LUPROX) fit --workers $(WORKERS) --refit-from $(FIT_FROM) --report build/reports/fit.md
+	python3 scripts/compare_fit.py build/reports/fit.md reports/fit.md
+endif
 
 netlists: build
 	$(LUPROX) netlist --all
@@ -41,6 +52,7 @@ liberty: fit netlists
 # Committed reports, rewritten only here; the validation keeps every cell at the six corners to measure them
 reports: sweep netlists
 	$(LUPROX) fit --workers $(WORKERS) --report reports/fit.md
+	cp build/model/nfet_01v8.json build/model/pfet_01v8.json tests/cases/fitted/
 	$(LUPROX) playback $(CORNER_PLAYBACK) --report reports/playback.md
 	$(LUPROX) playback $(PLAYBACK) --report reports/playback_hand_card.md
 	$(LUPROX) step-study --corner fast_cold --workers $(WORKERS) --report reports/step_study.md
@@ -67,6 +79,10 @@ corner-playback: fit
 validate: liberty
 	$(LUPROX) validate --workers $(WORKERS) --report build/reports/validation.md
 
+# The same on every entry of every table at every unseen point, without the thinning that fits CI's budget
+validate-all: liberty
+	$(LUPROX) validate --every-entry --workers $(WORKERS) --report build/reports/validation_all.md
+
 own-checks: liberty corner-playback validate
 	$(BUILD)/bsim4_jacobian_bench build $(WORKERS)
 	bash sta/read_libraries.sh build/lib
@@ -76,4 +92,5 @@ own-checks: liberty corner-playback validate
 signoff: own-checks
 	signoff run signoff/luprox.toml -j $(WORKERS)
 
-check: unit playback signoff
+check:
+	$(MAKE) FIT_FROM=tests/cases/fitted unit playback signoff

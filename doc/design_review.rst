@@ -997,3 +997,231 @@ done about each. V1 and V2 came from the first runs.
      - minor
      - Table pairs and judging moved into the characterisation.
      - ``Validate.TablesOfEachOutputEdgeAreJudgedAgainstTheirRuns``.
+
+
+The kit's structure, the oxide stage and the CI refit
+------------------------------------------------------
+
+The fit frees what the kit's cards use, sets the oxide thickness from the
+slope of Cg, runs every fit to convergence, and CI refits from the committed
+models. R21 to R27 come from the third review of the plan. K1 to K9 are faults
+that the first runs of this change showed on the training sweeps and the hand
+card. One fresh reviewer then read the issue, the plan and a description of
+the design as built, and ran short probes on hand cards and the built binary.
+Its findings are P1 to P9, with what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R21
+     - Read with binning terms counted, the kit's cards use many parameters
+       that the first fit held at their defaults, among them the oxide
+       thickness, ``lint``, ``wint``, the pfet's GIDL and the junction
+       temperature terms, while ``minv`` and ``a1`` are at their defaults.
+     - serious
+     - ``scripts/kit_structure.py`` asks ngspice for the bins of the luprox
+       geometry, reads each bin's names (an expression through ngspice's
+       ``showmod``), measures each name with ``luprox effect``, and writes
+       ``config/free_parameters.toml`` (75 nfet, 89 pfet names).
+     - ``FreeList.EqualsTheKitStructure``, ``kit_structure_test.py`` and
+       ``Effect.*``.
+   * - R22
+     - Cg at 1.8 V is a straight line in L, so a stage on it alone cannot part
+       ``dlc`` from the overlaps, and with default overlaps it gives a
+       negative C-V length at 0.15 µm.
+     - serious
+     - ``toxe`` comes from the slope alone, by bisection until the model's
+       slope over the training points equals the data's. ``dlc`` is fitted
+       with the overlaps over the whole Cg sweep, and bounded to −50 to
+       70 nm, which keeps the C-V length above zero at 0.15 µm.
+     - ``Bsim4Stages.RecoverTheHandCardsDrainCurrent`` (toxe within 1%, the
+       overlap of each side within 5%). The corner playback writes and runs
+       a card at 0.15 µm (kit_point, fast_cold, skew_np).
+   * - R23
+     - At one width ``k3``, ``w0`` and ``k3b`` move the data as ``vth0`` and
+       ``k2`` do, so a candidate on them ties with one on ``vth0``.
+     - serious
+     - Before the first stage the fit drops every free parameter whose
+       sensitivity column lies within 1e-6 of the span of the earlier kept
+       ones, and names its partners. The same check leaves candidates out of
+       each greedy step.
+     - ``Bsim4Dependence.*``; the fit report's table of dropped parameters;
+       ``FitFigure.CommittedThresholdTermIsNotZero``.
+   * - R24
+     - A solver ten times faster than ngspice at equal steps is out of reach.
+     - serious
+     - Speed is judged at equal accuracy. Not built in this change;
+       ``luprox-todo:solver_speed`` holds it.
+     - No test, since nothing is built.
+   * - R25
+     - The index entries of the six corners alone need about 18 minutes of
+       ngspice on two cores.
+     - serious
+     - CI judges a thinning fixed by count and names the entries it judged
+       (built with the validation). ``make validate-all``, which judges
+       every entry, is not built; ``luprox-todo:validate_all`` holds it.
+     - ``reports/validation.md`` lists the judged entries.
+   * - R26
+     - A fit that stops at its iteration count cannot be refitted to the
+       same figures, so a pending route for it can never pass.
+     - minor
+     - Every stage, every step's refit and the last refit must end with
+       Ceres reporting convergence within a limit of 2,000 iterations, and a
+       fit that reaches a limit fails.
+     - ``Bsim4Refit.LimitReachedFails``; the fit report gives each stage's
+       iterations.
+   * - R27
+     - The budget's Liberty row gave no measured figure.
+     - minor
+     - The README's budget gives the clean-clone run's stage times.
+     - The README.
+   * - K1
+     - Ceres' cost-only evaluations built the parameter vector without the
+       ties and the bounds' clamp that its Jacobian evaluations applied, so
+       it rejected step after step until its trust region collapsed, and
+       each refit of the greedy search ended where it started.
+     - serious
+     - Both go through ``bsim4::finish_values``.
+     - ``Bsim4Refit.TiedOverlapRecovered``.
+   * - K2
+     - A step that a bound cuts short is rejected until the trust region
+       collapses, and Ceres then reports convergence.
+     - serious
+     - A solve after which a parameter sits at a bound is repeated with that
+       parameter held there.
+     - The fit log names the parameters held at a bound in each stage.
+   * - K3
+     - The hand card has ``lint`` = 0 and ``dlc`` = 12 nm, a structure the fit
+       cannot follow with ``lint`` set to ``dlc``; the resistance start then
+       missed by a factor of three and the staged fit ended at 64% worst Id.
+     - serious
+     - The extraction tests fit ``good_structure_hand.spice``, the same hand
+       values with ``lint`` equal to ``dlc``.
+     - ``Bsim4Stages.*``.
+   * - K4
+     - The first overlap stage, fitted at the default threshold, put ``dlc``
+       at 35.6 nm (nfet), while the last stage moved it to 7.6 nm; ``lint``
+       held the first value.
+     - serious
+     - The overlap stage runs once the threshold and body effect are fitted,
+       and the three threshold stages run again with ``lint``.
+     - The fit report's stage table.
+   * - K5
+     - ``cgbo`` reached 5.2e-9 F/m, about the channel's own Cox W per length,
+       and stood in for the channel capacitance.
+     - minor
+     - Its bound is 2e-10 F/m, the gate-bulk overlap of a 12 nm C-V width
+       offset at each edge.
+     - The fit report's nominal values.
+   * - K6
+     - In the linear-region stage ``u0`` rose to 0.127 m²/Vs with ``ud`` at
+       1.2e19 and ``ub`` and ``dwg`` at their bounds, and with ``ua`` free to
+       go negative ``u0`` fell to 0.0019 m²/Vs.
+     - serious
+     - ``u0`` stays below the bulk mobility, ``ua`` and ``ub`` at or above
+       zero, and ``wint``, ``dwc``, ``dwg``, ``dwb``, ``ud`` and ``ngate``
+       join in the last stage only.
+     - The fit report's stage table.
+   * - K7
+     - A name the kit gives as an expression that evaluates to the default
+       (the nfet's ``cgsl`` and ``cgdl``, the pfet's ``cgbo``) counted as set.
+     - minor
+     - The script takes the value of every expression from ngspice's
+       ``showmod`` of the bin.
+     - ``kit_structure_test.py``.
+   * - K8
+     - With a function tolerance of 1e-8 the nfet's short-channel stage crept
+       along a narrow valley past 2,000 iterations.
+     - minor
+     - Ceres' own tolerances (1e-6 on the function, 1e-8 on the parameters,
+       1e-10 on the gradient).
+     - The fit report's iteration counts.
+   * - K9
+     - A stage that later stages do not keep also took the earlier stages'
+       Id and gm rows, which do not depend on its parameters.
+     - minor
+     - Such a stage stands alone on its own biases.
+     - ``Bsim4Stages.RecoverTheHandCardsDrainCurrent``.
+   * - P1
+     - ``agidl``, ``alpha0``, ``alpha1``, ``beta0`` and ``ngate`` start at
+       zero, where bsim4v5 switches their terms off with no slope, so they
+       never move; so does anything a stage drives onto a zero bound
+       (``rdsw``, ``cjs``, ``jss``).
+     - serious
+     - ``agidl`` starts from the off-state current before the junction
+       stage, and ``rdsw``, ``cjs`` and ``jss`` keep lower bounds above
+       zero. Impact ionisation and poly depletion keep their zero starts;
+       the fit report names them as without effect.
+     - The fit report's GIDL start and its lists of parameters without
+       effect.
+   * - P2
+     - From the temperature stage on, every stage fitted every bias, the
+       off-state band included: the temperature stage left off-state gm at
+       1243% RMS and ``ute`` at its bound.
+     - serious
+     - The temperature stage takes the channel's windows at every
+       temperature; the off-state band belongs to the junction stage.
+     - The fit report's stage table.
+   * - P3
+     - The charge stage fitted Cd while the junctions were still at their
+       defaults (1.94 fF against a measured 0.71 fF), and drove the overlaps
+       to zero.
+     - serious
+     - The charge stage fits Cg alone; the junction stage follows it on Cd
+       and the off-state current.
+     - The fit report's stage table.
+   * - P4
+     - A dropped parameter stayed at its start: the gate-edge junction
+       values kept 0.50 fF of fixed capacitance, 70% of the pfet's Cd.
+     - serious
+     - The gate-edge junction values follow the sidewall's at every point, as
+       bsim4v5 takes them when a card leaves them out.
+     - The fit report's list of ties.
+   * - P5
+     - Bounds wide enough for the fit to run out to them (``eta0`` 5, ``a0``
+       20, ``ute`` −5, ``njs`` 0.1, ``pbs`` 0.1), and a ``cit`` bound that
+       allowed a subthreshold slope below the ideal one (39.6 mV/dec at
+       −0.004 F/m²).
+     - serious
+     - Physical bounds for the threshold, subthreshold, saturation,
+       temperature, charge and junction terms, and ``cit`` at or above zero.
+       The dependence check on each stage's own data is left to the issue on
+       local fits.
+     - The fit report's lists of parameters at a bound.
+   * - P6
+     - ``at`` was dropped where ``wint`` should have been: at one width a
+       scale of Weff is undone by ``u0``, ``vsat`` and ``at``.
+     - minor
+     - The check takes the width, Coulomb and poly-depletion terms last, so
+       it drops the width term.
+     - The fit report's table of dropped parameters.
+   * - P7
+     - The series-resistance stage drove ``rdsw`` to zero and ``rsh`` to
+       676 ohm a square, though the outside resistance falls from 2405 ohm at
+       1.2 V to 1845 ohm at 1.8 V, which only ``rdsw`` with ``prwg`` follows.
+     - minor
+     - ``rsh`` stays at its start in that stage.
+     - The fit report's stage table.
+   * - P8
+     - A card the model refuses is a failed evaluation, which Ceres counts as
+       an unsuccessful step; repeated refusals end a solve by the parameter
+       tolerance or the smallest trust region, which Ceres reports as
+       convergence.
+     - minor
+     - The fit log gives each solve's rejected and invalid steps, its last
+       trust-region radius and Ceres' reason for stopping. Convergence is
+       still taken as Ceres reports it.
+     - The fit log.
+   * - P9
+     - The stated reason for tying ``cgdo`` to ``cgso`` was wrong: the split
+       moves Cdd (0.619 against 0.519 fF on a hand card).
+     - minor
+     - The tie stands on the device's symmetry, and is written down as a
+       departure from the issue's ``cgdo`` in the overlap stage.
+     - The fit report's list of ties.

@@ -66,9 +66,10 @@ struct Unknowns {
   std::vector<bsim4::Term> layout;
   std::vector<std::array<double, 3>> terms;  // scaled
   std::vector<double> base;    // the model's nominal vector
+  std::vector<bsim4::Tie> ties;
 
   Unknowns(const bsim4::ProcessModel& model, const std::vector<int>& free_list, Kind k)
-      : kind(k), free(free_list), layout(model.terms), base(model.nominal) {
+      : kind(k), free(free_list), layout(model.terms), base(model.nominal), ties(model.tied) {
     for (int i : free) {
       scales.push_back(parameter_scale(i, kind));
       nominal.push_back(model.nominal[i] / scales.back());
@@ -79,6 +80,7 @@ struct Unknowns {
     }
   }
 
+  // The values at a point exactly as bsim4::parameters_at gives them for the stored model
   std::vector<double> at(const PointData& point) const {
     std::vector<double> values = base;
     for (std::size_t k = 0; k < free.size(); ++k) values[free[k]] = nominal[k] * scales[k];
@@ -87,6 +89,7 @@ struct Unknowns {
       values[layout[k].parameter] +=
           parameter_scale(layout[k].parameter, kind) * (terms[k][0] * v[0] + terms[k][1] * v[1] + terms[k][2] * v[2]);
     }
+    bsim4::finish_values(values, kind, layout, ties);
     return values;
   }
 
@@ -118,7 +121,8 @@ class PointCache : public ceres::EvaluationCallback {
       const PointData& point = data_.points[t];
       const std::vector<double> values = unknowns_.at(point);
       if (evaluate_jacobians) {
-        ok[t] = b4::compress_point(data_, weights_, point, values.data(), columns_, form_, compressed[t]);
+        ok[t] = b4::compress_point(data_, weights_, point, values.data(), columns_, form_, compressed[t],
+                                   unknowns_.ties);
         norm2[t] = compressed[t].norm2;
       } else {
         std::vector<double> residuals(point.rows);
@@ -328,6 +332,13 @@ std::array<double, kQuantityCount> stage_weights(const Dataset& data, const Stag
     weights[q] = 1.0 / std::sqrt(static_cast<double>(data.rows[q]));
   }
   return weights;
+}
+
+// The parameters that join in the last stage only
+bool is_last_stage_only(int parameter) {
+  using namespace bsim4::P;
+  return parameter == wint || parameter == dwc || parameter == dwg || parameter == dwb || parameter == ud ||
+         parameter == ngate;
 }
 
 // Temperature difference that counts as one unit of deviation when the stages choose their points, C
@@ -573,28 +584,36 @@ std::vector<Stage> stages(const Thresholds& thresholds, const std::vector<int>& 
   };
   const auto on = [thresholds](const Group& g) { return g.vgs >= thresholds.at(g.vbs); };
   std::vector<Stage> list;
-  // The overlaps and the C-V length offset on the whole Cg sweep of every length, once the oxide stage has set
-  // toxe from the slope of Cg in length. The threshold is still the default here, so the later stages do not
-  // keep these biases, which would pull the threshold towards the Cg transition
+  // The low-field mobility and threshold come first alone, because with the degradation free from the defaults
+  // a near-zero mobility denominator can fit the linear region as well as a physical one
+  const Stage threshold{"threshold and mobility", {vth0, u0}, quantities({id, gm}),
+                        [strong](const Group& g) { return g.vds < 0.06 && g.vbs == 0.0 && strong(g, 0.0); }};
+  const Stage mobility{"mobility degradation", {vth0, u0, ua, ub}, quantities({id, gm}),
+                       [strong](const Group& g) { return g.vds < 0.06 && g.vbs == 0.0 && strong(g, 0.0); }};
+  const Stage body{"body effect", {k1, k2, k3b, uc}, quantities({id, gm}),
+                   [strong](const Group& g) { return g.vds < 0.06 && strong(g, 0.0); }};
+  list.push_back(threshold);
+  list.push_back(mobility);
+  list.push_back(body);
+  // The overlaps and the C-V length offset on the whole Cg sweep of every length, once the threshold is fitted
+  // and the oxide stage has set toxe again. The stages after it do not keep these biases, which would pull the
+  // threshold towards the Cg transition. lint is set to its dlc, so the three stages above run again with it.
   Stage overlaps{"overlaps", {dlc, cgso, cgsl, cf}, quantities({cg}), [](const Group&) { return true; }};
   overlaps.every_length = true;
   overlaps.carried = false;
   list.push_back(overlaps);
-  // The low-field mobility and threshold come first alone, because with the degradation free from the defaults
-  // a near-zero mobility denominator can fit the linear region as well as a physical one
-  list.push_back({"threshold and mobility", {vth0, u0}, quantities({id, gm}),
-                  [strong](const Group& g) { return g.vds < 0.06 && g.vbs == 0.0 && strong(g, 0.0); }});
-  list.push_back({"mobility degradation", {vth0, u0, ua, ub}, quantities({id, gm}),
-                  [strong](const Group& g) { return g.vds < 0.06 && g.vbs == 0.0 && strong(g, 0.0); }});
-  list.push_back({"body effect", {k1, k2, k3b, uc}, quantities({id, gm}),
-                  [strong](const Group& g) { return g.vds < 0.06 && strong(g, 0.0); }});
+  for (Stage again : {threshold, mobility, body}) {
+    again.name += " with lint";
+    list.push_back(again);
+  }
   Stage subthreshold{"subthreshold", {voff, voffl, nfactor, minv}, quantities({id, gm}),
                      [weak](const Group& g) { return g.vds < 0.06 && weak(g); }};
   subthreshold.logarithmic = true;
   list.push_back(subthreshold);
   // The series resistance needs the spread in length to part from the channel, so it takes points by
   // temperature alone
-  Stage series{"series resistance", {rdsw, prwg, prwb, rsh}, quantities({id, gds}),
+  // rsh stays at its start here: only rdsw with prwg and prwb follows the gate voltage of the outside resistance
+  Stage series{"series resistance", {rdsw, prwg, prwb}, quantities({id, gds}),
                [strong](const Group& g) { return g.vds <= 0.35 && strong(g, 0.15); }};
   series.every_length = true;
   list.push_back(series);
@@ -609,18 +628,21 @@ std::vector<Stage> stages(const Thresholds& thresholds, const std::vector<int>& 
   list.push_back({"output resistance",
                   {pclm, pdiblc1, pdiblc2, pdiblcb, drout, pscbe1, pscbe2, alpha0, alpha1, beta0},
                   quantities({id, gds}), [on](const Group& g) { return g.vds >= 0.5 && on(g); }});
+  // The temperature stage takes the channel's windows at every temperature; the off-state band, where GIDL and
+  // the junctions' leakage carry the current, belongs to the junction stage
   Stage temperature{"temperature", {kt1, kt2, ute, ua1, ub1, uc1, at}, quantities({id, gm, gds}),
-                    [](const Group&) { return true; }};
+                    [weak, on](const Group& g) { return weak(g) || on(g); }};
   temperature.every_temperature = true;
   list.push_back(temperature);
-  list.push_back({"charges", {dlc, cgso, cgbo, cgsl, cf, voffcv, noff, acde, moin},
-                  quantities({cg, cd}), [](const Group&) { return true; }});
+  // Cg alone: the junctions, which Cd carries, are fitted after it
+  list.push_back({"charges", {dlc, cgso, cgbo, cgsl, cf, voffcv, noff, acde, moin}, quantities({cg}),
+                  [](const Group&) { return true; }});
   list.push_back({"junctions",
                   {cjs, mjs, pbs, cjsws, mjsws, pbsws, cjswgs, mjswgs, pbswgs, jss, jsws, njs, agidl, bgidl, cgidl,
                    egidl},
-                  quantities({cd, id}), [](const Group& g) { return g.vgs == 0.0; }});
+                  quantities({cd, id}), [](const Group& g) { return g.vgs == 0.0 || g.present[cd]; }});
   Stage junction_temperature{"junction temperature", {tpb, tcj, tpbsw, tcjsw, tpbswg, tcjswg, xtis},
-                             quantities({cd, id}), [](const Group& g) { return g.vgs == 0.0; }};
+                             quantities({cd, id}), [](const Group& g) { return g.vgs == 0.0 || g.present[cd]; }};
   junction_temperature.every_temperature = true;
   list.push_back(junction_temperature);
   // The width terms (wint, dwc, dwg, dwb), the Coulomb term ud and the poly depletion ngate act at the single
@@ -668,7 +690,7 @@ Dataset stage_data(const Dataset& data, const Stage& stage, int point_count) {
       if (!stage.acts(group)) continue;
       bool any = false;
       for (int q = 0; q < kQuantityCount; ++q) {
-        group.used[q] = group.used[q] && stage.quantities[q];
+        group.used[q] = group.used[q] && stage.quantities[q] && (!stage.takes || stage.takes(group, q));
         any = any || group.used[q];
       }
       if (any) groups.push_back(group);
@@ -709,7 +731,7 @@ std::vector<int> inert_parameters(const Dataset& data, const std::array<double, 
     const auto values = values_at(model, point);
     std::vector<double> residuals(point.rows), jacobian(point.rows * parameters.size());
     ok[t] = b4::point_jacobian(data, weights, point, values.data(), parameters, Form::relative, residuals.data(),
-                           jacobian.data());
+                               jacobian.data(), model.tied);
     for (int r = 0; r < point.rows; ++r)
       for (std::size_t k = 0; k < parameters.size(); ++k)
         norms[t][k] += jacobian[r * parameters.size() + k] * jacobian[r * parameters.size() + k];
@@ -760,6 +782,53 @@ ResistanceStart resistance_start(const Dataset& data, double lint) {
   // Half of the outside resistance on the two outer resistors, half on the model's own rdsw (ohm um over W)
   start.rsh = start.intercept / 4.0;
   start.rdsw = start.intercept / 2.0 * data.geometry.w * 1e6;
+  return start;
+}
+
+GidlStart gidl_start(const Dataset& data, const bsim4::ProcessModel& model) {
+  // The point nearest -40 C with the smallest deviations
+  const PointData* nearest = nullptr;
+  double best = 0.0;
+  for (const auto& point : data.points) {
+    const double temp = (point.point.temp + 40.0) / kStageTemperatureScale;
+    const double distance = point.length_deviation * point.length_deviation +
+                            point.threshold_deviation * point.threshold_deviation + temp * temp;
+    if (!nearest || distance < best) {
+      nearest = &point;
+      best = distance;
+    }
+  }
+  if (!nearest) throw std::runtime_error(data.short_name + ": no training point for the GIDL start");
+
+  // Its off-state bias at the largest Vds and body bias
+  const Group* off = nullptr;
+  for (const auto& group : nearest->groups)
+    if (group.vgs == 0.0 && group.present[id] &&
+        (!off || group.vbs > off->vbs || (group.vbs == off->vbs && group.vds > off->vds)))
+      off = &group;
+  if (!off) throw std::runtime_error(data.short_name + ": no off-state current at " + nearest->path);
+
+  GidlStart start;
+  start.point = nearest->path;
+  start.vds = off->vds;
+  start.vbs = off->vbs;
+  start.data = off->reference[id];
+  const auto current = [&](double agidl) {
+    bsim4::ProcessModel trial = model;
+    trial.nominal[bsim4::P::agidl] = agidl;
+    const auto values = values_at(trial, *nearest);
+    std::array<double, kQuantityCount> out{};
+    if (!group_values(data, *nearest, values.data(), *off, out))
+      throw std::runtime_error("the model does not solve at " + nearest->path + " for the GIDL start");
+    return out[id];
+  };
+  constexpr double probe = 1e-9;
+  start.without = current(0.0);
+  start.per_unit = (current(probe) - start.without) / probe;
+  if (start.data > start.without && start.per_unit > 0.0) {
+    const auto& range = bsim4::bound(bsim4::parameter_table()[bsim4::P::agidl], model.kind);
+    start.agidl = std::clamp((start.data - start.without) / start.per_unit, range.low, range.high);
+  }
   return start;
 }
 
@@ -827,7 +896,8 @@ std::vector<Compressed> compress_all(const Dataset& data, const std::array<doubl
   std::vector<char> ok(data.points.size(), 0);
   parallel_for(static_cast<int>(data.points.size()), workers, [&](int t) {
     const auto values = values_at(model, data.points[t]);
-    ok[t] = b4::compress_point(data, weights, data.points[t], values.data(), columns, Form::relative, compressed[t]);
+    ok[t] = b4::compress_point(data, weights, data.points[t], values.data(), columns, Form::relative, compressed[t],
+                               model.tied);
   });
   for (std::size_t t = 0; t < ok.size(); ++t)
     if (!ok[t]) throw std::runtime_error("the model does not solve at " + data.points[t].path);
@@ -1007,6 +1077,11 @@ std::vector<Candidate> screen(const Dataset& data, const bsim4::ProcessModel& mo
 
 namespace {
 
+// The followers' nominal values as their leaders', which bsim4::parameters_at gives at every point
+void set_followers(bsim4::ProcessModel& model) {
+  for (const bsim4::Tie& tie : model.tied) model.nominal[tie.follower] = model.nominal[tie.leader];
+}
+
 // The last refit on every bias, over the fitted list and every term, to convergence
 void last_refit(const Dataset& data, const FitOptions& options, FitResult& result) {
   const auto last_start = std::chrono::steady_clock::now();
@@ -1051,8 +1126,9 @@ void search_and_refit(const Dataset& data, const FitOptions& options, FitResult&
                     std::make_pair(candidate.parameter, candidate.deviation)) != step.dependent.end())
         candidate.valid = false;
     for (const auto& [parameter, deviation] : step.dependent)
-      log(fmt::format("{}: candidate {}({}) left out, its columns lie in the span of the others'", data.short_name,
-                      name_of(parameter), deviation_name(deviation)));
+      log(fmt::format("{}: candidate {}({}) left out of the step, its columns have no effect or lie in the span of "
+                      "the others'",
+                      data.short_name, name_of(parameter), deviation_name(deviation)));
 
     // The few best screened candidates that lower the objective when fitted with the model, each alone with all
     // else fixed; a candidate that the model cannot follow gives way to the next screened, up to candidates_tried
@@ -1164,16 +1240,24 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
   model.nominal[bsim4::P::rdsw] = result.resistance.rdsw;
   const auto nominal_start = std::chrono::steady_clock::now();
 
-  // Drop each free parameter whose column over the training biases is a multiple or a combination of others'.
-  // toxe is set by the oxide stage and lint at the overlap stage's dlc, and both are held there.
-  const bool holds_lint = bsim4::is_free(bsim4::P::lint, kind);
+  // The fit's ties where both sides are free. toxe is set by the oxide stage and lint by the overlap stage, and
+  // both are held.
   const bool sets_toxe = bsim4::is_free(bsim4::P::toxe, kind);
-  std::vector<int> candidates;
+  const bool holds_lint = bsim4::is_free(bsim4::P::lint, kind);
+  for (const bsim4::Tie& tie : bsim4::fit_ties())
+    if (bsim4::is_free(tie.follower, kind) && bsim4::is_free(tie.leader, kind)) model.tied.push_back(tie);
+  set_followers(model);
+  // Drop each other free parameter whose column over the training biases is a multiple or a combination of
+  // others'. The check keeps the earlier columns, so the width, Coulomb and poly-depletion terms come last: at one
+  // width a scale of Weff is undone by u0, vsat and at, and the width term is the one to drop.
+  std::vector<int> candidates, last;
   for (int i : bsim4::free_parameters(kind)) {
-    const auto& twins = bsim4::drain_twins();
-    const bool twin = std::any_of(twins.begin(), twins.end(), [i](const bsim4::Twin& t) { return t.drain == i; });
-    if (i != bsim4::P::lint && i != bsim4::P::toxe && !twin) candidates.push_back(i);
+    const bool follows = std::any_of(model.tied.begin(), model.tied.end(),
+                                     [i](const bsim4::Tie& tie) { return tie.follower == i; });
+    if (i == bsim4::P::toxe || i == bsim4::P::lint || follows) continue;
+    (is_last_stage_only(i) ? last : candidates).push_back(i);
   }
+  candidates.insert(candidates.end(), last.begin(), last.end());
   {
     const Dataset search = thinned(data, options.search_stride);
     const ParameterCheck check =
@@ -1194,6 +1278,7 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
                                      [i](const bsim4::Dependence& d) { return d.parameter == i; });
     if (!dropped) model.fitted.push_back(i);
   }
+  std::sort(model.fitted.begin(), model.fitted.end());
 
   // The oxide thickness from the slope of the strong-inversion Cg in length
   const auto set_oxide = [&](const char* when) {
@@ -1220,7 +1305,8 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
   for (std::size_t n = 0; n < stage_count; ++n) {
     const Stage& own = plan[n];
     Stage stage = own;
-    if (!own.every_point) {
+    // A stage that the later ones do not keep stands alone on its own biases
+    if (!own.every_point && own.carried) {
       std::vector<Stage> earlier;
       for (std::size_t e = 0; e < n; ++e)
         if (plan[e].carried) earlier.push_back(plan[e]);
@@ -1232,7 +1318,25 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
       };
       for (const Stage& e : earlier)
         for (int q = 0; q < kQuantityCount; ++q) stage.quantities[q] = stage.quantities[q] || e.quantities[q];
+      // A bias of an earlier stage brings only that stage's quantities
+      stage.takes = [own, earlier](const Group& g, int q) {
+        if (own.acts(g) && own.quantities[q]) return true;
+        for (const Stage& e : earlier)
+          if (e.acts(g) && e.quantities[q]) return true;
+        return false;
+      };
     }
+    // GIDL starts from the off-state current before the junction stage
+    if (stage.name == "junctions" &&
+        std::find(model.fitted.begin(), model.fitted.end(), bsim4::P::agidl) != model.fitted.end()) {
+      result.gidl = gidl_start(data, model);
+      model.nominal[bsim4::P::agidl] = result.gidl.agidl;
+      log(fmt::format("{}: agidl starts at {:.4g} 1/ohm from {} at Vgs 0, Vds {} V, Vbs {} V: {:.4g} A in the data, "
+                      "{:.4g} A in the model without GIDL, {:.4g} A per unit agidl",
+                      data.short_name, result.gidl.agidl, result.gidl.point, result.gidl.vds, result.gidl.vbs,
+                      result.gidl.data, result.gidl.without, result.gidl.per_unit));
+    }
+
     const auto stage_start = std::chrono::steady_clock::now();
     Dataset part = stage_data(stage.every_point ? thinned(data, options.search_stride) : data, stage,
                               options.stage_points);
@@ -1309,6 +1413,7 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
   }
   result.nominal_seconds = seconds_since(nominal_start);
   if (options.search) search_and_refit(data, options, result);
+  set_followers(model);
   return result;
 }
 
@@ -1321,6 +1426,7 @@ FitResult refit_device(const Dataset& data, const FitOptions& options, const bsi
   result.model = start;
   result.model.objective_history.clear();
   last_refit(data, options, result);
+  set_followers(result.model);
   return result;
 }
 

@@ -55,10 +55,10 @@ struct RefitReport {
 // optimum cannot be refitted to the same figures
 void require_converged(const RefitReport& report, const std::string& what);
 
-// Ceres' tolerances of every fit
-inline constexpr double kFunctionTolerance = 1e-8;
-inline constexpr double kParameterTolerance = 1e-10;
-inline constexpr double kGradientTolerance = 1e-12;
+// Ceres' tolerances of every fit, its own defaults
+inline constexpr double kFunctionTolerance = 1e-6;
+inline constexpr double kParameterTolerance = 1e-8;
+inline constexpr double kGradientTolerance = 1e-10;
 
 // Failed steps in a row (a card the model refuses, a point that does not solve) that Ceres takes before it
 // gives up, each with a smaller trust region
@@ -80,7 +80,10 @@ struct Stage {
   bool every_point = false;                                       // the last stage: every training point
   bool logarithmic = false;                                       // fitted on the logarithm of each value
   bool every_length = false;                                      // points chosen by temperature alone
-  bool carried = true;                                            // later stages keep its biases
+  bool carried = true;  // later stages keep its biases; one that they do not keep takes no earlier stage's
+  // Where set, the rows that stage_data takes: a quantity at a bias where this stage or an earlier one takes both;
+  // otherwise every quantity of the stage at every bias of its window
+  std::function<bool(const Group&, int)> takes;
 };
 
 // Gate overdrive above the extrapolated threshold where the strong-inversion stages start, and below it where
@@ -175,6 +178,17 @@ struct OxideReport {
 };
 OxideReport oxide_thickness(const Dataset& data, bsim4::ProcessModel& model, int workers);
 
+// Start of agidl from the off-state current: at the training point nearest -40 C and the nominal process, at Vgs 0
+// and the largest Vds and body bias, the data's current less the model's without GIDL, divided by the model's GIDL
+// current per unit agidl (GIDL is linear in agidl). At zero, bsim4v5 switches GIDL off with no slope.
+struct GidlStart {
+  std::string point;
+  double vds = 0.0, vbs = 0.0;
+  double data = 0.0, without = 0.0, per_unit = 0.0;  // A, and A per unit of agidl
+  double agidl = 0.0;                                 // 0 when the data leave no GIDL to start from
+};
+GidlStart gidl_start(const Dataset& data, const bsim4::ProcessModel& model);
+
 // Iteration limits are counts well above what the committed fit needs; a stage or refit that reaches one fails
 struct FitOptions {
   int workers = 1;
@@ -209,6 +223,7 @@ struct FitResult {
   bsim4::ProcessModel model;
   OxideReport oxide;         // the last oxide stage, once the threshold is fitted
   double first_toxe = 0.0;   // the oxide stage's toxe at the start values
+  GidlStart gidl;            // agidl's start before the junction stage, where the fit frees it
   std::vector<int> without_effect;  // free parameters whose column is zero at the start
   std::vector<StageReport> stages;
   std::vector<Step> steps;
@@ -234,8 +249,8 @@ Dataset thinned(const Dataset& data, int stride);
 std::vector<Candidate> screen(const Dataset& data, const bsim4::ProcessModel& model,
                               const std::vector<Compressed>& compressed, const std::vector<int>& columns, int workers);
 
-// Candidates whose three columns lie within kDependenceTolerance of the span of the chosen terms' and the earlier
-// candidates' columns, in (parameter, deviation) order
+// Candidates whose three columns are zero or lie within kDependenceTolerance of the span of the chosen terms' and
+// the earlier candidates' columns, in (parameter, deviation) order
 std::vector<std::pair<int, int>> dependent_candidates(const Dataset& data, const bsim4::ProcessModel& model,
                                                       const std::vector<Compressed>& compressed,
                                                       const std::vector<int>& columns);

@@ -65,7 +65,7 @@ bool prepared(Kind kind, const T* values, const bsim4::Instance& instance, doubl
 template <int N>
 bool jacobian_n(const Dataset& data, const std::array<double, kQuantityCount>& weights, const PointData& point,
                 const double* values, const std::vector<int>& columns, Form form, double* residuals,
-                double* jacobian) {
+                double* jacobian, const std::vector<bsim4::Tie>& ties) {
   using Jet = ceres::Jet<double, N>;
   const int count = bsim4::parameter_count();
   std::vector<Jet> seeded(count);
@@ -76,9 +76,8 @@ bool jacobian_n(const Dataset& data, const std::array<double, kQuantityCount>& w
                                            bsim4::parameter_table()[columns[k]].name));
     seeded[columns[k]] = Jet(values[columns[k]], static_cast<int>(k));
   }
-  // A drain twin moves with its source side
-  for (const bsim4::Twin& twin : bsim4::drain_twins())
-    if (!std::isnan(values[twin.source])) seeded[twin.drain] = seeded[twin.source];
+  // A follower moves with its leader
+  for (const bsim4::Tie& tie : ties) seeded[tie.follower] = seeded[tie.leader];
   const bsim4::Instance instance = instance_of(data, point);
   const Kind kind = data.kind == model::Kind::nfet ? Kind::nfet : Kind::pfet;
   std::optional<bsim4::Device<double>> plain;
@@ -170,24 +169,26 @@ bool point_residuals(const Dataset& data, const std::array<double, kQuantityCoun
 
 bool point_jacobian(const Dataset& data, const std::array<double, kQuantityCount>& weights, const PointData& point,
                     const double* values, const std::vector<int>& columns, Form form, double* residuals,
-                    double* jacobian) {
+                    double* jacobian, const std::vector<bsim4::Tie>& ties) {
   const std::size_t n = columns.size();
   if (n == 0 || n > static_cast<std::size_t>(kMaxColumns))
     throw std::runtime_error(fmt::format("a Jacobian of {} columns; 1 to {} are allowed", n, kMaxColumns));
-  if (n <= 8) return jacobian_n<8>(data, weights, point, values, columns, form, residuals, jacobian);
-  if (n <= 16) return jacobian_n<16>(data, weights, point, values, columns, form, residuals, jacobian);
-  if (n <= 32) return jacobian_n<32>(data, weights, point, values, columns, form, residuals, jacobian);
-  if (n <= 64) return jacobian_n<64>(data, weights, point, values, columns, form, residuals, jacobian);
-  if (n <= 96) return jacobian_n<96>(data, weights, point, values, columns, form, residuals, jacobian);
-  return jacobian_n<kMaxColumns>(data, weights, point, values, columns, form, residuals, jacobian);
+  if (n <= 8) return jacobian_n<8>(data, weights, point, values, columns, form, residuals, jacobian, ties);
+  if (n <= 16) return jacobian_n<16>(data, weights, point, values, columns, form, residuals, jacobian, ties);
+  if (n <= 32) return jacobian_n<32>(data, weights, point, values, columns, form, residuals, jacobian, ties);
+  if (n <= 64) return jacobian_n<64>(data, weights, point, values, columns, form, residuals, jacobian, ties);
+  if (n <= 96) return jacobian_n<96>(data, weights, point, values, columns, form, residuals, jacobian, ties);
+  return jacobian_n<kMaxColumns>(data, weights, point, values, columns, form, residuals, jacobian, ties);
 }
 
 bool compress_point(const Dataset& data, const std::array<double, kQuantityCount>& weights, const PointData& point,
-                    const double* values, const std::vector<int>& columns, Form form, Compressed& out) {
+                    const double* values, const std::vector<int>& columns, Form form, Compressed& out,
+                    const std::vector<bsim4::Tie>& ties) {
   const int rows = point.rows, width = static_cast<int>(columns.size());
   Eigen::VectorXd residuals(rows);
   Eigen::Matrix<double, Eigen::Dynamic, Eigen::Dynamic, Eigen::RowMajor> jacobian(rows, width);
-  if (!point_jacobian(data, weights, point, values, columns, form, residuals.data(), jacobian.data())) return false;
+  if (!point_jacobian(data, weights, point, values, columns, form, residuals.data(), jacobian.data(), ties))
+    return false;
   out.norm2 = residuals.squaredNorm();
   out.r = Eigen::MatrixXd::Zero(width, width);
   out.y = Eigen::VectorXd::Zero(width);

@@ -43,10 +43,11 @@ bool point_residuals(const Dataset& data, const std::array<double, kQuantityCoun
                      const double* values, Form form, double* residuals);
 
 // Residual rows and their derivatives by the parameters in columns (table indices, at most kMaxColumns),
-// row major, rows x columns.size(). Derivatives are by each parameter in its own unit.
+// row major, rows x columns.size(). Derivatives are by each parameter in its own unit; a follower of a tie moves
+// with its leader.
 bool point_jacobian(const Dataset& data, const std::array<double, kQuantityCount>& weights, const PointData& point,
                     const double* values, const std::vector<int>& columns, Form form, double* residuals,
-                    double* jacobian);
+                    double* jacobian, const std::vector<bsim4::Tie>& ties = {});
 
 // One point's rows reduced by QR to one row per column and the norm of the rest:
 // |r + J d|^2 = |y + R d|^2 + rest^2 for every step d
@@ -57,7 +58,8 @@ struct Compressed {
   double norm2 = 0.0;  // |r|^2 at the point
 };
 bool compress_point(const Dataset& data, const std::array<double, kQuantityCount>& weights, const PointData& point,
-                    const double* values, const std::vector<int>& columns, Form form, Compressed& out);
+                    const double* values, const std::vector<int>& columns, Form form, Compressed& out,
+                    const std::vector<bsim4::Tie>& ties = {});
 
 // Bound wall of parameter i of the type at value v, in units of its scale: zero inside, the distance past a
 // bound outside

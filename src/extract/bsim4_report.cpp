@@ -250,12 +250,16 @@ std::string fit_report(const std::vector<DeviceFit>& fits, const std::string& co
       out << fmt::format("After the refit the objective is {:.6g}.\n\n", result.final_objective);
     } else {
       out << "### Free parameters\n\n";
+      std::string ties;
+      for (const auto& tie : model.tied)
+        ties += fmt::format("{}{} follows {}", ties.empty() ? "" : ", ", name_of(tie.follower), name_of(tie.leader));
       out << fmt::format("The free list is the kit's structure as `scripts/kit_structure.py` measures it "
                          "(`config/free_parameters.toml`): {} parameters. toxe is set by the oxide stage and lint "
-                         "once, equal to the overlap stage's dlc, and both are held. The drain side's overlaps cgdo "
-                         "and cgdl equal the source side's cgso and cgsl at every point, because the device is "
-                         "symmetric.\n\n",
-                         bsim4::free_parameters(model.kind).size());
+                         "once, equal to the overlap stage's dlc, and both are held. At every point {}: the drain "
+                         "side's overlaps equal the source side's, because the device is symmetric, and the gate-edge "
+                         "junction values follow the sidewall's, as bsim4v5 takes them when a card leaves them "
+                         "out.\n\n",
+                         bsim4::free_parameters(model.kind).size(), ties.empty() ? "no parameter follows another" : ties);
       if (model.dropped.empty()) {
         out << "No free parameter's sensitivity column over the training biases of the search's subset is a "
                "multiple or a combination of the others'.\n\n";
@@ -282,6 +286,12 @@ std::string fit_report(const std::vector<DeviceFit>& fits, const std::string& co
                            "effect are fitted, where it is held.\n\n",
                            result.oxide.vgs, result.oxide.points, result.oxide.data_slope, result.first_toxe * 1e9,
                            result.oxide.toxe * 1e9, result.oxide.model_slope);
+      if (!result.gidl.point.empty())
+        out << fmt::format("agidl starts at {:.4g} 1/ohm before the junction stage: at Vgs 0, Vds {} V and Vbs {} V "
+                           "of `{}`, the data's {:.4g} A less the model's {:.4g} A without GIDL, over {:.4g} A per "
+                           "unit agidl.\n\n",
+                           result.gidl.agidl, result.gidl.vds, result.gidl.vbs, result.gidl.point, result.gidl.data,
+                           result.gidl.without, result.gidl.per_unit);
       out << fmt::format(
           "rsh and rdsw start from the linear-region resistance (Vgs 1.8 V, Vds 0.05 V) as a line in length over "
           "{} points within 30 C of 25 C: {:.1f} ohm at L = 2 lint = {:.1f} nm, half of it on the two outer "
@@ -326,8 +336,8 @@ std::string fit_report(const std::vector<DeviceFit>& fits, const std::string& co
                          result.last_iterations, result.final_objective);
       out << "\nThe gain is that of the index fitted alone, with every other value held. A step is kept when that "
              "gain is at least 1% of the objective, and the search stops at the first that is not or after 16 "
-             "indices. A candidate whose three columns lie within a relative residual of 1e-6 of the span of the "
-             "chosen terms' and the earlier candidates' columns is left out of its step.\n\n";
+             "indices. A candidate whose three columns are zero, or lie within a relative residual of 1e-6 of the span "
+             "of the chosen terms' and the earlier candidates' columns, is left out of its step.\n\n";
     }
 
     out << "### Coefficients\n\n";
@@ -342,7 +352,7 @@ std::string fit_report(const std::vector<DeviceFit>& fits, const std::string& co
     out << "| parameter | value | unit |\n|---|---|---|\n";
     for (int i : bsim4::free_parameters(model.kind))
       out << fmt::format("| {} | {:.6g} | {} |\n", name_of(i), model.nominal[i], unit_of(i));
-    out << "\ntoxe is held at the oxide stage's value, lint at the overlap stage's dlc, and the dropped parameters at "
+    out << "\ntoxe is held at the oxide stage's value, each follower at its leader's, and the dropped parameters at "
            "their start values.\n";
 
     out << "\n### Time\n\n";

@@ -41,7 +41,7 @@ constexpr std::size_t kDeckTransients = 64;
 struct ValidateOptions {
   std::string models = "build/model", report, step_study = "reports/step_study.md", pending = "signoff/pending";
   std::string corner;
-  bool every_cell = false, corners_only = false, plots = false;
+  bool every_cell = false, corners_only = false, plots = false, every_entry = false;
   int workers = spice::default_workers();
 };
 
@@ -96,7 +96,7 @@ void validate(const ValidateOptions& options) {
     if (!options.corner.empty() && corner->name != options.corner) continue;
     if (corner) point = *corner;
     points.push_back(point);
-    whole_grid.push_back(corner != nullptr);
+    whole_grid.push_back(corner != nullptr || options.every_entry);
   }
 
   // Libraries, and the tables each holds
@@ -149,7 +149,9 @@ void validate(const ValidateOptions& options) {
     for (const auto& [key, count] : transients) seconds += std::ceil(count / kDeckTransients) * step.startup;
     return seconds;
   };
-  const std::size_t stride = characterise::budget_stride(cost, characterise::largest_stride(index), kBudget);
+  // Every entry of every table, whatever the time, when asked for; otherwise the budget's thinning
+  const std::size_t stride =
+      options.every_entry ? 1 : characterise::budget_stride(cost, characterise::largest_stride(index), kBudget);
   const double estimate = cost(stride);
   for (std::size_t t = 0; t < plans.size(); ++t)
     if (whole_grid[plan_point[t]]) plans[t].entries = characterise::thinned(plans[t].entries, index, stride);
@@ -291,6 +293,8 @@ void add_validate_command(CLI::App& app) {
   command->add_flag("--every-cell", options->every_cell,
                     "keep every cell, under build/validation/every_cell, to measure; misses do not fail");
   command->add_flag("--corners-only", options->corners_only, "only the unseen points that equal signoff corners");
+  command->add_flag("--every-entry", options->every_entry,
+                    "judge every index entry and the middle of each interval at every point, without thinning");
   command->add_option("--corner", options->corner, "only the unseen point that equals this signoff corner");
   command->add_option("--models", options->models, "folder of nfet_01v8.json and pfet_01v8.json");
   command->add_option("--step-study", options->step_study, "step study report with the decks' step and costs")

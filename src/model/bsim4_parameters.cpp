@@ -97,27 +97,29 @@ std::vector<ParameterInfo> build_table() {
       grouped("dvt2w", "1/V", -0.032, {-1.0, 1.0}, "width"),
       same("dvtp0", "m", 0.0, {0.0, 1e-5}),
       same("dvtp1", "1/V", 0.0, {0.0, 100.0}),
-      grouped("dsub", "-", NaN, {0.0, 10.0}, "threshold"),  // drout
+      grouped("dsub", "-", NaN, {0.0, 3.0}, "threshold"),  // drout
       grouped("drout", "-", 0.56, {0.0, 10.0}, "output"),
-      grouped("eta0", "-", 0.08, {0.0, 5.0}, "threshold"),
+      grouped("eta0", "-", 0.08, {0.0, 1.0}, "threshold"),
       grouped("etab", "1/V", -0.07, {-5.0, 5.0}, "threshold"),
 
       // subthreshold
       grouped("voff", "V", -0.08, {-1.0, 1.0}, "subthreshold"),
       grouped("voffl", "V m", 0.0, {-1e-7, 1e-7}, "subthreshold"),
-      grouped("nfactor", "-", 1.0, {0.0, 10.0}, "subthreshold"),
-      grouped("cdsc", "F/m^2", 2.4e-4, {0.0, 0.05}, "subthreshold"),
+      grouped("nfactor", "-", 1.0, {0.1, 5.0}, "subthreshold"),
+      grouped("cdsc", "F/m^2", 2.4e-4, {0.0, 0.01}, "subthreshold"),
       grouped("cdscb", "F/(V m^2)", 0.0, {-0.01, 0.01}, "subthreshold"),
       grouped("cdscd", "F/(V m^2)", 0.0, {-0.1, 1.0}, "subthreshold"),
-      grouped("cit", "F/m^2", 0.0, {-0.01, 0.01}, "subthreshold"),
+      // a negative cit would take the subthreshold slope below the ideal one
+      grouped("cit", "F/m^2", 0.0, {0.0, 0.01}, "subthreshold"),
       grouped("minv", "-", 0.0, {-10.0, 10.0}, "subthreshold"),
       same("tvoff", "1/K", 0.0, {-1.0, 1.0}),
 
       // mobility (mobmod 0 defaults)
       // the low-field mobility stays below the bulk mobility of electrons and holes
       {"u0", "m^2/(V s)", 0.067, 0.025, {1e-3, 0.14}, {1e-3, 0.05}, "mobility"},
-      grouped("ua", "m/V", 1.0e-9, {-2e-9, 1e-7}, "mobility"),
-      grouped("ub", "(m/V)^2", 1.0e-19, {-1e-17, 1e-16}, "mobility"),
+      // ua and ub only degrade the mobility, so that u0 cannot be traded against a negative one
+      grouped("ua", "m/V", 1.0e-9, {0.0, 1e-7}, "mobility"),
+      grouped("ub", "(m/V)^2", 1.0e-19, {0.0, 1e-16}, "mobility"),
       grouped("uc", "m/V^2", -0.0465e-9, {-1e-7, 1e-7}, "mobility"),
       grouped("ud", "m^-2", 1.0e14, {0.0, 1e16}, "mobility"),
       same("up", "-", 0.0, {-10.0, 10.0}),
@@ -125,13 +127,13 @@ std::vector<ParameterInfo> build_table() {
       typed("eu", "-", 1.67, 1.0, {0.0, 10.0}),  // read by mobmod 2 only
 
       // saturation, bulk charge, output resistance
-      grouped("vsat", "m/s", 8.0e4, {1e3, 1e6}, "saturation"),
-      grouped("a0", "-", 1.0, {-5.0, 20.0}, "saturation"),
+      grouped("vsat", "m/s", 8.0e4, {1e4, 3e5}, "saturation"),
+      grouped("a0", "-", 1.0, {0.0, 10.0}, "saturation"),
       grouped("ags", "1/V", 0.0, {-1.0, 10.0}, "saturation"),
       same("a1", "1/V", 0.0, {-10.0, 10.0}),
       // bsim4v5 clamps a2 to 0.01 to 1
       grouped("a2", "-", 1.0, {0.01, 1.0}, "saturation"),
-      grouped("b0", "m", 0.0, {-1e-5, 1e-5}, "saturation"),
+      grouped("b0", "m", 0.0, {-5e-7, 5e-7}, "saturation"),
       grouped("b1", "m", 0.0, {-1e-5, 1e-5}, "saturation"),
       grouped("keta", "1/V", -0.047, {-1.0, 1.0}, "saturation"),
       grouped("dwg", "m/V", 0.0, {-2e-8, 2e-8}, "mobility"),
@@ -154,7 +156,7 @@ std::vector<ParameterInfo> build_table() {
       same("xn", "-", 3.0, {0.0, 100.0}),
 
       // series resistance
-      grouped("rdsw", "ohm um", 200.0, {0.0, 1e5}, "series"),
+      grouped("rdsw", "ohm um", 200.0, {1.0, 1e5}, "series"),
       same("rdswmin", "ohm um", 0.0, {0.0, 1e5}),
       grouped("prwg", "1/V", 1.0, {0.0, 50.0}, "series"),
       grouped("prwb", "1/V^0.5", 0.0, {-10.0, 10.0}, "series"),
@@ -165,27 +167,28 @@ std::vector<ParameterInfo> build_table() {
       grouped("alpha0", "A m/V", 0.0, {0.0, 1e-4}, "output"),
       grouped("alpha1", "A/V", 0.0, {0.0, 10.0}, "output"),
       grouped("beta0", "V", 0.0, {0.0, 100.0}, "output"),
-      grouped("agidl", "1/ohm", 0.0, {0.0, 1e-3}, "leakage"),
+      grouped("agidl", "1/ohm", 0.0, {0.0, 1.0}, "leakage"),
       grouped("bgidl", "V/m", 2.3e9, {0.0, 1e11}, "leakage"),
       grouped("cgidl", "V^3", 0.5, {0.0, 100.0}, "leakage"),
       grouped("egidl", "V", 0.8, {-2.0, 5.0}, "leakage"),
 
       // temperature
-      grouped("kt1", "V", -0.11, {-2.0, 2.0}, "temperature"),
+      grouped("kt1", "V", -0.11, {-1.5, 0.5}, "temperature"),
       same("kt1l", "V m", 0.0, {-1e-6, 1e-6}),
       grouped("kt2", "-", 0.022, {-1.0, 1.0}, "temperature"),
-      grouped("ute", "-", -1.5, {-5.0, 2.0}, "temperature"),
-      grouped("ua1", "m/V", 1.0e-9, {-1e-7, 1e-7}, "temperature"),
-      grouped("ub1", "(m/V)^2", -1.0e-18, {-1e-16, 1e-16}, "temperature"),
-      grouped("uc1", "m/V^2", -0.056e-9, {-1e-7, 1e-7}, "temperature"),
+      grouped("ute", "-", -1.5, {-3.0, -0.5}, "temperature"),
+      grouped("ua1", "m/V", 1.0e-9, {-1e-8, 1e-8}, "temperature"),
+      grouped("ub1", "(m/V)^2", -1.0e-18, {-1e-17, 1e-17}, "temperature"),
+      grouped("uc1", "m/V^2", -0.056e-9, {-1e-9, 1e-9}, "temperature"),
       same("ud1", "m^-2", 0.0, {-1e20, 1e20}),
-      grouped("at", "m/s", 3.3e4, {-1e5, 1e6}, "temperature"),
+      grouped("at", "m/s", 3.3e4, {0.0, 3e5}, "temperature"),
       same("prt", "ohm um", 0.0, {-1e4, 1e4}),
 
       // charge and overlap
       grouped("cgso", "F/m", NaN, {0.0, 1e-8}, "charge"),  // dlc*coxe - cgsl, or 0.6*xj*coxe
       grouped("cgdo", "F/m", NaN, {0.0, 1e-8}, "charge"),  // dlc*coxe - cgdl, or 0.6*xj*coxe
-      grouped("cgbo", "F/m", NaN, {0.0, 1e-8}, "charge"),    // 2*dwc*coxe
+      // the gate-bulk overlap of a C-V width offset of up to 12 nm at each edge, 2 dwc coxe
+      grouped("cgbo", "F/m", NaN, {0.0, 2e-10}, "charge"),
       grouped("cgsl", "F/m", 0.0, {0.0, 1e-8}, "charge"),
       grouped("cgdl", "F/m", 0.0, {0.0, 1e-8}, "charge"),
       same("ckappas", "V", 0.6, {0.0, 10.0}),
@@ -194,26 +197,27 @@ std::vector<ParameterInfo> build_table() {
       same("clc", "m", 1.0e-7, {0.0, 1e-5}),
       same("cle", "-", 0.6, {0.0, 10.0}),
       same("xpart", "-", 0.0, {0.0, 1.0}),
-      grouped("voffcv", "V", 0.0, {-1.0, 1.0}, "charge"),
-      grouped("noff", "-", 1.0, {0.1, 10.0}, "charge"),
+      grouped("voffcv", "V", 0.0, {-0.5, 0.5}, "charge"),
+      grouped("noff", "-", 1.0, {0.5, 4.0}, "charge"),
       grouped("acde", "m/V", 1.0, {0.01, 10.0}, "charge"),
-      grouped("moin", "-", 15.0, {1.0, 100.0}, "charge"),
+      grouped("moin", "-", 15.0, {5.0, 30.0}, "charge"),
 
       // source junction
-      grouped("cjs", "F/m^2", 5.0e-4, {0.0, 0.1}, "junction"),
-      grouped("mjs", "-", 0.5, {0.0, 0.99}, "junction"),
-      grouped("pbs", "V", 1.0, {0.1, 5.0}, "junction"),
-      grouped("cjsws", "F/m", 5.0e-10, {0.0, 1e-8}, "junction"),
-      grouped("mjsws", "-", 0.33, {0.0, 0.99}, "junction"),
-      grouped("pbsws", "V", 1.0, {0.1, 5.0}, "junction"),
+      // cjs, cjsws, jss and rdsw stay above zero, where their terms switch off with no slope
+      grouped("cjs", "F/m^2", 5.0e-4, {1e-5, 0.01}, "junction"),
+      grouped("mjs", "-", 0.5, {0.1, 0.9}, "junction"),
+      grouped("pbs", "V", 1.0, {0.4, 1.5}, "junction"),
+      grouped("cjsws", "F/m", 5.0e-10, {1e-12, 1e-8}, "junction"),
+      grouped("mjsws", "-", 0.33, {0.05, 0.9}, "junction"),
+      grouped("pbsws", "V", 1.0, {0.2, 1.5}, "junction"),
       grouped("cjswgs", "F/m", NaN, {0.0, 1e-8}, "junction"),  // cjsws
-      grouped("mjswgs", "-", NaN, {0.0, 0.99}, "junction"),    // mjsws
-      grouped("pbswgs", "V", NaN, {0.1, 5.0}, "junction"),     // pbsws
-      grouped("jss", "A/m^2", 1.0e-4, {0.0, 1.0}, "leakage"),
+      grouped("mjswgs", "-", NaN, {0.05, 0.9}, "junction"),   // mjsws
+      grouped("pbswgs", "V", NaN, {0.2, 1.5}, "junction"),     // pbsws
+      grouped("jss", "A/m^2", 1.0e-4, {1e-9, 1.0}, "leakage"),
       grouped("jsws", "A/m", 0.0, {0.0, 1e-3}, "leakage"),
       same("jswgs", "A/m", 0.0, {0.0, 1e-3}),
-      grouped("njs", "-", 1.0, {0.1, 10.0}, "leakage"),
-      grouped("xtis", "-", 3.0, {0.0, 20.0}, "junction temperature"),
+      grouped("njs", "-", 1.0, {0.8, 2.0}, "leakage"),
+      grouped("xtis", "-", 3.0, {1.0, 10.0}, "junction temperature"),
       same("ijthsfwd", "A", 0.1, {1e-15, 10.0}),
       same("ijthsrev", "A", 0.1, {1e-15, 10.0}),
       same("xjbvs", "-", 1.0, {0.0, 10.0}),
@@ -240,12 +244,12 @@ std::vector<ParameterInfo> build_table() {
       same("bvd", "V", NaN, {0.1, 100.0}),
 
       // junction temperature
-      grouped("tpb", "V/K", 0.0, {-0.1, 0.1}, "junction temperature"),
-      grouped("tcj", "1/K", 0.0, {-0.1, 0.1}, "junction temperature"),
-      grouped("tpbsw", "V/K", 0.0, {-0.1, 0.1}, "junction temperature"),
-      grouped("tcjsw", "1/K", 0.0, {-0.1, 0.1}, "junction temperature"),
-      grouped("tpbswg", "V/K", 0.0, {-0.1, 0.1}, "junction temperature"),
-      grouped("tcjswg", "1/K", 0.0, {-0.1, 0.1}, "junction temperature"),
+      grouped("tpb", "V/K", 0.0, {-5e-3, 5e-3}, "junction temperature"),
+      grouped("tcj", "1/K", 0.0, {-0.01, 0.01}, "junction temperature"),
+      grouped("tpbsw", "V/K", 0.0, {-5e-3, 5e-3}, "junction temperature"),
+      grouped("tcjsw", "1/K", 0.0, {-0.01, 0.01}, "junction temperature"),
+      grouped("tpbswg", "V/K", 0.0, {-5e-3, 5e-3}, "junction temperature"),
+      grouped("tcjswg", "1/K", 0.0, {-0.01, 0.01}, "junction temperature"),
 
       // trap-assisted tunnelling leakage
       same("jtss", "A/m^2", 0.0, {0.0, 1.0}),

@@ -66,19 +66,25 @@ std::vector<double> parameters_at(const ProcessModel& model, double length_devia
                                            parameter_table()[term.parameter].name));
     value += term.a1 * x + term.a2 * x * x + term.a3 * x * x * x;
   }
-  // A polynomial that leaves its parameter's physical bounds somewhere in the process space stops at them
-  for (const Term& term : model.terms) {
-    const Bound& range = bound(parameter_table()[term.parameter], model.kind);
-    values[term.parameter] = std::clamp(values[term.parameter], range.low, range.high);
-  }
-  for (const Twin& twin : drain_twins())
-    if (!std::isnan(values[twin.source])) values[twin.drain] = values[twin.source];
+  finish_values(values, model.kind, model.terms, model.tied);
   return values;
 }
 
-const std::vector<Twin>& drain_twins() {
-  static const std::vector<Twin> twins = {{P::cgdo, P::cgso}, {P::cgdl, P::cgsl}};
-  return twins;
+void finish_values(std::vector<double>& values, Kind kind, const std::vector<Term>& terms,
+                   const std::vector<Tie>& ties) {
+  // A polynomial that leaves its parameter's physical bounds somewhere in the process space stops at them
+  for (const Term& term : terms) {
+    const Bound& range = bound(parameter_table()[term.parameter], kind);
+    values[term.parameter] = std::clamp(values[term.parameter], range.low, range.high);
+  }
+  for (const Tie& tie : ties) values[tie.follower] = values[tie.leader];
+}
+
+const std::vector<Tie>& fit_ties() {
+  static const std::vector<Tie> ties = {{P::cgdo, P::cgso},     {P::cgdl, P::cgsl},     {P::cjswgs, P::cjsws},
+                                        {P::mjswgs, P::mjsws},   {P::pbswgs, P::pbsws},  {P::tcjswg, P::tcjsw},
+                                        {P::tpbswg, P::tpbsw}};
+  return ties;
 }
 
 bool is_bsim4_file(const std::string& json_path) {
@@ -168,6 +174,15 @@ ProcessModel load_process_model(const std::string& json_path) {
     dependence.residual = number(entry, "residual", json_path);
     model.dropped.push_back(dependence);
   }
+  for (const json& entry : root.value("tied", json::array())) {
+    Tie tie;
+    tie.follower = known_parameter(text(entry, "parameter", json_path), json_path);
+    tie.leader = known_parameter(text(entry, "follows", json_path), json_path);
+    if (tie.follower == tie.leader || std::isnan(model.nominal[tie.leader]))
+      throw std::runtime_error(fmt::format("{}: {} cannot follow {}", json_path,
+                                           parameter_table()[tie.follower].name, parameter_table()[tie.leader].name));
+    model.tied.push_back(tie);
+  }
   for (const json& value : root.value("objective_history", json::array()))
     model.objective_history.push_back(value.get<double>());
   model.generator = root.value("generator", "");
@@ -215,6 +230,10 @@ void save_process_model(const ProcessModel& model, const std::string& json_path)
                        {"residual", dependence.residual}});
   }
   root["dropped"] = dropped;
+  json tied = json::array();
+  for (const Tie& tie : model.tied)
+    tied.push_back({{"parameter", table.at(tie.follower).name}, {"follows", table.at(tie.leader).name}});
+  root["tied"] = tied;
   root["objective_history"] = model.objective_history;
 
   std::ofstream out(json_path);

@@ -23,6 +23,11 @@ struct Dependence {
   double residual = 0.0;
 };
 
+// A parameter that equals another at every point of the process space
+struct Tie {
+  int follower, leader;
+};
+
 struct ProcessModel {
   std::string device;  // sky130_fd_pr__nfet_01v8
   Kind kind = Kind::nfet;
@@ -31,19 +36,24 @@ struct ProcessModel {
   std::vector<Term> terms;      // in the order the search chose them
   std::vector<int> fitted;      // the free parameters whose nominal values the fit moves, in table order
   std::vector<Dependence> dropped;  // free parameters left at their start because others carry their effect
+  std::vector<Tie> tied;        // followers set to their leaders' values at every point
   std::vector<double> objective_history;
   std::string generator;        // the command that wrote the file
 };
 
-// The drain side's overlap parameters, each equal to its source-side twin at every point: the devices are
-// symmetric, as the drain junction takes the source's values
-struct Twin {
-  int drain, source;
-};
-const std::vector<Twin>& drain_twins();
+// The ties the fit makes where both are free for the type: the drain side's overlaps equal the source side's,
+// because the devices are symmetric and the drain junction takes the source's values too, and the gate-edge
+// junction values follow the sidewall's, as bsim4v5 takes them when a card leaves them out. At the one geometry
+// of each type a gate-edge value and its sidewall twin move the data alike, so a fit could not part them.
+const std::vector<Tie>& fit_ties();
 
-// Equation 6 at one pair of normalised deviations, with the drain twins set
+// Equation 6 at one pair of normalised deviations, with the ties set
 std::vector<double> parameters_at(const ProcessModel& model, double length_deviation, double threshold_deviation);
+
+// The last part of parameters_at on values that already hold the terms: each term's parameter stopped at its
+// bounds, and each follower set to its leader
+void finish_values(std::vector<double>& values, Kind kind, const std::vector<Term>& terms,
+                   const std::vector<Tie>& ties);
 
 // Model files carry "model": "bsim4"; a file without that key holds the first, charge-based model
 bool is_bsim4_file(const std::string& json_path);

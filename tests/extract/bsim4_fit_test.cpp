@@ -10,8 +10,11 @@
 #include <fmt/ranges.h>
 #include <gtest/gtest.h>
 
+#include <Eigen/Core>
+
 #include "card_data.hpp"
 #include "extract/bsim4_fit.hpp"
+#include "model/card.hpp"
 
 namespace {
 
@@ -28,7 +31,7 @@ void step(const std::string& text) {
 // card exactly
 extract::Dataset hand_data() {
   spice::set_work_root(test::source_path("build"));
-  return test::card_dataset(test::source_path("tests/cases/cards/structure_hand.spice"), bsim4::Kind::nfet,
+  return test::card_dataset(test::source_path("tests/cases/cards/good_structure_hand.spice"), bsim4::Kind::nfet,
                             {{0.18, 25.0}, {0.15, 25.0}, {0.21, 25.0}, {0.18, 125.0}, {0.18, -40.0}},
                             spice::prepare_run_folder("bsim4_fit_test"));
 }
@@ -56,6 +59,12 @@ TEST(Bsim4Stages, RecoverTheHandCardsDrainCurrent) {
   const auto result = extract::b4::fit_device(data, options);
   ASSERT_EQ(result.stages.size(), extract::b4::stages(result.thresholds, result.model.fitted).size());
   for (const auto& stage : result.stages) EXPECT_TRUE(stage.converged) << stage.name;
+  // alpha0, alpha1 and beta0 have no effect at zero, so their stage holds them, names them and goes on
+  const auto output = std::find_if(result.stages.begin(), result.stages.end(),
+                                   [](const auto& stage) { return stage.name == "output resistance"; });
+  ASSERT_NE(output, result.stages.end());
+  EXPECT_NE(std::find(output->without_effect.begin(), output->without_effect.end(), bsim4::P::alpha0),
+            output->without_effect.end());
 
   std::vector<double> errors;
   int misses = 0;
@@ -287,4 +296,179 @@ TEST(Bsim4Stages, ParametersAtABound) {
   model.nominal[bsim4::P::rsh] = 1.01 * extract::b4::kLowestRsh;
   found = extract::b4::parameters_at_bound(model, asked);
   EXPECT_EQ(found, (std::vector<int>{bsim4::P::etab}));
+}
+
+// A column equal to another's multiple, or to a combination of earlier ones, is dependent; a column whose
+// residual lies just above the tolerance is kept, and one just below it is not
+TEST(Bsim4Dependence, MultiplesCombinationsAndTheTolerance) {
+  Eigen::MatrixXd columns(4, 6);
+  columns.col(0) << 1.0, 0.0, 0.0, 0.0;
+  columns.col(1) << 0.0, 1.0, 0.0, 0.0;
+  columns.col(2) << -3.0, 0.0, 0.0, 0.0;                     // a multiple of column 0
+  columns.col(3) << 2.0, 0.5, 0.0, 0.0;                      // a combination of columns 0 and 1
+  columns.col(4) << 1.0, 1.0, 1.1e-6 * std::sqrt(2.0), 0.0;  // residual just above 1e-6 of its norm
+  columns.col(5) << 0.0, 0.0, 0.0, 0.0;                      // no effect
+  auto check = extract::b4::dependent_columns(columns, 1e-6);
+  ASSERT_EQ(check.dependent.size(), 2u);
+  EXPECT_EQ(check.dependent[0].column, 2);
+  EXPECT_EQ(check.dependent[0].partners, (std::vector<int>{0}));
+  EXPECT_EQ(check.dependent[1].column, 3);
+  // The larger share first: 2 of column 0 against 0.5 of column 1
+  EXPECT_EQ(check.dependent[1].partners, (std::vector<int>{0, 1}));
+  EXPECT_EQ(check.zero, (std::vector<int>{5}));
+
+  step("the same residual just below 1e-6 of the norm");
+  columns.col(4) << 1.0, 1.0, 0.9e-6 * std::sqrt(2.0), 0.0;
+  check = extract::b4::dependent_columns(columns, 1e-6);
+  ASSERT_EQ(check.dependent.size(), 3u);
+  EXPECT_EQ(check.dependent[2].column, 4);
+
+  step("unequal shares in the other order");
+  Eigen::MatrixXd swapped(3, 3);
+  swapped.col(0) << 1.0, 0.0, 0.0;
+  swapped.col(1) << 0.0, 1.0, 0.0;
+  swapped.col(2) << 0.5, 2.0, 0.0;
+  check = extract::b4::dependent_columns(swapped, 1e-6);
+  ASSERT_EQ(check.dependent.size(), 1u);
+  EXPECT_EQ(check.dependent[0].partners, (std::vector<int>{1, 0}));
+}
+
+// On the hand card at its one width, k3 and w0 move the threshold as vth0 does and k3b as k2 does, so the check
+// drops the three copies planted among the parameters
+TEST(Bsim4Dependence, HandCardDropsTheWidthCopiesAndAPlantedDuplicate) {
+  const extract::Dataset data = extract::b4::thinned(hand_data(), 8);
+  bsim4::ProcessModel model;
+  model.device = data.device;
+  model.kind = data.kind;
+  model.geometry = data.geometry;
+  model.nominal = extract::b4::start_values(bsim4::Kind::nfet);
+  model.nominal[bsim4::P::rsh] = 100.0;
+  using namespace bsim4::P;
+  const std::vector<int> parameters = {vth0, k1, k2, k3, k3b, w0, u0, vsat};
+  const auto check =
+      extract::b4::dependent_parameters(data, extract::quantity_weights(data), model, parameters, 2);
+  std::vector<std::string> found;
+  for (const auto& dropped : check.dropped) {
+    std::vector<std::string> partners;
+    for (int i : dropped.partners) partners.push_back(bsim4::parameter_table()[i].name);
+    found.push_back(fmt::format("{}:{}", bsim4::parameter_table()[dropped.parameter].name, fmt::join(partners, "+")));
+    step(fmt::format("dropped {} with residual {:.2g}", found.back(), dropped.residual));
+  }
+  EXPECT_EQ(found, (std::vector<std::string>{"k3:vth0", "k3b:k2", "w0:vth0"}));
+  EXPECT_TRUE(check.without_effect.empty());
+}
+
+// Candidates on k3 copy those on vth0: the length one copies an earlier candidate, the threshold one the chosen
+// vth0 term
+TEST(Bsim4Dependence, CandidatesThatCopyAnother) {
+  // The hand card's points carry no threshold shift, so each is given a deviation of its own for the columns
+  extract::Dataset data = extract::b4::thinned(hand_data(), 8);
+  for (std::size_t t = 0; t < data.points.size(); ++t)
+    data.points[t].threshold_deviation = -0.6 + 0.45 * static_cast<double>(t);
+  bsim4::ProcessModel model;
+  model.device = data.device;
+  model.kind = data.kind;
+  model.geometry = data.geometry;
+  model.nominal = extract::b4::start_values(bsim4::Kind::nfet);
+  model.nominal[bsim4::P::rsh] = 100.0;
+  model.terms.push_back({bsim4::P::vth0, 1, 0.075, 0.0, 0.0});
+  const std::vector<int> columns = {bsim4::P::vth0, bsim4::P::k3, bsim4::P::u0};
+  const auto weights = extract::quantity_weights(data);
+  std::vector<extract::b4::Compressed> compressed(data.points.size());
+  for (std::size_t t = 0; t < data.points.size(); ++t) {
+    const auto values = extract::b4::values_at(model, data.points[t]);
+    ASSERT_TRUE(extract::b4::compress_point(data, weights, data.points[t], values.data(), columns,
+                                            extract::Form::relative, compressed[t]));
+  }
+  const auto dependent = extract::b4::dependent_candidates(data, model, compressed, columns);
+  EXPECT_EQ(dependent, (std::vector<std::pair<int, int>>{{bsim4::P::k3, 0}, {bsim4::P::k3, 1}}));
+}
+
+// The refit's objective at a step agrees with the one its Jacobian linearises, with the drain overlap tied to the
+// source's: from a cgso off by half, the refit of cgso on Cg recovers the card's overlap
+TEST(Bsim4Refit, TiedOverlapRecovered) {
+  extract::Dataset data = hand_data();
+  for (auto& point : data.points)
+    for (auto& group : point.groups)
+      for (int q = 0; q < extract::kQuantityCount; ++q) group.used[q] = group.used[q] && q == extract::cg;
+  for (auto& point : data.points) {
+    point.rows = 0;
+    for (const auto& group : point.groups) point.rows += group.used[extract::cg] ? 1 : 0;
+  }
+  std::array<double, extract::kQuantityCount> weights{};
+  weights[extract::cg] = 1.0 / std::sqrt(static_cast<double>(data.points.size() * 59));
+  bsim4::Card card = bsim4::read_card(test::source_path("tests/cases/cards/good_structure_hand.spice"));
+  bsim4::ProcessModel model;
+  model.device = data.device;
+  model.kind = data.kind;
+  model.geometry = data.geometry;
+  model.nominal = card.models.front().values;
+  model.nominal[bsim4::P::cgso] = 1.1e-10;
+  model.nominal[bsim4::P::cgdo] = 0.0;
+  model.tied = {{bsim4::P::cgdo, bsim4::P::cgso}};
+  const auto report =
+      extract::b4::refit(data, weights, model, {bsim4::P::cgso}, extract::Form::relative, 200, 2, 0);
+  step(fmt::format("cgso {:.6g} F/m after {} iterations, {} rejected steps: {}", model.nominal[bsim4::P::cgso],
+                   report.iterations, report.rejected_steps, report.message));
+  EXPECT_TRUE(report.converged);
+  EXPECT_NEAR(model.nominal[bsim4::P::cgso] / 2.2e-10, 1.0, 1e-3);
+}
+
+// A card the model refuses (a C-V length at or below zero at 0.15 um) is a point that does not solve: the
+// objective is infinite and nothing throws
+TEST(Bsim4Refit, RefusedCardDoesNotSolve) {
+  const extract::Dataset data = extract::b4::thinned(hand_data(), 8);
+  bsim4::ProcessModel model;
+  model.device = data.device;
+  model.kind = data.kind;
+  model.geometry = data.geometry;
+  model.nominal = extract::b4::start_values(bsim4::Kind::nfet);
+  model.nominal[bsim4::P::rsh] = 100.0;
+  model.nominal[bsim4::P::dlc] = 7.6e-8;
+  const auto weights = extract::quantity_weights(data);
+  const extract::PointData* short_point = nullptr;
+  for (const auto& point : data.points)
+    if (point.point.l_um < 0.16) short_point = &point;
+  ASSERT_NE(short_point, nullptr);
+  const auto values = extract::b4::values_at(model, *short_point);
+  std::vector<double> residuals(short_point->rows);
+  bool solved = true;
+  EXPECT_NO_THROW(solved = extract::b4::point_residuals(data, weights, *short_point, values.data(),
+                                                        extract::Form::relative, residuals.data()));
+  EXPECT_FALSE(solved);
+  extract::b4::Compressed compressed;
+  EXPECT_NO_THROW(solved = extract::b4::compress_point(data, weights, *short_point, values.data(),
+                                                       {bsim4::P::vth0}, extract::Form::relative, compressed));
+  EXPECT_FALSE(solved);
+}
+
+// A refit that stops at its iteration limit without converging fails and names what stopped; one that converges
+// within its limit passes
+TEST(Bsim4Refit, LimitReachedFails) {
+  const extract::Dataset data = extract::b4::thinned(hand_data(), 8);
+  bsim4::ProcessModel model;
+  model.device = data.device;
+  model.kind = data.kind;
+  model.geometry = data.geometry;
+  model.nominal = extract::b4::start_values(bsim4::Kind::nfet);
+  model.nominal[bsim4::P::rsh] = 100.0;
+  const auto weights = extract::quantity_weights(data);
+  bsim4::ProcessModel short_run = model;
+  const auto stopped = extract::b4::refit(data, weights, short_run, {bsim4::P::vth0, bsim4::P::u0, bsim4::P::vsat},
+                                          extract::Form::relative, 1, 2, 0);
+  step(fmt::format("one iteration: {} taken, converged {}", stopped.iterations, stopped.converged));
+  EXPECT_FALSE(stopped.converged);
+  try {
+    extract::b4::require_converged(stopped, "the test's refit");
+    ADD_FAILURE() << "a refit stopped at its limit passed";
+  } catch (const std::runtime_error& error) {
+    step(std::string("failed as expected: ") + error.what());
+    EXPECT_NE(std::string(error.what()).find("the test's refit did not converge within its limit of 1"),
+              std::string::npos);
+  }
+  const auto converged = extract::b4::refit(data, weights, model, {bsim4::P::vth0, bsim4::P::u0, bsim4::P::vsat},
+                                            extract::Form::relative, 500, 2, 0);
+  step(fmt::format("500 allowed: {} taken, converged {}", converged.iterations, converged.converged));
+  EXPECT_TRUE(converged.converged);
+  EXPECT_NO_THROW(extract::b4::require_converged(converged, "the test's refit"));
 }

@@ -1,4 +1,5 @@
 // Data files, floors and the fit figure of the extraction
+#include <algorithm>
 #include <array>
 #include <cmath>
 #include <cstdio>
@@ -229,3 +230,20 @@ TEST(FitFigure, NominalIdAtTheSwitchingLevelAgainstNgspice) {
 }
 
 }  // namespace
+
+// The threshold_sign fault flips a1 of vth0 on the threshold deviation, so the committed models must hold that
+// term with a coefficient near the shift that defines the deviation, 0.075 V, in the type's own sign
+TEST(FitFigure, CommittedThresholdTermIsNotZero) {
+  for (const char* device : {"nfet_01v8", "pfet_01v8"}) {
+    const bsim4::ProcessModel model =
+        bsim4::load_process_model(kSource + "/tests/cases/fitted/" + std::string(device) + ".json");
+    const auto term = std::find_if(model.terms.begin(), model.terms.end(), [](const bsim4::Term& t) {
+      return t.parameter == bsim4::P::vth0 && t.deviation == 1;
+    });
+    ASSERT_NE(term, model.terms.end()) << device;
+    const double sign = model.kind == bsim4::Kind::nfet ? 1.0 : -1.0;
+    std::printf("%s: a1 of vth0(threshold) %.6g V\n", device, term->a1);
+    EXPECT_GT(sign * term->a1, 0.05) << device;
+    EXPECT_LT(sign * term->a1, 0.10) << device;
+  }
+}

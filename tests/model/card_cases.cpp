@@ -100,7 +100,7 @@ int main(int argc, char** argv) {
     const std::string other_length = card_text(hand_card(0.21), program);
 
     // The extraction's hand card: the same values with lint equal to dlc, the structure the fit assumes
-    Card structure = hand_card(0.18, "luprox_structure_hand");
+    Card structure = hand_card(0.18, "luprox_good_structure_hand");
     for (CardModel& model : structure.models) model.values[P::lint] = model.values[P::dlc];
     const std::string structured = card_text(
         structure, fmt::format("{} from hand values with lint equal to dlc for the extraction tests, no fit", program));
@@ -166,7 +166,7 @@ int main(int argc, char** argv) {
       std::printf("card_cases: wrote %s\n", path.c_str());
     };
     write("good_hand", good);
-    write("structure_hand", structured);
+    write("good_structure_hand", structured);
     for (const Case& item : cases) {
       std::string header = fmt::format("* luprox_{}\n* Written by {} for the reader tests: {}\n", item.name, program, item.fault);
       std::string body = good.substr(good.find('\n', good.find('\n') + 1) + 1);

@@ -1,4 +1,4 @@
-* luprox_structure_hand
+* luprox_good_structure_hand
 * Written by card_cases (tests/model/card_cases.cpp) from hand values with lint equal to dlc for the extraction tests, no fit
 * Point: hand values at l=0.18 um
 * Length: 0.18 um
