@@ -1124,8 +1124,10 @@ Its findings are P1 to P9, with what was done about each.
        1.2e19 and ``ub`` and ``dwg`` at their bounds, and with ``ua`` free to
        go negative ``u0`` fell to 0.0019 m²/Vs.
      - serious
-     - ``u0`` stays below the bulk mobility, ``ua`` and ``ub`` at or above
-       zero, and ``wint``, ``dwc``, ``dwg``, ``dwb``, ``ud`` and ``ngate``
+     - ``u0`` stays below the bulk mobility, ``ub`` at or above zero and
+       ``ua`` at or above −2e-9 m/V (with ``ua`` at or above zero the nfet's
+       nominal objective after the stages rose from 0.0039 to 0.022, with
+       ``ua`` and ``ub`` both at zero), and ``wint``, ``dwc``, ``dwg``, ``dwb``, ``ud`` and ``ngate``
        join in the last stage only.
      - The fit report's stage table.
    * - K7

@@ -287,6 +287,72 @@ the solver's 10 ps, because ngspice at that step errs by up to 1 ps on the
 fastest edges and so is no reference there. The run also prints the median time
 per transient of both simulators at equal steps, and ngspice's start-up.
 
+Fitting the model
+-----------------
+
+``make`` fits each device from the BSIM4 defaults to the training sweeps, in
+the stages of an ordinary extraction and then by the greedy search of the
+paper. The fit takes about an hour per device on eight cores, longer than CI
+can give it, so ``make check`` refits instead: it sweeps afresh, starts from
+the models committed in ``tests/cases/fitted/``, frees what they list as
+fitted together with their chosen terms, and runs until Ceres reports
+convergence. It then compares the accuracy figures of its report with the
+committed ``reports/fit.md``:
+
+.. code-block:: sh
+
+   build/cmake/luprox fit --refit-from tests/cases/fitted --report build/reports/fit.md
+   python3 scripts/compare_fit.py build/reports/fit.md reports/fit.md
+
+The comparison fails when a figure moves by more than 0.1 percentage point, a
+count of used or left-out values differs, or either report cannot be read. A
+fresh fit from the defaults goes through ``make reports``, which also copies the
+models to ``tests/cases/fitted/``.
+
+The free parameters of each device are those that the kit's cards set away
+from their BSIM4 default and that move a training quantity.
+``scripts/kit_structure.py`` reads the names, and only uses the values to
+decide whether a name is set, and writes the lists with each name's measured
+effect to ``config/free_parameters.toml``. No value of the kit enters the
+model. Rerun it after the sweeps when the kit changes:
+
+.. code-block:: sh
+
+   python3 scripts/kit_structure.py --build build --workers 4 --write config/free_parameters.toml
+
+The lists in ``src/model/bsim4_parameters.cpp`` must then be made equal to the
+file, which a unit test checks.
+
+A few parameters are set rather than fitted, or follow another:
+
+==================================  ==========================================================
+parameter                           how the fit sets it
+==================================  ==========================================================
+``toxe``                            where the model's slope of the strong-inversion Cg in L
+                                    equals the data's, once at the start values and again
+                                    after the threshold stages; then held
+``lint``                            equal to ``dlc`` after the overlap stage; then held
+``cgdo``, ``cgdl``                  equal to ``cgso`` and ``cgsl`` at every point
+``cjswgs``, ``mjswgs``, ``pbswgs``  equal to the sidewall's values at every point
+``tcjswg``, ``tpbswg``
+``agidl``                           starts from the off-state current at −40 °C
+a dropped parameter                 its start value (see below)
+==================================  ==========================================================
+
+Before the first stage, the fit drops each parameter whose sensitivity column
+over the training biases lies within 10⁻⁶ of the span of the earlier columns,
+and the report names the partners that carry it. At the one width of each type
+``k3`` and ``w0`` move the data exactly as ``vth0`` does, for example. The same
+check leaves candidates out of each step of the greedy search.
+
+Every stage and refit runs until Ceres reports convergence. Iteration limits
+are counts (2,000), and a fit that reaches one fails, because a model that is
+not at its optimum could not be refitted to the same figures. A parameter that
+a solve leaves at a bound is held there and the others are solved again. A
+parameter that has no effect on a stage's data where it starts (impact
+ionisation and poly depletion at zero) is held by that stage and named in the
+report.
+
 Sign-off
 --------
 

@@ -372,10 +372,25 @@ bool step_kept(double before, double after, double stop_fraction) {
 
 namespace {
 
+// A line every kProgressIterations iterations of a solve
+class Progress : public ceres::IterationCallback {
+ public:
+  explicit Progress(const std::function<void(const std::string&)>& log) : log_(log) {}
+  ceres::CallbackReturnType operator()(const ceres::IterationSummary& summary) override {
+    if (summary.iteration > 0 && summary.iteration % kProgressIterations == 0)
+      log_(fmt::format("iteration {}: objective {:.8g}, trust region {:.3g}", summary.iteration, 2.0 * summary.cost,
+                       summary.trust_region_radius));
+    return ceres::SOLVER_CONTINUE;
+  }
+
+ private:
+  const std::function<void(const std::string&)>& log_;
+};
+
 // One Levenberg-Marquardt solve within the bounds
 RefitReport solve_once(const Dataset& data, const std::array<double, kQuantityCount>& weights,
                        bsim4::ProcessModel& model, const std::vector<int>& free, Form form, int iterations, int workers,
-                       std::size_t first_term, double radius) {
+                       std::size_t first_term, double radius, const std::function<void(const std::string&)>& progress) {
   const Kind kind = kind_of(data);
   first_term = std::min(first_term, model.terms.size());
   Unknowns unknowns(model, free, kind);
@@ -425,6 +440,8 @@ RefitReport solve_once(const Dataset& data, const std::array<double, kQuantityCo
   options.gradient_tolerance = kGradientTolerance;
   options.logging_type = ceres::SILENT;
   options.minimizer_progress_to_stdout = false;
+  Progress lines(progress);
+  if (progress) options.callbacks.push_back(&lines);
   ceres::Solver::Summary summary;
   ceres::Solve(options, &problem, &summary);
   if (!summary.IsSolutionUsable()) {
@@ -449,20 +466,55 @@ RefitReport solve_once(const Dataset& data, const std::array<double, kQuantityCo
   return report;
 }
 
+// Of the parameters at a bound, those that the objective's gradient pushes out of their range (a parameter at its
+// lower bound whose objective falls as it falls); the gradient of each point's rows is R^T y of their compressed form
+std::vector<int> pushed_out(const Dataset& data, const std::array<double, kQuantityCount>& weights,
+                            const bsim4::ProcessModel& model, const std::vector<int>& free, Form form, int workers) {
+  const std::vector<int> at = parameters_at_bound(model, free);
+  if (at.empty()) return {};
+  std::vector<Compressed> compressed(data.points.size());
+  std::vector<char> ok(data.points.size(), 0);
+  parallel_for(static_cast<int>(data.points.size()), workers, [&](int t) {
+    const auto values = values_at(model, data.points[t]);
+    ok[t] = b4::compress_point(data, weights, data.points[t], values.data(), free, form, compressed[t], model.tied);
+  });
+  Eigen::VectorXd gradient = Eigen::VectorXd::Zero(static_cast<Eigen::Index>(free.size()));
+  for (std::size_t t = 0; t < compressed.size(); ++t) {
+    if (!ok[t]) throw std::runtime_error("the model does not solve at " + data.points[t].path);
+    gradient += compressed[t].r.transpose() * compressed[t].y;
+  }
+  std::vector<int> out;
+  for (int i : at) {
+    const double g = gradient[column_of(free, i)];
+    const bool low = std::abs(model.nominal[i] - fit_low(i, model.kind)) <= 1e-6 * parameter_scale(i, model.kind);
+    if (low ? g > 0.0 : g < 0.0) out.push_back(i);
+  }
+  return out;
+}
+
 }  // namespace
 
 RefitReport refit(const Dataset& data, const std::array<double, kQuantityCount>& weights, bsim4::ProcessModel& model,
                   const std::vector<int>& free, Form form, int iterations, int workers, std::size_t first_term,
-                  double radius) {
+                  double radius, const std::function<void(const std::string&)>& progress) {
   // A step that a bound cuts short is rejected again and again, until the trust region collapses and Ceres
-  // reports convergence where there is none. So a parameter that ends at a bound is held there and the others
-  // are solved again, until a solve ends with none newly at a bound.
-  std::vector<int> active = free;
+  // reports convergence where there is none, or is clipped to a crawl. So a parameter that starts at a bound and
+  // is pushed out of its range, or ends at one, is held there and the others are solved again, until a solve ends
+  // with none newly at a bound.
   RefitReport total;
   total.limit = iterations;
+  total.held = pushed_out(data, weights, model, free, form, workers);
+  std::vector<int> active;
+  for (int i : free)
+    if (std::find(total.held.begin(), total.held.end(), i) == total.held.end()) active.push_back(i);
+  if (active.empty() && first_term >= model.terms.size()) {
+    total.converged = true;
+    total.message = "every parameter starts at a bound";
+    return total;
+  }
   while (true) {
     const RefitReport once = solve_once(data, weights, model, active, form, iterations - total.iterations, workers,
-                                        first_term, radius);
+                                        first_term, radius, progress);
     total.iterations += once.iterations;
     total.objective = once.objective;
     total.converged = once.converged;
@@ -493,19 +545,28 @@ void require_converged(const RefitReport& report, const std::string& what) {
                                        report.limit, report.iterations));
 }
 
-double threshold_estimate(const Dataset& data, double vbs) {
-  // The point nearest the nominal process at 25 C
+namespace {
+
+// The training point nearest the nominal process at a temperature, or null without points
+const PointData* nearest_point(const Dataset& data, double temp) {
   const PointData* nearest = nullptr;
   double best = 0.0;
   for (const auto& point : data.points) {
-    const double temp = (point.point.temp - 25.0) / kStageTemperatureScale;
+    const double scaled = (point.point.temp - temp) / kStageTemperatureScale;
     const double distance = point.length_deviation * point.length_deviation +
-                            point.threshold_deviation * point.threshold_deviation + temp * temp;
+                            point.threshold_deviation * point.threshold_deviation + scaled * scaled;
     if (!nearest || distance < best) {
       nearest = &point;
       best = distance;
     }
   }
+  return nearest;
+}
+
+}  // namespace
+
+double threshold_estimate(const Dataset& data, double vbs) {
+  const PointData* nearest = nearest_point(data, 25.0);
   if (!nearest) throw std::runtime_error(data.short_name + ": no training point");
 
   // Linear extrapolation of Id from the gate voltage of the largest gm, at the lowest Vds and that body bias
@@ -786,18 +847,7 @@ ResistanceStart resistance_start(const Dataset& data, double lint) {
 }
 
 GidlStart gidl_start(const Dataset& data, const bsim4::ProcessModel& model) {
-  // The point nearest -40 C with the smallest deviations
-  const PointData* nearest = nullptr;
-  double best = 0.0;
-  for (const auto& point : data.points) {
-    const double temp = (point.point.temp + 40.0) / kStageTemperatureScale;
-    const double distance = point.length_deviation * point.length_deviation +
-                            point.threshold_deviation * point.threshold_deviation + temp * temp;
-    if (!nearest || distance < best) {
-      nearest = &point;
-      best = distance;
-    }
-  }
+  const PointData* nearest = nearest_point(data, -40.0);
   if (!nearest) throw std::runtime_error(data.short_name + ": no training point for the GIDL start");
 
   // Its off-state bias at the largest Vds and body bias
@@ -1087,8 +1137,11 @@ void last_refit(const Dataset& data, const FitOptions& options, FitResult& resul
   const auto last_start = std::chrono::steady_clock::now();
   bsim4::ProcessModel& model = result.model;
   const auto weights = quantity_weights(data);
+  const std::function<void(const std::string&)> progress = [&](const std::string& line) {
+    options.log(fmt::format("{}: last refit: {}", data.short_name, line));
+  };
   const RefitReport last = refit(data, weights, model, model.fitted, Form::relative, options.last_iterations,
-                                 options.workers, 0, options.step_radius);
+                                 options.workers, 0, options.step_radius, options.log ? progress : nullptr);
   result.last_iterations = last.iterations;
   result.last_converged = last.converged;
   result.last_seconds = seconds_since(last_start);
@@ -1191,8 +1244,11 @@ void search_and_refit(const Dataset& data, const FitOptions& options, FitResult&
     // Steps 3 and 4: add it and refit the nominal values and every chosen coefficient
     bsim4::ProcessModel trial = model;
     trial.terms.push_back(step.term);
+    const std::function<void(const std::string&)> progress = [&](const std::string& line) {
+      log(fmt::format("{}: refit of step {}: {}", data.short_name, result.steps.size() + 1, line));
+    };
     const RefitReport report = refit(search, search_weights, trial, free, Form::relative, options.refit_iterations,
-                                     options.workers, 0, options.step_radius);
+                                     options.workers, 0, options.step_radius, options.log ? progress : nullptr);
     step.iterations = report.iterations;
     step.converged = report.converged;
     step.term = trial.terms.back();
@@ -1367,8 +1423,11 @@ FitResult fit_device(const Dataset& data, const FitOptions& options) {
     report.before = data_objective(part, weights, model, form, options.workers);
     const std::vector<double> before = model.nominal;
     if (!moving.empty()) {
+      const std::function<void(const std::string&)> progress = [&](const std::string& line) {
+        log(fmt::format("{}: stage '{}': {}", data.short_name, stage.name, line));
+      };
       const RefitReport fit = refit(part, weights, model, moving, form, options.stage_iterations, options.workers,
-                                    model.terms.size());
+                                    model.terms.size(), kStageRadius, options.log ? progress : nullptr);
       report.iterations = fit.iterations;
       report.converged = fit.converged;
       log(fmt::format("{}: stage '{}': {} rounds, {} invalid and {} rejected steps, radius {:.3g}, held at a bound: "

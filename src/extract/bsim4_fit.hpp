@@ -65,10 +65,13 @@ inline constexpr double kGradientTolerance = 1e-10;
 inline constexpr int kInvalidSteps = 40;
 
 // Levenberg-Marquardt over the nominal values of `free` (table indices) and the coefficients of the model's terms
-// from first_term on; the terms before it are held
+// from first_term on; the terms before it are held. progress, where given, gets a line every kProgressIterations.
 RefitReport refit(const Dataset& data, const std::array<double, kQuantityCount>& weights, bsim4::ProcessModel& model,
                   const std::vector<int>& free, Form form, int iterations, int workers, std::size_t first_term = 0,
-                  double radius = kStageRadius);
+                  double radius = kStageRadius, const std::function<void(const std::string&)>& progress = {});
+
+// Iterations between two progress lines of a long solve
+inline constexpr int kProgressIterations = 50;
 
 // One stage of the nominal extraction
 struct Stage {

@@ -1,6 +1,7 @@
 // Accuracy, model files and the report of the BSIM4 fit
 #include "extract/bsim4_report.hpp"
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <filesystem>
@@ -182,8 +183,12 @@ std::string fit_report(const std::vector<DeviceFit>& fits, const std::string& co
                        double elapsed_seconds, int workers) {
   std::ostringstream out;
   out << "# Model fit\n\n";
-  out << fmt::format("This report was written by `{}` at commit {}. The whole fit took {:.0f} s on {} workers.\n\n",
-                     command, commit, elapsed_seconds, workers);
+  out << fmt::format("This report was written by `{}` at commit {}. The whole fit took {:.0f} s on {} workers", command,
+                     commit, elapsed_seconds, workers);
+  if (fits.size() > 1)
+    out << fmt::format(", the {} devices side by side on {} each", fits.size(),
+                       std::max(1, workers / static_cast<int>(fits.size())));
+  out << ".\n\n";
   out << "Each device's model is BSIM4 v4.5 whose free parameters follow equation 6 of \"TCAD-based Process-Aware "
          "HSPICE Model Parameter Extraction\" (section 2). The nominal values come from a staged fit that starts at "
          "the BSIM4 defaults, and the indices from the greedy search of equations 13 to 15. The objective is "

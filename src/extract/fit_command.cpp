@@ -1,11 +1,14 @@
 // luprox fit
+#include <algorithm>
 #include <array>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <exception>
 #include <memory>
+#include <mutex>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -58,20 +61,37 @@ void run_fit(const FitArguments& arguments, const std::string& command) {
     throw std::runtime_error("--device must be nfet_01v8, pfet_01v8 or all, not '" + arguments.device + "'");
   if (arguments.workers < 1) throw std::runtime_error("--workers must be at least 1");
 
+  // The devices' fits are independent, so they run side by side, each on its share of the workers; a model does not
+  // depend on its worker count (Bsim4Stages.ModelDoesNotDependOnTheWorkerCount). The log lines carry the device's name
+  // and are printed whole under one lock.
   const std::string commit = git_commit();
-  std::vector<extract::b4::DeviceFit> fits;
-  for (const std::string& device : devices) {
-    extract::b4::FitOptions options;
-    options.workers = arguments.workers;
-    options.max_terms = arguments.max_terms;
-    options.log = [](const std::string& line) {
-      fmt::print("{}\n", line);
-      std::fflush(stdout);
-    };
-    const std::string generator = fmt::format("luprox fit at commit {}: {}", commit, command);
-    fits.push_back(extract::b4::fit_and_write(arguments.build, arguments.build + "/model", device, options, generator,
-                                              space, arguments.refit_from));
+  const int share = std::max(1, arguments.workers / static_cast<int>(devices.size()));
+  std::mutex print_lock;
+  std::vector<extract::b4::DeviceFit> fits(devices.size());
+  std::vector<std::exception_ptr> failures(devices.size());
+  std::vector<std::thread> threads;
+  for (std::size_t d = 0; d < devices.size(); ++d) {
+    threads.emplace_back([&, d]() {
+      try {
+        extract::b4::FitOptions options;
+        options.workers = share;
+        options.max_terms = arguments.max_terms;
+        options.log = [&print_lock](const std::string& line) {
+          std::lock_guard<std::mutex> hold(print_lock);
+          fmt::print("{}\n", line);
+          std::fflush(stdout);
+        };
+        const std::string generator = fmt::format("luprox fit at commit {}: {}", commit, command);
+        fits[d] = extract::b4::fit_and_write(arguments.build, arguments.build + "/model", devices[d], options, generator,
+                                             space, arguments.refit_from);
+      } catch (...) {
+        failures[d] = std::current_exception();
+      }
+    });
   }
+  for (std::thread& thread : threads) thread.join();
+  for (const std::exception_ptr& failure : failures)
+    if (failure) std::rethrow_exception(failure);
 
   const double elapsed = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   const std::string report = extract::b4::fit_report(fits, command, commit, elapsed, arguments.workers);

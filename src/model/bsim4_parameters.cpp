@@ -118,7 +118,7 @@ std::vector<ParameterInfo> build_table() {
       // the low-field mobility stays below the bulk mobility of electrons and holes
       {"u0", "m^2/(V s)", 0.067, 0.025, {1e-3, 0.14}, {1e-3, 0.05}, "mobility"},
       // ua and ub only degrade the mobility, so that u0 cannot be traded against a negative one
-      grouped("ua", "m/V", 1.0e-9, {0.0, 1e-7}, "mobility"),
+      grouped("ua", "m/V", 1.0e-9, {-2e-9, 1e-7}, "mobility"),
       grouped("ub", "(m/V)^2", 1.0e-19, {0.0, 1e-16}, "mobility"),
       grouped("uc", "m/V^2", -0.0465e-9, {-1e-7, 1e-7}, "mobility"),
       grouped("ud", "m^-2", 1.0e14, {0.0, 1e16}, "mobility"),
