@@ -375,22 +375,25 @@ namespace {
 // A line every kProgressIterations iterations of a solve
 class Progress : public ceres::IterationCallback {
  public:
-  explicit Progress(const std::function<void(const std::string&)>& log) : log_(log) {}
+  Progress(const std::function<void(const std::string&)>& log, int before) : log_(log), before_(before) {}
   ceres::CallbackReturnType operator()(const ceres::IterationSummary& summary) override {
-    if (summary.iteration > 0 && summary.iteration % kProgressIterations == 0)
-      log_(fmt::format("iteration {}: objective {:.8g}, trust region {:.3g}", summary.iteration, 2.0 * summary.cost,
+    const int iteration = before_ + summary.iteration;
+    if (summary.iteration > 0 && iteration % kProgressIterations == 0)
+      log_(fmt::format("iteration {}: objective {:.8g}, trust region {:.3g}", iteration, 2.0 * summary.cost,
                        summary.trust_region_radius));
     return ceres::SOLVER_CONTINUE;
   }
 
  private:
   const std::function<void(const std::string&)>& log_;
+  int before_;
 };
 
 // One Levenberg-Marquardt solve within the bounds
 RefitReport solve_once(const Dataset& data, const std::array<double, kQuantityCount>& weights,
                        bsim4::ProcessModel& model, const std::vector<int>& free, Form form, int iterations, int workers,
-                       std::size_t first_term, double radius, const std::function<void(const std::string&)>& progress) {
+                       std::size_t first_term, double radius, const std::function<void(const std::string&)>& progress,
+                       int before) {
   const Kind kind = kind_of(data);
   first_term = std::min(first_term, model.terms.size());
   Unknowns unknowns(model, free, kind);
@@ -440,7 +443,7 @@ RefitReport solve_once(const Dataset& data, const std::array<double, kQuantityCo
   options.gradient_tolerance = kGradientTolerance;
   options.logging_type = ceres::SILENT;
   options.minimizer_progress_to_stdout = false;
-  Progress lines(progress);
+  Progress lines(progress, before);
   if (progress) options.callbacks.push_back(&lines);
   ceres::Solver::Summary summary;
   ceres::Solve(options, &problem, &summary);
@@ -499,8 +502,9 @@ RefitReport refit(const Dataset& data, const std::array<double, kQuantityCount>&
                   double radius, const std::function<void(const std::string&)>& progress) {
   // A step that a bound cuts short is rejected again and again, until the trust region collapses and Ceres
   // reports convergence where there is none, or is clipped to a crawl. So a parameter that starts at a bound and
-  // is pushed out of its range, or ends at one, is held there and the others are solved again, until a solve ends
-  // with none newly at a bound.
+  // is pushed out of its range, or stands at one at the end of a solve, is held there and the others are solved
+  // again, until a solve converges with none newly at a bound. A solve stops after kRoundIterations to look for
+  // such parameters, and the next goes on from its trust region.
   RefitReport total;
   total.limit = iterations;
   total.held = pushed_out(data, weights, model, free, form, workers);
@@ -513,8 +517,9 @@ RefitReport refit(const Dataset& data, const std::array<double, kQuantityCount>&
     return total;
   }
   while (true) {
-    const RefitReport once = solve_once(data, weights, model, active, form, iterations - total.iterations, workers,
-                                        first_term, radius, progress);
+    const int cap = std::min(kRoundIterations, iterations - total.iterations);
+    const RefitReport once = solve_once(data, weights, model, active, form, cap, workers, first_term, radius, progress,
+                                        total.iterations);
     total.iterations += once.iterations;
     total.objective = once.objective;
     total.converged = once.converged;
@@ -523,15 +528,21 @@ RefitReport refit(const Dataset& data, const std::array<double, kQuantityCount>&
     total.invalid_steps += once.invalid_steps;
     total.rejected_steps += once.rejected_steps;
     ++total.rounds;
-    if (!once.converged) return total;
+    const bool capped = !once.converged && once.iterations >= cap;
+    if (!once.converged && (!capped || total.iterations >= iterations)) return total;
     const std::vector<int> at = parameters_at_bound(model, active);
-    if (at.empty()) return total;
+    if (once.converged && at.empty()) return total;
+    if (capped) radius = once.radius;
     for (int i : at) {
       active.erase(std::find(active.begin(), active.end(), i));
       total.held.push_back(i);
     }
     const bool terms_left = first_term < model.terms.size();
-    if (active.empty() && !terms_left) return total;
+    if (active.empty() && !terms_left) {
+      total.converged = true;
+      total.message = "every parameter ends at a bound";
+      return total;
+    }
     if (total.iterations >= iterations) {
       total.converged = false;
       return total;

@@ -72,6 +72,8 @@ RefitReport refit(const Dataset& data, const std::array<double, kQuantityCount>&
 
 // Iterations between two progress lines of a long solve
 inline constexpr int kProgressIterations = 50;
+// Iterations of one solve, after which a refit holds what stands at a bound and goes on
+inline constexpr int kRoundIterations = 100;
 
 // One stage of the nominal extraction
 struct Stage {
