@@ -1004,7 +1004,7 @@ The kit's structure, the oxide stage and the CI refit
 
 The fit frees what the kit's cards use, sets the oxide thickness from the
 slope of Cg, runs every fit to convergence, and CI refits from the committed
-models. R21 to R27 come from the third review of the plan. K1 to K9 are faults
+models. R21 to R27 come from the third review of the plan. K1 to K11 are faults
 that the first runs of this change showed on the training sweeps and the hand
 card. One fresh reviewer then read the issue, the plan and a description of
 the design as built, and ran short probes on hand cards and the built binary.
@@ -1064,9 +1064,10 @@ Its findings are P1 to P9, with what was done about each.
        ngspice on two cores.
      - serious
      - CI judges a thinning fixed by count and names the entries it judged
-       (built with the validation). ``make validate-all``, which judges
-       every entry, is not built; ``luprox-todo:validate_all`` holds it.
-     - ``reports/validation.md`` lists the judged entries.
+       (built with the validation). ``make validate-all`` (``luprox validate
+       --every-entry``) judges every entry; CI does not run it.
+     - ``reports/validation.md`` lists the judged entries. No run of ``make
+       validate-all`` is on record.
    * - R26
      - A fit that stops at its iteration count cannot be refitted to the
        same figures, so a pending route for it can never pass.
@@ -1094,7 +1095,9 @@ Its findings are P1 to P9, with what was done about each.
        collapses, and Ceres then reports convergence.
      - serious
      - A solve after which a parameter sits at a bound is repeated with that
-       parameter held there.
+       parameter held there. Each refit of the greedy search also starts by
+       holding every parameter at a bound whose gradient points out of its
+       range.
      - The fit log names the parameters held at a bound in each stage.
    * - K3
      - The hand card has ``lint`` = 0 and ``dlc`` = 12 nm, a structure the fit
@@ -1125,9 +1128,10 @@ Its findings are P1 to P9, with what was done about each.
        go negative ``u0`` fell to 0.0019 m²/Vs.
      - serious
      - ``u0`` stays below the bulk mobility, ``ub`` at or above zero and
-       ``ua`` at or above −2e-9 m/V (with ``ua`` at or above zero the nfet's
-       nominal objective after the stages rose from 0.0039 to 0.022, with
-       ``ua`` and ``ub`` both at zero), and ``wint``, ``dwc``, ``dwg``, ``dwb``, ``ud`` and ``ngate``
+       ``ua`` at or above −2e-9 m/V (with ``ua`` at or above zero, the run
+       of commit eb244b7 ended the nfet's stages with ``ua`` and ``ub`` both
+       at zero and a nominal objective of 0.022, against 0.0039 for the
+       whole fit of commit 3e7516b, whose ``ua`` was −1.4e-9), and ``wint``, ``dwc``, ``dwg``, ``dwb``, ``ud`` and ``ngate``
        join in the last stage only.
      - The fit report's stage table.
    * - K7
@@ -1150,6 +1154,33 @@ Its findings are P1 to P9, with what was done about each.
      - minor
      - Such a stage stands alone on its own biases.
      - ``Bsim4Stages.RecoverTheHandCardsDrainCurrent``.
+   * - K10
+     - With ``ua`` free down to −2e-9 m/V, the nfet's refit of the first
+       greedy step crept from an objective of 0.004932 at iteration 50 to
+       0.004856 at iteration 400 (run of commit 65416ae), on course for the
+       limit of 2,000, which fails the fit.
+     - serious
+     - Each solve stops after 100 iterations, holds what stands at a bound
+       and goes on from its trust region. In the run of commit 42fd77e the
+       same refit reached 0.004759 at iteration 150 and 0.004576 at 250.
+     - ``Bsim4Refit.ParameterThatReachesABoundIsHeld`` holds a parameter
+       after a solve. No test stops a solve at 100 iterations; only the fit
+       log shows it.
+   * - K11
+     - With the models of commit 42fd77e the luprox solver found no DC
+       operating point of the inverter and of the mux: gmin stepping by
+       decades stopped at 1e-6 S. ngspice solves the same inverter on the
+       nominal corner's card.
+     - serious
+     - Gmin stepping retries a step that Newton cannot follow from the last
+       solution with a smaller ratio, down to 1.01, as ngspice's dynamic
+       gmin does. The transients of some 5 ps edges then stop with a time
+       step below 1e-16 s, which is not fixed
+       (``luprox-own:solver:transient``).
+     - ``SwitchingLevel.InverterAgainstNgspiceAtEachCorner`` now solves
+       every corner. No solver unit test plants a circuit that needs the
+       smaller ratio. ``Mux.SelectArcAgainstNgspice`` fails on the
+       transient.
    * - P1
      - ``agidl``, ``alpha0``, ``alpha1``, ``beta0`` and ``ngate`` start at
        zero, where bsim4v5 switches their terms off with no slope, so they

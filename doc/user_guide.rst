@@ -47,6 +47,7 @@ sample      ``luprox sample``                             ``build/points/trainin
 sweep       ``luprox sweep``                              ``build/data/DEVICE/POINT.csv``
 fit         ``luprox fit``                                ``build/model/DEVICE.json``, ``build/reports/fit.md``
 netlist     ``luprox netlist --all``                      ``build/netlists/CORNER/CELL.sp``
+index       first step of ``luprox liberty``              ``build/lib/index.json``, when it is missing
 liberty     ``luprox liberty --all-corners``              ``build/lib/CORNER/luprox_CORNER.lib``
 ==========  ============================================  ===========================================
 
@@ -292,11 +293,11 @@ Fitting the model
 
 ``make`` fits each device from the BSIM4 defaults to the training sweeps, in
 the stages of an ordinary extraction and then by the greedy search of the
-paper. The fit takes about an hour per device on eight cores, longer than CI
-can give it, so ``make check`` refits instead: it sweeps afresh, starts from
+paper. The fit of ``reports/fit.md`` took 9,322 s on eight workers, far
+longer than CI can give it, so ``make check`` refits instead: it sweeps afresh, starts from
 the models committed in ``tests/cases/fitted/``, frees what they list as
-fitted together with their chosen terms, and runs until Ceres reports
-convergence. It then compares the accuracy figures of its report with the
+fitted together with their chosen terms, holds those that the fit left at a
+bound, and runs until Ceres reports convergence. It then compares the accuracy figures of its report with the
 committed ``reports/fit.md``:
 
 .. code-block:: sh
@@ -348,7 +349,11 @@ check leaves candidates out of each step of the greedy search.
 Every stage and refit runs until Ceres reports convergence. Iteration limits
 are counts (2,000), and a fit that reaches one fails, because a model that is
 not at its optimum could not be refitted to the same figures. A parameter that
-a solve leaves at a bound is held there and the others are solved again. A
+a solve leaves at a bound is held there and the others are solved again, and
+so is one that starts at a bound with the objective's gradient pointing out of
+its range. Each solve stops after 100 iterations to look for such parameters,
+and the next goes on from its trust region, because a bound that clips every
+step otherwise slows the solve to a crawl. A
 parameter that has no effect on a stage's data where it starts (impact
 ionisation and poly depletion at zero) is held by that stage and named in the
 report.

@@ -1144,14 +1144,14 @@ void set_followers(bsim4::ProcessModel& model) {
 }
 
 // The last refit on every bias, over the fitted list and every term, to convergence
-void last_refit(const Dataset& data, const FitOptions& options, FitResult& result) {
+void last_refit(const Dataset& data, const FitOptions& options, FitResult& result, const std::vector<int>& free) {
   const auto last_start = std::chrono::steady_clock::now();
   bsim4::ProcessModel& model = result.model;
   const auto weights = quantity_weights(data);
   const std::function<void(const std::string&)> progress = [&](const std::string& line) {
     options.log(fmt::format("{}: last refit: {}", data.short_name, line));
   };
-  const RefitReport last = refit(data, weights, model, model.fitted, Form::relative, options.last_iterations,
+  const RefitReport last = refit(data, weights, model, free, Form::relative, options.last_iterations,
                                  options.workers, 0, options.step_radius, options.log ? progress : nullptr);
   result.last_iterations = last.iterations;
   result.last_converged = last.converged;
@@ -1278,7 +1278,8 @@ void search_and_refit(const Dataset& data, const FitOptions& options, FitResult&
     current = step.objective;
   }
   result.search_seconds = seconds_since(search_start);
-  last_refit(data, options, result);
+  const std::vector<int> fitted = result.model.fitted;
+  last_refit(data, options, result, fitted);
 }
 
 }  // namespace
@@ -1495,7 +1496,17 @@ FitResult refit_device(const Dataset& data, const FitOptions& options, const bsi
   result.refitted = true;
   result.model = start;
   result.model.objective_history.clear();
-  last_refit(data, options, result);
+
+  // What the fit left at a bound was held there by its last refit, so the refit holds it too and starts where the
+  // fit ended; freed, such a parameter moves the refit away from the committed figures
+  const std::vector<int> at = parameters_at_bound(start, start.fitted);
+  std::vector<int> free;
+  for (int i : start.fitted)
+    if (std::find(at.begin(), at.end(), i) == at.end()) free.push_back(i);
+  if (options.log && !at.empty())
+    options.log(fmt::format("{}: the refit holds {} at the bounds where the fit left them", data.short_name,
+                            names_of(at)));
+  last_refit(data, options, result, free);
   set_followers(result.model);
   return result;
 }

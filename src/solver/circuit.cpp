@@ -250,15 +250,32 @@ Eigen::VectorXd operating_point(const Circuit& circuit, double time, const Limit
     fail(context, fmt::format("operating point: Newton did not converge within the limit of {} iterations",
                               limits.max_newton));
 
-  // Gmin stepping: 1e-3 S down to 1e-12 S by decades, then none
+  // Gmin stepping from 1e-3 S down to 1e-12 S, then none. A step that Newton cannot follow is retried from the last
+  // solution with a smaller ratio, down to 1.01, as ngspice's dynamic gmin does
   x.setZero();
   int total = used;
-  for (double gmin = 1e-3; gmin > 0.0; gmin = gmin > 1.5e-12 ? gmin / 10.0 : 0.0) {
-    if (!newton(circuit, x, time, gmin, 0.0, nullptr, limits, tolerances, used, nullptr))
-      fail(context, fmt::format("operating point: Newton did not converge within the limit of {} iterations, "
-                                "in gmin stepping at {:g} S",
-                                limits.max_newton, gmin));
+  double gmin = 1e-3, ratio = 10.0;
+  if (!newton(circuit, x, time, gmin, 0.0, nullptr, limits, tolerances, used, nullptr))
+    fail(context, fmt::format("operating point: Newton did not converge within the limit of {} iterations, in gmin "
+                              "stepping at {:g} S",
+                              limits.max_newton, gmin));
+  total += used;
+  while (gmin > 0.0) {
+    const double next = gmin > 1.5e-12 ? std::max(gmin / ratio, 1e-12) : 0.0;
+    Eigen::VectorXd trial = x;
+    const bool ok = newton(circuit, trial, time, next, 0.0, nullptr, limits, tolerances, used, nullptr);
     total += used;
+    if (ok) {
+      x = trial;
+      gmin = next;
+      ratio = std::min(10.0, ratio * 2.0);
+      continue;
+    }
+    ratio = std::sqrt(ratio);
+    if (next == 0.0 || ratio < 1.01)
+      fail(context, fmt::format("operating point: Newton did not converge within the limit of {} iterations, in gmin "
+                                "stepping from {:g} S to {:g} S",
+                                limits.max_newton, gmin, next));
   }
   if (iterations) *iterations = total;
   return x;

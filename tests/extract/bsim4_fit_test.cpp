@@ -417,6 +417,31 @@ TEST(Bsim4Refit, TiedOverlapRecovered) {
   EXPECT_NEAR(model.nominal[bsim4::P::cgso] / 2.2e-10, 1.0, 1e-3);
 }
 
+// With the hand card's Cg cut by 0.3 fF at every bias, cf would have to go below zero: the refit holds it at its
+// lower bound, goes on with cgso, and converges
+TEST(Bsim4Refit, ParameterThatReachesABoundIsHeld) {
+  extract::Dataset data = gate_capacitance_only(hand_data());
+  for (auto& point : data.points)
+    for (auto& group : point.groups) group.reference[extract::cg] -= 0.3e-15;
+  std::array<double, extract::kQuantityCount> weights{};
+  weights[extract::cg] = 1.0 / std::sqrt(static_cast<double>(data.points.size() * 59));
+  bsim4::Card card = bsim4::read_card(test::source_path("tests/cases/cards/good_structure_hand.spice"));
+  bsim4::ProcessModel model;
+  model.device = data.device;
+  model.kind = data.kind;
+  model.geometry = data.geometry;
+  model.nominal = card.models.front().values;
+  model.tied = {{bsim4::P::cgdo, bsim4::P::cgso}};
+  const auto report =
+      extract::b4::refit(data, weights, model, {bsim4::P::cgso, bsim4::P::cf}, extract::Form::relative, 500, 2, 0);
+  step(fmt::format("cgso {:.4g}, cf {:.4g} F/m after {} iterations in {} rounds: {}", model.nominal[bsim4::P::cgso],
+                   model.nominal[bsim4::P::cf], report.iterations, report.rounds, report.message));
+  EXPECT_TRUE(report.converged);
+  EXPECT_EQ(report.held, std::vector<int>{bsim4::P::cf});
+  EXPECT_EQ(model.nominal[bsim4::P::cf], 0.0);
+  EXPECT_GT(model.nominal[bsim4::P::cgso], 0.0);
+}
+
 // A card the model refuses (a C-V length at or below zero at 0.15 um) is a point that does not solve: the
 // objective is infinite and nothing throws
 TEST(Bsim4Refit, RefusedCardDoesNotSolve) {

@@ -6,18 +6,17 @@ luprox extracts a process-aware compact model of the sky130 devices `sky130_fd_p
 
 You need Debian 13 with the sky130A kit in `$PDK_ROOT`, ngspice, OpenSTA (`sta`), Yosys and `signoff` on the PATH. `make`, `make check` and `make reports` first install the Debian packages that the build uses (`scripts/install-deps.sh`, which calls `apt-get` and needs root or sudo). Run them, and every `luprox` command, from the repository root.
 
-| command | what it does |
-|---|---|
-| `make` | the main job on the installed kit: samples the process space, sweeps both devices in ngspice, fits the models, and writes the netlists and the Liberty files of the six signoff corners |
-| `make check` | the tests: builds, runs the unit tests and the model benchmarks, plays the cells back on a hand card in the solver and in ngspice, runs the main job, plays every arc back at the six corners, judges every written table at the 34 unseen points against ngspice on the kit (`luprox validate`), reads every library with OpenSTA and Yosys, checks the pending list, and ends with `signoff run signoff/luprox.toml` |
-| `make reports` | refits the models and rewrites the committed `reports/fit.md`, `reports/playback.md`, `reports/playback_hand_card.md`, `reports/step_study.md` and `reports/validation.md` |
-| `make help` | lists these targets |
+| command | what it does | time |
+|---|---|---|
+| `make` | the main job on the installed kit: samples the process space, sweeps both devices in ngspice, fits both models from the BSIM4 defaults, writes the cell netlists of the six signoff corners and the table index, and writes the Liberty file of each corner that keeps a cell (today none, see below) | the fit alone took 9,322 s on eight workers; the rest was not timed for this commit |
+| `make check` | the tests: builds, runs the unit tests and the model benchmarks, plays the cells back on a hand card in the solver and in ngspice, sweeps afresh and refits the committed models, runs the rest of the main job, plays every arc back at the six corners, judges every written table at the 34 unseen points against ngspice on the kit (`luprox validate`), reads every library with OpenSTA and Yosys, checks the pending list, and ends with `signoff run signoff/luprox.toml` | not measured for this commit (see below) |
+| `make reports` | fits both models from the BSIM4 defaults, copies them to `tests/cases/fitted/`, and rewrites the committed `reports/fit.md`, `reports/playback.md`, `reports/playback_hand_card.md`, `reports/step_study.md` and `reports/validation.md` | the fit's time and more; not timed for this commit |
+| `make validate-all` | judges every table entry at every unseen point against ngspice, without CI's thinning | not run |
+| `make help` | lists these targets | |
 
 `.ci/run` runs `make check` on a fresh clone.
 
-On two cores (`taskset -c 0,1`, so `WORKERS` is 2), a clean-clone `.ci/run` of commit fbd6956 took 44 minutes (2657 s), nearly all of it `make check`. The fit takes most of it, 1703 s for both devices (nfet 824 s, pfet 877 s), and it writes the same model files as on eight workers. The unit tests took 67 s, the sweeps 98 s, the index from the dense grid 257 s, the corner playback 136 s, the validation no time (it judged no table), and one full Jacobian of each device over every training bias 16.0 s (nfet) and 16.7 s (pfet). The run of commit 797cf23, with the same fit, took 54 minutes, its fit 2187 s, so the machine's speed varies by about a quarter between runs. The mux brought most of the time beyond the fit: the dense grid and the corner playback took 31 s and 39 s before it. On eight workers the fit took 567 s (`reports/fit.md`).
-
-`make` writes only below `build/`, so `git status` stays clean after it. The committed reports in `reports/` change only through `make reports`, except `reports/length_cubic.md`, which `scripts/length_cubic_shift.py` wrote. Today `make` writes the following.
+`make` writes only below `build/`, so `git status` stays clean after it. The committed reports in `reports/` change only through `make reports`, except `reports/length_cubic.md`, which `scripts/length_cubic_shift.py` wrote. `make` writes the following.
 
 | path | contents |
 |---|---|
@@ -25,16 +24,28 @@ On two cores (`taskset -c 0,1`, so `WORKERS` is 2), a clean-clone `.ci/run` of c
 | `build/points/`, `build/data/` | the sampled process points and the ngspice sweeps of both devices |
 | `build/model/` | the fitted models, `nfet_01v8.json` and `pfet_01v8.json` |
 | `build/reports/fit.md` | the fit report of this run |
-| `build/reports/playback_hand_card.md` | the playback on the hand card of `make check` |
-| `build/cards/CORNER/` | the ngspice card of each corner, written from the fitted models by the corner playback |
-| `build/reports/playback.md` | the corner playback of `make check` |
 | `build/netlists/CORNER/` | the cell netlists of each signoff corner |
 | `build/lib/index.json` | the table index, chosen from the dense grid at the nominal corner |
 | `build/lib/CORNER/luprox_CORNER.lib` | a library for each corner that keeps at least one cell |
-| `build/validation/lib/NAME/`, `build/reports/validation.md` | the library of each of the 34 unseen points that keeps a cell, and the validation of its tables against ngspice on the kit |
 | `build/cache/`, `build/runs/` | cached ngspice results and the run folders of the workers |
 
-With the exclusions of today (`config/exclusions.toml`), no library is written. Every cell misses its share of the error budget in the corner playback at every corner, and most also miss ngspice in signoff's own comparison, so each is left out, and `signoff/pending` lists each corner with the largest misses.
+`make check` writes these as well, with the models refitted from `tests/cases/fitted/` in place of a fit from the defaults.
+
+| path | contents |
+|---|---|
+| `build/reports/playback_hand_card.md` | the playback on the hand card |
+| `build/cards/CORNER/` | the ngspice card of each corner, written from the fitted models by the corner playback |
+| `build/reports/playback.md` | the corner playback |
+| `build/validation/lib/NAME/`, `build/reports/validation.md` | the library of each of the 34 unseen points that keeps a cell, and the validation of its tables against ngspice on the kit |
+| `build/signoff/luprox/` | signoff's report and the logs of its tools |
+
+Today neither `make` nor `make check` ends cleanly. With the models of `reports/fit.md`, the luprox solver stops the transients of some fast edges with a time step below its limit of 1e-16 s (the nor2 at the nominal corner, the mux at `fast_cold`, both at a 5 ps input slew and 0.5 fF), so `luprox liberty` and the corner playback stop there and no cell is characterised. `signoff/pending` holds the row `luprox-own:solver:transient`. Before these models, no library was written at any corner either, because every cell missed its share of the error budget.
+
+## Time
+
+The full fit of `reports/fit.md` took 9,322 s on eight workers (commit 42fd77e), the two devices side by side on four each: the stages about 25 minutes, the greedy search (12 nfet and 8 pfet indices) and the last refit on every bias the rest. The full fit was not timed on two cores. The CI refit from `tests/cases/fitted/` took 20.6 s on eight workers, 0 iterations for each device, because it holds what the fit left at a bound and starts where the fit ended. It was not timed on two cores for this commit.
+
+The last clean-clone `.ci/run` that ended, of commit fbd6956 on two cores (`taskset -c 0,1`), took 44 minutes (2657 s), of which the fit from the defaults took 1703 s, the unit tests 67 s, the sweeps 98 s, the index from the dense grid 257 s and the corner playback 136 s. `make check` now refits in place of that fit. The index step (the first step of `luprox liberty`) took 104 s on four cores in a run of commit 93f9f66.
 
 ## Workers
 
@@ -67,13 +78,14 @@ The binary is `build/cmake/luprox`. Each stage reads the files of the stage befo
 | sweep | `build/cmake/luprox sweep` | `build/data/DEVICE/POINT.csv` |
 | fit | `build/cmake/luprox fit` | `build/model/DEVICE.json`, `build/reports/fit.md` |
 | netlist | `build/cmake/luprox netlist --all` or `--point l=0.165,dvtn=0.04,dvtp=0.02,temp=85` | `build/netlists/NAME/CELL.sp` |
+| index | the first step of `build/cmake/luprox liberty`, when `build/lib/index.json` is missing | `build/lib/index.json` |
 | liberty | `build/cmake/luprox liberty --all-corners` or `--point l=0.165,dvtn=0.04,dvtp=0.02,temp=85` | `build/lib/NAME/luprox_NAME.lib` |
 
 NAME is the corner's name, or for any other point its label (`l165_n040_p020_t085`). The user guide is in `doc/`.
 
 ## The device model
 
-Both devices use BSIM4 v4.5 (`src/model/bsim4.hpp`), evaluated in the project's own C++ and held to ngspice's `bsim4v5` device. `luprox fit` fits it from the BSIM4 defaults in the stages of an ordinary extraction, then chooses the process indices by the greedy search of the paper. In the run of `reports/fit.md` the relative RMS of Id is 2.8% (nfet) and 13.1% (pfet) on the training points, and 9.8% and 17.5% at the unseen points.
+Both devices use BSIM4 v4.5 (`src/model/bsim4.hpp`), evaluated in the project's own C++ and held to ngspice's `bsim4v5` device. `luprox fit` fits it from the BSIM4 defaults in the stages of an ordinary extraction, then chooses the process indices by the greedy search of the paper. In the run of `reports/fit.md` (commit 42fd77e) the relative RMS of Id is 0.68% (nfet) and 10.3% (pfet) on the training points, and 1.65% and 17.5% at the unseen points, and Id at the switching level misses by 2.1% (nfet) and 8.2% (pfet) RMS at the unseen points.
 
 | command | writes |
 |---|---|

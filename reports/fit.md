@@ -1,6 +1,6 @@
 # Model fit
 
-This report was written by `luprox fit --device all --workers 8 --report reports/fit.md` at commit 3e7516b. The whole fit took 567 s on 8 workers.
+This report was written by `luprox fit --device all --workers 8 --report reports/fit.md` at commit 42fd77e. The whole fit took 9321 s on 8 workers, the 2 devices side by side on 4 each.
 
 Each device's model is BSIM4 v4.5 whose free parameters follow equation 6 of "TCAD-based Process-Aware HSPICE Model Parameter Extraction" (section 2). The nominal values come from a staged fit that starts at the BSIM4 defaults, and the indices from the greedy search of equations 13 to 15. The objective is equation 8: the sum over quantities of the mean squared relative error over training points and bias points, plus the bound penalty and the ridge. Every quantity is compared at the device terminals, with the inner nodes behind the outer diffusion resistors solved, and the admittances at the decks' 1 MHz.
 
@@ -12,11 +12,11 @@ Relative RMS error per quantity, in percent, over the points used. Values below 
 
 | quantity | training | unseen | used (training) | left out (training) | used (unseen) | left out (unseen) |
 |---|---|---|---|---|---|---|
-| id | 2.834 | 9.788 | 64804 | 92 | 17201 | 37 |
-| gm | 3.427 | 5.072 | 61758 | 3138 | 16249 | 989 |
-| gds | 3.924 | 6.373 | 64896 | 0 | 17238 | 0 |
-| cg | 0.953 | 1.195 | 4992 | 0 | 1326 | 0 |
-| cd | 1.564 | 1.997 | 3328 | 0 | 884 | 0 |
+| id | 0.683 | 1.649 | 64804 | 92 | 17201 | 37 |
+| gm | 1.163 | 2.475 | 61758 | 3138 | 16249 | 989 |
+| gds | 1.060 | 2.416 | 64896 | 0 | 17238 | 0 |
+| cg | 0.332 | 0.532 | 4992 | 0 | 1326 | 0 |
+| cd | 0.673 | 1.030 | 3328 | 0 | 884 | 0 |
 
 The training set holds 128 points and the unseen set 34. The model does not solve at 0 training and 0 unseen bias groups, which the figures leave out.
 
@@ -24,63 +24,87 @@ Id at the switching level (Vgs 0.9 V, the Vds nearest 0.9 V, no body bias), rela
 
 | set | RMS | worst | points |
 |---|---|---|---|
-| training | 1.589 | 4.884 | 128 |
-| unseen | 2.042 | 4.240 | 34 |
+| training | 0.722 | 2.637 | 128 |
+| unseen | 2.093 | 6.136 | 34 |
 
 Relative RMS error (and mean error) by gate-voltage band on the training set, in percent:
 
 | quantity | Vgs below 0.3 V | Vgs 0.3 to 0.6 V | Vgs 0.6 to 0.9 V | Vgs from 0.9 V |
 |---|---|---|---|---|
-| id | 4.674 (-1.51) | 2.748 (-0.07) | 3.158 (-0.24) | 1.924 (+0.01) |
-| gm | 6.418 (+0.49) | 3.679 (+0.58) | 3.193 (-0.31) | 2.413 (-0.07) |
-| gds | 2.637 (-0.46) | 3.672 (+0.17) | 3.984 (+0.90) | 4.269 (+0.09) |
-| cg | 1.274 (-1.15) | 0.729 (-0.03) | 1.100 (+0.76) | 0.851 (+0.48) |
-| cd | 1.486 (+0.57) | none | none | 1.638 (-0.67) |
+| id | 0.773 (+0.00) | 0.926 (-0.07) | 0.861 (+0.05) | 0.489 (+0.01) |
+| gm | 2.609 (-0.07) | 1.259 (-0.08) | 0.887 (+0.06) | 0.605 (+0.00) |
+| gds | 1.000 (+0.11) | 1.415 (-0.07) | 1.358 (-0.09) | 0.838 (-0.03) |
+| cg | 0.348 (+0.02) | 0.300 (-0.14) | 0.493 (+0.08) | 0.273 (+0.03) |
+| cd | 0.867 (+0.03) | none | none | 0.392 (-0.06) |
+
+### Free parameters
+
+The free list is the kit's structure as `scripts/kit_structure.py` measures it (`config/free_parameters.toml`): 75 parameters. toxe is set by the oxide stage and lint once, equal to the overlap stage's dlc, and both are held. At every point cgdo follows cgso, cjswgs follows cjsws, mjswgs follows mjsws, pbswgs follows pbsws: the drain side's overlaps equal the source side's, because the device is symmetric, and the gate-edge junction values follow the sidewall's, as bsim4v5 takes them when a card leaves them out.
+
+These free parameters were dropped before the first stage, because their sensitivity column over the training biases of the search's subset is, within a relative residual of 1e-6, a combination of the kept columns named (the largest shares first). They stay at their start values.
+
+| parameter | carried by | relative residual |
+|---|---|---|
+| k3 | vth0 | 4.7e-15 |
+| k3b | k2 | 4e-15 |
+| w0 | vth0 | 4.7e-15 |
+| cf | cgso | 4.6e-16 |
+| jsws | jss | 5.6e-15 |
+| wint | u0, vsat, vth0 | 3.8e-15 |
+
+At the start values alpha0, alpha1, beta0 move no training quantity (a zero sensitivity column); they stay free and each stage holds them while they have no effect.
 
 ### Stages of the nominal fit
 
-rsh and rdsw start from the linear-region resistance (Vgs 1.8 V, Vds 0.05 V) as a line in length over 52 points within 30 C of 25 C: 387.7 ohm at L = 0, half of it on the two outer resistors (rsh 96.9 ohm a square) and half on rdsw (126.0 ohm um). The vth0 term on the threshold deviation starts at the shift that defines the deviation (a1 = +0.076 V).
+The oxide stage sets toxe where the model's slope of the Cg at Vgs 1.8 V (Vds and Vbs zero) against L over the 128 training points equals the data's, 5.0635e-09 F/m: 4.06 nm at the start values, and 4.112 nm (the model's slope 5.0635e-09 F/m) once the threshold and body effect are fitted, where it is held.
 
-Each stage frees its own parameters, which join the free list there, and the objective before and after gives the residual they removed on the stage's data. The last column names the stage's parameters that ended at a bound of the fit.
+rsh and rdsw start from the linear-region resistance (Vgs 1.8 V, Vds 0.05 V) as a line in length over 52 points within 30 C of 25 C: 801.4 ohm at L = 2 lint = 57.1 nm, half of it on the two outer resistors (rsh 200.4 ohm a square) and half on rdsw (260.5 ohm um). The vth0 term on the threshold deviation starts at the shift that defines the deviation (a1 = +0.075 V).
 
-| stage | points | rows | iterations | objective before | after | seconds | parameters moved | at a bound |
-|---|---|---|---|---|---|---|---|---|
-| threshold and mobility | 8 | 112 | 5 | 0.92321 | 0.011875 | 0.0 | vth0 0.4425, u0 0.03401 | none |
-| mobility degradation | 8 | 112 | 5 | 0.011875 | 0.0017064 | 0.0 | vth0 0.4506, u0 0.01456, ua -1.343e-09, ub 1.32e-18 | none |
-| body effect | 8 | 304 | 7 | 0.090801 | 0.0034091 | 0.1 | k1 0.5406, k2 -0.0656, uc 6.472e-11 | none |
-| subthreshold | 8 | 406 | 11 | 5.2547 | 0.013438 | 0.1 | voff -0.1511, nfactor 3.343, minv 0.02417 | none |
-| series resistance | 8 | 1371 | 41 | 0.026075 | 0.023955 | 1.0 | rdsw 131, prwg 5.478, prwb -0.219, rsh 113.7 | none |
-| short channel and DIBL | 8 | 2910 | 60 | 1.6249 | 0.046893 | 3.0 | dvt0 6.429, dvt1 0.7269, dsub 0.01541, eta0 0.0001544, etab -5.658e-05, cdscd 0.02272 | none |
-| saturation | 8 | 7470 | 52 | 0.30361 | 0.087245 | 5.0 | vsat 3.256e+04, a0 2.772, ags 10, keta -0.09677 | ags |
-| output resistance | 8 | 7950 | 58 | 0.085615 | 0.070824 | 6.0 | pclm 0.9721, pdiblc1 0, pdiblc2 0.02032, pdiblcb 0.01147, drout 1.301, pscbe1 4.164e+08, pscbe2 3.968e-06 | pdiblc1 |
-| temperature | 8 | 11897 | 38 | 0.68701 | 0.046169 | 4.3 | kt1 -0.2723, kt2 -0.02604, ute -2.541, ua1 -1.19e-09, ub1 -1.505e-19, uc1 -2.644e-10, at 1.653e+04 | none |
-| charges | 8 | 12486 | 54 | 0.82042 | 0.54739 | 11.4 | cgso 1.174e-09, cf 0, dlc 5.691e-08, voffcv 0.03191, noff 3.05, acde 0.06886, moin 1 | cgdo, cf, moin |
-| junctions | 8 | 12486 | 52 | 0.54739 | 0.11177 | 20.4 | cjs 0.001775, mjs 0.4902, pbs 1.466, cjsws 2.296e-10, mjsws 0.99, pbsws 1.753, cjswgs 6.503e-11, mjswgs 0, pbswgs 2.488, jss 0.002052, jsws 2.991e-10 | mjsws, mjswgs |
-| all free parameters | 128 | 36638 | 16 | 1.2297 | 0.018776 | 54.9 | dlc 3.403e-08, vth0 0.4328, k1 0.6704, k2 -0.1064, dvt0 4.263, dvt1 0.5397, dsub 0.01663, drout 3.188e-05, eta0 0.0001113, etab -0.0001251, voff -0.1653, nfactor 3.387, cdscd 0.007712, minv 0.0245, u0 0.01484, ua -1.378e-09, ub 1.266e-18, uc 4.032e-11, vsat 6.884e+04, a0 0.5119, ags -1, keta -0.06527, pclm 0.2747, pdiblc2 0.03299, pdiblcb 0.1718, pscbe1 2.666e+08, pscbe2 0, rdsw 47.6, prwg 0.09281, prwb -1.605, rsh 127.5, kt1 -0.2588, kt2 -0.02947, ute -1.191, ua1 3.538e-10, ub1 -6.367e-20, uc1 2.394e-11, at 1.134e+04, cgso 6.411e-10, voffcv -0.1702, noff 3.58, acde 10, moin 6.71, cjs 0.0004624, mjs 0.99, pbs 1.118, cjsws 1.05e-11, pbsws 0.3669, cjswgs 8.328e-10, mjswgs 0.1543, pbswgs 0.1749, jss 0.000195, jsws 1.455e-11 | ags, pdiblc1, pscbe2, cgdo, cf, acde, mjs, mjsws |
+Each stage frees its own parameters, which join the free list there, and the objective before and after gives the residual they removed on the stage's data. Every stage ran until Ceres reported convergence. A parameter without effect on a stage's data at its start is held there and named.
 
-In the last stage drout, mjsws, pbswgs had no effect on the data at the model and left the free list.
+| stage | points | rows | iterations | objective before | after | seconds | parameters moved | at a bound | held without effect |
+|---|---|---|---|---|---|---|---|---|---|
+| threshold and mobility | 8 | 112 | 4 | 0.73216 | 0.017595 | 0.0 | vth0 0.4198, u0 0.03976 | none | none |
+| mobility degradation | 8 | 112 | 7 | 0.017595 | 0.0015194 | 0.0 | vth0 0.4403, u0 0.02062, ua -1.778e-09, ub 2.429e-18 | none | none |
+| body effect | 8 | 304 | 4 | 0.069254 | 0.0028137 | 0.1 | k1 0.5408, k2 -0.05896, uc 9.324e-11 | none | none |
+| overlaps | 8 | 312 | 2 | 0.092018 | 0.0050214 | 0.1 | dlc 2.854e-08, cgso 2.686e-10 | none | none |
+| threshold and mobility with lint | 8 | 304 | 5 | 0.081908 | 0.021162 | 0.1 | vth0 0.4752, u0 0.01818 | none | none |
+| mobility degradation with lint | 8 | 304 | 37 | 0.021162 | 0.010636 | 0.4 | vth0 0.4633, u0 0.04478, ua 1.655e-09, ub 0 | ub | none |
+| body effect with lint | 8 | 304 | 3 | 0.010636 | 0.0070982 | 0.1 | k1 0.4941, k2 -0.02113, uc 7.678e-11 | none | none |
+| subthreshold | 8 | 406 | 3 | 4.9077 | 0.018525 | 0.1 | voff -0.3379, voffl 2.339e-08, nfactor 2.717 | none | none |
+| series resistance | 8 | 1042 | 17 | 0.23199 | 0.21794 | 0.6 | rdsw 1242, prwg 6.718 | none | none |
+| short channel and DIBL | 8 | 2068 | 35 | 0.94912 | 0.090429 | 1.8 | lpe0 1.927e-07, lpeb 2.298e-10, dvt0 2.436, dsub 3, eta0 0, etab 0.1516, cdsc 0, cdscd 0.001298 | dsub, eta0, cdsc | none |
+| saturation | 8 | 5108 | 26 | 0.075156 | 0.06216 | 5.4 | vsat 1.251e+05, a0 3.217, ags -1, keta 0.01336 | ags, a2 | none |
+| output resistance | 8 | 6948 | 18 | 1.181 | 0.10186 | 5.9 | pclm 0.08295, pdiblc1 0.05827, pdiblc2 0.06049, pdiblcb -0.164, drout 0.6419, pscbe1 1.316e+10, pscbe2 0.1622 | alpha0, alpha1, beta0 | alpha0, alpha1, beta0 |
+| temperature | 8 | 8463 | 41 | 0.1963 | 0.12477 | 5.5 | kt1 -0.2338, kt2 -0.04238, ute -2.946, ua1 -1e-08, ub1 9.687e-18, uc1 6.55e-10, at 0 | ua1, at | none |
+| charges | 8 | 8838 | 8 | 0.14774 | 0.13937 | 1.7 | dlc 1.858e-08, cgso 1.906e-10, cgbo 1.202e-10, voffcv -0.1972, noff 3.369, moin 15.85 | none | none |
+| junctions | 8 | 9350 | 89 | 1.242 | 0.13641 | 17.3 | cjs 0.0009767, mjs 0.9, pbs 1.463, cjsws 1.316e-10, mjsws 0.6625, pbsws 1.214, jss 0.0354, njs 1.918 | mjs | none |
+| junction temperature | 8 | 9290 | 2 | 0.12298 | 0.12259 | 0.6 | tpb -0.001026, tcj 0.002139, tcjsw -0.001922, xtis 6.516 | none | none |
+| all free parameters | 128 | 36638 | 122 | 0.15874 | 0.015474 | 772.1 | dlc 1.164e-08, dwc -9.272e-10, vth0 0.5047, k1 0.7873, k2 -0.1189, lpe0 5.544e-08, lpeb -4.701e-08, dvt0 0, dsub 0.02257, drout 0.1544, voff -0.1726, voffl 1.146e-09, nfactor 2.343, cdscd 0.00163, u0 0.03779, ua 8.965e-10, uc 7.703e-12, ud 0, vsat 1.615e+05, a0 1.349, a2 0.4587, keta 0.02034, pclm 0.1829, pdiblc1 0.003663, pdiblc2 0.02032, pdiblcb -0.4835, rdsw 4614, prwg 50, rsh 121.8, kt1 -0.2347, kt2 -0.0299, ute -1.435, ua1 -7.397e-10, ub1 2.91e-18, uc1 4.734e-10, at 4.778e+04, cgso 1.523e-10, cgbo 0, voffcv -0.1754, noff 3.189, moin 12.25, cjs 0.001228, pbs 0.9656, cjsws 1.154e-10, mjsws 0.2563, pbsws 0.8504, jss 0.004982, njs 1.274, xtis 1, tpb -0.0009792, tcj 0.001233, tcjsw -0.001251 | dvt0, eta0, cdsc, ub, ud, ags, prwg, alpha0, alpha1, beta0, cgbo, mjs, xtis | etab, pscbe1, pscbe2, alpha0, alpha1, beta0 |
 
 ### Chosen indices
 
-The search starts at an objective of 0.018776 on its subset of the biases.
+The search starts at an objective of 0.015474 on its subset of the biases.
 
-| step | parameter | deviation | screened | fitted alone | after refit | gain (%) | kept | seconds |
-|---|---|---|---|---|---|---|---|---|
-| 1 | pdiblc2 | length | 0.0163548 | 0.0163692 | 0.0112248 | 12.82 | yes | 12.7 |
-| 2 | pdiblcb | length | 0.0108324 | 0.0108354 | 0.0101796 | 3.47 | yes | 13.6 |
-| 3 | dlc | length | 0.00979917 | 0.00979534 | 0.00953091 | 3.77 | yes | 14.4 |
-| 4 | cdscd | length | 0.00922829 | 0.00922782 | 0.00845794 | 3.18 | yes | 15.1 |
-| 5 | minv | length | 0.00810381 | 0.00807648 | 0.00698445 | 4.51 | yes | 14.3 |
-| 6 | jsws | length | 0.00683899 | 0.0068472 | 0.00673679 | 1.97 | yes | 13.4 |
-| 7 | eta0 | length | 0.00661693 | 0.00661468 | 0.00480991 | 1.81 | yes | 12.9 |
-| 8 | a0 | length | 0.00471862 | 0.00472192 | 0.00446186 | 1.83 | yes | 11.7 |
-| 9 | dsub | length | 0.00441013 | 0.00440668 | 0.00422733 | 1.24 | yes | 13.0 |
-| 10 | kt1 | length | 0.00417989 | 0.00416915 | 0.00411104 | 1.38 | yes | 13.7 |
-| 11 | nfactor | length | 0.00407872 | 0.00407219 | 0.0039279 | 0.94 | no | 12.6 |
+| step | parameter | deviation | screened | fitted alone | after refit | gain (%) | refit iterations | kept | candidates left out as copies | seconds |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | dsub | length | 0.0142638 | 0.0143501 | 0.00457253 | 7.26 | 263 | yes | 8 | 1398.7 |
+| 2 | kt1 | length | 0.0042681 | 0.00426658 | 0.00382899 | 6.69 | 131 | yes | 8 | 604.5 |
+| 3 | nfactor | length | 0.00361552 | 0.00361445 | 0.00324488 | 5.60 | 96 | yes | 8 | 530.3 |
+| 4 | cdscd | length | 0.00313741 | 0.00313843 | 0.00283673 | 3.28 | 103 | yes | 8 | 516.1 |
+| 5 | etab | length | 0.00269759 | 0.00269509 | 0.00139485 | 4.99 | 116 | yes | 8 | 551.3 |
+| 6 | prwg | length | 0.00132523 | 0.00132466 | 0.00122507 | 5.03 | 25 | yes | 8 | 155.8 |
+| 7 | lpe0 | length | 0.00118775 | 0.00118778 | 0.000726983 | 3.04 | 307 | yes | 8 | 1619.0 |
+| 8 | pclm | length | 0.000700869 | 0.000700819 | 0.000589241 | 3.60 | 27 | yes | 8 | 146.2 |
+| 9 | rsh | threshold | 0.00057972 | 0.000579735 | 0.000574879 | 1.61 | 41 | yes | 8 | 248.9 |
+| 10 | at | length | 0.000567789 | 0.000567435 | 0.0005658 | 1.29 | 13 | yes | 8 | 86.6 |
+| 11 | lpeb | length | 0.000558943 | 0.000558923 | 0.000454788 | 1.22 | 77 | yes | 8 | 444.6 |
+| 12 | noff | length | 0.000449633 | 0.000449674 | 0.000409754 | 1.12 | 75 | yes | 8 | 526.9 |
+| 13 | voffcv | length | 0.00040712 | 0.000406858 | not run | 0.71 | - | no | 8 | 4.3 |
 
-After the last refit on every bias the objective is 0.00386566.
+After the last refit on every bias (20 iterations, converged) the objective is 0.000355579.
 
-The gain is that of the index fitted alone, with every other value held. A step is kept when that gain is at least 1% of the objective, and the search stops at the first that is not or after 16 indices.
+The gain is that of the index fitted alone, with every other value held. A step is kept when that gain is at least 1% of the objective, and the search stops at the first that is not or after 16 indices. A candidate whose three columns are zero, or lie within a relative residual of 1e-6 of the span of the chosen terms' and the earlier candidates' columns, is left out of its step.
 
 ### Coefficients
 
@@ -88,89 +112,111 @@ Coefficients are per unit of normalised deviation, in the parameter's unit.
 
 | parameter | deviation | a1 | a2 | a3 | unit |
 |---|---|---|---|---|---|
-| vth0 | threshold | 0.0758716 | -0.000308759 | 0.000197645 | V |
-| pdiblc2 | length | -0.0139585 | 0.00366235 | -0.00643332 | - |
-| pdiblcb | length | 0.140255 | -0.102922 | 0.166204 | 1/V |
-| dlc | length | 3.47991e-09 | 2.84463e-10 | 1.00111e-10 | m |
-| cdscd | length | 0.0002764 | 0.000745827 | 0.000804742 | F/(V m^2) |
-| minv | length | -0.00180266 | 0.193079 | -0.115004 | - |
-| jsws | length | -2.91979e-11 | 6.95962e-12 | 4.37191e-11 | A/m |
-| eta0 | length | 5.56783e-05 | -4.95114e-06 | 7.13574e-05 | - |
-| a0 | length | -0.30593 | 0.157288 | -0.243411 | - |
-| dsub | length | -0.000493886 | 0.00114107 | -0.000845738 | - |
-| kt1 | length | -0.00365232 | 0.003884 | 0.00121808 | V |
+| vth0 | threshold | 0.0748055 | -0.000269454 | 0.000190873 | V |
+| dsub | length | -0.252761 | 0.18679 | -0.0623337 | - |
+| kt1 | length | -0.00913552 | 0.00430229 | 0.00280118 | V |
+| nfactor | length | -0.0307379 | 0.355989 | -0.132142 | - |
+| cdscd | length | 0.000215443 | -8.25715e-05 | 0.000263821 | F/(V m^2) |
+| etab | length | 0.0417475 | -0.05405 | 0.0279438 | 1/V |
+| prwg | length | 1.52776 | 0.977942 | 0.410535 | 1/V |
+| lpe0 | length | 2.11846e-08 | 1.14308e-08 | -6.36616e-09 | m |
+| pclm | length | 0.0258431 | 0.0123497 | 0.0112124 | - |
+| rsh | threshold | -3.53237 | -0.0840298 | -2.73454 | ohm/sq |
+| at | length | -14224.3 | -3978.34 | 4730.86 | m/s |
+| lpeb | length | -2.27884e-08 | 2.3957e-09 | 1.5099e-09 | m |
+| noff | length | -0.308741 | 0.0279035 | 0.123953 | - |
 
 ### Nominal values of the free parameters
 
 | parameter | value | unit |
 |---|---|---|
-| dlc | 3.41796e-08 | m |
-| vth0 | 0.432461 | V |
-| k1 | 0.669739 | V^0.5 |
-| k2 | -0.105663 | - |
-| dvt0 | 4.18837 | - |
-| dvt1 | 0.539148 | - |
-| dsub | 0.0169832 | - |
-| drout | 5.71413e-05 | - |
-| eta0 | 0.00014751 | - |
-| etab | -8.88132e-05 | 1/V |
-| voff | -0.166369 | V |
-| nfactor | 3.30269 | - |
-| cdscd | 0.00833531 | F/(V m^2) |
-| minv | -0.0105243 | - |
-| u0 | 0.0145849 | m^2/(V s) |
-| ua | -1.39013e-09 | m/V |
-| ub | 1.20062e-18 | (m/V)^2 |
-| uc | 2.89968e-11 | m/V^2 |
-| vsat | 64647.1 | m/s |
-| a0 | 0.629845 | - |
-| ags | 0.072976 | 1/V |
-| keta | -0.0650356 | 1/V |
-| pclm | 0.270631 | - |
-| pdiblc1 | 0 | - |
-| pdiblc2 | 0.0305913 | - |
-| pdiblcb | 0.0110009 | 1/V |
-| pscbe1 | 2.66573e+08 | V/m |
-| pscbe2 | 0 | m/V |
-| rdsw | 55.386 | ohm um |
-| prwg | 0 | 1/V |
-| prwb | -0.55583 | 1/V^0.5 |
-| rsh | 138.79 | ohm/sq |
-| kt1 | -0.259497 | V |
-| kt2 | -0.0315828 | - |
-| ute | -1.17658 | - |
-| ua1 | 3.041e-10 | m/V |
-| ub1 | 5.86836e-20 | (m/V)^2 |
-| uc1 | 5.96361e-11 | m/V^2 |
-| at | 10405.7 | m/s |
-| cgso | 5.63699e-10 | F/m |
-| cgdo | 0 | F/m |
-| cf | 0 | F/m |
-| voffcv | -0.163474 | V |
-| noff | 3.42917 | - |
-| acde | 10 | m/V |
-| moin | 10.7149 | - |
-| cjs | 0.000484127 | F/m^2 |
-| mjs | 0.99 | - |
-| pbs | 1.58166 | V |
-| cjsws | 1.20251e-11 | F/m |
-| mjsws | 0.99 | - |
-| pbsws | 1.62859 | V |
-| cjswgs | 7.95747e-10 | F/m |
-| mjswgs | 0.185196 | - |
-| pbswgs | 0.354143 | V |
-| jss | 0.000200114 | A/m^2 |
-| jsws | 1.53427e-11 | A/m |
+| toxe | 4.11191e-09 | m |
+| lint | 2.85444e-08 | m |
+| wint | 0 | m |
+| dlc | 6.82117e-09 | m |
+| dwc | 1.75488e-08 | m |
+| vth0 | 0.0499025 | V |
+| k1 | 0.819913 | V^0.5 |
+| k2 | -0.0778747 | - |
+| k3 | 80 | - |
+| k3b | 0 | 1/V |
+| w0 | 2.5e-06 | m |
+| lpe0 | 3.2704e-07 | m |
+| lpeb | -3.11934e-08 | m |
+| dvt0 | 3.08426 | - |
+| dsub | 0.498614 | - |
+| drout | 0.866848 | - |
+| eta0 | 0.062044 | - |
+| etab | -0.0295455 | 1/V |
+| voff | -0.133721 | V |
+| voffl | -3.23069e-09 | V m |
+| nfactor | 2.28391 | - |
+| cdsc | 4.95367e-05 | F/m^2 |
+| cdscd | 0.0014698 | F/(V m^2) |
+| u0 | 0.0192484 | m^2/(V s) |
+| ua | -1.44522e-09 | m/V |
+| ub | 2.42142e-18 | (m/V)^2 |
+| uc | 1.06557e-10 | m/V^2 |
+| ud | 4.78641e+15 | m^-2 |
+| vsat | 171198 | m/s |
+| a0 | 1.21818 | - |
+| ags | 0.0144733 | 1/V |
+| a2 | 0.423216 | - |
+| keta | -0.0269876 | 1/V |
+| pclm | 0.160269 | - |
+| pdiblc1 | 0.722472 | - |
+| pdiblc2 | 0 | - |
+| pdiblcb | -0.0904486 | 1/V |
+| pscbe1 | 1.31592e+10 | V/m |
+| pscbe2 | 1 | m/V |
+| rdsw | 299.908 | ohm um |
+| prwg | 2.21689 | 1/V |
+| rsh | 114.702 | ohm/sq |
+| alpha0 | 0 | A m/V |
+| alpha1 | 0 | A/V |
+| beta0 | 0 | V |
+| kt1 | -0.244659 | V |
+| kt2 | -0.0296 | - |
+| ute | -1.36031 | - |
+| ua1 | 1.72463e-10 | m/V |
+| ub1 | 3.21705e-19 | (m/V)^2 |
+| uc1 | 1.12158e-10 | m/V^2 |
+| at | 44728.3 | m/s |
+| cgso | 1.63993e-10 | F/m |
+| cgdo | 1.63993e-10 | F/m |
+| cgbo | 0 | F/m |
+| cf | 1.00855e-10 | F/m |
+| voffcv | -0.168718 | V |
+| noff | 3.24871 | - |
+| moin | 9.13044 | - |
+| cjs | 0.00176211 | F/m^2 |
+| mjs | 0.9 | - |
+| pbs | 1.20962 | V |
+| cjsws | 6.03311e-11 | F/m |
+| mjsws | 0.05 | - |
+| pbsws | 1.5 | V |
+| cjswgs | 6.03311e-11 | F/m |
+| mjswgs | 0.05 | - |
+| pbswgs | 1.5 | V |
+| jss | 0.00464729 | A/m^2 |
+| jsws | 0 | A/m |
+| njs | 1.29002 | - |
+| xtis | 1.86207 | - |
+| tpb | -0.00111969 | V/K |
+| tcj | 0.000803087 | 1/K |
+| tcjsw | -0.00218424 | 1/K |
+
+toxe is held at the oxide stage's value, each follower at its leader's, and the dropped parameters at their start values.
 
 ### Time
 
 | stage | seconds |
 |---|---|
-| read data | 0.8 |
-| nominal stages | 106.3 |
-| greedy search | 147.5 |
-| last refit on every bias | 45.9 |
-| accuracy check | 0.2 |
+| read data | 0.6 |
+| nominal stages | 815.2 |
+| greedy search | 6833.3 |
+| last refit on every bias | 558.3 |
+| accuracy check | 0.3 |
 
 ## sky130_fd_pr__pfet_01v8
 
@@ -180,11 +226,11 @@ Relative RMS error per quantity, in percent, over the points used. Values below 
 
 | quantity | training | unseen | used (training) | left out (training) | used (unseen) | left out (unseen) |
 |---|---|---|---|---|---|---|
-| id | 13.135 | 17.506 | 64836 | 60 | 17212 | 26 |
-| gm | 23.074 | 22.409 | 62075 | 2821 | 16222 | 1016 |
-| gds | 22.980 | 26.609 | 64896 | 0 | 17238 | 0 |
-| cg | 3.726 | 4.552 | 4992 | 0 | 1326 | 0 |
-| cd | 5.659 | 6.916 | 3328 | 0 | 884 | 0 |
+| id | 10.317 | 17.489 | 64836 | 60 | 17212 | 26 |
+| gm | 21.979 | 26.204 | 62075 | 2821 | 16222 | 1016 |
+| gds | 18.994 | 25.827 | 64896 | 0 | 17238 | 0 |
+| cg | 3.754 | 5.161 | 4992 | 0 | 1326 | 0 |
+| cd | 3.482 | 3.578 | 3328 | 0 | 884 | 0 |
 
 The training set holds 128 points and the unseen set 34. The model does not solve at 0 training and 0 unseen bias groups, which the figures leave out.
 
@@ -192,60 +238,85 @@ Id at the switching level (Vgs 0.9 V, the Vds nearest 0.9 V, no body bias), rela
 
 | set | RMS | worst | points |
 |---|---|---|---|
-| training | 8.299 | 24.125 | 128 |
-| unseen | 17.480 | 41.248 | 34 |
+| training | 7.191 | 23.479 | 128 |
+| unseen | 8.222 | 20.109 | 34 |
 
 Relative RMS error (and mean error) by gate-voltage band on the training set, in percent:
 
 | quantity | Vgs below 0.3 V | Vgs 0.3 to 0.6 V | Vgs 0.6 to 0.9 V | Vgs from 0.9 V |
 |---|---|---|---|---|
-| id | 19.424 (-10.07) | 18.640 (-6.36) | 13.801 (+1.77) | 7.698 (-1.96) |
-| gm | 56.261 (-23.56) | 23.495 (-6.28) | 14.133 (+1.77) | 8.138 (-2.36) |
-| gds | 34.271 (-21.18) | 28.335 (-12.72) | 25.348 (-0.64) | 15.236 (-1.45) |
-| cg | 3.950 (-0.32) | 3.132 (-0.10) | 3.198 (-0.31) | 3.950 (+1.57) |
-| cd | 3.176 (+1.14) | none | none | 7.345 (-1.55) |
+| id | 15.462 (-6.68) | 15.015 (-6.72) | 11.384 (-0.81) | 5.305 (-0.21) |
+| gm | 56.571 (-19.58) | 19.890 (-7.22) | 11.476 (+0.75) | 5.860 (-0.06) |
+| gds | 31.213 (-17.04) | 24.242 (-10.58) | 18.191 (-4.40) | 11.367 (-0.33) |
+| cg | 4.632 (+0.41) | 5.888 (-1.88) | 4.715 (-0.79) | 1.946 (+1.08) |
+| cd | 2.201 (+0.15) | none | none | 4.405 (-1.17) |
+
+### Free parameters
+
+The free list is the kit's structure as `scripts/kit_structure.py` measures it (`config/free_parameters.toml`): 89 parameters. toxe is set by the oxide stage and lint once, equal to the overlap stage's dlc, and both are held. At every point cgdo follows cgso, cgdl follows cgsl, cjswgs follows cjsws, mjswgs follows mjsws, pbswgs follows pbsws, tcjswg follows tcjsw: the drain side's overlaps equal the source side's, because the device is symmetric, and the gate-edge junction values follow the sidewall's, as bsim4v5 takes them when a card leaves them out.
+
+These free parameters were dropped before the first stage, because their sensitivity column over the training biases of the search's subset is, within a relative residual of 1e-6, a combination of the kept columns named (the largest shares first). They stay at their start values.
+
+| parameter | carried by | relative residual |
+|---|---|---|
+| k3 | vth0 | 5.7e-15 |
+| k3b | k2 | 3.8e-15 |
+| w0 | vth0 | 5.3e-15 |
+| cf | cgso | 2.4e-16 |
+| jsws | jss | 1.4e-15 |
+| wint | u0, vsat, vth0 | 3.8e-15 |
+
+At the start values b1, alpha0, alpha1, beta0, agidl, bgidl, cgidl, egidl, ngate move no training quantity (a zero sensitivity column); they stay free and each stage holds them while they have no effect.
 
 ### Stages of the nominal fit
 
-rsh and rdsw start from the linear-region resistance (Vgs 1.8 V, Vds 0.05 V) as a line in length over 52 points within 30 C of 25 C: 664.3 ohm at L = 0, half of it on the two outer resistors (rsh 166.1 ohm a square) and half on rdsw (332.1 ohm um). The vth0 term on the threshold deviation starts at the shift that defines the deviation (a1 = -0.082 V).
+The oxide stage sets toxe where the model's slope of the Cg at Vgs 1.8 V (Vds and Vbs zero) against L over the 128 training points equals the data's, 7.3937e-09 F/m: 4.291 nm at the start values, and 4.329 nm (the model's slope 7.3937e-09 F/m) once the threshold and body effect are fitted, where it is held.
 
-Each stage frees its own parameters, which join the free list there, and the objective before and after gives the residual they removed on the stage's data. The last column names the stage's parameters that ended at a bound of the fit.
+agidl starts at 0.1165 1/ohm before the junction stage: at Vgs 0, Vds 1.8 V and Vbs 1.8 V of `build/data/pfet_01v8/training_121.csv`, the data's 4.543e-12 A less the model's 3.6e-12 A without GIDL, over 8.093e-12 A per unit agidl.
 
-| stage | points | rows | iterations | objective before | after | seconds | parameters moved | at a bound |
-|---|---|---|---|---|---|---|---|---|
-| threshold and mobility | 8 | 112 | 10 | 2.4757 | 0.032768 | 0.1 | vth0 -0.5526, u0 0.008242 | none |
-| mobility degradation | 8 | 112 | 8 | 0.032768 | 0.022309 | 0.0 | vth0 -0.519, u0 0.001547, ua -1.767e-09, ub 1.2e-18 | none |
-| body effect | 8 | 288 | 5 | 0.099727 | 0.020884 | 0.1 | k1 0.5439, k2 -0.05907, uc 2.969e-11 | none |
-| subthreshold | 8 | 450 | 11 | 23.349 | 0.18371 | 0.1 | voff -0.3951, nfactor 2.715, minv 0.02018 | none |
-| series resistance | 8 | 1386 | 26 | 1.9153 | 1.9062 | 0.7 | rdsw 0, prwg 0.4539, prwb 0.08287, rsh 261 | rdsw |
-| short channel and DIBL | 8 | 3939 | 60 | 2.9406 | 0.44784 | 3.3 | dvt0 55.33, dvt1 1.162, dsub 0.7206, eta0 5, etab 0.08758, cdscd 0.03857 | eta0 |
-| saturation | 8 | 8259 | 13 | 0.38237 | 0.26792 | 1.0 | vsat 8.533e+04, a0 4.925, ags 5.324, keta -0.01985 | none |
-| output resistance | 8 | 8499 | 60 | 0.26941 | 0.25174 | 7.3 | pclm 2.223, pdiblc1 0.592, pdiblc2 0, pdiblcb 0.04694, drout 0.5385, pscbe1 1.652e+08, pscbe2 1.84e-08 | pdiblc2 |
-| temperature | 8 | 11952 | 37 | 41.136 | 0.28936 | 5.4 | kt1 -0.7336, kt2 -0.1221, ute -1.861, ua1 5.622e-10, ub1 -1.074e-18, uc1 -5.241e-11, at 1.416e+05 | none |
-| charges | 8 | 12551 | 60 | 2.274 | 1.7631 | 11.1 | cgso 1.082e-09, cf 0, dlc 5.974e-08, voffcv 0.05032, noff 2.656, acde 0.0787, moin 1 | cgdo, cf, moin |
-| junctions | 8 | 12551 | 60 | 1.7631 | 0.40774 | 19.1 | cjs 0, mjs 0.1042, pbs 2.481, cjsws 3.454e-10, mjsws 0.3547, pbsws 0.5107, cjswgs 2.718e-10, mjswgs 0.99, pbswgs 0.9322, jss 0.006862, jsws 1.241e-09 | cjs, mjswgs |
-| all free parameters | 128 | 36654 | 16 | 33.417 | 0.37053 | 68.3 | dlc 2.575e-08, vth0 -0.546, k1 0.5518, k2 -0.005567, dvt0 49.92, dvt1 0.8503, dsub 0.7287, drout 0.7757, etab 4.636, voff -0.3792, nfactor 0.866, cdscd 0.02754, minv -0.1267, u0 0.001341, ua -1.747e-09, ub 9.878e-19, uc 3.964e-11, vsat 2.07e+05, a0 0.5565, ags -1, keta 0.1247, pclm 2.537, pdiblc1 4.633, pdiblcb -0.7957, pscbe1 1.302e+09, pscbe2 3.02e-07, rdsw 451, prwg 0.4649, prwb 3.427, rsh 668.2, kt1 -0.578, kt2 -0.07202, ute -0.208, ua1 -5.369e-10, ub1 7.245e-19, uc1 -1.022e-11, at 3.919e+05, cgso 4.183e-10, voffcv -0.09163, noff 6.495, acde 10, moin 2.85, cjs 0.0001512, mjs 0.99, pbs 0.8682, cjsws 3.309e-10, mjsws 0.1069, pbsws 0.1161, cjswgs 2.182e-10, pbswgs 0.8621, jss 0.0001931, jsws 1.709e-11 | eta0, ags, pdiblc2, cgdo, cf, acde, mjs, mjswgs |
+rsh and rdsw start from the linear-region resistance (Vgs 1.8 V, Vds 0.05 V) as a line in length over 52 points within 30 C of 25 C: 1815.1 ohm at L = 2 lint = 55.6 nm, half of it on the two outer resistors (rsh 453.8 ohm a square) and half on rdsw (907.6 ohm um). The vth0 term on the threshold deviation starts at the shift that defines the deviation (a1 = -0.076 V).
 
-In the last stage prwg, prwb, mjs, pbs, mjswgs had no effect on the data at the model and left the free list.
+Each stage frees its own parameters, which join the free list there, and the objective before and after gives the residual they removed on the stage's data. Every stage ran until Ceres reported convergence. A parameter without effect on a stage's data at its start is held there and named.
+
+| stage | points | rows | iterations | objective before | after | seconds | parameters moved | at a bound | held without effect |
+|---|---|---|---|---|---|---|---|---|---|
+| threshold and mobility | 8 | 112 | 5 | 1.524 | 0.028818 | 0.0 | vth0 -0.5343, u0 0.009935 | none | none |
+| mobility degradation | 8 | 112 | 33 | 0.028818 | 0.022788 | 0.2 | vth0 -0.5206, u0 0.003395, ua -2e-09, ub 2.114e-18 | ua | none |
+| body effect | 8 | 288 | 3 | 0.067062 | 0.020419 | 0.0 | k1 0.5424, k2 -0.06085, uc 4.65e-11 | none | none |
+| overlaps | 8 | 312 | 2 | 0.050635 | 0.010238 | 0.1 | dlc 2.778e-08, cgso 1.002e-10, cgsl 9.405e-11 | none | none |
+| threshold and mobility with lint | 8 | 288 | 5 | 0.085821 | 0.033338 | 0.1 | vth0 -0.5458, u0 0.002981 | none | none |
+| mobility degradation with lint | 8 | 288 | 4 | 0.033338 | 0.029053 | 0.1 | vth0 -0.5309, u0 0.002405, ub 1.85e-18 | ua | none |
+| body effect with lint | 8 | 288 | 4 | 0.029053 | 0.020145 | 0.1 | k1 0.488, k2 -0.00249, uc 4.005e-11 | none | none |
+| subthreshold | 8 | 450 | 56 | 22.205 | 0.37677 | 0.7 | voff -0.2613, nfactor 5 | nfactor | none |
+| series resistance | 8 | 1044 | 30 | 1.1643 | 1.1589 | 0.9 | rdsw 195.4, prwg 0, prwb 2.236 | prwg | none |
+| short channel and DIBL | 8 | 2746 | 58 | 1.4878 | 0.54193 | 10.5 | lpe0 2.376e-07, dvt0 1.45, dvt1 0.4369, dvt2 -0.007358, dsub 1.211, eta0 1, etab 0.02509, cdsc 0.01, cdscb 0.0009765 | eta0, cdsc, cit | none |
+| saturation | 8 | 5626 | 66 | 0.45236 | 0.32265 | 10.7 | vsat 3e+05, a0 5.069, ags 9.8, b0 -5e-07, keta -0.05827 | vsat, a2, b0 | b1 |
+| output resistance | 8 | 7226 | 72 | 0.3335 | 0.29738 | 15.0 | pclm 2.607, pdiblc1 10, pdiblc2 0, pdiblcb -0.08053, drout 1.364, pscbe1 3.976e+08, pscbe2 0.0001155 | pdiblc1, pdiblc2, alpha0, alpha1, beta0 | alpha0, alpha1, beta0 |
+| temperature | 8 | 8934 | 26 | 8.2384 | 0.24054 | 6.3 | kt1 -0.7254, kt2 -0.1044, ute -0.5, ua1 -3.168e-10, ub1 1.843e-18, uc1 1.549e-10, at 0 | ute, at | none |
+| charges | 8 | 9507 | 36 | 0.24599 | 0.23146 | 6.1 | dlc 6.197e-09, cgso 6.93e-11, cgsl 0, voffcv -0.2218, noff 2.858, moin 30 | cgsl, moin | none |
+| junctions | 8 | 10025 | 35 | 2.4996 | 0.23809 | 22.6 | cjs 0.0004929, mjs 0.9, pbs 1.224, cjsws 1.462e-10, mjsws 0.9, pbsws 1.497, jss 1e-09, njs 0.9889, agidl 0, bgidl 2.31e+09, cgidl 13.29, egidl 0.458 | mjs, mjsws, jss, agidl | none |
+| junction temperature | 8 | 9762 | 2 | 0.25735 | 0.25729 | 1.0 | tpb 0.00163, tcj -0.005943, tpbsw -0.002911, tcjsw 0.002263, xtis 1 | xtis | none |
+| all free parameters | 128 | 36654 | 156 | 94.004 | 0.22413 | 894.7 | dlc -1.263e-08, dwc 5e-08, vth0 -0.8756, k1 0.9607, k2 -0.2351, lpe0 -5e-08, dvt0 0, dvt1 0.3963, dvt2 0.5455, dsub 0.008332, drout 1.092, eta0 0, etab 5, voff -0.3355, nfactor 0.1, cdsc 0.005612, cdscb -0.01, u0 0.002114, ub 1.495e-18, uc -9.681e-12, ud 0, a0 0, ags -1, b0 -1.614e-07, b1 -1.128e-06, keta 0.02914, dwg 2e-08, dwb -2e-08, pclm 0.7733, pdiblc1 0, pdiblcb -2.289, pscbe1 0, pscbe2 0, rdsw 833.8, prwb 1.469, rsh 396.4, kt1 -0.6482, kt2 -0.1109, ua1 -6.995e-10, ub1 1.29e-18, uc1 -4.832e-11, cgso 0, cgsl 7.655e-12, voffcv -0.117, noff 4, moin 8.639, cjs 0.0009011, mjs 0.5271, pbs 1.435, cjsws 1.261e-10, pbsws 1.5, njs 0.8, tpb 0.005, tcj -0.0008478, tpbsw -0.005, tcjsw 0.001378 | ngate, dwc, lpe0, dvt0, eta0, etab, nfactor, cdscb, cit, ua, ud, vsat, a0, ags, a2, dwg, dwb, pdiblc1, pdiblc2, pscbe1, pscbe2, prwg, alpha0, alpha1, beta0, agidl, ute, at, cgso, noff, mjsws, pbsws, jss, njs, xtis, tpb, tpbsw | ngate, alpha0, alpha1, beta0, agidl, bgidl, cgidl, egidl |
 
 ### Chosen indices
 
-The search starts at an objective of 0.370534 on its subset of the biases.
+The search starts at an objective of 0.224128 on its subset of the biases.
 
-| step | parameter | deviation | screened | fitted alone | after refit | gain (%) | kept | seconds |
-|---|---|---|---|---|---|---|---|---|
-| 1 | drout | length | 0.291413 | 0.291063 | 0.244459 | 21.45 | yes | 14.2 |
-| 2 | voff | length | 0.223738 | 0.22111 | 0.157496 | 9.55 | yes | 13.6 |
-| 3 | dsub | length | 0.151452 | 0.151526 | 0.142197 | 3.79 | yes | 12.1 |
-| 4 | voff | threshold | 0.139227 | 0.139256 | 0.133674 | 2.07 | yes | 11.9 |
-| 5 | etab | length | 0.131892 | 0.1319 | 0.129853 | 1.33 | yes | 12.6 |
-| 6 | cgso | length | 0.128154 | 0.128151 | 0.12763 | 1.31 | yes | 12.1 |
-| 7 | a0 | length | 0.125927 | 0.125857 | 0.117616 | 1.39 | yes | 13.0 |
-| 8 | kt2 | length | 0.116893 | 0.116885 | 0.113582 | 0.62 | no | 12.8 |
+| step | parameter | deviation | screened | fitted alone | after refit | gain (%) | refit iterations | kept | candidates left out as copies | seconds |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | dsub | length | 0.20598 | 0.206435 | 0.146843 | 7.89 | 154 | yes | 32 | 884.1 |
+| 2 | k1 | length | 0.137784 | 0.138013 | 0.121435 | 6.01 | 108 | yes | 32 | 610.5 |
+| 3 | voff | length | 0.116035 | 0.116387 | 0.102822 | 4.16 | 58 | yes | 32 | 296.1 |
+| 4 | dvt2 | threshold | 0.0996224 | 0.100285 | 0.0945545 | 2.47 | 143 | yes | 32 | 739.0 |
+| 5 | voff | threshold | 0.0932457 | 0.0933242 | 0.0912829 | 1.30 | 62 | yes | 32 | 307.5 |
+| 6 | kt1 | length | 0.0902073 | 0.0902013 | 0.0897222 | 1.18 | 58 | yes | 32 | 340.5 |
+| 7 | cdscb | threshold | 0.0886736 | 0.088659 | 0.0867618 | 1.18 | 125 | yes | 32 | 660.0 |
+| 8 | prwg | length | 0.0859006 | 0.0858684 | 0.085435 | 1.03 | 63 | yes | 32 | 370.1 |
+| 9 | kt2 | length | 0.0845976 | 0.0846391 | not run | 0.93 | - | no | 32 | 7.4 |
 
-After the last refit on every bias the objective is 0.128064.
+After the last refit on every bias (143 iterations, converged) the objective is 0.0978181.
 
-The gain is that of the index fitted alone, with every other value held. A step is kept when that gain is at least 1% of the objective, and the search stops at the first that is not or after 16 indices.
+The gain is that of the index fitted alone, with every other value held. A step is kept when that gain is at least 1% of the objective, and the search stops at the first that is not or after 16 indices. A candidate whose three columns are zero, or lie within a relative residual of 1e-6 of the span of the chosen terms' and the earlier candidates' columns, is left out of its step.
 
 ### Coefficients
 
@@ -253,84 +324,119 @@ Coefficients are per unit of normalised deviation, in the parameter's unit.
 
 | parameter | deviation | a1 | a2 | a3 | unit |
 |---|---|---|---|---|---|
-| vth0 | threshold | -0.0819604 | 0.00304283 | 0.00019407 | V |
-| drout | length | 0.102131 | 0.360097 | 0.285743 | - |
-| voff | length | 0.0495338 | 0.0213871 | -0.00246362 | V |
-| dsub | length | 0.0499361 | -0.00159168 | 0.0218225 | - |
-| voff | threshold | -0.00585988 | 0.0019019 | -0.00343993 | V |
-| etab | length | 0.802564 | 0.959462 | 0.19644 | 1/V |
-| cgso | length | -1.03535e-10 | -2.19524e-11 | -3.05794e-12 | F/m |
-| a0 | length | 3.35086 | 0.950589 | -0.402227 | - |
+| vth0 | threshold | -0.0762932 | -0.0100998 | 0.00565999 | V |
+| dsub | length | 0.00398024 | 0.00941334 | 0.00780701 | - |
+| k1 | length | 0.0911665 | -0.0115801 | -0.0275282 | V^0.5 |
+| voff | length | 0.0164934 | 0.00873671 | 0.017694 | V |
+| dvt2 | threshold | 0.144485 | -0.153049 | -0.139253 | 1/V |
+| voff | threshold | 0.000180296 | -0.0175233 | 0.00862356 | V |
+| kt1 | length | 0.0444204 | -0.025058 | -0.0292408 | V |
+| cdscb | threshold | -0.000156053 | -0.000205808 | 0.000387757 | F/(V m^2) |
+| prwg | length | 8.34667 | -0.136599 | -5.6631 | 1/V |
 
 ### Nominal values of the free parameters
 
 | parameter | value | unit |
 |---|---|---|
-| dlc | 2.55478e-08 | m |
-| vth0 | -0.528056 | V |
-| k1 | 0.548232 | V^0.5 |
-| k2 | -0.00187052 | - |
-| dvt0 | 41.3678 | - |
-| dvt1 | 0.860899 | - |
-| dsub | 0.729687 | - |
-| drout | 0.806448 | - |
-| eta0 | 3.76079 | - |
-| etab | 3.04176 | 1/V |
-| voff | -0.40414 | V |
-| nfactor | 1.4623 | - |
-| cdscd | 0.0219916 | F/(V m^2) |
-| minv | -0.0840946 | - |
-| u0 | 0.00139935 | m^2/(V s) |
-| ua | -1.73121e-09 | m/V |
-| ub | 1.01707e-18 | (m/V)^2 |
-| uc | 5.70406e-11 | m/V^2 |
-| vsat | 43987.9 | m/s |
-| a0 | 0.360964 | - |
-| ags | 4.22663 | 1/V |
-| keta | 0.0397793 | 1/V |
-| pclm | 1.98803 | - |
-| pdiblc1 | 3.79621 | - |
-| pdiblc2 | 0.00754435 | - |
-| pdiblcb | -0.799685 | 1/V |
-| pscbe1 | 1.30186e+09 | V/m |
+| toxe | 4.32942e-09 | m |
+| ngate | 0 | cm^-3 |
+| lint | 2.77815e-08 | m |
+| wint | 0 | m |
+| dlc | -8.52886e-09 | m |
+| dwc | 3.22505e-08 | m |
+| vth0 | -0.77903 | V |
+| k1 | 0.772895 | V^0.5 |
+| k2 | -0.176538 | - |
+| k3 | 80 | - |
+| k3b | 0 | 1/V |
+| w0 | 2.5e-06 | m |
+| lpe0 | -2.99428e-08 | m |
+| dvt0 | 0 | - |
+| dvt1 | 0.182346 | - |
+| dvt2 | 0.541575 | 1/V |
+| dsub | 0.0100746 | - |
+| drout | 1.09151 | - |
+| eta0 | 0 | - |
+| etab | 5 | 1/V |
+| voff | -0.361382 | V |
+| nfactor | 0.690163 | - |
+| cdsc | 0.000676998 | F/m^2 |
+| cdscb | -3.72313e-05 | F/(V m^2) |
+| cit | 0 | F/m^2 |
+| u0 | 0.002229 | m^2/(V s) |
+| ua | -2e-09 | m/V |
+| ub | 1.64711e-18 | (m/V)^2 |
+| uc | 1.69513e-11 | m/V^2 |
+| ud | 0 | m^-2 |
+| vsat | 251324 | m/s |
+| a0 | 0 | - |
+| ags | -1 | 1/V |
+| a2 | 1 | - |
+| b0 | -1.17499e-07 | m |
+| b1 | -1.17392e-06 | m |
+| keta | 0.0646218 | 1/V |
+| dwg | 2e-08 | m/V |
+| dwb | -2e-08 | m/V^0.5 |
+| pclm | 50 | - |
+| pdiblc1 | 0 | - |
+| pdiblc2 | 0 | - |
+| pdiblcb | -2.28877 | 1/V |
+| pscbe1 | 0 | V/m |
 | pscbe2 | 0 | m/V |
-| rdsw | 347.7 | ohm um |
-| prwg | 2.00627 | 1/V |
-| prwb | 2.98068 | 1/V^0.5 |
-| rsh | 677.083 | ohm/sq |
-| kt1 | -0.615486 | V |
-| kt2 | -0.0952649 | - |
-| ute | -0.251566 | - |
-| ua1 | -4.27331e-10 | m/V |
-| ub1 | 6.63422e-19 | (m/V)^2 |
-| uc1 | -3.46749e-11 | m/V^2 |
-| at | -9601.89 | m/s |
-| cgso | 3.58699e-10 | F/m |
-| cgdo | 0 | F/m |
-| cf | 0 | F/m |
-| voffcv | -0.0966291 | V |
-| noff | 7.06288 | - |
-| acde | 10 | m/V |
-| moin | 2.04925 | - |
-| cjs | 0.000140499 | F/m^2 |
-| mjs | 0.99 | - |
-| pbs | 1.08823 | V |
-| cjsws | 3.0168e-10 | F/m |
-| mjsws | 0.15343 | - |
-| pbsws | 0.191123 | V |
-| cjswgs | 2.14953e-10 | F/m |
-| mjswgs | 0.99 | - |
-| pbswgs | 1.04659 | V |
-| jss | 0.000176997 | A/m^2 |
-| jsws | 1.41324e-11 | A/m |
+| rdsw | 5468.75 | ohm um |
+| prwg | 12.7675 | 1/V |
+| prwb | 0.0753997 | 1/V^0.5 |
+| rsh | 540.251 | ohm/sq |
+| alpha0 | 0 | A m/V |
+| alpha1 | 0 | A/V |
+| beta0 | 0 | V |
+| agidl | 0 | 1/ohm |
+| bgidl | 2.31038e+09 | V/m |
+| cgidl | 13.2879 | V^3 |
+| egidl | 0.457957 | V |
+| kt1 | -0.611609 | V |
+| kt2 | -0.10729 | - |
+| ute | -0.773527 | - |
+| ua1 | -9.51266e-10 | m/V |
+| ub1 | 1.42427e-18 | (m/V)^2 |
+| uc1 | -2.21342e-11 | m/V^2 |
+| at | 300000 | m/s |
+| cgso | 3.32969e-11 | F/m |
+| cgdo | 3.32969e-11 | F/m |
+| cgsl | 0 | F/m |
+| cgdl | 0 | F/m |
+| cf | 9.97338e-11 | F/m |
+| voffcv | -0.0977213 | V |
+| noff | 4 | - |
+| moin | 18.5722 | - |
+| cjs | 0.00088164 | F/m^2 |
+| mjs | 0.216807 | - |
+| pbs | 0.687871 | V |
+| cjsws | 1.30646e-10 | F/m |
+| mjsws | 0.9 | - |
+| pbsws | 0.702816 | V |
+| cjswgs | 1.30646e-10 | F/m |
+| mjswgs | 0.9 | - |
+| pbswgs | 0.702816 | V |
+| jss | 0.0104769 | A/m^2 |
+| jsws | 0 | A/m |
+| njs | 1.72805 | - |
+| xtis | 9.7942 | - |
+| tpb | 0.00258766 | V/K |
+| tcj | 0.000808383 | 1/K |
+| tpbsw | 0.00042104 | V/K |
+| tcjsw | 0.000441786 | 1/K |
+| tcjswg | 0.000441786 | 1/K |
+
+toxe is held at the oxide stage's value, each follower at its leader's, and the dropped parameters at their start values.
 
 ### Time
 
 | stage | seconds |
 |---|---|
-| read data | 0.5 |
-| nominal stages | 116.5 |
-| greedy search | 102.3 |
-| last refit on every bias | 46.6 |
-| accuracy check | 0.2 |
+| read data | 0.6 |
+| nominal stages | 972.4 |
+| greedy search | 4215.3 |
+| last refit on every bias | 4132.6 |
+| accuracy check | 0.3 |
 
