@@ -49,6 +49,23 @@ extract::Dataset gate_capacitance_only(extract::Dataset data) {
   return data;
 }
 
+// Weights of the Cg rows alone, and the hand card's nfet as a model of the data's device
+std::array<double, extract::kQuantityCount> gate_capacitance_weights(const extract::Dataset& data) {
+  std::array<double, extract::kQuantityCount> weights{};
+  weights[extract::cg] = 1.0 / std::sqrt(static_cast<double>(data.points.size() * 59));
+  return weights;
+}
+
+bsim4::ProcessModel hand_card_model(const extract::Dataset& data) {
+  const bsim4::Card card = bsim4::read_card(test::source_path("tests/cases/cards/good_structure_hand.spice"));
+  bsim4::ProcessModel model;
+  model.device = data.device;
+  model.kind = data.kind;
+  model.geometry = data.geometry;
+  model.nominal = card.models.front().values;
+  return model;
+}
+
 // The fit's start on the hand data, with rsh above zero so that the inner nodes are solved
 bsim4::ProcessModel start_model(const extract::Dataset& data) {
   bsim4::ProcessModel model;
@@ -398,14 +415,8 @@ TEST(Bsim4Dependence, CandidatesThatCopyAnother) {
 // source's: from a cgso off by half, the refit of cgso on Cg recovers the card's overlap
 TEST(Bsim4Refit, TiedOverlapRecovered) {
   const extract::Dataset data = gate_capacitance_only(hand_data());
-  std::array<double, extract::kQuantityCount> weights{};
-  weights[extract::cg] = 1.0 / std::sqrt(static_cast<double>(data.points.size() * 59));
-  bsim4::Card card = bsim4::read_card(test::source_path("tests/cases/cards/good_structure_hand.spice"));
-  bsim4::ProcessModel model;
-  model.device = data.device;
-  model.kind = data.kind;
-  model.geometry = data.geometry;
-  model.nominal = card.models.front().values;
+  const auto weights = gate_capacitance_weights(data);
+  bsim4::ProcessModel model = hand_card_model(data);
   model.nominal[bsim4::P::cgso] = 1.1e-10;
   model.nominal[bsim4::P::cgdo] = 0.0;
   model.tied = {{bsim4::P::cgdo, bsim4::P::cgso}};
@@ -423,14 +434,8 @@ TEST(Bsim4Refit, ParameterThatReachesABoundIsHeld) {
   extract::Dataset data = gate_capacitance_only(hand_data());
   for (auto& point : data.points)
     for (auto& group : point.groups) group.reference[extract::cg] -= 0.3e-15;
-  std::array<double, extract::kQuantityCount> weights{};
-  weights[extract::cg] = 1.0 / std::sqrt(static_cast<double>(data.points.size() * 59));
-  bsim4::Card card = bsim4::read_card(test::source_path("tests/cases/cards/good_structure_hand.spice"));
-  bsim4::ProcessModel model;
-  model.device = data.device;
-  model.kind = data.kind;
-  model.geometry = data.geometry;
-  model.nominal = card.models.front().values;
+  const auto weights = gate_capacitance_weights(data);
+  bsim4::ProcessModel model = hand_card_model(data);
   model.tied = {{bsim4::P::cgdo, bsim4::P::cgso}};
   const auto report =
       extract::b4::refit(data, weights, model, {bsim4::P::cgso, bsim4::P::cf}, extract::Form::relative, 500, 2, 0);
