@@ -1175,7 +1175,9 @@ Its findings are P1 to P9, with what was done about each.
      - Gmin stepping retries a step that Newton cannot follow from the last
        solution with a smaller ratio, down to 1.01, as ngspice's dynamic
        gmin does. The transients of some 5 ps edges then stop with a time
-       step below 1e-16 s, which is not fixed
+       step below 1e-16 s. The pfet's ``etab`` at its bound of 5, with
+       ``eta0`` at 0, causes it: with ``etab`` at 0 the corner playback runs
+       through. A tighter ``etab`` bound needs a new fit and is not done
        (``luprox-own:solver:transient``).
      - ``SwitchingLevel.InverterAgainstNgspiceAtEachCorner`` now solves
        every corner. No solver unit test plants a circuit that needs the

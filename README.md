@@ -39,7 +39,7 @@ You need Debian 13 with the sky130A kit in `$PDK_ROOT`, ngspice, OpenSTA (`sta`)
 | `build/validation/lib/NAME/`, `build/reports/validation.md` | the library of each of the 34 unseen points that keeps a cell, and the validation of its tables against ngspice on the kit |
 | `build/signoff/luprox/` | signoff's report and the logs of its tools |
 
-Today neither `make` nor `make check` ends cleanly. With the models of `reports/fit.md`, the luprox solver stops the transients of some fast edges with a time step below its limit of 1e-16 s (the nor2 at the nominal corner, the mux at `fast_cold`, both at a 5 ps input slew and 0.5 fF), so `luprox liberty` and the corner playback stop there and no cell is characterised. `signoff/pending` holds the row `luprox-own:solver:transient`. Before these models, no library was written at any corner either, because every cell missed its share of the error budget.
+Today neither `make` nor `make check` ends cleanly. With the models of `reports/fit.md`, the luprox solver stops the transients of some fast edges with a time step below its limit of 1e-16 s (the nor2 at the nominal corner, the mux at `fast_cold`, both at a 5 ps input slew and 0.5 fF), so `luprox liberty` and the corner playback stop there and no cell is characterised. The pfet's `etab` at its upper bound of 5 causes it: with it at 0 the corner playback runs through. `signoff/pending` holds the row `luprox-own:solver:transient`. Before these models, no library was written at any corner either, because every cell missed its share of the error budget.
 
 ## Time
 
