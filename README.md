@@ -45,7 +45,7 @@ Today neither `make` nor `make check` ends cleanly. With the models of `reports/
 
 The full fit of `reports/fit.md` took 9,322 s on eight workers (commit 42fd77e), the two devices side by side on four each. The nominal stages took 815 s (nfet) and 972 s (pfet), the greedy search 6,833 s (12 indices) and 4,215 s (8 indices), and the last refit on every bias 558 s and 4,133 s. The full fit was not timed on two cores. The CI refit from `tests/cases/fitted/` took 20.6 s on eight workers, 0 iterations for each device, because it holds what the fit left at a bound and starts where the fit ended. It was not timed on two cores for this commit.
 
-The last clean-clone `.ci/run` that ended, of commit fbd6956 on two cores (`taskset -c 0,1`), took 44 minutes (2657 s), of which the fit from the defaults took 1703 s, the unit tests 67 s, the sweeps 98 s, the index from the dense grid 257 s and the corner playback 136 s. `make check` now refits in place of that fit. The index step (the first step of `luprox liberty`) took 104 s on four cores in a run of commit 93f9f66.
+A clean-clone `.ci/run` of commit e12703c on two cores (`taskset -c 0,1`, empty HOME) built luprox and its tests in 237 s and ran the unit tests in 80 s, and stopped there on `Mux.SelectArcAgainstNgspice` and `length_cubic_term_in_committed_models`, after 316 s in all. The last clean-clone `.ci/run` that ran to its end, of commit fbd6956 on two cores (`taskset -c 0,1`), took 44 minutes (2657 s), of which the fit from the defaults took 1703 s, the unit tests 67 s, the sweeps 98 s, the index from the dense grid 257 s and the corner playback 136 s. `make check` now refits in place of that fit. The index step (the first step of `luprox liberty`) took 104 s on four cores in a run of commit 93f9f66.
 
 ## Workers
 
