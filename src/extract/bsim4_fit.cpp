@@ -529,7 +529,7 @@ RefitReport refit(const Dataset& data, const std::array<double, kQuantityCount>&
     total.rejected_steps += once.rejected_steps;
     ++total.rounds;
     const bool capped = !once.converged && once.iterations >= cap;
-    if (!once.converged && (!capped || total.iterations >= iterations)) return total;
+    if (!once.converged && !capped) return total;
     const std::vector<int> at = parameters_at_bound(model, active);
     if (once.converged && at.empty()) return total;
     if (capped) radius = once.radius;

@@ -254,14 +254,9 @@ Eigen::VectorXd operating_point(const Circuit& circuit, double time, const Limit
   // solution with a smaller ratio, down to 1.01, as ngspice's dynamic gmin does
   x.setZero();
   int total = used;
-  double gmin = 1e-3, ratio = 10.0;
-  if (!newton(circuit, x, time, gmin, 0.0, nullptr, limits, tolerances, used, nullptr))
-    fail(context, fmt::format("operating point: Newton did not converge within the limit of {} iterations, in gmin "
-                              "stepping at {:g} S",
-                              limits.max_newton, gmin));
-  total += used;
-  while (gmin > 0.0) {
-    const double next = gmin > 1.5e-12 ? std::max(gmin / ratio, 1e-12) : 0.0;
+  double gmin = 0.0, ratio = 10.0;
+  for (bool first = true; first || gmin > 0.0; first = false) {
+    const double next = first ? 1e-3 : gmin > 1.5e-12 ? std::max(gmin / ratio, 1e-12) : 0.0;
     Eigen::VectorXd trial = x;
     const bool ok = newton(circuit, trial, time, next, 0.0, nullptr, limits, tolerances, used, nullptr);
     total += used;
@@ -272,10 +267,10 @@ Eigen::VectorXd operating_point(const Circuit& circuit, double time, const Limit
       continue;
     }
     ratio = std::sqrt(ratio);
-    if (next == 0.0 || ratio < 1.01)
+    if (first || next == 0.0 || ratio < 1.01)
       fail(context, fmt::format("operating point: Newton did not converge within the limit of {} iterations, in gmin "
-                                "stepping from {:g} S to {:g} S",
-                                limits.max_newton, gmin, next));
+                                "stepping at {:g} S",
+                                limits.max_newton, next));
   }
   if (iterations) *iterations = total;
   return x;
