@@ -100,7 +100,10 @@ std::vector<ParameterInfo> build_table() {
       grouped("dsub", "-", NaN, {0.0, 3.0}, "threshold"),  // drout
       grouped("drout", "-", 0.56, {0.0, 10.0}, "output"),
       grouped("eta0", "-", 0.08, {0.0, 1.0}, "threshold"),
-      grouped("etab", "1/V", -0.07, {-5.0, 5.0}, "threshold"),
+      // etab moves the DIBL coefficient eta0 + etab Vbs with body bias; the pfet fit
+      // with the range [-5, 5] ended at etab = 5 and eta0 = 0, and that card stopped
+      // the transient solver (design review K11)
+      grouped("etab", "1/V", -0.07, {-1.0, 0.0}, "threshold"),
 
       // subthreshold
       grouped("voff", "V", -0.08, {-1.0, 1.0}, "subthreshold"),
