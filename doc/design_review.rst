@@ -1004,7 +1004,7 @@ The kit's structure, the oxide stage and the CI refit
 
 The fit frees what the kit's cards use, sets the oxide thickness from the
 slope of Cg, runs every fit to convergence, and CI refits from the committed
-models. R21 to R27 come from the third review of the plan. K1 to K11 are faults
+models. R21 to R27 come from the third review of the plan. K1 to K12 are faults
 that the first runs of this change showed on the training sweeps and the hand
 card. One fresh reviewer then read the issue, the plan and a description of
 the design as built, and ran short probes on hand cards and the built binary.
@@ -1177,12 +1177,29 @@ Its findings are P1 to P9, with what was done about each.
        gmin does. The transients of some 5 ps edges then stop with a time
        step below 1e-16 s. The pfet's ``etab`` at its bound of 5, with
        ``eta0`` at 0, causes it: with ``etab`` at 0 the corner playback runs
-       through. A tighter ``etab`` bound needs a new fit and is not done
-       (``luprox-own:solver:transient``).
-     - ``SwitchingLevel.InverterAgainstNgspiceAtEachCorner`` now solves
-       every corner. No solver unit test plants a circuit that needs the
-       smaller ratio. ``Mux.SelectArcAgainstNgspice`` fails on the
-       transient.
+       through. ``etab`` is now bounded to [-1, 0] and the fit was run again
+       (commit 4ba8103). The solver itself is unchanged, so a card with
+       ``etab`` near 5 and ``eta0`` at 0 still stops it; ngspice's
+       transient on that card was not run.
+     - ``SwitchingLevel.InverterAgainstNgspiceAtEachCorner`` solves every
+       corner. No solver unit test plants a circuit that needs the smaller
+       ratio. ``Mux.SelectArcAgainstNgspice`` and the corner playback of the
+       fit of commit 4ba8103 run their transients.
+   * - K12
+     - The CI refit from the models of the fit of commit 4ba8103 started
+       at the first trust-region radius and crept: the pfet's objective
+       fell from 0.111994 to 0.111946 in 50 iterations of about 13 s on
+       eight workers, each step near the function tolerance. On two cores
+       that does not fit CI's hour.
+     - serious
+     - The fit writes the radius at which its last refit converged into
+       the model file (``trust_region``), and the refit from a committed
+       model goes on from it. The fit of commit 4ba8103 wrote none, so its
+       models were refitted once from the first radius, and those are the
+       committed ones.
+     - ``Bsim4Process.TrustRegionIsKeptAndAGarbledOneFails`` and
+       ``Bsim4Process.CommittedModelsRecordTheirTrustRegion``; the CI
+       refit's iterations in the clean-clone run.
    * - P1
      - ``agidl``, ``alpha0``, ``alpha1``, ``beta0`` and ``ngate`` start at
        zero, where bsim4v5 switches their terms off with no slope, so they

@@ -293,12 +293,16 @@ Fitting the model
 
 ``make`` fits each device from the BSIM4 defaults to the training sweeps, in
 the stages of an ordinary extraction and then by the greedy search of the
-paper. The fit of ``reports/fit.md`` took 9,322 s on eight workers, far
-longer than CI can give it, so ``make check`` refits instead: it sweeps afresh, starts from
-the models committed in ``tests/cases/fitted/``, frees what they list as
-fitted together with their chosen terms, holds those that the fit left at a
-bound, and runs until Ceres reports convergence. It then compares the accuracy figures of its report with the
-committed ``reports/fit.md``:
+paper. The fit of ``reports/fit.md`` took 5,928 s on eight workers, far
+longer than CI can give it, so ``make check`` refits instead: it sweeps
+afresh, starts from the models committed in ``tests/cases/fitted/``, frees
+what they list as fitted together with their chosen terms, holds those that
+the fit left at a bound, and runs until Ceres reports convergence. It starts
+at the trust-region radius at which the fit's last refit converged, which the
+model file keeps as ``trust_region``: from the first radius Ceres takes long
+steps again and creeps down a flat valley for many iterations. It then
+compares the accuracy figures of its report with the committed
+``reports/fit.md``:
 
 .. code-block:: sh
 

@@ -1144,7 +1144,8 @@ void set_followers(bsim4::ProcessModel& model) {
 }
 
 // The last refit on every bias, over the fitted list and every term, to convergence
-void last_refit(const Dataset& data, const FitOptions& options, FitResult& result, const std::vector<int>& free) {
+void last_refit(const Dataset& data, const FitOptions& options, FitResult& result, const std::vector<int>& free,
+                double radius) {
   const auto last_start = std::chrono::steady_clock::now();
   bsim4::ProcessModel& model = result.model;
   const auto weights = quantity_weights(data);
@@ -1152,7 +1153,8 @@ void last_refit(const Dataset& data, const FitOptions& options, FitResult& resul
     options.log(fmt::format("{}: last refit: {}", data.short_name, line));
   };
   const RefitReport last = refit(data, weights, model, free, Form::relative, options.last_iterations,
-                                 options.workers, 0, options.step_radius, options.log ? progress : nullptr);
+                                 options.workers, 0, radius, options.log ? progress : nullptr);
+  if (last.radius > 0.0) model.trust_region = last.radius;
   result.last_iterations = last.iterations;
   result.last_converged = last.converged;
   result.last_seconds = seconds_since(last_start);
@@ -1279,7 +1281,7 @@ void search_and_refit(const Dataset& data, const FitOptions& options, FitResult&
   }
   result.search_seconds = seconds_since(search_start);
   const std::vector<int> fitted = result.model.fitted;
-  last_refit(data, options, result, fitted);
+  last_refit(data, options, result, fitted, options.step_radius);
 }
 
 }  // namespace
@@ -1506,7 +1508,15 @@ FitResult refit_device(const Dataset& data, const FitOptions& options, const bsi
   if (options.log && !at.empty())
     options.log(fmt::format("{}: the refit holds {} at the bounds where the fit left them", data.short_name,
                             names_of(at)));
-  last_refit(data, options, result, free);
+  // The refit goes on from the trust region at which the fit's last refit converged. From the first radius, the
+  // CI refit of the pfet of commit 4ba8103 took 50 iterations to lower the objective by 0.04%, each step near the
+  // function tolerance
+  const double radius = start.trust_region > 0.0 ? start.trust_region : options.step_radius;
+  if (options.log)
+    options.log(fmt::format("{}: the refit starts at a trust-region radius of {:.4g}{}", data.short_name, radius,
+                            start.trust_region > 0.0 ? ", where the fit's last refit converged"
+                                                     : ", the first radius, because the model records none"));
+  last_refit(data, options, result, free, radius);
   set_followers(result.model);
   return result;
 }

@@ -186,6 +186,12 @@ ProcessModel load_process_model(const std::string& json_path) {
   for (const json& value : root.value("objective_history", json::array()))
     model.objective_history.push_back(value.get<double>());
   model.generator = root.value("generator", "");
+  if (root.contains("trust_region")) {
+    const json& radius = root["trust_region"];
+    if (!radius.is_number() || !(radius.get<double>() > 0.0) || !std::isfinite(radius.get<double>()))
+      throw std::runtime_error(json_path + ": 'trust_region' is not a positive number");
+    model.trust_region = radius.get<double>();
+  }
   return model;
 }
 
@@ -235,6 +241,7 @@ void save_process_model(const ProcessModel& model, const std::string& json_path)
     tied.push_back({{"parameter", table.at(tie.follower).name}, {"follows", table.at(tie.leader).name}});
   root["tied"] = tied;
   root["objective_history"] = model.objective_history;
+  if (model.trust_region > 0.0) root["trust_region"] = model.trust_region;
 
   std::ofstream out(json_path);
   if (!out) throw std::runtime_error("cannot write model file " + json_path);

@@ -38,6 +38,9 @@ struct ProcessModel {
   std::vector<Dependence> dropped;  // free parameters left at their start because others carry their effect
   std::vector<Tie> tied;        // followers set to their leaders' values at every point
   std::vector<double> objective_history;
+  // The trust-region radius at which the last refit on every bias converged, 0 where none is recorded; a refit
+  // from the file goes on from it
+  double trust_region = 0.0;
   std::string generator;        // the command that wrote the file
 };
 

@@ -2,6 +2,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <iterator>
 #include <map>
 #include <set>
 #include <string>
@@ -374,4 +375,37 @@ TEST(Bsim4Process, PolynomialStopsAtTheBounds) {
   model.terms[0].a1 = 10.0;
   EXPECT_DOUBLE_EQ(bsim4::parameters_at(model, 1.0, 0.0)[bsim4::P::eta0],
                    bsim4::bound(bsim4::parameter_table()[bsim4::P::eta0], Kind::nfet).high);
+}
+
+// The refit from a committed model goes on from the trust region that its fit ended at
+TEST(Bsim4Process, TrustRegionIsKeptAndAGarbledOneFails) {
+  const std::string committed = std::string(LUPROX_SOURCE_DIR) + "/tests/cases/fitted/pfet_01v8.json";
+  bsim4::ProcessModel model = bsim4::load_process_model(committed);
+  model.trust_region = 37.5;
+  const std::string path = spice::prepare_run_folder("bsim4_unit") + "/with_radius.json";
+  bsim4::save_process_model(model, path);
+  EXPECT_DOUBLE_EQ(bsim4::load_process_model(path).trust_region, 37.5);
+
+  // A model that records none reads as 0, and the refit takes its first radius
+  model.trust_region = 0.0;
+  bsim4::save_process_model(model, path);
+  EXPECT_DOUBLE_EQ(bsim4::load_process_model(path).trust_region, 0.0);
+
+  std::ifstream in(path);
+  const std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+  const std::string head = text.substr(0, text.rfind('}'));
+  for (const std::string value : {"\"wide\"", "0", "-2.0"})
+    EXPECT_THROW(bsim4::load_process_model(scratch_file("garbled_radius.json", head + ", \"trust_region\": " + value +
+                                                                                   "}\n")),
+                 std::runtime_error)
+        << value;
+}
+
+// The committed models hold the radius that make check's refit starts from
+TEST(Bsim4Process, CommittedModelsRecordTheirTrustRegion) {
+  for (const std::string device : {"nfet_01v8", "pfet_01v8"})
+    EXPECT_GT(bsim4::load_process_model(std::string(LUPROX_SOURCE_DIR) + "/tests/cases/fitted/" + device + ".json")
+                  .trust_region,
+              0.0)
+        << device;
 }
