@@ -12,9 +12,9 @@ help:
 	@echo "make              sample, sweep, fit from the BSIM4 defaults, netlists and the corner libraries, all under build/"
 	@echo "make check        build, unit tests, the main job with the models refitted from tests/cases/fitted, own"
 	@echo "                  checks and signoff run signoff/luprox.toml"
-	@echo "make reports      fit from the defaults, copy the models to tests/cases/fitted, and rewrite the committed"
-	@echo "                  reports/fit.md, reports/playback.md, reports/playback_hand_card.md, reports/step_study.md"
-	@echo "                  and reports/validation.md"
+	@echo "make reports      fit from the defaults, refit once from the fit's models, copy those to tests/cases/fitted,"
+	@echo "                  and rewrite the committed reports/fit.md, reports/refit.md, reports/playback.md,"
+	@echo "                  reports/playback_hand_card.md, reports/step_study.md and reports/validation.md"
 	@echo "make validate-all judge every table entry at every unseen point against ngspice, without CI's thinning"
 	@echo "make WORKERS=N    parallel compile jobs, ngspice runs, fit threads, transients and tests (now $(WORKERS))"
 
@@ -33,14 +33,15 @@ sweep: sample
 	$(LUPROX) sweep --workers $(WORKERS)
 
 # The main job fits from the BSIM4 defaults. make check sets FIT_FROM to refit the committed models on the fresh
-# sweeps instead, and fails when the refit does not converge or moves a figure of reports/fit.md by over 0.1 point
+# sweeps instead, and fails when the refit does not converge or moves a figure of reports/refit.md, the committed
+# models' own report, by over 0.1 point
 FIT_FROM ?=
 fit: sweep
 ifeq ($(FIT_FROM),)
 	$(LUPROX) fit --workers $(WORKERS) --report build/reports/fit.md
 else
 	$(LUPROX) fit --workers $(WORKERS) --refit-from $(FIT_FROM) --report build/reports/fit.md
-	python3 scripts/compare_fit.py build/reports/fit.md reports/fit.md
+	python3 scripts/compare_fit.py build/reports/fit.md reports/refit.md
 endif
 
 netlists: build
@@ -49,9 +50,14 @@ netlists: build
 liberty: fit netlists
 	$(LUPROX) liberty --all-corners --workers $(WORKERS)
 
-# Committed reports, rewritten only here; the validation keeps every cell at the six corners to measure them
+# Committed reports, rewritten only here; the validation keeps every cell at the six corners to measure them.
+# The refit from the fit's models goes on from the trust region at which the fit converged, and from the first
+# radius where the models record none; the committed models are the refit's, and so is the radius that make
+# check's refit goes on from
 reports: sweep netlists
 	$(LUPROX) fit --workers $(WORKERS) --report reports/fit.md
+	rm -rf build/model-fit && cp -r build/model build/model-fit
+	$(LUPROX) fit --workers $(WORKERS) --refit-from build/model-fit --report reports/refit.md
 	cp build/model/nfet_01v8.json build/model/pfet_01v8.json tests/cases/fitted/
 	$(LUPROX) playback $(CORNER_PLAYBACK) --report reports/playback.md
 	$(LUPROX) playback $(PLAYBACK) --report reports/playback_hand_card.md

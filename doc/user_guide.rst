@@ -168,8 +168,8 @@ would hide a path. ``config/exclusions.toml`` lists each such cell with the
 corner and the measured error, and ``luprox liberty`` reads it. An entry with
 corner ``"*"`` applies at every point. Each exclusion also stands in
 ``signoff/pending``. Where every cell of a point is left out, ``luprox
-liberty`` writes no library for it, and the corner's ``lib`` is dropped from
-``signoff/luprox.limits.toml``.
+liberty`` writes no library for it, and ``signoff/luprox.toml`` names a
+``lib`` only for the corners that keep a cell (today ``nominal``).
 
 A point that you give with ``--point`` keeps its label, and takes the entries
 of the signoff corner that it equals. It equals a corner when each coordinate lies within 10⁻⁴ of
@@ -301,18 +301,22 @@ the fit left at a bound, and runs until Ceres reports convergence. It starts
 at the trust-region radius at which the fit's last refit converged, which the
 model file keeps as ``trust_region``: from the first radius Ceres takes long
 steps again and creeps down a flat valley for many iterations. It then
-compares the accuracy figures of its report with the committed
-``reports/fit.md``:
+compares the accuracy figures of its report with ``reports/refit.md``, the
+report of the committed models:
 
 .. code-block:: sh
 
    build/cmake/luprox fit --refit-from tests/cases/fitted --report build/reports/fit.md
-   python3 scripts/compare_fit.py build/reports/fit.md reports/fit.md
+   python3 scripts/compare_fit.py build/reports/fit.md reports/refit.md
 
 The comparison fails when a figure moves by more than 0.1 percentage point, a
 count of used or left-out values differs, or either report cannot be read. A
-fresh fit from the defaults goes through ``make reports``, which also copies the
-models to ``tests/cases/fitted/``.
+fresh fit from the defaults goes through ``make reports``. It writes
+``reports/fit.md``, refits once from the fit's models into
+``reports/refit.md``, and copies the refitted models to
+``tests/cases/fitted/``. The fit of commit 4ba8103 wrote no trust region, so
+that refit started from the first radius and took 94 more iterations on the
+pfet; the nfet's took none.
 
 The free parameters of each device are those that the kit's cards set away
 from their BSIM4 default and that move a training quantity.

@@ -189,8 +189,8 @@ def main(argv):
     left = len(set(excluded) | set(played))
     print(f"exclusions_from_report: {left} cells left out, {len(pending)} other misses listed")
     if empty:
-        print(f"exclusions_from_report: no cell is left at {', '.join(empty)}; drop the lib of these corners "
-              "from signoff/luprox.limits.toml")
+        print(f"exclusions_from_report: no cell is left at {', '.join(empty)}; name no lib for these corners "
+              "in signoff/luprox.toml")
     return 0
 
 

@@ -8,9 +8,9 @@ You need Debian 13 with the sky130A kit in `$PDK_ROOT`, ngspice, OpenSTA (`sta`)
 
 | command | what it does | time |
 |---|---|---|
-| `make` | the main job on the installed kit: samples the process space, sweeps both devices in ngspice, fits both models from the BSIM4 defaults, writes the cell netlists of the six signoff corners and the table index, and writes the Liberty file of each corner that keeps a cell (today none, see below) | the fit alone took 9,322 s on eight workers; the rest was not timed for this commit |
+| `make` | the main job on the installed kit: samples the process space, sweeps both devices in ngspice, fits both models from the BSIM4 defaults, writes the cell netlists of the six signoff corners and the table index, and writes the Liberty file of each corner that keeps a cell (today only `nominal`, see below) | the fit alone took 5,928 s on eight workers; the rest was not timed for this commit |
 | `make check` | the tests: builds, runs the unit tests and the model benchmarks, plays the cells back on a hand card in the solver and in ngspice, sweeps afresh and refits the committed models, runs the rest of the main job, plays every arc back at the six corners, judges every written table at the 34 unseen points against ngspice on the kit (`luprox validate`), reads every library with OpenSTA and Yosys, checks the pending list, and ends with `signoff run signoff/luprox.toml` | not measured for this commit (see below) |
-| `make reports` | fits both models from the BSIM4 defaults, copies them to `tests/cases/fitted/`, and rewrites the committed `reports/fit.md`, `reports/playback.md`, `reports/playback_hand_card.md`, `reports/step_study.md` and `reports/validation.md` | the fit's time and more; not timed for this commit |
+| `make reports` | fits both models from the BSIM4 defaults (`reports/fit.md`), refits once from the fit's models (`reports/refit.md`), copies the refitted models to `tests/cases/fitted/`, and rewrites the committed `reports/playback.md`, `reports/playback_hand_card.md`, `reports/step_study.md` and `reports/validation.md` | the fit's time and more; not timed for this commit |
 | `make validate-all` | judges every table entry at every unseen point against ngspice, without CI's thinning | not run |
 | `make help` | lists these targets | |
 
@@ -39,11 +39,11 @@ You need Debian 13 with the sky130A kit in `$PDK_ROOT`, ngspice, OpenSTA (`sta`)
 | `build/validation/lib/NAME/`, `build/reports/validation.md` | the library of each of the 34 unseen points that keeps a cell, and the validation of its tables against ngspice on the kit |
 | `build/signoff/luprox/` | signoff's report and the logs of its tools |
 
-Today neither `make` nor `make check` ends cleanly. With the models of `reports/fit.md`, the luprox solver stops the transients of some fast edges with a time step below its limit of 1e-16 s (the nor2 at the nominal corner, the mux at `fast_cold`, both at a 5 ps input slew and 0.5 fF), so `luprox liberty` and the corner playback stop there and no cell is characterised. The pfet's `etab` at its upper bound of 5 causes it: with it at 0 the corner playback runs through. `signoff/pending` holds the row `luprox-own:solver:transient`. Before these models, no library was written at any corner either, because every cell missed its share of the error budget.
+Today `luprox liberty` writes one library, at `nominal`, with `luprox_inv_1` and `luprox_mux2_1`. It leaves out every other cell at every corner, because each misses ngspice on the kit somewhere: by more than 5% or 2 ps in signoff's sample of its tables, or by more than its share (3% or 1.2 ps) in the corner playback of the fitted model. `config/exclusions.toml` gives each cell's largest miss and `signoff/pending` lists each. The models are those of `reports/refit.md` (commit 9d610c1). At `nominal` the two kept cells stay within 0.59 of the 5% or 2 ps bound on every entry of every table (a run of `luprox validate --workers 4` on these models, the gate that `make check` runs).
 
 ## Time
 
-The full fit of `reports/fit.md` took 9,322 s on eight workers (commit 42fd77e), the two devices side by side on four each. The nominal stages took 815 s (nfet) and 972 s (pfet), the greedy search 6,833 s (12 indices) and 4,215 s (8 indices), and the last refit on every bias 558 s and 4,133 s. The full fit was not timed on two cores. The CI refit from `tests/cases/fitted/` took 20.6 s on eight workers, 0 iterations for each device, because it holds what the fit left at a bound and starts where the fit ended. It was not timed on two cores for this commit.
+The full fit of `reports/fit.md` took 5,928 s on eight workers (commit 4ba8103), the two devices side by side on four each. The nominal stages took 364 s (nfet) and 1,418 s (pfet), the greedy search 4,479 s (10 indices) and 2,452 s (4 indices), and the last refit on every bias 584 s and 2,057 s. The full fit was not timed on two cores. That fit's models record no trust region, so `reports/refit.md` refitted them once from the first radius: 0 iterations for the nfet, and 94 for the pfet, whose objective fell from 0.111994 to 0.111913; it took 1,088 s with `--workers 16` on eight cores. The CI refit from `tests/cases/fitted/` goes on from the recorded trust region and took 0 iterations per device and 81 s with `--workers 2`, in a run beside other jobs on this machine.
 
 A clean-clone `.ci/run` of commit e12703c on two cores (`taskset -c 0,1`, empty HOME) built luprox and its tests in 237 s and ran the unit tests in 80 s, and stopped there on `Mux.SelectArcAgainstNgspice` and `length_cubic_term_in_committed_models`, after 316 s in all. The last clean-clone `.ci/run` that ran to its end, of commit fbd6956 on two cores (`taskset -c 0,1`), took 44 minutes (2657 s), of which the fit from the defaults took 1703 s, the unit tests 67 s, the sweeps 98 s, the index from the dense grid 257 s and the corner playback 136 s. `make check` now refits in place of that fit. The index step (the first step of `luprox liberty`) took 104 s on four cores in a run of commit 93f9f66.
 
@@ -85,7 +85,7 @@ NAME is the corner's name, or for any other point its label (`l165_n040_p020_t08
 
 ## The device model
 
-Both devices use BSIM4 v4.5 (`src/model/bsim4.hpp`), evaluated in the project's own C++ and held to ngspice's `bsim4v5` device. `luprox fit` fits it from the BSIM4 defaults in the stages of an ordinary extraction, then chooses the process indices by the greedy search of the paper. In the run of `reports/fit.md` (commit 42fd77e) the relative RMS of Id is 0.68% (nfet) and 10.3% (pfet) on the training points, and 1.65% and 17.5% at the unseen points, and Id at the switching level misses by 2.1% (nfet) and 8.2% (pfet) RMS at the unseen points.
+Both devices use BSIM4 v4.5 (`src/model/bsim4.hpp`), evaluated in the project's own C++ and held to ngspice's `bsim4v5` device. `luprox fit` fits it from the BSIM4 defaults in the stages of an ordinary extraction, then chooses the process indices by the greedy search of the paper. The committed models are those of `reports/refit.md` (commit 9d610c1): the fit of `reports/fit.md` (commit 4ba8103), refitted once from its own models. Their relative RMS of Id is 0.82% (nfet) and 11.1% (pfet) on the training points, and 1.48% and 14.7% at the unseen points, and Id at the switching level misses by 1.8% (nfet) and 13.3% (pfet) RMS at the unseen points.
 
 | command | writes |
 |---|---|

@@ -1,6 +1,6 @@
 # Model fit
 
-This report was written by `luprox fit --device all --workers 8 --report reports/fit.md` at commit 42fd77e. The whole fit took 9321 s on 8 workers, the 2 devices side by side on 4 each.
+This report was written by `luprox fit --device all --workers 8 --report reports/fit.md` at commit 4ba8103. The whole fit took 5928 s on 8 workers, the 2 devices side by side on 4 each.
 
 Each device's model is BSIM4 v4.5 whose free parameters follow equation 6 of "TCAD-based Process-Aware HSPICE Model Parameter Extraction" (section 2). The nominal values come from a staged fit that starts at the BSIM4 defaults, and the indices from the greedy search of equations 13 to 15. The objective is equation 8: the sum over quantities of the mean squared relative error over training points and bias points, plus the bound penalty and the ridge. Every quantity is compared at the device terminals, with the inner nodes behind the outer diffusion resistors solved, and the admittances at the decks' 1 MHz.
 
@@ -12,11 +12,11 @@ Relative RMS error per quantity, in percent, over the points used. Values below 
 
 | quantity | training | unseen | used (training) | left out (training) | used (unseen) | left out (unseen) |
 |---|---|---|---|---|---|---|
-| id | 0.683 | 1.649 | 64804 | 92 | 17201 | 37 |
-| gm | 1.163 | 2.475 | 61758 | 3138 | 16249 | 989 |
-| gds | 1.060 | 2.416 | 64896 | 0 | 17238 | 0 |
-| cg | 0.332 | 0.532 | 4992 | 0 | 1326 | 0 |
-| cd | 0.673 | 1.030 | 3328 | 0 | 884 | 0 |
+| id | 0.818 | 1.478 | 64804 | 92 | 17201 | 37 |
+| gm | 1.334 | 2.454 | 61758 | 3138 | 16249 | 989 |
+| gds | 1.194 | 1.921 | 64896 | 0 | 17238 | 0 |
+| cg | 0.486 | 0.616 | 4992 | 0 | 1326 | 0 |
+| cd | 0.835 | 1.237 | 3328 | 0 | 884 | 0 |
 
 The training set holds 128 points and the unseen set 34. The model does not solve at 0 training and 0 unseen bias groups, which the figures leave out.
 
@@ -24,18 +24,18 @@ Id at the switching level (Vgs 0.9 V, the Vds nearest 0.9 V, no body bias), rela
 
 | set | RMS | worst | points |
 |---|---|---|---|
-| training | 0.722 | 2.637 | 128 |
-| unseen | 2.093 | 6.136 | 34 |
+| training | 0.796 | 2.798 | 128 |
+| unseen | 1.837 | 5.411 | 34 |
 
 Relative RMS error (and mean error) by gate-voltage band on the training set, in percent:
 
 | quantity | Vgs below 0.3 V | Vgs 0.3 to 0.6 V | Vgs 0.6 to 0.9 V | Vgs from 0.9 V |
 |---|---|---|---|---|
-| id | 0.773 (+0.00) | 0.926 (-0.07) | 0.861 (+0.05) | 0.489 (+0.01) |
-| gm | 2.609 (-0.07) | 1.259 (-0.08) | 0.887 (+0.06) | 0.605 (+0.00) |
-| gds | 1.000 (+0.11) | 1.415 (-0.07) | 1.358 (-0.09) | 0.838 (-0.03) |
-| cg | 0.348 (+0.02) | 0.300 (-0.14) | 0.493 (+0.08) | 0.273 (+0.03) |
-| cd | 0.867 (+0.03) | none | none | 0.392 (-0.06) |
+| id | 0.739 (+0.01) | 1.129 (-0.12) | 1.189 (+0.07) | 0.565 (+0.02) |
+| gm | 2.750 (-0.03) | 1.582 (-0.16) | 1.190 (+0.08) | 0.728 (-0.03) |
+| gds | 0.860 (+0.12) | 1.301 (-0.09) | 1.331 (-0.03) | 1.203 (-0.03) |
+| cg | 0.519 (-0.47) | 0.387 (-0.16) | 0.345 (+0.17) | 0.534 (+0.21) |
+| cd | 0.927 (+0.14) | none | none | 0.731 (-0.24) |
 
 ### Free parameters
 
@@ -66,43 +66,41 @@ Each stage frees its own parameters, which join the free list there, and the obj
 |---|---|---|---|---|---|---|---|---|---|
 | threshold and mobility | 8 | 112 | 4 | 0.73216 | 0.017595 | 0.0 | vth0 0.4198, u0 0.03976 | none | none |
 | mobility degradation | 8 | 112 | 7 | 0.017595 | 0.0015194 | 0.0 | vth0 0.4403, u0 0.02062, ua -1.778e-09, ub 2.429e-18 | none | none |
-| body effect | 8 | 304 | 4 | 0.069254 | 0.0028137 | 0.1 | k1 0.5408, k2 -0.05896, uc 9.324e-11 | none | none |
+| body effect | 8 | 304 | 4 | 0.069254 | 0.0028137 | 0.0 | k1 0.5408, k2 -0.05896, uc 9.324e-11 | none | none |
 | overlaps | 8 | 312 | 2 | 0.092018 | 0.0050214 | 0.1 | dlc 2.854e-08, cgso 2.686e-10 | none | none |
 | threshold and mobility with lint | 8 | 304 | 5 | 0.081908 | 0.021162 | 0.1 | vth0 0.4752, u0 0.01818 | none | none |
-| mobility degradation with lint | 8 | 304 | 37 | 0.021162 | 0.010636 | 0.4 | vth0 0.4633, u0 0.04478, ua 1.655e-09, ub 0 | ub | none |
-| body effect with lint | 8 | 304 | 3 | 0.010636 | 0.0070982 | 0.1 | k1 0.4941, k2 -0.02113, uc 7.678e-11 | none | none |
-| subthreshold | 8 | 406 | 3 | 4.9077 | 0.018525 | 0.1 | voff -0.3379, voffl 2.339e-08, nfactor 2.717 | none | none |
-| series resistance | 8 | 1042 | 17 | 0.23199 | 0.21794 | 0.6 | rdsw 1242, prwg 6.718 | none | none |
-| short channel and DIBL | 8 | 2068 | 35 | 0.94912 | 0.090429 | 1.8 | lpe0 1.927e-07, lpeb 2.298e-10, dvt0 2.436, dsub 3, eta0 0, etab 0.1516, cdsc 0, cdscd 0.001298 | dsub, eta0, cdsc | none |
-| saturation | 8 | 5108 | 26 | 0.075156 | 0.06216 | 5.4 | vsat 1.251e+05, a0 3.217, ags -1, keta 0.01336 | ags, a2 | none |
-| output resistance | 8 | 6948 | 18 | 1.181 | 0.10186 | 5.9 | pclm 0.08295, pdiblc1 0.05827, pdiblc2 0.06049, pdiblcb -0.164, drout 0.6419, pscbe1 1.316e+10, pscbe2 0.1622 | alpha0, alpha1, beta0 | alpha0, alpha1, beta0 |
-| temperature | 8 | 8463 | 41 | 0.1963 | 0.12477 | 5.5 | kt1 -0.2338, kt2 -0.04238, ute -2.946, ua1 -1e-08, ub1 9.687e-18, uc1 6.55e-10, at 0 | ua1, at | none |
-| charges | 8 | 8838 | 8 | 0.14774 | 0.13937 | 1.7 | dlc 1.858e-08, cgso 1.906e-10, cgbo 1.202e-10, voffcv -0.1972, noff 3.369, moin 15.85 | none | none |
-| junctions | 8 | 9350 | 89 | 1.242 | 0.13641 | 17.3 | cjs 0.0009767, mjs 0.9, pbs 1.463, cjsws 1.316e-10, mjsws 0.6625, pbsws 1.214, jss 0.0354, njs 1.918 | mjs | none |
-| junction temperature | 8 | 9290 | 2 | 0.12298 | 0.12259 | 0.6 | tpb -0.001026, tcj 0.002139, tcjsw -0.001922, xtis 6.516 | none | none |
-| all free parameters | 128 | 36638 | 122 | 0.15874 | 0.015474 | 772.1 | dlc 1.164e-08, dwc -9.272e-10, vth0 0.5047, k1 0.7873, k2 -0.1189, lpe0 5.544e-08, lpeb -4.701e-08, dvt0 0, dsub 0.02257, drout 0.1544, voff -0.1726, voffl 1.146e-09, nfactor 2.343, cdscd 0.00163, u0 0.03779, ua 8.965e-10, uc 7.703e-12, ud 0, vsat 1.615e+05, a0 1.349, a2 0.4587, keta 0.02034, pclm 0.1829, pdiblc1 0.003663, pdiblc2 0.02032, pdiblcb -0.4835, rdsw 4614, prwg 50, rsh 121.8, kt1 -0.2347, kt2 -0.0299, ute -1.435, ua1 -7.397e-10, ub1 2.91e-18, uc1 4.734e-10, at 4.778e+04, cgso 1.523e-10, cgbo 0, voffcv -0.1754, noff 3.189, moin 12.25, cjs 0.001228, pbs 0.9656, cjsws 1.154e-10, mjsws 0.2563, pbsws 0.8504, jss 0.004982, njs 1.274, xtis 1, tpb -0.0009792, tcj 0.001233, tcjsw -0.001251 | dvt0, eta0, cdsc, ub, ud, ags, prwg, alpha0, alpha1, beta0, cgbo, mjs, xtis | etab, pscbe1, pscbe2, alpha0, alpha1, beta0 |
+| mobility degradation with lint | 8 | 304 | 37 | 0.021162 | 0.010636 | 0.3 | vth0 0.4633, u0 0.04478, ua 1.655e-09, ub 0 | ub | none |
+| body effect with lint | 8 | 304 | 3 | 0.010636 | 0.0070982 | 0.0 | k1 0.4941, k2 -0.02113, uc 7.678e-11 | none | none |
+| subthreshold | 8 | 406 | 3 | 4.9077 | 0.018525 | 0.0 | voff -0.3379, voffl 2.339e-08, nfactor 2.717 | none | none |
+| series resistance | 8 | 1042 | 17 | 0.23199 | 0.21794 | 0.5 | rdsw 1242, prwg 6.718 | none | none |
+| short channel and DIBL | 8 | 2068 | 67 | 0.94912 | 0.087966 | 3.4 | lpe0 1.903e-07, lpeb 2.682e-09, dvt0 2.366, dsub 0.1824, eta0 0, etab -0.002026, cdsc 0.0004049, cdscd 0.0007374 | eta0 | none |
+| saturation | 8 | 5108 | 27 | 0.077154 | 0.064138 | 3.4 | vsat 1.251e+05, a0 3.178, ags -1, keta 0.01577 | ags, a2 | none |
+| output resistance | 8 | 6948 | 16 | 1.2765 | 0.10972 | 2.3 | pclm 0.08358, pdiblc1 0.02171, pdiblc2 0.06097, pdiblcb -0.1082, drout 0.4783, pscbe1 1e+11, pscbe2 0.6891 | pscbe1, alpha0, alpha1, beta0 | alpha0, alpha1, beta0 |
+| temperature | 8 | 8463 | 40 | 0.20346 | 0.13252 | 3.4 | kt1 -0.2401, kt2 -0.04963, ute -3, ua1 -1e-08, ub1 9.748e-18, uc1 8.495e-10, at 0 | ute, ua1, at | none |
+| charges | 8 | 8838 | 6 | 0.15793 | 0.14961 | 0.9 | dlc 1.86e-08, cgso 1.925e-10, cgbo 1.048e-10, voffcv -0.197, noff 3.369, moin 15.58 | none | none |
+| junctions | 8 | 9350 | 22 | 1.2568 | 0.14627 | 3.4 | cjs 0.00103, mjs 0.9, pbs 1.429, cjsws 1.255e-10, mjsws 0.6842, pbsws 1.3, jss 0.03245, njs 1.985 | mjs | none |
+| junction temperature | 8 | 9290 | 3 | 0.13088 | 0.1301 | 0.6 | tpb -0.0005276, tcj 6.395e-05, tcjsw 0.0004211, xtis 8.878 | none | none |
+| all free parameters | 128 | 36638 | 62 | 0.16851 | 0.010659 | 342.9 | dlc 9.183e-09, dwc 8.436e-09, vth0 0.5218, k1 0.7746, k2 -0.124, lpe0 4.89e-08, lpeb -3.92e-08, dvt0 0, dsub 0.03092, drout 0.05774, eta0 0.0001076, etab -9.386e-05, voff -0.1702, voffl 9.85e-10, nfactor 2.412, cdsc 0.0001042, cdscd 0.001285, u0 0.03913, ua 8.091e-10, uc 2.85e-11, ud 1e+16, vsat 1.405e+05, a0 1.933, a2 0.5381, keta -0.01197, pclm 0.2017, pdiblc1 0.0002088, pdiblc2 0.02734, pdiblcb -0.04212, rdsw 4610, prwg 40.12, rsh 137.1, kt1 -0.2564, kt2 -0.02945, ua1 -4.906e-09, ub1 4.52e-18, uc1 8.789e-11, at 3.079e+04, cgso 1.585e-10, cgbo 0, voffcv -0.1844, noff 3.297, moin 9.651, cjs 0.001616, pbs 1.171, cjsws 7.58e-11, mjsws 0.1139, pbsws 0.6211, jss 0.004353, njs 1.257, xtis 1, tpb -0.002548, tcj 0.001369, tcjsw -0.003832 | dvt0, ub, ud, ags, pscbe1, alpha0, alpha1, beta0, ute, cgbo, mjs, xtis | pscbe1, pscbe2, alpha0, alpha1, beta0 |
 
 ### Chosen indices
 
-The search starts at an objective of 0.015474 on its subset of the biases.
+The search starts at an objective of 0.0106587 on its subset of the biases.
 
 | step | parameter | deviation | screened | fitted alone | after refit | gain (%) | refit iterations | kept | candidates left out as copies | seconds |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | dsub | length | 0.0142638 | 0.0143501 | 0.00457253 | 7.26 | 263 | yes | 8 | 1398.7 |
-| 2 | kt1 | length | 0.0042681 | 0.00426658 | 0.00382899 | 6.69 | 131 | yes | 8 | 604.5 |
-| 3 | nfactor | length | 0.00361552 | 0.00361445 | 0.00324488 | 5.60 | 96 | yes | 8 | 530.3 |
-| 4 | cdscd | length | 0.00313741 | 0.00313843 | 0.00283673 | 3.28 | 103 | yes | 8 | 516.1 |
-| 5 | etab | length | 0.00269759 | 0.00269509 | 0.00139485 | 4.99 | 116 | yes | 8 | 551.3 |
-| 6 | prwg | length | 0.00132523 | 0.00132466 | 0.00122507 | 5.03 | 25 | yes | 8 | 155.8 |
-| 7 | lpe0 | length | 0.00118775 | 0.00118778 | 0.000726983 | 3.04 | 307 | yes | 8 | 1619.0 |
-| 8 | pclm | length | 0.000700869 | 0.000700819 | 0.000589241 | 3.60 | 27 | yes | 8 | 146.2 |
-| 9 | rsh | threshold | 0.00057972 | 0.000579735 | 0.000574879 | 1.61 | 41 | yes | 8 | 248.9 |
-| 10 | at | length | 0.000567789 | 0.000567435 | 0.0005658 | 1.29 | 13 | yes | 8 | 86.6 |
-| 11 | lpeb | length | 0.000558943 | 0.000558923 | 0.000454788 | 1.22 | 77 | yes | 8 | 444.6 |
-| 12 | noff | length | 0.000449633 | 0.000449674 | 0.000409754 | 1.12 | 75 | yes | 8 | 526.9 |
-| 13 | voffcv | length | 0.00040712 | 0.000406858 | not run | 0.71 | - | no | 8 | 4.3 |
+| 1 | eta0 | length | 0.00961929 | 0.00966695 | 0.00310011 | 9.30 | 269 | yes | 8 | 1181.8 |
+| 2 | kt1 | length | 0.00276867 | 0.00276681 | 0.00231028 | 10.75 | 20 | yes | 8 | 129.5 |
+| 3 | nfactor | length | 0.0021022 | 0.00209957 | 0.00186689 | 9.12 | 10 | yes | 8 | 93.6 |
+| 4 | cdscd | length | 0.00178321 | 0.00178465 | 0.00116099 | 4.41 | 51 | yes | 8 | 240.5 |
+| 5 | vsat | length | 0.00109772 | 0.00109769 | 0.000970885 | 5.45 | 127 | yes | 8 | 700.3 |
+| 6 | rsh | length | 0.000938431 | 0.000938476 | 0.000912728 | 3.34 | 42 | yes | 8 | 232.0 |
+| 7 | lpe0 | length | 0.000887127 | 0.000887204 | 0.000528201 | 2.80 | 218 | yes | 8 | 1245.4 |
+| 8 | rdsw | threshold | 0.000515735 | 0.000515728 | 0.000504173 | 2.36 | 72 | yes | 8 | 381.0 |
+| 9 | at | length | 0.000496793 | 0.000496583 | 0.000494537 | 1.51 | 18 | yes | 8 | 113.5 |
+| 10 | noff | length | 0.000487687 | 0.000487739 | 0.000486824 | 1.37 | 29 | yes | 8 | 158.4 |
+| 11 | pclm | length | 0.000482965 | 0.000482963 | not run | 0.79 | - | no | 8 | 3.4 |
 
-After the last refit on every bias (20 iterations, converged) the objective is 0.000355579.
+After the last refit on every bias (28 iterations, converged) the objective is 0.000481824.
 
 The gain is that of the index fitted alone, with every other value held. A step is kept when that gain is at least 1% of the objective, and the search stops at the first that is not or after 16 indices. A candidate whose three columns are zero, or lie within a relative residual of 1e-6 of the span of the chosen terms' and the earlier candidates' columns, is left out of its step.
 
@@ -112,19 +110,17 @@ Coefficients are per unit of normalised deviation, in the parameter's unit.
 
 | parameter | deviation | a1 | a2 | a3 | unit |
 |---|---|---|---|---|---|
-| vth0 | threshold | 0.0748055 | -0.000269454 | 0.000190873 | V |
-| dsub | length | -0.252761 | 0.18679 | -0.0623337 | - |
-| kt1 | length | -0.00913552 | 0.00430229 | 0.00280118 | V |
-| nfactor | length | -0.0307379 | 0.355989 | -0.132142 | - |
-| cdscd | length | 0.000215443 | -8.25715e-05 | 0.000263821 | F/(V m^2) |
-| etab | length | 0.0417475 | -0.05405 | 0.0279438 | 1/V |
-| prwg | length | 1.52776 | 0.977942 | 0.410535 | 1/V |
-| lpe0 | length | 2.11846e-08 | 1.14308e-08 | -6.36616e-09 | m |
-| pclm | length | 0.0258431 | 0.0123497 | 0.0112124 | - |
-| rsh | threshold | -3.53237 | -0.0840298 | -2.73454 | ohm/sq |
-| at | length | -14224.3 | -3978.34 | 4730.86 | m/s |
-| lpeb | length | -2.27884e-08 | 2.3957e-09 | 1.5099e-09 | m |
-| noff | length | -0.308741 | 0.0279035 | 0.123953 | - |
+| vth0 | threshold | 0.0745708 | -0.000257074 | 0.000176382 | V |
+| eta0 | length | 0.0210385 | -0.00202768 | -0.00107519 | - |
+| kt1 | length | -0.00919893 | 0.0050411 | 0.00263213 | V |
+| nfactor | length | -0.0566944 | 0.373388 | -0.0823712 | - |
+| cdscd | length | 0.000300663 | -0.00012752 | 9.03493e-05 | F/(V m^2) |
+| vsat | length | 11551.3 | 3181.3 | 9.55747 | m/s |
+| rsh | length | -30.8343 | -6.19382 | -3.82571 | ohm/sq |
+| lpe0 | length | 1.22034e-08 | 8.36042e-09 | -1.90041e-09 | m |
+| rdsw | threshold | -25.8925 | -5.99072 | -8.74576 | ohm um |
+| at | length | -14057.2 | -9233.96 | -313.391 | m/s |
+| noff | length | -0.296923 | 0.0238894 | 0.113116 | - |
 
 ### Nominal values of the free parameters
 
@@ -133,78 +129,78 @@ Coefficients are per unit of normalised deviation, in the parameter's unit.
 | toxe | 4.11191e-09 | m |
 | lint | 2.85444e-08 | m |
 | wint | 0 | m |
-| dlc | 6.82117e-09 | m |
-| dwc | 1.75488e-08 | m |
-| vth0 | 0.0499025 | V |
-| k1 | 0.819913 | V^0.5 |
-| k2 | -0.0778747 | - |
+| dlc | 2.1588e-09 | m |
+| dwc | 4.47701e-08 | m |
+| vth0 | 0.272411 | V |
+| k1 | 0.66076 | V^0.5 |
+| k2 | -0.102238 | - |
 | k3 | 80 | - |
 | k3b | 0 | 1/V |
 | w0 | 2.5e-06 | m |
-| lpe0 | 3.2704e-07 | m |
-| lpeb | -3.11934e-08 | m |
-| dvt0 | 3.08426 | - |
-| dsub | 0.498614 | - |
-| drout | 0.866848 | - |
-| eta0 | 0.062044 | - |
-| etab | -0.0295455 | 1/V |
-| voff | -0.133721 | V |
-| voffl | -3.23069e-09 | V m |
-| nfactor | 2.28391 | - |
-| cdsc | 4.95367e-05 | F/m^2 |
-| cdscd | 0.0014698 | F/(V m^2) |
-| u0 | 0.0192484 | m^2/(V s) |
-| ua | -1.44522e-09 | m/V |
-| ub | 2.42142e-18 | (m/V)^2 |
-| uc | 1.06557e-10 | m/V^2 |
-| ud | 4.78641e+15 | m^-2 |
-| vsat | 171198 | m/s |
-| a0 | 1.21818 | - |
-| ags | 0.0144733 | 1/V |
-| a2 | 0.423216 | - |
-| keta | -0.0269876 | 1/V |
-| pclm | 0.160269 | - |
-| pdiblc1 | 0.722472 | - |
-| pdiblc2 | 0 | - |
-| pdiblcb | -0.0904486 | 1/V |
-| pscbe1 | 1.31592e+10 | V/m |
+| lpe0 | 2.23333e-07 | m |
+| lpeb | 2.35563e-09 | m |
+| dvt0 | 1.32108 | - |
+| dsub | 0.317568 | - |
+| drout | 1.38779 | - |
+| eta0 | 0.0218997 | - |
+| etab | -0.00988312 | 1/V |
+| voff | -0.133821 | V |
+| voffl | -3.38433e-09 | V m |
+| nfactor | 2.28321 | - |
+| cdsc | 3.30585e-05 | F/m^2 |
+| cdscd | 0.00148739 | F/(V m^2) |
+| u0 | 0.0200807 | m^2/(V s) |
+| ua | -1.49134e-09 | m/V |
+| ub | 2.63676e-18 | (m/V)^2 |
+| uc | 1.24573e-10 | m/V^2 |
+| ud | 9.55615e+13 | m^-2 |
+| vsat | 171601 | m/s |
+| a0 | 1.3545 | - |
+| ags | 0.148527 | 1/V |
+| a2 | 0.424392 | - |
+| keta | -0.0247232 | 1/V |
+| pclm | 0.167016 | - |
+| pdiblc1 | 3.29114 | - |
+| pdiblc2 | 0.00989851 | - |
+| pdiblcb | -0.0905715 | 1/V |
+| pscbe1 | 1e+11 | V/m |
 | pscbe2 | 1 | m/V |
-| rdsw | 299.908 | ohm um |
-| prwg | 2.21689 | 1/V |
-| rsh | 114.702 | ohm/sq |
+| rdsw | 485.372 | ohm um |
+| prwg | 3.65381 | 1/V |
+| rsh | 88.3025 | ohm/sq |
 | alpha0 | 0 | A m/V |
 | alpha1 | 0 | A/V |
 | beta0 | 0 | V |
-| kt1 | -0.244659 | V |
-| kt2 | -0.0296 | - |
-| ute | -1.36031 | - |
-| ua1 | 1.72463e-10 | m/V |
-| ub1 | 3.21705e-19 | (m/V)^2 |
-| uc1 | 1.12158e-10 | m/V^2 |
-| at | 44728.3 | m/s |
-| cgso | 1.63993e-10 | F/m |
-| cgdo | 1.63993e-10 | F/m |
-| cgbo | 0 | F/m |
+| kt1 | -0.244309 | V |
+| kt2 | -0.029585 | - |
+| ute | -1.4152 | - |
+| ua1 | 2.6324e-10 | m/V |
+| ub1 | 4.27102e-20 | (m/V)^2 |
+| uc1 | 9.11859e-11 | m/V^2 |
+| at | 48037.4 | m/s |
+| cgso | 1.85532e-10 | F/m |
+| cgdo | 1.85532e-10 | F/m |
+| cgbo | 2e-10 | F/m |
 | cf | 1.00855e-10 | F/m |
-| voffcv | -0.168718 | V |
-| noff | 3.24871 | - |
-| moin | 9.13044 | - |
-| cjs | 0.00176211 | F/m^2 |
+| voffcv | -0.175153 | V |
+| noff | 3.33696 | - |
+| moin | 11.9255 | - |
+| cjs | 0.0017983 | F/m^2 |
 | mjs | 0.9 | - |
-| pbs | 1.20962 | V |
-| cjsws | 6.03311e-11 | F/m |
+| pbs | 1.24995 | V |
+| cjsws | 5.82774e-11 | F/m |
 | mjsws | 0.05 | - |
 | pbsws | 1.5 | V |
-| cjswgs | 6.03311e-11 | F/m |
+| cjswgs | 5.82774e-11 | F/m |
 | mjswgs | 0.05 | - |
 | pbswgs | 1.5 | V |
-| jss | 0.00464729 | A/m^2 |
+| jss | 0.00462427 | A/m^2 |
 | jsws | 0 | A/m |
-| njs | 1.29002 | - |
-| xtis | 1.86207 | - |
-| tpb | -0.00111969 | V/K |
-| tcj | 0.000803087 | 1/K |
-| tcjsw | -0.00218424 | 1/K |
+| njs | 1.28646 | - |
+| xtis | 1.76885 | - |
+| tpb | -0.000866473 | V/K |
+| tcj | 0.000743854 | 1/K |
+| tcjsw | -0.00186742 | 1/K |
 
 toxe is held at the oxide stage's value, each follower at its leader's, and the dropped parameters at their start values.
 
@@ -212,11 +208,11 @@ toxe is held at the oxide stage's value, each follower at its leader's, and the 
 
 | stage | seconds |
 |---|---|
-| read data | 0.6 |
-| nominal stages | 815.2 |
-| greedy search | 6833.3 |
-| last refit on every bias | 558.3 |
-| accuracy check | 0.3 |
+| read data | 0.5 |
+| nominal stages | 364.3 |
+| greedy search | 4479.4 |
+| last refit on every bias | 584.3 |
+| accuracy check | 0.2 |
 
 ## sky130_fd_pr__pfet_01v8
 
@@ -226,11 +222,11 @@ Relative RMS error per quantity, in percent, over the points used. Values below 
 
 | quantity | training | unseen | used (training) | left out (training) | used (unseen) | left out (unseen) |
 |---|---|---|---|---|---|---|
-| id | 10.317 | 17.489 | 64836 | 60 | 17212 | 26 |
-| gm | 21.979 | 26.204 | 62075 | 2821 | 16222 | 1016 |
-| gds | 18.994 | 25.827 | 64896 | 0 | 17238 | 0 |
-| cg | 3.754 | 5.161 | 4992 | 0 | 1326 | 0 |
-| cd | 3.482 | 3.578 | 3328 | 0 | 884 | 0 |
+| id | 11.111 | 14.756 | 64836 | 60 | 17212 | 26 |
+| gm | 24.927 | 22.724 | 62075 | 2821 | 16222 | 1016 |
+| gds | 18.879 | 23.106 | 64896 | 0 | 17238 | 0 |
+| cg | 3.320 | 4.562 | 4992 | 0 | 1326 | 0 |
+| cd | 1.973 | 2.255 | 3328 | 0 | 884 | 0 |
 
 The training set holds 128 points and the unseen set 34. The model does not solve at 0 training and 0 unseen bias groups, which the figures leave out.
 
@@ -238,18 +234,18 @@ Id at the switching level (Vgs 0.9 V, the Vds nearest 0.9 V, no body bias), rela
 
 | set | RMS | worst | points |
 |---|---|---|---|
-| training | 7.191 | 23.479 | 128 |
-| unseen | 8.222 | 20.109 | 34 |
+| training | 9.055 | 29.999 | 128 |
+| unseen | 13.297 | 32.006 | 34 |
 
 Relative RMS error (and mean error) by gate-voltage band on the training set, in percent:
 
 | quantity | Vgs below 0.3 V | Vgs 0.3 to 0.6 V | Vgs 0.6 to 0.9 V | Vgs from 0.9 V |
 |---|---|---|---|---|
-| id | 15.462 (-6.68) | 15.015 (-6.72) | 11.384 (-0.81) | 5.305 (-0.21) |
-| gm | 56.571 (-19.58) | 19.890 (-7.22) | 11.476 (+0.75) | 5.860 (-0.06) |
-| gds | 31.213 (-17.04) | 24.242 (-10.58) | 18.191 (-4.40) | 11.367 (-0.33) |
-| cg | 4.632 (+0.41) | 5.888 (-1.88) | 4.715 (-0.79) | 1.946 (+1.08) |
-| cd | 2.201 (+0.15) | none | none | 4.405 (-1.17) |
+| id | 17.105 (-8.16) | 15.849 (-8.74) | 11.640 (+1.75) | 5.958 (-0.12) |
+| gm | 64.768 (-24.82) | 22.043 (-9.51) | 12.471 (+3.07) | 6.165 (-0.41) |
+| gds | 32.244 (-20.19) | 22.429 (-11.91) | 17.965 (-2.94) | 11.353 (-0.72) |
+| cg | 4.149 (-1.53) | 5.101 (-2.35) | 3.217 (+0.68) | 2.271 (+1.10) |
+| cd | 1.599 (+0.22) | none | none | 2.286 (-0.78) |
 
 ### Free parameters
 
@@ -274,47 +270,43 @@ The oxide stage sets toxe where the model's slope of the Cg at Vgs 1.8 V (Vds an
 
 agidl starts at 0.1165 1/ohm before the junction stage: at Vgs 0, Vds 1.8 V and Vbs 1.8 V of `build/data/pfet_01v8/training_121.csv`, the data's 4.543e-12 A less the model's 3.6e-12 A without GIDL, over 8.093e-12 A per unit agidl.
 
-rsh and rdsw start from the linear-region resistance (Vgs 1.8 V, Vds 0.05 V) as a line in length over 52 points within 30 C of 25 C: 1815.1 ohm at L = 2 lint = 55.6 nm, half of it on the two outer resistors (rsh 453.8 ohm a square) and half on rdsw (907.6 ohm um). The vth0 term on the threshold deviation starts at the shift that defines the deviation (a1 = -0.076 V).
+rsh and rdsw start from the linear-region resistance (Vgs 1.8 V, Vds 0.05 V) as a line in length over 52 points within 30 C of 25 C: 1815.1 ohm at L = 2 lint = 55.6 nm, half of it on the two outer resistors (rsh 453.8 ohm a square) and half on rdsw (907.6 ohm um). The vth0 term on the threshold deviation starts at the shift that defines the deviation (a1 = -0.075 V).
 
 Each stage frees its own parameters, which join the free list there, and the objective before and after gives the residual they removed on the stage's data. Every stage ran until Ceres reported convergence. A parameter without effect on a stage's data at its start is held there and named.
 
 | stage | points | rows | iterations | objective before | after | seconds | parameters moved | at a bound | held without effect |
 |---|---|---|---|---|---|---|---|---|---|
 | threshold and mobility | 8 | 112 | 5 | 1.524 | 0.028818 | 0.0 | vth0 -0.5343, u0 0.009935 | none | none |
-| mobility degradation | 8 | 112 | 33 | 0.028818 | 0.022788 | 0.2 | vth0 -0.5206, u0 0.003395, ua -2e-09, ub 2.114e-18 | ua | none |
+| mobility degradation | 8 | 112 | 33 | 0.028818 | 0.022788 | 0.1 | vth0 -0.5206, u0 0.003395, ua -2e-09, ub 2.114e-18 | ua | none |
 | body effect | 8 | 288 | 3 | 0.067062 | 0.020419 | 0.0 | k1 0.5424, k2 -0.06085, uc 4.65e-11 | none | none |
 | overlaps | 8 | 312 | 2 | 0.050635 | 0.010238 | 0.1 | dlc 2.778e-08, cgso 1.002e-10, cgsl 9.405e-11 | none | none |
 | threshold and mobility with lint | 8 | 288 | 5 | 0.085821 | 0.033338 | 0.1 | vth0 -0.5458, u0 0.002981 | none | none |
-| mobility degradation with lint | 8 | 288 | 4 | 0.033338 | 0.029053 | 0.1 | vth0 -0.5309, u0 0.002405, ub 1.85e-18 | ua | none |
-| body effect with lint | 8 | 288 | 4 | 0.029053 | 0.020145 | 0.1 | k1 0.488, k2 -0.00249, uc 4.005e-11 | none | none |
-| subthreshold | 8 | 450 | 56 | 22.205 | 0.37677 | 0.7 | voff -0.2613, nfactor 5 | nfactor | none |
-| series resistance | 8 | 1044 | 30 | 1.1643 | 1.1589 | 0.9 | rdsw 195.4, prwg 0, prwb 2.236 | prwg | none |
-| short channel and DIBL | 8 | 2746 | 58 | 1.4878 | 0.54193 | 10.5 | lpe0 2.376e-07, dvt0 1.45, dvt1 0.4369, dvt2 -0.007358, dsub 1.211, eta0 1, etab 0.02509, cdsc 0.01, cdscb 0.0009765 | eta0, cdsc, cit | none |
-| saturation | 8 | 5626 | 66 | 0.45236 | 0.32265 | 10.7 | vsat 3e+05, a0 5.069, ags 9.8, b0 -5e-07, keta -0.05827 | vsat, a2, b0 | b1 |
-| output resistance | 8 | 7226 | 72 | 0.3335 | 0.29738 | 15.0 | pclm 2.607, pdiblc1 10, pdiblc2 0, pdiblcb -0.08053, drout 1.364, pscbe1 3.976e+08, pscbe2 0.0001155 | pdiblc1, pdiblc2, alpha0, alpha1, beta0 | alpha0, alpha1, beta0 |
-| temperature | 8 | 8934 | 26 | 8.2384 | 0.24054 | 6.3 | kt1 -0.7254, kt2 -0.1044, ute -0.5, ua1 -3.168e-10, ub1 1.843e-18, uc1 1.549e-10, at 0 | ute, at | none |
-| charges | 8 | 9507 | 36 | 0.24599 | 0.23146 | 6.1 | dlc 6.197e-09, cgso 6.93e-11, cgsl 0, voffcv -0.2218, noff 2.858, moin 30 | cgsl, moin | none |
-| junctions | 8 | 10025 | 35 | 2.4996 | 0.23809 | 22.6 | cjs 0.0004929, mjs 0.9, pbs 1.224, cjsws 1.462e-10, mjsws 0.9, pbsws 1.497, jss 1e-09, njs 0.9889, agidl 0, bgidl 2.31e+09, cgidl 13.29, egidl 0.458 | mjs, mjsws, jss, agidl | none |
-| junction temperature | 8 | 9762 | 2 | 0.25735 | 0.25729 | 1.0 | tpb 0.00163, tcj -0.005943, tpbsw -0.002911, tcjsw 0.002263, xtis 1 | xtis | none |
-| all free parameters | 128 | 36654 | 156 | 94.004 | 0.22413 | 894.7 | dlc -1.263e-08, dwc 5e-08, vth0 -0.8756, k1 0.9607, k2 -0.2351, lpe0 -5e-08, dvt0 0, dvt1 0.3963, dvt2 0.5455, dsub 0.008332, drout 1.092, eta0 0, etab 5, voff -0.3355, nfactor 0.1, cdsc 0.005612, cdscb -0.01, u0 0.002114, ub 1.495e-18, uc -9.681e-12, ud 0, a0 0, ags -1, b0 -1.614e-07, b1 -1.128e-06, keta 0.02914, dwg 2e-08, dwb -2e-08, pclm 0.7733, pdiblc1 0, pdiblcb -2.289, pscbe1 0, pscbe2 0, rdsw 833.8, prwb 1.469, rsh 396.4, kt1 -0.6482, kt2 -0.1109, ua1 -6.995e-10, ub1 1.29e-18, uc1 -4.832e-11, cgso 0, cgsl 7.655e-12, voffcv -0.117, noff 4, moin 8.639, cjs 0.0009011, mjs 0.5271, pbs 1.435, cjsws 1.261e-10, pbsws 1.5, njs 0.8, tpb 0.005, tcj -0.0008478, tpbsw -0.005, tcjsw 0.001378 | ngate, dwc, lpe0, dvt0, eta0, etab, nfactor, cdscb, cit, ua, ud, vsat, a0, ags, a2, dwg, dwb, pdiblc1, pdiblc2, pscbe1, pscbe2, prwg, alpha0, alpha1, beta0, agidl, ute, at, cgso, noff, mjsws, pbsws, jss, njs, xtis, tpb, tpbsw | ngate, alpha0, alpha1, beta0, agidl, bgidl, cgidl, egidl |
+| mobility degradation with lint | 8 | 288 | 4 | 0.033338 | 0.029053 | 0.0 | vth0 -0.5309, u0 0.002405, ub 1.85e-18 | ua | none |
+| body effect with lint | 8 | 288 | 4 | 0.029053 | 0.020145 | 0.0 | k1 0.488, k2 -0.00249, uc 4.005e-11 | none | none |
+| subthreshold | 8 | 450 | 56 | 22.205 | 0.37677 | 0.5 | voff -0.2613, nfactor 5 | nfactor | none |
+| series resistance | 8 | 1044 | 30 | 1.1643 | 1.1589 | 0.7 | rdsw 195.4, prwg 0, prwb 2.236 | prwg | none |
+| short channel and DIBL | 8 | 2746 | 49 | 1.4878 | 0.54193 | 4.9 | lpe0 2.373e-07, dvt0 1.448, dvt1 0.4368, dvt2 -0.006767, dsub 1.217, eta0 1, etab 0, cdsc 0.01, cdscb 0.0009702 | eta0, etab, cdsc, cit | none |
+| saturation | 8 | 5626 | 66 | 0.45257 | 0.32278 | 6.5 | vsat 3e+05, a0 5.073, ags 9.798, b0 -5e-07, keta -0.0584 | vsat, a2, b0 | b1 |
+| output resistance | 8 | 7226 | 71 | 0.33337 | 0.29737 | 10.3 | pclm 2.564, pdiblc1 10, pdiblc2 0, pdiblcb -0.07775, drout 1.363, pscbe1 3.962e+08, pscbe2 0.0001114 | pdiblc1, pdiblc2, alpha0, alpha1, beta0 | alpha0, alpha1, beta0 |
+| temperature | 8 | 8934 | 26 | 8.2476 | 0.24043 | 5.4 | kt1 -0.7255, kt2 -0.1044, ute -0.5, ua1 -3.157e-10, ub1 1.842e-18, uc1 1.551e-10, at 0 | ute, at | none |
+| charges | 8 | 9507 | 36 | 0.24587 | 0.23135 | 5.1 | dlc 6.22e-09, cgso 6.94e-11, cgsl 0, voffcv -0.2217, noff 2.857, moin 30 | cgsl, moin | none |
+| junctions | 8 | 10025 | 43 | 2.5004 | 0.23812 | 21.2 | cjs 0.0005486, mjs 0.9, pbs 1.335, cjsws 1.413e-10, mjsws 0.9, pbsws 1.417, jss 1e-09, njs 1.069, agidl 0, bgidl 2.31e+09, cgidl 13.29, egidl 0.4565 | mjs, mjsws, jss, agidl | none |
+| junction temperature | 8 | 9762 | 3 | 0.25737 | 0.25731 | 0.9 | tpb -0.001655, tcj -0.004693, tpbsw -0.001003, tcjsw 0.002091, xtis 1 | xtis | none |
+| all free parameters | 128 | 36654 | 327 | 93.601 | 0.20472 | 1359.4 | dlc -1.24e-08, dwc 5e-08, vth0 -0.8535, k1 1.179, k2 -0.288, lpe0 -3.285e-08, dvt0 0.1046, dvt1 0.2083, dvt2 -0.1796, dsub 0.7948, drout 0.6606, voff -0.3329, nfactor 2.009, cdsc 0, cdscb 1.452e-05, u0 0.001853, ub 1.284e-18, uc -7.155e-12, ud 0, a0 0, ags 7.654, b0 5e-07, b1 -5.363e-07, keta 0.07932, dwg 2e-08, dwb -2e-08, pclm 0.8508, pdiblc1 0, pdiblcb -0.222, pscbe1 5.435e+09, pscbe2 0.07973, rdsw 1142, prwb 1.198, rsh 469, kt1 -0.6273, kt2 -0.1065, ua1 -1.395e-09, ub1 2.376e-18, uc1 3.513e-13, cgso 0, voffcv -0.1054, noff 4, moin 5, cjs 0.0006147, mjs 0.3995, pbs 1.5, cjsws 1.619e-10, pbsws 1.5, njs 0.8, tpb -0.005, tcj -0.008212, tpbsw -0.004763, tcjsw 0.003969 | ngate, dwc, eta0, etab, cdsc, cit, ua, ud, vsat, a0, a2, b0, dwg, dwb, pdiblc1, pdiblc2, prwg, alpha0, alpha1, beta0, agidl, ute, at, cgso, cgsl, noff, moin, pbs, mjsws, pbsws, jss, njs, xtis, tpb | ngate, alpha0, alpha1, beta0, agidl, bgidl, cgidl, egidl |
 
 ### Chosen indices
 
-The search starts at an objective of 0.224128 on its subset of the biases.
+The search starts at an objective of 0.204724 on its subset of the biases.
 
 | step | parameter | deviation | screened | fitted alone | after refit | gain (%) | refit iterations | kept | candidates left out as copies | seconds |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | dsub | length | 0.20598 | 0.206435 | 0.146843 | 7.89 | 154 | yes | 32 | 884.1 |
-| 2 | k1 | length | 0.137784 | 0.138013 | 0.121435 | 6.01 | 108 | yes | 32 | 610.5 |
-| 3 | voff | length | 0.116035 | 0.116387 | 0.102822 | 4.16 | 58 | yes | 32 | 296.1 |
-| 4 | dvt2 | threshold | 0.0996224 | 0.100285 | 0.0945545 | 2.47 | 143 | yes | 32 | 739.0 |
-| 5 | voff | threshold | 0.0932457 | 0.0933242 | 0.0912829 | 1.30 | 62 | yes | 32 | 307.5 |
-| 6 | kt1 | length | 0.0902073 | 0.0902013 | 0.0897222 | 1.18 | 58 | yes | 32 | 340.5 |
-| 7 | cdscb | threshold | 0.0886736 | 0.088659 | 0.0867618 | 1.18 | 125 | yes | 32 | 660.0 |
-| 8 | prwg | length | 0.0859006 | 0.0858684 | 0.085435 | 1.03 | 63 | yes | 32 | 370.1 |
-| 9 | kt2 | length | 0.0845976 | 0.0846391 | not run | 0.93 | - | no | 32 | 7.4 |
+| 1 | voff | length | 0.180467 | 0.181902 | 0.11702 | 11.15 | 148 | yes | 30 | 744.3 |
+| 2 | voff | threshold | 0.112658 | 0.11296 | 0.105065 | 3.47 | 156 | yes | 30 | 837.2 |
+| 3 | pclm | length | 0.102975 | 0.102935 | 0.0956472 | 2.03 | 88 | yes | 28 | 580.2 |
+| 4 | kt2 | length | 0.0940521 | 0.0941069 | 0.0929823 | 1.61 | 46 | yes | 28 | 281.5 |
+| 5 | etab | threshold | 0.0920908 | 0.0920617 | not run | 0.99 | - | no | 28 | 9.1 |
 
-After the last refit on every bias (143 iterations, converged) the objective is 0.0978181.
+After the last refit on every bias (78 iterations, converged) the objective is 0.111994.
 
 The gain is that of the index fitted alone, with every other value held. A step is kept when that gain is at least 1% of the objective, and the search stops at the first that is not or after 16 indices. A candidate whose three columns are zero, or lie within a relative residual of 1e-6 of the span of the chosen terms' and the earlier candidates' columns, is left out of its step.
 
@@ -324,15 +316,11 @@ Coefficients are per unit of normalised deviation, in the parameter's unit.
 
 | parameter | deviation | a1 | a2 | a3 | unit |
 |---|---|---|---|---|---|
-| vth0 | threshold | -0.0762932 | -0.0100998 | 0.00565999 | V |
-| dsub | length | 0.00398024 | 0.00941334 | 0.00780701 | - |
-| k1 | length | 0.0911665 | -0.0115801 | -0.0275282 | V^0.5 |
-| voff | length | 0.0164934 | 0.00873671 | 0.017694 | V |
-| dvt2 | threshold | 0.144485 | -0.153049 | -0.139253 | 1/V |
-| voff | threshold | 0.000180296 | -0.0175233 | 0.00862356 | V |
-| kt1 | length | 0.0444204 | -0.025058 | -0.0292408 | V |
-| cdscb | threshold | -0.000156053 | -0.000205808 | 0.000387757 | F/(V m^2) |
-| prwg | length | 8.34667 | -0.136599 | -5.6631 | 1/V |
+| vth0 | threshold | -0.0752468 | -0.00236806 | 0.00156324 | V |
+| voff | length | 0.0170336 | 0.0155547 | 0.0361297 | V |
+| voff | threshold | 0.0056512 | -0.0264719 | 0.00768603 | V |
+| pclm | length | -21.4273 | 12.2272 | 5.16592 | - |
+| kt2 | length | -0.0316702 | 0.0226953 | 0.0332321 | - |
 
 ### Nominal values of the free parameters
 
@@ -342,91 +330,91 @@ Coefficients are per unit of normalised deviation, in the parameter's unit.
 | ngate | 0 | cm^-3 |
 | lint | 2.77815e-08 | m |
 | wint | 0 | m |
-| dlc | -8.52886e-09 | m |
-| dwc | 3.22505e-08 | m |
-| vth0 | -0.77903 | V |
-| k1 | 0.772895 | V^0.5 |
-| k2 | -0.176538 | - |
+| dlc | -1.75138e-08 | m |
+| dwc | 5e-08 | m |
+| vth0 | -0.792849 | V |
+| k1 | 0.90528 | V^0.5 |
+| k2 | -0.17508 | - |
 | k3 | 80 | - |
 | k3b | 0 | 1/V |
 | w0 | 2.5e-06 | m |
-| lpe0 | -2.99428e-08 | m |
-| dvt0 | 0 | - |
-| dvt1 | 0.182346 | - |
-| dvt2 | 0.541575 | 1/V |
-| dsub | 0.0100746 | - |
-| drout | 1.09151 | - |
-| eta0 | 0 | - |
-| etab | 5 | 1/V |
-| voff | -0.361382 | V |
-| nfactor | 0.690163 | - |
-| cdsc | 0.000676998 | F/m^2 |
-| cdscb | -3.72313e-05 | F/(V m^2) |
+| lpe0 | -2.72105e-08 | m |
+| dvt0 | 0.0513547 | - |
+| dvt1 | 0.16539 | - |
+| dvt2 | -0.300395 | 1/V |
+| dsub | 0.711989 | - |
+| drout | 0.660644 | - |
+| eta0 | 0.489382 | - |
+| etab | -0.0461856 | 1/V |
+| voff | -0.351471 | V |
+| nfactor | 1.66615 | - |
+| cdsc | 0 | F/m^2 |
+| cdscb | 1.61999e-05 | F/(V m^2) |
 | cit | 0 | F/m^2 |
-| u0 | 0.002229 | m^2/(V s) |
+| u0 | 0.00222922 | m^2/(V s) |
 | ua | -2e-09 | m/V |
-| ub | 1.64711e-18 | (m/V)^2 |
-| uc | 1.69513e-11 | m/V^2 |
+| ub | 1.62165e-18 | (m/V)^2 |
+| uc | -1.23136e-11 | m/V^2 |
 | ud | 0 | m^-2 |
-| vsat | 251324 | m/s |
-| a0 | 0 | - |
-| ags | -1 | 1/V |
+| vsat | 121965 | m/s |
+| a0 | 1.35742 | - |
+| ags | 10 | 1/V |
 | a2 | 1 | - |
-| b0 | -1.17499e-07 | m |
-| b1 | -1.17392e-06 | m |
-| keta | 0.0646218 | 1/V |
+| b0 | 4.66788e-07 | m |
+| b1 | -2.20637e-07 | m |
+| keta | -0.00724468 | 1/V |
 | dwg | 2e-08 | m/V |
 | dwb | -2e-08 | m/V^0.5 |
-| pclm | 50 | - |
+| pclm | 7.93765 | - |
 | pdiblc1 | 0 | - |
 | pdiblc2 | 0 | - |
-| pdiblcb | -2.28877 | 1/V |
-| pscbe1 | 0 | V/m |
-| pscbe2 | 0 | m/V |
-| rdsw | 5468.75 | ohm um |
-| prwg | 12.7675 | 1/V |
-| prwb | 0.0753997 | 1/V^0.5 |
-| rsh | 540.251 | ohm/sq |
+| pdiblcb | -0.222044 | 1/V |
+| pscbe1 | 5.43548e+09 | V/m |
+| pscbe2 | 0.0799082 | m/V |
+| rdsw | 5537.7 | ohm um |
+| prwg | 38.885 | 1/V |
+| prwb | 0.0751203 | 1/V^0.5 |
+| rsh | 619.841 | ohm/sq |
 | alpha0 | 0 | A m/V |
 | alpha1 | 0 | A/V |
 | beta0 | 0 | V |
 | agidl | 0 | 1/ohm |
-| bgidl | 2.31038e+09 | V/m |
-| cgidl | 13.2879 | V^3 |
-| egidl | 0.457957 | V |
-| kt1 | -0.611609 | V |
-| kt2 | -0.10729 | - |
-| ute | -0.773527 | - |
-| ua1 | -9.51266e-10 | m/V |
-| ub1 | 1.42427e-18 | (m/V)^2 |
-| uc1 | -2.21342e-11 | m/V^2 |
-| at | 300000 | m/s |
-| cgso | 3.32969e-11 | F/m |
-| cgdo | 3.32969e-11 | F/m |
+| bgidl | 2.31045e+09 | V/m |
+| cgidl | 13.2877 | V^3 |
+| egidl | 0.456506 | V |
+| kt1 | -0.62273 | V |
+| kt2 | -0.112799 | - |
+| ute | -0.5 | - |
+| ua1 | -4.66981e-10 | m/V |
+| ub1 | 9.53247e-19 | (m/V)^2 |
+| uc1 | -2.09206e-11 | m/V^2 |
+| at | 69062.4 | m/s |
+| cgso | 0 | F/m |
+| cgdo | 0 | F/m |
 | cgsl | 0 | F/m |
 | cgdl | 0 | F/m |
 | cf | 9.97338e-11 | F/m |
-| voffcv | -0.0977213 | V |
+| voffcv | -0.0901999 | V |
 | noff | 4 | - |
-| moin | 18.5722 | - |
-| cjs | 0.00088164 | F/m^2 |
-| mjs | 0.216807 | - |
-| pbs | 0.687871 | V |
-| cjsws | 1.30646e-10 | F/m |
-| mjsws | 0.9 | - |
-| pbsws | 0.702816 | V |
-| cjswgs | 1.30646e-10 | F/m |
-| mjswgs | 0.9 | - |
-| pbswgs | 0.702816 | V |
-| jss | 0.0104769 | A/m^2 |
+| moin | 13.2955 | - |
+| cjs | 0.000347453 | F/m^2 |
+| mjs | 0.354097 | - |
+| pbs | 1.5 | V |
+| cjsws | 1.96589e-10 | F/m |
+| mjsws | 0.519472 | - |
+| pbsws | 0.678613 | V |
+| cjswgs | 1.96589e-10 | F/m |
+| mjswgs | 0.519472 | - |
+| pbswgs | 0.678613 | V |
+| jss | 0.0125737 | A/m^2 |
 | jsws | 0 | A/m |
-| njs | 1.72805 | - |
-| xtis | 9.7942 | - |
-| tpb | 0.00258766 | V/K |
-| tcj | 0.000808383 | 1/K |
-| tpbsw | 0.00042104 | V/K |
-| tcjsw | 0.000441786 | 1/K |
-| tcjswg | 0.000441786 | 1/K |
+| njs | 1.77431 | - |
+| xtis | 10 | - |
+| tpb | -0.005 | V/K |
+| tcj | -0.01 | 1/K |
+| tpbsw | -0.00128302 | V/K |
+| tcjsw | 0.00248411 | 1/K |
+| tcjswg | 0.00248411 | 1/K |
 
 toxe is held at the oxide stage's value, each follower at its leader's, and the dropped parameters at their start values.
 
@@ -434,9 +422,9 @@ toxe is held at the oxide stage's value, each follower at its leader's, and the 
 
 | stage | seconds |
 |---|---|
-| read data | 0.6 |
-| nominal stages | 972.4 |
-| greedy search | 4215.3 |
-| last refit on every bias | 4132.6 |
+| read data | 0.5 |
+| nominal stages | 1418.2 |
+| greedy search | 2452.3 |
+| last refit on every bias | 2057.0 |
 | accuracy check | 0.3 |
 
