@@ -36,9 +36,9 @@ Running the flow
 ``make`` runs every stage for the six signoff corners. Each stage reads the
 files of the stage before it under ``build/``, so you can run one alone. The
 binary is ``build/cmake/luprox``, and you run it from the repository root.
-Everything that ``make`` writes lies below ``build/``. The committed fit report
-``reports/fit.md`` and the corner playback ``reports/playback.md`` are rewritten
-only by ``make reports``.
+Everything that ``make`` writes lies below ``build/``. The committed fit
+reports ``reports/fit.md`` and ``reports/refit.md`` and the corner playback
+``reports/playback.md`` are rewritten only by ``make reports``.
 
 ==========  ============================================  ===========================================
 stage       command                                       output

@@ -9,7 +9,7 @@ You need Debian 13 with the sky130A kit in `$PDK_ROOT`, ngspice, OpenSTA (`sta`)
 | command | what it does | time |
 |---|---|---|
 | `make` | the main job on the installed kit: samples the process space, sweeps both devices in ngspice, fits both models from the BSIM4 defaults, writes the cell netlists of the six signoff corners and the table index, and writes the Liberty file of each corner that keeps a cell (today only `nominal`, see below) | the fit alone took 5,928 s on eight workers; the rest was not timed for this commit |
-| `make check` | the tests: builds, runs the unit tests and the model benchmarks, plays the cells back on a hand card in the solver and in ngspice, sweeps afresh and refits the committed models, runs the rest of the main job, plays every arc back at the six corners, judges every written table at the 34 unseen points against ngspice on the kit (`luprox validate`), reads every library with OpenSTA and Yosys, checks the pending list, and ends with `signoff run signoff/luprox.toml` | not measured for this commit (see below) |
+| `make check` | the tests: builds, runs the unit tests and the model benchmarks, plays the cells back on a hand card in the solver and in ngspice, sweeps afresh and refits the committed models, runs the rest of the main job, plays every arc back at the six corners, judges every written table at the 34 unseen points against ngspice on the kit (`luprox validate`), reads every library with OpenSTA and Yosys, checks the pending list, and ends with `signoff run signoff/luprox.toml` | 1,475 s on two cores in a clean-clone `.ci/run` of commit 83c4e4a |
 | `make reports` | fits both models from the BSIM4 defaults (`reports/fit.md`), refits once from the fit's models (`reports/refit.md`), copies the refitted models to `tests/cases/fitted/`, and rewrites the committed `reports/playback.md`, `reports/playback_hand_card.md`, `reports/step_study.md` and `reports/validation.md` | the fit's time and more; not timed for this commit |
 | `make validate-all` | judges every table entry at every unseen point against ngspice, without CI's thinning | not run |
 | `make help` | lists these targets | |
@@ -43,9 +43,9 @@ Today `luprox liberty` writes one library, at `nominal`, with `luprox_inv_1` and
 
 ## Time
 
-The full fit of `reports/fit.md` took 5,928 s on eight workers (commit 4ba8103), the two devices side by side on four each. The nominal stages took 364 s (nfet) and 1,418 s (pfet), the greedy search 4,479 s (10 indices) and 2,452 s (4 indices), and the last refit on every bias 584 s and 2,057 s. The full fit was not timed on two cores. That fit's models record no trust region, so `reports/refit.md` refitted them once from the first radius: 0 iterations for the nfet, and 94 for the pfet, whose objective fell from 0.111994 to 0.111913; it took 1,088 s with `--workers 16` on eight cores. The CI refit from `tests/cases/fitted/` goes on from the recorded trust region and took 0 iterations per device and 81 s with `--workers 2`, in a run beside other jobs on this machine.
+The full fit of `reports/fit.md` took 5,928 s on eight workers (commit 4ba8103), the two devices side by side on four each. The nominal stages took 364 s (nfet) and 1,418 s (pfet), the greedy search 4,479 s (10 indices) and 2,452 s (4 indices), and the last refit on every bias 584 s and 2,057 s. The full fit was not timed on two cores. That fit's models record no trust region, so `reports/refit.md` refitted them once from the first radius: 0 iterations for the nfet, and 94 for the pfet, whose objective fell from 0.111994 to 0.111913; it took 1,088 s with `--workers 16` on eight cores. The CI refit from `tests/cases/fitted/` goes on from the recorded trust region and took 0 iterations per device and 70 s on two cores (the clean-clone run below).
 
-A clean-clone `.ci/run` of commit e12703c on two cores (`taskset -c 0,1`, empty HOME) built luprox and its tests in 237 s and ran the unit tests in 80 s, and stopped there on `Mux.SelectArcAgainstNgspice` and `length_cubic_term_in_committed_models`, after 316 s in all. The last clean-clone `.ci/run` that ran to its end, of commit fbd6956 on two cores (`taskset -c 0,1`), took 44 minutes (2657 s), of which the fit from the defaults took 1703 s, the unit tests 67 s, the sweeps 98 s, the index from the dense grid 257 s and the corner playback 136 s. `make check` now refits in place of that fit. The index step (the first step of `luprox liberty`) took 104 s on four cores in a run of commit 93f9f66.
+A clean-clone `.ci/run` of commit 83c4e4a on two cores (`taskset -c 0,1`, empty HOME) ended with exit 0 after 1,475 s. It built luprox and its tests in 213 s, ran the unit tests in 131 s and the hand-card playback in 33 s, sampled and swept in 60 s, refitted in 70 s, chose the index from the dense grid in 147 s, wrote the `nominal` library in 56 s, ran the corner playback in 92 s, `luprox validate` in 261 s (7,568 entries at 34 points) and the Jacobian benchmark in 44 s, and ended with `signoff run` in 366 s, of which the two fault builds took 363 s. signoff's last line was `SIGNOFF OPEN`: `logic` and `arcs` passed, and `liberty` and `faults` failed only on rows of `signoff/pending`.
 
 ## Workers
 
