@@ -897,6 +897,13 @@ what was done about each.
        because no cell of the project gives such a run.
      - ``Mux.SolverWithinItsLimitsAtTheSlowestEntry``,
        ``Mux.QuietEdgeLimitsJustInsideAndJustPast``.
+   * - M10
+     - Found after the change, on whole paths: each select table keeps the
+       slower side state and overstates a rising S, so hold checks are
+       optimistic and whole paths fail 10%.
+     - serious
+     - None yet; documented.
+     - None; timed paths unbuilt.
 
 Validation at the unseen points
 -------------------------------

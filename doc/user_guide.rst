@@ -121,8 +121,11 @@ entry. The select arc moves Y only while A0 and A1 differ. It rises with S
 when A0 is low and A1 high, and falls with S in the opposite state, so its
 ``timing`` group is ``non_unate`` with ``when : "!A0&A1 | A0&!A1"``, and its
 ``cell_rise`` holds the slower of a rising S (A1 high) and a falling S (A0
-high). The data arcs take no ``when``, because their condition would only
-restate that S selects them.
+high). A rising S is the faster, by far at slow input transitions, so the
+select tables overstate it and serve maximum delays only. The select arc's
+internal power comes from one state as well, and books a rising S with A1
+high above the energy it draws. The data arcs take no ``when``, because their
+condition would only restate that S selects them.
 
 Power
 -----

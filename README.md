@@ -39,7 +39,7 @@ You need Debian 13 with the sky130A kit in `$PDK_ROOT`, ngspice, OpenSTA (`sta`)
 | `build/validation/lib/NAME/`, `build/reports/validation.md` | the library of each of the 34 unseen points that keeps a cell, and the validation of its tables against ngspice on the kit |
 | `build/signoff/luprox/` | signoff's report and the logs of its tools |
 
-Today `luprox liberty` writes one library, at `nominal`, with `luprox_inv_1` and `luprox_mux2_1`. It leaves out every other cell at every corner, because each misses ngspice on the kit somewhere: by more than 5% or 2 ps in signoff's sample of its tables, or by more than its share (3% or 1.2 ps) in the corner playback of the fitted model. `config/exclusions.toml` gives each cell's largest miss and `signoff/pending` lists each. The models are those of `reports/refit.md` (commit 9d610c1). At `nominal` the two kept cells stay within 0.59 of the 5% or 2 ps bound on every entry of every table (a run of `luprox validate --workers 4` on these models, the gate that `make check` runs).
+Today `luprox liberty` writes one library, at `nominal`, with `luprox_inv_1` and `luprox_mux2_1`. It leaves out every other cell at every corner, because each misses ngspice on the kit somewhere: by more than 5% or 2 ps in signoff's sample of its tables, or by more than its share (3% or 1.2 ps) in the corner playback of the fitted model. `config/exclusions.toml` gives each cell's largest miss and `signoff/pending` lists each. The models are those of `reports/refit.md` (commit 9d610c1). At `nominal` the two kept cells stay within 0.59 of the 5% or 2 ps bound on every entry of every table, each against the slowest side state of the entry (a run of `luprox validate --workers 4` on these models, the gate that `make check` runs). The mux's select tables therefore hold the slower of a rising and a falling S and overstate a rising S, most at slow input transitions. Use them for maximum delays only: a hold check through S is optimistic, and a whole path through a rising S fails the 10% bound of timed paths.
 
 ## Time
 
